@@ -1,6 +1,10 @@
 pub mod cell;
+pub mod characterize;
+pub mod corner;
+pub mod deck;
 pub mod liberty;
 pub mod measure;
 pub mod reduce;
+pub mod report;
 pub mod spice;
 pub mod verify;

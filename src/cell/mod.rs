@@ -1,1 +1,2 @@
-
+pub mod arcs;
+pub mod function;

@@ -1,0 +1,289 @@
+use super::function::{parse, Expr};
+
+const MAX_SIDE_INPUTS: usize = 6; // 64 assignments
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ArcSpec {
+    pub output: String,
+    pub related_pin: String,
+    pub timing_sense: String,
+    pub timing_type: String,
+    pub when: Option<String>,
+    pub side_states: Vec<SideState>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct SideState {
+    pub levels: Vec<(String, bool)>, // every other input, sorted by name
+    pub positive: bool,              // output follows the related pin
+}
+
+/// Arc of one timing group. An absent `timing_type` is stored as `combinational`, its Liberty default.
+pub fn arc_spec(
+    output: &str,
+    function: &str,
+    inputs: &[String],
+    related_pin: &str,
+    timing_sense: &str,
+    timing_type: Option<&str>,
+    when: Option<&str>,
+) -> Result<ArcSpec, String> {
+    let timing_type = timing_type.unwrap_or("combinational");
+    if timing_type != "combinational" {
+        return Err(format!("not built yet: timing_type {} ({} to {})", timing_type, related_pin, output));
+    }
+    let side_states = side_states(function, inputs, related_pin, timing_sense, when)
+        .map_err(|error| format!("{} to {}: {}", related_pin, output, error))?;
+    Ok(ArcSpec {
+        output: output.to_string(),
+        related_pin: related_pin.to_string(),
+        timing_sense: timing_sense.to_string(),
+        timing_type: timing_type.to_string(),
+        when: when.map(str::to_string),
+        side_states,
+    })
+}
+
+pub fn side_states(
+    function: &str,
+    inputs: &[String],
+    related_pin: &str,
+    timing_sense: &str,
+    when: Option<&str>,
+) -> Result<Vec<SideState>, String> {
+    let (want_positive, want_negative) = match timing_sense {
+        "positive_unate" => (true, false),
+        "negative_unate" => (false, true),
+        "non_unate" => (true, true),
+        other => return Err(format!("unknown timing_sense `{}`", other)),
+    };
+
+    // Pins and expressions
+    let mut others: Vec<String> = inputs.iter().filter(|pin| *pin != related_pin).cloned().collect();
+    if others.len() + 1 != inputs.len() {
+        return Err(format!("related pin {} is not exactly once among the inputs {:?}", related_pin, inputs));
+    }
+    others.sort();
+    if others.windows(2).any(|pair| pair[0] == pair[1]) {
+        return Err(format!("input pins repeat in {:?}", inputs));
+    }
+    if others.len() > MAX_SIDE_INPUTS {
+        return Err(format!(
+            "{} other inputs, more than the enumeration limit of {}",
+            others.len(),
+            MAX_SIDE_INPUTS
+        ));
+    }
+    let function_expr = parse(function).map_err(|error| format!("function: {}", error))?;
+    let when_expr: Option<Expr> = match when {
+        Some(text) => {
+            let expr = parse(text).map_err(|error| format!("when: {}", error))?;
+            if expr.variables().iter().any(|name| name == related_pin) {
+                return Err(format!("when `{}` names the related pin {}", text, related_pin));
+            }
+            Some(expr)
+        }
+        None => None,
+    };
+
+    // Enumerate side inputs
+    let mut states = Vec::new();
+    for code in 0..(1u32 << others.len()) {
+        let levels: Vec<(String, bool)> =
+            others.iter().enumerate().map(|(bit, name)| (name.clone(), code >> bit & 1 == 1)).collect();
+        let level_of = |related: bool| {
+            let levels = &levels;
+            move |name: &str| {
+                if name == related_pin {
+                    Some(related)
+                } else {
+                    levels.iter().find(|(pin, _)| pin == name).map(|(_, value)| *value)
+                }
+            }
+        };
+        let low = function_expr.eval(&level_of(false)).map_err(|error| format!("function `{}`: {}", function, error))?;
+        let high = function_expr.eval(&level_of(true)).map_err(|error| format!("function `{}`: {}", function, error))?;
+        if low == high {
+            continue;
+        }
+        if let Some(expr) = &when_expr {
+            let kept = expr.eval(&level_of(false)).map_err(|error| format!("when: {}", error))?;
+            if !kept {
+                continue;
+            }
+        }
+        let positive = high;
+        if (positive && !want_positive) || (!positive && !want_negative) {
+            return Err(format!(
+                "timing_sense {} does not fit `{}` at {}",
+                timing_sense,
+                function,
+                describe(&levels)
+            ));
+        }
+        states.push(SideState { levels, positive });
+    }
+
+    if states.is_empty() {
+        return Err(format!(
+            "no side state lets {} switch `{}`{}",
+            related_pin,
+            function,
+            when.map(|text| format!(" under when `{}`", text)).unwrap_or_default()
+        ));
+    }
+    Ok(states)
+}
+
+fn describe(levels: &[(String, bool)]) -> String {
+    let parts: Vec<String> = levels.iter().map(|(pin, value)| format!("{}={}", pin, *value as u8)).collect();
+    parts.join(" ")
+}
+
+/// Largest value over the side states of an arc without `when`.
+pub fn worst_of(values: &[f64]) -> Result<f64, String> {
+    if values.is_empty() {
+        return Err("no values to take the worst of".to_string());
+    }
+    if let Some(bad) = values.iter().find(|value| !value.is_finite()) {
+        return Err(format!("non-finite value {} among the side states", bad));
+    }
+    Ok(values.iter().cloned().fold(f64::NEG_INFINITY, f64::max))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CLKINV_8: &str = "(!A)";
+    const A221OI_1: &str = "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)";
+
+    fn pins(names: &[&str]) -> Vec<String> {
+        names.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn clkinv_8_single_negative_state() {
+        let states = side_states(CLKINV_8, &pins(&["A"]), "A", "negative_unate", None).unwrap();
+        assert_eq!(states, vec![SideState { levels: vec![], positive: false }]);
+    }
+
+    #[test]
+    fn a221oi_1_state_counts() {
+        let inputs = pins(&["A1", "A2", "B1", "B2", "C1"]);
+        for (pin, count) in [("A1", 3), ("A2", 3), ("B1", 3), ("B2", 3), ("C1", 9)] {
+            let states = side_states(A221OI_1, &inputs, pin, "negative_unate", None).unwrap();
+            assert_eq!(states.len(), count, "{pin}");
+            assert!(states.iter().all(|state| !state.positive));
+            for state in &states {
+                let names: Vec<&str> = state.levels.iter().map(|(name, _)| name.as_str()).collect();
+                let mut sorted = names.clone();
+                sorted.sort();
+                assert_eq!(names, sorted);
+                assert_eq!(names.len(), 4);
+                assert!(!names.contains(&pin));
+            }
+        }
+        // A1 switches Y only with A2 high, C1 low and B1 B2 not both high
+        let states = side_states(A221OI_1, &inputs, "A1", "negative_unate", None).unwrap();
+        for state in &states {
+            let level = |name: &str| state.levels.iter().find(|(pin, _)| pin == name).unwrap().1;
+            assert!(level("A2") && !level("C1") && !(level("B1") && level("B2")));
+        }
+        let total: usize = ["A1", "A2", "B1", "B2", "C1"]
+            .iter()
+            .map(|pin| side_states(A221OI_1, &inputs, pin, "negative_unate", None).unwrap().len())
+            .sum();
+        assert_eq!(total, 21);
+    }
+
+    #[test]
+    fn non_unate_keeps_both_kinds() {
+        let states = side_states("A^B", &pins(&["A", "B"]), "A", "non_unate", None).unwrap();
+        assert_eq!(states.len(), 2);
+        let positive: Vec<&SideState> = states.iter().filter(|state| state.positive).collect();
+        assert_eq!(positive.len(), 1);
+        assert_eq!(positive[0].levels, vec![("B".to_string(), false)]);
+        let negative: Vec<&SideState> = states.iter().filter(|state| !state.positive).collect();
+        assert_eq!(negative[0].levels, vec![("B".to_string(), true)]);
+    }
+
+    #[test]
+    fn when_selects_states() {
+        let inputs = pins(&["A", "B"]);
+        let states = side_states("A^B", &inputs, "A", "non_unate", Some("!B")).unwrap();
+        assert_eq!(states, vec![SideState { levels: vec![("B".to_string(), false)], positive: true }]);
+        let inputs = pins(&["A1", "A2", "B1", "B2", "C1"]);
+        let states = side_states(A221OI_1, &inputs, "C1", "negative_unate", Some("!A1&A2&B1&!B2")).unwrap();
+        assert_eq!(states.len(), 1);
+    }
+
+    #[test]
+    fn when_excluding_every_state_fails() {
+        let error = side_states("A^B", &pins(&["A", "B"]), "A", "non_unate", Some("B&!B")).unwrap_err();
+        assert!(error.contains("no side state"), "{error}");
+        let inputs = pins(&["A1", "A2", "B1", "B2", "C1"]);
+        assert!(side_states(A221OI_1, &inputs, "A1", "negative_unate", Some("C1")).is_err());
+    }
+
+    #[test]
+    fn sense_that_does_not_fit_fails() {
+        assert!(side_states(CLKINV_8, &pins(&["A"]), "A", "positive_unate", None).is_err());
+        assert!(side_states("A^B", &pins(&["A", "B"]), "A", "negative_unate", None).is_err());
+        assert!(side_states("A^B", &pins(&["A", "B"]), "A", "positive_unate", None).is_err());
+        assert!(side_states("A&B", &pins(&["A", "B"]), "A", "positive_unate", None).is_ok());
+        assert!(side_states("A&B", &pins(&["A", "B"]), "A", "sideways_unate", None).is_err());
+    }
+
+    #[test]
+    fn bad_inputs_fail() {
+        // related pin missing, output independent of it, pin outside the list, garbled strings
+        assert!(side_states("!A", &pins(&["A"]), "B", "negative_unate", None).is_err());
+        assert!(side_states("!A", &pins(&["A", "B"]), "B", "negative_unate", None).is_err());
+        assert!(side_states("!(A&C)", &pins(&["A", "B"]), "A", "negative_unate", None).is_err());
+        assert!(side_states("!(A&", &pins(&["A"]), "A", "negative_unate", None).is_err());
+        assert!(side_states("A^B", &pins(&["A", "B"]), "A", "non_unate", Some("B &&")).is_err());
+        assert!(side_states("A^B", &pins(&["A", "B"]), "A", "non_unate", Some("A")).is_err());
+        assert!(side_states("A&B", &pins(&["A", "B", "B"]), "A", "positive_unate", None).is_err());
+    }
+
+    #[test]
+    fn enumeration_limit() {
+        let six = pins(&["A", "B", "C", "D", "E", "F", "G"]);
+        let states = side_states("A&B&C&D&E&F&G", &six, "A", "positive_unate", None).unwrap();
+        assert_eq!(states.len(), 1);
+        let seven = pins(&["A", "B", "C", "D", "E", "F", "G", "H"]);
+        let error = side_states("A&B&C&D&E&F&G&H", &seven, "A", "positive_unate", None).unwrap_err();
+        assert!(error.contains("limit"), "{error}");
+    }
+
+    #[test]
+    fn timing_types() {
+        let inputs = pins(&["A"]);
+        let arc = arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", None, None).unwrap();
+        assert_eq!(arc.timing_type, "combinational");
+        assert_eq!(arc.side_states.len(), 1);
+        assert!(arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", Some("combinational"), None).is_ok());
+        for kind in ["three_state_enable", "three_state_disable", "rising_edge"] {
+            let error = arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", Some(kind), None).unwrap_err();
+            assert!(error.contains(&format!("not built yet: timing_type {kind}")), "{error}");
+        }
+    }
+
+    #[test]
+    fn worst_is_largest_in_either_order() {
+        assert_eq!(worst_of(&[1.0e-12, 2.0e-12]).unwrap(), 2.0e-12);
+        assert_eq!(worst_of(&[2.0e-12, 1.0e-12]).unwrap(), 2.0e-12);
+        assert_eq!(worst_of(&[-3.0e-12, -1.0e-12]).unwrap(), -1.0e-12);
+        assert_eq!(worst_of(&[-1.0e-12, -3.0e-12]).unwrap(), -1.0e-12);
+        assert_eq!(worst_of(&[5.0]).unwrap(), 5.0);
+    }
+
+    #[test]
+    fn worst_of_bad_values_fails() {
+        assert!(worst_of(&[]).is_err());
+        assert!(worst_of(&[1.0, f64::NAN]).is_err());
+        assert!(worst_of(&[f64::NAN, 1.0]).is_err());
+        assert!(worst_of(&[1.0, f64::INFINITY]).is_err());
+    }
+}

@@ -54,7 +54,12 @@ fn tokenize(text: &str) -> Result<Vec<(Token, usize)>, String> {
                     "0" => Token::Const(false),
                     "1" => Token::Const(true),
                     w if w.starts_with(|c: char| c.is_ascii_digit()) => {
-                        return Err(format!("bad name `{}` at column {} in `{}`", w, start + 1, text))
+                        return Err(format!(
+                            "bad name `{}` at column {} in `{}`",
+                            w,
+                            start + 1,
+                            text
+                        ))
                     }
                     _ => Token::Name(word),
                 };
@@ -117,7 +122,10 @@ impl<'a> Parser<'a> {
         loop {
             match self.peek() {
                 Some(Token::And) => self.position += 1,
-                Some(Token::Name(_)) | Some(Token::Const(_)) | Some(Token::Not) | Some(Token::Open) => {}
+                Some(Token::Name(_))
+                | Some(Token::Const(_))
+                | Some(Token::Not)
+                | Some(Token::Open) => {}
                 _ => break,
             }
             let right = self.xor_level()?;
@@ -179,7 +187,11 @@ pub fn parse(text: &str) -> Result<Expr, String> {
     if tokens.is_empty() {
         return Err("empty function".to_string());
     }
-    let mut parser = Parser { text, tokens, position: 0 };
+    let mut parser = Parser {
+        text,
+        tokens,
+        position: 0,
+    };
     let expr = parser.or_level()?;
     if parser.position != parser.tokens.len() {
         return Err(parser.fail("an operator or the end"));
@@ -193,7 +205,9 @@ impl Expr {
     pub fn eval(&self, values: &dyn Fn(&str) -> Option<bool>) -> Result<bool, String> {
         Ok(match self {
             Expr::Const(value) => *value,
-            Expr::Var(name) => values(name).ok_or_else(|| format!("no value for pin `{}`", name))?,
+            Expr::Var(name) => {
+                values(name).ok_or_else(|| format!("no value for pin `{}`", name))?
+            }
             Expr::Not(inner) => !inner.eval(values)?,
             Expr::And(left, right) => left.eval(values)? & right.eval(values)?,
             Expr::Or(left, right) => left.eval(values)? | right.eval(values)?,
@@ -231,7 +245,12 @@ mod tests {
     const A221OI_1: &str = "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)";
 
     fn lookup<'a>(pairs: &'a [(&'a str, bool)]) -> impl Fn(&str) -> Option<bool> + 'a {
-        move |name| pairs.iter().find(|(pin, _)| *pin == name).map(|(_, value)| *value)
+        move |name| {
+            pairs
+                .iter()
+                .find(|(pin, _)| *pin == name)
+                .map(|(_, value)| *value)
+        }
     }
 
     fn eval_with(text: &str, pairs: &[(&str, bool)]) -> bool {
@@ -254,7 +273,12 @@ mod tests {
         let names = ["A1", "A2", "B1", "B2", "C1"];
         let mut ones = 0;
         for code in 0..32u32 {
-            let values = move |name: &str| names.iter().position(|n| *n == name).map(|bit| code >> bit & 1 == 1);
+            let values = move |name: &str| {
+                names
+                    .iter()
+                    .position(|n| *n == name)
+                    .map(|bit| code >> bit & 1 == 1)
+            };
             let y = kit.eval(&values).unwrap();
             assert_eq!(y, reference.eval(&values).unwrap(), "code {code:05b}");
             ones += y as u32;
@@ -292,7 +316,10 @@ mod tests {
         // NOT above XOR, prime binds to its operand
         assert_eq!(parse("!A ^ B").unwrap(), parse("(!A) ^ B").unwrap());
         assert_eq!(parse("A ^ B'").unwrap(), parse("A ^ (!B)").unwrap());
-        assert_eq!(parse("A | B & C | D").unwrap(), parse("A | (B & C) | D").unwrap());
+        assert_eq!(
+            parse("A | B & C | D").unwrap(),
+            parse("A | (B & C) | D").unwrap()
+        );
         let pairs = [("A", true), ("B", true), ("C", false)];
         assert!(eval_with("A | B & C", &pairs));
         assert!(!eval_with("(A | B) & C", &pairs));
@@ -300,7 +327,10 @@ mod tests {
 
     #[test]
     fn garbled_input_fails() {
-        for text in ["(A &", "A && B", "", "   ", "A |", "A)", "(A", "& A", "A ! ", "A $ B", "2A", "A ^^ B", "()", "'A"] {
+        for text in [
+            "(A &", "A && B", "", "   ", "A |", "A)", "(A", "& A", "A ! ", "A $ B", "2A", "A ^^ B",
+            "()", "'A",
+        ] {
             assert!(parse(text).is_err(), "`{text}` parsed");
         }
     }
@@ -314,7 +344,10 @@ mod tests {
 
     #[test]
     fn variables_sorted_unique() {
-        assert_eq!(parse("C & A | A ^ B' | 1").unwrap().variables(), vec!["A", "B", "C"]);
+        assert_eq!(
+            parse("C & A | A ^ B' | 1").unwrap().variables(),
+            vec!["A", "B", "C"]
+        );
         assert!(parse("1 | 0").unwrap().variables().is_empty());
     }
 }

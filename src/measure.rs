@@ -327,13 +327,9 @@ fn rail(value: f64, vdd: f64) -> Option<bool> {
 }
 
 fn window_name(edges: &[InputEdge], n: usize) -> String {
-    match n + 1 < edges.len() {
-        true => format!(
-            "before input edge {} starts at {} s",
-            n + 2,
-            edges[n + 1].start
-        ),
-        false => "at the stop time".to_string(),
+    match edges.get(n + 1) {
+        Some(next) => format!("before input edge {} starts at {} s", n + 2, next.start),
+        None => "at the stop time".to_string(),
     }
 }
 

@@ -1,6 +1,3 @@
-// Precedence, highest first: `!` and `'`, then `^`, then `&` `*` and a space, then `|` `+`.
-// Two operands written side by side (`A B`, `A (B)`, `A' B`) are an AND.
-
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Expr {
     Const(bool),
@@ -182,6 +179,8 @@ impl<'a> Parser<'a> {
     }
 }
 
+/// Precedence, highest first: `!` and `'`, then `^`, then `&` `*` and a space, then `|` `+`.
+/// Two operands written side by side (`A B`, `A (B)`, `A' B`) are an AND. Bus indices are not accepted.
 pub fn parse(text: &str) -> Result<Expr, String> {
     let tokens = tokenize(text)?;
     if tokens.is_empty() {

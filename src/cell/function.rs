@@ -285,6 +285,29 @@ mod tests {
         assert_eq!(ones, 9);
     }
 
+    /// Function of pin Y in one cell of the kit's tt Liberty, found by text search.
+    fn kit_function(cell: &str) -> String {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit");
+        let path = format!(
+            "{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+        );
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
+        let cell_at = text
+            .find(&format!("cell (\"{cell}\")"))
+            .expect("cell in the kit Liberty");
+        let pin_at = cell_at + text[cell_at..].find("pin (\"Y\")").expect("pin Y");
+        let function_at =
+            pin_at + text[pin_at..].find("function : \"").expect("function of Y") + 12;
+        let end = function_at + text[function_at..].find('"').unwrap();
+        text[function_at..end].to_string()
+    }
+
+    #[test]
+    fn literals_match_the_kit() {
+        assert_eq!(kit_function("sky130_fd_sc_hd__clkinv_8"), CLKINV_8);
+        assert_eq!(kit_function("sky130_fd_sc_hd__a221oi_1"), A221OI_1);
+    }
+
     #[test]
     fn operators_and_spellings() {
         let pairs = [("A", true), ("B", false), ("C", true)];

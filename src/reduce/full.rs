@@ -64,24 +64,32 @@ pub struct FullResult {
 
 // PROGRAMME
 
-/// Interdependent programme over precomputed rectangle scores, `size` indices per axis.
-pub fn full_from(scores: &RectScores, size: usize, objective: Objective) -> Result<FullResult, String> {
+/// Fills the step table under `better`. With a ceiling, an entry whose worst error
+/// would exceed it is left empty, and empty entries are passed over downstream.
+fn programme(
+    scores: &RectScores,
+    size: usize,
+    ceiling: Option<f64>,
+    better: impl Fn(Score, Score) -> bool,
+) -> Result<StepTable, String> {
     let (n, m) = scores.shape();
-    if size < 2 || size > n || size > m {
-        return Err(format!("reduced size {size} does not fit the dense grid {n} x {m}"));
-    }
     let rect = |i, j, k, l| {
         scores
             .get(i, j, k, l)
             .ok_or_else(|| format!("rectangle ({i}, {j}, {k}, {l}) missing from the scores"))
     };
+    let admit = |cost: Score| ceiling.map_or(true, |limit| cost.worst <= limit);
     let mut steps = StepTable::new(size, n, m);
 
     // one step to the far corner
     for i in 0..n - 1 {
         for j in 0..m - 1 {
+            let cost = rect(i, j, n - 1, m - 1)?;
+            if !admit(cost) {
+                continue;
+            }
             let slot = steps.slot(1, i, j).ok_or("step table too small")?;
-            steps.cost[slot] = Some(rect(i, j, n - 1, m - 1)?);
+            steps.cost[slot] = Some(cost);
             steps.step[slot] = Some((n - 1, m - 1));
             steps.path[slot] = vec![(n - 1, m - 1)];
         }
@@ -94,10 +102,11 @@ pub fn full_from(scores: &RectScores, size: usize, objective: Objective) -> Resu
                 let mut best: Option<(Score, usize, usize)> = None;
                 for k in i + 1..n - s + 1 {
                     for l in j + 1..m - s + 1 {
-                        let downstream = steps
-                            .cost(s - 1, k, l)
-                            .ok_or_else(|| format!("D_{}({k}, {l}) was not filled", s - 1))?;
-                        let path = steps.path(s - 1, k, l).ok_or("stored path missing")?;
+                        let (downstream, path) = match (steps.cost(s - 1, k, l), steps.path(s - 1, k, l)) {
+                            (Some(cost), Some(path)) => (cost, path),
+                            _ if ceiling.is_some() => continue,
+                            _ => return Err(format!("D_{}({k}, {l}) was not filled", s - 1)),
+                        };
                         let mut cost = rect(i, j, k, l)?.combine(downstream);
                         let (mut row, mut col) = (k, l);
                         for &(next_row, next_col) in path {
@@ -106,12 +115,17 @@ pub fn full_from(scores: &RectScores, size: usize, objective: Objective) -> Resu
                             row = next_row;
                             col = next_col;
                         }
-                        if best.map_or(true, |(held, _, _)| objective.better(cost, held)) {
+                        if admit(cost) && best.map_or(true, |(held, _, _)| better(cost, held)) {
                             best = Some((cost, k, l));
                         }
                     }
                 }
-                let (cost, k, l) = best.ok_or_else(|| format!("D_{s}({i}, {j}) has no step"))?;
+                let Some((cost, k, l)) = best else {
+                    if ceiling.is_some() {
+                        continue;
+                    }
+                    return Err(format!("D_{s}({i}, {j}) has no step"));
+                };
                 if !cost.is_finite() {
                     return Err(format!("D_{s}({i}, {j}) has a non-finite cost {cost:?}"));
                 }
@@ -124,10 +138,39 @@ pub fn full_from(scores: &RectScores, size: usize, objective: Objective) -> Resu
             }
         }
     }
+    Ok(steps)
+}
+
+/// Interdependent programme over precomputed rectangle scores, `size` indices per axis.
+pub fn full_from(scores: &RectScores, size: usize, objective: Objective) -> Result<FullResult, String> {
+    let (n, m) = scores.shape();
+    if size < 2 || size > n || size > m {
+        return Err(format!("reduced size {size} does not fit the dense grid {n} x {m}"));
+    }
+    let top = size - 1;
+    let by_sum = |a: Score, b: Score| a.sum < b.sum;
+
+    // Under the max objective a second pass minimises the sum with every entry held
+    // to the first pass's worst error, because carrying the (worst, sum) pair step by
+    // step often keeps a path whose worst is fixed early but whose sum is not the least.
+    let steps = match objective {
+        Objective::Sum => programme(scores, size, None, by_sum)?,
+        Objective::Max => {
+            let first = programme(scores, size, None, |a, b| objective.better(a, b))?;
+            let held = first
+                .cost(top, 0, 0)
+                .ok_or_else(|| format!("D_{top}(0, 0) was not filled"))?;
+            let second = programme(scores, size, Some(held.worst), by_sum)?;
+            match second.cost(top, 0, 0) {
+                Some(cost) if objective.better(cost, held) => second,
+                _ => first,
+            }
+        }
+    };
 
     let stored = steps
-        .cost(size - 1, 0, 0)
-        .ok_or_else(|| format!("D_{}(0, 0) was not filled", size - 1))?;
+        .cost(top, 0, 0)
+        .ok_or_else(|| format!("D_{top}(0, 0) was not filled"))?;
     let grid = traceback(&steps, size, n, m);
     Ok(FullResult { grid, stored, steps })
 }
@@ -284,6 +327,36 @@ mod tests {
                     assert!(!objective.better(recomputed, best) || recomputed == best);
                 }
             }
+        }
+    }
+
+    #[test]
+    fn gap_to_exhaustive_search() {
+        let mut rng = XorShift(0x5eed_0007);
+        let bound = Bound { pct: 5.0, floor: 6.0 };
+        for objective in [Objective::Max, Objective::Sum] {
+            let mut behind = 0;
+            let mut widest: f64 = 0.0;
+            for _ in 0..8 {
+                let d = random_dense(&mut rng, 10, 10, 4);
+                let result = full(&d, &bound, 4, objective).unwrap();
+                let got = check_traced(&d, &bound, &result).unwrap();
+                let mut best: Option<Score> = None;
+                for rows in choices(10, 4) {
+                    for cols in choices(10, 4) {
+                        let score = table_error(&d, &bound, &Grid { rows: rows.clone(), cols }).unwrap();
+                        if best.map_or(true, |held| objective.better(score, held)) {
+                            best = Some(score);
+                        }
+                    }
+                }
+                let best = best.unwrap();
+                if objective.better(best, got) {
+                    behind += 1;
+                    widest = widest.max(got.worst - best.worst);
+                }
+            }
+            println!("10 x 10 into 4, {objective:?}: behind exhaustive search on {behind} of 8, worst gap {widest:.4}");
         }
     }
 

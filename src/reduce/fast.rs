@@ -70,7 +70,7 @@ fn chain(
             for k in i + 1..len - s + 1 {
                 let (Some(rest), true) = (cost[k], admit(bands[i][k])) else { continue };
                 let total = bands[i][k].combine(rest);
-                if level[i].map_or(true, |held| better(total, held)) {
+                if level[i].is_none_or(|held| better(total, held)) {
                     level[i] = Some(total);
                     pointer[i] = k;
                 }
@@ -96,9 +96,9 @@ fn band_table(d: &Dense, b: &Bound, axis: Axis) -> Result<Vec<Vec<Score>>, Strin
         Axis::Load => d.loads.len(),
     };
     let mut bands = vec![vec![Score::ZERO; len]; len];
-    for i in 0..len {
-        for k in i + 1..len {
-            bands[i][k] = band_score(d, b, axis, i, k)?;
+    for (i, line) in bands.iter_mut().enumerate() {
+        for (k, band) in line.iter_mut().enumerate().skip(i + 1) {
+            *band = band_score(d, b, axis, i, k)?;
         }
     }
     Ok(bands)
@@ -167,7 +167,7 @@ mod tests {
             for pair in kept.windows(2) {
                 score = score.combine(band_score(d, &BOUND, axis, pair[0], pair[1]).unwrap());
             }
-            if best.map_or(true, |held| objective.better(score, held)) {
+            if best.is_none_or(|held| objective.better(score, held)) {
                 best = Some(score);
             }
         }

@@ -78,7 +78,7 @@ fn programme(
             .get(i, j, k, l)
             .ok_or_else(|| format!("rectangle ({i}, {j}, {k}, {l}) missing from the scores"))
     };
-    let admit = |cost: Score| ceiling.map_or(true, |limit| cost.worst <= limit);
+    let admit = |cost: Score| ceiling.is_none_or(|limit| cost.worst <= limit);
     let mut steps = StepTable::new(size, n, m);
 
     // one step to the far corner
@@ -115,7 +115,7 @@ fn programme(
                             row = next_row;
                             col = next_col;
                         }
-                        if admit(cost) && best.map_or(true, |(held, _, _)| better(cost, held)) {
+                        if admit(cost) && best.is_none_or(|(held, _, _)| better(cost, held)) {
                             best = Some((cost, k, l));
                         }
                     }
@@ -210,6 +210,8 @@ fn same_sum(a: f64, b: f64) -> bool {
 /// Recomputes the traced table's error from scratch and compares it, and the traced
 /// step points, with what the programme stored for D_{K-1}(0, 0).
 pub fn check_traced(d: &Dense, b: &Bound, result: &FullResult) -> Result<Score, String> {
+    check_dense(d)?;
+    check_bound(b)?;
     let size = result.steps.size();
     let (n, m) = (d.slews.len(), d.loads.len());
     let traced = &result.grid;
@@ -302,7 +304,7 @@ mod tests {
         for rows in choices(d.slews.len(), size) {
             for cols in choices(d.loads.len(), size) {
                 let score = table_error(d, &BOUND, &Grid { rows: rows.clone(), cols }).unwrap();
-                if best.map_or(true, |held| objective.better(score, held)) {
+                if best.is_none_or(|held| objective.better(score, held)) {
                     best = Some(score);
                 }
             }
@@ -345,7 +347,7 @@ mod tests {
                 for rows in choices(10, 4) {
                     for cols in choices(10, 4) {
                         let score = table_error(&d, &bound, &Grid { rows: rows.clone(), cols }).unwrap();
-                        if best.map_or(true, |held| objective.better(score, held)) {
+                        if best.is_none_or(|held| objective.better(score, held)) {
                             best = Some(score);
                         }
                     }

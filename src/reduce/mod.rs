@@ -9,7 +9,7 @@ pub use full::{check_traced, full, full_from, traceback, FullResult, StepTable};
 pub use grid::{dense_axis, kit_grid};
 pub use grow::{grow, Attempt, Grown, Method};
 pub use score::{
-    interpolate, normalised_error, point_errors, rect_score, reduced_tables, table_error,
+    fresh_point_errors, interpolate, normalised_error, point_errors, rect_score, reduced_tables, table_error,
     RectScores,
 };
 
@@ -145,8 +145,9 @@ pub(crate) fn check_indices(name: &str, indices: &[usize], len: usize) -> Result
     if indices.len() < 2 {
         return Err(format!("{name} indices {indices:?} hold fewer than 2 values"));
     }
-    if indices[0] != 0 || indices[indices.len() - 1] + 1 != len {
-        return Err(format!("{name} indices {indices:?} do not span 0 to {}", len - 1));
+    let last = len.checked_sub(1).ok_or_else(|| format!("{name} axis is empty"))?;
+    if indices[0] != 0 || indices[indices.len() - 1] != last {
+        return Err(format!("{name} indices {indices:?} do not span 0 to {last}"));
     }
     if indices.windows(2).any(|pair| pair[1] <= pair[0]) {
         return Err(format!("{name} indices {indices:?} are not strictly increasing"));

@@ -277,6 +277,38 @@ pub fn point_errors(d: &Dense, b: &Bound, g: &Grid) -> Result<Vec<Vec<Vec<f64>>>
     Ok(errors)
 }
 
+/// Normalised error, one per surface, of a point measured off the dense grid.
+pub fn fresh_point_errors(
+    d: &Dense,
+    b: &Bound,
+    g: &Grid,
+    slew: f64,
+    load: f64,
+    measured: &[f64],
+) -> Result<Vec<f64>, String> {
+    check_dense(d)?;
+    check_bound(b)?;
+    check_grid(d, g)?;
+    if measured.len() != d.surfaces.len() {
+        return Err(format!(
+            "{} measured values for {} surfaces",
+            measured.len(),
+            d.surfaces.len()
+        ));
+    }
+    let slews: Vec<f64> = g.rows.iter().map(|&r| d.slews[r]).collect();
+    let loads: Vec<f64> = g.cols.iter().map(|&c| d.loads[c]).collect();
+    let mut errors = Vec::with_capacity(measured.len());
+    for (s, (table, &value)) in reduced_tables(d, g).iter().zip(measured).enumerate() {
+        let e = normalised_error(b, interpolate(&slews, &loads, table, slew, load), value);
+        if !e.is_finite() {
+            return Err(format!("surface {s} has a non-finite error at ({slew}, {load})"));
+        }
+        errors.push(e);
+    }
+    Ok(errors)
+}
+
 /// (worst, sum) of grid `g` over every dense point of every surface, from scratch.
 pub fn table_error(d: &Dense, b: &Bound, g: &Grid) -> Result<Score, String> {
     let errors = point_errors(d, b, g)?;
@@ -383,6 +415,20 @@ mod tests {
         assert!((total.sum - whole.sum).abs() <= 1e-9 * whole.sum);
         assert_eq!(scores.get(3, 0, 3, 2), None);
         assert_eq!(scores.get(0, 0, 9, 2), None);
+    }
+
+    #[test]
+    fn fresh_point_against_a_reduced_table() {
+        let mut d = flat(3, 3);
+        d.surfaces.push(vec![vec![-40.0; 3]; 3]);
+        let g = Grid { rows: vec![0, 2], cols: vec![0, 2] };
+        let errors = fresh_point_errors(&d, &BOUND, &g, 0.5, 1.5, &[12.0, -42.0]).unwrap();
+        // the second uses 5 percent of |-42|, which is above the floor
+        assert_eq!(errors[0], 1.0);
+        assert!((errors[1] - 2.0 / 2.1).abs() < 1e-12, "{errors:?}");
+        assert!(fresh_point_errors(&d, &BOUND, &g, 0.5, 1.5, &[12.0]).is_err());
+        assert!(fresh_point_errors(&d, &BOUND, &g, 0.5, 1.5, &[12.0, f64::NAN]).is_err());
+        assert!(fresh_point_errors(&d, &BOUND, &g, f64::INFINITY, 1.5, &[12.0, 1.0]).is_err());
     }
 
     #[test]

@@ -211,3 +211,25 @@ pub(crate) mod testing {
         Dense { slews, loads, surfaces: all }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn objectives_compare_in_both_orders() {
+        let low = Score { worst: 0.9, sum: 50.0 };
+        let high = Score { worst: 1.1, sum: 10.0 };
+        assert!(Objective::Max.better(low, high));
+        assert!(!Objective::Max.better(high, low));
+        assert!(Objective::Sum.better(high, low));
+        assert!(!Objective::Sum.better(low, high));
+
+        let tied = Score { worst: 0.9, sum: 40.0 };
+        assert!(Objective::Max.better(tied, low));
+        assert!(!Objective::Max.better(low, tied));
+        assert!(!Objective::Max.better(low, low));
+        assert_eq!(low.combine(high), Score { worst: 1.1, sum: 60.0 });
+        assert_eq!(high.combine(low), Score { worst: 1.1, sum: 60.0 });
+    }
+}

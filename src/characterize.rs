@@ -362,9 +362,12 @@ fn run_points(
 // SURFACES
 
 /// Worst side state of each surface at one grid point, in Liberty time units.
-fn point_values(results: &[&PointResult], time_unit: f64) -> Result<[f64; 4], String> {
+fn point_values(results: &[&PointResult], states: &[SideState], time_unit: f64) -> Result<[f64; 4], String> {
+    if results.len() != states.len() {
+        return Err(format!("{} results for {} side states", results.len(), states.len()));
+    }
     let mut columns: [Vec<f64>; 4] = Default::default();
-    for result in results {
+    for (result, state) in results.iter().zip(states) {
         let figures = match result {
             Ok(Figures::Arc(figures)) => figures,
             Ok(other) => return Err(format!("unexpected figures {other:?}")),
@@ -372,6 +375,17 @@ fn point_values(results: &[&PointResult], time_unit: f64) -> Result<[f64; 4], St
         };
         let mut seen = [false; 2];
         for figure in figures {
+            let expected = match (figure.input_edge, state.positive) {
+                (edge, true) => edge,
+                (Edge::Rise, false) => Edge::Fall,
+                (Edge::Fall, false) => Edge::Rise,
+            };
+            if figure.output_edge != expected {
+                return Err(format!(
+                    "input {:?} gave output {:?}, but the side state {:?} calls for {:?}",
+                    figure.input_edge, figure.output_edge, state.levels, expected
+                ));
+            }
             let (delay, slew) = match figure.output_edge {
                 Edge::Rise => (0, 2),
                 Edge::Fall => (1, 3),
@@ -661,7 +675,7 @@ fn arc_outcome(
         for row in 0..plan.slews.len() {
             for col in 0..plan.loads.len() {
                 let results = dense_results.get(&(row, col)).ok_or("dense point missing")?;
-                let values = point_values(results, header.time_unit).map_err(|error| {
+                let values = point_values(results, &plan.states, header.time_unit).map_err(|error| {
                     format!("dense point slew {} load {}: {error}", plan.slews[row], plan.loads[col])
                 })?;
                 for (surface, value) in values.iter().enumerate() {
@@ -673,7 +687,7 @@ fn arc_outcome(
         let mut fresh = Vec::new();
         for (index, &(slew, load)) in fresh_draws.iter().enumerate() {
             let results = fresh_results.get(&index).ok_or("fresh point missing")?;
-            let values = point_values(results, header.time_unit)
+            let values = point_values(results, &plan.states, header.time_unit)
                 .map_err(|error| format!("fresh point slew {slew} load {load}: {error}"))?;
             fresh.push(FreshPoint { slew, load, values: values.to_vec() });
         }
@@ -846,4 +860,67 @@ pub fn merge_library(build: &Path, corner: &str) -> Result<(), String> {
     }
     let merged = crate::liberty::ops::merge(&libraries)?;
     write_file_atomic(&output, &write_string(&merged)).map_err(|error| format!("{}: {error}", output.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::measure::EdgeFigures;
+
+    fn negative() -> SideState {
+        SideState { levels: vec![("B".to_string(), false)], positive: false }
+    }
+
+    fn result(fall_delay: f64, rise_delay: f64) -> PointResult {
+        Ok(Figures::Arc(vec![
+            EdgeFigures { input_edge: Edge::Rise, output_edge: Edge::Fall, delay: fall_delay, slew: 2.0 * fall_delay },
+            EdgeFigures { input_edge: Edge::Fall, output_edge: Edge::Rise, delay: rise_delay, slew: 2.0 * rise_delay },
+        ]))
+    }
+
+    #[test]
+    fn worst_side_state_in_both_orders() {
+        let states = [negative(), negative()];
+        let first = result(3e-11, 1e-11);
+        let second = result(2e-11, 4e-11);
+        for pair in [[&first, &second], [&second, &first]] {
+            let values = point_values(&pair, &states, 1e-9).unwrap();
+            assert!((values[0] - 0.04).abs() < 1e-12, "cell_rise {}", values[0]);
+            assert!((values[1] - 0.03).abs() < 1e-12, "cell_fall {}", values[1]);
+            assert!((values[2] - 0.08).abs() < 1e-12);
+            assert!((values[3] - 0.06).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn swapped_edge_or_missing_result_fails() {
+        let positive = SideState { levels: vec![], positive: true };
+        assert!(point_values(&[&result(1e-11, 1e-11)], &[positive], 1e-9).is_err());
+        let failed: PointResult = Err(PointError::Measure("no crossing".to_string()));
+        assert!(point_values(&[&failed], &[negative()], 1e-9).is_err());
+        assert!(point_values(&[&result(1e-11, 1e-11)], &[negative(), negative()], 1e-9).is_err());
+        let one_edge: PointResult = Ok(Figures::Arc(vec![EdgeFigures {
+            input_edge: Edge::Rise,
+            output_edge: Edge::Fall,
+            delay: 1e-11,
+            slew: 1e-11,
+        }]));
+        assert!(point_values(&[&one_edge], &[negative()], 1e-9).is_err());
+    }
+
+    #[test]
+    fn bound_read_from_limits() {
+        let folder = std::env::temp_dir().join(format!("hulltab-limits-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let good = folder.join("good.toml");
+        std::fs::write(&good, "[limits]\narc_error_pct = 5\narc_error_ps = 2\n").unwrap();
+        assert_eq!(read_bound(&good).unwrap(), (5.0, 2.0));
+        let missing = folder.join("missing.toml");
+        std::fs::write(&missing, "[limits]\narc_error_pct = 5\n").unwrap();
+        assert!(read_bound(&missing).is_err());
+        let garbled = folder.join("garbled.toml");
+        std::fs::write(&garbled, "[limits\narc_error_pct = 5\n").unwrap();
+        assert!(read_bound(&garbled).is_err());
+        assert!(read_bound(&folder.join("absent.toml")).is_err());
+    }
 }

@@ -135,7 +135,7 @@ pub fn choose(full: &GridReport, fast: &GridReport) -> Option<&'static str> {
 }
 
 fn first_tried(grown: &Grown) -> Result<&Grid, String> {
-    grown.tried.first().map(|(grid, _)| grid).ok_or_else(|| "growth tried no size".to_string())
+    grown.tried.first().map(|attempt| &attempt.grid).ok_or_else(|| "growth tried no size".to_string())
 }
 
 /// Reduces an arc's dense surfaces three ways and scores each at held-out points. Returns the
@@ -161,14 +161,14 @@ pub fn reduce_and_verify(
         grid_report("full_at_kit_size", dense, bound, first_tried(&full)?, fresh, None)?,
         grid_report("fast_at_kit_size", dense, bound, first_tried(&fast)?, fresh, None)?,
     ];
-    let full_report = grid_report("full", dense, bound, &full.chosen, fresh, Some(full.met))?;
-    let fast_report = grid_report("fast", dense, bound, &fast.chosen, fresh, Some(fast.met))?;
+    let full_report = grid_report("full", dense, bound, &full.chosen().grid, fresh, Some(full.met))?;
+    let fast_report = grid_report("fast", dense, bound, &fast.chosen().grid, fresh, Some(fast.met))?;
     let (label, worst, grid) = match choose(&full_report, &fast_report) {
-        Some("full") => ("full", full_report.worst, full.chosen.clone()),
-        Some(_) => ("fast", fast_report.worst, fast.chosen.clone()),
+        Some("full") => ("full", full_report.worst, full.chosen().grid.clone()),
+        Some(_) => ("fast", fast_report.worst, fast.chosen().grid.clone()),
         None => {
             let worst = full_report.worst.min(fast_report.worst);
-            ("none", worst, full.chosen.clone())
+            ("none", worst, full.chosen().grid.clone())
         }
     };
     reports.push(full_report);

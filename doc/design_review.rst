@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before the design work by reviewers who had no part in it and were given only the requirements and the plan. A second set of cases came from a later reading of the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part does not exist in the project yet, and the row of ``signoff/pending`` that stands for that part carries the rule.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - The full programme scored each cut-off strip as one rectangle out to the table edge, so its stored cost was not the error of the table it wrote, and its grids were worse than the fast mode on kit tables.
+     - high
+     - Strips are cut at the indices stored on the downstream path, and every dense point is counted in exactly one rectangle, so a path's cost is its table's error.
+     - ``reduce::full`` tests: stored cost equals the recomputed table error on random surfaces for both objectives; the gap to exhaustive search is printed. ``reduce::fast`` tests: the fast mode equals exhaustive search of its own objective.
+   * - DR2
+     - With the max objective a traceback off by one often kept the same worst rectangle, so the check passed, and it fell back to the fast grid.
+     - high
+     - Costs are (worst, sum) pairs. The traced table is recomputed and compared with the stored cost and the stored path. A mismatch stops ``hulltab characterize`` and is never absorbed.
+     - The planted fault ``traceback_off_by_one`` (a command fault in ``signoff/hulltab.toml``); the hand-built tie test in ``reduce::full``.
+   * - DR3
+     - OpenSTA adds a three-state output's own pin capacitance to the load it looks up, so simulating the index as the external load counts it twice on ebufn_2 Z.
+     - high
+     - External load is the index minus our own driver-off Z capacitance.
+     - Not built yet (ebufn_2).
+   * - DR4
+     - The cache key was the rendered template, so per-point ``alter`` values, reached model files, init settings and limits were outside it.
+     - high
+     - The key is the loaded circuit, the point's resolved ``alter`` and ``tran`` commands, the measurement, every reached model file, the init settings, the ngspice version, the count limits and the measurement version. Count-limit and worker-exit failures are not cached.
+     - ``spice::cache`` tests: a changed load, included model file or limit misses the cache; a count-limit failure is not stored.
+   * - DR5
+     - At a 20 ps print step nand2_1's fall slew at 10 ps and 0.5 fF was off by 0.97 of the bound before any interpolation.
+     - high
+     - Each point has its own stop time and a maximum step of one eighth of the faster of the input and expected output edges.
+     - ``tests/step_halving.rs``: the smallest grid corner of each built cell at half the step, every figure within 0.1 of the bound.
+   * - DR6
+     - The load-unit fault as a multiplication by 1000 makes every point stop on its count limit, so nothing fails by value.
+     - high
+     - The patch reads the load in pF as fF (a division), and its build re-characterises one cell (clkinv_8 until buf_1 is built).
+     - The planted fault ``load_unit_1000`` in ``signoff/hulltab.toml``.
+   * - DR7
+     - The CI budget left out ``signoff run``, the nested runs of each fault, crate rebuilds in fault copies and a cargo build from an empty HOME.
+     - high
+     - The build output lives under ``build/`` so fault copies carry compiled dependencies, patches that change no deck hit the cache, and CI is timed under ``taskset -c 0,1`` with an empty HOME.
+     - The CI time in the README, with the run that made it.
+   * - DR8
+     - The disable-arc check shared its deck with the method, and the resistive pull measured the fixture's R·C.
+     - medium
+     - Disable delay by the driver current falling to 10 percent, checked by an independent second deck.
+     - Not built yet (ebufn_2).
+   * - DR9
+     - Growth stopped at the first size with a worst error of 1.0, while ``signoff`` re-simulates between points, and growth used the fresh points.
+     - medium
+     - Growth targets 0.8 on the dense points not kept; the gate stays at 1.0 on both sets; fresh points are never used by growth.
+     - ``reduce::grow`` tests; the held-out gate (``hulltab pending``) in CI; ``signoff run``.
+   * - DR10
+     - The rectangle-score precompute was missing from the budget.
+     - low
+     - Budget row added; the precompute is off the CI path.
+     - The ignored benchmark test in ``reduce::score`` at 55 by 55.
+   * - DR11
+     - Slew was multiplied by the derate, a negative delay got the 2 ps floor, and the crossing search started at the input's midpoint.
+     - low
+     - Divide by the derate, use the magnitude, search from the start of the input ramp.
+     - ``measure`` tests with a derate of 0.5, a negative delay and a crossing before the input midpoint; ``reduce::score`` test of the magnitude.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R2-1
+     - Growth let the full and fast grids reach up to 12 by 12 while the kit grid stays at 7 by 7, so a histogram of grown grids against the kit grid credits the programme with what the extra entries did, and the full and fast grids may stop at different sizes.
+     - medium
+     - The full and fast grids are also scored at the kit's table size before growth, on the same dense and fresh points as the kit grid, and reported beside the grown grids with their sizes.
+     - The columns "full at kit size" and "fast at kit size" of the report of ``hulltab report``. The histograms are not built yet, and their row of ``signoff/pending`` carries the rule.
+   * - R2-2
+     - Disable delay timed from the driver current with Z held at its own rail measures leakage. An ngspice operating point of ebufn_2 at tt with A low and TE_B low gave 6.6 pA through a source holding Z at ground and 351 µA with Z held at VDD; with A high it gave 3.9 pA at VDD and 122 µA at ground. A held output also has no slew.
+     - high
+     - Not built yet. The rule that Z is held at the opposite rail, and that the content of a disable arc's transition tables must be defined, stands in the description of ``release1:tristate_disable``.
+     - The operating-point run above; not built yet.
+   * - R2-3
+     - While ebufn_2 items stand on the pending list as ``tool:`` rows, a wrong three-state deck would ship with CI green, because the only stand-in is one ``report_dcalc`` comparison at a port load.
+     - high
+     - Not built yet. When ebufn_2 is built, OpenSTA is compared with independent ngspice runs for every affected arc and edge, on and off the grid, and CI fails beyond 5 % or 2 ps. The rule stands in the description of ebufn_2's row.
+     - Not built yet.

@@ -1,0 +1,43 @@
+# hulltab
+
+hulltab reads and writes Liberty, and builds NLDM tables whose index grids are chosen by measurement. For every timing arc of a cell it simulates a dense grid of input slew by output load in ngspice (through libngspice's shared API), reduces the dense surface to a Liberty-sized table with the dynamic programmes of "A Fast And Accurate Technique To Optimize Characterization Tables For Logic Synthesis" (Croix and Wong, DAC 1997), measures the error of the reduced table at points that the reduction never kept, and writes the arcs that meet the bound into a Liberty library for OpenSTA and Yosys.
+
+## Set-up
+
+Two commands cover normal use:
+
+| command | what it does |
+|---|---|
+| `make lib` | builds the release library of the first cells at the tt corner with the release grid, in `build/lib/tt/hulltab_tt.lib` |
+| `make test` | runs every unit and integration test, characterises the cells afresh with the CI grid, checks the held-out gate and the pending list, and runs `signoff run signoff/hulltab.toml` |
+
+`.ci/run` installs what it needs and calls `make test`.
+
+The project needs these tools on the machine:
+
+- Rust (cargo), with `RUSTUP_HOME` pointing at the installed toolchain.
+- ngspice 45 with libngspice (`libngspice.so` and `sharedspice.h`).
+- The sky130A PDK under `$PDK_ROOT`, with `sky130_fd_sc_hd` and `libs.tech/combined`.
+- OpenSTA (`sta`) and Yosys with ABC.
+- `signoff`, the sign-off command installed on the machine. It judges the written library against fresh ngspice runs and the kit's own tables. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+
+## Commands
+
+| command | action |
+|---|---|
+| `hulltab netlist --cells LIST` | copies each cell's subcircuit from the kit SPICE into `build/netlists/CELL.spice` |
+| `hulltab characterize --cells LIST` | simulates, reduces, checks and writes `build/cells/CORNER/CELL.lib`, then merges every cell of the corner into `build/lib/CORNER/hulltab_CORNER.lib` |
+| `hulltab lib merge` | merges the per-cell libraries of a corner again |
+| `hulltab pending` | the held-out gate on the cell reports, and the check that every left-out arc or cell stands on `signoff/pending` |
+| `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
+
+## Profiles
+
+| profile | dense grid | fresh points an arc | largest table | used by |
+|---|---|---|---|---|
+| release | 50 by 50 before the kit's indices are merged | 64 | 12 by 12 | `make lib` |
+| CI | 10 by 10 before the kit's indices are merged | 8 | 12 by 12 | `make test` |
+
+## Packages
+
+The crates are `nom`, `sha2`, `rusqlite` (with its bundled SQLite), `toml`, `serde` and `serde_json`. Every package named in the requirements is served.

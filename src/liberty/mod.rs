@@ -1,1 +1,16 @@
+pub mod compare;
+pub mod header;
+pub mod parse;
+pub mod table;
+pub mod tree;
+pub mod write;
 
+pub use compare::{compare, Counts};
+pub use header::{header_statements, ramp_full_swing_factor, read_header, DriverWaveform, Header};
+pub use parse::{parse_file, parse_str, ParseError};
+pub use table::Table2;
+pub use tree::{Group, Statement, Value};
+pub use write::{write_file_atomic, write_string};
+
+#[cfg(test)]
+mod tests;

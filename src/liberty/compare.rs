@@ -1,0 +1,117 @@
+use super::tree::{Group, Statement, Value};
+use super::write::format_number;
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Counts {
+    pub groups: usize,
+    pub attributes: usize,
+    pub table_values: usize,
+}
+
+/// Compares two trees exactly (numbers by their bits) and counts what was compared.
+pub fn compare(a: &Group, b: &Group) -> Result<Counts, String> {
+    let mut counts = Counts::default();
+    compare_group(a, b, &a.label(), &mut counts)?;
+    Ok(counts)
+}
+
+fn show(v: &Value) -> String {
+    match v {
+        Value::Number(x) => format_number(*x),
+        Value::Quoted(s) => format!("\"{s}\""),
+        Value::Bare(s) => s.clone(),
+    }
+}
+
+fn same_value(a: &Value, b: &Value) -> bool {
+    match (a, b) {
+        (Value::Number(x), Value::Number(y)) => x.to_bits() == y.to_bits(),
+        _ => a == b,
+    }
+}
+
+fn same_list(path: &str, what: &str, a: &[Value], b: &[Value]) -> Result<(), String> {
+    if a.len() != b.len() || a.iter().zip(b).any(|(x, y)| !same_value(x, y)) {
+        let left: Vec<String> = a.iter().map(show).collect();
+        let right: Vec<String> = b.iter().map(show).collect();
+        return Err(format!("{path}: {what} ({}) against ({})", left.join(", "), right.join(", ")));
+    }
+    Ok(())
+}
+
+/// Child path segment; repeated groups with the same label get their position among them.
+fn child_label(parent: &Group, index: usize, child: &Group) -> String {
+    let label = child.label();
+    let same = |s: &Statement| matches!(s, Statement::Group(g) if g.kind == child.kind && g.args.first().map(show) == child.args.first().map(show));
+    let total = parent.statements.iter().filter(|s| same(s)).count();
+    if total == 1 {
+        return label;
+    }
+    let position = parent.statements[..index].iter().filter(|s| same(s)).count();
+    format!("{label}[{position}]")
+}
+
+fn compare_group(a: &Group, b: &Group, path: &str, counts: &mut Counts) -> Result<(), String> {
+    counts.groups += 1;
+    if a.kind != b.kind {
+        return Err(format!("{path}: group kind {} against {}", a.kind, b.kind));
+    }
+    same_list(path, "arguments", &a.args, &b.args)?;
+
+    for (k, (x, y)) in a.statements.iter().zip(&b.statements).enumerate() {
+        let here = match x {
+            Statement::Group(g) => format!("{path}/{}", child_label(a, k, g)),
+            other => format!("{path}/{}", other.name()),
+        };
+        match (x, y) {
+            (Statement::Group(g), Statement::Group(h)) => compare_group(g, h, &here, counts)?,
+            (Statement::Simple { name: n, value: v }, Statement::Simple { name: m, value: w }) if n == m => {
+                counts.attributes += 1;
+                if !same_value(v, w) {
+                    return Err(format!("{here}: {} against {}", show(v), show(w)));
+                }
+            }
+            (Statement::Complex { name: n, values: v }, Statement::Complex { name: m, values: w }) if n == m => {
+                counts.attributes += 1;
+                same_list(&here, "values", v, w)?;
+            }
+            (Statement::Define(v), Statement::Define(w)) => {
+                counts.attributes += 1;
+                same_list(&here, "define", v, w)?;
+            }
+            (Statement::Table { name: n, rows: r }, Statement::Table { name: m, rows: s }) if n == m => {
+                counts.attributes += 1;
+                if r.len() != s.len() {
+                    return Err(format!("{here}: {} rows against {}", r.len(), s.len()));
+                }
+                for (row, (p, q)) in r.iter().zip(s).enumerate() {
+                    if p.len() != q.len() {
+                        return Err(format!("{here}: row {row} has {} values against {}", p.len(), q.len()));
+                    }
+                    for (col, (u, v)) in p.iter().zip(q).enumerate() {
+                        if u.to_bits() != v.to_bits() {
+                            return Err(format!("{here}: row {row} value {col} is {} against {}", format_number(*u), format_number(*v)));
+                        }
+                    }
+                    counts.table_values += p.len();
+                }
+            }
+            _ => return Err(format!("{path}: statement {k} is {} against {}", kind_of(x), kind_of(y))),
+        }
+    }
+
+    if a.statements.len() != b.statements.len() {
+        return Err(format!("{path}: {} statements against {}", a.statements.len(), b.statements.len()));
+    }
+    Ok(())
+}
+
+fn kind_of(s: &Statement) -> String {
+    match s {
+        Statement::Simple { name, .. } => format!("simple attribute {name}"),
+        Statement::Complex { name, .. } => format!("complex attribute {name}"),
+        Statement::Table { name, .. } => format!("table {name}"),
+        Statement::Define(_) => "define".to_string(),
+        Statement::Group(g) => format!("group {}", g.label()),
+    }
+}

@@ -1,12 +1,16 @@
+pub mod cell;
 pub mod compare;
 pub mod header;
+pub mod ops;
 pub mod parse;
 pub mod table;
 pub mod tree;
 pub mod write;
 
+pub use cell::{cell_info, CellInfo, PinInfo, TimingInfo};
 pub use compare::{compare, Counts};
 pub use header::{header_statements, ramp_full_swing_factor, read_header, DriverWaveform, Header};
+pub use ops::{merge, subset};
 pub use parse::{parse_file, parse_str, ParseError};
 pub use table::Table2;
 pub use tree::{Group, Statement, Value};

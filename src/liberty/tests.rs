@@ -62,6 +62,28 @@ fn kit_tt_round_trip() {
     assert_eq!(counts.attributes, starts);
 }
 
+#[test]
+#[ignore = "reads the 12.8 MB kit library; run with --ignored"]
+fn kit_tt_header() {
+    let lib = parse_file(&kit_tt()).unwrap_or_else(|e| panic!("{e}"));
+    let h = read_header(&lib).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!((h.time_unit, h.capacitance_unit, h.voltage_unit), (1e-9, 1e-12, 1.0));
+    assert_eq!((h.current_unit, h.leakage_power_unit), (1e-3, 1e-9));
+    assert_eq!((h.operating_conditions.as_str(), h.voltage, h.temperature), ("tt_025C_1v80", 1.8, 25.0));
+    assert_eq!((h.nom_voltage, h.nom_temperature, h.nom_process), (1.8, 25.0, 1.0));
+    assert_eq!((h.thresholds.slew_lower_rise, h.thresholds.slew_upper_fall, h.thresholds.slew_derate), (0.2, 0.8, 1.0));
+
+    // the kit ramp reaches the rail at slew times the factor, for every slew; the kit rounds
+    // its slew index (0.0230506 against 0.02305058 in the power tables), hence 1e-5
+    let factor = ramp_full_swing_factor(&h);
+    let wave = h.driver_waveform.as_ref().unwrap();
+    assert_eq!(wave.voltages, [0.0, 0.5, 1.0]);
+    for (slew, times) in wave.slews.iter().zip(&wave.times) {
+        assert!((times[2] - slew * factor).abs() < 1e-5 * times[2], "{slew}: {} against {}", times[2], slew * factor);
+    }
+    assert_eq!(header_statements(&lib).len(), lib.statements.len() - 428);
+}
+
 // SMALL LIBRARY ROUND TRIP
 
 #[test]

@@ -360,7 +360,10 @@ fn body<'a>(mut i: &'a str, owner: &Group) -> Res<'a, Vec<Statement>> {
         if look.starts_with('{') {
             let (rest, group) = group_after_name(rest, name)?;
             statements.push(Statement::Group(group));
-            i = rest;
+
+            // Some writers put a semicolon after the closing brace; it is dropped.
+            let (after, _) = space(rest)?;
+            i = after.strip_prefix(';').unwrap_or(rest);
             continue;
         }
 

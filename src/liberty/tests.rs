@@ -203,6 +203,13 @@ fn garbled_input_fails_with_a_location() {
 }
 
 #[test]
+fn semicolon_after_group_is_dropped() {
+    let lib = parse_str("library (x) {\n  cell (a) {\n    area : 1.0;\n  };\n  b : 2;\n}\n", "x").unwrap();
+    assert_eq!(lib.statements.len(), 2);
+    assert_eq!(error_of("library (x) {\n  cell (a) { };;\n}\n"), "bad.lib:2:16: expected an attribute or group name");
+}
+
+#[test]
 fn missing_file_fails() {
     let e = parse_file(&case("nokit.lib")).unwrap_err();
     assert!(e.to_string().contains("nokit.lib:0:0: expected a readable UTF-8 file"), "{e}");

@@ -2,6 +2,16 @@ use serde::{Deserialize, Serialize};
 
 use crate::measure::{Figures, Measurement};
 
+pub mod cache;
+pub mod ffi;
+pub mod pool;
+pub mod session;
+pub mod worker;
+
+pub use cache::{Cache, KeyContext};
+pub use pool::{Limits, Pool, Task};
+pub use session::Session;
+
 // SHARED TYPES
 
 /// One simulation point: the commands that ngspice runs after the circuit is loaded.

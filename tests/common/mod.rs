@@ -1,0 +1,82 @@
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+use std::sync::Arc;
+
+use hulltab::measure::{Edge, Figures, InputEdge, Measurement, Thresholds};
+use hulltab::spice::{Circuit, Limits, Point, PointResult, Pool, Task};
+
+pub fn exe() -> &'static Path {
+    Path::new(env!("CARGO_BIN_EXE_hulltab"))
+}
+
+pub fn run_root(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("hulltab-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+pub fn limits(max_points: usize) -> Limits {
+    Limits { max_points, max_worker_exits: 4, tries: 2 }
+}
+
+pub fn pool(name: &str, jobs: usize, limits: Limits) -> Pool {
+    Pool::new(exe(), jobs, &run_root(name), limits, &[]).unwrap()
+}
+
+pub fn thresholds() -> Thresholds {
+    Thresholds {
+        input_rise: 0.5,
+        input_fall: 0.5,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        slew_lower_rise: 0.2,
+        slew_upper_rise: 0.8,
+        slew_lower_fall: 0.2,
+        slew_upper_fall: 0.8,
+        slew_derate: 1.0,
+    }
+}
+
+pub fn rc_circuit(name: &str) -> Arc<Circuit> {
+    let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/spice/rc.sp")).unwrap();
+    Arc::new(Circuit { name: name.into(), text })
+}
+
+/// A rising input at 1 ns through the RC; `stop` must cover several time constants.
+pub fn rc_point(alters: &[&str], stop: f64) -> Point {
+    Point {
+        alters: alters.iter().map(|alter| alter.to_string()).collect(),
+        step: 1e-12,
+        stop,
+        max_step: 10e-12,
+        measurement: Measurement::Arc {
+            input_node: "in".into(),
+            output_node: "out".into(),
+            edges: vec![InputEdge { edge: Edge::Rise, start: 1e-9, end: 1.01e-9 }],
+            vdd: 1.0,
+            thresholds: thresholds(),
+        },
+    }
+}
+
+pub fn task(circuit: &Arc<Circuit>, point: Point) -> Task {
+    Task { circuit: circuit.clone(), point }
+}
+
+pub fn delay(result: &PointResult) -> f64 {
+    match result {
+        Ok(Figures::Arc(edges)) => edges[0].delay,
+        other => panic!("expected arc figures, got {other:?}"),
+    }
+}
+
+pub fn assert_rc(result: &PointResult, resistance: f64, capacitance: f64) {
+    let expected = resistance * capacitance * std::f64::consts::LN_2;
+    let measured = delay(result);
+    assert!(
+        (measured - expected).abs() < 0.01 * expected,
+        "delay {measured:e} s against R*C*ln 2 = {expected:e} s"
+    );
+}

@@ -257,6 +257,7 @@ struct PointPlan {
     slew: f64,
     load: f64,
     scale: f64,
+    step_scale: f64,
 }
 
 fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan) -> Point {
@@ -276,7 +277,7 @@ fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan
     let start = 10e-12;
     let second = start + ramp + window;
     let stop = second + ramp + window;
-    let max_step = ramp.min(transition.max(1e-12)) / 8.0;
+    let max_step = ramp.min(transition.max(1e-12)) / 8.0 * point.step_scale;
 
     let mut alters = Vec::new();
     for pin in &bench.inputs {
@@ -311,7 +312,7 @@ fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan
 /// Pin capacitance by charge over a full swing, with the output loaded by the smallest
 /// kit load and the other inputs in the pin's first side state.
 fn capacitance_point(bench: &Bench, plan: &ArcPlan, slew: f64, scale: f64) -> Point {
-    let mut point = arc_point(bench, plan, &plan.states[0], &PointPlan { slew, load: plan.kit_loads[0], scale });
+    let mut point = arc_point(bench, plan, &plan.states[0], &PointPlan { slew, load: plan.kit_loads[0], scale, step_scale: 1.0 });
     if let Measurement::Arc { input_node, edges, vdd, .. } = point.measurement.clone() {
         point.measurement = Measurement::Charge { input_node, source: source_name(&plan.related_pin), edges, vdd };
     }
@@ -405,6 +406,71 @@ fn point_values(results: &[&PointResult], states: &[SideState], time_unit: f64) 
     Ok(values)
 }
 
+// PROBES
+
+/// Figures of one arc at one point, for each side state, in Liberty units: (state, output
+/// edge, delay, slew). `step_scale` shrinks the maximum time step.
+#[derive(Clone, Debug, Serialize)]
+pub struct ProbeFigure {
+    pub state: String,
+    pub output_edge: String,
+    pub delay: f64,
+    pub slew: f64,
+}
+
+pub fn probe(settings: &Settings, cell: &str, arc: &str, slew: f64, load: f64, step_scale: f64) -> Result<Vec<ProbeFigure>, String> {
+    let corner = corner(&settings.corner)?;
+    let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+    let header = read_header(&kit)?;
+    let info = cell_info(&kit, cell)?;
+    let bench = build_bench(settings, &corner, &header, &info)?;
+    let plans = plan_arcs(&info, settings.dense)?;
+    let plan = plans
+        .iter()
+        .find(|plan| plan.name == arc)
+        .ok_or_else(|| format!("{cell}: no arc {arc}; arcs are {}", plans.iter().map(|plan| plan.name.as_str()).collect::<Vec<_>>().join(", ")))?;
+    let init: Vec<String> = Vec::new();
+    let mut pool = Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), SPICE_LIMITS.clone(), &init)?;
+    let render = |index: usize, scale: f64| {
+        arc_point(&bench, plan, &plan.states[index], &PointPlan { slew, load, scale, step_scale })
+    };
+    let mut figures = Vec::new();
+    for (index, _) in plan.states.iter().enumerate() {
+        let mut scale = 1.0;
+        let mut answer = None;
+        for _ in 0..=SETTLE_RETRIES {
+            let result = pool.run(&[Task { circuit: bench.circuit.clone(), point: render(index, scale) }], None)?.remove(0);
+            if matches!(result, Err(PointError::Unsettled(_))) {
+                scale *= 2.0;
+                answer = Some(result);
+                continue;
+            }
+            answer = Some(result);
+            break;
+        }
+        let state = plan.states[index]
+            .levels
+            .iter()
+            .map(|(pin, level)| format!("{pin}={}", u8::from(*level)))
+            .collect::<Vec<_>>()
+            .join(" ");
+        match answer {
+            Some(Ok(Figures::Arc(edges))) => {
+                for edge in edges {
+                    figures.push(ProbeFigure {
+                        state: state.clone(),
+                        output_edge: format!("{:?}", edge.output_edge).to_lowercase(),
+                        delay: edge.delay / header.time_unit,
+                        slew: edge.slew / header.time_unit,
+                    });
+                }
+            }
+            other => return Err(format!("{cell}/{arc} state {state}: {other:?}")),
+        }
+    }
+    Ok(figures)
+}
+
 // REPORTS
 
 #[derive(Clone, Debug, Serialize)]
@@ -483,13 +549,16 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
     let bound = Bound { pct, floor: ps * 1e-12 / header.time_unit };
 
     let run_root = settings.build.join("run");
-    let mut pool = Pool::new(&settings.exe, settings.jobs, &run_root, SPICE_LIMITS.clone())?;
-    let cache = Cache::open(&settings.build.join("cache").join("ngspice.sqlite"))?;
+    let init: Vec<String> = Vec::new();
+    let mut pool = Pool::new(&settings.exe, settings.jobs, &run_root, SPICE_LIMITS.clone(), &init)?;
+    let cache_folder = settings.build.join("cache");
+    std::fs::create_dir_all(&cache_folder).map_err(|error| format!("{}: {error}", cache_folder.display()))?;
+    let cache = Cache::open(&cache_folder.join("ngspice.sqlite"))?;
     let context = KeyContext::new(
         &corner.models,
         &corner.section,
-        Vec::new(),
-        pool.version()?,
+        init.clone(),
+        pool.version().to_string(),
         SPICE_LIMITS.clone(),
         MEASUREMENT_VERSION,
     )?;
@@ -571,7 +640,7 @@ fn characterize_cell(
         if state == usize::MAX {
             capacitance_point(&bench, plan, slew, scale)
         } else {
-            arc_point(&bench, plan, &plan.states[state], &PointPlan { slew, load, scale })
+            arc_point(&bench, plan, &plan.states[state], &PointPlan { slew, load, scale, step_scale: 1.0 })
         }
     };
     let results = run_points(pool, cache, context, &bench.circuit, &render, renders.len())?;
@@ -702,7 +771,7 @@ fn arc_outcome(
             report.worst = Some(worst);
             if worst <= 1.0 {
                 report.written = Some(written);
-                let tables = crate::reduce::score::reduced_tables(&dense, &grid);
+                let tables = crate::reduce::reduced_tables(&dense, &grid);
                 let slews = grid.rows.iter().map(|&row| dense.slews[row]).collect();
                 let loads = grid.cols.iter().map(|&col| dense.loads[col]).collect();
                 Ok(ArcOutcome { report, tables: Some((slews, loads, tables)) })

@@ -12,6 +12,7 @@ usage:
   hulltab lib merge --corner tt [--build build]
   hulltab report [--corner tt] [--build build] [--run NAME] -o FILE
   hulltab pending --pending signoff/pending [--corner tt] [--build build]
+  hulltab probe --cells CELL --arc PIN-OUT --slew S --load L [--halve-step]
   hulltab worker --run-dir DIR
 
 Liberty comments are not kept when a library is written.";
@@ -111,6 +112,43 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             let reports = characterize(&settings)?;
             for report in &reports {
                 println!("{}", hulltab::report::cell_summary(report));
+            }
+            Ok(())
+        }
+        "probe" => {
+            let cell = cells(&mut args)?.remove(0);
+            let arc = args.value("--arc")?.ok_or("--arc is required")?;
+            let number = |text: Option<String>, flag: &str| -> Result<f64, String> {
+                let text = text.ok_or(format!("{flag} is required"))?;
+                text.parse().map_err(|_| format!("{flag}: not a number: {text}"))
+            };
+            let slew = number(args.value("--slew")?, "--slew")?;
+            let load = number(args.value("--load")?, "--load")?;
+            let halve = match args.words.iter().position(|word| word == "--halve-step") {
+                Some(index) => {
+                    args.words.remove(index);
+                    true
+                }
+                None => false,
+            };
+            args.finish()?;
+            let settings = Settings {
+                corner,
+                cells: vec![cell.clone()],
+                dense: 2,
+                fresh: 1,
+                largest: 2,
+                jobs: 1,
+                objective: Objective::Max,
+                seed: 1,
+                decks: PathBuf::from("decks"),
+                limits_file: PathBuf::from("signoff/hulltab.limits.toml"),
+                exe: std::env::current_exe().map_err(|error| error.to_string())?,
+                build,
+            };
+            let step_scale = if halve { 0.5 } else { 1.0 };
+            for figure in hulltab::characterize::probe(&settings, &cell, &arc, slew, load, step_scale)? {
+                println!("{:<24} {:<5} delay {:.6} slew {:.6}", figure.state, figure.output_edge, figure.delay, figure.slew);
             }
             Ok(())
         }

@@ -1,7 +1,7 @@
 use serde::Serialize;
 
-use crate::reduce::grow::{grow, Grown, Method};
-use crate::reduce::score::{interpolate, normalised_error, reduced_tables};
+use crate::reduce::{grow, Grown, Method};
+use crate::reduce::{interpolate, normalised_error, reduced_tables};
 use crate::reduce::{kit_grid, Bound, Dense, Grid, Objective};
 
 // HELD-OUT ERROR

@@ -133,3 +133,18 @@ fn killed_worker_is_restarted_and_the_point_runs() {
     assert_eq!(pool.worker_exits(), 1);
     assert_ne!(pool.worker_ids()[0], id);
 }
+
+#[test]
+fn ngspice_exit_is_reported_and_the_worker_replaced() {
+    let mut pool = pool("quit", 1, limits(100_000));
+    let circuit = rc_circuit("rc");
+    let tasks = vec![
+        task(&circuit, rc_point(&["quit"], 12e-9)),
+        task(&circuit, rc_point(&["alter r1 1k"], 12e-9)),
+    ];
+    let results = pool.run(&tasks, None).unwrap();
+    let message = rejected(&results[0]);
+    assert!(message.contains("ngspice requested exit"), "{message}");
+    assert_rc(&results[1], 1e3, 1e-12);
+    assert_eq!(pool.worker_exits(), 1);
+}

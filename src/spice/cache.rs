@@ -182,9 +182,7 @@ impl Cache {
             .map_err(|error| format!("cache read: {error}"))?;
         match stored {
             None => Ok(None),
-            Some(text) => serde_json::from_str(&text)
-                .map(Some)
-                .map_err(|error| format!("cache entry {key} is garbled: {error}")),
+            Some(text) => decode(&text).map(Some).map_err(|error| format!("cache entry {key} is garbled: {error}")),
         }
     }
 
@@ -193,7 +191,7 @@ impl Cache {
         if !storable(result) {
             return Ok(false);
         }
-        let text = serde_json::to_string(result).map_err(|error| error.to_string())?;
+        let text = encode(result)?;
         self.connection
             .execute("INSERT OR REPLACE INTO results (key, result) VALUES (?1, ?2)", params![key, text])
             .map_err(|error| format!("cache write: {error}"))?;
@@ -201,6 +199,221 @@ impl Cache {
     }
 }
 
+// serde_json without its float_roundtrip feature can read a number back one unit in the
+// last place off, so entries are TOML, whose reader parses floats exactly.
+#[derive(Serialize, Deserialize)]
+struct Entry {
+    result: PointResult,
+}
+
+fn encode(result: &PointResult) -> Result<String, String> {
+    toml::to_string(&Entry { result: result.clone() }).map_err(|error| format!("cache entry: {error}"))
+}
+
+fn decode(text: &str) -> Result<PointResult, String> {
+    toml::from_str::<Entry>(text).map(|entry| entry.result).map_err(|error| error.to_string())
+}
+
 pub fn storable(result: &PointResult) -> bool {
     !matches!(result, Err(PointError::CountLimit(_)) | Err(PointError::WorkerExit(_)))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::measure::{Edge, Figures, InputEdge, Measurement, Thresholds};
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("hulltab-cache-{name}-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&dir);
+        fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    fn limits() -> Limits {
+        Limits { max_points: 1000, max_worker_exits: 4, tries: 2 }
+    }
+
+    fn circuit() -> Circuit {
+        Circuit { name: "rc".into(), text: "rc\nr1 in out 1k\nc1 out 0 1p\n".into() }
+    }
+
+    fn point(load: &str) -> Point {
+        Point {
+            alters: vec![format!("alter c1 {load}")],
+            step: 1e-12,
+            stop: 1e-8,
+            max_step: 1e-11,
+            measurement: Measurement::Arc {
+                input_node: "in".into(),
+                output_node: "out".into(),
+                edges: vec![InputEdge { edge: Edge::Rise, start: 1e-9, end: 1.01e-9 }],
+                vdd: 1.8,
+                thresholds: Thresholds {
+                    input_rise: 0.5,
+                    input_fall: 0.5,
+                    output_rise: 0.5,
+                    output_fall: 0.5,
+                    slew_lower_rise: 0.2,
+                    slew_upper_rise: 0.8,
+                    slew_lower_fall: 0.2,
+                    slew_upper_fall: 0.8,
+                    slew_derate: 1.0,
+                },
+            },
+        }
+    }
+
+    /// A wrapper with one section that includes a model file through a nested `.lib`.
+    fn models(dir: &Path) -> PathBuf {
+        fs::create_dir_all(dir.join("inner")).unwrap();
+        fs::write(dir.join("wrapper.lib"), ".lib tt\n.lib inner/corner.lib typical\n.endl tt\n.lib ff\n.include absent.spice\n.endl ff\n").unwrap();
+        fs::write(dir.join("inner/corner.lib"), "* corner\n.lib typical\n.include \"models.spice\"\n.endl typical\n").unwrap();
+        fs::write(dir.join("inner/models.spice"), ".model nch nmos level=1 vto=0.4\n").unwrap();
+        dir.join("wrapper.lib")
+    }
+
+    fn context(lib: &Path) -> KeyContext {
+        KeyContext::new(lib, "tt", vec!["set ngbehavior=hsa".into()], "ngspice-45".into(), limits(), 1).unwrap()
+    }
+
+    fn figures() -> PointResult {
+        Ok(Figures::Arc(vec![crate::measure::EdgeFigures {
+            input_edge: Edge::Rise,
+            output_edge: Edge::Fall,
+            delay: 1.5e-11,
+            slew: 2.5e-11,
+        }]))
+    }
+
+    #[test]
+    fn model_files_follow_nested_libraries_and_includes() {
+        let dir = scratch("reach");
+        let lib = models(&dir);
+        let files = model_files(&lib, "tt").unwrap();
+        assert_eq!(files, vec![lib.clone(), dir.join("inner/corner.lib"), dir.join("inner/models.spice")]);
+
+        // the ff section names a file that does not exist
+        let error = model_files(&lib, "ff").unwrap_err();
+        assert!(error.contains("absent.spice"), "{error}");
+        let error = model_files(&lib, "nokit").unwrap_err();
+        assert!(error.contains("no section"), "{error}");
+        assert!(model_files(&dir.join("missing.lib"), "tt").is_err());
+    }
+
+    #[test]
+    fn key_changes_with_load_model_file_and_limits() {
+        let dir = scratch("key");
+        let lib = models(&dir);
+        let base = context(&lib);
+        let reference = key(&circuit(), &point("1p"), &base);
+        assert_eq!(reference.len(), 64);
+        assert_eq!(reference, key(&circuit(), &point("1p"), &context(&lib)));
+
+        assert_ne!(reference, key(&circuit(), &point("1.001p"), &base));
+        assert_ne!(reference, key(&circuit(), &point("1e-15"), &base));
+
+        fs::write(dir.join("inner/models.spice"), ".model nch nmos level=1 vto=0.41\n").unwrap();
+        assert_ne!(reference, key(&circuit(), &point("1p"), &context(&lib)));
+        fs::write(dir.join("inner/models.spice"), ".model nch nmos level=1 vto=0.4\n").unwrap();
+        assert_eq!(reference, key(&circuit(), &point("1p"), &context(&lib)));
+
+        for changed in [
+            Limits { max_points: 1001, ..limits() },
+            Limits { max_worker_exits: 5, ..limits() },
+            Limits { tries: 3, ..limits() },
+        ] {
+            let other = KeyContext { limits: changed, ..base.clone() };
+            assert_ne!(reference, key(&circuit(), &point("1p"), &other));
+        }
+        let other = KeyContext { measurement_version: 2, ..base.clone() };
+        assert_ne!(reference, key(&circuit(), &point("1p"), &other));
+        let other = KeyContext { init: vec![], ..base.clone() };
+        assert_ne!(reference, key(&circuit(), &point("1p"), &other));
+
+        let mut edited = circuit();
+        edited.text = edited.text.replace("1k", "1.1k");
+        assert_ne!(reference, key(&edited, &point("1p"), &base));
+        let mut longer = point("1p");
+        longer.stop = 2e-8;
+        assert_ne!(reference, key(&circuit(), &longer, &base));
+    }
+
+    #[test]
+    fn store_keeps_results_but_never_count_limits_or_exits() {
+        let dir = scratch("store");
+        let path = dir.join("ngspice.sqlite");
+        {
+            let cache = Cache::open(&path).unwrap();
+            assert_eq!(cache.get("a").unwrap(), None);
+            assert!(cache.put("a", &figures()).unwrap());
+            assert!(cache.put("b", &Err(PointError::Rejected("timestep too small".into()))).unwrap());
+            assert!(cache.put("c", &Err(PointError::Unsettled("late".into()))).unwrap());
+            assert!(cache.put("d", &Err(PointError::Measure("no crossing".into()))).unwrap());
+            assert!(!cache.put("e", &Err(PointError::CountLimit("1001 points".into()))).unwrap());
+            assert!(!cache.put("f", &Err(PointError::WorkerExit("signal 9".into()))).unwrap());
+        }
+        let cache = Cache::open(&path).unwrap();
+        assert_eq!(cache.get("a").unwrap(), Some(figures()));
+        assert!(matches!(cache.get("b").unwrap(), Some(Err(PointError::Rejected(_)))));
+        assert!(matches!(cache.get("c").unwrap(), Some(Err(PointError::Unsettled(_)))));
+        assert!(matches!(cache.get("d").unwrap(), Some(Err(PointError::Measure(_)))));
+        assert_eq!(cache.get("e").unwrap(), None);
+        assert_eq!(cache.get("f").unwrap(), None);
+    }
+
+    #[test]
+    fn entries_read_back_bit_for_bit() {
+        let awkward = [6.931090042082067e-10, 6.931090042082068e-10, -7.2e-12, 1e-300, 0.1 + 0.2];
+        let arc = Ok(Figures::Arc(
+            awkward
+                .iter()
+                .map(|&value| crate::measure::EdgeFigures {
+                    input_edge: Edge::Fall,
+                    output_edge: Edge::Rise,
+                    delay: value,
+                    slew: value * 3.0,
+                })
+                .collect(),
+        ));
+        let charge = Ok(Figures::Charge(awkward.iter().map(|&value| (Edge::Rise, value)).collect()));
+        for result in [arc, charge, Err(PointError::Measure("crossing back at 1.2e-9 s".into()))] {
+            let text = encode(&result).unwrap();
+            assert_eq!(decode(&text).unwrap(), result, "{text}");
+        }
+    }
+
+    #[test]
+    fn garbled_or_missing_cache_fails() {
+        let dir = scratch("garbled");
+        let garbled = dir.join("garbled.sqlite");
+        fs::write(&garbled, "this is not a database, only text that is long enough to fill a header block".repeat(20)).unwrap();
+        assert!(Cache::open(&garbled).is_err());
+        assert!(Cache::open(&dir.join("no-such-folder/ngspice.sqlite")).is_err());
+
+        let foreign = dir.join("foreign.sqlite");
+        Connection::open(&foreign).unwrap().execute_batch("CREATE TABLE other (x INTEGER);").unwrap();
+        assert!(Cache::open(&foreign).is_err());
+
+        // an entry whose text is not a result
+        let path = dir.join("entry.sqlite");
+        let cache = Cache::open(&path).unwrap();
+        cache.connection.execute("INSERT INTO results VALUES ('k', '[result')", []).unwrap();
+        assert!(cache.get("k").is_err());
+    }
+
+    #[test]
+    fn sky130_tt_reaches_its_model_files() {
+        let Ok(root) = std::env::var("PDK_ROOT") else {
+            panic!("PDK_ROOT is not set, so the kit's model files cannot be followed");
+        };
+        let lib = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+        let files = model_files(&lib, "tt").unwrap();
+        for file in &files {
+            eprintln!("{}", file.display());
+        }
+        assert!(files.iter().any(|file| file.ends_with("corners/tt.spice")));
+        assert!(files.iter().any(|file| file.ends_with("continuous/models_fet.spice")));
+        assert_eq!(model_digest(&lib, "tt").unwrap().len(), 64);
+    }
 }

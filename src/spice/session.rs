@@ -179,7 +179,8 @@ impl Session {
     }
 
     fn check_exit(&self) -> Result<(), String> {
-        match &shared().exit {
+        let exit = shared().exit.clone();
+        match exit {
             Some(message) => Err(format!("{message}\n{}", self.tail())),
             None => Ok(()),
         }

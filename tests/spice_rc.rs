@@ -148,3 +148,23 @@ fn ngspice_exit_is_reported_and_the_worker_replaced() {
     assert_rc(&results[1], 1e3, 1e-12);
     assert_eq!(pool.worker_exits(), 1);
 }
+
+#[test]
+fn one_circuit_spreads_only_with_enough_waiting_points() {
+    let circuit = rc_circuit("rc");
+    let tasks = |count: usize| -> Vec<_> {
+        (0..count).map(|index| task(&circuit, rc_point(&[&format!("alter r1 {}", 100 + index)], 3e-9))).collect()
+    };
+
+    let mut few = pool("spread-few", 2, limits(100_000));
+    let results = few.run(&tasks(8), None).unwrap();
+    assert_rc(&results[7], 107.0, 1e-12);
+    assert_eq!(few.loads(), 1);
+
+    let mut many = pool("spread-many", 2, limits(100_000));
+    let results = many.run(&tasks(80), None).unwrap();
+    for (index, result) in results.iter().enumerate() {
+        assert_rc(result, 100.0 + index as f64, 1e-12);
+    }
+    assert_eq!(many.loads(), 2);
+}

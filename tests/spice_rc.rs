@@ -133,3 +133,38 @@ fn killed_worker_is_restarted_and_the_point_runs() {
     assert_eq!(pool.worker_exits(), 1);
     assert_ne!(pool.worker_ids()[0], id);
 }
+
+#[test]
+fn ngspice_exit_is_reported_and_the_worker_replaced() {
+    let mut pool = pool("quit", 1, limits(100_000));
+    let circuit = rc_circuit("rc");
+    let tasks = vec![
+        task(&circuit, rc_point(&["quit"], 12e-9)),
+        task(&circuit, rc_point(&["alter r1 1k"], 12e-9)),
+    ];
+    let results = pool.run(&tasks, None).unwrap();
+    let message = rejected(&results[0]);
+    assert!(message.contains("ngspice requested exit"), "{message}");
+    assert_rc(&results[1], 1e3, 1e-12);
+    assert_eq!(pool.worker_exits(), 1);
+}
+
+#[test]
+fn one_circuit_spreads_only_with_enough_waiting_points() {
+    let circuit = rc_circuit("rc");
+    let tasks = |count: usize| -> Vec<_> {
+        (0..count).map(|index| task(&circuit, rc_point(&[&format!("alter r1 {}", 100 + index)], 3e-9))).collect()
+    };
+
+    let mut few = pool("spread-few", 2, limits(100_000));
+    let results = few.run(&tasks(8), None).unwrap();
+    assert_rc(&results[7], 107.0, 1e-12);
+    assert_eq!(few.loads(), 1);
+
+    let mut many = pool("spread-many", 2, limits(100_000));
+    let results = many.run(&tasks(80), None).unwrap();
+    for (index, result) in results.iter().enumerate() {
+        assert_rc(result, 100.0 + index as f64, 1e-12);
+    }
+    assert_eq!(many.loads(), 2);
+}

@@ -2,6 +2,10 @@
 .lib "{{models}}" {{section}}
 .temp {{temp}}
 
+* Gear integration with tight truncation and Newton tolerances. At ngspice's defaults a
+* 1.3 ns input ramp on a221oi_1 C1 gave a 22.3 ps fall delay against 16.3 ps converged.
+.options method=gear reltol=1e-4 trtol=0.15
+
 * CELL UNDER TEST
 {{netlist}}
 

@@ -913,6 +913,7 @@ pub fn merge_library(build: &Path, corner: &str) -> Result<(), String> {
             .filter_map(|entry| entry.ok().map(|entry| entry.path()))
             .filter(|path| path.extension().is_some_and(|extension| extension == "lib"))
             .collect(),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Vec::new(),
         Err(error) => return Err(format!("{}: {error}", folder.display())),
     };
     files.sort();

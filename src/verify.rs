@@ -27,6 +27,8 @@ pub struct GridReport {
     pub dense_sum: f64,
     pub fresh_points: usize,
     pub fresh_worst: f64,
+    pub dense_worst_at: [f64; 2],
+    pub fresh_worst_at: [f64; 2],
     pub worst: f64,
     pub growth_met: Option<bool>,
 }
@@ -36,17 +38,23 @@ pub struct HeldOut {
     pub count: usize,
     pub worst: f64,
     pub sum: f64,
+    pub worst_at: [f64; 2],
 }
 
 impl HeldOut {
-    fn add(&mut self, error: f64) -> Result<(), String> {
+    fn new() -> HeldOut {
+        HeldOut { count: 0, worst: 0.0, sum: 0.0, worst_at: [f64::NAN, f64::NAN] }
+    }
+
+    fn add(&mut self, error: f64, slew: f64, load: f64) -> Result<(), String> {
         if !error.is_finite() {
             return Err("held-out error is not finite".to_string());
         }
         self.count += 1;
         self.sum += error;
-        if error > self.worst {
+        if error > self.worst || self.count == 1 {
             self.worst = error;
+            self.worst_at = [slew, load];
         }
         Ok(())
     }
@@ -76,14 +84,15 @@ pub fn dense_held_out(dense: &Dense, bound: &Bound, grid: &Grid) -> Result<HeldO
     let tables = reduced_tables(dense, grid);
     let slews: Vec<f64> = grid.rows.iter().map(|&row| dense.slews[row]).collect();
     let loads: Vec<f64> = grid.cols.iter().map(|&col| dense.loads[col]).collect();
-    let mut held = HeldOut { count: 0, worst: 0.0, sum: 0.0 };
+    let mut held = HeldOut::new();
     for row in 0..dense.slews.len() {
         for col in 0..dense.loads.len() {
             if grid.rows.contains(&row) && grid.cols.contains(&col) {
                 continue;
             }
             let measured: Vec<f64> = dense.surfaces.iter().map(|surface| surface[row][col]).collect();
-            held.add(point_error(bound, &slews, &loads, &tables, dense.slews[row], dense.loads[col], &measured)?)?;
+            let error = point_error(bound, &slews, &loads, &tables, dense.slews[row], dense.loads[col], &measured)?;
+            held.add(error, dense.slews[row], dense.loads[col])?;
         }
     }
     Ok(held)
@@ -94,9 +103,10 @@ pub fn fresh_held_out(dense: &Dense, bound: &Bound, grid: &Grid, fresh: &[FreshP
     let tables = reduced_tables(dense, grid);
     let slews: Vec<f64> = grid.rows.iter().map(|&row| dense.slews[row]).collect();
     let loads: Vec<f64> = grid.cols.iter().map(|&col| dense.loads[col]).collect();
-    let mut held = HeldOut { count: 0, worst: 0.0, sum: 0.0 };
+    let mut held = HeldOut::new();
     for point in fresh {
-        held.add(point_error(bound, &slews, &loads, &tables, point.slew, point.load, &point.values)?)?;
+        let error = point_error(bound, &slews, &loads, &tables, point.slew, point.load, &point.values)?;
+        held.add(error, point.slew, point.load)?;
     }
     Ok(held)
 }
@@ -117,6 +127,8 @@ fn grid_report(label: &str, dense: &Dense, bound: &Bound, grid: &Grid, fresh: &[
         dense_sum: dense_errors.sum,
         fresh_points: fresh_errors.count,
         fresh_worst: fresh_errors.worst,
+        dense_worst_at: dense_errors.worst_at,
+        fresh_worst_at: fresh_errors.worst_at,
         worst: dense_errors.worst.max(fresh_errors.worst),
         growth_met,
     })
@@ -191,6 +203,8 @@ mod tests {
             dense_sum: worst,
             fresh_points: 1,
             fresh_worst: worst,
+            dense_worst_at: [0.0, 0.0],
+            fresh_worst_at: [0.0, 0.0],
             worst,
             growth_met: None,
         }

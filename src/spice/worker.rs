@@ -12,9 +12,6 @@ use super::{Circuit, Point, PointError, PointResult};
 /// Exit code of a worker whose ngspice asked to exit.
 pub const EXIT_NGSPICE: i32 = 3;
 
-/// Test hook: the worker exits without an answer on its Nth run request.
-pub const EXIT_ON_RUN_VARIABLE: &str = "HULLTAB_WORKER_EXIT_ON_RUN";
-
 // PROTOCOL
 
 #[derive(Debug, Serialize, Deserialize)]
@@ -92,8 +89,6 @@ pub fn worker_main(args: &[String]) -> i32 {
         File::from_raw_fd(private)
     };
 
-    let exit_on_run: Option<usize> = std::env::var(EXIT_ON_RUN_VARIABLE).ok().and_then(|value| value.parse().ok());
-
     let mut session = match Session::new(&options.init) {
         Ok(session) => session,
         Err(message) => {
@@ -108,7 +103,6 @@ pub fn worker_main(args: &[String]) -> i32 {
 
     // SERVE
     let mut load_error: Option<String> = None;
-    let mut runs = 0usize;
     for line in BufReader::new(std::io::stdin().lock()).lines() {
         let Ok(line) = line else { return 2 };
         if line.trim().is_empty() {
@@ -128,10 +122,6 @@ pub fn worker_main(args: &[String]) -> i32 {
                 }
             }
             Request::Run { id, point, max_points } => {
-                runs += 1;
-                if exit_on_run == Some(runs) {
-                    return 101;
-                }
                 let result = match &load_error {
                     Some(message) => Err(PointError::Rejected(format!("circuit rejected: {message}"))),
                     None => session.run(&point, max_points),

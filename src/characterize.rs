@@ -47,6 +47,27 @@ pub struct Settings {
     pub exe: PathBuf,
 }
 
+impl Settings {
+    /// Settings for probes and tests at the tt corner: the project's decks and limits, and
+    /// this binary as the worker.
+    pub fn probe(build: PathBuf, exe: PathBuf, jobs: usize) -> Settings {
+        Settings {
+            corner: "tt".to_string(),
+            cells: Vec::new(),
+            dense: 2,
+            fresh: 1,
+            largest: 2,
+            jobs,
+            objective: Objective::Max,
+            seed: 1,
+            build,
+            decks: PathBuf::from("decks"),
+            limits_file: PathBuf::from("signoff/hulltab.limits.toml"),
+            exe,
+        }
+    }
+}
+
 /// The acceptance bound of the specification, from the locked limits file.
 pub fn read_bound(path: &Path) -> Result<(f64, f64), String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -418,57 +439,162 @@ pub struct ProbeFigure {
     pub slew: f64,
 }
 
-pub fn probe(settings: &Settings, cell: &str, arc: &str, slew: f64, load: f64, step_scale: f64) -> Result<Vec<ProbeFigure>, String> {
+/// One probe request: an arc at one point, with a factor on the maximum time step.
+#[derive(Clone, Debug)]
+pub struct ProbeRequest {
+    pub arc: String,
+    pub slew: f64,
+    pub load: f64,
+    pub step_scale: f64,
+}
+
+pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Result<Vec<Vec<ProbeFigure>>, String> {
     let corner = corner(&settings.corner)?;
     let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
     let header = read_header(&kit)?;
     let info = cell_info(&kit, cell)?;
     let bench = build_bench(settings, &corner, &header, &info)?;
     let plans = plan_arcs(&info, settings.dense)?;
-    let plan = plans
-        .iter()
-        .find(|plan| plan.name == arc)
-        .ok_or_else(|| format!("{cell}: no arc {arc}; arcs are {}", plans.iter().map(|plan| plan.name.as_str()).collect::<Vec<_>>().join(", ")))?;
     let init: Vec<String> = Vec::new();
     let mut pool = Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), SPICE_LIMITS.clone(), &init)?;
-    let render = |index: usize, scale: f64| {
-        arc_point(&bench, plan, &plan.states[index], &PointPlan { slew, load, scale, step_scale })
-    };
-    let mut figures = Vec::new();
-    for (index, _) in plan.states.iter().enumerate() {
-        let mut scale = 1.0;
-        let mut answer = None;
-        for _ in 0..=SETTLE_RETRIES {
-            let result = pool.run(&[Task { circuit: bench.circuit.clone(), point: render(index, scale) }], None)?.remove(0);
-            if matches!(result, Err(PointError::Unsettled(_))) {
-                scale *= 2.0;
-                answer = Some(result);
-                continue;
-            }
-            answer = Some(result);
-            break;
+
+    let mut renders = Vec::new();
+    for (request_index, request) in requests.iter().enumerate() {
+        let arc = plans.iter().position(|plan| plan.name == request.arc).ok_or_else(|| {
+            let names: Vec<&str> = plans.iter().map(|plan| plan.name.as_str()).collect();
+            format!("{cell}: no arc {}; arcs are {}", request.arc, names.join(", "))
+        })?;
+        for state in 0..plans[arc].states.len() {
+            renders.push((request_index, arc, state));
         }
-        let state = plan.states[index]
+    }
+    let render = |index: usize, scale: f64| {
+        let (request_index, arc, state) = renders[index];
+        let request = &requests[request_index];
+        let point = PointPlan { slew: request.slew, load: request.load, scale, step_scale: request.step_scale };
+        arc_point(&bench, &plans[arc], &plans[arc].states[state], &point)
+    };
+    let cache = Cache::open(&settings.build.join("cache").join("ngspice.sqlite")).ok();
+    let context = KeyContext::new(&corner.models, &corner.section, init.clone(), pool.version().to_string(), SPICE_LIMITS.clone(), MEASUREMENT_VERSION)?;
+    let results = match &cache {
+        Some(cache) => run_points(&mut pool, cache, &context, &bench.circuit, &render, renders.len())?,
+        None => run_points_uncached(&mut pool, &bench.circuit, &render, renders.len())?,
+    };
+
+    let mut figures = vec![Vec::new(); requests.len()];
+    for (&(request_index, arc, state), result) in renders.iter().zip(results) {
+        let levels = plans[arc].states[state]
             .levels
             .iter()
             .map(|(pin, level)| format!("{pin}={}", u8::from(*level)))
             .collect::<Vec<_>>()
             .join(" ");
-        match answer {
-            Some(Ok(Figures::Arc(edges))) => {
+        match result {
+            Ok(Figures::Arc(edges)) => {
                 for edge in edges {
-                    figures.push(ProbeFigure {
-                        state: state.clone(),
+                    figures[request_index].push(ProbeFigure {
+                        state: levels.clone(),
                         output_edge: format!("{:?}", edge.output_edge).to_lowercase(),
                         delay: edge.delay / header.time_unit,
                         slew: edge.slew / header.time_unit,
                     });
                 }
             }
-            other => return Err(format!("{cell}/{arc} state {state}: {other:?}")),
+            other => return Err(format!("{cell}/{} state {levels}: {other:?}", plans[arc].name)),
         }
     }
     Ok(figures)
+}
+
+fn run_points_uncached(pool: &mut Pool, circuit: &Arc<Circuit>, render: &dyn Fn(usize, f64) -> Point, count: usize) -> Result<Vec<PointResult>, String> {
+    let mut results = Vec::new();
+    for index in 0..count {
+        let mut scale = 1.0;
+        let mut answer = pool.run(&[Task { circuit: circuit.clone(), point: render(index, scale) }], None)?.remove(0);
+        for _ in 0..SETTLE_RETRIES {
+            if !matches!(answer, Err(PointError::Unsettled(_))) {
+                break;
+            }
+            scale *= 2.0;
+            answer = pool.run(&[Task { circuit: circuit.clone(), point: render(index, scale) }], None)?.remove(0);
+        }
+        results.push(answer);
+    }
+    Ok(results)
+}
+
+// PIN CAPACITANCE BY A SECOND METHOD
+
+/// Rise and fall capacitance of an input pin by charge, as the characteriser measures it,
+/// at a given input slew, in Liberty units.
+pub fn capacitance_by_charge(settings: &Settings, cell: &str, pin: &str, slew: f64) -> Result<(f64, f64), String> {
+    let corner = corner(&settings.corner)?;
+    let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+    let header = read_header(&kit)?;
+    let info = cell_info(&kit, cell)?;
+    let bench = build_bench(settings, &corner, &header, &info)?;
+    let plans = plan_arcs(&info, settings.dense)?;
+    let plan = plans.iter().find(|plan| plan.related_pin == pin).ok_or_else(|| format!("{cell}: no arc from {pin}"))?;
+    let mut pool = Pool::new(&settings.exe, 1, &settings.build.join("run"), SPICE_LIMITS.clone(), &[])?;
+    let render = |_: usize, scale: f64| capacitance_point(&bench, plan, slew, scale);
+    let result = run_points_uncached(&mut pool, &bench.circuit, &render, 1)?.remove(0);
+    match result {
+        Ok(Figures::Charge(values)) => {
+            let find = |edge: Edge| values.iter().find(|(found, _)| *found == edge).map(|(_, value)| value / header.capacitance_unit);
+            match (find(Edge::Rise), find(Edge::Fall)) {
+                (Some(rise), Some(fall)) => Ok((rise, fall)),
+                _ => Err(format!("{cell}/{pin}: charge run lacks an edge")),
+            }
+        }
+        other => Err(format!("{cell}/{pin}: charge run failed: {other:?}")),
+    }
+}
+
+/// Quasi-static pin capacitance from small-signal AC runs: C(v) = -Im(I)/(2 pi f) at DC
+/// input levels across the swing, averaged over the swing by the trapezoid rule. The rest of
+/// the bench is the characteriser's own, so this needs its own process (one ngspice session).
+pub fn capacitance_by_ac(settings: &Settings, cell: &str, pin: &str, levels: usize) -> Result<f64, String> {
+    if levels < 2 {
+        return Err("the AC method needs at least two DC levels".to_string());
+    }
+    let corner = corner(&settings.corner)?;
+    let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+    let header = read_header(&kit)?;
+    let info = cell_info(&kit, cell)?;
+    let bench = build_bench(settings, &corner, &header, &info)?;
+    let plans = plan_arcs(&info, settings.dense)?;
+    let plan = plans.iter().find(|plan| plan.related_pin == pin).ok_or_else(|| format!("{cell}: no arc from {pin}"))?;
+    let mut session = crate::spice::Session::new(&[])?;
+    session.load(&bench.circuit)?;
+
+    let source = source_name(pin);
+    let setup = arc_point(&bench, plan, &plan.states[0], &PointPlan { slew: plan.kit_slews[0], load: plan.kit_loads[0], scale: 1.0, step_scale: 1.0 });
+    for alter in setup.alters.iter().filter(|alter| !alter.contains(&format!("@{source}["))) {
+        session.command(alter)?;
+    }
+    session.command(&format!("alter @{source}[acmag] = 1"))?;
+    let frequency = 1e6;
+    let mut capacitances = Vec::new();
+    for step in 0..levels {
+        let level = bench.vdd * step as f64 / (levels - 1) as f64;
+        session.command(&format!("alter @{source}[pulse] = {}", pulse(level, level, 0.0, 1e-12, 1.0, 2.0)))?;
+        session.command(&format!("ac lin 1 {frequency:e} {frequency:e}"))?;
+        let lines = session.command(&format!("print imag({source}#branch)"))?;
+        let value = lines
+            .iter()
+            .filter_map(|line| line.split_once('=').map(|(_, value)| value.trim().to_string()))
+            .find_map(|value| value.split_whitespace().next().and_then(|word| word.parse::<f64>().ok()))
+            .ok_or_else(|| format!("{cell}/{pin}: no AC current printed at {level} V: {lines:?}"))?;
+        session.command("destroy all")?;
+        let capacitance = -value / (2.0 * std::f64::consts::PI * frequency);
+        if !(capacitance > 0.0) {
+            return Err(format!("{cell}/{pin}: AC capacitance {capacitance:e} F at {level} V is not positive"));
+        }
+        capacitances.push(capacitance);
+    }
+    let step = bench.vdd / (levels - 1) as f64;
+    let charge: f64 = capacitances.windows(2).map(|pair| 0.5 * (pair[0] + pair[1]) * step).sum();
+    Ok(charge / bench.vdd / header.capacitance_unit)
 }
 
 // REPORTS

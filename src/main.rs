@@ -147,7 +147,8 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
                 build,
             };
             let step_scale = if halve { 0.5 } else { 1.0 };
-            for figure in hulltab::characterize::probe(&settings, &cell, &arc, slew, load, step_scale)? {
+            let request = hulltab::characterize::ProbeRequest { arc, slew, load, step_scale };
+            for figure in hulltab::characterize::probe(&settings, &cell, &[request])?.remove(0) {
                 println!("{:<24} {:<5} delay {:.6} slew {:.6}", figure.state, figure.output_edge, figure.delay, figure.slew);
             }
             Ok(())

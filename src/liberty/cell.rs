@@ -209,7 +209,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "reads the 12.8 MB kit library; run with --ignored"]
     fn kit_first_release_cells() {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK folder");
         let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");

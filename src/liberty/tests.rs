@@ -21,7 +21,6 @@ fn round_trip(lib: &Group) -> Counts {
 // KIT ROUND TRIP
 
 #[test]
-#[ignore = "reads the 12.8 MB kit library; run with --ignored"]
 fn kit_tt_round_trip() {
     let path = kit_tt();
     let start = Instant::now();
@@ -63,7 +62,6 @@ fn kit_tt_round_trip() {
 }
 
 #[test]
-#[ignore = "reads the 12.8 MB kit library; run with --ignored"]
 fn kit_tt_header() {
     let lib = parse_file(&kit_tt()).unwrap_or_else(|e| panic!("{e}"));
     let h = read_header(&lib).unwrap_or_else(|e| panic!("{e}"));

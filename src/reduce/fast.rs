@@ -234,7 +234,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore]
     fn benchmark_fast_55() {
         let mut rng = XorShift(0x5eed_0055);
         let d = random_dense(&mut rng, 55, 55, 4);

@@ -1,0 +1,49 @@
+use std::path::{Path, PathBuf};
+
+use hulltab::characterize::{probe, read_bound, write_netlists, ProbeRequest, Settings};
+
+const CELLS: [(&str, &[&str]); 2] = [
+    ("sky130_fd_sc_hd__clkinv_8", &["A-Y"]),
+    ("sky130_fd_sc_hd__a221oi_1", &["A1-Y", "A2-Y", "B1-Y", "B2-Y", "C1-Y"]),
+];
+
+// The smallest corner of every arc's grid is the kit's first slew and load index.
+const SMALLEST_SLEW: f64 = 0.01;
+const SMALLEST_LOAD: f64 = 0.0005;
+
+fn build_folder() -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("hulltab-step-halving-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+#[test]
+fn half_step_moves_no_figure_by_a_tenth_of_the_bound() {
+    let build = build_folder();
+    let exe = Path::new(env!("CARGO_BIN_EXE_hulltab")).to_path_buf();
+    let (pct, ps) = read_bound(Path::new("signoff/hulltab.limits.toml")).unwrap();
+    let floor = ps * 1e-3;
+    for (cell, arcs) in CELLS {
+        write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
+        let settings = Settings::probe(build.clone(), exe.clone(), 2);
+        let mut requests = Vec::new();
+        for arc in arcs {
+            for step_scale in [1.0, 0.5] {
+                requests.push(ProbeRequest { arc: arc.to_string(), slew: SMALLEST_SLEW, load: SMALLEST_LOAD, step_scale });
+            }
+        }
+        let figures = probe(&settings, cell, &requests).unwrap();
+        for (pair, arc) in figures.chunks(2).zip(arcs.iter()) {
+            assert_eq!(pair[0].len(), pair[1].len());
+            assert!(!pair[0].is_empty(), "{cell}/{arc}: no figures");
+            for (full, half) in pair[0].iter().zip(&pair[1]) {
+                for (name, a, b) in [("delay", full.delay, half.delay), ("slew", full.slew, half.slew)] {
+                    let moved = (a - b).abs() / (pct / 100.0 * b.abs()).max(floor);
+                    println!("{cell}/{arc} {} {} {name}: {a:.6} ns, half step {b:.6} ns, {moved:.3} of the bound", full.state, full.output_edge);
+                    assert!(moved < 0.1, "{cell}/{arc} {} {} {name} moved {moved:.3} of the bound", full.state, full.output_edge);
+                }
+            }
+        }
+    }
+}

@@ -1,7 +1,7 @@
 CORNER ?= tt
 CELLS ?= sky130_fd_sc_hd__clkinv_8,sky130_fd_sc_hd__a221oi_1
 RELEASE_GRID ?= --dense 50 --fresh 64
-CI_GRID ?= --dense 10 --fresh 8
+CI_GRID ?= --dense 20 --fresh 8
 JOBS ?= $(shell nproc)
 HULLTAB = build/target/release/hulltab
 CHARACTERIZE = $(HULLTAB) characterize --corner $(CORNER) --jobs $(JOBS)

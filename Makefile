@@ -43,7 +43,7 @@ test: unit-tests ci-lib gate report signoff
 # PLANTED FAULTS
 # Re-characterises one cell from the cache; a traceback fault stops it with a value mismatch.
 check-traceback: netlists
-	$(CHARACTERIZE) --cells sky130_fd_sc_hd__clkinv_8 $(CI_GRID) --jobs 1
+	$(HULLTAB) characterize --corner $(CORNER) --jobs 1 --cells sky130_fd_sc_hd__clkinv_8 $(CI_GRID)
 
 # Re-characterises one cell and merges it with the cells already built.
 fault-cell: binary

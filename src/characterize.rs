@@ -238,22 +238,9 @@ fn build_bench(settings: &Settings, corner: &Corner, header: &Header, info: &Cel
     fields.insert("temp", format!("{}", header.temperature));
     fields.insert("netlist", netlist.trim_end().to_string());
     fields.insert("vdd", format!("{vdd}"));
-    fields.insert(
-        "inputs",
-        inputs
-            .iter()
-            .map(|pin| format!("{} {} 0 pulse(0 0 0 1p 1p 1n 2n)", source_name(pin), pin.to_ascii_lowercase()))
-            .collect::<Vec<_>>()
-            .join("\n"),
-    );
-    fields.insert(
-        "loads",
-        outputs
-            .iter()
-            .map(|pin| format!("{} {} 0 1f", load_name(pin), pin.to_ascii_lowercase()))
-            .collect::<Vec<_>>()
-            .join("\n"),
-    );
+    let lines = |pins: &[String], line: &dyn Fn(&str) -> String| pins.iter().map(|pin| line(pin)).collect::<Vec<_>>().join("\n");
+    fields.insert("inputs", lines(&inputs, &|pin| format!("{} {} 0 pulse(0 0 0 1p 1p 1n 2n)", source_name(pin), pin.to_ascii_lowercase())));
+    fields.insert("loads", lines(&outputs, &|pin| format!("{} {} 0 1f", load_name(pin), pin.to_ascii_lowercase())));
     fields.insert("ports", ports.iter().map(|port| port.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
     let text = deck::fill_file(&settings.decks.join("arc.sp"), &fields)?;
     Ok(Bench {
@@ -439,6 +426,17 @@ pub struct ProbeFigure {
     pub slew: f64,
 }
 
+/// The kit corner, header, bench and arc plans of one cell.
+fn load_cell(settings: &Settings, cell: &str) -> Result<(Corner, Header, Bench, Vec<ArcPlan>), String> {
+    let corner = corner(&settings.corner)?;
+    let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+    let header = read_header(&kit)?;
+    let info = cell_info(&kit, cell)?;
+    let bench = build_bench(settings, &corner, &header, &info)?;
+    let plans = plan_arcs(&info, settings.dense)?;
+    Ok((corner, header, bench, plans))
+}
+
 /// One probe request: an arc at one point, with a factor on the maximum time step.
 #[derive(Clone, Debug)]
 pub struct ProbeRequest {
@@ -449,12 +447,7 @@ pub struct ProbeRequest {
 }
 
 pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Result<Vec<Vec<ProbeFigure>>, String> {
-    let corner = corner(&settings.corner)?;
-    let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
-    let header = read_header(&kit)?;
-    let info = cell_info(&kit, cell)?;
-    let bench = build_bench(settings, &corner, &header, &info)?;
-    let plans = plan_arcs(&info, settings.dense)?;
+    let (corner, header, bench, plans) = load_cell(settings, cell)?;
     let init: Vec<String> = Vec::new();
     let mut pool = Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), SPICE_LIMITS.clone(), &init)?;
 
@@ -528,12 +521,7 @@ fn run_points_uncached(pool: &mut Pool, circuit: &Arc<Circuit>, render: &dyn Fn(
 /// Rise and fall capacitance of an input pin by charge, as the characteriser measures it,
 /// at a given input slew, in Liberty units.
 pub fn capacitance_by_charge(settings: &Settings, cell: &str, pin: &str, slew: f64) -> Result<(f64, f64), String> {
-    let corner = corner(&settings.corner)?;
-    let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
-    let header = read_header(&kit)?;
-    let info = cell_info(&kit, cell)?;
-    let bench = build_bench(settings, &corner, &header, &info)?;
-    let plans = plan_arcs(&info, settings.dense)?;
+    let (_, header, bench, plans) = load_cell(settings, cell)?;
     let plan = plans.iter().find(|plan| plan.related_pin == pin).ok_or_else(|| format!("{cell}: no arc from {pin}"))?;
     let mut pool = Pool::new(&settings.exe, 1, &settings.build.join("run"), SPICE_LIMITS.clone(), &[])?;
     let render = |_: usize, scale: f64| capacitance_point(&bench, plan, slew, scale);
@@ -557,12 +545,7 @@ pub fn capacitance_by_ac(settings: &Settings, cell: &str, pin: &str, levels: usi
     if levels < 2 {
         return Err("the AC method needs at least two DC levels".to_string());
     }
-    let corner = corner(&settings.corner)?;
-    let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
-    let header = read_header(&kit)?;
-    let info = cell_info(&kit, cell)?;
-    let bench = build_bench(settings, &corner, &header, &info)?;
-    let plans = plan_arcs(&info, settings.dense)?;
+    let (_, header, bench, plans) = load_cell(settings, cell)?;
     let plan = plans.iter().find(|plan| plan.related_pin == pin).ok_or_else(|| format!("{cell}: no arc from {pin}"))?;
     let mut session = crate::spice::Session::new(&[])?;
     session.load(&bench.circuit)?;
@@ -932,8 +915,20 @@ fn simple(name: &str, value: Value) -> Statement {
     Statement::Simple { name: name.to_string(), value }
 }
 
-fn library_head(kit: &Group, corner: &str, largest: usize) -> Group {
+fn library_head(kit: &Group, settings: &Settings) -> Group {
+    let corner = &settings.corner;
+    let largest = settings.largest;
     let mut statements = header_statements(kit);
+    statements.insert(
+        0,
+        simple(
+            "comment",
+            quoted(&format!(
+                "Generated by hulltab characterize from ngspice runs at corner {corner}: dense grid {} per axis before the kit's indices are merged, {} fresh points an arc, seed {}, objective {:?}. Regenerate rather than edit.",
+                settings.dense, settings.fresh, settings.seed, settings.objective
+            )),
+        ),
+    );
     for size in 2..=largest {
         let index: Vec<f64> = (1..=size).map(|value| value as f64).collect();
         statements.push(Statement::Group(Group {
@@ -1026,7 +1021,7 @@ fn cell_library(
         }
         cell.statements.push(Statement::Group(group));
     }
-    let mut library = library_head(kit, &settings.corner, settings.largest);
+    let mut library = library_head(kit, settings);
     library.statements.push(Statement::Group(cell));
     Ok(library)
 }

@@ -7,9 +7,10 @@ const CELLS: [(&str, &[&str]); 2] = [
     ("sky130_fd_sc_hd__a221oi_1", &["A1-Y", "A2-Y", "B1-Y", "B2-Y", "C1-Y"]),
 ];
 
-// The smallest corner of every arc's grid is the kit's first slew and load index.
-const SMALLEST_SLEW: f64 = 0.01;
-const SMALLEST_LOAD: f64 = 0.0005;
+// The kit's first slew and load index give the smallest corner of every arc's grid. The
+// slowest slew at the smallest load is checked too, because there a small delay sits between
+// two slow edges.
+const CORNERS: [(f64, f64); 2] = [(0.01, 0.0005), (1.5, 0.0005)];
 
 fn build_folder() -> PathBuf {
     let folder = std::env::temp_dir().join(format!("hulltab-step-halving-{}", std::process::id()));
@@ -28,13 +29,17 @@ fn half_step_moves_no_figure_by_a_tenth_of_the_bound() {
         write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
         let settings = Settings::probe(build.clone(), exe.clone(), 2);
         let mut requests = Vec::new();
+        let mut names = Vec::new();
         for arc in arcs {
-            for step_scale in [1.0, 0.5] {
-                requests.push(ProbeRequest { arc: arc.to_string(), slew: SMALLEST_SLEW, load: SMALLEST_LOAD, step_scale });
+            for (slew, load) in CORNERS {
+                for step_scale in [1.0, 0.5] {
+                    requests.push(ProbeRequest { arc: arc.to_string(), slew, load, step_scale });
+                }
+                names.push(format!("{arc} at {slew} ns, {load} pF"));
             }
         }
         let figures = probe(&settings, cell, &requests).unwrap();
-        for (pair, arc) in figures.chunks(2).zip(arcs.iter()) {
+        for (pair, arc) in figures.chunks(2).zip(names.iter()) {
             assert_eq!(pair[0].len(), pair[1].len());
             assert!(!pair[0].is_empty(), "{cell}/{arc}: no figures");
             for (full, half) in pair[0].iter().zip(&pair[1]) {

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the design work by reviewers who had no part in it and were given only the requirements and the plan. A second set of cases came from a later reading of the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part does not exist in the project yet, and the row of ``signoff/pending`` that stands for that part carries the rule.
+The first table holds the findings recorded with the requirements for the first plan (Design review of the first plan), in the project's own words. The second holds the cases of a later reading of the plan and the specification, each checked here by the shortest run that shows it or by reasoning where the part is not built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part does not exist in the project yet, and the row of ``signoff/pending`` that stands for that part carries the rule.
 
 First review
 ------------

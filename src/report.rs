@@ -101,12 +101,8 @@ pub fn write_report(build: &Path, corner: &str, run: &str, output: &Path) -> Res
                 cells.push(match grid {
                     Some(grid) => {
                         let size = field(grid, "size")?.as_array().ok_or("grid size is not a list")?;
-                        format!(
-                            "{:.3} ({}x{})",
-                            number_field(grid, "worst")?,
-                            size.first().and_then(Value::as_u64).unwrap_or(0),
-                            size.get(1).and_then(Value::as_u64).unwrap_or(0)
-                        )
+                        let axis = |index: usize| size.get(index).and_then(Value::as_u64).ok_or("grid size is garbled");
+                        format!("{:.3} ({}x{})", number_field(grid, "worst")?, axis(0)?, axis(1)?)
                     }
                     None => "not run".to_string(),
                 });

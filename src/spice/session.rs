@@ -198,14 +198,15 @@ impl Session {
         state.lines.iter().skip(skip).cloned().collect::<Vec<_>>().join("\n")
     }
 
-    pub fn version(&mut self) -> String {
-        let lines = self.raw_command("version -s").unwrap_or_default();
+    /// The version line that ngspice prints; it enters every cache key, so a missing one fails.
+    pub fn version(&mut self) -> Result<String, String> {
+        let lines = self.raw_command("version -s")?;
         lines
             .iter()
             .map(|line| strip_stream(line).trim())
             .find(|line| line.contains("ngspice"))
             .map(|line| line.trim_start_matches('*').trim().to_string())
-            .unwrap_or_else(|| lines.join(" "))
+            .ok_or_else(|| format!("ngspice printed no version line: {}", lines.join(" ")))
     }
 
     pub fn loaded(&self) -> Option<&Circuit> {

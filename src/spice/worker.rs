@@ -96,7 +96,13 @@ pub fn worker_main(args: &[String]) -> i32 {
             return 2;
         }
     };
-    let version = session.version();
+    let version = match session.version() {
+        Ok(version) => version,
+        Err(message) => {
+            let _ = send(&mut channel, &Reply::Failed(message));
+            return 2;
+        }
+    };
     if send(&mut channel, &Reply::Ready { version }).is_err() {
         return 2;
     }

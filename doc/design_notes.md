@@ -1,0 +1,29 @@
+# Design notes
+
+These notes record where the built flow departs from, or adds to, the plan of the project. Each item names the reason and the run or test that shows it.
+
+## One circuit per cell
+
+The pin capacitance is measured on the arc testbench (`decks/arc.sp`) rather than on a testbench of its own, so that a worker loads the models and the cell once and serves every point of the cell. The pin is driven by its full-swing ramp at the kit's middle slew index, the output carries the kit's smallest load, and the other inputs sit in the first side state of the pin's first arc. The charge delivered by the pin's source over each edge, divided by the supply, gives `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean.
+
+The figure is checked by a second method at one point: small-signal AC runs at 19 DC levels across the swing give C(v), whose mean over the swing is the quasi-static capacitance. On clkinv_8 A the charge method at a 1.5 ns slew gave 17.985 fF (rise) and 17.970 fF (fall) against 17.853 fF by AC (`tests/capacitance_methods.rs`, which requires agreement within 15 %).
+
+## Integration settings
+
+The arc testbench runs Gear integration with `reltol=1e-4` and `trtol=0.15`. The step rule of one eighth of the faster edge was not enough on its own. At ngspice's default tolerances, a221oi_1 C1 to Y fall at 1.326 ns and 1.53 fF gave 22.3 ps (17.6 ps at half the step), while a converged run (Gear, `reltol=1e-5`, `trtol=0.1`) gave 16.3 ps. With the chosen settings it gives 16.5 ps at both steps. The settings cost about 5 % more transient time on clkinv_8.
+
+## Windows
+
+Each point's window after an input edge is the ramp plus twice the expected delay, six times the expected output transition and 20 ps. The expected figures are looked up in the kit's tables of the same timing group, so they only size the window and never enter a result. A point whose output has not settled is run again with twice the window, up to three times, and then fails with its name.
+
+## Grids scored at equal size
+
+The full and fast grids are also scored at the kit's table size before growth, on the same dense and fresh points as the kit grid, and the report gives them beside the grown grids with their sizes. This keeps the comparison of the three grids at equal size.
+
+## Build output
+
+Cargo's output is kept under `build/target`, so that the copies that `signoff` makes for planted faults carry the compiled dependencies and rebuild only the crate.
+
+## CI grid
+
+The CI profile uses a 20 by 20 dense grid before the kit's indices are merged (25 by 25 after) and 8 fresh points an arc. At 10 by 10 clkinv_8 missed the bound at a fresh point between two dense slews (1.115 of the bound at 1.29 ns and 10.4 fF).

@@ -38,7 +38,7 @@ First review
    * - DR5
      - At a 20 ps print step nand2_1's fall slew at 10 ps and 0.5 fF was off by 0.97 of the bound before any interpolation.
      - high
-     - Each point has its own stop time and a maximum step of one eighth of the faster of the input and expected output edges. The step rule alone was not enough: at ngspice's default tolerances a221oi_1 C1 to Y fall at 1.326 ns and 1.53 fF gave 22.3 ps, and 17.6 ps at half the step, against 16.3 ps converged. The arc deck therefore runs Gear integration with ``reltol=1e-4`` and ``trtol=0.15`` (16.5 ps, and 16.5 ps at half the step).
+     - Each point has its own stop time and a maximum step of one eighth of the faster of the input and expected output edges. The step rule alone was not enough: at ngspice's default tolerances a221oi_1 C1 to Y fall at 1.326 ns and 1.53 fF gave 22.3 ps, and 17.6 ps at half the step, against 16.3 ps converged. The arc deck therefore runs Gear integration with ``reltol=1e-5`` and ``trtol=0.15``, because ``reltol=1e-4`` still moved clkinv_8's fall slew at 1.5 ns and 0.5 fF by 0.18 of the bound at half the step.
      - ``tests/step_halving.rs``: the smallest grid corner and the slowest slew at the smallest load of each built cell at half the step, every figure within 0.1 of the bound.
    * - DR6
      - The load-unit fault as a multiplication by 1000 makes every point stop on its count limit, so nothing fails by value.

@@ -10,7 +10,7 @@ The figure is checked by a second method at one point: small-signal AC runs at 1
 
 ## Integration settings
 
-The arc testbench runs Gear integration with `reltol=1e-4` and `trtol=0.15`. The step rule of one eighth of the faster edge was not enough on its own. At ngspice's default tolerances, a221oi_1 C1 to Y fall at 1.326 ns and 1.53 fF gave 22.3 ps (17.6 ps at half the step), while a converged run (Gear, `reltol=1e-5`, `trtol=0.1`) gave 16.3 ps. With the chosen settings it gives 16.5 ps at both steps. On clkinv_8 at a 10 by 10 grid the whole run took 50.5 CPU seconds against 48.3 at the defaults, most of both being model loads.
+The arc testbench runs Gear integration with `reltol=1e-5` and `trtol=0.15`. The step rule of one eighth of the faster edge was not enough on its own. At ngspice's default tolerances, a221oi_1 C1 to Y fall at 1.326 ns and 1.53 fF gave 22.3 ps (17.6 ps at half the step), while a converged run (Gear, `reltol=1e-5`, `trtol=0.1`) gave 16.3 ps. With `reltol=1e-4` and `trtol=0.15` that point gave 16.5 ps at both steps, but clkinv_8's fall slew at 1.5 ns and 0.5 fF still moved from 104.99 ps to 104.05 ps at half the step (0.18 of the bound). With `reltol=1e-5` it gives 104.00 ps and 103.96 ps. On clkinv_8 at the CI grid with four workers the run took 75 CPU seconds against 66 with `reltol=1e-4`, about 20 of each being model loads.
 
 ## Windows
 

@@ -98,3 +98,38 @@ Second review
      - high
      - Not built yet. When ebufn_2 is built, OpenSTA is compared with independent ngspice runs for every affected arc and edge, on and off the grid, and CI fails beyond 5 % or 2 ps. The rule stands in the description of ebufn_2's row.
      - Not built yet.
+
+Review of the design notes
+--------------------------
+
+The departures from the plan that ``doc/design_notes.md`` records were given, with the specification and the plan, to a reviewer with no part in them. Its cases follow. Those marked simulated were run by the reviewer in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R3-1
+     - The 20 by 20 CI grid (25 by 25 after merging) over the 66 side states of the first-release cells is about 41,800 transients, about 107 CPU minutes at the measured costs of a221oi_1, fa_1, o2bb2ai_4 and mux2i_2, so CI would not end within 60 minutes on 2 cores once those cells are built (simulated transient costs, arithmetic).
+     - high
+     - For the two cells built now the CI time is measured and recorded in the README. The grid is sized again, per cell or per axis (the clkinv_8 miss at 10 by 10 lay between two dense slews), before each further cell joins CI, and its time is measured under ``taskset -c 0,1`` with an empty HOME.
+     - The CI time in the README; not built yet for the other cells.
+   * - R3-2
+     - The step-halving test at the smallest corner passes even at ngspice's default tolerances, while a221oi_1 C1 to Y fall at 1.326 ns and 1.53 fF is then 2.9 times the bound off a tight reference (simulated).
+     - medium
+     - The test also runs at the slowest slew and the smallest load, and compares every figure with a converged run (Gear, ``reltol=1e-6``, ``trtol=0.05``, a quarter of the step), within 0.1 of the bound.
+     - ``tests/step_halving.rs``.
+   * - R3-3
+     - The driver-off capacitance of ebufn_2 Z depends on A (2.58 fF with A low, 3.12 fF with A high against the kit's 2.754 fF), and it sets the external load at the smallest Z index (0.67 fF or 0.14 fF), while the notes give no rule for it (simulated).
+     - medium
+     - Not built yet. The rule (both A states, the larger written, the second method in that state) stands in the description of ``release1:tristate_capacitance``.
+     - Not built yet.
+   * - R3-4
+     - The capacitance check cannot see rise and fall swapped, because a settled full-swing charge is the same for both edges, and its 15 % tolerance was loose against a 0.7 % agreement (simulated and reasoned).
+     - low
+     - The tolerance is 5 %, and the notes state that the check guards the scale of the figure, not the edge split.
+     - ``tests/capacitance_methods.rs``.

@@ -237,11 +237,15 @@ mod tests {
         let grid = Grid { rows: vec![0, 2], cols: vec![0, 2] };
         let exact = 0.02 + 0.5 * 0.5 + 3.0 * 0.05;
         let high = FreshPoint { slew: 0.5, load: 0.05, values: vec![exact * 1.2] };
-        let low = FreshPoint { slew: 0.5, load: 0.05, values: vec![exact * 1.01] };
+        let near = 0.02 + 0.5 * 0.2 + 3.0 * 0.02;
+        let low = FreshPoint { slew: 0.2, load: 0.02, values: vec![near * 1.01] };
         let first = fresh_held_out(&dense, &bound, &grid, &[high.clone(), low.clone()]).unwrap();
         let second = fresh_held_out(&dense, &bound, &grid, &[low, high]).unwrap();
         assert_eq!(first.worst, second.worst);
-        assert!(first.worst > 3.0 && first.worst < 4.0, "{}", first.worst);
+        assert_eq!(first.worst_at, [0.5, 0.05]);
+        assert_eq!(second.worst_at, [0.5, 0.05]);
+        // by hand: |1.2 m - m| / (0.05 * 1.2 m) = 0.2 / 0.06
+        assert!((first.worst - 0.2 / 0.06).abs() < 1e-9, "{}", first.worst);
         assert_eq!(first.count, 2);
     }
 

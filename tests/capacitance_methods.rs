@@ -18,7 +18,7 @@ fn charge_agrees_with_small_signal_at_a_slow_ramp() {
     println!("charge rise {rise:.6} pF, fall {fall:.6} pF, small signal {small_signal:.6} pF");
     for (edge, value) in [("rise", rise), ("fall", fall)] {
         let ratio = value / small_signal;
-        assert!((0.85..1.15).contains(&ratio), "{edge} capacitance {value} pF against {small_signal} pF");
+        assert!((0.95..1.05).contains(&ratio), "{edge} capacitance {value} pF against {small_signal} pF");
     }
     assert!(capacitance_by_ac(&settings, cell, "A", 1).is_err());
 }

@@ -19,6 +19,19 @@ fn build_folder() -> PathBuf {
     folder
 }
 
+/// A copy of the project's testbenches whose integration settings are far tighter, for a
+/// converged reference.
+fn tight_decks(build: &Path) -> PathBuf {
+    let folder = build.join("tight_decks");
+    std::fs::create_dir_all(&folder).unwrap();
+    let text = std::fs::read_to_string("decks/arc.sp").unwrap();
+    let options: Vec<&str> = text.lines().filter(|line| line.starts_with(".options")).collect();
+    assert_eq!(options.len(), 1, "the arc testbench must have exactly one .options line");
+    let tight = text.replace(options[0], ".options method=gear reltol=1e-6 trtol=0.05");
+    std::fs::write(folder.join("arc.sp"), tight).unwrap();
+    folder
+}
+
 #[test]
 fn half_step_moves_no_figure_by_a_tenth_of_the_bound() {
     let build = build_folder();
@@ -39,6 +52,26 @@ fn half_step_moves_no_figure_by_a_tenth_of_the_bound() {
             }
         }
         let figures = probe(&settings, cell, &requests).unwrap();
+
+        // converged reference at a quarter of the step
+        let mut reference_settings = Settings::probe(build.clone(), exe.clone(), 2);
+        reference_settings.decks = tight_decks(&build);
+        let reference_requests: Vec<ProbeRequest> = requests
+            .iter()
+            .step_by(2)
+            .map(|request| ProbeRequest { step_scale: 0.25, ..request.clone() })
+            .collect();
+        let reference = probe(&reference_settings, cell, &reference_requests).unwrap();
+        for ((pair, converged), arc) in figures.chunks(2).zip(&reference).zip(names.iter()) {
+            for (full, tight) in pair[0].iter().zip(converged) {
+                for (name, a, b) in [("delay", full.delay, tight.delay), ("slew", full.slew, tight.slew)] {
+                    let off = (a - b).abs() / (pct / 100.0 * b.abs()).max(floor);
+                    println!("{cell}/{arc} {} {} {name}: {a:.6} ns, converged {b:.6} ns, {off:.3} of the bound", full.state, full.output_edge);
+                    assert!(off < 0.1, "{cell}/{arc} {} {} {name} is {off:.3} of the bound from the converged run", full.state, full.output_edge);
+                }
+            }
+        }
+
         for (pair, arc) in figures.chunks(2).zip(names.iter()) {
             assert_eq!(pair[0].len(), pair[1].len());
             assert!(!pair[0].is_empty(), "{cell}/{arc}: no figures");

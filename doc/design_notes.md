@@ -6,7 +6,7 @@ These notes record where the built flow departs from, or adds to, the plan of th
 
 The pin capacitance is measured on the arc testbench (`decks/arc.sp`) rather than on a testbench of its own, so that a worker loads the models and the cell once and serves every point of the cell. The pin is driven by its full-swing ramp at the kit's middle slew index, the output carries the kit's smallest load, and the other inputs sit in the first side state of the pin's first arc. The charge delivered by the pin's source over each edge, divided by the supply, gives `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean.
 
-The figure is checked by a second method at one point: small-signal AC runs at 19 DC levels across the swing give C(v), whose mean over the swing is the quasi-static capacitance. On clkinv_8 A the charge method at a 1.5 ns slew gave 17.985 fF (rise) and 17.970 fF (fall) against 17.853 fF by AC (`tests/capacitance_methods.rs`, which requires agreement within 15 %).
+The figure is checked by a second method at one point: small-signal AC runs at 19 DC levels across the swing give C(v), whose mean over the swing is the quasi-static capacitance. On clkinv_8 A the charge method at a 1.5 ns slew gave 17.985 fF (rise) and 17.970 fF (fall) against 17.853 fF by AC (`tests/capacitance_methods.rs`, which requires agreement within 5 %). Note that a full-swing charge between two settled states is the same for both edges, so rise and fall differ only by leakage over the window. A swap of the two edges therefore cannot be seen in this figure, and the check guards its scale.
 
 ## Integration settings
 

@@ -101,6 +101,11 @@ impl Pool {
             point_counts: Vec::new(),
         };
         for index in 0..jobs {
+            // a new pool starts each worker's log afresh; a restarted worker appends to it
+            let log = run_root.join(format!("w{index}")).join("ngspice.log");
+            if log.exists() {
+                std::fs::remove_file(&log).map_err(|error| format!("{}: {error}", log.display()))?;
+            }
             let worker = pool.spawn(index)?;
             pool.workers.push(worker);
         }

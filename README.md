@@ -38,11 +38,13 @@ The project needs these tools on the machine:
 | release | 50 by 50 before the kit's indices are merged | 64 | 12 by 12 | `make lib` |
 | CI | 20 by 20 before the kit's indices are merged (25 by 25 after) | 8 | 12 by 12 | `make test` |
 
-The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. At 20 by 20 the two cells take 13,932 transients (634 for clkinv_8, 13,298 for a221oi_1 over its 21 side states), which ran in 2 min 26 s on 8 cores (17 CPU minutes).
+The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. At 20 by 20 the two cells take 13,932 transients (634 for clkinv_8, 13,298 for a221oi_1 over its 21 side states). The grid must be sized again before further cells join CI, because at this size the six first-release cells would not end within 60 minutes on 2 cores.
 
-| run | machine | figure |
-|---|---|---|
-| `.ci/run` on a clean clone of commit 9379299, `taskset -c 0,1`, empty HOME, 2026-12-19 | 2 cores | 713 s in all, of which 2 min 12 s for the cargo build from an empty cargo home |
+| run | figure |
+|---|---|
+| `.ci/run` on a clean clone of commit 1361182, `taskset -c 0,1`, empty HOME, 2026-12-19 | 739 s in all, SIGNOFF OPEN with both planted faults caught |
+| `.ci/run` on a clean clone of commit 9379299 (integration at `reltol=1e-4`), same conditions | 713 s in all, of which 2 min 12 s for the cargo build from an empty cargo home |
+| `make lib JOBS=6` under `taskset -c 2-7` at commit 1361182 | 775 s, 67,964 transients; the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
 
 ## Packages
 

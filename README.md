@@ -44,6 +44,7 @@ The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, be
 |---|---|
 | `.ci/run` on a clean clone of commit 1361182, `taskset -c 0,1`, empty HOME, 2026-12-19 | 739 s in all, SIGNOFF OPEN with both planted faults caught |
 | `.ci/run` on a clean clone of commit 9379299 (integration at `reltol=1e-4`), same conditions | 713 s in all, of which 2 min 12 s for the cargo build from an empty cargo home |
+| `.ci/run` on a clean clone of commit 1fe2d0f, same conditions, on a later machine of the same kind (Xeon at 2.0 GHz), 2026-12-20 | 1,488 s in all (24 min 48 s), of which 3 min 2 s for the cargo build; the same held-out errors as the run of commit 1361182; SIGNOFF OPEN with both planted faults caught |
 | `make lib JOBS=6` under `taskset -c 2-7` at commit 1361182 | 775 s, 67,964 transients; the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
 
 ## Packages

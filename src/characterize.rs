@@ -293,7 +293,13 @@ fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan
         if *pin == plan.related_pin {
             alters.push(format!("alter @{source}[pulse] = {}", pulse(0.0, bench.vdd, start, ramp, window, 4.0 * stop)));
         } else {
-            let high = state.levels.iter().find(|(name, _)| name == pin).map(|(_, level)| *level).unwrap_or(false);
+            // side_states gives a level to every input but the related pin, so a missing one is a bug
+            let high = state
+                .levels
+                .iter()
+                .find(|(name, _)| name == pin)
+                .map(|(_, level)| *level)
+                .unwrap_or_else(|| panic!("side state {:?} gives no level to input {pin}", state.levels));
             let level = if high { bench.vdd } else { 0.0 };
             alters.push(format!("alter @{source}[pulse] = {}", pulse(level, level, 0.0, 1e-12, 1.0, 2.0)));
         }
@@ -878,7 +884,7 @@ fn arc_outcome(
         Ok((written, worst, grid, dense, grids)) => {
             report.grids = grids;
             report.worst = Some(worst);
-            if worst <= 1.0 {
+            if worst <= verify::GATE {
                 report.written = Some(written);
                 let tables = crate::reduce::reduced_tables(&dense, &grid);
                 let slews = grid.rows.iter().map(|&row| dense.slews[row]).collect();

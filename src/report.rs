@@ -70,12 +70,40 @@ fn number_field(value: &Value, name: &str) -> Result<f64, String> {
     field(value, name)?.as_f64().ok_or_else(|| format!("cell report field {name} is not a number"))
 }
 
+/// The grid an arc was written with, or none for a left-out arc; any other value is garbled.
+fn written_grid(arc: &Value) -> Result<Option<&str>, String> {
+    match field(arc, "written")? {
+        Value::String(grid) => Ok(Some(grid)),
+        Value::Null => Ok(None),
+        _ => Err("cell report field written is neither a grid name nor null".to_string()),
+    }
+}
+
+fn left_out_reason(arc: &Value) -> Result<&str, String> {
+    field(arc, "left_out")?.as_str().ok_or_else(|| "a left-out arc has no reason in its cell report".to_string())
+}
+
 // COMMITTED REPORT
 
 pub fn write_report(build: &Path, corner: &str, run: &str, output: &Path) -> Result<(), String> {
-    let reports = read_reports(build, corner)?;
+    let text = report_text(&read_reports(build, corner)?, corner, run)?;
+    write_file_atomic(output, &text).map_err(|error| format!("{}: {error}", output.display()))
+}
+
+fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, String> {
     let mut text = String::new();
-    let first = &reports[0];
+    let first = reports.first().ok_or("no cell reports")?;
+    for report in &reports[1..] {
+        for name in ["dense", "fresh", "seed", "objective", "bound_pct", "bound_ps"] {
+            if field(report, name)? != field(first, name)? {
+                return Err(format!(
+                    "cell reports of {} and {} differ in {name}, so one header cannot describe them",
+                    text_field(first, "cell")?,
+                    text_field(report, "cell")?
+                ));
+            }
+        }
+    }
     let _ = writeln!(text, "# Held-out error, corner {corner}, run {run}\n");
     let _ = writeln!(
         text,
@@ -89,7 +117,7 @@ pub fn write_report(build: &Path, corner: &str, run: &str, output: &Path) -> Res
     );
     let _ = writeln!(text, "| cell | arc | states | kit | full at kit size | fast at kit size | full | fast | written |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|");
-    for report in &reports {
+    for report in reports {
         let cell = text_field(report, "cell")?;
         let arcs = field(report, "arcs")?.as_array().ok_or("cell report arcs is not a list")?;
         for arc in arcs {
@@ -98,18 +126,24 @@ pub fn write_report(build: &Path, corner: &str, run: &str, output: &Path) -> Res
                 let grid = field(arc, "grids")?
                     .as_array()
                     .and_then(|grids| grids.iter().find(|grid| grid.get("grid").and_then(Value::as_str) == Some(label)));
-                cells.push(match grid {
-                    Some(grid) => {
-                        let size = field(grid, "size")?.as_array().ok_or("grid size is not a list")?;
-                        let axis = |index: usize| size.get(index).and_then(Value::as_u64).ok_or("grid size is garbled");
-                        format!("{:.3} ({}x{})", number_field(grid, "worst")?, axis(0)?, axis(1)?)
+                let grid = match grid {
+                    Some(grid) => grid,
+                    None => {
+                        // an arc that failed before reduction has no grids; its reason is printed instead
+                        if written_grid(arc)?.is_none() && arc.get("grids").and_then(Value::as_array).is_some_and(Vec::is_empty) {
+                            cells.push("not reduced".to_string());
+                            continue;
+                        }
+                        return Err(format!("{cell}/{}: cell report has no {label} grid", text_field(arc, "arc")?));
                     }
-                    None => "not run".to_string(),
-                });
+                };
+                let size = field(grid, "size")?.as_array().ok_or("grid size is not a list")?;
+                let axis = |index: usize| size.get(index).and_then(Value::as_u64).ok_or("grid size is garbled");
+                cells.push(format!("{:.3} ({}x{})", number_field(grid, "worst")?, axis(0)?, axis(1)?));
             }
-            let written = match arc.get("written").and_then(Value::as_str) {
+            let written = match written_grid(arc)? {
                 Some(grid) => grid.to_string(),
-                None => format!("left out: {}", arc.get("left_out").and_then(Value::as_str).unwrap_or("no reason given")),
+                None => format!("left out: {}", left_out_reason(arc)?),
             };
             let _ = writeln!(
                 text,
@@ -122,7 +156,7 @@ pub fn write_report(build: &Path, corner: &str, run: &str, output: &Path) -> Res
     }
     let _ = writeln!(text, "\n| cell | simulations | cache hits |");
     let _ = writeln!(text, "|---|---|---|");
-    for report in &reports {
+    for report in reports {
         let _ = writeln!(
             text,
             "| {} | {} | {} |",
@@ -131,7 +165,7 @@ pub fn write_report(build: &Path, corner: &str, run: &str, output: &Path) -> Res
             number_field(report, "cache_hits")?
         );
     }
-    write_file_atomic(output, &text).map_err(|error| format!("{}: {error}", output.display()))
+    Ok(text)
 }
 
 // GATE AND PENDING LIST
@@ -156,7 +190,8 @@ fn key_matches(pattern: &str, key: &str) -> bool {
 }
 
 /// Every written arc must meet the held-out gate, every left-out arc must stand on the pending
-/// list by name with its error, and no arc row may stand for an arc that was written.
+/// list by name, with its worst error where it was reduced, and no arc row may stand for an arc
+/// that was written.
 pub fn gate(reports: &[Value], pending: &str, corner: &str) -> Result<Vec<String>, String> {
     let rows = pending_rows(pending);
     let mut problems = Vec::new();
@@ -176,7 +211,7 @@ pub fn gate(reports: &[Value], pending: &str, corner: &str) -> Result<Vec<String
             let name = text_field(arc, "arc")?;
             let key = format!("left_out:{cell}/{name}");
             let row = rows.iter().find(|(row_key, _)| *row_key == key);
-            match arc.get("written").and_then(Value::as_str) {
+            match written_grid(arc)? {
                 Some(grid) => {
                     let worst = number_field(arc, "worst")?;
                     if !(worst <= crate::verify::GATE) {
@@ -188,9 +223,18 @@ pub fn gate(reports: &[Value], pending: &str, corner: &str) -> Result<Vec<String
                     lines.push(format!("{cell}/{name}: written ({grid}), worst held-out error {worst:.3}"));
                 }
                 None => {
-                    let reason = arc.get("left_out").and_then(Value::as_str).unwrap_or("no reason given");
-                    if row.is_none() {
-                        problems.push(format!("{cell}/{name} is left out ({reason}) but {key} is not on the pending list"));
+                    let reason = left_out_reason(arc)?;
+                    // an arc that was reduced and missed carries its worst error, which its row must give
+                    let worst = match arc.get("worst") {
+                        None | Some(Value::Null) => None,
+                        Some(_) => Some(format!("{:.3}", number_field(arc, "worst")?)),
+                    };
+                    match (row, &worst) {
+                        (None, _) => problems.push(format!("{cell}/{name} is left out ({reason}) but {key} is not on the pending list")),
+                        (Some((_, row_reason)), Some(worst)) if !row_reason.contains(worst.as_str()) => {
+                            problems.push(format!("{key} stands on the pending list without the arc's worst held-out error {worst}"))
+                        }
+                        _ => {}
                     }
                     lines.push(format!("{cell}/{name}: left out, {reason}"));
                 }
@@ -241,6 +285,26 @@ mod tests {
     }
 
     #[test]
+    fn left_out_row_must_give_the_worst_error() {
+        let wrong = "left_out:cell_one/A-Y  worst 1.399\nhulltab:liberty:cell_one/tt/present  left out\n";
+        assert!(gate(&[report(None, false)], wrong, "tt").is_err());
+        // an arc that failed before reduction has no worst error, and its row needs none
+        let failed = json!({"cell": "cell_one", "written": false, "arcs": [
+            {"arc": "A-Y", "written": null, "worst": null, "left_out": "cell_one/A-Y: dense point missing"}]});
+        let listed = "left_out:cell_one/A-Y  failed\nhulltab:liberty:cell_one/tt/present  left out\n";
+        assert!(gate(&[failed], listed, "tt").is_ok());
+    }
+
+    #[test]
+    fn left_out_arc_without_a_reason_or_with_a_garbled_grid_fails() {
+        let listed = "left_out:cell_one/A-Y  worst 1.400\nhulltab:liberty:cell_one/tt/present  left out\n";
+        let no_reason = json!({"cell": "cell_one", "written": false, "arcs": [{"arc": "A-Y", "written": null, "worst": 1.4}]});
+        assert!(gate(&[no_reason], listed, "tt").is_err());
+        let garbled = json!({"cell": "cell_one", "written": true, "arcs": [{"arc": "A-Y", "written": 3, "worst": 0.5}]});
+        assert!(gate(&[garbled], "", "tt").is_err());
+    }
+
+    #[test]
     fn stale_row_for_a_written_arc_fails() {
         assert!(gate(&[report(Some(0.5), true)], "left_out:cell_one/A-Y  worst 1.4\n", "tt").is_err());
     }
@@ -249,6 +313,27 @@ mod tests {
     fn garbled_report_fails() {
         assert!(gate(&[json!({"cell": "cell_one"})], "", "tt").is_err());
         assert!(gate(&[json!({"cell": "cell_one", "written": true, "arcs": []})], "", "tt").is_err());
+    }
+
+    fn full_report(cell: &str, seed: u64) -> Value {
+        let grids: Vec<Value> = ["kit", "full_at_kit_size", "fast_at_kit_size", "full", "fast"]
+            .iter()
+            .map(|label| json!({"grid": label, "size": [7, 7], "worst": 0.5}))
+            .collect();
+        json!({"cell": cell, "dense": 20, "fresh": 8, "seed": seed, "objective": "max", "bound_pct": 5.0,
+            "bound_ps": 2.0, "simulations": 10, "cache_hits": 0, "written": true,
+            "arcs": [{"arc": "A-Y", "side_states": 1, "grids": grids, "written": "full", "worst": 0.5}]})
+    }
+
+    #[test]
+    fn report_needs_every_grid_and_one_profile() {
+        let text = report_text(&[full_report("cell_one", 1), full_report("cell_two", 1)], "tt", "ci").unwrap();
+        assert!(text.contains("| cell_two | A-Y | 1 | 0.500 (7x7) |"), "{text}");
+        assert!(report_text(&[full_report("cell_one", 1), full_report("cell_two", 2)], "tt", "ci").is_err());
+        let mut missing = full_report("cell_one", 1);
+        missing["arcs"][0]["grids"].as_array_mut().unwrap().remove(2);
+        assert!(report_text(&[missing], "tt", "ci").is_err());
+        assert!(report_text(&[], "tt", "ci").is_err());
     }
 
     #[test]

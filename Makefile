@@ -5,8 +5,12 @@ CI_GRID ?= --dense 20 --fresh 8
 JOBS ?= $(shell nproc)
 HULLTAB = build/target/release/hulltab
 CHARACTERIZE = $(HULLTAB) characterize --corner $(CORNER) --jobs $(JOBS)
+KIT_TT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+ROUNDTRIP = build/roundtrip/sky130_fd_sc_hd__tt_025C_1v80.lib
+MAP_DESIGN = DESIGN=tests/cases/map/small.v TOP=small
+BENCH_RUNS ?= 9
 
-.PHONY: all binary netlists lib ci-lib unit-tests gate report signoff test check-traceback fault-cell clean
+.PHONY: all binary netlists lib ci-lib unit-tests roundtrip map gate report signoff test bench-liberty check-traceback fault-cell clean
 
 all: lib
 
@@ -29,6 +33,17 @@ ci-lib: netlists
 unit-tests:
 	cargo test --release --locked
 
+# The kit's tt library as hulltab writes it, read by OpenSTA and mapped onto by ABC.
+roundtrip: binary
+	$(HULLTAB) lib roundtrip $(KIT_TT) -o $(ROUNDTRIP)
+	LIBERTY=$(ROUNDTRIP) sta -no_init -no_splash -exit sta/read_liberty.tcl
+	LIBERTY=$(ROUNDTRIP) $(MAP_DESIGN) yosys -q -c sta/map.tcl
+
+# ABC needs a buffer and a two-input gate, so this miss stands on the pending list until both are built.
+map: binary
+	$(HULLTAB) listed release1:map_design --says "cell classes cannot be used" -- \
+	    env LIBERTY=build/lib/$(CORNER)/hulltab_$(CORNER).lib $(MAP_DESIGN) yosys -q -c sta/map.tcl
+
 gate:
 	$(HULLTAB) pending --corner $(CORNER) --pending signoff/pending
 
@@ -38,7 +53,7 @@ report:
 signoff:
 	signoff run signoff/hulltab.toml
 
-test: unit-tests ci-lib gate report signoff
+test: unit-tests roundtrip ci-lib gate map report signoff
 
 # PLANTED FAULTS
 # Re-characterises one cell from the cache; a traceback fault stops it with a value mismatch.
@@ -48,6 +63,19 @@ check-traceback: netlists
 # Re-characterises one cell and merges it with the cells already built.
 fault-cell: binary
 	$(CHARACTERIZE) --cells $(FAULT_CELL) $(CI_GRID)
+
+# BENCHMARK
+# Whole processes on the kit's tt library: hulltab parse and write (lib set of the comment),
+# hulltab round trip, and OpenSTA read_liberty. Not part of make test.
+bench-liberty: binary
+	mkdir -p build/bench
+	echo 'read_liberty $(KIT_TT)' > build/bench/read_kit.tcl
+	hyperfine --warmup 1 --runs $(BENCH_RUNS) --export-json build/bench/liberty.json \
+	    -n 'hulltab parse and write' '$(HULLTAB) lib set $(KIT_TT) . comment bench -o build/bench/written.lib' \
+	    -n 'hulltab round trip' '$(HULLTAB) lib roundtrip $(KIT_TT)' \
+	    -n 'OpenSTA read_liberty' 'sta -no_init -no_splash -exit build/bench/read_kit.tcl'
+	python3 -c 'import json; r = json.load(open("build/bench/liberty.json"))["results"]; \
+	    [print("%s: median %.3f s over %d runs, %.2f of OpenSTA" % (x["command"], x["median"], len(x["times"]), x["median"] / r[-1]["median"])) for x in r]'
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use hulltab::characterize::{characterize, merge_library, write_netlists, Settings};
@@ -9,13 +9,22 @@ usage:
   hulltab netlist --cells CELL[,CELL...] [--corner tt] [--build build]
   hulltab characterize --cells CELL[,CELL...] [--corner tt] [--dense 50] [--fresh 64]
                        [--largest 12] [--jobs N] [--objective max|sum] [--seed 1] [--build build]
-  hulltab lib merge --corner tt [--build build]
+  hulltab lib roundtrip IN [-o OUT]
+  hulltab lib set IN PATH ATTRIBUTE VALUE -o OUT
+  hulltab lib merge A B ... -o OUT
+  hulltab lib merge [--corner tt] [--build build]
+  hulltab lib subset IN --cells CELL[,CELL...] -o OUT
+  hulltab lib scale IN --quantity delay|transition|capacitance|power --factor F -o OUT
   hulltab report [--corner tt] [--build build] [--run NAME] -o FILE
   hulltab pending --pending signoff/pending [--corner tt] [--build build]
   hulltab probe --cells CELL --arc PIN-OUT --slew S --load L [--halve-step]
+  hulltab listed KEY --says TEXT [--pending signoff/pending] -- COMMAND [ARG...]
   hulltab worker --run-dir DIR
 
-Liberty comments are not kept when a library is written.";
+Liberty comments are not kept when a library is written. PATH names groups from the library
+down, such as cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()[1], and . is the library itself.
+scale multiplies table values and pin or cell attributes of the quantity; indices, limits
+(max_transition, max_capacitance) and constraint tables are left as they are.";
 
 struct Args {
     words: Vec<String>,
@@ -155,13 +164,33 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
         }
         "lib" => {
             let verb = if args.words.is_empty() { String::new() } else { args.words.remove(0) };
-            match verb.as_str() {
-                "merge" => {
-                    args.finish()?;
-                    merge_library(&build, &corner)
-                }
-                _ => Err(format!("unknown lib command {verb}\n{USAGE}")),
+            lib_command(&verb, args, &build, &corner)
+        }
+        "listed" => {
+            let split = args.words.iter().position(|word| word == "--").ok_or("listed needs -- before the command")?;
+            let command: Vec<String> = args.words.drain(split..).skip(1).collect();
+            let says = args.value("--says")?.ok_or("--says is required")?;
+            let pending = PathBuf::from(args.value("--pending")?.unwrap_or_else(|| "signoff/pending".to_string()));
+            if args.words.len() != 1 {
+                return Err(format!("listed takes one KEY\n{USAGE}"));
             }
+            let key = args.words.remove(0);
+            let (program, rest) = command.split_first().ok_or("listed names no command after --")?;
+            let pending_text = std::fs::read_to_string(&pending).map_err(|error| format!("{}: {error}", pending.display()))?;
+            let ran = std::process::Command::new(program)
+                .args(rest)
+                .output()
+                .map_err(|error| format!("{key}: cannot run {program}: {error}"))?;
+            let output = format!("{}{}", String::from_utf8_lossy(&ran.stdout), String::from_utf8_lossy(&ran.stderr));
+            let verdict = hulltab::report::listed_outcome(&key, &says, ran.status.success(), &output, &pending_text);
+            if verdict.is_err() || !ran.status.success() {
+                let tail: Vec<&str> = output.lines().rev().take(12).collect();
+                for line in tail.iter().rev() {
+                    println!("  {line}");
+                }
+            }
+            println!("{}", verdict?);
+            Ok(())
         }
         "report" => {
             let output = PathBuf::from(args.value("-o")?.ok_or("-o is required")?);
@@ -176,6 +205,57 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
         }
         _ => Err(format!("unknown command {command}\n{USAGE}")),
     }
+}
+
+fn output(args: &mut Args) -> Result<PathBuf, String> {
+    args.value("-o")?.map(PathBuf::from).ok_or_else(|| "-o OUT is required".to_string())
+}
+
+fn lib_command(verb: &str, mut args: Args, build: &Path, corner: &str) -> Result<(), String> {
+    use hulltab::liberty::command;
+
+    let summary = match verb {
+        "roundtrip" => {
+            let output = args.value("-o")?.map(PathBuf::from);
+            let [input] = positional::<1>(args)?;
+            command::roundtrip(Path::new(&input), output.as_deref())?
+        }
+        "set" => {
+            let output = output(&mut args)?;
+            let [input, path, attribute, value] = positional::<4>(args)?;
+            command::set(Path::new(&input), &path, &attribute, &value, &output)?
+        }
+        "merge" if args.words.is_empty() => {
+            return merge_library(build, corner);
+        }
+        "merge" => {
+            let output = output(&mut args)?;
+            let inputs: Vec<&Path> = args.words.iter().map(Path::new).collect();
+            command::merge_files(&inputs, &output)?
+        }
+        "subset" => {
+            let output = output(&mut args)?;
+            let cells = cells(&mut args)?;
+            let [input] = positional::<1>(args)?;
+            command::subset_file(Path::new(&input), &cells, &output)?
+        }
+        "scale" => {
+            let output = output(&mut args)?;
+            let quantity = args.value("--quantity")?.ok_or("--quantity is required")?;
+            let factor = args.value("--factor")?.ok_or("--factor is required")?;
+            let [input] = positional::<1>(args)?;
+            command::scale_file(Path::new(&input), &quantity, &factor, &output)?
+        }
+        _ => return Err(format!("unknown lib command {verb}\n{USAGE}")),
+    };
+    println!("{summary}");
+    Ok(())
+}
+
+/// Exactly N words left after the flags were taken.
+fn positional<const N: usize>(args: Args) -> Result<[String; N], String> {
+    let count = args.words.len();
+    args.words.try_into().map_err(|_| format!("expected {N} positional arguments, found {count}\n{USAGE}"))
 }
 
 fn main() -> ExitCode {

@@ -15,14 +15,6 @@ pub fn compare(a: &Group, b: &Group) -> Result<Counts, String> {
     Ok(counts)
 }
 
-fn show(v: &Value) -> String {
-    match v {
-        Value::Number(x) => format_number(*x),
-        Value::Quoted(s) => format!("\"{s}\""),
-        Value::Bare(s) => s.clone(),
-    }
-}
-
 fn same_value(a: &Value, b: &Value) -> bool {
     match (a, b) {
         (Value::Number(x), Value::Number(y)) => x.to_bits() == y.to_bits(),
@@ -32,8 +24,8 @@ fn same_value(a: &Value, b: &Value) -> bool {
 
 fn same_list(path: &str, what: &str, a: &[Value], b: &[Value]) -> Result<(), String> {
     if a.len() != b.len() || a.iter().zip(b).any(|(x, y)| !same_value(x, y)) {
-        let left: Vec<String> = a.iter().map(show).collect();
-        let right: Vec<String> = b.iter().map(show).collect();
+        let left: Vec<String> = a.iter().map(Value::to_string).collect();
+        let right: Vec<String> = b.iter().map(Value::to_string).collect();
         return Err(format!("{path}: {what} ({}) against ({})", left.join(", "), right.join(", ")));
     }
     Ok(())
@@ -42,7 +34,7 @@ fn same_list(path: &str, what: &str, a: &[Value], b: &[Value]) -> Result<(), Str
 /// Child path segment; repeated groups with the same label get their position among them.
 fn child_label(parent: &Group, index: usize, child: &Group) -> String {
     let label = child.label();
-    let same = |s: &Statement| matches!(s, Statement::Group(g) if g.kind == child.kind && g.args.first().map(show) == child.args.first().map(show));
+    let same = |s: &Statement| matches!(s, Statement::Group(g) if g.kind == child.kind && g.args.first().map(Value::to_string) == child.args.first().map(Value::to_string));
     let total = parent.statements.iter().filter(|s| same(s)).count();
     if total == 1 {
         return label;
@@ -68,7 +60,7 @@ fn compare_group(a: &Group, b: &Group, path: &str, counts: &mut Counts) -> Resul
             (Statement::Simple { name: n, value: v }, Statement::Simple { name: m, value: w }) if n == m => {
                 counts.attributes += 1;
                 if !same_value(v, w) {
-                    return Err(format!("{here}: {} against {}", show(v), show(w)));
+                    return Err(format!("{here}: {} against {}", v, w));
                 }
             }
             (Statement::Complex { name: n, values: v }, Statement::Complex { name: m, values: w }) if n == m => {

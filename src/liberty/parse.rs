@@ -18,6 +18,9 @@ pub struct ParseError {
 
 impl fmt::Display for ParseError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        if self.line == 0 {
+            return write!(f, "{}: expected {}", self.file, self.expected);
+        }
         write!(f, "{}:{}:{}: expected {}", self.file, self.line, self.column, self.expected)
     }
 }
@@ -91,6 +94,18 @@ pub fn parse_file(path: &Path) -> Result<Group, ParseError> {
         expected: format!("a readable UTF-8 file ({e})"),
     })?;
     parse_str(&text, &name)
+}
+
+/// One attribute value as it would stand after `name :`, typed as the parser types it.
+pub fn parse_value(text: &str) -> Result<Value, String> {
+    let trimmed = text.trim();
+    let describe = |e: Expect| format!("expected {} at column {}", e.what, trimmed.len() - e.at.len() + 1);
+    match value(trimmed) {
+        Ok(("", (v, _))) => Ok(v),
+        Ok((rest, _)) => Err(format!("expected one value, found more at column {}", trimmed.len() - rest.len() + 1)),
+        Err(Err::Error(e)) | Err(Err::Failure(e)) => Err(describe(e)),
+        Err(Err::Incomplete(_)) => Err("expected a value".to_string()),
+    }
 }
 
 // WHITESPACE AND COMMENTS

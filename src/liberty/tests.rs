@@ -210,5 +210,5 @@ fn semicolon_after_group_is_dropped() {
 #[test]
 fn missing_file_fails() {
     let e = parse_file(&case("nokit.lib")).unwrap_err();
-    assert!(e.to_string().contains("nokit.lib:0:0: expected a readable UTF-8 file"), "{e}");
+    assert!(e.to_string().contains("nokit.lib: expected a readable UTF-8 file"), "{e}");
 }

@@ -23,6 +23,16 @@ pub struct Group {
 
 // VALUES
 
+impl std::fmt::Display for Value {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            Value::Number(x) => f.write_str(&super::write::format_number(*x)),
+            Value::Quoted(s) => write!(f, "\"{s}\""),
+            Value::Bare(s) => f.write_str(s),
+        }
+    }
+}
+
 impl Value {
     pub fn as_f64(&self) -> Option<f64> {
         match self {

@@ -1,0 +1,6 @@
+library (garbled) {
+    time_unit : "1ns";
+    cell (inv) {
+        area : 3.75 cell_footprint : "inv";
+    }
+}

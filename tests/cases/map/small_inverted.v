@@ -1,0 +1,11 @@
+// The small mapping case with its parity output inverted, so no mapping of small.v equals it.
+module small (
+    input  wire a, b, c, d, e, f, g, h,
+    output wire and_or,
+    output wire parity,
+    output wire nand_tree
+);
+    assign and_or = (a & b) | (c & d) | e;
+    assign parity = a ^ b ^ c ^ ~f;
+    assign nand_tree = ~(~(e & f) & ~(g & h));
+endmodule

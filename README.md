@@ -30,6 +30,32 @@ The project needs these tools on the machine:
 | `hulltab lib merge` | merges the per-cell libraries of a corner again |
 | `hulltab pending` | the held-out gate on the cell reports, and the check that every left-out arc or cell stands on `signoff/pending` |
 | `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
+| `hulltab listed KEY --says TEXT -- COMMAND` | runs a check whose miss may stand on `signoff/pending` as KEY; it passes only if the check passes with no such row, or fails with TEXT in its output while the row stands |
+
+## Liberty files
+
+These commands work on any Liberty file, the kit's own included. Each reads and checks all its input before it writes, and writes through a temporary file in the output's folder that is renamed into place, so a refused or interrupted run leaves the old output whole. A parse error names the file, line and column. Comments are not kept.
+
+| command | action |
+|---|---|
+| `hulltab lib roundtrip IN [-o OUT]` | parses, writes, parses the text again and compares every group, attribute and table value; prints the counts and stops at the first difference with its path; OUT receives the written text |
+| `hulltab lib set IN PATH ATTRIBUTE VALUE -o OUT` | sets one simple attribute of the group at PATH (such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()[1]`, or `.` for the library), or adds it; a quoted attribute stays quoted and a numeric one takes only a number |
+| `hulltab lib merge A B ... -o OUT` | joins libraries whose headers agree exactly; a cell that appears twice is refused |
+| `hulltab lib subset IN --cells LIST -o OUT` | keeps the header and the listed cells; an unknown cell is refused |
+| `hulltab lib scale IN --quantity Q --factor F -o OUT` | multiplies the values of one quantity by F and records both in the library's `comment` |
+
+The quantities of `scale` are these. Index values, limits (`max_transition`, `max_capacitance`, `default_max_transition`), constraint tables and wire-load figures are never scaled.
+
+| quantity | tables (`values` only) | attributes |
+|---|---|---|
+| `delay` | `cell_rise`, `cell_fall`, `rise_propagation`, `fall_propagation` | `intrinsic_rise`, `intrinsic_fall` |
+| `transition` | `rise_transition`, `fall_transition` | |
+| `capacitance` | | pin `capacitance`, `rise_capacitance`, `fall_capacitance`, `rise_capacitance_range`, `fall_capacitance_range`; bus and bundle `capacitance`; `default_input_pin_cap`, `default_output_pin_cap`, `default_inout_pin_cap` |
+| `power` | `rise_power`, `fall_power`, `power` of `internal_power` | `cell_leakage_power`, `value` of `leakage_power`, `default_cell_leakage_power`, `default_leakage_power_density` |
+
+`make test` checks the round trip on the kit's tt library: `hulltab lib roundtrip` must find no difference, OpenSTA must read the written copy with no warning or error (`sta/read_liberty.tcl`), and Yosys must map `tests/cases/map/small.v` onto it with ABC and prove the mapped netlist equivalent to the source with the cell functions read from that library (`sta/map.tcl`). The written copy stays in `build/roundtrip/`. The same map check runs on the library that `make test` writes, and stands on `signoff/pending` as `release1:map_design` while that library has no buffer and no two-input gate, which ABC needs.
+
+On the kit's tt library (12.8 MB) the round trip compares 25,874 groups, 72,374 attributes and 540,663 table values.
 
 ## Profiles
 

@@ -27,3 +27,13 @@ Cargo's output is kept under `build/target`, so that the copies that `signoff` m
 ## CI grid
 
 The CI profile uses a 20 by 20 dense grid before the kit's indices are merged (25 by 25 after) and 8 fresh points an arc. At 10 by 10 clkinv_8 missed the bound at a fresh point between two dense slews (1.115 of the bound at 1.29 ns and 10.4 fF).
+
+## Mapping check
+
+The map check is `sta/map.tcl`, run in Yosys's Tcl mode (`yosys -c`) rather than as a plain Yosys script, so that it takes its library, design and top from the environment and serves both the kit's round-trip copy and the library that `make test` writes. Beyond the map itself it requires that only library cells remain, that every cell type is known to the library, and that Yosys proves the mapped netlist equivalent to the source with the cell functions read from the same library (`equiv_make`, `equiv_simple`, `equiv_status -assert`). A wrong cell function in the library is therefore not caught, because mapping and proof both read it.
+
+While the written library cannot be mapped, its check runs through `hulltab listed`, which accepts the failure only when the row `release1:map_design` stands on `signoff/pending` and Yosys fails with the message that the row expects (ABC's "cell classes cannot be used"). A failure for any other reason, such as a missing library, fails `make test`, and a pass with the row still standing fails it too.
+
+## Scaling
+
+`hulltab lib scale` multiplies the values of one quantity and leaves index values, limits, constraint tables and wire-load figures as they are, since an index records where a table was measured and a limit is a design rule. The lists of tables and attributes of each quantity are given in the README.

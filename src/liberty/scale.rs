@@ -297,6 +297,7 @@ mod tests {
             assert!(scale(&mut copy, Quantity::Delay, factor).is_err(), "{factor}");
             assert_eq!(copy, lib());
         }
+        assert!(scale(&mut lib(), Quantity::Delay, f64::MIN_POSITIVE).is_ok());
         assert_eq!("nokit".parse::<Quantity>().unwrap_err(), "unknown quantity nokit: expected delay, transition, capacitance or power");
         assert_eq!("Delay".parse::<Quantity>().map_err(|_| ()), Err(()));
 

@@ -9,7 +9,7 @@ Two commands cover normal use:
 | command | what it does |
 |---|---|
 | `make lib` | builds the release library of the first cells at the tt corner with the release grid, in `build/lib/tt/hulltab_tt.lib` |
-| `make test` | runs every unit and integration test, characterises the cells afresh with the CI grid, checks the held-out gate and the pending list, and runs `signoff run signoff/hulltab.toml` |
+| `make test` | runs every unit and integration test, checks the round trip of the kit's tt library with OpenSTA and Yosys, characterises the cells afresh with the CI grid, checks the held-out gate, the pending list and the map of the written library, and runs `signoff run signoff/hulltab.toml` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -19,6 +19,7 @@ The project needs these tools on the machine:
 - ngspice 45 with libngspice (`libngspice.so` and `sharedspice.h`).
 - The sky130A PDK under `$PDK_ROOT`, with `sky130_fd_sc_hd` and `libs.tech/combined`.
 - OpenSTA (`sta`) and Yosys with ABC.
+- hyperfine, for `make bench-liberty` only.
 - `signoff`, the sign-off command installed on the machine. It judges the written library against fresh ngspice runs and the kit's own tables. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 
 ## Commands
@@ -56,6 +57,18 @@ The quantities of `scale` are these. Index values, limits (`max_transition`, `ma
 `make test` checks the round trip on the kit's tt library: `hulltab lib roundtrip` must find no difference, OpenSTA must read the written copy with no warning or error (`sta/read_liberty.tcl`), and Yosys must map `tests/cases/map/small.v` onto it with ABC and prove the mapped netlist equivalent to the source with the cell functions read from that library (`sta/map.tcl`). The written copy stays in `build/roundtrip/`. The same map check runs on the library that `make test` writes, and stands on `signoff/pending` as `release1:map_design` while that library has no buffer and no two-input gate, which ABC needs.
 
 On the kit's tt library (12.8 MB) the round trip compares 25,874 groups, 72,374 attributes and 540,663 table values.
+
+### Benchmark
+
+`make bench-liberty` times whole processes with hyperfine on the kit's tt library: hulltab parsing and writing it (`hulltab lib set` of the comment), hulltab's round trip (parse, write, parse again and compare), and OpenSTA's `read_liberty` of the same file. It is a benchmark and not a test, so `make test` does not run it.
+
+| command | median | against OpenSTA |
+|---|---|---|
+| hulltab parse and write | 0.866 s | 0.97 |
+| hulltab round trip | 1.472 s | 1.66 |
+| OpenSTA `read_liberty` | 0.888 s | 1.00 |
+
+These figures come from `make bench-liberty BENCH_RUNS=15` at commit aa4fc79 on 2026-12-20, 15 runs of each after one warm-up, pinned to one core (`taskset -c 5`) of an 8-core Xeon at 2.0 GHz while a CI run used two other cores. The spread was large (standard deviations of 10 to 16 percent of the mean), so the first ratio says only that the two are about equally fast. Inside one process the kit test of `cargo test` gave 0.543 s to parse, 0.256 s to write and 0.549 s to parse again.
 
 ## Profiles
 

@@ -31,11 +31,13 @@ struct Args {
 }
 
 impl Args {
+    /// Takes a flag and its value from the words before any `--`, which belong to a command.
     fn value(&mut self, flag: &str) -> Result<Option<String>, String> {
-        match self.words.iter().position(|word| word == flag) {
+        let end = self.words.iter().position(|word| word == "--").unwrap_or(self.words.len());
+        match self.words[..end].iter().position(|word| word == flag) {
             None => Ok(None),
             Some(index) => {
-                if index + 1 >= self.words.len() {
+                if index + 1 >= end {
                     return Err(format!("{flag} needs a value"));
                 }
                 let value = self.words.remove(index + 1);

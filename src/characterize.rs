@@ -95,10 +95,11 @@ pub fn netlist_path(build: &Path, cell: &str) -> PathBuf {
 
 pub fn write_netlists(build: &Path, corner_name: &str, cells: &[String]) -> Result<(), String> {
     let corner = corner(corner_name)?;
-    let spice = std::fs::read_to_string(&corner.spice)
-        .map_err(|error| format!("{}: {error}", corner.spice.display()))?;
+    let spice =
+        std::fs::read_to_string(&corner.spice).map_err(|error| format!("{}: {error}", corner.spice.display()))?;
     for cell in cells {
-        let text = deck::extract_subckt(&spice, cell).map_err(|error| format!("{}: {error}", corner.spice.display()))?;
+        let text =
+            deck::extract_subckt(&spice, cell).map_err(|error| format!("{}: {error}", corner.spice.display()))?;
         write_file_atomic(&netlist_path(build, cell), &text).map_err(|error| format!("{cell}: {error}"))?;
     }
     Ok(())
@@ -153,10 +154,7 @@ fn plan_arc(
 ) -> Result<ArcPlan, String> {
     let name = format!("{}-{}", timing.related_pin, pin.name);
     let context = |error: String| format!("{}/{name}: {error}", info.name);
-    let sense = timing
-        .timing_sense
-        .clone()
-        .ok_or_else(|| context("timing group has no timing_sense".to_string()))?;
+    let sense = timing.timing_sense.clone().ok_or_else(|| context("timing group has no timing_sense".to_string()))?;
     let timing_type = timing.timing_type.clone().unwrap_or_else(|| "combinational".to_string());
     if timing_type != "combinational" {
         return Err(context(format!("not built yet: timing_type {timing_type}")));
@@ -180,8 +178,10 @@ fn plan_arc(
             return Err(context("kit tables of one timing group have different indices".to_string()));
         }
     }
-    let slews = crate::reduce::dense_axis(kit_slews[0], *kit_slews.last().unwrap(), dense, &kit_slews).map_err(context)?;
-    let loads = crate::reduce::dense_axis(kit_loads[0], *kit_loads.last().unwrap(), dense, &kit_loads).map_err(context)?;
+    let slews =
+        crate::reduce::dense_axis(kit_slews[0], *kit_slews.last().unwrap(), dense, &kit_slews).map_err(context)?;
+    let loads =
+        crate::reduce::dense_axis(kit_loads[0], *kit_loads.last().unwrap(), dense, &kit_loads).map_err(context)?;
     Ok(ArcPlan {
         name,
         output: pin.name.clone(),
@@ -221,7 +221,8 @@ fn build_bench(settings: &Settings, corner: &Corner, header: &Header, info: &Cel
         .map_err(|error| format!("{}: {error} (run `hulltab netlist` first)", netlist_file.display()))?;
     let ports = deck::subckt_ports(&netlist, &info.name)?;
     let inputs = input_pins(info);
-    let outputs: Vec<String> = info.pins.iter().filter(|pin| pin.direction != "input").map(|pin| pin.name.clone()).collect();
+    let outputs: Vec<String> =
+        info.pins.iter().filter(|pin| pin.direction != "input").map(|pin| pin.name.clone()).collect();
     let supplies = ["VPWR", "VGND", "VPB", "VNB"];
     for port in &ports {
         let known = inputs.contains(port) || outputs.contains(port) || supplies.contains(&port.as_str());
@@ -238,8 +239,13 @@ fn build_bench(settings: &Settings, corner: &Corner, header: &Header, info: &Cel
     fields.insert("temp", format!("{}", header.temperature));
     fields.insert("netlist", netlist.trim_end().to_string());
     fields.insert("vdd", format!("{vdd}"));
-    let lines = |pins: &[String], line: &dyn Fn(&str) -> String| pins.iter().map(|pin| line(pin)).collect::<Vec<_>>().join("\n");
-    fields.insert("inputs", lines(&inputs, &|pin| format!("{} {} 0 pulse(0 0 0 1p 1p 1n 2n)", source_name(pin), pin.to_ascii_lowercase())));
+    let lines = |pins: &[String], line: &dyn Fn(&str) -> String| {
+        pins.iter().map(|pin| line(pin)).collect::<Vec<_>>().join("\n")
+    };
+    fields.insert(
+        "inputs",
+        lines(&inputs, &|pin| format!("{} {} 0 pulse(0 0 0 1p 1p 1n 2n)", source_name(pin), pin.to_ascii_lowercase())),
+    );
     fields.insert("loads", lines(&outputs, &|pin| format!("{} {} 0 1f", load_name(pin), pin.to_ascii_lowercase())));
     fields.insert("ports", ports.iter().map(|port| port.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
     let text = deck::fill_file(&settings.decks.join("arc.sp"), &fields)?;
@@ -326,7 +332,8 @@ fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan
 /// Pin capacitance by charge over a full swing, with the output loaded by the smallest
 /// kit load and the other inputs in the pin's first side state.
 fn capacitance_point(bench: &Bench, plan: &ArcPlan, slew: f64, scale: f64) -> Point {
-    let mut point = arc_point(bench, plan, &plan.states[0], &PointPlan { slew, load: plan.kit_loads[0], scale, step_scale: 1.0 });
+    let mut point =
+        arc_point(bench, plan, &plan.states[0], &PointPlan { slew, load: plan.kit_loads[0], scale, step_scale: 1.0 });
     if let Measurement::Arc { input_node, edges, vdd, .. } = point.measurement.clone() {
         point.measurement = Measurement::Charge { input_node, source: source_name(&plan.related_pin), edges, vdd };
     }
@@ -348,10 +355,8 @@ fn run_points(
     let mut waiting: Vec<usize> = (0..count).collect();
     let mut scale = 1.0;
     for attempt in 0..=SETTLE_RETRIES {
-        let tasks: Vec<Task> = waiting
-            .iter()
-            .map(|&index| Task { circuit: circuit.clone(), point: render(index, scale) })
-            .collect();
+        let tasks: Vec<Task> =
+            waiting.iter().map(|&index| Task { circuit: circuit.clone(), point: render(index, scale) }).collect();
         let answers = pool.run(&tasks, Some((cache, context)))?;
         let mut next = Vec::new();
         for (&index, answer) in waiting.iter().zip(answers) {
@@ -474,7 +479,14 @@ pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Resu
         arc_point(&bench, &plans[arc], &plans[arc].states[state], &point)
     };
     let cache = Cache::open(&settings.build.join("cache").join("ngspice.sqlite")).ok();
-    let context = KeyContext::new(&corner.models, &corner.section, init.clone(), pool.version().to_string(), SPICE_LIMITS.clone(), MEASUREMENT_VERSION)?;
+    let context = KeyContext::new(
+        &corner.models,
+        &corner.section,
+        init.clone(),
+        pool.version().to_string(),
+        SPICE_LIMITS.clone(),
+        MEASUREMENT_VERSION,
+    )?;
     let results = match &cache {
         Some(cache) => run_points(&mut pool, cache, &context, &bench.circuit, &render, renders.len())?,
         None => run_points_uncached(&mut pool, &bench.circuit, &render, renders.len())?,
@@ -505,7 +517,12 @@ pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Resu
     Ok(figures)
 }
 
-fn run_points_uncached(pool: &mut Pool, circuit: &Arc<Circuit>, render: &dyn Fn(usize, f64) -> Point, count: usize) -> Result<Vec<PointResult>, String> {
+fn run_points_uncached(
+    pool: &mut Pool,
+    circuit: &Arc<Circuit>,
+    render: &dyn Fn(usize, f64) -> Point,
+    count: usize,
+) -> Result<Vec<PointResult>, String> {
     let mut results = Vec::new();
     for index in 0..count {
         let mut scale = 1.0;
@@ -534,7 +551,9 @@ pub fn capacitance_by_charge(settings: &Settings, cell: &str, pin: &str, slew: f
     let result = run_points_uncached(&mut pool, &bench.circuit, &render, 1)?.remove(0);
     match result {
         Ok(Figures::Charge(values)) => {
-            let find = |edge: Edge| values.iter().find(|(found, _)| *found == edge).map(|(_, value)| value / header.capacitance_unit);
+            let find = |edge: Edge| {
+                values.iter().find(|(found, _)| *found == edge).map(|(_, value)| value / header.capacitance_unit)
+            };
             match (find(Edge::Rise), find(Edge::Fall)) {
                 (Some(rise), Some(fall)) => Ok((rise, fall)),
                 _ => Err(format!("{cell}/{pin}: charge run lacks an edge")),
@@ -557,7 +576,12 @@ pub fn capacitance_by_ac(settings: &Settings, cell: &str, pin: &str, levels: usi
     session.load(&bench.circuit)?;
 
     let source = source_name(pin);
-    let setup = arc_point(&bench, plan, &plan.states[0], &PointPlan { slew: plan.kit_slews[0], load: plan.kit_loads[0], scale: 1.0, step_scale: 1.0 });
+    let setup = arc_point(
+        &bench,
+        plan,
+        &plan.states[0],
+        &PointPlan { slew: plan.kit_slews[0], load: plan.kit_loads[0], scale: 1.0, step_scale: 1.0 },
+    );
     for alter in setup.alters.iter().filter(|alter| !alter.contains(&format!("@{source}["))) {
         session.command(alter)?;
     }
@@ -683,7 +707,8 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
         let info = cell_info(&kit, cell)?;
         let simulations_before = pool.simulations();
         let hits_before = pool.cache_hits();
-        let report = characterize_cell(settings, &corner, &kit, &header, &bound, &info, &mut pool, &cache, &context, (pct, ps));
+        let report =
+            characterize_cell(settings, &corner, &kit, &header, &bound, &info, &mut pool, &cache, &context, (pct, ps));
         let mut report = report?;
         report.simulations = pool.simulations() - simulations_before;
         report.cache_hits = pool.cache_hits() - hits_before;
@@ -796,7 +821,8 @@ fn characterize_cell(
 
     let mut outcomes = Vec::new();
     for (arc, plan) in plans.iter().enumerate() {
-        let outcome = arc_outcome(settings, header, bound, info, plan, &grouped_dense[arc], &grouped_fresh[arc], &fresh[arc])?;
+        let outcome =
+            arc_outcome(settings, header, bound, info, plan, &grouped_dense[arc], &grouped_fresh[arc], &fresh[arc])?;
         outcomes.push(outcome);
     }
 
@@ -807,7 +833,8 @@ fn characterize_cell(
     let cell_file = settings.build.join("cells").join(&settings.corner).join(format!("{}.lib", info.name));
     if cell_failure.is_none() {
         let library = cell_library(kit, header, info, &plans, &outcomes, &pins, settings)?;
-        write_file_atomic(&cell_file, &write_string(&library)).map_err(|error| format!("{}: {error}", cell_file.display()))?;
+        write_file_atomic(&cell_file, &write_string(&library))
+            .map_err(|error| format!("{}: {error}", cell_file.display()))?;
     } else if cell_file.exists() {
         std::fs::remove_file(&cell_file).map_err(|error| format!("{}: {error}", cell_file.display()))?;
     }
@@ -875,8 +902,15 @@ fn arc_outcome(
                 .map_err(|error| format!("fresh point slew {slew} load {load}: {error}"))?;
             fresh.push(FreshPoint { slew, load, values: values.to_vec() });
         }
-        let (written, worst, grid, grids) =
-            verify::reduce_and_verify(&dense, bound, &fresh, &plan.kit_slews, &plan.kit_loads, settings.largest, settings.objective)?;
+        let (written, worst, grid, grids) = verify::reduce_and_verify(
+            &dense,
+            bound,
+            &fresh,
+            &plan.kit_slews,
+            &plan.kit_loads,
+            settings.largest,
+            settings.objective,
+        )?;
         Ok((written, worst, grid, dense, grids))
     })();
 
@@ -996,7 +1030,9 @@ fn cell_library(
             .collect();
         let mut largest_load: Option<f64> = None;
         for (plan, outcome) in plans.iter().zip(outcomes).filter(|(plan, _)| plan.output == pin.name) {
-            largest_load = Some(largest_load.map_or(*plan.loads.last().unwrap(), |load: f64| load.max(*plan.loads.last().unwrap())));
+            largest_load = Some(
+                largest_load.map_or(*plan.loads.last().unwrap(), |load: f64| load.max(*plan.loads.last().unwrap())),
+            );
             let Some((slews, loads, tables)) = &outcome.tables else { continue };
             let kit_timing = kit_timings
                 .get(plan.timing_index)

@@ -10,13 +10,9 @@ pub fn fill(template: &str, fields: &BTreeMap<&str, String>) -> Result<String, S
     while let Some(open) = rest.find("{{") {
         out.push_str(&rest[..open]);
         let after = &rest[open + 2..];
-        let close = after
-            .find("}}")
-            .ok_or_else(|| "deck template: unclosed {{ field".to_string())?;
+        let close = after.find("}}").ok_or_else(|| "deck template: unclosed {{ field".to_string())?;
         let name = after[..close].trim();
-        let value = fields
-            .get(name)
-            .ok_or_else(|| format!("deck template: no value for field {name}"))?;
+        let value = fields.get(name).ok_or_else(|| format!("deck template: no value for field {name}"))?;
         out.push_str(value);
         rest = &after[close + 2..];
     }
@@ -25,8 +21,7 @@ pub fn fill(template: &str, fields: &BTreeMap<&str, String>) -> Result<String, S
 }
 
 pub fn fill_file(path: &Path, fields: &BTreeMap<&str, String>) -> Result<String, String> {
-    let template = std::fs::read_to_string(path)
-        .map_err(|error| format!("{}: {error}", path.display()))?;
+    let template = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
     let text = fill(&template, fields).map_err(|error| format!("{}: {error}", path.display()))?;
     if !text.starts_with('*') {
         return Err(format!("{}: a deck must start with a title line", path.display()));
@@ -87,12 +82,8 @@ pub fn subckt_ports(netlist: &str, cell: &str) -> Result<Vec<String>, String> {
     if !inside {
         return Err(format!("subcircuit {cell} not found in netlist"));
     }
-    let ports: Vec<String> = joined
-        .split_whitespace()
-        .skip(2)
-        .take_while(|word| !word.contains('='))
-        .map(str::to_string)
-        .collect();
+    let ports: Vec<String> =
+        joined.split_whitespace().skip(2).take_while(|word| !word.contains('=')).map(str::to_string).collect();
     if ports.is_empty() {
         return Err(format!("subcircuit {cell} has no ports"));
     }
@@ -119,7 +110,8 @@ mod tests {
 
     #[test]
     fn subckt_copied_with_ports() {
-        let spice = "* kit\n.subckt other A Y\nX0 a b\n.ends\n.subckt cell_one A B\n+ Y VDD\nX1 Y A VDD VDD p w=1\n.ends\n";
+        let spice =
+            "* kit\n.subckt other A Y\nX0 a b\n.ends\n.subckt cell_one A B\n+ Y VDD\nX1 Y A VDD VDD p w=1\n.ends\n";
         let text = extract_subckt(spice, "cell_one").unwrap();
         assert!(text.starts_with(".subckt cell_one"));
         assert!(text.trim_end().ends_with(".ends"));

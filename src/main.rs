@@ -64,7 +64,8 @@ impl Args {
 
 fn cells(args: &mut Args) -> Result<Vec<String>, String> {
     let list = args.value("--cells")?.ok_or("--cells is required")?;
-    let cells: Vec<String> = list.split(',').map(str::trim).filter(|cell| !cell.is_empty()).map(str::to_string).collect();
+    let cells: Vec<String> =
+        list.split(',').map(str::trim).filter(|cell| !cell.is_empty()).map(str::to_string).collect();
     if cells.is_empty() {
         return Err("--cells names no cell".to_string());
     }
@@ -160,7 +161,10 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             let step_scale = if halve { 0.5 } else { 1.0 };
             let request = hulltab::characterize::ProbeRequest { arc, slew, load, step_scale };
             for figure in hulltab::characterize::probe(&settings, &cell, &[request])?.remove(0) {
-                println!("{:<24} {:<5} delay {:.6} slew {:.6}", figure.state, figure.output_edge, figure.delay, figure.slew);
+                println!(
+                    "{:<24} {:<5} delay {:.6} slew {:.6}",
+                    figure.state, figure.output_edge, figure.delay, figure.slew
+                );
             }
             Ok(())
         }
@@ -178,7 +182,8 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             }
             let key = args.words.remove(0);
             let (program, rest) = command.split_first().ok_or("listed names no command after --")?;
-            let pending_text = std::fs::read_to_string(&pending).map_err(|error| format!("{}: {error}", pending.display()))?;
+            let pending_text =
+                std::fs::read_to_string(&pending).map_err(|error| format!("{}: {error}", pending.display()))?;
             let ran = std::process::Command::new(program)
                 .args(rest)
                 .output()

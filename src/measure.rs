@@ -40,21 +40,10 @@ pub struct InputEdge {
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub enum Measurement {
     /// Delay and slew of the output for each input edge.
-    Arc {
-        input_node: String,
-        output_node: String,
-        edges: Vec<InputEdge>,
-        vdd: f64,
-        thresholds: Thresholds,
-    },
+    Arc { input_node: String, output_node: String, edges: Vec<InputEdge>, vdd: f64, thresholds: Thresholds },
     /// Charge delivered by a voltage source over each input edge (window from the edge's
     /// start to the next edge's start, or the stop time), divided by the swing.
-    Charge {
-        input_node: String,
-        source: String,
-        edges: Vec<InputEdge>,
-        vdd: f64,
-    },
+    Charge { input_node: String, source: String, edges: Vec<InputEdge>, vdd: f64 },
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -96,31 +85,13 @@ impl Waveform {
     /// At least two points, equal lengths, strictly increasing time and finite values.
     pub fn check(&self, name: &str) -> Result<(), MeasureError> {
         if self.time.len() != self.values.len() {
-            return Err(failed(format!(
-                "{}: {} time points but {} values",
-                name,
-                self.time.len(),
-                self.values.len()
-            )));
+            return Err(failed(format!("{}: {} time points but {} values", name, self.time.len(), self.values.len())));
         }
         if self.time.len() < 2 {
-            return Err(failed(format!(
-                "{}: {} points, at least 2 needed",
-                name,
-                self.time.len()
-            )));
+            return Err(failed(format!("{}: {} points, at least 2 needed", name, self.time.len())));
         }
-        if let Some(index) = self
-            .time
-            .iter()
-            .chain(&self.values)
-            .position(|value| !value.is_finite())
-        {
-            return Err(failed(format!(
-                "{}: non-finite entry at position {}",
-                name,
-                index % self.time.len()
-            )));
+        if let Some(index) = self.time.iter().chain(&self.values).position(|value| !value.is_finite()) {
+            return Err(failed(format!("{}: non-finite entry at position {}", name, index % self.time.len())));
         }
         if let Some(index) = self.time.windows(2).position(|pair| pair[1] <= pair[0]) {
             return Err(failed(format!(
@@ -136,10 +107,7 @@ impl Waveform {
         let last = self.time[self.time.len() - 1];
         let slack = END_SLACK * (last - first);
         if !t.is_finite() || t < first - slack || t > last + slack {
-            return Err(failed(format!(
-                "time {} s lies outside the waveform ({} s to {} s)",
-                t, first, last
-            )));
+            return Err(failed(format!("time {} s lies outside the waveform ({} s to {} s)", t, first, last)));
         }
         Ok(t.clamp(first, last))
     }
@@ -187,10 +155,7 @@ pub fn crossing(
 ) -> Result<f64, MeasureError> {
     w.check("waveform")?;
     if !level.is_finite() || !hysteresis.is_finite() || hysteresis < 0.0 {
-        return Err(failed(format!(
-            "bad level {} V or hysteresis {} V",
-            level, hysteresis
-        )));
+        return Err(failed(format!("bad level {} V or hysteresis {} V", level, hysteresis)));
     }
     let points = w.window(from, to)?;
     let direction = match edge {
@@ -203,31 +168,20 @@ pub fn crossing(
         Edge::Fall => level - value,
     };
 
-    let found = points
-        .windows(2)
-        .position(|pair| past(pair[0].1) < 0.0 && past(pair[1].1) >= 0.0);
+    let found = points.windows(2).position(|pair| past(pair[0].1) < 0.0 && past(pair[1].1) >= 0.0);
     let Some(index) = found else {
-        return Err(failed(format!(
-            "no {} through {} V between {} s and {} s",
-            direction, level, from, to
-        )));
+        return Err(failed(format!("no {} through {} V between {} s and {} s", direction, level, from, to)));
     };
     let ((t0, v0), (t1, v1)) = (points[index], points[index + 1]);
     let time = t0 + (level - v0) * (t1 - t0) / (v1 - v0);
 
-    if let Some(&(t, v)) = points[..=index]
-        .iter()
-        .find(|(_, value)| past(*value) > hysteresis)
-    {
+    if let Some(&(t, v)) = points[..=index].iter().find(|(_, value)| past(*value) > hysteresis) {
         return Err(failed(format!(
             "already past {} V ({} V at {} s) before the {} at {} s",
             level, v, t, direction, time
         )));
     }
-    if let Some(&(t, v)) = points[index + 1..]
-        .iter()
-        .find(|(_, value)| past(*value) < -hysteresis)
-    {
+    if let Some(&(t, v)) = points[index + 1..].iter().find(|(_, value)| past(*value) < -hysteresis) {
         return Err(failed(format!(
             "crosses back through {} V ({} V at {} s) after the {} at {} s",
             level, v, t, direction, time
@@ -247,34 +201,18 @@ fn check_edges(edges: &[InputEdge], vdd: f64, stop: f64) -> Result<(), MeasureEr
     }
     for (n, edge) in edges.iter().enumerate() {
         if !(edge.start.is_finite() && edge.end.is_finite() && edge.start < edge.end) {
-            return Err(failed(format!(
-                "input edge {} runs from {} s to {} s",
-                n + 1,
-                edge.start,
-                edge.end
-            )));
+            return Err(failed(format!("input edge {} runs from {} s to {} s", n + 1, edge.start, edge.end)));
         }
         if n > 0 && edge.start < edges[n - 1].end {
-            return Err(failed(format!(
-                "input edge {} starts before edge {} ends",
-                n + 1,
-                n
-            )));
+            return Err(failed(format!("input edge {} starts before edge {} ends", n + 1, n)));
         }
         if n > 0 && edge.edge == edges[n - 1].edge {
-            return Err(failed(format!(
-                "input edges {} and {} run the same way",
-                n,
-                n + 1
-            )));
+            return Err(failed(format!("input edges {} and {} run the same way", n, n + 1)));
         }
     }
     let last = edges[edges.len() - 1].end;
     if !stop.is_finite() || stop <= last {
-        return Err(failed(format!(
-            "stop time {} s is not after the last input edge ends at {} s",
-            stop, last
-        )));
+        return Err(failed(format!("stop time {} s is not after the last input edge ends at {} s", stop, last)));
     }
     Ok(())
 }
@@ -290,27 +228,16 @@ fn check_thresholds(thresholds: &Thresholds) -> Result<(), MeasureError> {
         ("slew_lower_fall", thresholds.slew_lower_fall),
         ("slew_upper_fall", thresholds.slew_upper_fall),
     ];
-    if let Some((name, value)) = fractions
-        .iter()
-        .find(|(_, value)| !(*value > 0.0 && *value < 1.0))
-    {
-        return Err(failed(format!(
-            "threshold {} is {}, not a fraction between 0 and 1",
-            name, value
-        )));
+    if let Some((name, value)) = fractions.iter().find(|(_, value)| !(*value > 0.0 && *value < 1.0)) {
+        return Err(failed(format!("threshold {} is {}, not a fraction between 0 and 1", name, value)));
     }
     if thresholds.slew_lower_rise >= thresholds.slew_upper_rise
         || thresholds.slew_lower_fall >= thresholds.slew_upper_fall
     {
-        return Err(failed(
-            "a lower slew threshold is not below its upper one".to_string(),
-        ));
+        return Err(failed("a lower slew threshold is not below its upper one".to_string()));
     }
     if !thresholds.slew_derate.is_finite() || thresholds.slew_derate <= 0.0 {
-        return Err(failed(format!(
-            "bad slew derate {}",
-            thresholds.slew_derate
-        )));
+        return Err(failed(format!("bad slew derate {}", thresholds.slew_derate)));
     }
     Ok(())
 }
@@ -333,20 +260,8 @@ fn window_name(edges: &[InputEdge], n: usize) -> String {
     }
 }
 
-pub fn measure_arc(
-    m: &Measurement,
-    input: &Waveform,
-    output: &Waveform,
-    stop: f64,
-) -> Result<Figures, MeasureError> {
-    let Measurement::Arc {
-        input_node,
-        output_node,
-        edges,
-        vdd,
-        thresholds,
-    } = m
-    else {
+pub fn measure_arc(m: &Measurement, input: &Waveform, output: &Waveform, stop: f64) -> Result<Figures, MeasureError> {
+    let Measurement::Arc { input_node, output_node, edges, vdd, thresholds } = m else {
         return Err(failed("measure_arc needs an arc measurement".to_string()));
     };
     let vdd = *vdd;
@@ -361,9 +276,7 @@ pub fn measure_arc(
         let start = input_edge.start;
         let end = edges.get(n + 1).map(|next| next.start).unwrap_or(stop);
         let context = |error: MeasureError| match error {
-            MeasureError::Failed(text) => {
-                MeasureError::Failed(format!("input edge {}: {}", n + 1, text))
-            }
+            MeasureError::Failed(text) => MeasureError::Failed(format!("input edge {}: {}", n + 1, text)),
             other => other,
         };
 
@@ -374,12 +287,12 @@ pub fn measure_arc(
             Some(true) => Edge::Fall,
             None => {
                 return Err(MeasureError::Unsettled(format!(
-                "output {} at {} V before input edge {} starts at {} s, not within 1 % of a rail",
-                output_node,
-                before,
-                n + 1,
-                start
-            )))
+                    "output {} at {} V before input edge {} starts at {} s, not within 1 % of a rail",
+                    output_node,
+                    before,
+                    n + 1,
+                    start
+                )))
             }
         };
         let after = output.value_at(end).map_err(context)?;
@@ -398,26 +311,11 @@ pub fn measure_arc(
             Edge::Fall => thresholds.input_fall,
         };
         let (output_fraction, lower, upper) = match output_edge {
-            Edge::Rise => (
-                thresholds.output_rise,
-                thresholds.slew_lower_rise,
-                thresholds.slew_upper_rise,
-            ),
-            Edge::Fall => (
-                thresholds.output_fall,
-                thresholds.slew_lower_fall,
-                thresholds.slew_upper_fall,
-            ),
+            Edge::Rise => (thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise),
+            Edge::Fall => (thresholds.output_fall, thresholds.slew_lower_fall, thresholds.slew_upper_fall),
         };
-        let input_time = crossing(
-            input,
-            input_fraction * vdd,
-            input_edge.edge,
-            start,
-            end,
-            hysteresis,
-        )
-        .map_err(|error| context(prefix(error, &format!("input {}", input_node))))?;
+        let input_time = crossing(input, input_fraction * vdd, input_edge.edge, start, end, hysteresis)
+            .map_err(|error| context(prefix(error, &format!("input {}", input_node))))?;
         let find = |fraction: f64| {
             crossing(output, fraction * vdd, output_edge, start, end, hysteresis)
                 .map_err(|error| context(prefix(error, &format!("output {}", output_node))))
@@ -457,10 +355,7 @@ fn prefix(error: MeasureError, name: &str) -> MeasureError {
 /// Trapezoid integral of the waveform from `from` to `to`.
 fn integral(w: &Waveform, from: f64, to: f64) -> Result<f64, MeasureError> {
     let points = w.window(from, to)?;
-    Ok(points
-        .windows(2)
-        .map(|pair| 0.5 * (pair[0].1 + pair[1].1) * (pair[1].0 - pair[0].0))
-        .sum())
+    Ok(points.windows(2).map(|pair| 0.5 * (pair[0].1 + pair[1].1) * (pair[1].0 - pair[0].0)).sum())
 }
 
 pub fn measure_charge(
@@ -469,16 +364,8 @@ pub fn measure_charge(
     current: &Waveform,
     stop: f64,
 ) -> Result<Figures, MeasureError> {
-    let Measurement::Charge {
-        input_node,
-        source,
-        edges,
-        vdd,
-    } = m
-    else {
-        return Err(failed(
-            "measure_charge needs a charge measurement".to_string(),
-        ));
+    let Measurement::Charge { input_node, source, edges, vdd } = m else {
+        return Err(failed("measure_charge needs a charge measurement".to_string()));
     };
     let vdd = *vdd;
     input.check(&format!("v({})", input_node))?;
@@ -491,20 +378,8 @@ pub fn measure_charge(
         let end = edges.get(n + 1).map(|next| next.start).unwrap_or(stop);
 
         // Input swing in the named direction, ending on its rail
-        crossing(
-            input,
-            0.5 * vdd,
-            input_edge.edge,
-            start,
-            end,
-            HYSTERESIS_FRACTION * vdd,
-        )
-        .map_err(|error| {
-            prefix(
-                error,
-                &format!("input edge {}: input {}", n + 1, input_node),
-            )
-        })?;
+        crossing(input, 0.5 * vdd, input_edge.edge, start, end, HYSTERESIS_FRACTION * vdd)
+            .map_err(|error| prefix(error, &format!("input edge {}: input {}", n + 1, input_node)))?;
         let settled = input.value_at(end)?;
         if rail(settled, vdd) != Some(input_edge.edge == Edge::Rise) {
             return Err(MeasureError::Unsettled(format!(
@@ -542,21 +417,14 @@ pub fn measure(
     vectors: &dyn Fn(&str) -> Option<Waveform>,
     stop: f64,
 ) -> Result<Figures, MeasureError> {
-    let fetch =
-        |name: String| vectors(&name).ok_or_else(|| failed(format!("missing vector {}", name)));
+    let fetch = |name: String| vectors(&name).ok_or_else(|| failed(format!("missing vector {}", name)));
     match m {
-        Measurement::Arc {
-            input_node,
-            output_node,
-            ..
-        } => {
+        Measurement::Arc { input_node, output_node, .. } => {
             let input = fetch(format!("v({})", input_node.to_lowercase()))?;
             let output = fetch(format!("v({})", output_node.to_lowercase()))?;
             measure_arc(m, &input, &output, stop)
         }
-        Measurement::Charge {
-            input_node, source, ..
-        } => {
+        Measurement::Charge { input_node, source, .. } => {
             let input = fetch(format!("v({})", input_node.to_lowercase()))?;
             let current = fetch(format!("{}#branch", source.to_lowercase()))?;
             measure_charge(m, &input, &current, stop)
@@ -574,10 +442,7 @@ mod tests {
 
     /// Piecewise-linear waveform sampled every 1 ps plus at every corner.
     fn pwl(corners: &[(f64, f64)], stop: f64) -> Waveform {
-        let mut time: Vec<f64> = (0..)
-            .map(|k| k as f64 * PS)
-            .take_while(|t| *t <= stop)
-            .collect();
+        let mut time: Vec<f64> = (0..).map(|k| k as f64 * PS).take_while(|t| *t <= stop).collect();
         time.extend(corners.iter().map(|(t, _)| *t));
         time.push(stop);
         time.sort_by(|a, b| a.partial_cmp(b).unwrap());
@@ -585,10 +450,7 @@ mod tests {
         let values = time
             .iter()
             .map(|&t| {
-                let after = corners
-                    .iter()
-                    .position(|(corner, _)| *corner >= t)
-                    .unwrap_or(corners.len());
+                let after = corners.iter().position(|(corner, _)| *corner >= t).unwrap_or(corners.len());
                 if after == 0 {
                     corners[0].1
                 } else if after == corners.len() {
@@ -618,16 +480,8 @@ mod tests {
 
     fn edges(rise: (f64, f64), fall: (f64, f64)) -> Vec<InputEdge> {
         vec![
-            InputEdge {
-                edge: Edge::Rise,
-                start: rise.0,
-                end: rise.1,
-            },
-            InputEdge {
-                edge: Edge::Fall,
-                start: fall.0,
-                end: fall.1,
-            },
+            InputEdge { edge: Edge::Rise, start: rise.0, end: rise.1 },
+            InputEdge { edge: Edge::Fall, start: fall.0, end: fall.1 },
         ]
     }
 
@@ -642,16 +496,7 @@ mod tests {
     }
 
     fn input_ramps(rise: (f64, f64), fall: (f64, f64), stop: f64) -> Waveform {
-        pwl(
-            &[
-                (0.0, 0.0),
-                (rise.0, 0.0),
-                (rise.1, VDD),
-                (fall.0, VDD),
-                (fall.1, 0.0),
-            ],
-            stop,
-        )
+        pwl(&[(0.0, 0.0), (rise.0, 0.0), (rise.1, VDD), (fall.0, VDD), (fall.1, 0.0)], stop)
     }
 
     fn edge_figures(figures: Figures) -> Vec<EdgeFigures> {
@@ -671,26 +516,14 @@ mod tests {
 
     // Inverter output: falls 1.05 to 1.25 ns, rises 3.02 to 3.22 ns
     fn inverter_output() -> Waveform {
-        pwl(
-            &[
-                (0.0, VDD),
-                (1.05 * NS, VDD),
-                (1.25 * NS, 0.0),
-                (3.02 * NS, 0.0),
-                (3.22 * NS, VDD),
-            ],
-            STOP,
-        )
+        pwl(&[(0.0, VDD), (1.05 * NS, VDD), (1.25 * NS, 0.0), (3.02 * NS, 0.0), (3.22 * NS, VDD)], STOP)
     }
 
     // CROSSINGS
 
     #[test]
     fn crossing_of_a_ramp() {
-        let ramp = pwl(
-            &[(0.0, 0.0), (100.0 * PS, 0.0), (200.0 * PS, 1.0)],
-            300.0 * PS,
-        );
+        let ramp = pwl(&[(0.0, 0.0), (100.0 * PS, 0.0), (200.0 * PS, 1.0)], 300.0 * PS);
         let time = crossing(&ramp, 0.25, Edge::Rise, 0.0, 300.0 * PS, 0.01).unwrap();
         assert!(close(time, 125.0 * PS), "{time}");
         assert!(crossing(&ramp, 0.25, Edge::Fall, 0.0, 300.0 * PS, 0.01).is_err());
@@ -701,25 +534,13 @@ mod tests {
     #[test]
     fn crossing_back_past_hysteresis() {
         // Up through 0.5, back down to 0.5 - dip, then up to 1
-        let wave = |dip: f64| {
-            pwl(
-                &[
-                    (0.0, 0.0),
-                    (100.0 * PS, 0.6),
-                    (150.0 * PS, 0.5 - dip),
-                    (200.0 * PS, 1.0),
-                ],
-                300.0 * PS,
-            )
-        };
+        let wave =
+            |dip: f64| pwl(&[(0.0, 0.0), (100.0 * PS, 0.6), (150.0 * PS, 0.5 - dip), (200.0 * PS, 1.0)], 300.0 * PS);
         let first = 100.0 * PS * 0.5 / 0.6;
         let time = crossing(&wave(0.0099), 0.5, Edge::Rise, 0.0, 300.0 * PS, 0.01).unwrap();
         assert!(close(time, first), "{time}");
         let error = crossing(&wave(0.0101), 0.5, Edge::Rise, 0.0, 300.0 * PS, 0.01).unwrap_err();
-        assert!(
-            matches!(&error, MeasureError::Failed(text) if text.contains("back")),
-            "{error:?}"
-        );
+        assert!(matches!(&error, MeasureError::Failed(text) if text.contains("back")), "{error:?}");
     }
 
     #[test]
@@ -738,10 +559,7 @@ mod tests {
     #[test]
     fn starting_past_the_level_fails() {
         // Falls below 0.5 by more than the hysteresis before rising through it
-        let wave = pwl(
-            &[(0.0, 0.8), (50.0 * PS, 0.1), (150.0 * PS, 1.0)],
-            300.0 * PS,
-        );
+        let wave = pwl(&[(0.0, 0.8), (50.0 * PS, 0.1), (150.0 * PS, 1.0)], 300.0 * PS);
         assert!(crossing(&wave, 0.5, Edge::Rise, 0.0, 300.0 * PS, 0.01).is_err());
     }
 
@@ -756,10 +574,7 @@ mod tests {
         repeated.time[4] = repeated.time[3];
         let mut nan = good.clone();
         nan.values[10] = f64::NAN;
-        let single = Waveform {
-            time: vec![0.0],
-            values: vec![0.0],
-        };
+        let single = Waveform { time: vec![0.0], values: vec![0.0] };
         for wave in [short, backwards, repeated, nan, single, Waveform::default()] {
             assert!(wave.check("w").is_err());
             assert!(crossing(&wave, 0.5, Edge::Rise, 0.0, 200.0 * PS, 0.01).is_err());
@@ -773,24 +588,16 @@ mod tests {
     #[test]
     fn ramp_pair_delay_and_slew() {
         let input = input_ramps(RISE, FALL, STOP);
-        let figures = edge_figures(
-            measure_arc(&arc(1.0, RISE, FALL), &input, &inverter_output(), STOP).unwrap(),
-        );
+        let figures = edge_figures(measure_arc(&arc(1.0, RISE, FALL), &input, &inverter_output(), STOP).unwrap());
         assert_eq!(figures.len(), 2);
 
         // Input rise crosses 0.9 V at 1.05 ns, output falls through 0.9 V at 1.15 ns, 70 % and 30 % at 1.11 and 1.19 ns
-        assert_eq!(
-            (figures[0].input_edge, figures[0].output_edge),
-            (Edge::Rise, Edge::Fall)
-        );
+        assert_eq!((figures[0].input_edge, figures[0].output_edge), (Edge::Rise, Edge::Fall));
         assert!(close(figures[0].delay, 100.0 * PS), "{:?}", figures[0]);
         assert!(close(figures[0].slew, 80.0 * PS), "{:?}", figures[0]);
 
         // Input fall crosses at 3.05 ns, output rises through 0.9 V at 3.12 ns, 20 % and 80 % at 3.06 and 3.18 ns
-        assert_eq!(
-            (figures[1].input_edge, figures[1].output_edge),
-            (Edge::Fall, Edge::Rise)
-        );
+        assert_eq!((figures[1].input_edge, figures[1].output_edge), (Edge::Fall, Edge::Rise));
         assert!(close(figures[1].delay, 70.0 * PS), "{:?}", figures[1]);
         assert!(close(figures[1].slew, 120.0 * PS), "{:?}", figures[1]);
     }
@@ -798,9 +605,7 @@ mod tests {
     #[test]
     fn derate_divides_the_slew() {
         let input = input_ramps(RISE, FALL, STOP);
-        let figures = edge_figures(
-            measure_arc(&arc(0.5, RISE, FALL), &input, &inverter_output(), STOP).unwrap(),
-        );
+        let figures = edge_figures(measure_arc(&arc(0.5, RISE, FALL), &input, &inverter_output(), STOP).unwrap());
         assert!(close(figures[0].slew, 160.0 * PS), "{:?}", figures[0]);
         assert!(close(figures[1].slew, 240.0 * PS), "{:?}", figures[1]);
         assert!(close(figures[0].delay, 100.0 * PS), "{:?}", figures[0]);
@@ -812,18 +617,8 @@ mod tests {
         let rise = (1.0 * NS, 2.0 * NS);
         let fall = (3.0 * NS, 4.0 * NS);
         let input = input_ramps(rise, fall, STOP);
-        let output = pwl(
-            &[
-                (0.0, VDD),
-                (1.2 * NS, VDD),
-                (1.4 * NS, 0.0),
-                (3.6 * NS, 0.0),
-                (3.8 * NS, VDD),
-            ],
-            STOP,
-        );
-        let figures =
-            edge_figures(measure_arc(&arc(1.0, rise, fall), &input, &output, STOP).unwrap());
+        let output = pwl(&[(0.0, VDD), (1.2 * NS, VDD), (1.4 * NS, 0.0), (3.6 * NS, 0.0), (3.8 * NS, VDD)], STOP);
+        let figures = edge_figures(measure_arc(&arc(1.0, rise, fall), &input, &output, STOP).unwrap());
         assert!(close(figures[0].delay, -200.0 * PS), "{:?}", figures[0]);
         assert!(close(figures[1].delay, 200.0 * PS), "{:?}", figures[1]);
     }
@@ -833,35 +628,13 @@ mod tests {
         // Input threshold at 30 %: the input crosses at 1.3 ns, the output at 1.4 ns, before the ramp's midpoint at 1.5 ns
         let rise = (1.0 * NS, 2.0 * NS);
         let fall = (3.0 * NS, 4.0 * NS);
-        let Measurement::Arc {
-            input_node,
-            output_node,
-            edges,
-            vdd,
-            mut thresholds,
-        } = arc(1.0, rise, fall)
-        else {
+        let Measurement::Arc { input_node, output_node, edges, vdd, mut thresholds } = arc(1.0, rise, fall) else {
             unreachable!()
         };
         thresholds.input_rise = 0.3;
-        let m = Measurement::Arc {
-            input_node,
-            output_node,
-            edges,
-            vdd,
-            thresholds,
-        };
+        let m = Measurement::Arc { input_node, output_node, edges, vdd, thresholds };
         let input = input_ramps(rise, fall, STOP);
-        let output = pwl(
-            &[
-                (0.0, VDD),
-                (1.3 * NS, VDD),
-                (1.5 * NS, 0.0),
-                (3.6 * NS, 0.0),
-                (3.8 * NS, VDD),
-            ],
-            STOP,
-        );
+        let output = pwl(&[(0.0, VDD), (1.3 * NS, VDD), (1.5 * NS, 0.0), (3.6 * NS, 0.0), (3.8 * NS, VDD)], STOP);
         let figures = edge_figures(measure_arc(&m, &input, &output, STOP).unwrap());
         assert!(close(figures[0].delay, 100.0 * PS), "{:?}", figures[0]);
         assert!(close(figures[0].slew, 80.0 * PS), "{:?}", figures[0]);
@@ -872,31 +645,16 @@ mod tests {
         let input = input_ramps(RISE, FALL, STOP);
         let output = pwl(&[(0.0, VDD)], STOP);
         let error = measure_arc(&arc(1.0, RISE, FALL), &input, &output, STOP).unwrap_err();
-        assert!(
-            matches!(&error, MeasureError::Failed(text) if text.contains("no fall")),
-            "{error:?}"
-        );
+        assert!(matches!(&error, MeasureError::Failed(text) if text.contains("no fall")), "{error:?}");
     }
 
     #[test]
     fn output_crossing_back_fails() {
         // Output falls, then returns to the high rail before the second edge
         let input = input_ramps(RISE, FALL, STOP);
-        let output = pwl(
-            &[
-                (0.0, VDD),
-                (1.05 * NS, VDD),
-                (1.25 * NS, 0.0),
-                (1.5 * NS, 0.0),
-                (1.7 * NS, VDD),
-            ],
-            STOP,
-        );
+        let output = pwl(&[(0.0, VDD), (1.05 * NS, VDD), (1.25 * NS, 0.0), (1.5 * NS, 0.0), (1.7 * NS, VDD)], STOP);
         let error = measure_arc(&arc(1.0, RISE, FALL), &input, &output, STOP).unwrap_err();
-        assert!(
-            matches!(&error, MeasureError::Failed(text) if text.contains("back")),
-            "{error:?}"
-        );
+        assert!(matches!(&error, MeasureError::Failed(text) if text.contains("back")), "{error:?}");
     }
 
     #[test]
@@ -909,71 +667,30 @@ mod tests {
             if at < 3.02 * NS {
                 corners.extend([(at, rest), (at + 10.0 * PS, 0.0)]);
             }
-            corners.extend([
-                (3.02 * NS, if at < 3.02 * NS { 0.0 } else { rest }),
-                (3.22 * NS, VDD),
-            ]);
+            corners.extend([(3.02 * NS, if at < 3.02 * NS { 0.0 } else { rest }), (3.22 * NS, VDD)]);
             pwl(&corners, STOP)
         };
 
         // Just inside and just past 1 % of vdd before the second edge
         assert!(measure_arc(&m, &input, &with_rest(0.0099 * VDD, 4.0 * NS), STOP).is_ok());
         let error = measure_arc(&m, &input, &with_rest(0.0101 * VDD, 4.0 * NS), STOP).unwrap_err();
-        assert!(
-            matches!(&error, MeasureError::Unsettled(text) if text.contains("edge 2")),
-            "{error:?}"
-        );
+        assert!(matches!(&error, MeasureError::Unsettled(text) if text.contains("edge 2")), "{error:?}");
         assert!(measure_arc(&m, &input, &with_rest(0.3, 2.0 * NS), STOP).is_ok());
 
         // Slow output still mid-swing when the second edge starts
-        let slow = pwl(
-            &[
-                (0.0, VDD),
-                (1.05 * NS, VDD),
-                (3.5 * NS, 0.0),
-                (4.0 * NS, VDD),
-            ],
-            STOP,
-        );
+        let slow = pwl(&[(0.0, VDD), (1.05 * NS, VDD), (3.5 * NS, 0.0), (4.0 * NS, VDD)], STOP);
         let error = measure_arc(&m, &input, &slow, STOP).unwrap_err();
-        assert!(
-            matches!(&error, MeasureError::Unsettled(text) if text.contains("edge 2")),
-            "{error:?}"
-        );
+        assert!(matches!(&error, MeasureError::Unsettled(text) if text.contains("edge 2")), "{error:?}");
 
         // Second output edge not finished at the stop time
-        let late = pwl(
-            &[
-                (0.0, VDD),
-                (1.05 * NS, VDD),
-                (1.25 * NS, 0.0),
-                (3.02 * NS, 0.0),
-                (5.5 * NS, VDD),
-            ],
-            STOP,
-        );
+        let late = pwl(&[(0.0, VDD), (1.05 * NS, VDD), (1.25 * NS, 0.0), (3.02 * NS, 0.0), (5.5 * NS, VDD)], STOP);
         let error = measure_arc(&m, &input, &late, STOP).unwrap_err();
-        assert!(
-            matches!(&error, MeasureError::Unsettled(text) if text.contains("stop")),
-            "{error:?}"
-        );
+        assert!(matches!(&error, MeasureError::Unsettled(text) if text.contains("stop")), "{error:?}");
 
         // Output away from both rails before the first edge
-        let early = pwl(
-            &[
-                (0.0, 0.9),
-                (1.05 * NS, VDD),
-                (1.25 * NS, 0.0),
-                (3.02 * NS, 0.0),
-                (3.22 * NS, VDD),
-            ],
-            STOP,
-        );
+        let early = pwl(&[(0.0, 0.9), (1.05 * NS, VDD), (1.25 * NS, 0.0), (3.02 * NS, 0.0), (3.22 * NS, VDD)], STOP);
         let error = measure_arc(&m, &input, &early, STOP).unwrap_err();
-        assert!(
-            matches!(&error, MeasureError::Unsettled(text) if text.contains("edge 1")),
-            "{error:?}"
-        );
+        assert!(matches!(&error, MeasureError::Unsettled(text) if text.contains("edge 1")), "{error:?}");
     }
 
     #[test]
@@ -985,12 +702,8 @@ mod tests {
         let mut short = output.clone();
         short.time.pop();
         assert!(measure_arc(&arc(1.0, RISE, FALL), &input, &short, STOP).is_err());
-        let charge = Measurement::Charge {
-            input_node: "A".into(),
-            source: "VA".into(),
-            edges: edges(RISE, FALL),
-            vdd: VDD,
-        };
+        let charge =
+            Measurement::Charge { input_node: "A".into(), source: "VA".into(), edges: edges(RISE, FALL), vdd: VDD };
         assert!(measure_arc(&charge, &input, &output, STOP).is_err());
     }
 
@@ -1036,9 +749,7 @@ mod tests {
     fn ideal_capacitor_charge() {
         let input = input_ramps(RISE, FALL, STOP);
         for c in [2.0e-15, 4.0e-15] {
-            let list = capacitances(
-                measure_charge(&charge(), &input, &capacitor_current(c, STOP), STOP).unwrap(),
-            );
+            let list = capacitances(measure_charge(&charge(), &input, &capacitor_current(c, STOP), STOP).unwrap());
             assert_eq!(list.len(), 2);
             assert_eq!((list[0].0, list[1].0), (Edge::Rise, Edge::Fall));
             for (_, value) in list {
@@ -1053,28 +764,14 @@ mod tests {
         let mut current = capacitor_current(2.0e-15, STOP);
         current.values.iter_mut().for_each(|value| *value = -*value);
         let error = measure_charge(&charge(), &input, &current, STOP).unwrap_err();
-        assert!(
-            matches!(&error, MeasureError::Failed(text) if text.contains("wrong sign")),
-            "{error:?}"
-        );
+        assert!(matches!(&error, MeasureError::Failed(text) if text.contains("wrong sign")), "{error:?}");
     }
 
     #[test]
     fn swapped_input_edges_fail() {
         // The measurement expects a rise first but the input falls first
-        let input = pwl(
-            &[
-                (0.0, VDD),
-                (RISE.0, VDD),
-                (RISE.1, 0.0),
-                (FALL.0, 0.0),
-                (FALL.1, VDD),
-            ],
-            STOP,
-        );
-        assert!(
-            measure_charge(&charge(), &input, &capacitor_current(2.0e-15, STOP), STOP).is_err()
-        );
+        let input = pwl(&[(0.0, VDD), (RISE.0, VDD), (RISE.1, 0.0), (FALL.0, 0.0), (FALL.1, VDD)], STOP);
+        assert!(measure_charge(&charge(), &input, &capacitor_current(2.0e-15, STOP), STOP).is_err());
     }
 
     #[test]
@@ -1089,10 +786,7 @@ mod tests {
         let mut current = capacitor_current(2.0e-15, STOP);
         current.time[101] = current.time[100];
         assert!(measure_charge(&charge(), &input, &current, STOP).is_err());
-        let tiny = Waveform {
-            time: vec![0.0],
-            values: vec![0.0],
-        };
+        let tiny = Waveform { time: vec![0.0], values: vec![0.0] };
         assert!(measure_charge(&charge(), &input, &tiny, STOP).is_err());
     }
 
@@ -1120,14 +814,8 @@ mod tests {
         let input = input_ramps(RISE, FALL, STOP);
         let only_input = |name: &str| (name == "v(a)").then(|| input.clone());
         let error = measure(&arc(1.0, RISE, FALL), &only_input, STOP).unwrap_err();
-        assert_eq!(
-            error,
-            MeasureError::Failed("missing vector v(y)".to_string())
-        );
+        assert_eq!(error, MeasureError::Failed("missing vector v(y)".to_string()));
         let error = measure(&charge(), &only_input, STOP).unwrap_err();
-        assert_eq!(
-            error,
-            MeasureError::Failed("missing vector va#branch".to_string())
-        );
+        assert_eq!(error, MeasureError::Failed("missing vector va#branch".to_string()));
     }
 }

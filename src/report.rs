@@ -115,7 +115,8 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
         number_field(first, "bound_pct")?,
         number_field(first, "bound_ps")?,
     );
-    let _ = writeln!(text, "| cell | arc | states | kit | full at kit size | fast at kit size | full | fast | written |");
+    let _ =
+        writeln!(text, "| cell | arc | states | kit | full at kit size | fast at kit size | full | fast | written |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|");
     for report in reports {
         let cell = text_field(report, "cell")?;
@@ -123,14 +124,16 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
         for arc in arcs {
             let mut cells = Vec::new();
             for label in ["kit", "full_at_kit_size", "fast_at_kit_size", "full", "fast"] {
-                let grid = field(arc, "grids")?
-                    .as_array()
-                    .and_then(|grids| grids.iter().find(|grid| grid.get("grid").and_then(Value::as_str) == Some(label)));
+                let grid = field(arc, "grids")?.as_array().and_then(|grids| {
+                    grids.iter().find(|grid| grid.get("grid").and_then(Value::as_str) == Some(label))
+                });
                 let grid = match grid {
                     Some(grid) => grid,
                     None => {
                         // an arc that failed before reduction has no grids; its reason is printed instead
-                        if written_grid(arc)?.is_none() && arc.get("grids").and_then(Value::as_array).is_some_and(Vec::is_empty) {
+                        if written_grid(arc)?.is_none()
+                            && arc.get("grids").and_then(Value::as_array).is_some_and(Vec::is_empty)
+                        {
                             cells.push("not reduced".to_string());
                             continue;
                         }
@@ -215,7 +218,8 @@ pub fn gate(reports: &[Value], pending: &str, corner: &str) -> Result<Vec<String
                 Some(grid) => {
                     let worst = number_field(arc, "worst")?;
                     if !(worst <= crate::verify::GATE) {
-                        problems.push(format!("{cell}/{name}: written with the {grid} grid at {worst:.3} of the bound"));
+                        problems
+                            .push(format!("{cell}/{name}: written with the {grid} grid at {worst:.3} of the bound"));
                     }
                     if row.is_some() && written {
                         problems.push(format!("{key} stands on the pending list but the arc was written"));
@@ -230,10 +234,11 @@ pub fn gate(reports: &[Value], pending: &str, corner: &str) -> Result<Vec<String
                         Some(_) => Some(format!("{:.3}", number_field(arc, "worst")?)),
                     };
                     match (row, &worst) {
-                        (None, _) => problems.push(format!("{cell}/{name} is left out ({reason}) but {key} is not on the pending list")),
-                        (Some((_, row_reason)), Some(worst)) if !row_reason.contains(worst.as_str()) => {
-                            problems.push(format!("{key} stands on the pending list without the arc's worst held-out error {worst}"))
-                        }
+                        (None, _) => problems
+                            .push(format!("{cell}/{name} is left out ({reason}) but {key} is not on the pending list")),
+                        (Some((_, row_reason)), Some(worst)) if !row_reason.contains(worst.as_str()) => problems.push(
+                            format!("{key} stands on the pending list without the arc's worst held-out error {worst}"),
+                        ),
                         _ => {}
                     }
                     lines.push(format!("{cell}/{name}: left out, {reason}"));
@@ -261,7 +266,9 @@ pub fn listed_outcome(key: &str, says: &str, passed: bool, output: &str, pending
         (true, None) => Ok(format!("{key}: passes")),
         (true, Some(_)) => Err(format!("{key}: passes but still stands on the pending list; remove the row")),
         (false, None) => Err(format!("{key}: fails and is not on the pending list")),
-        (false, Some((_, reason))) if reason.is_empty() => Err(format!("{key}: fails and its pending row gives no reason")),
+        (false, Some((_, reason))) if reason.is_empty() => {
+            Err(format!("{key}: fails and its pending row gives no reason"))
+        }
         (false, Some((_, reason))) if output.contains(says) => Ok(format!("{key}: listed miss ({reason})")),
         (false, Some(_)) => Err(format!("{key}: fails, but not with \"{says}\" as its pending row expects")),
     }
@@ -284,7 +291,9 @@ mod tests {
     fn report(written_worst: Option<f64>, cell_written: bool) -> Value {
         let arc = match written_worst {
             Some(worst) => json!({"arc": "A-Y", "written": "full", "worst": worst}),
-            None => json!({"arc": "A-Y", "written": null, "worst": 1.4, "left_out": "worst held-out error 1.400 of the bound"}),
+            None => {
+                json!({"arc": "A-Y", "written": null, "worst": 1.4, "left_out": "worst held-out error 1.400 of the bound"})
+            }
         };
         json!({"cell": "cell_one", "written": cell_written, "arcs": [arc]})
     }
@@ -317,9 +326,11 @@ mod tests {
     #[test]
     fn left_out_arc_without_a_reason_or_with_a_garbled_grid_fails() {
         let listed = "left_out:cell_one/A-Y  worst 1.400\nhulltab:liberty:cell_one/tt/present  left out\n";
-        let no_reason = json!({"cell": "cell_one", "written": false, "arcs": [{"arc": "A-Y", "written": null, "worst": 1.4}]});
+        let no_reason =
+            json!({"cell": "cell_one", "written": false, "arcs": [{"arc": "A-Y", "written": null, "worst": 1.4}]});
         assert!(gate(&[no_reason], listed, "tt").is_err());
-        let garbled = json!({"cell": "cell_one", "written": true, "arcs": [{"arc": "A-Y", "written": 3, "worst": 0.5}]});
+        let garbled =
+            json!({"cell": "cell_one", "written": true, "arcs": [{"arc": "A-Y", "written": 3, "worst": 0.5}]});
         assert!(gate(&[garbled], "", "tt").is_err());
     }
 
@@ -365,12 +376,19 @@ mod tests {
     fn listed_miss_needs_its_row_and_its_failure() {
         let says = "ABC script did not complete";
         let row = "release1:other  not built yet\nrelease1:map_design  ABC cannot map yet\n";
-        let outcome = |passed: bool, output: &str, pending: &str| listed_outcome("release1:map_design", says, passed, output, pending);
+        let outcome = |passed: bool, output: &str, pending: &str| {
+            listed_outcome("release1:map_design", says, passed, output, pending)
+        };
 
-        assert_eq!(outcome(false, "ERROR: ABC script did not complete successfully", row).unwrap(), "release1:map_design: listed miss (ABC cannot map yet)");
+        assert_eq!(
+            outcome(false, "ERROR: ABC script did not complete successfully", row).unwrap(),
+            "release1:map_design: listed miss (ABC cannot map yet)"
+        );
         assert_eq!(outcome(true, "", "").unwrap(), "release1:map_design: passes");
         assert!(outcome(true, "", row).unwrap_err().contains("remove the row"));
-        assert!(outcome(false, says, "release1:other  not built yet\n").unwrap_err().contains("is not on the pending list"));
+        assert!(outcome(false, says, "release1:other  not built yet\n")
+            .unwrap_err()
+            .contains("is not on the pending list"));
         assert!(outcome(false, "ERROR: Can't open input file", row).unwrap_err().contains("not with"));
         assert!(outcome(false, says, "release1:map_design\n").unwrap_err().contains("gives no reason"));
         assert!(listed_outcome("release1:map_design", " ", false, says, row).is_err());

@@ -61,7 +61,15 @@ impl HeldOut {
 }
 
 /// Error of a reduced table at one point, worst over the surfaces.
-pub fn point_error(bound: &Bound, slews: &[f64], loads: &[f64], tables: &[Vec<Vec<f64>>], slew: f64, load: f64, measured: &[f64]) -> Result<f64, String> {
+pub fn point_error(
+    bound: &Bound,
+    slews: &[f64],
+    loads: &[f64],
+    tables: &[Vec<Vec<f64>>],
+    slew: f64,
+    load: f64,
+    measured: &[f64],
+) -> Result<f64, String> {
     if measured.len() != tables.len() || measured.is_empty() {
         return Err(format!("held-out point has {} values for {} surfaces", measured.len(), tables.len()));
     }
@@ -111,7 +119,14 @@ pub fn fresh_held_out(dense: &Dense, bound: &Bound, grid: &Grid, fresh: &[FreshP
     Ok(held)
 }
 
-fn grid_report(label: &str, dense: &Dense, bound: &Bound, grid: &Grid, fresh: &[FreshPoint], growth_met: Option<bool>) -> Result<GridReport, String> {
+fn grid_report(
+    label: &str,
+    dense: &Dense,
+    bound: &Bound,
+    grid: &Grid,
+    fresh: &[FreshPoint],
+    growth_met: Option<bool>,
+) -> Result<GridReport, String> {
     let dense_errors = dense_held_out(dense, bound, grid)?;
     let fresh_errors = fresh_held_out(dense, bound, grid, fresh)?;
     if fresh_errors.count == 0 {

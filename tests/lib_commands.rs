@@ -121,9 +121,11 @@ fn set_edits_one_attribute_or_refuses() {
     assert!(e.starts_with("library(demo_two)/cell(demo_nand)/pin(B)/capacitance: 0.0024 against 0.0031"), "{e}");
 
     std::fs::remove_file(&out).unwrap();
-    let said = refused(&["lib", "set", path(&input), "cell(demo_nand)/pin(Y)/timing()", "related_pin", "A", "-o", path(&out)]);
+    let said =
+        refused(&["lib", "set", path(&input), "cell(demo_nand)/pin(Y)/timing()", "related_pin", "A", "-o", path(&out)]);
     assert!(said.contains("2 groups timing()"), "{said}");
-    let said = refused(&["lib", "set", path(&input), "cell(demo_nand)/pin(C)", "capacitance", "0.001", "-o", path(&out)]);
+    let said =
+        refused(&["lib", "set", path(&input), "cell(demo_nand)/pin(C)", "capacitance", "0.001", "-o", path(&out)]);
     assert!(said.contains("no group pin(C)"), "{said}");
     assert!(!out.exists());
 }
@@ -151,7 +153,10 @@ fn subset_and_merge_give_back_the_library_or_refuse() {
     let other = folder.join("other_header.lib");
     ok(&["lib", "set", path(&nand), ".", "nom_voltage", "1.62", "-o", path(&other)]);
     let said = refused(&["lib", "merge", path(&inv), path(&other), "-o", path(&out)]);
-    assert!(said.contains("header of input 1 differs from input 0 at library(demo_two)/nom_voltage: 1.8 against 1.62"), "{said}");
+    assert!(
+        said.contains("header of input 1 differs from input 0 at library(demo_two)/nom_voltage: 1.8 against 1.62"),
+        "{said}"
+    );
     assert!(refused(&["lib", "merge", path(&inv), "-o", path(&out)]).contains("at least two"));
     assert!(!out.exists());
 }
@@ -160,12 +165,25 @@ fn subset_and_merge_give_back_the_library_or_refuse() {
 fn scale_by_two_against_a_hand_figure() {
     let folder = common::run_root("lib-scale");
     let out = folder.join("out.lib");
-    let said = ok(&["lib", "scale", path(&case("two_cells.lib")), "--quantity", "capacitance", "--factor", "2", "-o", path(&out)]);
+    let said = ok(&[
+        "lib",
+        "scale",
+        path(&case("two_cells.lib")),
+        "--quantity",
+        "capacitance",
+        "--factor",
+        "2",
+        "-o",
+        path(&out),
+    ]);
     assert!(said.contains("capacitance multiplied by 2 in 0 tables (0 values) and 3 attributes"), "{said}");
     let lib = parse_file(&out).unwrap();
 
     // demo_nand B is 0.0024 pF in the file, so 0.0048 pF after scaling by 2
     let b = lib.group("cell", "demo_nand").unwrap().group("pin", "B").unwrap();
     assert_eq!(b.simple("capacitance"), Some(&Value::Number(0.0048)));
-    assert_eq!(lib.simple("comment"), Some(&Value::Quoted("hulltab lib scale: capacitance values multiplied by 2.".into())));
+    assert_eq!(
+        lib.simple("comment"),
+        Some(&Value::Quoted("hulltab lib scale: capacitance values multiplied by 2.".into()))
+    );
 }

@@ -23,7 +23,11 @@ const ROW: &str = "release1:map_design  ABC cannot map yet\n";
 #[test]
 fn flags_after_the_separator_reach_the_command() {
     // hulltab's own --corner and --build must not be taken from the command's words
-    let out = listed("", "x", &["sh", "-c", "test \"$1 $2 $3 $4\" = \"--corner ss --build b\"", "sh", "--corner", "ss", "--build", "b"]);
+    let out = listed(
+        "",
+        "x",
+        &["sh", "-c", "test \"$1 $2 $3 $4\" = \"--corner ss --build b\"", "sh", "--corner", "ss", "--build", "b"],
+    );
     assert!(out.status.success(), "{}", said(&out));
     assert!(said(&out).contains("release1:map_design: passes"), "{}", said(&out));
 }

@@ -82,9 +82,9 @@ fn clkinv_8_runs_on_the_kit_models() {
 
     eprintln!("version {}", pool.version());
     eprintln!("load and first point {:.2?}, then {:.2?} a point", with_load, per_point);
-    for (result, count) in std::iter::once(&first[0]).chain(&results).zip(
-        std::iter::once(None).chain(pool.point_counts().iter().copied()),
-    ) {
+    for (result, count) in
+        std::iter::once(&first[0]).chain(&results).zip(std::iter::once(None).chain(pool.point_counts().iter().copied()))
+    {
         eprintln!("{result:?} points {count:?}");
     }
 

@@ -82,9 +82,8 @@ fn count_limit_stops_just_past_the_limit_and_the_worker_goes_on() {
     assert_rc(&results[0], 1e3, 1e-12);
 
     let mut short = common::pool("count-short", 1, limits(needed - 1));
-    let results = short
-        .run(&[task(&circuit, point.clone()), task(&circuit, rc_point(&["alter r1 100"], 3e-9))], None)
-        .unwrap();
+    let results =
+        short.run(&[task(&circuit, point.clone()), task(&circuit, rc_point(&["alter r1 100"], 3e-9))], None).unwrap();
     assert!(matches!(&results[0], Err(PointError::CountLimit(_))), "{:?}", results[0]);
     assert_rc(&results[1], 100.0, 1e-12);
     // the count-limited point was tried twice
@@ -92,9 +91,8 @@ fn count_limit_stops_just_past_the_limit_and_the_worker_goes_on() {
     assert_eq!(short.worker_exits(), 0);
 
     let mut half = common::pool("count-half", 1, limits(needed / 2));
-    let results = half
-        .run(&[task(&circuit, point.clone()), task(&circuit, rc_point(&["alter r1 100"], 3e-9))], None)
-        .unwrap();
+    let results =
+        half.run(&[task(&circuit, point.clone()), task(&circuit, rc_point(&["alter r1 100"], 3e-9))], None).unwrap();
     assert!(matches!(&results[0], Err(PointError::CountLimit(_))), "{:?}", results[0]);
     assert_rc(&results[1], 100.0, 1e-12);
 }
@@ -108,7 +106,10 @@ fn two_workers_keep_task_order() {
     let mut expected = Vec::new();
     for (index, resistance) in [500.0, 1000.0, 1500.0, 2000.0, 700.0, 1200.0].iter().enumerate() {
         let (circuit, capacitance) = if index % 2 == 0 { (&first, 1e-12) } else { (&second, 2e-12) };
-        tasks.push(task(circuit, rc_point(&[&format!("alter r1 {resistance}")], 1e-9 + 10.0 * resistance * capacitance)));
+        tasks.push(task(
+            circuit,
+            rc_point(&[&format!("alter r1 {resistance}")], 1e-9 + 10.0 * resistance * capacitance),
+        ));
         expected.push((*resistance, capacitance));
     }
     let results = pool.run(&tasks, None).unwrap();
@@ -138,10 +139,7 @@ fn killed_worker_is_restarted_and_the_point_runs() {
 fn ngspice_exit_is_reported_and_the_worker_replaced() {
     let mut pool = pool("quit", 1, limits(100_000));
     let circuit = rc_circuit("rc");
-    let tasks = vec![
-        task(&circuit, rc_point(&["quit"], 12e-9)),
-        task(&circuit, rc_point(&["alter r1 1k"], 12e-9)),
-    ];
+    let tasks = vec![task(&circuit, rc_point(&["quit"], 12e-9)), task(&circuit, rc_point(&["alter r1 1k"], 12e-9))];
     let results = pool.run(&tasks, None).unwrap();
     let message = rejected(&results[0]);
     assert!(message.contains("ngspice requested exit"), "{message}");

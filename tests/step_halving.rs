@@ -2,10 +2,8 @@ use std::path::{Path, PathBuf};
 
 use hulltab::characterize::{probe, read_bound, write_netlists, ProbeRequest, Settings};
 
-const CELLS: [(&str, &[&str]); 2] = [
-    ("sky130_fd_sc_hd__clkinv_8", &["A-Y"]),
-    ("sky130_fd_sc_hd__a221oi_1", &["A1-Y", "A2-Y", "B1-Y", "B2-Y", "C1-Y"]),
-];
+const CELLS: [(&str, &[&str]); 2] =
+    [("sky130_fd_sc_hd__clkinv_8", &["A-Y"]), ("sky130_fd_sc_hd__a221oi_1", &["A1-Y", "A2-Y", "B1-Y", "B2-Y", "C1-Y"])];
 
 // The kit's first slew and load index give the smallest corner of every arc's grid. The
 // slowest slew at the smallest load is checked too, because there a small delay sits between
@@ -56,18 +54,23 @@ fn half_step_moves_no_figure_by_a_tenth_of_the_bound() {
         // converged reference at a quarter of the step
         let mut reference_settings = Settings::probe(build.clone(), exe.clone(), 2);
         reference_settings.decks = tight_decks(&build);
-        let reference_requests: Vec<ProbeRequest> = requests
-            .iter()
-            .step_by(2)
-            .map(|request| ProbeRequest { step_scale: 0.25, ..request.clone() })
-            .collect();
+        let reference_requests: Vec<ProbeRequest> =
+            requests.iter().step_by(2).map(|request| ProbeRequest { step_scale: 0.25, ..request.clone() }).collect();
         let reference = probe(&reference_settings, cell, &reference_requests).unwrap();
         for ((pair, converged), arc) in figures.chunks(2).zip(&reference).zip(names.iter()) {
             for (full, tight) in pair[0].iter().zip(converged) {
                 for (name, a, b) in [("delay", full.delay, tight.delay), ("slew", full.slew, tight.slew)] {
                     let off = (a - b).abs() / (pct / 100.0 * b.abs()).max(floor);
-                    println!("{cell}/{arc} {} {} {name}: {a:.6} ns, converged {b:.6} ns, {off:.3} of the bound", full.state, full.output_edge);
-                    assert!(off < 0.1, "{cell}/{arc} {} {} {name} is {off:.3} of the bound from the converged run", full.state, full.output_edge);
+                    println!(
+                        "{cell}/{arc} {} {} {name}: {a:.6} ns, converged {b:.6} ns, {off:.3} of the bound",
+                        full.state, full.output_edge
+                    );
+                    assert!(
+                        off < 0.1,
+                        "{cell}/{arc} {} {} {name} is {off:.3} of the bound from the converged run",
+                        full.state,
+                        full.output_edge
+                    );
                 }
             }
         }
@@ -78,8 +81,16 @@ fn half_step_moves_no_figure_by_a_tenth_of_the_bound() {
             for (full, half) in pair[0].iter().zip(&pair[1]) {
                 for (name, a, b) in [("delay", full.delay, half.delay), ("slew", full.slew, half.slew)] {
                     let moved = (a - b).abs() / (pct / 100.0 * b.abs()).max(floor);
-                    println!("{cell}/{arc} {} {} {name}: {a:.6} ns, half step {b:.6} ns, {moved:.3} of the bound", full.state, full.output_edge);
-                    assert!(moved < 0.1, "{cell}/{arc} {} {} {name} moved {moved:.3} of the bound", full.state, full.output_edge);
+                    println!(
+                        "{cell}/{arc} {} {} {name}: {a:.6} ns, half step {b:.6} ns, {moved:.3} of the bound",
+                        full.state, full.output_edge
+                    );
+                    assert!(
+                        moved < 0.1,
+                        "{cell}/{arc} {} {} {name} moved {moved:.3} of the bound",
+                        full.state,
+                        full.output_edge
+                    );
                 }
             }
         }

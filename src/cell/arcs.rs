@@ -30,10 +30,7 @@ pub fn arc_spec(
 ) -> Result<ArcSpec, String> {
     let timing_type = timing_type.unwrap_or("combinational");
     if timing_type != "combinational" {
-        return Err(format!(
-            "not built yet: timing_type {} ({} to {})",
-            timing_type, related_pin, output
-        ));
+        return Err(format!("not built yet: timing_type {} ({} to {})", timing_type, related_pin, output));
     }
     let side_states = side_states(function, inputs, related_pin, timing_sense, when)
         .map_err(|error| format!("{} to {}: {}", related_pin, output, error))?;
@@ -62,37 +59,23 @@ pub fn side_states(
     };
 
     // Pins and expressions
-    let mut others: Vec<String> = inputs
-        .iter()
-        .filter(|pin| *pin != related_pin)
-        .cloned()
-        .collect();
+    let mut others: Vec<String> = inputs.iter().filter(|pin| *pin != related_pin).cloned().collect();
     if others.len() + 1 != inputs.len() {
-        return Err(format!(
-            "related pin {} is not exactly once among the inputs {:?}",
-            related_pin, inputs
-        ));
+        return Err(format!("related pin {} is not exactly once among the inputs {:?}", related_pin, inputs));
     }
     others.sort();
     if others.windows(2).any(|pair| pair[0] == pair[1]) {
         return Err(format!("input pins repeat in {:?}", inputs));
     }
     if others.len() > MAX_SIDE_INPUTS {
-        return Err(format!(
-            "{} other inputs, more than the enumeration limit of {}",
-            others.len(),
-            MAX_SIDE_INPUTS
-        ));
+        return Err(format!("{} other inputs, more than the enumeration limit of {}", others.len(), MAX_SIDE_INPUTS));
     }
     let function_expr = parse(function).map_err(|error| format!("function: {}", error))?;
     let when_expr: Option<Expr> = match when {
         Some(text) => {
             let expr = parse(text).map_err(|error| format!("when: {}", error))?;
             if expr.variables().iter().any(|name| name == related_pin) {
-                return Err(format!(
-                    "when `{}` names the related pin {}",
-                    text, related_pin
-                ));
+                return Err(format!("when `{}` names the related pin {}", text, related_pin));
             }
             Some(expr)
         }
@@ -102,49 +85,34 @@ pub fn side_states(
     // Enumerate side inputs
     let mut states = Vec::new();
     for code in 0..(1u32 << others.len()) {
-        let levels: Vec<(String, bool)> = others
-            .iter()
-            .enumerate()
-            .map(|(bit, name)| (name.clone(), code >> bit & 1 == 1))
-            .collect();
+        let levels: Vec<(String, bool)> =
+            others.iter().enumerate().map(|(bit, name)| (name.clone(), code >> bit & 1 == 1)).collect();
         let level_of = |related: bool| {
             let levels = &levels;
             move |name: &str| {
                 if name == related_pin {
                     Some(related)
                 } else {
-                    levels
-                        .iter()
-                        .find(|(pin, _)| pin == name)
-                        .map(|(_, value)| *value)
+                    levels.iter().find(|(pin, _)| pin == name).map(|(_, value)| *value)
                 }
             }
         };
-        let low = function_expr
-            .eval(&level_of(false))
-            .map_err(|error| format!("function `{}`: {}", function, error))?;
-        let high = function_expr
-            .eval(&level_of(true))
-            .map_err(|error| format!("function `{}`: {}", function, error))?;
+        let low =
+            function_expr.eval(&level_of(false)).map_err(|error| format!("function `{}`: {}", function, error))?;
+        let high =
+            function_expr.eval(&level_of(true)).map_err(|error| format!("function `{}`: {}", function, error))?;
         if low == high {
             continue;
         }
         if let Some(expr) = &when_expr {
-            let kept = expr
-                .eval(&level_of(false))
-                .map_err(|error| format!("when: {}", error))?;
+            let kept = expr.eval(&level_of(false)).map_err(|error| format!("when: {}", error))?;
             if !kept {
                 continue;
             }
         }
         let positive = high;
         if (positive && !want_positive) || (!positive && !want_negative) {
-            return Err(format!(
-                "timing_sense {} does not fit `{}` at {}",
-                timing_sense,
-                function,
-                describe(&levels)
-            ));
+            return Err(format!("timing_sense {} does not fit `{}` at {}", timing_sense, function, describe(&levels)));
         }
         states.push(SideState { levels, positive });
     }
@@ -154,18 +122,14 @@ pub fn side_states(
             "no side state lets {} switch `{}`{}",
             related_pin,
             function,
-            when.map(|text| format!(" under when `{}`", text))
-                .unwrap_or_default()
+            when.map(|text| format!(" under when `{}`", text)).unwrap_or_default()
         ));
     }
     Ok(states)
 }
 
 fn describe(levels: &[(String, bool)]) -> String {
-    let parts: Vec<String> = levels
-        .iter()
-        .map(|(pin, value)| format!("{}={}", pin, *value as u8))
-        .collect();
+    let parts: Vec<String> = levels.iter().map(|(pin, value)| format!("{}={}", pin, *value as u8)).collect();
     parts.join(" ")
 }
 
@@ -194,13 +158,7 @@ mod tests {
     #[test]
     fn clkinv_8_single_negative_state() {
         let states = side_states(CLKINV_8, &pins(&["A"]), "A", "negative_unate", None).unwrap();
-        assert_eq!(
-            states,
-            vec![SideState {
-                levels: vec![],
-                positive: false
-            }]
-        );
+        assert_eq!(states, vec![SideState { levels: vec![], positive: false }]);
     }
 
     #[test]
@@ -227,11 +185,7 @@ mod tests {
         }
         let total: usize = ["A1", "A2", "B1", "B2", "C1"]
             .iter()
-            .map(|pin| {
-                side_states(A221OI_1, &inputs, pin, "negative_unate", None)
-                    .unwrap()
-                    .len()
-            })
+            .map(|pin| side_states(A221OI_1, &inputs, pin, "negative_unate", None).unwrap().len())
             .sum();
         assert_eq!(total, 21);
     }
@@ -251,29 +205,15 @@ mod tests {
     fn when_selects_states() {
         let inputs = pins(&["A", "B"]);
         let states = side_states("A^B", &inputs, "A", "non_unate", Some("!B")).unwrap();
-        assert_eq!(
-            states,
-            vec![SideState {
-                levels: vec![("B".to_string(), false)],
-                positive: true
-            }]
-        );
+        assert_eq!(states, vec![SideState { levels: vec![("B".to_string(), false)], positive: true }]);
         let inputs = pins(&["A1", "A2", "B1", "B2", "C1"]);
-        let states = side_states(
-            A221OI_1,
-            &inputs,
-            "C1",
-            "negative_unate",
-            Some("!A1&A2&B1&!B2"),
-        )
-        .unwrap();
+        let states = side_states(A221OI_1, &inputs, "C1", "negative_unate", Some("!A1&A2&B1&!B2")).unwrap();
         assert_eq!(states.len(), 1);
     }
 
     #[test]
     fn when_excluding_every_state_fails() {
-        let error =
-            side_states("A^B", &pins(&["A", "B"]), "A", "non_unate", Some("B&!B")).unwrap_err();
+        let error = side_states("A^B", &pins(&["A", "B"]), "A", "non_unate", Some("B&!B")).unwrap_err();
         assert!(error.contains("no side state"), "{error}");
         let inputs = pins(&["A1", "A2", "B1", "B2", "C1"]);
         assert!(side_states(A221OI_1, &inputs, "A1", "negative_unate", Some("C1")).is_err());
@@ -306,8 +246,7 @@ mod tests {
         let states = side_states("A&B&C&D&E&F&G", &six, "A", "positive_unate", None).unwrap();
         assert_eq!(states.len(), 1);
         let seven = pins(&["A", "B", "C", "D", "E", "F", "G", "H"]);
-        let error =
-            side_states("A&B&C&D&E&F&G&H", &seven, "A", "positive_unate", None).unwrap_err();
+        let error = side_states("A&B&C&D&E&F&G&H", &seven, "A", "positive_unate", None).unwrap_err();
         assert!(error.contains("limit"), "{error}");
     }
 
@@ -317,31 +256,10 @@ mod tests {
         let arc = arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", None, None).unwrap();
         assert_eq!(arc.timing_type, "combinational");
         assert_eq!(arc.side_states.len(), 1);
-        assert!(arc_spec(
-            "Y",
-            CLKINV_8,
-            &inputs,
-            "A",
-            "negative_unate",
-            Some("combinational"),
-            None
-        )
-        .is_ok());
+        assert!(arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", Some("combinational"), None).is_ok());
         for kind in ["three_state_enable", "three_state_disable", "rising_edge"] {
-            let error = arc_spec(
-                "Y",
-                CLKINV_8,
-                &inputs,
-                "A",
-                "negative_unate",
-                Some(kind),
-                None,
-            )
-            .unwrap_err();
-            assert!(
-                error.contains(&format!("not built yet: timing_type {kind}")),
-                "{error}"
-            );
+            let error = arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", Some(kind), None).unwrap_err();
+            assert!(error.contains(&format!("not built yet: timing_type {kind}")), "{error}");
         }
     }
 

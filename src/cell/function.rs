@@ -51,26 +51,14 @@ fn tokenize(text: &str) -> Result<Vec<(Token, usize)>, String> {
                     "0" => Token::Const(false),
                     "1" => Token::Const(true),
                     w if w.starts_with(|c: char| c.is_ascii_digit()) => {
-                        return Err(format!(
-                            "bad name `{}` at column {} in `{}`",
-                            w,
-                            start + 1,
-                            text
-                        ))
+                        return Err(format!("bad name `{}` at column {} in `{}`", w, start + 1, text))
                     }
                     _ => Token::Name(word),
                 };
                 tokens.push((token, start));
                 continue;
             }
-            other => {
-                return Err(format!(
-                    "unexpected character `{}` at column {} in `{}`",
-                    other,
-                    i + 1,
-                    text
-                ))
-            }
+            other => return Err(format!("unexpected character `{}` at column {} in `{}`", other, i + 1, text)),
         };
         tokens.push((token, i));
         i += 1;
@@ -93,13 +81,9 @@ impl<'a> Parser<'a> {
 
     fn fail(&self, expected: &str) -> String {
         match self.tokens.get(self.position) {
-            Some((token, column)) => format!(
-                "expected {} at column {} in `{}`, found {:?}",
-                expected,
-                column + 1,
-                self.text,
-                token
-            ),
+            Some((token, column)) => {
+                format!("expected {} at column {} in `{}`, found {:?}", expected, column + 1, self.text, token)
+            }
             None => format!("expected {} at the end of `{}`", expected, self.text),
         }
     }
@@ -119,10 +103,7 @@ impl<'a> Parser<'a> {
         loop {
             match self.peek() {
                 Some(Token::And) => self.position += 1,
-                Some(Token::Name(_))
-                | Some(Token::Const(_))
-                | Some(Token::Not)
-                | Some(Token::Open) => {}
+                Some(Token::Name(_)) | Some(Token::Const(_)) | Some(Token::Not) | Some(Token::Open) => {}
                 _ => break,
             }
             let right = self.xor_level()?;
@@ -186,11 +167,7 @@ pub fn parse(text: &str) -> Result<Expr, String> {
     if tokens.is_empty() {
         return Err("empty function".to_string());
     }
-    let mut parser = Parser {
-        text,
-        tokens,
-        position: 0,
-    };
+    let mut parser = Parser { text, tokens, position: 0 };
     let expr = parser.or_level()?;
     if parser.position != parser.tokens.len() {
         return Err(parser.fail("an operator or the end"));
@@ -204,9 +181,7 @@ impl Expr {
     pub fn eval(&self, values: &dyn Fn(&str) -> Option<bool>) -> Result<bool, String> {
         Ok(match self {
             Expr::Const(value) => *value,
-            Expr::Var(name) => {
-                values(name).ok_or_else(|| format!("no value for pin `{}`", name))?
-            }
+            Expr::Var(name) => values(name).ok_or_else(|| format!("no value for pin `{}`", name))?,
             Expr::Not(inner) => !inner.eval(values)?,
             Expr::And(left, right) => left.eval(values)? & right.eval(values)?,
             Expr::Or(left, right) => left.eval(values)? | right.eval(values)?,
@@ -244,12 +219,7 @@ mod tests {
     const A221OI_1: &str = "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)";
 
     fn lookup<'a>(pairs: &'a [(&'a str, bool)]) -> impl Fn(&str) -> Option<bool> + 'a {
-        move |name| {
-            pairs
-                .iter()
-                .find(|(pin, _)| *pin == name)
-                .map(|(_, value)| *value)
-        }
+        move |name| pairs.iter().find(|(pin, _)| *pin == name).map(|(_, value)| *value)
     }
 
     fn eval_with(text: &str, pairs: &[(&str, bool)]) -> bool {
@@ -272,12 +242,7 @@ mod tests {
         let names = ["A1", "A2", "B1", "B2", "C1"];
         let mut ones = 0;
         for code in 0..32u32 {
-            let values = move |name: &str| {
-                names
-                    .iter()
-                    .position(|n| *n == name)
-                    .map(|bit| code >> bit & 1 == 1)
-            };
+            let values = move |name: &str| names.iter().position(|n| *n == name).map(|bit| code >> bit & 1 == 1);
             let y = kit.eval(&values).unwrap();
             assert_eq!(y, reference.eval(&values).unwrap(), "code {code:05b}");
             ones += y as u32;
@@ -288,16 +253,11 @@ mod tests {
     /// Function of pin Y in one cell of the kit's tt Liberty, found by text search.
     fn kit_function(cell: &str) -> String {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit");
-        let path = format!(
-            "{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-        );
+        let path = format!("{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
         let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
-        let cell_at = text
-            .find(&format!("cell (\"{cell}\")"))
-            .expect("cell in the kit Liberty");
+        let cell_at = text.find(&format!("cell (\"{cell}\")")).expect("cell in the kit Liberty");
         let pin_at = cell_at + text[cell_at..].find("pin (\"Y\")").expect("pin Y");
-        let function_at =
-            pin_at + text[pin_at..].find("function : \"").expect("function of Y") + 12;
+        let function_at = pin_at + text[pin_at..].find("function : \"").expect("function of Y") + 12;
         let end = function_at + text[function_at..].find('"').unwrap();
         text[function_at..end].to_string()
     }
@@ -338,10 +298,7 @@ mod tests {
         // NOT above XOR, prime binds to its operand
         assert_eq!(parse("!A ^ B").unwrap(), parse("(!A) ^ B").unwrap());
         assert_eq!(parse("A ^ B'").unwrap(), parse("A ^ (!B)").unwrap());
-        assert_eq!(
-            parse("A | B & C | D").unwrap(),
-            parse("A | (B & C) | D").unwrap()
-        );
+        assert_eq!(parse("A | B & C | D").unwrap(), parse("A | (B & C) | D").unwrap());
         let pairs = [("A", true), ("B", true), ("C", false)];
         assert!(eval_with("A | B & C", &pairs));
         assert!(!eval_with("(A | B) & C", &pairs));
@@ -349,10 +306,8 @@ mod tests {
 
     #[test]
     fn garbled_input_fails() {
-        for text in [
-            "(A &", "A && B", "", "   ", "A |", "A)", "(A", "& A", "A ! ", "A $ B", "2A", "A ^^ B",
-            "()", "'A",
-        ] {
+        for text in ["(A &", "A && B", "", "   ", "A |", "A)", "(A", "& A", "A ! ", "A $ B", "2A", "A ^^ B", "()", "'A"]
+        {
             assert!(parse(text).is_err(), "`{text}` parsed");
         }
     }
@@ -366,10 +321,7 @@ mod tests {
 
     #[test]
     fn variables_sorted_unique() {
-        assert_eq!(
-            parse("C & A | A ^ B' | 1").unwrap().variables(),
-            vec!["A", "B", "C"]
-        );
+        assert_eq!(parse("C & A | A ^ B' | 1").unwrap().variables(), vec!["A", "B", "C"]);
         assert!(parse("1 | 0").unwrap().variables().is_empty());
     }
 }

@@ -125,7 +125,9 @@ fn pin_info(lib: &Group, pin: &Group, path: &str) -> Result<PinInfo, String> {
 }
 
 pub fn cell_info(lib: &Group, cell: &str) -> Result<CellInfo, String> {
-    let group = lib.group("cell", cell).ok_or_else(|| format!("cell {cell} not found in library {}", lib.name().unwrap_or("")))?;
+    let group = lib
+        .group("cell", cell)
+        .ok_or_else(|| format!("cell {cell} not found in library {}", lib.name().unwrap_or("")))?;
     let path = format!("{}/{}", lib.label(), group.label());
 
     // Bus and bundle pins would need their members expanded, which is not done here.
@@ -191,7 +193,10 @@ mod tests {
         template.set_simple("variable_1", Value::Bare("total_output_net_capacitance".into()));
         template.set_simple("variable_2", Value::Bare("input_net_transition".into()));
         let e = cell_info(&lib, "demo_inv").unwrap_err();
-        assert!(e.contains("template del_2_3 has variables (total_output_net_capacitance, input_net_transition)"), "{e}");
+        assert!(
+            e.contains("template del_2_3 has variables (total_output_net_capacitance, input_net_transition)"),
+            "{e}"
+        );
     }
 
     #[test]
@@ -205,7 +210,10 @@ mod tests {
         let mut lib = demo();
         let pin = lib.group_mut("cell", "demo_inv").and_then(|c| c.group_mut("pin", "A")).unwrap();
         pin.statements.retain(|s| s.name() != "direction");
-        assert_eq!(cell_info(&lib, "demo_inv").unwrap_err(), "library(demo_lib)/cell(demo_inv)/pin(A): missing direction");
+        assert_eq!(
+            cell_info(&lib, "demo_inv").unwrap_err(),
+            "library(demo_lib)/cell(demo_inv)/pin(A): missing direction"
+        );
     }
 
     #[test]

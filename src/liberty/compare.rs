@@ -82,7 +82,11 @@ fn compare_group(a: &Group, b: &Group, path: &str, counts: &mut Counts) -> Resul
                     }
                     for (col, (u, v)) in p.iter().zip(q).enumerate() {
                         if u.to_bits() != v.to_bits() {
-                            return Err(format!("{here}: row {row} value {col} is {} against {}", format_number(*u), format_number(*v)));
+                            return Err(format!(
+                                "{here}: row {row} value {col} is {} against {}",
+                                format_number(*u),
+                                format_number(*v)
+                            ));
                         }
                     }
                     counts.table_values += p.len();

@@ -66,7 +66,10 @@ pub fn find_group_mut<'a>(lib: &'a mut Group, path: &str) -> Result<(&'a mut Gro
             (_, 0) => return Err(format!("{walked}: no group {}({})", step.kind, step.name)),
             (None, 1) => matching[0],
             (None, count) => {
-                return Err(format!("{walked}: {count} groups {}({}); name one as {}({})[N]", step.kind, step.name, step.kind, step.name))
+                return Err(format!(
+                    "{walked}: {count} groups {}({}); name one as {}({})[N]",
+                    step.kind, step.name, step.kind, step.name
+                ))
             }
             (Some(k), count) if k >= count => {
                 return Err(format!("{walked}: {}({})[{k}] asked for, but there are {count}", step.kind, step.name))
@@ -148,7 +151,8 @@ mod tests {
         assert_eq!(cell.group("pin", "Y").unwrap().simple("function"), Some(&Value::Quoted("!A".into())));
         assert_eq!(lib.simple("time_unit"), Some(&Value::Quoted("1ps".into())));
         assert_eq!(lib.simple("delay_model"), Some(&Value::Quoted("table_lookup".into())));
-        let related: Vec<_> = cell.group("pin", "Y").unwrap().groups("timing").map(|t| t.simple("related_pin").cloned()).collect();
+        let related: Vec<_> =
+            cell.group("pin", "Y").unwrap().groups("timing").map(|t| t.simple("related_pin").cloned()).collect();
         assert_eq!(related, [Some(Value::Quoted("A".into())), Some(Value::Quoted("C".into()))]);
     }
 
@@ -157,7 +161,10 @@ mod tests {
         let mut lib = lib();
         set_attribute(&mut lib, "cell(inv)", "dont_use", "true").unwrap();
         let cell = lib.group("cell", "inv").unwrap();
-        assert_eq!(cell.statements.last(), Some(&Statement::Simple { name: "dont_use".into(), value: Value::Bare("true".into()) }));
+        assert_eq!(
+            cell.statements.last(),
+            Some(&Statement::Simple { name: "dont_use".into(), value: Value::Bare("true".into()) })
+        );
     }
 
     #[test]
@@ -169,10 +176,19 @@ mod tests {
             e
         };
         assert_eq!(refuse("cell(nokit)", "area", "1"), "library(x): no group cell(nokit)");
-        assert_eq!(refuse("cell(inv)/pin(Y)/timing()", "related_pin", "A"), "library(x)/cell(inv)/pin(Y): 2 groups timing(); name one as timing()[N]");
-        assert_eq!(refuse("cell(inv)/pin(Y)/timing()[2]", "related_pin", "A"), "library(x)/cell(inv)/pin(Y): timing()[2] asked for, but there are 2");
+        assert_eq!(
+            refuse("cell(inv)/pin(Y)/timing()", "related_pin", "A"),
+            "library(x)/cell(inv)/pin(Y): 2 groups timing(); name one as timing()[N]"
+        );
+        assert_eq!(
+            refuse("cell(inv)/pin(Y)/timing()[2]", "related_pin", "A"),
+            "library(x)/cell(inv)/pin(Y): timing()[2] asked for, but there are 2"
+        );
         assert_eq!(refuse("cell(inv)", "area", "big"), "library(x)/cell(inv)/area is a number and big is not");
-        assert_eq!(refuse(".", "voltage_map", "1.8"), "library(x)/voltage_map is a complex attribute, not a simple attribute");
+        assert_eq!(
+            refuse(".", "voltage_map", "1.8"),
+            "library(x)/voltage_map is a complex attribute, not a simple attribute"
+        );
         assert_eq!(refuse("cell(inv)", "pin", "A"), "library(x)/cell(inv): pin is given more than once");
         assert_eq!(refuse(".", "cell", "x"), "library(x)/cell is a group, not a simple attribute");
         assert_eq!(refuse("library(y)/cell(inv)", "area", "1"), "path library(y)/cell(inv): the library is library(x)");

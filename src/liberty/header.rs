@@ -11,10 +11,10 @@ pub struct DriverWaveform {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Header {
-    pub time_unit: f64,        // seconds per Liberty time unit
-    pub capacitance_unit: f64, // farads
-    pub voltage_unit: f64,     // volts
-    pub current_unit: f64,     // amperes
+    pub time_unit: f64,          // seconds per Liberty time unit
+    pub capacitance_unit: f64,   // farads
+    pub voltage_unit: f64,       // volts
+    pub current_unit: f64,       // amperes
     pub leakage_power_unit: f64, // watts
     pub nom_voltage: f64,
     pub nom_temperature: f64,
@@ -194,11 +194,7 @@ pub fn read_header(lib: &Group) -> Result<Header, String> {
 
 /// Every library-level statement except the cells, in file order.
 pub fn header_statements(lib: &Group) -> Vec<Statement> {
-    lib.statements
-        .iter()
-        .filter(|s| !matches!(s, Statement::Group(g) if g.kind == "cell"))
-        .cloned()
-        .collect()
+    lib.statements.iter().filter(|s| !matches!(s, Statement::Group(g) if g.kind == "cell")).cloned().collect()
 }
 
 /// Full-swing time of a straight ramp divided by its Liberty slew. The library slew is
@@ -323,8 +319,9 @@ mod tests {
             let e = header_with(line, "").unwrap_err();
             assert_eq!(e, format!("library header: missing {name}"));
         }
-        let e = header_with("default_operating_conditions : \"tt_025C_1v80\"", "default_operating_conditions : \"nokit\"")
-            .unwrap_err();
+        let e =
+            header_with("default_operating_conditions : \"tt_025C_1v80\"", "default_operating_conditions : \"nokit\"")
+                .unwrap_err();
         assert_eq!(e, "library header: missing operating_conditions(nokit)");
     }
 

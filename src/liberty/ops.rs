@@ -26,7 +26,8 @@ pub fn merge(libs: &[Group]) -> Result<Group, String> {
     let first = libs.first().ok_or("merge: no input libraries")?;
     let header = header_only(first);
     for (k, lib) in libs.iter().enumerate().skip(1) {
-        compare(&header, &header_only(lib)).map_err(|e| format!("merge: header of input {k} differs from input 0 at {e}"))?;
+        compare(&header, &header_only(lib))
+            .map_err(|e| format!("merge: header of input {k} differs from input 0 at {e}"))?;
     }
 
     let mut seen = HashSet::new();
@@ -101,7 +102,10 @@ mod tests {
 
     #[test]
     fn subset_refuses_unknown_cell() {
-        assert_eq!(subset(&lib(), &["a".into(), "nokit".into()]).unwrap_err(), "subset: cell nokit not found in library x");
+        assert_eq!(
+            subset(&lib(), &["a".into(), "nokit".into()]).unwrap_err(),
+            "subset: cell nokit not found in library x"
+        );
     }
 
     #[test]

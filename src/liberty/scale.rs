@@ -52,7 +52,9 @@ fn tables(quantity: Quantity) -> &'static [(&'static str, &'static str)] {
         ],
         Quantity::Transition => &[("timing", "rise_transition"), ("timing", "fall_transition")],
         Quantity::Capacitance => &[],
-        Quantity::Power => &[("internal_power", "rise_power"), ("internal_power", "fall_power"), ("internal_power", "power")],
+        Quantity::Power => {
+            &[("internal_power", "rise_power"), ("internal_power", "fall_power"), ("internal_power", "power")]
+        }
     }
 }
 
@@ -216,7 +218,11 @@ mod tests {
 
     fn values<'a>(lib: &'a Group, pin: &str, table: &'a str) -> &'a Vec<Vec<f64>> {
         let pin = lib.group("cell", "inv").unwrap().group("pin", pin).unwrap();
-        let holder = pin.groups("timing").chain(pin.groups("internal_power")).find(|g| g.groups(table).next().is_some()).unwrap();
+        let holder = pin
+            .groups("timing")
+            .chain(pin.groups("internal_power"))
+            .find(|g| g.groups(table).next().is_some())
+            .unwrap();
         holder.groups(table).next().unwrap().table("values").unwrap()
     }
 
@@ -232,7 +238,10 @@ mod tests {
 
         // everything else is as it was but the comment
         assert_eq!(values(&lib, "Y", "rise_transition"), values(&parse_str(LIB, "x").unwrap(), "Y", "rise_transition"));
-        assert_eq!(lib.simple("comment"), Some(&Value::Quoted("hulltab lib scale: delay values multiplied by 2.".into())));
+        assert_eq!(
+            lib.simple("comment"),
+            Some(&Value::Quoted("hulltab lib scale: delay values multiplied by 2.".into()))
+        );
         let mut back = lib.clone();
         back.statements.remove(0);
         let e = compare(&parse_str(LIB, "x").unwrap(), &back).unwrap_err();
@@ -285,9 +294,14 @@ mod tests {
 
     #[test]
     fn comment_is_extended() {
-        let mut lib = parse_str("library (x) { comment : \"Generated.\"; cell (a) { pin (A) { capacitance : 1.0; } } }", "x").unwrap();
+        let mut lib =
+            parse_str("library (x) { comment : \"Generated.\"; cell (a) { pin (A) { capacitance : 1.0; } } }", "x")
+                .unwrap();
         scale(&mut lib, Quantity::Capacitance, 0.5).unwrap();
-        assert_eq!(lib.simple("comment"), Some(&Value::Quoted("Generated. hulltab lib scale: capacitance values multiplied by 0.5.".into())));
+        assert_eq!(
+            lib.simple("comment"),
+            Some(&Value::Quoted("Generated. hulltab lib scale: capacitance values multiplied by 0.5.".into()))
+        );
     }
 
     #[test]
@@ -298,11 +312,17 @@ mod tests {
             assert_eq!(copy, lib());
         }
         assert!(scale(&mut lib(), Quantity::Delay, f64::MIN_POSITIVE).is_ok());
-        assert_eq!("nokit".parse::<Quantity>().unwrap_err(), "unknown quantity nokit: expected delay, transition, capacitance or power");
+        assert_eq!(
+            "nokit".parse::<Quantity>().unwrap_err(),
+            "unknown quantity nokit: expected delay, transition, capacitance or power"
+        );
         assert_eq!("Delay".parse::<Quantity>().map_err(|_| ()), Err(()));
 
         let mut empty = parse_str("library (x) { cell (a) { area : 1.0; } }", "x").unwrap();
-        assert_eq!(scale(&mut empty, Quantity::Delay, 2.0).unwrap_err(), "library(x): holds no delay table or attribute to scale");
+        assert_eq!(
+            scale(&mut empty, Quantity::Delay, 2.0).unwrap_err(),
+            "library(x): holds no delay table or attribute to scale"
+        );
 
         let mut garbled = parse_str("library (x) { cell (a) { pin (A) { capacitance : big; } } }", "x").unwrap();
         let e = scale(&mut garbled, Quantity::Capacitance, 2.0).unwrap_err();

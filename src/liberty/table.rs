@@ -45,12 +45,7 @@ impl Table2 {
         let table = match (index_1, index_2) {
             (Some(index_1), Some(index_2)) => {
                 if rows.len() != index_1.len() || rows.iter().any(|r| r.len() != index_2.len()) {
-                    return Err(format!(
-                        "{}: values must be {} rows of {}",
-                        g.label(),
-                        index_1.len(),
-                        index_2.len()
-                    ));
+                    return Err(format!("{}: values must be {} rows of {}", g.label(), index_1.len(), index_2.len()));
                 }
                 Table2 { index_1, index_2, values: rows.clone() }
             }

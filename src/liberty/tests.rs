@@ -107,7 +107,10 @@ fn values_are_typed() {
     assert_eq!(lib.simple("time_unit").and_then(Value::as_str), Some("1ns"));
     assert_eq!(lib.simple("comment").and_then(Value::as_str), Some("quote \" and backslash \\ kept"));
     assert_eq!(lib.simple("long_text").and_then(Value::as_str), Some("first part second part"));
-    assert_eq!(lib.simple("exact_value").and_then(Value::as_f64).map(f64::to_bits), Some(0.10000000000000002f64.to_bits()));
+    assert_eq!(
+        lib.simple("exact_value").and_then(Value::as_f64).map(f64::to_bits),
+        Some(0.10000000000000002f64.to_bits())
+    );
     assert_ne!(0.10000000000000002f64.to_bits(), 0.1f64.to_bits());
     assert_eq!(lib.simple("big_value").and_then(Value::as_f64), Some(2e20));
     assert_eq!(lib.simple("no_semicolon").and_then(Value::as_f64), Some(3.25));
@@ -196,8 +199,14 @@ fn garbled_input_fails_with_a_location() {
     assert_eq!(error_of("library (x) {\n}\n}\n"), "bad.lib:3:1: expected end of file after the library group");
     assert_eq!(error_of("library (x) {\n  a : 1e999;\n}\n"), "bad.lib:2:7: expected a finite number, found 1e999");
     assert_eq!(error_of(""), "bad.lib:1:1: expected a library group");
-    assert_eq!(error_of("library (x) {\n  index_1 (\"\");\n}\n"), "bad.lib:2:13: expected a number in the table, found \"\"");
-    assert_eq!(error_of("library (x) {\n  index_1 (\"1,,2\");\n}\n"), "bad.lib:2:15: expected a number in the table, found \"\"");
+    assert_eq!(
+        error_of("library (x) {\n  index_1 (\"\");\n}\n"),
+        "bad.lib:2:13: expected a number in the table, found \"\""
+    );
+    assert_eq!(
+        error_of("library (x) {\n  index_1 (\"1,,2\");\n}\n"),
+        "bad.lib:2:15: expected a number in the table, found \"\""
+    );
 }
 
 #[test]

@@ -53,9 +53,7 @@ impl Value {
 impl Statement {
     pub fn name(&self) -> &str {
         match self {
-            Statement::Simple { name, .. }
-            | Statement::Complex { name, .. }
-            | Statement::Table { name, .. } => name,
+            Statement::Simple { name, .. } | Statement::Complex { name, .. } | Statement::Table { name, .. } => name,
             Statement::Define(_) => "define",
             Statement::Group(g) => &g.kind,
         }

@@ -58,9 +58,8 @@ fn chain(
     better: impl Fn(Score, Score) -> bool,
 ) -> Option<(Score, Vec<usize>)> {
     let len = bands.len();
-    let mut cost: Vec<Option<Score>> = (0..len)
-        .map(|i| (i + 1 < len && admit(bands[i][len - 1])).then(|| bands[i][len - 1]))
-        .collect();
+    let mut cost: Vec<Option<Score>> =
+        (0..len).map(|i| (i + 1 < len && admit(bands[i][len - 1])).then(|| bands[i][len - 1])).collect();
     let mut next: Vec<Vec<usize>> = vec![vec![len - 1; len]];
 
     for s in 2..=steps {
@@ -197,7 +196,10 @@ mod tests {
                         if objective == Objective::Max {
                             assert_eq!(got.worst, want.worst, "{n} x {m} into {size} {axis:?}");
                         }
-                        assert!(close(got.sum, want.sum), "{n} x {m} into {size} {axis:?} {objective:?}: {got:?} {want:?}");
+                        assert!(
+                            close(got.sum, want.sum),
+                            "{n} x {m} into {size} {axis:?} {objective:?}: {got:?} {want:?}"
+                        );
                     }
                 }
             }

@@ -17,14 +17,7 @@ pub struct StepTable {
 impl StepTable {
     fn new(size: usize, n: usize, m: usize) -> StepTable {
         let entries = size.saturating_sub(1) * n * m;
-        StepTable {
-            size,
-            n,
-            m,
-            cost: vec![None; entries],
-            step: vec![None; entries],
-            path: vec![Vec::new(); entries],
-        }
+        StepTable { size, n, m, cost: vec![None; entries], step: vec![None; entries], path: vec![Vec::new(); entries] }
     }
 
     fn slot(&self, s: usize, i: usize, j: usize) -> Option<usize> {
@@ -74,9 +67,7 @@ fn programme(
 ) -> Result<StepTable, String> {
     let (n, m) = scores.shape();
     let rect = |i, j, k, l| {
-        scores
-            .get(i, j, k, l)
-            .ok_or_else(|| format!("rectangle ({i}, {j}, {k}, {l}) missing from the scores"))
+        scores.get(i, j, k, l).ok_or_else(|| format!("rectangle ({i}, {j}, {k}, {l}) missing from the scores"))
     };
     let admit = |cost: Score| ceiling.is_none_or(|limit| cost.worst <= limit);
     let mut steps = StepTable::new(size, n, m);
@@ -157,9 +148,7 @@ pub fn full_from(scores: &RectScores, size: usize, objective: Objective) -> Resu
         Objective::Sum => programme(scores, size, None, by_sum)?,
         Objective::Max => {
             let first = programme(scores, size, None, |a, b| objective.better(a, b))?;
-            let held = first
-                .cost(top, 0, 0)
-                .ok_or_else(|| format!("D_{top}(0, 0) was not filled"))?;
+            let held = first.cost(top, 0, 0).ok_or_else(|| format!("D_{top}(0, 0) was not filled"))?;
             let second = programme(scores, size, Some(held.worst), by_sum)?;
             match second.cost(top, 0, 0) {
                 Some(cost) if objective.better(cost, held) => second,
@@ -168,9 +157,7 @@ pub fn full_from(scores: &RectScores, size: usize, objective: Objective) -> Resu
         }
     };
 
-    let stored = steps
-        .cost(top, 0, 0)
-        .ok_or_else(|| format!("D_{top}(0, 0) was not filled"))?;
+    let stored = steps.cost(top, 0, 0).ok_or_else(|| format!("D_{top}(0, 0) was not filled"))?;
     let grid = traceback(&steps, size, n, m);
     Ok(FullResult { grid, stored, steps })
 }
@@ -231,10 +218,7 @@ pub fn check_traced(d: &Dense, b: &Bound, result: &FullResult) -> Result<Score, 
         .cost(top, 0, 0)
         .ok_or_else(|| format!("traced table mismatch: no stored cost for D_{top}(0, 0)"))?;
     if stored != result.stored {
-        return Err(format!(
-            "traced table mismatch: result holds {:?}, the step table {stored:?}",
-            result.stored
-        ));
+        return Err(format!("traced table mismatch: result holds {:?}, the step table {stored:?}", result.stored));
     }
 
     // traced indices
@@ -265,9 +249,7 @@ pub fn check_traced(d: &Dense, b: &Bound, result: &FullResult) -> Result<Score, 
         ));
     }
     if recomputed.worst != stored.worst || !same_sum(recomputed.sum, stored.sum) {
-        return Err(format!(
-            "traced table mismatch: recomputed {recomputed:?}, stored {stored:?} for {traced:?}"
-        ));
+        return Err(format!("traced table mismatch: recomputed {recomputed:?}, stored {stored:?} for {traced:?}"));
     }
     Ok(recomputed)
 }
@@ -323,9 +305,7 @@ mod tests {
                 assert_eq!(result.grid.rows.len(), size);
                 if size <= 4 {
                     let best = exhaustive(&d, size, objective);
-                    println!(
-                        "{n} x {m} into {size}, {objective:?}: full {recomputed:?}, exhaustive {best:?}"
-                    );
+                    println!("{n} x {m} into {size}, {objective:?}: full {recomputed:?}, exhaustive {best:?}");
                     assert!(!objective.better(recomputed, best) || recomputed == best);
                 }
             }

@@ -14,17 +14,12 @@ pub fn kit_grid(d: &Dense, kit_slews: &[f64], kit_loads: &[f64]) -> Result<Grid,
     let locate = |name: &str, axis: &[f64], kit: &[f64]| -> Result<Vec<usize>, String> {
         let indices = kit
             .iter()
-            .map(|&value| {
-                find(axis, value).ok_or_else(|| format!("kit {name} value {value} is not on the dense axis"))
-            })
+            .map(|&value| find(axis, value).ok_or_else(|| format!("kit {name} value {value} is not on the dense axis")))
             .collect::<Result<Vec<_>, _>>()?;
         check_indices(&format!("kit {name}"), &indices, axis.len())?;
         Ok(indices)
     };
-    Ok(Grid {
-        rows: locate("slew", &d.slews, kit_slews)?,
-        cols: locate("load", &d.loads, kit_loads)?,
-    })
+    Ok(Grid { rows: locate("slew", &d.slews, kit_slews)?, cols: locate("load", &d.loads, kit_loads)? })
 }
 
 /// `count` logarithmically spaced values from `first` to `last`, merged with the kit

@@ -54,10 +54,7 @@ impl Score {
     pub const ZERO: Score = Score { worst: 0.0, sum: 0.0 };
 
     pub fn combine(self, other: Score) -> Score {
-        Score {
-            worst: self.worst.max(other.worst),
-            sum: self.sum + other.sum,
-        }
+        Score { worst: self.worst.max(other.worst), sum: self.sum + other.sum }
     }
 
     pub fn is_finite(&self) -> bool {
@@ -85,10 +82,7 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<(), String> {
         return Err(format!("{name} axis holds a non-finite value {value}"));
     }
     if let Some(pair) = axis.windows(2).find(|pair| pair[1] <= pair[0]) {
-        return Err(format!(
-            "{name} axis is not strictly increasing ({} then {})",
-            pair[0], pair[1]
-        ));
+        return Err(format!("{name} axis is not strictly increasing ({} then {})", pair[0], pair[1]));
     }
     Ok(())
 }
@@ -106,10 +100,7 @@ pub(crate) fn check_dense(d: &Dense) -> Result<(), String> {
         }
         for (i, row) in surface.iter().enumerate() {
             if row.len() != m {
-                return Err(format!(
-                    "surface {s} row {i} has {} values, the load axis {m}",
-                    row.len()
-                ));
+                return Err(format!("surface {s} row {i} has {} values, the load axis {m}", row.len()));
             }
             if let Some(j) = row.iter().position(|v| !v.is_finite()) {
                 return Err(format!("surface {s} holds a non-finite value at ({i}, {j})"));

@@ -71,23 +71,11 @@ fn band(start: usize, end: usize, len: usize) -> std::ops::Range<usize> {
 fn denominators(d: &Dense, b: &Bound) -> Vec<Vec<Vec<f64>>> {
     d.surfaces
         .iter()
-        .map(|surface| {
-            surface
-                .iter()
-                .map(|row| row.iter().map(|&v| denominator(b, v)).collect())
-                .collect()
-        })
+        .map(|surface| surface.iter().map(|row| row.iter().map(|&v| denominator(b, v)).collect()).collect())
         .collect()
 }
 
-fn score_rect(
-    d: &Dense,
-    denom: &[Vec<Vec<f64>>],
-    i: usize,
-    j: usize,
-    k: usize,
-    l: usize,
-) -> Score {
+fn score_rect(d: &Dense, denom: &[Vec<Vec<f64>>], i: usize, j: usize, k: usize, l: usize) -> Score {
     let (n, m) = (d.slews.len(), d.loads.len());
     let rows = band(i, k, n);
     let cols = band(j, l, m);
@@ -113,14 +101,7 @@ fn score_rect(
 }
 
 /// Score of one rectangle over every surface.
-pub fn rect_score(
-    d: &Dense,
-    b: &Bound,
-    i: usize,
-    j: usize,
-    k: usize,
-    l: usize,
-) -> Result<Score, String> {
+pub fn rect_score(d: &Dense, b: &Bound, i: usize, j: usize, k: usize, l: usize) -> Result<Score, String> {
     check_dense(d)?;
     check_bound(b)?;
     let (n, m) = (d.slews.len(), d.loads.len());
@@ -239,12 +220,7 @@ impl RectScores {
 pub fn reduced_tables(d: &Dense, g: &Grid) -> Vec<Vec<Vec<f64>>> {
     d.surfaces
         .iter()
-        .map(|surface| {
-            g.rows
-                .iter()
-                .map(|&r| g.cols.iter().map(|&c| surface[r][c]).collect())
-                .collect()
-        })
+        .map(|surface| g.rows.iter().map(|&r| g.cols.iter().map(|&c| surface[r][c]).collect()).collect())
         .collect()
 }
 
@@ -290,11 +266,7 @@ pub fn fresh_point_errors(
     check_bound(b)?;
     check_grid(d, g)?;
     if measured.len() != d.surfaces.len() {
-        return Err(format!(
-            "{} measured values for {} surfaces",
-            measured.len(),
-            d.surfaces.len()
-        ));
+        return Err(format!("{} measured values for {} surfaces", measured.len(), d.surfaces.len()));
     }
     let slews: Vec<f64> = g.rows.iter().map(|&r| d.slews[r]).collect();
     let loads: Vec<f64> = g.cols.iter().map(|&c| d.loads[c]).collect();

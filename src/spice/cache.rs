@@ -32,7 +32,13 @@ impl KeyContext {
         limits: Limits,
         measurement_version: u32,
     ) -> Result<KeyContext, String> {
-        Ok(KeyContext { model_digest: model_digest(lib_file, section)?, init, ngspice_version, limits, measurement_version })
+        Ok(KeyContext {
+            model_digest: model_digest(lib_file, section)?,
+            init,
+            ngspice_version,
+            limits,
+            measurement_version,
+        })
     }
 }
 
@@ -101,7 +107,12 @@ pub fn model_files(lib_file: &Path, section: &str) -> Result<Vec<PathBuf>, Strin
     Ok(files)
 }
 
-fn visit(file: &Path, section: Option<&str>, files: &mut Vec<PathBuf>, stack: &mut Vec<(PathBuf, Option<String>)>) -> Result<(), String> {
+fn visit(
+    file: &Path,
+    section: Option<&str>,
+    files: &mut Vec<PathBuf>,
+    stack: &mut Vec<(PathBuf, Option<String>)>,
+) -> Result<(), String> {
     let text = fs::read_to_string(file).map_err(|error| format!("{}: {error}", file.display()))?;
     let entry = (file.to_path_buf(), section.map(str::to_ascii_lowercase));
     if stack.contains(&entry) {
@@ -157,9 +168,8 @@ impl Cache {
         let fail = |error: rusqlite::Error| format!("cache {}: {error}", path.display());
         let connection = Connection::open(path).map_err(fail)?;
         let version: i64 = connection.query_row("PRAGMA user_version", [], |row| row.get(0)).map_err(fail)?;
-        let tables: i64 = connection
-            .query_row("SELECT count(*) FROM sqlite_master", [], |row| row.get(0))
-            .map_err(fail)?;
+        let tables: i64 =
+            connection.query_row("SELECT count(*) FROM sqlite_master", [], |row| row.get(0)).map_err(fail)?;
         if tables == 0 {
             connection
                 .execute_batch(&format!(
@@ -267,8 +277,13 @@ mod tests {
     /// A wrapper with one section that includes a model file through a nested `.lib`.
     fn models(dir: &Path) -> PathBuf {
         fs::create_dir_all(dir.join("inner")).unwrap();
-        fs::write(dir.join("wrapper.lib"), ".lib tt\n.lib inner/corner.lib typical\n.endl tt\n.lib ff\n.include absent.spice\n.endl ff\n").unwrap();
-        fs::write(dir.join("inner/corner.lib"), "* corner\n.lib typical\n.include \"models.spice\"\n.endl typical\n").unwrap();
+        fs::write(
+            dir.join("wrapper.lib"),
+            ".lib tt\n.lib inner/corner.lib typical\n.endl tt\n.lib ff\n.include absent.spice\n.endl ff\n",
+        )
+        .unwrap();
+        fs::write(dir.join("inner/corner.lib"), "* corner\n.lib typical\n.include \"models.spice\"\n.endl typical\n")
+            .unwrap();
         fs::write(dir.join("inner/models.spice"), ".model nch nmos level=1 vto=0.4\n").unwrap();
         dir.join("wrapper.lib")
     }
@@ -387,7 +402,8 @@ mod tests {
     fn garbled_or_missing_cache_fails() {
         let dir = scratch("garbled");
         let garbled = dir.join("garbled.sqlite");
-        fs::write(&garbled, "this is not a database, only text that is long enough to fill a header block".repeat(20)).unwrap();
+        fs::write(&garbled, "this is not a database, only text that is long enough to fill a header block".repeat(20))
+            .unwrap();
         assert!(Cache::open(&garbled).is_err());
         assert!(Cache::open(&dir.join("no-such-folder/ngspice.sqlite")).is_err());
 

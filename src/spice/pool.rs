@@ -121,7 +121,9 @@ impl Pool {
                 Event::Reply(index, _, Reply::Failed(message)) => {
                     return Err(format!("worker {index} failed to start: {message}"));
                 }
-                Event::Reply(index, _, reply) => return Err(format!("worker {index} answered before it was asked: {reply:?}")),
+                Event::Reply(index, _, reply) => {
+                    return Err(format!("worker {index} answered before it was asked: {reply:?}"))
+                }
                 Event::Closed(index, _) => {
                     let status = pool.workers[index].child.wait().map(|status| status.to_string()).unwrap_or_default();
                     return Err(format!(

@@ -97,17 +97,11 @@ fn is_error_line(line: &str) -> bool {
 }
 
 fn strip_stream(line: &str) -> &str {
-    line.strip_prefix("stderr ")
-        .or_else(|| line.strip_prefix("stdout "))
-        .unwrap_or(line)
+    line.strip_prefix("stderr ").or_else(|| line.strip_prefix("stdout ")).unwrap_or(line)
 }
 
 fn error_text(lines: &[String]) -> Option<String> {
-    let errors: Vec<&str> = lines
-        .iter()
-        .filter(|line| is_error_line(line))
-        .map(|line| strip_stream(line))
-        .collect();
+    let errors: Vec<&str> = lines.iter().filter(|line| is_error_line(line)).map(|line| strip_stream(line)).collect();
     if errors.is_empty() {
         None
     } else {
@@ -287,7 +281,8 @@ impl Session {
         // and the next transient pauses at its start without a met condition. That flag is
         // consumed by the pause, so the transient is run once more.
         let stale = |lines: &[String]| {
-            lines.iter().any(|line| line.contains("pause requested")) && !lines.iter().any(|line| line.contains("condition met"))
+            lines.iter().any(|line| line.contains("pause requested"))
+                && !lines.iter().any(|line| line.contains("condition met"))
         };
         if stale(&output) {
             let _ = self.raw_command("destroy all");
@@ -311,7 +306,8 @@ impl Session {
         if let Some(errors) = error_text(&output) {
             return Err(PointError::Rejected(errors));
         }
-        let time = time.ok_or_else(|| PointError::Rejected(format!("no time vector after {}\n{}", tran[0], self.tail())))?;
+        let time =
+            time.ok_or_else(|| PointError::Rejected(format!("no time vector after {}\n{}", tran[0], self.tail())))?;
         let reached = time.last().copied().unwrap_or(0.0);
         if reached < point.stop * (1.0 - 1e-9) {
             return Err(PointError::Rejected(format!(

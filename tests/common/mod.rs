@@ -75,8 +75,5 @@ pub fn delay(result: &PointResult) -> f64 {
 pub fn assert_rc(result: &PointResult, resistance: f64, capacitance: f64) {
     let expected = resistance * capacitance * std::f64::consts::LN_2;
     let measured = delay(result);
-    assert!(
-        (measured - expected).abs() < 0.01 * expected,
-        "delay {measured:e} s against R*C*ln 2 = {expected:e} s"
-    );
+    assert!((measured - expected).abs() < 0.01 * expected, "delay {measured:e} s against R*C*ln 2 = {expected:e} s");
 }

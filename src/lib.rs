@@ -1,8 +1,8 @@
-pub mod cell;
 pub mod characterize;
 pub mod corner;
 pub mod deck;
 pub mod liberty;
+pub mod logic;
 pub mod measure;
 pub mod reduce;
 pub mod report;

@@ -180,8 +180,8 @@ pub fn reduce_and_verify(
 ) -> Result<(String, f64, Grid, Vec<GridReport>), String> {
     let kit = kit_grid(dense, kit_slews, kit_loads)?;
     let start = kit.rows.len().min(kit.cols.len());
-    let full = grow(dense, bound, start, largest, crate::characterize::GROWTH_TARGET, objective, Method::Full)?;
-    let fast = grow(dense, bound, start, largest, crate::characterize::GROWTH_TARGET, objective, Method::Fast)?;
+    let full = grow(dense, bound, start, largest, crate::reduce::grow::GROWTH_TARGET, objective, Method::Full)?;
+    let fast = grow(dense, bound, start, largest, crate::reduce::grow::GROWTH_TARGET, objective, Method::Fast)?;
 
     let mut reports = vec![
         grid_report("kit", dense, bound, &kit, fresh, None)?,

@@ -28,6 +28,10 @@ impl Grown {
     }
 }
 
+/// Worst error over the dense points not kept that stops growth, below the gate of 1.0
+/// because signoff re-simulates between grid points, where interpolation error peaks.
+pub const GROWTH_TARGET: f64 = 0.8;
+
 /// Reduces at `start` indices per axis and adds one index on each axis while the worst
 /// error exceeds `target`, up to `largest` and never past the dense grid.
 pub fn grow(

@@ -1,7 +1,7 @@
 mod fast;
 mod full;
 mod grid;
-mod grow;
+pub mod grow;
 mod score;
 
 pub use fast::{band_score, fast, fast_axis, Axis};

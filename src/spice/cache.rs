@@ -5,8 +5,8 @@ use rusqlite::{params, Connection, OptionalExtension};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 
-use super::pool::Limits;
 use super::session::point_commands;
+use super::Limits;
 use super::{Circuit, Point, PointError, PointResult};
 
 const SCHEMA_VERSION: i64 = 1;

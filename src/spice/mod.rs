@@ -9,7 +9,7 @@ pub mod session;
 pub mod worker;
 
 pub use cache::{Cache, KeyContext};
-pub use pool::{Limits, Pool, Task};
+pub use pool::{Pool, Task};
 pub use session::Session;
 
 // SHARED TYPES
@@ -49,3 +49,11 @@ pub enum PointError {
 }
 
 pub type PointResult = Result<Figures, PointError>;
+
+/// Count limits of the simulations; they enter every cache key.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Limits {
+    pub max_points: usize,       // accepted time points in one transient
+    pub max_worker_exits: usize, // over the life of the pool
+    pub tries: usize,            // a point fails after this many worker exits or count limits
+}

@@ -5,24 +5,15 @@ use std::process::{Child, ChildStdin, Command, Stdio};
 use std::sync::mpsc::{channel, Receiver, Sender};
 use std::sync::Arc;
 
-use serde::{Deserialize, Serialize};
-
 use super::cache::{key, Cache, KeyContext};
 use super::worker::{Reply, Request};
-use super::{Circuit, Point, PointError, PointResult};
+use super::{Circuit, Limits, Point, PointError, PointResult};
 
 /// A model load costs as much as tens of transients, so a circuit is spread to one more
 /// worker only when every holder would still keep this many points waiting.
 const SPLIT_POINTS: usize = 16;
 
 const LOG_LINES: usize = 20;
-
-#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
-pub struct Limits {
-    pub max_points: usize,       // accepted time points in one transient
-    pub max_worker_exits: usize, // over the life of the pool
-    pub tries: usize,            // a point fails after this many worker exits or count limits
-}
 
 #[derive(Clone, Debug)]
 pub struct Task {

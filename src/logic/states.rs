@@ -3,45 +3,9 @@ use super::function::{parse, Expr};
 const MAX_SIDE_INPUTS: usize = 6; // 64 assignments
 
 #[derive(Clone, Debug, PartialEq, Eq)]
-pub struct ArcSpec {
-    pub output: String,
-    pub related_pin: String,
-    pub timing_sense: String,
-    pub timing_type: String,
-    pub when: Option<String>,
-    pub side_states: Vec<SideState>,
-}
-
-#[derive(Clone, Debug, PartialEq, Eq)]
 pub struct SideState {
     pub levels: Vec<(String, bool)>, // every other input, sorted by name
     pub positive: bool,              // output follows the related pin
-}
-
-/// Arc of one timing group. An absent `timing_type` is stored as `combinational`, its Liberty default.
-pub fn arc_spec(
-    output: &str,
-    function: &str,
-    inputs: &[String],
-    related_pin: &str,
-    timing_sense: &str,
-    timing_type: Option<&str>,
-    when: Option<&str>,
-) -> Result<ArcSpec, String> {
-    let timing_type = timing_type.unwrap_or("combinational");
-    if timing_type != "combinational" {
-        return Err(format!("not built yet: timing_type {} ({} to {})", timing_type, related_pin, output));
-    }
-    let side_states = side_states(function, inputs, related_pin, timing_sense, when)
-        .map_err(|error| format!("{} to {}: {}", related_pin, output, error))?;
-    Ok(ArcSpec {
-        output: output.to_string(),
-        related_pin: related_pin.to_string(),
-        timing_sense: timing_sense.to_string(),
-        timing_type: timing_type.to_string(),
-        when: when.map(str::to_string),
-        side_states,
-    })
 }
 
 pub fn side_states(
@@ -248,19 +212,6 @@ mod tests {
         let seven = pins(&["A", "B", "C", "D", "E", "F", "G", "H"]);
         let error = side_states("A&B&C&D&E&F&G&H", &seven, "A", "positive_unate", None).unwrap_err();
         assert!(error.contains("limit"), "{error}");
-    }
-
-    #[test]
-    fn timing_types() {
-        let inputs = pins(&["A"]);
-        let arc = arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", None, None).unwrap();
-        assert_eq!(arc.timing_type, "combinational");
-        assert_eq!(arc.side_states.len(), 1);
-        assert!(arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", Some("combinational"), None).is_ok());
-        for kind in ["three_state_enable", "three_state_disable", "rising_edge"] {
-            let error = arc_spec("Y", CLKINV_8, &inputs, "A", "negative_unate", Some(kind), None).unwrap_err();
-            assert!(error.contains(&format!("not built yet: timing_type {kind}")), "{error}");
-        }
     }
 
     #[test]

@@ -1,2 +1,2 @@
-pub mod arcs;
 pub mod function;
+pub mod states;

@@ -1,0 +1,429 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use serde::Serialize;
+
+use crate::corner::{corner, Corner};
+use crate::liberty::cell::{cell_info, CellInfo};
+use crate::liberty::header::{read_header, Header};
+use crate::liberty::parse::parse_file;
+use crate::liberty::tree::Group;
+use crate::liberty::write::{write_file_atomic, write_string};
+use crate::measure::{Edge, Figures};
+use crate::reduce::{Bound, Dense, Grid, Objective};
+use crate::spice::cache::{Cache, KeyContext};
+use crate::spice::{Limits, Point, PointResult, Pool};
+use crate::verify::{self, FreshPoint, GridReport};
+
+mod bench;
+mod capacitance;
+mod library;
+mod plan;
+mod run;
+
+pub use bench::{load_farads, netlist_path, write_netlists};
+pub use capacitance::{capacitance_by_ac, capacitance_by_charge};
+pub use library::merge_library;
+pub use run::{probe, ProbeFigure, ProbeRequest};
+
+use bench::{arc_point, build_bench, capacitance_point, PointPlan};
+use library::cell_library;
+use plan::{fresh_draws, plan_arcs, ArcPlan};
+use run::{point_values, run_points};
+
+// SETTINGS
+
+/// Transient count limits, fixed so that the cache key stays stable.
+pub const SPICE_LIMITS: Limits = Limits { max_points: 200_000, max_worker_exits: 8, tries: 2 };
+/// Re-runs of an unsettled point, each with twice the window.
+pub const SETTLE_RETRIES: usize = 3;
+/// Bump when a measurement definition changes, so old cache entries miss.
+pub const MEASUREMENT_VERSION: u32 = 1;
+pub const SURFACES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+#[derive(Clone, Debug)]
+pub struct Settings {
+    pub corner: String,
+    pub cells: Vec<String>,
+    pub dense: usize,
+    pub fresh: usize,
+    pub largest: usize,
+    pub jobs: usize,
+    pub objective: Objective,
+    pub seed: u64,
+    pub build: PathBuf,
+    pub decks: PathBuf,
+    pub limits_file: PathBuf,
+    pub exe: PathBuf,
+}
+
+impl Settings {
+    /// Settings for probes and tests at the tt corner: the project's decks and limits, and
+    /// this binary as the worker.
+    pub fn probe(build: PathBuf, exe: PathBuf, jobs: usize) -> Settings {
+        Settings {
+            corner: "tt".to_string(),
+            cells: Vec::new(),
+            dense: 2,
+            fresh: 1,
+            largest: 2,
+            jobs,
+            objective: Objective::Max,
+            seed: 1,
+            build,
+            decks: PathBuf::from("decks"),
+            limits_file: PathBuf::from("signoff/hulltab.limits.toml"),
+            exe,
+        }
+    }
+}
+
+/// The acceptance bound of the specification, from the locked limits file.
+pub fn read_bound(path: &Path) -> Result<(f64, f64), String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let table: toml::Table = text.parse().map_err(|error| format!("{}: {error}", path.display()))?;
+    let limits = table
+        .get("limits")
+        .and_then(|value| value.as_table())
+        .ok_or_else(|| format!("{}: no [limits] table", path.display()))?;
+    let number = |key: &str| -> Result<f64, String> {
+        let value = limits.get(key).ok_or_else(|| format!("{}: missing limits.{key}", path.display()))?;
+        value
+            .as_float()
+            .or_else(|| value.as_integer().map(|integer| integer as f64))
+            .filter(|number| number.is_finite() && *number > 0.0)
+            .ok_or_else(|| format!("{}: limits.{key} is not a positive number", path.display()))
+    };
+    Ok((number("arc_error_pct")?, number("arc_error_ps")?))
+}
+
+// REPORTS
+
+#[derive(Clone, Debug, Serialize)]
+pub struct PinReport {
+    pub pin: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct ArcReport {
+    pub arc: String,
+    pub related_pin: String,
+    pub output: String,
+    pub timing_sense: String,
+    pub side_states: usize,
+    pub dense_size: [usize; 2],
+    pub fresh_points: usize,
+    pub grids: Vec<GridReport>,
+    pub written: Option<String>,
+    pub worst: Option<f64>,
+    pub left_out: Option<String>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct CellReport {
+    pub cell: String,
+    pub corner: String,
+    pub dense: usize,
+    pub fresh: usize,
+    pub seed: u64,
+    pub objective: String,
+    pub bound_pct: f64,
+    pub bound_ps: f64,
+    pub simulations: usize,
+    pub cache_hits: usize,
+    pub pins: Vec<PinReport>,
+    pub arcs: Vec<ArcReport>,
+    pub written: bool,
+    pub left_out: Option<String>,
+}
+
+// CHARACTERISATION
+
+pub(super) struct ArcOutcome {
+    pub(super) report: ArcReport,
+    pub(super) tables: Option<(Vec<f64>, Vec<f64>, Vec<Vec<Vec<f64>>>)>,
+}
+
+pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
+    let (pct, ps) = read_bound(&settings.limits_file)?;
+    let corner = corner(&settings.corner)?;
+    let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+    let header = read_header(&kit)?;
+    let bound = Bound { pct, floor: ps * 1e-12 / header.time_unit };
+
+    let run_root = settings.build.join("run");
+    let init: Vec<String> = Vec::new();
+    let mut pool = Pool::new(&settings.exe, settings.jobs, &run_root, SPICE_LIMITS.clone(), &init)?;
+    let cache_folder = settings.build.join("cache");
+    std::fs::create_dir_all(&cache_folder).map_err(|error| format!("{}: {error}", cache_folder.display()))?;
+    let cache = Cache::open(&cache_folder.join("ngspice.sqlite"))?;
+    let context = KeyContext::new(
+        &corner.models,
+        &corner.section,
+        init.clone(),
+        pool.version().to_string(),
+        SPICE_LIMITS.clone(),
+        MEASUREMENT_VERSION,
+    )?;
+
+    let mut reports = Vec::new();
+    for cell in &settings.cells {
+        let info = cell_info(&kit, cell)?;
+        let simulations_before = pool.simulations();
+        let hits_before = pool.cache_hits();
+        let report =
+            characterize_cell(settings, &corner, &kit, &header, &bound, &info, &mut pool, &cache, &context, (pct, ps));
+        let mut report = report?;
+        report.simulations = pool.simulations() - simulations_before;
+        report.cache_hits = pool.cache_hits() - hits_before;
+        let report_path = settings.build.join("report").join(&settings.corner).join(format!("{cell}.json"));
+        let text = serde_json::to_string_pretty(&report).map_err(|error| error.to_string())?;
+        write_file_atomic(&report_path, &text).map_err(|error| format!("{}: {error}", report_path.display()))?;
+        reports.push(report);
+    }
+    merge_library(&settings.build, &settings.corner)?;
+    Ok(reports)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn characterize_cell(
+    settings: &Settings,
+    corner: &Corner,
+    kit: &Group,
+    header: &Header,
+    bound: &Bound,
+    info: &CellInfo,
+    pool: &mut Pool,
+    cache: &Cache,
+    context: &KeyContext,
+    limits: (f64, f64),
+) -> Result<CellReport, String> {
+    let bench = build_bench(settings, corner, header, info)?;
+    let plans = plan_arcs(info, settings.dense)?;
+
+    // point list
+    enum Role {
+        Dense(usize, usize, usize),
+        Fresh(usize, usize),
+        Capacitance(String),
+    }
+    let mut roles = Vec::new();
+    let mut renders: Vec<(usize, usize, f64, f64)> = Vec::new();
+    let mut fresh: Vec<Vec<(f64, f64)>> = Vec::new();
+    for (arc, plan) in plans.iter().enumerate() {
+        for (row, &slew) in plan.slews.iter().enumerate() {
+            for (col, &load) in plan.loads.iter().enumerate() {
+                for state in 0..plan.states.len() {
+                    roles.push(Role::Dense(arc, row, col));
+                    renders.push((arc, state, slew, load));
+                }
+            }
+        }
+        let draws = fresh_draws(plan, settings.fresh, settings.seed);
+        for (index, &(slew, load)) in draws.iter().enumerate() {
+            for state in 0..plan.states.len() {
+                roles.push(Role::Fresh(arc, index));
+                renders.push((arc, state, slew, load));
+            }
+        }
+        fresh.push(draws);
+    }
+    for pin in &bench.inputs {
+        let arc = plans
+            .iter()
+            .position(|plan| &plan.related_pin == pin)
+            .ok_or_else(|| format!("{}: input {pin} has no arc, so its capacitance has no side state", info.name))?;
+        let middle = plans[arc].kit_slews[plans[arc].kit_slews.len() / 2];
+        roles.push(Role::Capacitance(pin.clone()));
+        renders.push((arc, usize::MAX, middle, 0.0));
+    }
+
+    let render = |index: usize, scale: f64| -> Point {
+        let (arc, state, slew, load) = renders[index];
+        let plan = &plans[arc];
+        if state == usize::MAX {
+            capacitance_point(&bench, plan, slew, scale)
+        } else {
+            arc_point(&bench, plan, &plan.states[state], &PointPlan { slew, load, scale, step_scale: 1.0 })
+        }
+    };
+    let results = run_points(pool, cache, context, &bench.circuit, &render, renders.len())?;
+
+    // capacitance
+    let mut pins = Vec::new();
+    let mut cell_failure: Option<String> = None;
+    for (role, result) in roles.iter().zip(&results) {
+        if let Role::Capacitance(pin) = role {
+            match result {
+                Ok(Figures::Charge(values)) => {
+                    let rise = values.iter().find(|(edge, _)| *edge == Edge::Rise).map(|(_, value)| *value);
+                    let fall = values.iter().find(|(edge, _)| *edge == Edge::Fall).map(|(_, value)| *value);
+                    match (rise, fall) {
+                        (Some(rise), Some(fall)) => pins.push(PinReport {
+                            pin: pin.clone(),
+                            rise_capacitance: rise / header.capacitance_unit,
+                            fall_capacitance: fall / header.capacitance_unit,
+                        }),
+                        _ => cell_failure = Some(format!("pin {pin}: capacitance lacks an edge")),
+                    }
+                }
+                other => cell_failure = Some(format!("pin {pin}: capacitance run failed: {other:?}")),
+            }
+        }
+    }
+
+    // per-arc surfaces
+    let mut grouped_dense: Vec<BTreeMap<(usize, usize), Vec<&PointResult>>> = vec![BTreeMap::new(); plans.len()];
+    let mut grouped_fresh: Vec<BTreeMap<usize, Vec<&PointResult>>> = vec![BTreeMap::new(); plans.len()];
+    for (role, result) in roles.iter().zip(&results) {
+        match role {
+            Role::Dense(arc, row, col) => grouped_dense[*arc].entry((*row, *col)).or_default().push(result),
+            Role::Fresh(arc, index) => grouped_fresh[*arc].entry(*index).or_default().push(result),
+            Role::Capacitance(_) => {}
+        }
+    }
+
+    let mut outcomes = Vec::new();
+    for (arc, plan) in plans.iter().enumerate() {
+        let outcome =
+            arc_outcome(settings, header, bound, info, plan, &grouped_dense[arc], &grouped_fresh[arc], &fresh[arc])?;
+        outcomes.push(outcome);
+    }
+
+    let written_arcs = outcomes.iter().filter(|outcome| outcome.tables.is_some()).count();
+    if cell_failure.is_none() && written_arcs == 0 {
+        cell_failure = Some("every arc missed the held-out bound or failed".to_string());
+    }
+    let cell_file = settings.build.join("cells").join(&settings.corner).join(format!("{}.lib", info.name));
+    if cell_failure.is_none() {
+        let library = cell_library(kit, header, info, &plans, &outcomes, &pins, settings)?;
+        write_file_atomic(&cell_file, &write_string(&library))
+            .map_err(|error| format!("{}: {error}", cell_file.display()))?;
+    } else if cell_file.exists() {
+        std::fs::remove_file(&cell_file).map_err(|error| format!("{}: {error}", cell_file.display()))?;
+    }
+
+    Ok(CellReport {
+        cell: info.name.clone(),
+        corner: settings.corner.clone(),
+        dense: settings.dense,
+        fresh: settings.fresh,
+        seed: settings.seed,
+        objective: format!("{:?}", settings.objective).to_lowercase(),
+        bound_pct: limits.0,
+        bound_ps: limits.1,
+        simulations: 0,
+        cache_hits: 0,
+        pins,
+        arcs: outcomes.into_iter().map(|outcome| outcome.report).collect(),
+        written: cell_failure.is_none(),
+        left_out: cell_failure,
+    })
+}
+
+#[allow(clippy::too_many_arguments)]
+fn arc_outcome(
+    settings: &Settings,
+    header: &Header,
+    bound: &Bound,
+    info: &CellInfo,
+    plan: &ArcPlan,
+    dense_results: &BTreeMap<(usize, usize), Vec<&PointResult>>,
+    fresh_results: &BTreeMap<usize, Vec<&PointResult>>,
+    fresh_draws: &[(f64, f64)],
+) -> Result<ArcOutcome, String> {
+    let mut report = ArcReport {
+        arc: plan.name.clone(),
+        related_pin: plan.related_pin.clone(),
+        output: plan.output.clone(),
+        timing_sense: plan.timing_sense.clone(),
+        side_states: plan.states.len(),
+        dense_size: [plan.slews.len(), plan.loads.len()],
+        fresh_points: fresh_draws.len(),
+        grids: Vec::new(),
+        written: None,
+        worst: None,
+        left_out: None,
+    };
+    let outcome = (|| -> Result<(String, f64, Grid, Dense, Vec<GridReport>), String> {
+        let mut surfaces = vec![vec![vec![0.0; plan.loads.len()]; plan.slews.len()]; 4];
+        for row in 0..plan.slews.len() {
+            for col in 0..plan.loads.len() {
+                let results = dense_results.get(&(row, col)).ok_or("dense point missing")?;
+                let values = point_values(results, &plan.states, header.time_unit).map_err(|error| {
+                    format!("dense point slew {} load {}: {error}", plan.slews[row], plan.loads[col])
+                })?;
+                for (surface, value) in values.iter().enumerate() {
+                    surfaces[surface][row][col] = *value;
+                }
+            }
+        }
+        let dense = Dense { slews: plan.slews.clone(), loads: plan.loads.clone(), surfaces };
+        let mut fresh = Vec::new();
+        for (index, &(slew, load)) in fresh_draws.iter().enumerate() {
+            let results = fresh_results.get(&index).ok_or("fresh point missing")?;
+            let values = point_values(results, &plan.states, header.time_unit)
+                .map_err(|error| format!("fresh point slew {slew} load {load}: {error}"))?;
+            fresh.push(FreshPoint { slew, load, values: values.to_vec() });
+        }
+        let (written, worst, grid, grids) = verify::reduce_and_verify(
+            &dense,
+            bound,
+            &fresh,
+            &plan.kit_slews,
+            &plan.kit_loads,
+            settings.largest,
+            settings.objective,
+        )?;
+        Ok((written, worst, grid, dense, grids))
+    })();
+
+    match outcome {
+        Ok((written, worst, grid, dense, grids)) => {
+            report.grids = grids;
+            report.worst = Some(worst);
+            if worst <= verify::GATE {
+                report.written = Some(written);
+                let tables = crate::reduce::reduced_tables(&dense, &grid);
+                let slews = grid.rows.iter().map(|&row| dense.slews[row]).collect();
+                let loads = grid.cols.iter().map(|&col| dense.loads[col]).collect();
+                Ok(ArcOutcome { report, tables: Some((slews, loads, tables)) })
+            } else {
+                report.left_out = Some(format!("worst held-out error {worst:.3} of the bound"));
+                Ok(ArcOutcome { report, tables: None })
+            }
+        }
+        Err(error) => {
+            let message = format!("{}/{}: {error}", info.name, plan.name);
+            // A traceback fault stops the run, so it is never absorbed as a left-out arc.
+            if error.contains("traced table mismatch") {
+                return Err(message);
+            }
+            report.left_out = Some(message);
+            Ok(ArcOutcome { report, tables: None })
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bound_read_from_limits() {
+        let folder = std::env::temp_dir().join(format!("hulltab-limits-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let good = folder.join("good.toml");
+        std::fs::write(&good, "[limits]\narc_error_pct = 5\narc_error_ps = 2\n").unwrap();
+        assert_eq!(read_bound(&good).unwrap(), (5.0, 2.0));
+        let missing = folder.join("missing.toml");
+        std::fs::write(&missing, "[limits]\narc_error_pct = 5\n").unwrap();
+        assert!(read_bound(&missing).is_err());
+        let garbled = folder.join("garbled.toml");
+        std::fs::write(&garbled, "[limits\narc_error_pct = 5\n").unwrap();
+        assert!(read_bound(&garbled).is_err());
+        assert!(read_bound(&folder.join("absent.toml")).is_err());
+    }
+}

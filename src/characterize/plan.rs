@@ -1,0 +1,118 @@
+use crate::liberty::cell::{CellInfo, PinInfo, TimingInfo};
+use crate::liberty::table::Table2;
+use crate::logic::states::{side_states, SideState};
+
+use super::SURFACES;
+
+// ARC PLANS
+
+pub(super) struct ArcPlan {
+    pub(super) name: String,
+    pub(super) output: String,
+    pub(super) related_pin: String,
+    pub(super) timing_sense: String,
+    pub(super) kit_slews: Vec<f64>,
+    pub(super) kit_loads: Vec<f64>,
+    pub(super) slews: Vec<f64>,
+    pub(super) loads: Vec<f64>,
+    pub(super) states: Vec<SideState>,
+    pub(super) estimate: Vec<Table2>,
+    pub(super) timing_index: usize,
+}
+
+pub(super) fn input_pins(info: &CellInfo) -> Vec<String> {
+    info.pins.iter().filter(|pin| pin.direction == "input").map(|pin| pin.name.clone()).collect()
+}
+
+pub(super) fn plan_arcs(info: &CellInfo, dense: usize) -> Result<Vec<ArcPlan>, String> {
+    let inputs = input_pins(info);
+    let mut plans = Vec::new();
+    for pin in info.pins.iter().filter(|pin| !pin.timings.is_empty()) {
+        let function = pin
+            .function
+            .as_deref()
+            .ok_or_else(|| format!("{}: output {} has timing but no function", info.name, pin.name))?;
+        for (timing_index, timing) in pin.timings.iter().enumerate() {
+            plans.push(plan_arc(info, pin, function, &inputs, timing, timing_index, dense)?);
+        }
+    }
+    if plans.is_empty() {
+        return Err(format!("{}: no timing arcs in the kit cell", info.name));
+    }
+    Ok(plans)
+}
+
+fn plan_arc(
+    info: &CellInfo,
+    pin: &PinInfo,
+    function: &str,
+    inputs: &[String],
+    timing: &TimingInfo,
+    timing_index: usize,
+    dense: usize,
+) -> Result<ArcPlan, String> {
+    let name = format!("{}-{}", timing.related_pin, pin.name);
+    let context = |error: String| format!("{}/{name}: {error}", info.name);
+    let sense = timing.timing_sense.clone().ok_or_else(|| context("timing group has no timing_sense".to_string()))?;
+    let timing_type = timing.timing_type.clone().unwrap_or_else(|| "combinational".to_string());
+    if timing_type != "combinational" {
+        return Err(context(format!("not built yet: timing_type {timing_type}")));
+    }
+    let states = side_states(function, inputs, &timing.related_pin, &sense, timing.when.as_deref()).map_err(context)?;
+
+    let mut estimate = Vec::new();
+    for surface in SURFACES {
+        let table = timing
+            .tables
+            .iter()
+            .find(|(kind, _)| kind == surface)
+            .map(|(_, table)| table.clone())
+            .ok_or_else(|| context(format!("kit timing group has no {surface} table")))?;
+        estimate.push(table);
+    }
+    let kit_slews = estimate[0].index_1.clone();
+    let kit_loads = estimate[0].index_2.clone();
+    for table in &estimate[1..] {
+        if table.index_1 != kit_slews || table.index_2 != kit_loads {
+            return Err(context("kit tables of one timing group have different indices".to_string()));
+        }
+    }
+    let slews =
+        crate::reduce::dense_axis(kit_slews[0], *kit_slews.last().unwrap(), dense, &kit_slews).map_err(context)?;
+    let loads =
+        crate::reduce::dense_axis(kit_loads[0], *kit_loads.last().unwrap(), dense, &kit_loads).map_err(context)?;
+    Ok(ArcPlan {
+        name,
+        output: pin.name.clone(),
+        related_pin: timing.related_pin.clone(),
+        timing_sense: sense,
+        kit_slews,
+        kit_loads,
+        slews,
+        loads,
+        states,
+        estimate,
+        timing_index,
+    })
+}
+
+pub(super) fn fresh_draws(plan: &ArcPlan, count: usize, seed: u64) -> Vec<(f64, f64)> {
+    let mut state = seed ^ 0x9e37_79b9_7f4a_7c15;
+    for byte in plan.name.bytes() {
+        state = (state ^ byte as u64).wrapping_mul(0x100_0000_01b3);
+    }
+    let mut next = || {
+        state ^= state << 13;
+        state ^= state >> 7;
+        state ^= state << 17;
+        (state >> 11) as f64 / (1u64 << 53) as f64
+    };
+    let log_between = |first: f64, last: f64, unit: f64| (first.ln() + (last.ln() - first.ln()) * unit).exp();
+    (0..count)
+        .map(|_| {
+            let slew = log_between(plan.slews[0], *plan.slews.last().unwrap(), next());
+            let load = log_between(plan.loads[0], *plan.loads.last().unwrap(), next());
+            (slew, load)
+        })
+        .collect()
+}

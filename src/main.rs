@@ -18,6 +18,7 @@ usage:
   hulltab report [--corner tt] [--build build] [--run NAME] -o FILE
   hulltab pending --pending signoff/pending [--corner tt] [--build build]
   hulltab probe --cells CELL --arc PIN-OUT --slew S --load L [--halve-step]
+  hulltab deck --cell CELL --arc PIN-OUT --slew S --load L [--corner tt] [--build build]
   hulltab listed KEY --says TEXT [--pending signoff/pending] -- COMMAND [ARG...]
   hulltab worker --run-dir DIR
 
@@ -70,6 +71,29 @@ fn cells(args: &mut Args) -> Result<Vec<String>, String> {
         return Err("--cells names no cell".to_string());
     }
     Ok(cells)
+}
+
+/// Settings of a probe or a hand deck: one cell at one point, with the project's decks and limits.
+fn probe_settings(corner: String, build: PathBuf, cell: &str) -> Result<Settings, String> {
+    Ok(Settings {
+        corner,
+        cells: vec![cell.to_string()],
+        dense: 2,
+        fresh: 1,
+        largest: 12,
+        jobs: 1,
+        objective: Objective::Max,
+        seed: 1,
+        decks: PathBuf::from("decks"),
+        limits_file: PathBuf::from("signoff/hulltab.limits.toml"),
+        exe: std::env::current_exe().map_err(|error| error.to_string())?,
+        build,
+    })
+}
+
+fn number(text: Option<String>, flag: &str) -> Result<f64, String> {
+    let text = text.ok_or(format!("{flag} is required"))?;
+    text.parse().map_err(|_| format!("{flag}: not a number: {text}"))
 }
 
 fn run(mut words: Vec<String>) -> Result<(), String> {
@@ -127,13 +151,21 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             }
             Ok(())
         }
+        "deck" => {
+            let cell = args.value("--cell")?.ok_or("--cell is required")?;
+            let arc = args.value("--arc")?.ok_or("--arc is required")?;
+            let slew = number(args.value("--slew")?, "--slew")?;
+            let load = number(args.value("--load")?, "--load")?;
+            args.finish()?;
+            let settings = probe_settings(corner, build, &cell)?;
+            for path in hulltab::characterize::write_decks(&settings, &cell, &arc, slew, load)? {
+                println!("{}", path.display());
+            }
+            Ok(())
+        }
         "probe" => {
             let cell = cells(&mut args)?.remove(0);
             let arc = args.value("--arc")?.ok_or("--arc is required")?;
-            let number = |text: Option<String>, flag: &str| -> Result<f64, String> {
-                let text = text.ok_or(format!("{flag} is required"))?;
-                text.parse().map_err(|_| format!("{flag}: not a number: {text}"))
-            };
             let slew = number(args.value("--slew")?, "--slew")?;
             let load = number(args.value("--load")?, "--load")?;
             let halve = match args.words.iter().position(|word| word == "--halve-step") {
@@ -144,20 +176,7 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
                 None => false,
             };
             args.finish()?;
-            let settings = Settings {
-                corner,
-                cells: vec![cell.clone()],
-                dense: 2,
-                fresh: 1,
-                largest: 2,
-                jobs: 1,
-                objective: Objective::Max,
-                seed: 1,
-                decks: PathBuf::from("decks"),
-                limits_file: PathBuf::from("signoff/hulltab.limits.toml"),
-                exe: std::env::current_exe().map_err(|error| error.to_string())?,
-                build,
-            };
+            let settings = probe_settings(corner, build, &cell)?;
             let step_scale = if halve { 0.5 } else { 1.0 };
             let request = hulltab::characterize::ProbeRequest { arc, slew, load, step_scale };
             for figure in hulltab::characterize::probe(&settings, &cell, &[request])?.remove(0) {

@@ -707,6 +707,66 @@ mod tests {
         assert!(measure_arc(&charge, &input, &output, STOP).is_err());
     }
 
+    #[test]
+    fn threshold_fractions_at_the_limits() {
+        type Setter = fn(&mut Thresholds, f64);
+        const LOW: f64 = 1e-9;
+        const HIGH: f64 = 1.0 - 1e-9;
+
+        // Values just inside that keep each slew pair in order
+        let fields: [(&str, Setter, &[f64]); 8] = [
+            ("input_rise", |fractions, value| fractions.input_rise = value, &[LOW, HIGH]),
+            ("input_fall", |fractions, value| fractions.input_fall = value, &[LOW, HIGH]),
+            ("output_rise", |fractions, value| fractions.output_rise = value, &[LOW, HIGH]),
+            ("output_fall", |fractions, value| fractions.output_fall = value, &[LOW, HIGH]),
+            ("slew_lower_rise", |fractions, value| fractions.slew_lower_rise = value, &[LOW]),
+            ("slew_upper_rise", |fractions, value| fractions.slew_upper_rise = value, &[HIGH]),
+            ("slew_lower_fall", |fractions, value| fractions.slew_lower_fall = value, &[LOW]),
+            ("slew_upper_fall", |fractions, value| fractions.slew_upper_fall = value, &[HIGH]),
+        ];
+        for (name, set, inside) in fields {
+            let check = |value: f64| {
+                let mut fractions = thresholds(1.0);
+                set(&mut fractions, value);
+                check_thresholds(&fractions)
+            };
+            for value in [0.0, 1.0, f64::NAN] {
+                assert!(check(value).is_err(), "{name} at {value}");
+            }
+            for &value in inside {
+                assert!(check(value).is_ok(), "{name} at {value}");
+            }
+        }
+    }
+
+    #[test]
+    fn slew_thresholds_must_be_in_order() {
+        let with = |lower: f64, upper: f64, edge: Edge| {
+            let mut fractions = thresholds(1.0);
+            match edge {
+                Edge::Rise => (fractions.slew_lower_rise, fractions.slew_upper_rise) = (lower, upper),
+                Edge::Fall => (fractions.slew_lower_fall, fractions.slew_upper_fall) = (lower, upper),
+            }
+            check_thresholds(&fractions)
+        };
+        for edge in [Edge::Rise, Edge::Fall] {
+            assert!(with(0.5, 0.5, edge).is_err(), "{edge:?}");
+            assert!(with(0.8, 0.2, edge).is_err(), "{edge:?}");
+            assert!(with(0.2, 0.8, edge).is_ok(), "{edge:?}");
+            assert!(with(0.5, 0.5 + 1e-9, edge).is_ok(), "{edge:?}");
+        }
+    }
+
+    #[test]
+    fn stop_time_must_follow_the_last_edge() {
+        let list = edges(RISE, FALL);
+        let last = FALL.1;
+        assert!(check_edges(&list, VDD, last.next_up()).is_ok());
+        for stop in [last, last.next_down(), RISE.1, f64::NAN, f64::INFINITY] {
+            assert!(check_edges(&list, VDD, stop).is_err(), "stop {stop:e} s");
+        }
+    }
+
     // CHARGE
 
     /// Current of capacitance `c` on the straight input ramps. Each step of -C dV/dt is sampled as a 1 fs

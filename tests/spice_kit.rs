@@ -97,9 +97,12 @@ fn clkinv_8_runs_on_the_kit_models() {
     let (heavy_rise, heavy_fall) = delays(&results[3]);
     assert!(light_rise > 0.0 && light_fall > 0.0);
     assert!(heavy_rise > light_rise && heavy_fall > light_fall);
-    if let Ok(Figures::Arc(edges)) = &results[1] {
-        assert_eq!(edges[0].output_edge, Edge::Fall);
-        assert_eq!(edges[1].output_edge, Edge::Rise);
+    match &results[1] {
+        Ok(Figures::Arc(edges)) => {
+            assert_eq!(edges[0].output_edge, Edge::Fall);
+            assert_eq!(edges[1].output_edge, Edge::Rise);
+        }
+        other => panic!("expected arc figures, got {other:?}"),
     }
     assert_eq!(pool.loads(), 1);
 }

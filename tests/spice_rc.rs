@@ -141,10 +141,14 @@ fn ngspice_exit_is_reported_and_the_worker_replaced() {
     let circuit = rc_circuit("rc");
     let tasks = vec![task(&circuit, rc_point(&["quit"], 12e-9)), task(&circuit, rc_point(&["alter r1 1k"], 12e-9))];
     let results = pool.run(&tasks, None).unwrap();
-    let message = rejected(&results[0]);
-    assert!(message.contains("ngspice requested exit"), "{message}");
+    match &results[0] {
+        Err(PointError::WorkerExit(message)) => assert!(message.contains("ngspice requested exit"), "{message}"),
+        other => panic!("expected a worker exit, got {other:?}"),
+    }
     assert_rc(&results[1], 1e3, 1e-12);
-    assert_eq!(pool.worker_exits(), 1);
+    // one exit for each of the two tries
+    assert_eq!(pool.worker_exits(), 2);
+    assert_eq!(pool.simulations(), 1);
 }
 
 #[test]

@@ -8,6 +8,7 @@ use crate::corner::{corner, Corner};
 use crate::deck;
 use crate::liberty::cell::CellInfo;
 use crate::liberty::header::{ramp_full_swing_factor, Header};
+use crate::liberty::table::Table2;
 use crate::liberty::write::write_file_atomic;
 use crate::logic::states::SideState;
 use crate::measure::{Edge, InputEdge, Measurement};
@@ -36,6 +37,7 @@ pub fn write_netlists(build: &Path, corner_name: &str, cells: &[String]) -> Resu
 pub(super) struct Bench {
     pub(super) circuit: Arc<Circuit>,
     pub(super) inputs: Vec<String>,
+    pub(super) idle_loads: Vec<(String, f64)>, // every output, at the load it carries while another is timed
     pub(super) vdd: f64,
     pub(super) header: Header,
     pub(super) swing_factor: f64,
@@ -91,10 +93,30 @@ pub(super) fn build_bench(
     Ok(Bench {
         circuit: Arc::new(Circuit { name: info.name.clone(), text }),
         inputs,
+        idle_loads: idle_loads(info)?,
         vdd,
         header: header.clone(),
         swing_factor: ramp_full_swing_factor(header),
     })
+}
+
+/// Load of each output while another output is timed: the smallest load index of the
+/// output's own kit tables.
+fn idle_loads(info: &CellInfo) -> Result<Vec<(String, f64)>, String> {
+    let mut loads = Vec::new();
+    for pin in info.pins.iter().filter(|pin| pin.direction != "input") {
+        let smallest = pin
+            .timings
+            .iter()
+            .flat_map(|timing| timing.tables.iter())
+            .filter_map(|(_, table)| table.index_2.first().copied())
+            .fold(f64::INFINITY, f64::min);
+        if !smallest.is_finite() {
+            return Err(format!("{}: output {} has no kit table with a load index", info.name, pin.name));
+        }
+        loads.push((pin.name.clone(), smallest));
+    }
+    Ok(loads)
 }
 
 /// External load in farads for a load index value in Liberty units.
@@ -107,36 +129,48 @@ pub(super) fn pulse(level_low: f64, level_high: f64, delay: f64, ramp: f64, widt
 }
 
 pub(super) struct PointPlan {
+    pub(super) edge: Edge, // of the related pin
     pub(super) slew: f64,
     pub(super) load: f64,
     pub(super) scale: f64,
     pub(super) step_scale: f64,
 }
 
-pub(super) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan) -> Point {
-    let header = &bench.header;
-    let ramp = point.slew * header.time_unit * bench.swing_factor;
+/// Largest delay and largest transition of the kit's estimate at a point, in seconds.
+pub(super) fn expected_times(estimate: &[Table2], slew: f64, load: f64, time_unit: f64) -> (f64, f64) {
     let mut delay = 0.0f64;
     let mut transition = 0.0f64;
-    for (index, table) in plan.estimate.iter().enumerate() {
-        let value = table.lookup(point.slew, point.load).abs() * header.time_unit;
+    for (index, table) in estimate.iter().enumerate() {
+        let value = table.lookup(slew, load).abs() * time_unit;
         if index < 2 {
             delay = delay.max(value);
         } else {
             transition = transition.max(value);
         }
     }
+    (delay, transition)
+}
+
+/// One input edge from the DC operating point of its starting level, so that no node of a
+/// series stack still moves from an earlier edge when the ramp starts.
+pub(super) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan) -> Point {
+    let header = &bench.header;
+    let ramp = point.slew * header.time_unit * bench.swing_factor;
+    let (delay, transition) = expected_times(&plan.estimate, point.slew, point.load, header.time_unit);
     let window = (ramp + 2.0 * delay + 6.0 * transition + 20e-12) * point.scale;
     let start = 10e-12;
-    let second = start + ramp + window;
-    let stop = second + ramp + window;
+    let stop = start + ramp + window;
     let max_step = ramp.min(transition.max(1e-12)) / 8.0 * point.step_scale;
 
     let mut alters = Vec::new();
     for pin in &bench.inputs {
         let source = source_name(pin);
         if *pin == plan.related_pin {
-            alters.push(format!("alter @{source}[pulse] = {}", pulse(0.0, bench.vdd, start, ramp, window, 4.0 * stop)));
+            let (from, to) = match point.edge {
+                Edge::Rise => (0.0, bench.vdd),
+                Edge::Fall => (bench.vdd, 0.0),
+            };
+            alters.push(format!("alter @{source}[pulse] = {}", pulse(from, to, start, ramp, 2.0 * stop, 4.0 * stop)));
         } else {
             // side_states gives a level to every input but the related pin, so a missing one is a bug
             let high = state
@@ -149,7 +183,10 @@ pub(super) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point:
             alters.push(format!("alter @{source}[pulse] = {}", pulse(level, level, 0.0, 1e-12, 1.0, 2.0)));
         }
     }
-    alters.push(format!("alter {} = {:e}", load_name(&plan.output), load_farads(point.load, header)));
+    for (output, idle) in &bench.idle_loads {
+        let load = if *output == plan.output { point.load } else { *idle };
+        alters.push(format!("alter {} = {:e}", load_name(output), load_farads(load, header)));
+    }
     Point {
         alters,
         step: max_step,
@@ -158,23 +195,94 @@ pub(super) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point:
         measurement: Measurement::Arc {
             input_node: plan.related_pin.to_ascii_lowercase(),
             output_node: plan.output.to_ascii_lowercase(),
-            edges: vec![
-                InputEdge { edge: Edge::Rise, start, end: start + ramp },
-                InputEdge { edge: Edge::Fall, start: second, end: second + ramp },
-            ],
+            edges: vec![InputEdge { edge: point.edge, start, end: start + ramp }],
             vdd: bench.vdd,
             thresholds: header.thresholds.clone(),
         },
     }
 }
-
-/// Pin capacitance by charge over a full swing, with the output loaded by the smallest
+/// Pin capacitance by charge over one full swing, with the output loaded by the smallest
 /// kit load and the other inputs in the pin's first side state.
-pub(super) fn capacitance_point(bench: &Bench, plan: &ArcPlan, slew: f64, scale: f64) -> Point {
-    let mut point =
-        arc_point(bench, plan, &plan.states[0], &PointPlan { slew, load: plan.kit_loads[0], scale, step_scale: 1.0 });
-    if let Measurement::Arc { input_node, edges, vdd, .. } = point.measurement.clone() {
-        point.measurement = Measurement::Charge { input_node, source: source_name(&plan.related_pin), edges, vdd };
+pub(super) fn capacitance_point(bench: &Bench, plan: &ArcPlan, edge: Edge, slew: f64, scale: f64) -> Point {
+    let setup = PointPlan { edge, slew, load: plan.kit_loads[0], scale, step_scale: 1.0 };
+    let point = arc_point(bench, plan, &plan.states[0], &setup);
+    let Measurement::Arc { input_node, edges, vdd, .. } = point.measurement.clone() else {
+        unreachable!("arc_point gives an arc measurement")
+    };
+    let measurement = Measurement::Charge { input_node, source: source_name(&plan.related_pin), edges, vdd };
+    Point { measurement, ..point }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::cell::cell_info;
+    use crate::liberty::header::read_header;
+    use crate::liberty::parse::parse_file;
+
+    fn table(value: f64) -> Table2 {
+        Table2 { index_1: vec![0.1, 1.0], index_2: vec![0.01, 0.1], values: vec![vec![value; 2]; 2] }
     }
-    point
+
+    #[test]
+    fn expected_times_take_the_larger_of_each_pair_in_either_order() {
+        let unit = 1e-9;
+        for (rise, fall) in [(0.3, 0.2), (0.2, 0.3)] {
+            for (rise_transition, fall_transition) in [(0.5, 0.4), (0.4, 0.5)] {
+                let estimate = [table(rise), table(fall), table(rise_transition), table(fall_transition)];
+                let (delay, transition) = expected_times(&estimate, 0.5, 0.05, unit);
+                assert!((delay - 0.3e-9).abs() < 1e-18, "delay {delay}");
+                assert!((transition - 0.5e-9).abs() < 1e-18, "transition {transition}");
+            }
+        }
+        // a negative delay counts by its magnitude
+        let estimate = [table(-0.4), table(0.1), table(0.2), table(0.2)];
+        assert!((expected_times(&estimate, 0.5, 0.05, unit).0 - 0.4e-9).abs() < 1e-18);
+    }
+
+    // fa_1 has two outputs, so a point that times COUT must also state SUM's load.
+    #[test]
+    fn every_output_is_loaded_in_every_point() {
+        let corner = crate::corner::corner("tt").unwrap();
+        let kit = parse_file(&corner.liberty).unwrap();
+        let header = read_header(&kit).unwrap();
+        let info = cell_info(&kit, "sky130_fd_sc_hd__fa_1").unwrap();
+        let idle = idle_loads(&info).unwrap();
+        let names: Vec<&str> = idle.iter().map(|(output, _)| output.as_str()).collect();
+        assert_eq!(names, ["COUT", "SUM"]);
+        for (output, load) in &idle {
+            let pin = info.pin(output).unwrap();
+            let smallest =
+                pin.timings.iter().flat_map(|timing| timing.tables.iter()).map(|(_, table)| table.index_2[0]);
+            assert_eq!(*load, smallest.fold(f64::INFINITY, f64::min), "{output}");
+        }
+
+        let plan = crate::characterize::plan::plan_arcs_of(&info, 2, "A-COUT").unwrap().remove(0);
+        let bench = Bench {
+            circuit: Arc::new(Circuit { name: info.name.clone(), text: String::new() }),
+            inputs: input_pins(&info),
+            idle_loads: idle.clone(),
+            vdd: header.voltage,
+            header: header.clone(),
+            swing_factor: ramp_full_swing_factor(&header),
+        };
+        for edge in [Edge::Rise, Edge::Fall] {
+            let point = arc_point(
+                &bench,
+                &plan,
+                &plan.states[0],
+                &PointPlan { edge, slew: 0.01, load: 0.15565, scale: 1.0, step_scale: 1.0 },
+            );
+            let sum = format!("alter cload_sum = {:e}", load_farads(idle[1].1, &header));
+            let cout = format!("alter cload_cout = {:e}", load_farads(0.15565, &header));
+            assert!(point.alters.contains(&sum) && point.alters.contains(&cout), "{:?}", point.alters);
+            let Measurement::Arc { edges, .. } = &point.measurement else { panic!("not an arc measurement") };
+            assert_eq!(edges.len(), 1, "one input edge a transient");
+            assert_eq!(edges[0].edge, edge);
+            let related = point.alters.iter().find(|alter| alter.starts_with("alter @vin_a[")).unwrap();
+            let first_level: f64 = related.split_whitespace().nth(4).unwrap().parse().unwrap();
+            let expected = if edge == Edge::Rise { 0.0 } else { header.voltage };
+            assert_eq!(first_level, expected, "the operating point of a {edge:?} edge: {related}");
+        }
+    }
 }

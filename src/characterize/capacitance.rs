@@ -1,10 +1,26 @@
 use super::bench::{arc_point, capacitance_point, pulse, source_name, PointPlan};
-use super::run::{load_cell, run_points_uncached};
+use super::run::{load_cell, run_points, EDGES};
 use super::{Settings, SPICE_LIMITS};
 use crate::measure::{Edge, Figures};
-use crate::spice::Pool;
+use crate::spice::{PointResult, Pool};
 
 // PIN CAPACITANCE BY A SECOND METHOD
+
+/// Rise and fall capacitance in Liberty units from the two charge transients of a pin, the
+/// pin rising and then falling (EDGES).
+pub(super) fn charge_figures(results: &[&PointResult], unit: f64) -> Result<(f64, f64), String> {
+    let [rise, fall] = results else {
+        return Err(format!("{} charge runs for two edges", results.len()));
+    };
+    let figure = |result: &PointResult, edge: Edge| match result {
+        Ok(Figures::Charge(values)) => match values.as_slice() {
+            [(found, value)] if *found == edge => Ok(*value / unit),
+            _ => Err(format!("the {edge:?} charge run gave {values:?}")),
+        },
+        other => Err(format!("the {edge:?} charge run failed: {other:?}")),
+    };
+    Ok((figure(rise, EDGES[0])?, figure(fall, EDGES[1])?))
+}
 
 /// Rise and fall capacitance of an input pin by charge, as the characteriser measures it,
 /// at a given input slew, in Liberty units.
@@ -12,20 +28,10 @@ pub fn capacitance_by_charge(settings: &Settings, cell: &str, pin: &str, slew: f
     let (_, header, bench, plans) = load_cell(settings, cell)?;
     let plan = plans.iter().find(|plan| plan.related_pin == pin).ok_or_else(|| format!("{cell}: no arc from {pin}"))?;
     let mut pool = Pool::new(&settings.exe, 1, &settings.build.join("run"), SPICE_LIMITS.clone(), &[])?;
-    let render = |_: usize, scale: f64| capacitance_point(&bench, plan, slew, scale);
-    let result = run_points_uncached(&mut pool, &bench.circuit, &render, 1)?.remove(0);
-    match result {
-        Ok(Figures::Charge(values)) => {
-            let find = |edge: Edge| {
-                values.iter().find(|(found, _)| *found == edge).map(|(_, value)| value / header.capacitance_unit)
-            };
-            match (find(Edge::Rise), find(Edge::Fall)) {
-                (Some(rise), Some(fall)) => Ok((rise, fall)),
-                _ => Err(format!("{cell}/{pin}: charge run lacks an edge")),
-            }
-        }
-        other => Err(format!("{cell}/{pin}: charge run failed: {other:?}")),
-    }
+    let render = |index: usize, scale: f64| capacitance_point(&bench, plan, EDGES[index], slew, scale);
+    let results = run_points(&mut pool, None, &bench.circuit, &render, EDGES.len())?;
+    let results: Vec<&PointResult> = results.iter().collect();
+    charge_figures(&results, header.capacitance_unit).map_err(|error| format!("{cell}/{pin}: {error}"))
 }
 
 /// Quasi-static pin capacitance from small-signal AC runs: C(v) = -Im(I)/(2 pi f) at DC
@@ -45,7 +51,7 @@ pub fn capacitance_by_ac(settings: &Settings, cell: &str, pin: &str, levels: usi
         &bench,
         plan,
         &plan.states[0],
-        &PointPlan { slew: plan.kit_slews[0], load: plan.kit_loads[0], scale: 1.0, step_scale: 1.0 },
+        &PointPlan { edge: Edge::Rise, slew: plan.kit_slews[0], load: plan.kit_loads[0], scale: 1.0, step_scale: 1.0 },
     );
     for alter in setup.alters.iter().filter(|alter| !alter.contains(&format!("@{source}["))) {
         session.command(alter)?;

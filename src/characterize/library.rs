@@ -95,11 +95,7 @@ pub(super) fn cell_library(
                 _ => None,
             })
             .collect();
-        let mut largest_load: Option<f64> = None;
         for (plan, outcome) in plans.iter().zip(outcomes).filter(|(plan, _)| plan.output == pin.name) {
-            largest_load = Some(
-                largest_load.map_or(*plan.loads.last().unwrap(), |load: f64| load.max(*plan.loads.last().unwrap())),
-            );
             let Some((slews, loads, tables)) = &outcome.tables else { continue };
             let kit_timing = kit_timings
                 .get(plan.timing_index)
@@ -125,7 +121,8 @@ pub(super) fn cell_library(
             }
             group.statements.push(Statement::Group(timing));
         }
-        if let Some(load) = largest_load {
+        let last_loads = plans.iter().filter(|plan| plan.output == pin.name).map(|plan| plan.loads.last().copied());
+        if let Some(load) = largest_load(last_loads)? {
             group.statements.push(simple("max_capacitance", Value::Number(load)));
         }
         cell.statements.push(Statement::Group(group));
@@ -135,14 +132,27 @@ pub(super) fn cell_library(
     Ok(library)
 }
 
+/// The largest of the arcs' last load indices of one output, which becomes its
+/// `max_capacitance`; None when the output has no arc.
+fn largest_load(last_loads: impl Iterator<Item = Option<f64>>) -> Result<Option<f64>, String> {
+    let mut largest: Option<f64> = None;
+    for load in last_loads {
+        let load = load.filter(|load| load.is_finite()).ok_or("an arc has no finite load index")?;
+        largest = Some(largest.map_or(load, |other: f64| other.max(load)));
+    }
+    Ok(largest)
+}
+
 /// Joins every per-cell library of the corner into build/lib/CORNER/hulltab_CORNER.lib.
 pub fn merge_library(build: &Path, corner: &str) -> Result<(), String> {
     let folder = build.join("cells").join(corner);
     let mut files: Vec<PathBuf> = match std::fs::read_dir(&folder) {
         Ok(entries) => entries
-            .filter_map(|entry| entry.ok().map(|entry| entry.path()))
-            .filter(|path| path.extension().is_some_and(|extension| extension == "lib"))
-            .collect(),
+            .map(|entry| entry.map(|entry| entry.path()).map_err(|error| format!("{}: {error}", folder.display())))
+            .filter(|path| {
+                path.as_ref().map_or(true, |path| path.extension().is_some_and(|extension| extension == "lib"))
+            })
+            .collect::<Result<_, _>>()?,
         Err(error) if error.kind() == std::io::ErrorKind::NotFound => Vec::new(),
         Err(error) => return Err(format!("{}: {error}", folder.display())),
     };
@@ -160,4 +170,30 @@ pub fn merge_library(build: &Path, corner: &str) -> Result<(), String> {
     }
     let merged = crate::liberty::ops::merge(&libraries)?;
     write_file_atomic(&output, &write_string(&merged)).map_err(|error| format!("{}: {error}", output.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn max_capacitance_is_the_largest_last_load_in_either_order() {
+        for order in [[Some(0.2), Some(0.15)], [Some(0.15), Some(0.2)]] {
+            assert_eq!(largest_load(order.into_iter()).unwrap(), Some(0.2));
+        }
+        assert_eq!(largest_load(std::iter::empty()).unwrap(), None);
+        assert!(largest_load([Some(0.1), None].into_iter()).is_err());
+        assert!(largest_load([Some(f64::NAN)].into_iter()).is_err());
+    }
+
+    #[test]
+    fn an_unreadable_cell_library_fails_with_its_path() {
+        let build = std::env::temp_dir().join(format!("hulltab-merge-{}", std::process::id()));
+        let folder = build.join("cells").join("tt");
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("broken.lib"), "library (x) {\n  cell (y) {\n").unwrap();
+        let error = merge_library(&build, "tt").unwrap_err();
+        assert!(error.contains("broken.lib"), "{error}");
+        let _ = std::fs::remove_dir_all(&build);
+    }
 }

@@ -9,19 +9,22 @@ use crate::liberty::header::{read_header, Header};
 use crate::liberty::parse::parse_file;
 use crate::liberty::tree::Group;
 use crate::liberty::write::{write_file_atomic, write_string};
-use crate::measure::{Edge, Figures};
+use crate::measure::Edge;
 use crate::reduce::{Bound, Dense, Grid, Objective};
 use crate::spice::cache::{Cache, KeyContext};
 use crate::spice::{Limits, Point, PointResult, Pool};
 use crate::verify::{self, FreshPoint, GridReport};
 
 mod bench;
+mod by_hand;
 mod capacitance;
 mod library;
-mod plan;
+pub(crate) mod plan;
 mod run;
 
 pub use bench::{load_farads, netlist_path, write_netlists};
+pub use by_hand::write_decks;
+use capacitance::charge_figures;
 pub use capacitance::{capacitance_by_ac, capacitance_by_charge};
 pub use library::merge_library;
 pub use run::{probe, ProbeFigure, ProbeRequest};
@@ -29,7 +32,7 @@ pub use run::{probe, ProbeFigure, ProbeRequest};
 use bench::{arc_point, build_bench, capacitance_point, PointPlan};
 use library::cell_library;
 use plan::{fresh_draws, plan_arcs, ArcPlan};
-use run::{point_values, run_points};
+use run::{point_values, run_points, EDGES};
 
 // SETTINGS
 
@@ -38,7 +41,7 @@ pub const SPICE_LIMITS: Limits = Limits { max_points: 200_000, max_worker_exits:
 /// Re-runs of an unsettled point, each with twice the window.
 pub const SETTLE_RETRIES: usize = 3;
 /// Bump when a measurement definition changes, so old cache entries miss.
-pub const MEASUREMENT_VERSION: u32 = 1;
+pub const MEASUREMENT_VERSION: u32 = 2; // 2: one transient an edge, every output loaded
 pub const SURFACES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
 #[derive(Clone, Debug)]
@@ -121,6 +124,13 @@ pub struct ArcReport {
     pub left_out: Option<String>,
 }
 
+/// The load an output carries in every transient that times another output.
+#[derive(Clone, Debug, Serialize)]
+pub struct IdleLoad {
+    pub output: String,
+    pub load: f64,
+}
+
 #[derive(Clone, Debug, Serialize)]
 pub struct CellReport {
     pub cell: String,
@@ -133,6 +143,8 @@ pub struct CellReport {
     pub bound_ps: f64,
     pub simulations: usize,
     pub cache_hits: usize,
+    pub measurement_version: u32,
+    pub idle_loads: Vec<IdleLoad>,
     pub pins: Vec<PinReport>,
     pub arcs: Vec<ArcReport>,
     pub written: bool,
@@ -152,6 +164,22 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
     let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
     let header = read_header(&kit)?;
     let bound = Bound { pct, floor: ps * 1e-12 / header.time_unit };
+
+    // SETTINGS AGAINST THE KIT
+    for cell in &settings.cells {
+        for plan in plan_arcs(&cell_info(&kit, cell)?, settings.dense)? {
+            let kit_size = plan.kit_slews.len().max(plan.kit_loads.len());
+            if settings.largest < kit_size {
+                return Err(format!(
+                    "--largest {} is below the kit's {} by {} table of {cell}/{}",
+                    settings.largest,
+                    plan.kit_slews.len(),
+                    plan.kit_loads.len(),
+                    plan.name
+                ));
+            }
+        }
+    }
 
     let run_root = settings.build.join("run");
     let init: Vec<String> = Vec::new();
@@ -187,6 +215,14 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
     Ok(reports)
 }
 
+/// What one transient of a cell is for. The roles of one point are listed side state by side
+/// state, each with the related pin rising and then falling (EDGES).
+enum Role {
+    Dense { arc: usize, row: usize, col: usize, state: usize, edge: Edge, slew: f64, load: f64 },
+    Fresh { arc: usize, index: usize, state: usize, edge: Edge, slew: f64, load: f64 },
+    Capacitance { pin: String, arc: usize, edge: Edge, slew: f64 },
+}
+
 #[allow(clippy::too_many_arguments)]
 fn characterize_cell(
     settings: &Settings,
@@ -203,29 +239,25 @@ fn characterize_cell(
     let bench = build_bench(settings, corner, header, info)?;
     let plans = plan_arcs(info, settings.dense)?;
 
-    // point list
-    enum Role {
-        Dense(usize, usize, usize),
-        Fresh(usize, usize),
-        Capacitance(String),
-    }
+    // POINT LIST
     let mut roles = Vec::new();
-    let mut renders: Vec<(usize, usize, f64, f64)> = Vec::new();
     let mut fresh: Vec<Vec<(f64, f64)>> = Vec::new();
     for (arc, plan) in plans.iter().enumerate() {
         for (row, &slew) in plan.slews.iter().enumerate() {
             for (col, &load) in plan.loads.iter().enumerate() {
                 for state in 0..plan.states.len() {
-                    roles.push(Role::Dense(arc, row, col));
-                    renders.push((arc, state, slew, load));
+                    for edge in EDGES {
+                        roles.push(Role::Dense { arc, row, col, state, edge, slew, load });
+                    }
                 }
             }
         }
         let draws = fresh_draws(plan, settings.fresh, settings.seed);
         for (index, &(slew, load)) in draws.iter().enumerate() {
             for state in 0..plan.states.len() {
-                roles.push(Role::Fresh(arc, index));
-                renders.push((arc, state, slew, load));
+                for edge in EDGES {
+                    roles.push(Role::Fresh { arc, index, state, edge, slew, load });
+                }
             }
         }
         fresh.push(draws);
@@ -235,53 +267,50 @@ fn characterize_cell(
             .iter()
             .position(|plan| &plan.related_pin == pin)
             .ok_or_else(|| format!("{}: input {pin} has no arc, so its capacitance has no side state", info.name))?;
-        let middle = plans[arc].kit_slews[plans[arc].kit_slews.len() / 2];
-        roles.push(Role::Capacitance(pin.clone()));
-        renders.push((arc, usize::MAX, middle, 0.0));
+        let slew = plans[arc].kit_slews[plans[arc].kit_slews.len() / 2];
+        for edge in EDGES {
+            roles.push(Role::Capacitance { pin: pin.clone(), arc, edge, slew });
+        }
     }
 
     let render = |index: usize, scale: f64| -> Point {
-        let (arc, state, slew, load) = renders[index];
-        let plan = &plans[arc];
-        if state == usize::MAX {
-            capacitance_point(&bench, plan, slew, scale)
-        } else {
-            arc_point(&bench, plan, &plan.states[state], &PointPlan { slew, load, scale, step_scale: 1.0 })
+        match &roles[index] {
+            Role::Dense { arc, state, edge, slew, load, .. } | Role::Fresh { arc, state, edge, slew, load, .. } => {
+                let point = PointPlan { edge: *edge, slew: *slew, load: *load, scale, step_scale: 1.0 };
+                arc_point(&bench, &plans[*arc], &plans[*arc].states[*state], &point)
+            }
+            Role::Capacitance { arc, edge, slew, .. } => capacitance_point(&bench, &plans[*arc], *edge, *slew, scale),
         }
     };
-    let results = run_points(pool, cache, context, &bench.circuit, &render, renders.len())?;
+    let results = run_points(pool, Some((cache, context)), &bench.circuit, &render, roles.len())?;
 
-    // capacitance
-    let mut pins = Vec::new();
+    // CAPACITANCE
+    let mut pins: Vec<PinReport> = Vec::new();
     let mut cell_failure: Option<String> = None;
+    let mut charges: BTreeMap<&str, Vec<&PointResult>> = BTreeMap::new();
     for (role, result) in roles.iter().zip(&results) {
-        if let Role::Capacitance(pin) = role {
-            match result {
-                Ok(Figures::Charge(values)) => {
-                    let rise = values.iter().find(|(edge, _)| *edge == Edge::Rise).map(|(_, value)| *value);
-                    let fall = values.iter().find(|(edge, _)| *edge == Edge::Fall).map(|(_, value)| *value);
-                    match (rise, fall) {
-                        (Some(rise), Some(fall)) => pins.push(PinReport {
-                            pin: pin.clone(),
-                            rise_capacitance: rise / header.capacitance_unit,
-                            fall_capacitance: fall / header.capacitance_unit,
-                        }),
-                        _ => cell_failure = Some(format!("pin {pin}: capacitance lacks an edge")),
-                    }
-                }
-                other => cell_failure = Some(format!("pin {pin}: capacitance run failed: {other:?}")),
+        if let Role::Capacitance { pin, .. } = role {
+            charges.entry(pin.as_str()).or_default().push(result);
+        }
+    }
+    for pin in &bench.inputs {
+        let runs = charges.get(pin.as_str()).map(Vec::as_slice).unwrap_or_default();
+        match charge_figures(runs, header.capacitance_unit) {
+            Ok((rise, fall)) => {
+                pins.push(PinReport { pin: pin.clone(), rise_capacitance: rise, fall_capacitance: fall })
             }
+            Err(error) => cell_failure = Some(format!("pin {pin}: {error}")),
         }
     }
 
-    // per-arc surfaces
+    // PER-ARC SURFACES
     let mut grouped_dense: Vec<BTreeMap<(usize, usize), Vec<&PointResult>>> = vec![BTreeMap::new(); plans.len()];
     let mut grouped_fresh: Vec<BTreeMap<usize, Vec<&PointResult>>> = vec![BTreeMap::new(); plans.len()];
     for (role, result) in roles.iter().zip(&results) {
         match role {
-            Role::Dense(arc, row, col) => grouped_dense[*arc].entry((*row, *col)).or_default().push(result),
-            Role::Fresh(arc, index) => grouped_fresh[*arc].entry(*index).or_default().push(result),
-            Role::Capacitance(_) => {}
+            Role::Dense { arc, row, col, .. } => grouped_dense[*arc].entry((*row, *col)).or_default().push(result),
+            Role::Fresh { arc, index, .. } => grouped_fresh[*arc].entry(*index).or_default().push(result),
+            Role::Capacitance { .. } => {}
         }
     }
 
@@ -316,6 +345,12 @@ fn characterize_cell(
         bound_ps: limits.1,
         simulations: 0,
         cache_hits: 0,
+        measurement_version: MEASUREMENT_VERSION,
+        idle_loads: bench
+            .idle_loads
+            .iter()
+            .map(|(output, load)| IdleLoad { output: output.clone(), load: *load })
+            .collect(),
         pins,
         arcs: outcomes.into_iter().map(|outcome| outcome.report).collect(),
         written: cell_failure.is_none(),

@@ -25,6 +25,12 @@ pub(super) fn input_pins(info: &CellInfo) -> Vec<String> {
 }
 
 pub(super) fn plan_arcs(info: &CellInfo, dense: usize) -> Result<Vec<ArcPlan>, String> {
+    plan_arcs_of(info, dense, "")
+}
+
+/// The plans of the arcs named `only` (such as A-Y), or of every arc when it is empty, so that
+/// a probe can plan one arc of a cell whose other arcs are not built yet.
+pub(super) fn plan_arcs_of(info: &CellInfo, dense: usize, only: &str) -> Result<Vec<ArcPlan>, String> {
     let inputs = input_pins(info);
     let mut plans = Vec::new();
     for pin in info.pins.iter().filter(|pin| !pin.timings.is_empty()) {
@@ -33,11 +39,17 @@ pub(super) fn plan_arcs(info: &CellInfo, dense: usize) -> Result<Vec<ArcPlan>, S
             .as_deref()
             .ok_or_else(|| format!("{}: output {} has timing but no function", info.name, pin.name))?;
         for (timing_index, timing) in pin.timings.iter().enumerate() {
+            if !only.is_empty() && format!("{}-{}", timing.related_pin, pin.name) != only {
+                continue;
+            }
             plans.push(plan_arc(info, pin, function, &inputs, timing, timing_index, dense)?);
         }
     }
-    if plans.is_empty() {
+    if plans.is_empty() && only.is_empty() {
         return Err(format!("{}: no timing arcs in the kit cell", info.name));
+    }
+    if plans.is_empty() {
+        return Err(format!("{}: no arc {only} in the kit cell", info.name));
     }
     Ok(plans)
 }

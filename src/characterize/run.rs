@@ -4,7 +4,7 @@ use serde::Serialize;
 
 use super::bench::{arc_point, build_bench, Bench, PointPlan};
 use super::plan::{plan_arcs, ArcPlan};
-use super::{Settings, MEASUREMENT_VERSION, SETTLE_RETRIES, SPICE_LIMITS};
+use super::{Settings, SETTLE_RETRIES, SPICE_LIMITS};
 use crate::corner::{corner, Corner};
 use crate::liberty::cell::cell_info;
 use crate::liberty::header::{read_header, Header};
@@ -14,24 +14,26 @@ use crate::measure::{Edge, Figures};
 use crate::spice::cache::{Cache, KeyContext};
 use crate::spice::{Circuit, Point, PointError, PointResult, Pool, Task};
 
+/// The input edges of the related pin, one transient each, in the order that every list of
+/// results keeps.
+pub(super) const EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
+
 // RUNNING
 
-/// Runs every task, re-running unsettled points with a longer window a fixed number of times.
-pub(super) fn run_points(
-    pool: &mut Pool,
-    cache: &Cache,
-    context: &KeyContext,
-    circuit: &Arc<Circuit>,
-    render: &dyn Fn(usize, f64) -> Point,
+/// Runs every point and re-runs the unsettled ones, each time with twice the window, at most
+/// SETTLE_RETRIES times. `run` simulates the listed points at a window scale.
+pub(super) fn settle(
     count: usize,
+    run: &mut dyn FnMut(&[usize], f64) -> Result<Vec<PointResult>, String>,
 ) -> Result<Vec<PointResult>, String> {
     let mut results: Vec<Option<PointResult>> = vec![None; count];
     let mut waiting: Vec<usize> = (0..count).collect();
     let mut scale = 1.0;
     for attempt in 0..=SETTLE_RETRIES {
-        let tasks: Vec<Task> =
-            waiting.iter().map(|&index| Task { circuit: circuit.clone(), point: render(index, scale) }).collect();
-        let answers = pool.run(&tasks, Some((cache, context)))?;
+        let answers = run(&waiting, scale)?;
+        if answers.len() != waiting.len() {
+            return Err(format!("{} answers for {} points", answers.len(), waiting.len()));
+        }
         let mut next = Vec::new();
         for (&index, answer) in waiting.iter().zip(answers) {
             let unsettled = matches!(answer, Err(PointError::Unsettled(_)));
@@ -53,23 +55,45 @@ pub(super) fn run_points(
         .collect()
 }
 
+/// Runs every point through the pool, with the cache when one is given.
+pub(super) fn run_points(
+    pool: &mut Pool,
+    cache: Option<(&Cache, &KeyContext)>,
+    circuit: &Arc<Circuit>,
+    render: &dyn Fn(usize, f64) -> Point,
+    count: usize,
+) -> Result<Vec<PointResult>, String> {
+    settle(count, &mut |indices: &[usize], scale: f64| {
+        let tasks: Vec<Task> =
+            indices.iter().map(|&index| Task { circuit: circuit.clone(), point: render(index, scale) }).collect();
+        pool.run(&tasks, cache)
+    })
+}
+
 // SURFACES
 
-/// Worst side state of each surface at one grid point, in Liberty time units.
+/// Worst side state of each surface at one grid point, in Liberty time units. `results` holds
+/// two transients a side state, the related pin rising and then falling.
 pub(super) fn point_values(results: &[&PointResult], states: &[SideState], time_unit: f64) -> Result<[f64; 4], String> {
-    if results.len() != states.len() {
-        return Err(format!("{} results for {} side states", results.len(), states.len()));
+    if results.len() != EDGES.len() * states.len() {
+        return Err(format!("{} results for {} side states of two edges each", results.len(), states.len()));
     }
     let mut columns: [Vec<f64>; 4] = Default::default();
-    for (result, state) in results.iter().zip(states) {
-        let figures = match result {
-            Ok(Figures::Arc(figures)) => figures,
-            Ok(other) => return Err(format!("unexpected figures {other:?}")),
-            Err(error) => return Err(format!("{error:?}")),
-        };
+    for (pair, state) in results.chunks(EDGES.len()).zip(states) {
         let mut seen = [false; 2];
-        for figure in figures {
-            let expected = match (figure.input_edge, state.positive) {
+        for (result, input_edge) in pair.iter().zip(EDGES) {
+            let figures = match result {
+                Ok(Figures::Arc(figures)) => figures,
+                Ok(other) => return Err(format!("unexpected figures {other:?}")),
+                Err(error) => return Err(format!("{error:?}")),
+            };
+            let [figure] = figures.as_slice() else {
+                return Err(format!("{} figures from a one-edge transient", figures.len()));
+            };
+            if figure.input_edge != input_edge {
+                return Err(format!("the {input_edge:?} transient gave figures for a {:?} input", figure.input_edge));
+            }
+            let expected = match (input_edge, state.positive) {
                 (edge, true) => edge,
                 (Edge::Rise, false) => Edge::Fall,
                 (Edge::Fall, false) => Edge::Rise,
@@ -131,10 +155,15 @@ pub struct ProbeRequest {
     pub step_scale: f64,
 }
 
+pub(super) fn state_name(state: &SideState) -> String {
+    state.levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
+}
+
+/// Simulates each request in every side state and both edges, never from the cache, so a
+/// probe always shows what ngspice gives now.
 pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Result<Vec<Vec<ProbeFigure>>, String> {
-    let (corner, header, bench, plans) = load_cell(settings, cell)?;
-    let init: Vec<String> = Vec::new();
-    let mut pool = Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), SPICE_LIMITS.clone(), &init)?;
+    let (_, header, bench, plans) = load_cell(settings, cell)?;
+    let mut pool = Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), SPICE_LIMITS.clone(), &[])?;
 
     let mut renders = Vec::new();
     for (request_index, request) in requests.iter().enumerate() {
@@ -143,37 +172,22 @@ pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Resu
             format!("{cell}: no arc {}; arcs are {}", request.arc, names.join(", "))
         })?;
         for state in 0..plans[arc].states.len() {
-            renders.push((request_index, arc, state));
+            for edge in EDGES {
+                renders.push((request_index, arc, state, edge));
+            }
         }
     }
     let render = |index: usize, scale: f64| {
-        let (request_index, arc, state) = renders[index];
+        let (request_index, arc, state, edge) = renders[index];
         let request = &requests[request_index];
-        let point = PointPlan { slew: request.slew, load: request.load, scale, step_scale: request.step_scale };
+        let point = PointPlan { edge, slew: request.slew, load: request.load, scale, step_scale: request.step_scale };
         arc_point(&bench, &plans[arc], &plans[arc].states[state], &point)
     };
-    let cache = Cache::open(&settings.build.join("cache").join("ngspice.sqlite")).ok();
-    let context = KeyContext::new(
-        &corner.models,
-        &corner.section,
-        init.clone(),
-        pool.version().to_string(),
-        SPICE_LIMITS.clone(),
-        MEASUREMENT_VERSION,
-    )?;
-    let results = match &cache {
-        Some(cache) => run_points(&mut pool, cache, &context, &bench.circuit, &render, renders.len())?,
-        None => run_points_uncached(&mut pool, &bench.circuit, &render, renders.len())?,
-    };
+    let results = run_points(&mut pool, None, &bench.circuit, &render, renders.len())?;
 
     let mut figures = vec![Vec::new(); requests.len()];
-    for (&(request_index, arc, state), result) in renders.iter().zip(results) {
-        let levels = plans[arc].states[state]
-            .levels
-            .iter()
-            .map(|(pin, level)| format!("{pin}={}", u8::from(*level)))
-            .collect::<Vec<_>>()
-            .join(" ");
+    for (&(request_index, arc, state, _), result) in renders.iter().zip(results) {
+        let levels = state_name(&plans[arc].states[state]);
         match result {
             Ok(Figures::Arc(edges)) => {
                 for edge in edges {
@@ -191,28 +205,6 @@ pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Resu
     Ok(figures)
 }
 
-pub(super) fn run_points_uncached(
-    pool: &mut Pool,
-    circuit: &Arc<Circuit>,
-    render: &dyn Fn(usize, f64) -> Point,
-    count: usize,
-) -> Result<Vec<PointResult>, String> {
-    let mut results = Vec::new();
-    for index in 0..count {
-        let mut scale = 1.0;
-        let mut answer = pool.run(&[Task { circuit: circuit.clone(), point: render(index, scale) }], None)?.remove(0);
-        for _ in 0..SETTLE_RETRIES {
-            if !matches!(answer, Err(PointError::Unsettled(_))) {
-                break;
-            }
-            scale *= 2.0;
-            answer = pool.run(&[Task { circuit: circuit.clone(), point: render(index, scale) }], None)?.remove(0);
-        }
-        results.push(answer);
-    }
-    Ok(results)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -222,20 +214,23 @@ mod tests {
         SideState { levels: vec![("B".to_string(), false)], positive: false }
     }
 
-    fn result(fall_delay: f64, rise_delay: f64) -> PointResult {
-        Ok(Figures::Arc(vec![
-            EdgeFigures { input_edge: Edge::Rise, output_edge: Edge::Fall, delay: fall_delay, slew: 2.0 * fall_delay },
-            EdgeFigures { input_edge: Edge::Fall, output_edge: Edge::Rise, delay: rise_delay, slew: 2.0 * rise_delay },
-        ]))
+    fn edge(input_edge: Edge, output_edge: Edge, delay: f64) -> PointResult {
+        Ok(Figures::Arc(vec![EdgeFigures { input_edge, output_edge, delay, slew: 2.0 * delay }]))
+    }
+
+    /// The rising and falling transients of one negative side state.
+    fn pair(fall_delay: f64, rise_delay: f64) -> [PointResult; 2] {
+        [edge(Edge::Rise, Edge::Fall, fall_delay), edge(Edge::Fall, Edge::Rise, rise_delay)]
     }
 
     #[test]
     fn worst_side_state_in_both_orders() {
         let states = [negative(), negative()];
-        let first = result(3e-11, 1e-11);
-        let second = result(2e-11, 4e-11);
-        for pair in [[&first, &second], [&second, &first]] {
-            let values = point_values(&pair, &states, 1e-9).unwrap();
+        let first = pair(3e-11, 1e-11);
+        let second = pair(2e-11, 4e-11);
+        for (a, b) in [(&first, &second), (&second, &first)] {
+            let results = [&a[0], &a[1], &b[0], &b[1]];
+            let values = point_values(&results, &states, 1e-9).unwrap();
             assert!((values[0] - 0.04).abs() < 1e-12, "cell_rise {}", values[0]);
             assert!((values[1] - 0.03).abs() < 1e-12, "cell_fall {}", values[1]);
             assert!((values[2] - 0.08).abs() < 1e-12);
@@ -246,16 +241,51 @@ mod tests {
     #[test]
     fn swapped_edge_or_missing_result_fails() {
         let positive = SideState { levels: vec![], positive: true };
-        assert!(point_values(&[&result(1e-11, 1e-11)], &[positive], 1e-9).is_err());
+        let good = pair(1e-11, 1e-11);
+        assert!(point_values(&[&good[0], &good[1]], &[negative()], 1e-9).is_ok());
+        assert!(point_values(&[&good[0], &good[1]], &[positive], 1e-9).is_err());
+        assert!(point_values(&[&good[1], &good[0]], &[negative()], 1e-9).is_err());
         let failed: PointResult = Err(PointError::Measure("no crossing".to_string()));
-        assert!(point_values(&[&failed], &[negative()], 1e-9).is_err());
-        assert!(point_values(&[&result(1e-11, 1e-11)], &[negative(), negative()], 1e-9).is_err());
-        let one_edge: PointResult = Ok(Figures::Arc(vec![EdgeFigures {
-            input_edge: Edge::Rise,
-            output_edge: Edge::Fall,
-            delay: 1e-11,
-            slew: 1e-11,
-        }]));
-        assert!(point_values(&[&one_edge], &[negative()], 1e-9).is_err());
+        assert!(point_values(&[&good[0], &failed], &[negative()], 1e-9).is_err());
+        assert!(point_values(&[&good[0], &good[1]], &[negative(), negative()], 1e-9).is_err());
+        assert!(point_values(&[&good[0]], &[negative()], 1e-9).is_err());
+        let both = Ok(Figures::Arc(vec![
+            EdgeFigures { input_edge: Edge::Rise, output_edge: Edge::Fall, delay: 1e-11, slew: 1e-11 },
+            EdgeFigures { input_edge: Edge::Fall, output_edge: Edge::Rise, delay: 1e-11, slew: 1e-11 },
+        ]));
+        assert!(point_values(&[&both, &good[1]], &[negative()], 1e-9).is_err());
+    }
+
+    /// A runner whose point settles at the given attempt (0 is the first run).
+    fn settles_at(attempt: usize) -> impl FnMut(&[usize], f64) -> Result<Vec<PointResult>, String> {
+        let mut runs = 0;
+        move |indices: &[usize], scale: f64| {
+            assert_eq!(scale, 2f64.powi(runs as i32), "window scale of run {runs}");
+            runs += 1;
+            Ok(indices
+                .iter()
+                .map(|_| {
+                    if runs > attempt {
+                        edge(Edge::Rise, Edge::Fall, scale)
+                    } else {
+                        Err(PointError::Unsettled(format!("run {runs}")))
+                    }
+                })
+                .collect())
+        }
+    }
+
+    #[test]
+    fn settle_retries_up_to_the_limit() {
+        let last = settle(2, &mut settles_at(SETTLE_RETRIES)).unwrap();
+        let scale = 2f64.powi(SETTLE_RETRIES as i32);
+        assert!(last.iter().all(|result| *result == edge(Edge::Rise, Edge::Fall, scale)), "{last:?}");
+        let past = settle(2, &mut settles_at(SETTLE_RETRIES + 1)).unwrap();
+        assert!(past.iter().all(|result| matches!(result, Err(PointError::Unsettled(_)))), "{past:?}");
+    }
+
+    #[test]
+    fn settle_refuses_a_short_answer() {
+        assert!(settle(2, &mut |_: &[usize], _: f64| Ok(vec![edge(Edge::Rise, Edge::Fall, 1.0)])).is_err());
     }
 }

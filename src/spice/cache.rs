@@ -209,8 +209,9 @@ impl Cache {
     }
 }
 
-// serde_json without its float_roundtrip feature can read a number back one unit in the
-// last place off, so entries are TOML, whose reader parses floats exactly.
+// ENTRIES
+
+/// One stored result, written to the table as TOML text.
 #[derive(Serialize, Deserialize)]
 struct Entry {
     result: PointResult,

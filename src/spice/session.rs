@@ -258,6 +258,11 @@ impl Session {
         self.last_points = 0;
         let result = self.simulate(point, max_points);
         let cleanup = self.raw_command("destroy all");
+
+        // an exit request ends the worker
+        if let Some(message) = shared().exit.clone() {
+            return Err(PointError::WorkerExit(message));
+        }
         match (result, cleanup) {
             (Err(error), _) => Err(error),
             (Ok(_), Err(message)) => Err(PointError::Rejected(message)),

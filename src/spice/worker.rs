@@ -132,6 +132,13 @@ pub fn worker_main(args: &[String]) -> i32 {
                     Some(message) => Err(PointError::Rejected(format!("circuit rejected: {message}"))),
                     None => session.run(&point, max_points),
                 };
+
+                // Exit without a reply once ngspice has asked to exit. The pool then tries the point
+                // again on a fresh worker and never caches it.
+                if session.exited() {
+                    eprintln!("hulltab worker: ngspice asked to exit during point {id}");
+                    return EXIT_NGSPICE;
+                }
                 let reply = Reply::Done { id, result, points: session.last_points() };
                 if send(&mut channel, &reply).is_err() {
                     return 2;

@@ -21,6 +21,9 @@ pub fn cell_summary(report: &CellReport) -> String {
         let _ = write!(text, "\n  {:<10}", arc.arc);
         for grid in &arc.grids {
             let _ = write!(text, " {} {}x{} {:.3}", grid.grid, grid.size[0], grid.size[1], grid.worst);
+            if grid.dense_worst.is_none() {
+                let _ = write!(text, " (fresh points only)");
+            }
         }
         match (&arc.written, &arc.left_out) {
             (Some(grid), _) => {
@@ -41,10 +44,13 @@ pub fn cell_summary(report: &CellReport) -> String {
 fn read_reports(build: &Path, corner: &str) -> Result<Vec<Value>, String> {
     let folder = build.join("report").join(corner);
     let entries = std::fs::read_dir(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
-    let mut files: Vec<PathBuf> = entries
-        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
-        .filter(|path| path.extension().is_some_and(|extension| extension == "json"))
-        .collect();
+    let mut files: Vec<PathBuf> = Vec::new();
+    for entry in entries {
+        let path = entry.map_err(|error| format!("{}: {error}", folder.display()))?.path();
+        if path.extension().is_some_and(|extension| extension == "json") {
+            files.push(path);
+        }
+    }
     files.sort();
     if files.is_empty() {
         return Err(format!("{}: no cell reports", folder.display()));
@@ -76,6 +82,16 @@ fn written_grid(arc: &Value) -> Result<Option<&str>, String> {
         Value::String(grid) => Ok(Some(grid)),
         Value::Null => Ok(None),
         _ => Err("cell report field written is neither a grid name nor null".to_string()),
+    }
+}
+
+/// Whether a grid was gated on the fresh points alone, because it kept every dense point.
+fn fresh_only(grid: &Value) -> Result<bool, String> {
+    let points = field(grid, "dense_points")?.as_u64().ok_or("cell report field dense_points is not a count")?;
+    match (field(grid, "dense_worst")?, points) {
+        (Value::Null, 0) => Ok(true),
+        (Value::Number(_), 1..) => Ok(false),
+        (worst, _) => Err(format!("cell report grid has dense_worst {worst} with {points} dense points")),
     }
 }
 
@@ -118,10 +134,12 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
     let _ =
         writeln!(text, "| cell | arc | states | kit | full at kit size | fast at kit size | full | fast | written |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|");
+    let mut any_fresh_only = false;
     for report in reports {
         let cell = text_field(report, "cell")?;
         let arcs = field(report, "arcs")?.as_array().ok_or("cell report arcs is not a list")?;
         for arc in arcs {
+            let name = text_field(arc, "arc")?;
             let mut cells = Vec::new();
             for label in ["kit", "full_at_kit_size", "fast_at_kit_size", "full", "fast"] {
                 let grid = field(arc, "grids")?.as_array().and_then(|grids| {
@@ -137,12 +155,16 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
                             cells.push("not reduced".to_string());
                             continue;
                         }
-                        return Err(format!("{cell}/{}: cell report has no {label} grid", text_field(arc, "arc")?));
+                        return Err(format!("{cell}/{name}: cell report has no {label} grid"));
                     }
                 };
                 let size = field(grid, "size")?.as_array().ok_or("grid size is not a list")?;
                 let axis = |index: usize| size.get(index).and_then(Value::as_u64).ok_or("grid size is garbled");
-                cells.push(format!("{:.3} ({}x{})", number_field(grid, "worst")?, axis(0)?, axis(1)?));
+                let worst = number_field(grid, "worst")?;
+                let only = fresh_only(grid).map_err(|error| format!("{cell}/{name}: {label} grid: {error}"))?;
+                any_fresh_only |= only;
+                let note = if only { ", fresh points only" } else { "" };
+                cells.push(format!("{worst:.3} ({}x{}{note})", axis(0)?, axis(1)?));
             }
             let written = match written_grid(arc)? {
                 Some(grid) => grid.to_string(),
@@ -150,12 +172,17 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
             };
             let _ = writeln!(
                 text,
-                "| {cell} | {} | {} | {} | {written} |",
-                text_field(arc, "arc")?,
+                "| {cell} | {name} | {} | {} | {written} |",
                 number_field(arc, "side_states")?,
                 cells.join(" | ")
             );
         }
+    }
+    if any_fresh_only {
+        let _ = writeln!(
+            text,
+            "\nA grid marked fresh points only keeps every dense point, so it has no held-out dense point and its gate rests on the fresh points alone."
+        );
     }
     let _ = writeln!(text, "\n| cell | simulations | cache hits |");
     let _ = writeln!(text, "|---|---|---|");
@@ -173,16 +200,38 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
 
 // GATE AND PENDING LIST
 
-/// Rows of the pending list as (key, reason).
-pub fn pending_rows(text: &str) -> Vec<(String, String)> {
-    text.lines()
-        .map(str::trim)
-        .filter(|line| !line.is_empty() && !line.starts_with('#'))
-        .map(|line| match line.split_once(char::is_whitespace) {
-            Some((key, reason)) => (key.to_string(), reason.trim().to_string()),
-            None => (line.to_string(), String::new()),
-        })
-        .collect()
+/// Rows of the pending list as (key, reason). Every row needs a key of the form NAME:CHECK
+/// (more fields and `*` allowed) and a reason, and a key may stand only once.
+pub fn pending_rows(text: &str) -> Result<Vec<(String, String)>, String> {
+    let mut rows: Vec<(String, String)> = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let (key, reason) = match line.split_once(char::is_whitespace) {
+            Some((key, reason)) => (key, reason.trim()),
+            None => (line, ""),
+        };
+        let place = format!("pending list line {}", number + 1);
+        if !well_formed_key(key) {
+            return Err(format!("{place}: {key} is not a key of the form NAME:CHECK"));
+        }
+        if reason.is_empty() {
+            return Err(format!("{place}: {key} gives no reason"));
+        }
+        if rows.iter().any(|(held, _)| held == key) {
+            return Err(format!("{place}: {key} stands twice"));
+        }
+        rows.push((key.to_string(), reason.to_string()));
+    }
+    Ok(rows)
+}
+
+fn well_formed_key(key: &str) -> bool {
+    key.contains(':')
+        && key.split(':').all(|part| !part.is_empty())
+        && key.chars().all(|c| c.is_ascii_alphanumeric() || "_-./*:".contains(c))
 }
 
 fn key_matches(pattern: &str, key: &str) -> bool {
@@ -196,7 +245,7 @@ fn key_matches(pattern: &str, key: &str) -> bool {
 /// list by name, with its worst error where it was reduced, and no arc row may stand for an arc
 /// that was written.
 pub fn gate(reports: &[Value], pending: &str, corner: &str) -> Result<Vec<String>, String> {
-    let rows = pending_rows(pending);
+    let rows = pending_rows(pending)?;
     let mut problems = Vec::new();
     let mut lines = Vec::new();
     for report in reports {
@@ -260,15 +309,12 @@ pub fn listed_outcome(key: &str, says: &str, passed: bool, output: &str, pending
     if says.trim().is_empty() {
         return Err(format!("{key}: no expected failure text given"));
     }
-    let rows = pending_rows(pending);
+    let rows = pending_rows(pending)?;
     let row = rows.iter().find(|(row_key, _)| row_key == key);
     match (passed, row) {
         (true, None) => Ok(format!("{key}: passes")),
         (true, Some(_)) => Err(format!("{key}: passes but still stands on the pending list; remove the row")),
         (false, None) => Err(format!("{key}: fails and is not on the pending list")),
-        (false, Some((_, reason))) if reason.is_empty() => {
-            Err(format!("{key}: fails and its pending row gives no reason"))
-        }
         (false, Some((_, reason))) if output.contains(says) => Ok(format!("{key}: listed miss ({reason})")),
         (false, Some(_)) => Err(format!("{key}: fails, but not with \"{says}\" as its pending row expects")),
     }
@@ -277,6 +323,7 @@ pub fn listed_outcome(key: &str, says: &str, passed: bool, output: &str, pending
 pub fn check_pending(build: &Path, corner: &str, pending: &Path) -> Result<(), String> {
     let reports = read_reports(build, corner)?;
     let text = std::fs::read_to_string(pending).map_err(|error| format!("{}: {error}", pending.display()))?;
+    pending_rows(&text).map_err(|error| format!("{}: {error}", pending.display()))?;
     for line in gate(&reports, &text, corner)? {
         println!("{line}");
     }
@@ -348,7 +395,7 @@ mod tests {
     fn full_report(cell: &str, seed: u64) -> Value {
         let grids: Vec<Value> = ["kit", "full_at_kit_size", "fast_at_kit_size", "full", "fast"]
             .iter()
-            .map(|label| json!({"grid": label, "size": [7, 7], "worst": 0.5}))
+            .map(|label| json!({"grid": label, "size": [7, 7], "dense_points": 576, "dense_worst": 0.5, "worst": 0.5}))
             .collect();
         json!({"cell": cell, "dense": 20, "fresh": 8, "seed": seed, "objective": "max", "bound_pct": 5.0,
             "bound_ps": 2.0, "simulations": 10, "cache_hits": 0, "written": true,
@@ -359,11 +406,130 @@ mod tests {
     fn report_needs_every_grid_and_one_profile() {
         let text = report_text(&[full_report("cell_one", 1), full_report("cell_two", 1)], "tt", "ci").unwrap();
         assert!(text.contains("| cell_two | A-Y | 1 | 0.500 (7x7) |"), "{text}");
+        assert!(!text.contains("fresh points only"), "{text}");
         assert!(report_text(&[full_report("cell_one", 1), full_report("cell_two", 2)], "tt", "ci").is_err());
         let mut missing = full_report("cell_one", 1);
         missing["arcs"][0]["grids"].as_array_mut().unwrap().remove(2);
         assert!(report_text(&[missing], "tt", "ci").is_err());
         assert!(report_text(&[], "tt", "ci").is_err());
+    }
+
+    #[test]
+    fn grid_without_a_held_out_dense_point_is_marked() {
+        let mut report = full_report("cell_one", 1);
+        report["arcs"][0]["grids"][3]["dense_points"] = json!(0);
+        report["arcs"][0]["grids"][3]["dense_worst"] = Value::Null;
+        let text = report_text(&[report.clone()], "tt", "ci").unwrap();
+        assert!(text.contains("| 0.500 (7x7, fresh points only) |"), "{text}");
+        assert!(text.contains("no held-out dense point"), "{text}");
+        assert!(text.contains("gate rests on the fresh points"), "{text}");
+
+        // null with dense points, a number with none, text or no field at all is garbled
+        let garbled = |grid: Value| {
+            let mut report = report.clone();
+            report["arcs"][0]["grids"][3] = grid;
+            report_text(&[report], "tt", "ci")
+        };
+        let grid = |points: Value, worst: Value| json!({"grid": "full", "size": [7, 7], "dense_points": points, "dense_worst": worst, "worst": 0.5});
+        let message = garbled(grid(json!(5), Value::Null)).unwrap_err();
+        assert!(message.contains("cell_one/A-Y: full grid"), "{message}");
+        assert!(garbled(grid(json!(0), json!(0.5))).is_err());
+        assert!(garbled(grid(json!(576), json!("0.5"))).is_err());
+        assert!(garbled(grid(json!(-1), json!(0.5))).is_err());
+        assert!(garbled(json!({"grid": "full", "size": [7, 7], "dense_points": 576, "worst": 0.5})).is_err());
+    }
+
+    // CELL REPORT FILES
+
+    fn cases() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/report")
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("hulltab-report-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(folder.join("report/tt")).unwrap();
+        folder
+    }
+
+    #[test]
+    fn report_file_of_a_fresh_only_grid() {
+        let output = scratch("written").join("report.md");
+        write_report(&cases().join("fresh_only"), "tt", "ci", &output).unwrap();
+        let text = std::fs::read_to_string(&output).unwrap();
+        assert!(text.contains("| 0.120 (4x4, fresh points only) |"), "{text}");
+        assert!(text.contains("| 0.620 (3x3) |"), "{text}");
+        assert!(text.contains("gate rests on the fresh points"), "{text}");
+    }
+
+    #[test]
+    fn garbled_cell_report_fails_with_its_path() {
+        let message = read_reports(&cases().join("garbled"), "tt").unwrap_err();
+        assert!(message.contains("garbled/report/tt/cell_one.json"), "{message}");
+    }
+
+    #[test]
+    fn unreadable_cell_report_fails_with_its_path() {
+        let build = scratch("unreadable");
+        let good = std::fs::read_to_string(cases().join("fresh_only/report/tt/cell_one.json")).unwrap();
+        std::fs::write(build.join("report/tt/cell_one.json"), good).unwrap();
+        assert_eq!(read_reports(&build, "tt").unwrap().len(), 1);
+
+        // a folder under a report's name cannot be read as one
+        std::fs::create_dir_all(build.join("report/tt/cell_two.json")).unwrap();
+        let message = read_reports(&build, "tt").unwrap_err();
+        assert!(message.contains("cell_two.json"), "{message}");
+
+        let message = read_reports(&build, "nokit").unwrap_err();
+        assert!(message.contains("report/nokit"), "{message}");
+        let empty = scratch("empty");
+        assert!(read_reports(&empty, "tt").unwrap_err().contains("no cell reports"));
+    }
+
+    // PENDING LIST
+
+    #[test]
+    fn pending_rows_are_read() {
+        let rows =
+            pending_rows("# comment\n\nrelease1:map_design   ABC cannot map yet\nleft_out:*  worst 1.400\n").unwrap();
+        assert_eq!(
+            rows,
+            vec![
+                ("release1:map_design".to_string(), "ABC cannot map yet".to_string()),
+                ("left_out:*".to_string(), "worst 1.400".to_string())
+            ]
+        );
+        assert_eq!(pending_rows("").unwrap(), Vec::new());
+    }
+
+    #[test]
+    fn garbled_pending_row_fails() {
+        let fails = |text: &str, says: &str| {
+            let message = pending_rows(text).unwrap_err();
+            assert!(message.contains(says), "{text:?}: {message}");
+        };
+        fails(
+            "release1:other  not built yet\nleft_out:cell_one/A-Y\n",
+            "line 2: left_out:cell_one/A-Y gives no reason",
+        );
+        fails("left_out:cell_one/A-Y   \n", "gives no reason");
+        fails("release1:map_design: ABC cannot map yet\n", "line 1");
+        fails("release1 map_design  ABC cannot map yet\n", "not a key");
+        fails(":map_design  ABC cannot map yet\n", "not a key");
+        fails("release1::map_design  ABC cannot map yet\n", "not a key");
+        fails("release1:map_design,  ABC cannot map yet\n", "not a key");
+        fails("release1:map_design  one\nrelease1:map_design  two\n", "stands twice");
+
+        // every reader of the list fails on it
+        let garbled = "left_out:cell_one/A-Y\n";
+        assert!(gate(&[report(Some(0.5), true)], garbled, "tt").is_err());
+        assert!(listed_outcome("release1:map_design", "x", true, "", garbled).is_err());
+        let build = cases().join("fresh_only");
+        assert!(check_pending(&build, "tt", &cases().join("fresh_only").join("absent")).is_err());
+        let message = check_pending(&build, "tt", &cases().join("pending_no_reason")).unwrap_err();
+        assert!(message.contains("pending_no_reason: pending list line 2"), "{message}");
+        let message = check_pending(&build, "tt", &cases().join("pending_bad_key")).unwrap_err();
+        assert!(message.contains("pending_bad_key: pending list line 1"), "{message}");
     }
 
     #[test]

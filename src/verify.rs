@@ -1,5 +1,6 @@
 use serde::Serialize;
 
+use crate::reduce::grow::GROWTH_TARGET;
 use crate::reduce::{grow, Grown, Method};
 use crate::reduce::{interpolate, normalised_error, reduced_tables};
 use crate::reduce::{kit_grid, Bound, Dense, Grid, Objective};
@@ -23,13 +24,13 @@ pub struct GridReport {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub dense_points: usize,
-    pub dense_worst: f64,
-    pub dense_sum: f64,
+    pub dense_worst: Option<f64>, // None when the grid keeps every dense point
+    pub dense_sum: Option<f64>,
     pub fresh_points: usize,
     pub fresh_worst: f64,
-    pub dense_worst_at: [f64; 2],
+    pub dense_worst_at: Option<[f64; 2]>,
     pub fresh_worst_at: [f64; 2],
-    pub worst: f64,
+    pub worst: f64, // the figure the gate reads
     pub growth_met: Option<bool>,
 }
 
@@ -42,8 +43,9 @@ pub struct HeldOut {
 }
 
 impl HeldOut {
+    // The worst starts as NaN so that an empty set can never read as a pass.
     fn new() -> HeldOut {
-        HeldOut { count: 0, worst: 0.0, sum: 0.0, worst_at: [f64::NAN, f64::NAN] }
+        HeldOut { count: 0, worst: f64::NAN, sum: 0.0, worst_at: [f64::NAN, f64::NAN] }
     }
 
     fn add(&mut self, error: f64, slew: f64, load: f64) -> Result<(), String> {
@@ -129,22 +131,31 @@ fn grid_report(
 ) -> Result<GridReport, String> {
     let dense_errors = dense_held_out(dense, bound, grid)?;
     let fresh_errors = fresh_held_out(dense, bound, grid, fresh)?;
-    if fresh_errors.count == 0 {
-        return Err("no fresh points, so the held-out gate cannot run".to_string());
+    if fresh_errors.count == 0 && dense_errors.count == 0 {
+        return Err(format!(
+            "{label} grid keeps every dense point and there are no fresh points, so its held-out check cannot run"
+        ));
     }
+    if fresh_errors.count == 0 {
+        return Err(format!("{label} grid: no fresh points, so the held-out gate cannot run"));
+    }
+
+    // A grid that keeps every dense point is gated on the fresh points alone.
+    let held = dense_errors.count > 0;
+    let dense_worst = held.then_some(dense_errors.worst);
     Ok(GridReport {
         grid: label.to_string(),
         size: [grid.rows.len(), grid.cols.len()],
         slews: grid.rows.iter().map(|&row| dense.slews[row]).collect(),
         loads: grid.cols.iter().map(|&col| dense.loads[col]).collect(),
         dense_points: dense_errors.count,
-        dense_worst: dense_errors.worst,
-        dense_sum: dense_errors.sum,
+        dense_worst,
+        dense_sum: held.then_some(dense_errors.sum),
         fresh_points: fresh_errors.count,
         fresh_worst: fresh_errors.worst,
-        dense_worst_at: dense_errors.worst_at,
+        dense_worst_at: held.then_some(dense_errors.worst_at),
         fresh_worst_at: fresh_errors.worst_at,
-        worst: dense_errors.worst.max(fresh_errors.worst),
+        worst: dense_worst.map_or(fresh_errors.worst, |worst| worst.max(fresh_errors.worst)),
         growth_met,
     })
 }
@@ -158,6 +169,15 @@ pub fn choose(full: &GridReport, fast: &GridReport) -> Option<&'static str> {
         Some("fast")
     } else {
         None
+    }
+}
+
+/// Worst error given for an arc that neither grid can write: the lesser of the two.
+pub fn left_out_worst(full: &GridReport, fast: &GridReport) -> f64 {
+    if fast.worst < full.worst {
+        fast.worst
+    } else {
+        full.worst
     }
 }
 
@@ -179,9 +199,20 @@ pub fn reduce_and_verify(
     objective: Objective,
 ) -> Result<(String, f64, Grid, Vec<GridReport>), String> {
     let kit = kit_grid(dense, kit_slews, kit_loads)?;
-    let start = kit.rows.len().min(kit.cols.len());
-    let full = grow(dense, bound, start, largest, crate::reduce::grow::GROWTH_TARGET, objective, Method::Full)?;
-    let fast = grow(dense, bound, start, largest, crate::reduce::grow::GROWTH_TARGET, objective, Method::Fast)?;
+
+    // Reduced grids are square. A kit table that is not square starts them at its larger
+    // side, so that no reduced grid is coarser than the kit on either axis.
+    let start = kit.rows.len().max(kit.cols.len());
+    let (rows, cols) = (dense.slews.len(), dense.loads.len());
+    if start > rows.min(cols) {
+        return Err(format!(
+            "kit table is {} x {}, so the reduced grids start at {start} per axis, past the dense grid {rows} x {cols}",
+            kit.rows.len(),
+            kit.cols.len()
+        ));
+    }
+    let full = grow(dense, bound, start, largest, GROWTH_TARGET, objective, Method::Full)?;
+    let fast = grow(dense, bound, start, largest, GROWTH_TARGET, objective, Method::Fast)?;
 
     let mut reports = vec![
         grid_report("kit", dense, bound, &kit, fresh, None)?,
@@ -193,10 +224,7 @@ pub fn reduce_and_verify(
     let (label, worst, grid) = match choose(&full_report, &fast_report) {
         Some("full") => ("full", full_report.worst, full.chosen().grid.clone()),
         Some(_) => ("fast", fast_report.worst, fast.chosen().grid.clone()),
-        None => {
-            let worst = full_report.worst.min(fast_report.worst);
-            ("none", worst, full.chosen().grid.clone())
-        }
+        None => ("none", left_out_worst(&full_report, &fast_report), full.chosen().grid.clone()),
     };
     reports.push(full_report);
     reports.push(fast_report);
@@ -206,6 +234,7 @@ pub fn reduce_and_verify(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::reduce::{fresh_point_errors, table_error};
 
     fn report(worst: f64) -> GridReport {
         GridReport {
@@ -214,11 +243,11 @@ mod tests {
             slews: vec![],
             loads: vec![],
             dense_points: 1,
-            dense_worst: worst,
-            dense_sum: worst,
+            dense_worst: Some(worst),
+            dense_sum: Some(worst),
             fresh_points: 1,
             fresh_worst: worst,
-            dense_worst_at: [0.0, 0.0],
+            dense_worst_at: Some([0.0, 0.0]),
             fresh_worst_at: [0.0, 0.0],
             worst,
             growth_met: None,
@@ -232,8 +261,25 @@ mod tests {
         assert_eq!(choose(&report(1.0001), &report(1.0001)), None);
     }
 
+    #[test]
+    fn full_grid_is_written_whenever_it_passes() {
+        assert_eq!(choose(&report(0.9), &report(0.5)), Some("full"));
+        assert_eq!(choose(&report(0.5), &report(0.9)), Some("full"));
+        assert_eq!(choose(&report(0.7), &report(0.7)), Some("full"));
+        assert_eq!(choose(&report(1.2), &report(0.9)), Some("fast"));
+        assert_eq!(choose(&report(0.9), &report(1.2)), Some("full"));
+        assert_eq!(choose(&report(f64::NAN), &report(f64::NAN)), None);
+    }
+
+    #[test]
+    fn left_out_arc_gives_the_lesser_worst() {
+        assert_eq!(left_out_worst(&report(1.3), &report(1.2)), 1.2);
+        assert_eq!(left_out_worst(&report(1.2), &report(1.3)), 1.2);
+        assert_eq!(left_out_worst(&report(1.25), &report(1.25)), 1.25);
+    }
+
     fn plane() -> Dense {
-        // a bilinear surface is exact under interpolation, so errors come only from the bend
+        // a plane is exact under bilinear interpolation, so any error comes from the values a test sets
         let slews = vec![0.01, 0.1, 1.0];
         let loads = vec![0.001, 0.01, 0.1];
         let mut surface = vec![vec![0.0; 3]; 3];
@@ -283,6 +329,288 @@ mod tests {
         assert!(fresh_held_out(&dense, &bound, &grid, &[nan]).is_err());
         let short = FreshPoint { slew: 0.5, load: 0.05, values: vec![] };
         assert!(fresh_held_out(&dense, &bound, &grid, &[short]).is_err());
-        assert!(grid_report("kit", &dense, &bound, &grid, &[], None).is_err());
+        let message = grid_report("kit", &dense, &bound, &grid, &[], None).unwrap_err();
+        assert!(message.contains("no fresh points"), "{message}");
+    }
+
+    // GRID KEEPING EVERY DENSE POINT
+
+    #[test]
+    fn grid_keeping_every_dense_point_rests_on_fresh_points() {
+        let dense = plane();
+        let bound = Bound { pct: 5.0, floor: 0.002 };
+        let every = Grid { rows: vec![0, 1, 2], cols: vec![0, 1, 2] };
+        let exact = 0.02 + 0.5 * 0.5 + 3.0 * 0.05;
+        let fresh = [FreshPoint { slew: 0.5, load: 0.05, values: vec![exact * 1.02] }];
+
+        let report = grid_report("full", &dense, &bound, &every, &fresh, Some(true)).unwrap();
+        assert_eq!(report.dense_points, 0);
+        assert_eq!(report.dense_worst, None);
+        assert_eq!(report.dense_sum, None);
+        assert_eq!(report.dense_worst_at, None);
+        assert_eq!(report.worst, report.fresh_worst);
+        assert!((report.worst - 0.02 / (0.05 * 1.02)).abs() < 1e-9, "{report:?}");
+        let json = serde_json::to_value(&report).unwrap();
+        assert!(json["dense_worst"].is_null(), "{json}");
+        assert!(json["dense_worst_at"].is_null(), "{json}");
+
+        let message = grid_report("full", &dense, &bound, &every, &[], Some(true)).unwrap_err();
+        assert!(message.contains("cannot run"), "{message}");
+    }
+
+    // HELD-OUT ERROR ON A CURVED SURFACE
+
+    fn curved(slew: f64, load: f64) -> f64 {
+        slew * slew * load + 3.0 * slew + load * load
+    }
+
+    // Slew and load axes of unequal spacing; the reduced grid keeps slews 0.1, 0.3, 0.7, 1.5
+    // and loads 1, 2, 5, 12.
+    fn curved_dense() -> (Dense, Grid) {
+        let slews = vec![0.1, 0.2, 0.3, 0.45, 0.7, 1.1, 1.5];
+        let loads = vec![1.0, 2.0, 3.0, 5.0, 8.0, 12.0];
+        let surface = slews.iter().map(|&slew| loads.iter().map(|&load| curved(slew, load)).collect()).collect();
+        let grid = Grid { rows: vec![0, 2, 4, 6], cols: vec![0, 1, 3, 5] };
+        (Dense { slews, loads, surfaces: vec![surface] }, grid)
+    }
+
+    const CURVED_BOUND: Bound = Bound { pct: 5.0, floor: 0.01 };
+
+    /// Bilinear value inside the cell [x0, x1] by [y0, y1] from the surface's own corners.
+    fn by_hand(x: [f64; 2], y: [f64; 2], slew: f64, load: f64) -> f64 {
+        let t = (slew - x[0]) / (x[1] - x[0]);
+        let u = (load - y[0]) / (y[1] - y[0]);
+        curved(x[0], y[0]) * (1.0 - t) * (1.0 - u)
+            + curved(x[1], y[0]) * t * (1.0 - u)
+            + curved(x[0], y[1]) * (1.0 - t) * u
+            + curved(x[1], y[1]) * t * u
+    }
+
+    fn error_by_hand(interpolated: f64, measured: f64) -> f64 {
+        (interpolated - measured).abs() / (0.05 * measured.abs()).max(0.01)
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-12 * a.abs().max(b.abs()).max(1.0)
+    }
+
+    #[test]
+    fn point_error_inside_a_cell_and_in_the_last_interval() {
+        let (dense, grid) = curved_dense();
+        let tables = reduced_tables(&dense, &grid);
+        let slews = [0.1, 0.3, 0.7, 1.5];
+        let loads = [1.0, 2.0, 5.0, 12.0];
+
+        // (slew, load, slew cell, load cell): t = 0.375 and u = 1/3 in an interior cell,
+        // then t = 0.75 and u = 5/7 in the last interval of both axes
+        let points = [(0.45, 3.0, [0.3, 0.7], [2.0, 5.0]), (1.3, 10.0, [0.7, 1.5], [5.0, 12.0])];
+        for (slew, load, x, y) in points {
+            let measured = curved(slew, load);
+            let interpolated = by_hand(x, y, slew, load);
+            let want = error_by_hand(interpolated, measured);
+            let got = point_error(&CURVED_BOUND, &slews, &loads, &tables, slew, load, &[measured]).unwrap();
+            assert!(close(got, want), "({slew}, {load}): {got} against {want}");
+
+            // swapped fractions give another value here, so the check has teeth
+            let t = (slew - x[0]) / (x[1] - x[0]);
+            let u = (load - y[0]) / (y[1] - y[0]);
+            let swapped = by_hand(x, y, x[0] + u * (x[1] - x[0]), y[0] + t * (y[1] - y[0]));
+            assert!((swapped - interpolated).abs() > 1e-3, "({slew}, {load})");
+        }
+    }
+
+    #[test]
+    fn dense_held_out_on_a_curved_surface() {
+        let (dense, grid) = curved_dense();
+        let held = dense_held_out(&dense, &CURVED_BOUND, &grid).unwrap();
+
+        let slews = [0.1, 0.3, 0.7, 1.5];
+        let loads = [1.0, 2.0, 5.0, 12.0];
+        let cell = |axis: &[f64], value: f64| {
+            let lower = axis.iter().rposition(|&v| v <= value).unwrap().min(axis.len() - 2);
+            [axis[lower], axis[lower + 1]]
+        };
+        let mut count = 0;
+        let mut worst = 0.0f64;
+        let mut worst_at = [0.0; 2];
+        let mut sum = 0.0;
+        for (row, &slew) in dense.slews.iter().enumerate() {
+            for (col, &load) in dense.loads.iter().enumerate() {
+                if grid.rows.contains(&row) && grid.cols.contains(&col) {
+                    continue;
+                }
+                let e = error_by_hand(by_hand(cell(&slews, slew), cell(&loads, load), slew, load), curved(slew, load));
+                count += 1;
+                sum += e;
+                if e > worst {
+                    worst = e;
+                    worst_at = [slew, load];
+                }
+            }
+        }
+        assert_eq!(held.count, 7 * 6 - 16);
+        assert_eq!(held.count, count);
+        assert!(close(held.worst, worst), "{} against {worst}", held.worst);
+        assert_eq!(held.worst_at, worst_at);
+        assert!((held.sum - sum).abs() <= 1e-9 * sum, "{} against {sum}", held.sum);
+        assert!(worst > 0.01, "{worst}");
+
+        // (0.45, 3) lies in an interior cell and (1.1, 8) in the last interval of both axes
+        let interior = error_by_hand(by_hand([0.3, 0.7], [2.0, 5.0], 0.45, 3.0), curved(0.45, 3.0));
+        let last = error_by_hand(by_hand([0.7, 1.5], [5.0, 12.0], 1.1, 8.0), curved(1.1, 8.0));
+        assert!(interior > 0.0 && last > 0.0 && held.worst >= interior.max(last));
+    }
+
+    #[test]
+    fn fresh_held_out_on_a_curved_surface() {
+        let (dense, grid) = curved_dense();
+        // off every dense point: t = 0.625, u = 2/3 in an interior cell, then t = 0.75,
+        // u = 5/7 and t = 0.375, u = 1/7 in the last interval of both axes
+        let points = [
+            (0.55, 4.0, [0.3, 0.7], [2.0, 5.0]),
+            (1.3, 10.0, [0.7, 1.5], [5.0, 12.0]),
+            (1.0, 6.0, [0.7, 1.5], [5.0, 12.0]),
+        ];
+        let fresh: Vec<FreshPoint> = points
+            .iter()
+            .map(|&(slew, load, _, _)| FreshPoint { slew, load, values: vec![curved(slew, load)] })
+            .collect();
+        let held = fresh_held_out(&dense, &CURVED_BOUND, &grid, &fresh).unwrap();
+
+        let errors: Vec<f64> = points
+            .iter()
+            .map(|&(slew, load, x, y)| error_by_hand(by_hand(x, y, slew, load), curved(slew, load)))
+            .collect();
+        let worst = errors.iter().cloned().fold(0.0, f64::max);
+        let at = errors.iter().position(|&e| e == worst).unwrap();
+        assert_eq!(held.count, 3);
+        assert!(close(held.worst, worst), "{} against {worst}", held.worst);
+        assert_eq!(held.worst_at, [points[at].0, points[at].1]);
+        assert!((held.sum - errors.iter().sum::<f64>()).abs() <= 1e-9 * held.sum);
+        for (point, want) in fresh.iter().zip(&errors) {
+            let got = fresh_point_errors(&dense, &CURVED_BOUND, &grid, point.slew, point.load, &point.values).unwrap();
+            assert!(close(got[0], *want), "({}, {}): {} against {want}", point.slew, point.load, got[0]);
+        }
+    }
+
+    // REDUCTION AND VERIFICATION OF AN ARC
+
+    fn arc_surface(slew: f64, load: f64) -> f64 {
+        0.03 + 0.4 * slew + 6.0 * load + 3.0 * slew * load + 0.2 * slew * slew + 20.0 * load * load
+    }
+
+    fn arc_dense() -> Dense {
+        let slews = vec![0.01, 0.03, 0.06, 0.1, 0.18, 0.3, 0.5, 0.9, 1.5];
+        let loads = vec![0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.07, 0.12, 0.2];
+        let surface = |scale: f64| -> Vec<Vec<f64>> {
+            slews.iter().map(|&slew| loads.iter().map(|&load| scale * arc_surface(slew, load)).collect()).collect()
+        };
+        let surfaces = vec![surface(1.0), surface(0.7)];
+        Dense { slews, loads, surfaces }
+    }
+
+    fn arc_fresh() -> Vec<FreshPoint> {
+        [(0.02, 0.001), (0.14, 0.015), (0.4, 0.03), (0.7, 0.09), (1.2, 0.16)]
+            .iter()
+            .map(|&(slew, load)| FreshPoint {
+                slew,
+                load,
+                values: vec![arc_surface(slew, load), 0.7 * arc_surface(slew, load)],
+            })
+            .collect()
+    }
+
+    const ARC_BOUND: Bound = Bound { pct: 5.0, floor: 0.002 };
+
+    /// Worst error of a reported grid from scratch: every dense point and every fresh point.
+    fn recomputed(dense: &Dense, report: &GridReport, fresh: &[FreshPoint]) -> f64 {
+        let index = |axis: &[f64], value: &f64| axis.iter().position(|v| v == value).unwrap();
+        let grid = Grid {
+            rows: report.slews.iter().map(|slew| index(&dense.slews, slew)).collect(),
+            cols: report.loads.iter().map(|load| index(&dense.loads, load)).collect(),
+        };
+        let mut worst = table_error(dense, &ARC_BOUND, &grid).unwrap().worst;
+        for point in fresh {
+            for e in fresh_point_errors(dense, &ARC_BOUND, &grid, point.slew, point.load, &point.values).unwrap() {
+                worst = worst.max(e);
+            }
+        }
+        worst
+    }
+
+    #[test]
+    fn reduce_and_verify_reports_every_grid() {
+        let dense = arc_dense();
+        let fresh = arc_fresh();
+        let kit_slews = [0.01, 0.1, 1.5];
+        let kit_loads = [0.0005, 0.01, 0.2];
+        let (label, worst, grid, reports) =
+            reduce_and_verify(&dense, &ARC_BOUND, &fresh, &kit_slews, &kit_loads, 6, Objective::Max).unwrap();
+
+        let labels: Vec<&str> = reports.iter().map(|report| report.grid.as_str()).collect();
+        assert_eq!(labels, ["kit", "full_at_kit_size", "fast_at_kit_size", "full", "fast"]);
+        let [kit, full_at_kit, fast_at_kit, full, fast] = &reports[..] else { unreachable!() };
+        assert_eq!(kit.slews, kit_slews);
+        assert_eq!(kit.loads, kit_loads);
+        for report in [kit, full_at_kit, fast_at_kit] {
+            assert_eq!(report.size, [3, 3], "{report:?}");
+            assert_eq!(report.growth_met, None);
+        }
+        for (report, method) in [(full, Method::Full), (fast, Method::Fast)] {
+            let grown = grow(&dense, &ARC_BOUND, 3, 6, GROWTH_TARGET, Objective::Max, method).unwrap();
+            assert_eq!(report.growth_met, Some(grown.met));
+            assert_eq!(report.size, [grown.chosen().size; 2]);
+        }
+        for report in &reports {
+            let [rows, cols] = report.size;
+            assert_eq!(report.dense_points, 9 * 9 - rows * cols, "{}", report.grid);
+            assert_eq!(report.fresh_points, fresh.len());
+            let want = recomputed(&dense, report, &fresh);
+            assert!(close(report.worst, want), "{}: {} against {want}", report.grid, report.worst);
+        }
+        println!("{:?}", reports.iter().map(|report| (&report.grid, report.size, report.worst)).collect::<Vec<_>>());
+
+        // written with the full grid when it passes, else the fast grid
+        let written = if full.worst <= GATE { full } else { fast };
+        assert!(written.worst <= GATE, "{reports:?}");
+        assert_eq!(label, if full.worst <= GATE { "full" } else { "fast" });
+        assert_eq!(worst, written.worst);
+        let slews: Vec<f64> = grid.rows.iter().map(|&row| dense.slews[row]).collect();
+        let loads: Vec<f64> = grid.cols.iter().map(|&col| dense.loads[col]).collect();
+        assert_eq!((slews, loads), (written.slews.clone(), written.loads.clone()));
+    }
+
+    #[test]
+    fn kit_table_that_is_not_square() {
+        let dense = arc_dense();
+        let fresh = arc_fresh();
+        let three_slews = [0.01, 0.1, 1.5];
+        let four_slews = [0.01, 0.06, 0.3, 1.5];
+        let three_loads = [0.0005, 0.01, 0.2];
+        let four_loads = [0.0005, 0.005, 0.04, 0.2];
+        for (kit_slews, kit_loads) in [(&three_slews[..], &four_loads[..]), (&four_slews[..], &three_loads[..])] {
+            let (_, _, _, reports) =
+                reduce_and_verify(&dense, &ARC_BOUND, &fresh, kit_slews, kit_loads, 6, Objective::Max).unwrap();
+            assert_eq!(reports[0].size, [kit_slews.len(), kit_loads.len()]);
+            assert_eq!(reports[0].slews, kit_slews);
+            assert_eq!(reports[0].loads, kit_loads);
+            assert_eq!(reports[1].size, [4, 4]);
+            assert_eq!(reports[2].size, [4, 4]);
+            for report in &reports[3..] {
+                assert!(report.size[0] >= 4 && report.size[1] >= 4, "{report:?}");
+            }
+        }
+
+        // a kit side longer than the other dense axis cannot start a square grid
+        let mut narrow = arc_dense();
+        narrow.loads.truncate(3);
+        for surface in &mut narrow.surfaces {
+            for row in surface.iter_mut() {
+                row.truncate(3);
+            }
+        }
+        let message = reduce_and_verify(&narrow, &ARC_BOUND, &fresh, &four_slews, &[0.0005, 0.005], 6, Objective::Max)
+            .unwrap_err();
+        assert!(message.contains("kit table is 4 x 2"), "{message}");
     }
 }

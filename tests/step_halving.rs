@@ -57,8 +57,11 @@ fn half_step_moves_no_figure_by_a_tenth_of_the_bound() {
         let reference_requests: Vec<ProbeRequest> =
             requests.iter().step_by(2).map(|request| ProbeRequest { step_scale: 0.25, ..request.clone() }).collect();
         let reference = probe(&reference_settings, cell, &reference_requests).unwrap();
+        assert_eq!(figures.len(), 2 * reference.len(), "{cell}: probes against references");
         for ((pair, converged), arc) in figures.chunks(2).zip(&reference).zip(names.iter()) {
+            assert_eq!(pair[0].len(), converged.len(), "{cell}/{arc}: figures against converged figures");
             for (full, tight) in pair[0].iter().zip(converged) {
+                assert_eq!((&full.state, &full.output_edge), (&tight.state, &tight.output_edge));
                 for (name, a, b) in [("delay", full.delay, tight.delay), ("slew", full.slew, tight.slew)] {
                     let off = (a - b).abs() / (pct / 100.0 * b.abs()).max(floor);
                     println!(
@@ -79,6 +82,7 @@ fn half_step_moves_no_figure_by_a_tenth_of_the_bound() {
             assert_eq!(pair[0].len(), pair[1].len());
             assert!(!pair[0].is_empty(), "{cell}/{arc}: no figures");
             for (full, half) in pair[0].iter().zip(&pair[1]) {
+                assert_eq!((&full.state, &full.output_edge), (&half.state, &half.output_edge));
                 for (name, a, b) in [("delay", full.delay, half.delay), ("slew", full.slew, half.slew)] {
                     let moved = (a - b).abs() / (pct / 100.0 * b.abs()).max(floor);
                     println!(

@@ -112,8 +112,8 @@ mod tests {
     use super::*;
     use crate::liberty::parse_str;
 
-    // Corners 1, 5, 3, 9 all differ, and the centre 3.5 is off the bilinear surface of the
-    // corners (4.5), so a lookup that used the outer corners would be caught.
+    // Corners 1, 5, 3, 9 all differ, and the value 3.5 at (1, 2) is off the bilinear surface
+    // of the corners (4.0 there), so a lookup that used the outer corners would be caught.
     const TABLE: &str = r#"library (t) {
     cell_rise ("del_3_3") {
         index_1 ("0.0, 1.0, 3.0");
@@ -179,6 +179,49 @@ mod tests {
         close(t.lookup(2.0, 1.0), 3.125);
         // (1, 2) is a grid point holding 3.5
         close(t.lookup(1.0, 2.0), 3.5);
+    }
+
+    // Every value differs and no cell is symmetric, so swapped slew and load fractions
+    // change the result inside the table too.
+    const UNEVEN: &str = r#"library (t) {
+    cell_rise ("del_3_4") {
+        index_1 ("0.5, 1.0, 3.0");
+        index_2 ("0.0, 1.0, 2.0, 6.0");
+        values ("1.0, 2.0, 4.0, 7.0", \
+                "3.0, 5.0, 8.0, 12.0", \
+                "6.0, 9.0, 13.0, 20.0");
+    }
+}
+"#;
+
+    fn uneven() -> Table2 {
+        let lib = parse_str(UNEVEN, "uneven").unwrap();
+        Table2::from_group(lib.group("cell_rise", "del_3_4").unwrap()).unwrap()
+    }
+
+    #[test]
+    fn unequal_fractions_inside_the_table() {
+        let t = uneven();
+        // x=0.75 in [0.5,1] dx=0.5, y=0.25 in [0,1] dy=0.25
+        // 0.375*1 + 0.375*3 + 0.125*2 + 0.125*5 = 2.375 (2.125 with the fractions swapped)
+        close(t.lookup(0.75, 0.25), 2.375);
+        // x=1.5 in [1,3] dx=0.25, y=1.5 in [1,2] dy=0.5
+        // 0.375*5 + 0.125*9 + 0.375*8 + 0.125*13 = 7.625 (7.875 swapped)
+        close(t.lookup(1.5, 1.5), 7.625);
+        // x=1.5 dx=0.25, y=0.5 in [0,1] dy=0.5
+        // 0.375*3 + 0.125*6 + 0.375*5 + 0.125*9 = 4.875 (5.125 swapped)
+        close(t.lookup(1.5, 0.5), 4.875);
+    }
+
+    #[test]
+    fn unequal_fractions_in_the_last_interval_of_both_axes() {
+        let t = uneven();
+        // x=2.5 in [1,3] dx=0.75, y=3 in [2,6] dy=0.25
+        // 0.1875*8 + 0.5625*13 + 0.0625*12 + 0.1875*20 = 13.3125 (12.8125 swapped)
+        close(t.lookup(2.5, 3.0), 13.3125);
+        close(t.lookup(3.0, 6.0), 20.0);
+        close(t.lookup(0.5, 6.0), 7.0);
+        close(t.lookup(3.0, 0.0), 6.0);
     }
 
     #[test]

@@ -206,21 +206,28 @@ mod tests {
         }
     }
 
-    #[test]
-    fn tie_on_worst_is_split_by_the_sum() {
-        // both interior choices leave a worst error of exactly 1
+    // Both interior choices leave a worst error of exactly 1. The small column separates them,
+    // and mirroring the rows puts the better choice first or second in search order.
+    fn tie(better_first: bool) -> Dense {
         let line = [0.0, 2.0, 2.0, 0.0];
-        let small = [0.0, 0.0, 0.6, 0.0];
-        let d = Dense {
+        let small = if better_first { [0.0, 0.6, 0.0, 0.0] } else { [0.0, 0.0, 0.6, 0.0] };
+        Dense {
             slews: vec![0.0, 1.0, 2.0, 3.0],
             loads: vec![0.0, 1.0, 2.0],
             surfaces: vec![(0..4).map(|r| vec![line[r], small[r], small[r]]).collect()],
-        };
+        }
+    }
+
+    #[test]
+    fn tie_on_worst_is_split_by_the_sum() {
         let bound = Bound { pct: 5.0, floor: 1.0 };
-        let (kept, score) = fast_axis(&d, &bound, Axis::Slew, 3, Objective::Max).unwrap();
-        assert_eq!(kept, vec![0, 2, 3]);
-        assert_eq!(score.worst, 1.0);
-        assert!((score.sum - 1.6).abs() < 1e-12, "{score:?}");
+        for (better_first, want) in [(false, vec![0, 2, 3]), (true, vec![0, 1, 3])] {
+            let d = tie(better_first);
+            let (kept, score) = fast_axis(&d, &bound, Axis::Slew, 3, Objective::Max).unwrap();
+            assert_eq!(kept, want, "better first: {better_first}");
+            assert_eq!(score.worst, 1.0);
+            assert!((score.sum - 1.6).abs() < 1e-12, "{score:?}");
+        }
     }
 
     #[test]
@@ -236,6 +243,7 @@ mod tests {
     }
 
     #[test]
+    #[ignore = "benchmark: run with cargo test --release -- --ignored"]
     fn benchmark_fast_55() {
         let mut rng = XorShift(0x5eed_0055);
         let d = random_dense(&mut rng, 55, 55, 4);

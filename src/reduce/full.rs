@@ -301,12 +301,29 @@ mod tests {
             let d = random_dense(&mut rng, n, m, 4);
             for objective in [Objective::Max, Objective::Sum] {
                 let result = full(&d, &BOUND, size, objective).unwrap();
-                let recomputed = check_traced(&d, &BOUND, &result).unwrap();
+                let recomputed = table_error(&d, &BOUND, &result.grid).unwrap();
                 assert_eq!(result.grid.rows.len(), size);
+                assert_eq!(result.stored.worst, recomputed.worst, "{n} x {m} into {size}, {objective:?}");
+                assert!(same_sum(result.stored.sum, recomputed.sum), "{:?} {recomputed:?}", result.stored);
+                assert_eq!(check_traced(&d, &BOUND, &result).unwrap(), recomputed);
+
+                // No grid beats the exhaustive optimum, so a stored cost below it, beyond the
+                // rounding of a sum taken in another order, would mean the programme undercounts.
+                // At size 2 there is only one grid.
                 if size <= 4 {
                     let best = exhaustive(&d, size, objective);
                     println!("{n} x {m} into {size}, {objective:?}: full {recomputed:?}, exhaustive {best:?}");
-                    assert!(!objective.better(recomputed, best) || recomputed == best);
+                    let sum_below = result.stored.sum < best.sum && !same_sum(result.stored.sum, best.sum);
+                    let below = match objective {
+                        Objective::Max => {
+                            result.stored.worst < best.worst || (result.stored.worst == best.worst && sum_below)
+                        }
+                        Objective::Sum => sum_below,
+                    };
+                    assert!(!below, "{:?} beats {best:?}", result.stored);
+                    if size == 2 {
+                        assert_eq!(recomputed, best);
+                    }
                 }
             }
         }
@@ -344,9 +361,10 @@ mod tests {
 
     // Rows 0 to 3 with all three columns kept, so the only choice is the middle row. Column 0
     // gives an error of exactly 1 with either choice, and the other columns separate them.
-    fn tie() -> Dense {
+    // Mirroring the rows puts the better choice first or second in search order.
+    fn tie(better_first: bool) -> Dense {
         let column_0 = [0.0, 2.0, 2.0, 0.0];
-        let others = [0.0, 0.0, 0.6, 0.0];
+        let others = if better_first { [0.0, 0.6, 0.0, 0.0] } else { [0.0, 0.0, 0.6, 0.0] };
         Dense {
             slews: vec![0.0, 1.0, 2.0, 3.0],
             loads: vec![0.0, 1.0, 2.0],
@@ -356,25 +374,28 @@ mod tests {
 
     #[test]
     fn tie_on_worst_is_split_by_the_sum() {
-        let d = tie();
         let bound = Bound { pct: 5.0, floor: 1.0 };
         let keep_1 = Grid { rows: vec![0, 1, 3], cols: vec![0, 1, 2] };
         let keep_2 = Grid { rows: vec![0, 2, 3], cols: vec![0, 1, 2] };
-        let score_1 = table_error(&d, &bound, &keep_1).unwrap();
-        let score_2 = table_error(&d, &bound, &keep_2).unwrap();
-        assert_eq!(score_1.worst, 1.0);
-        assert_eq!(score_2.worst, 1.0);
-        assert!(score_2.sum < score_1.sum, "{score_1:?} {score_2:?}");
+        for better_first in [false, true] {
+            let d = tie(better_first);
+            let (better, worse) = if better_first { (&keep_1, &keep_2) } else { (&keep_2, &keep_1) };
+            let better_score = table_error(&d, &bound, better).unwrap();
+            let worse_score = table_error(&d, &bound, worse).unwrap();
+            assert_eq!(better_score.worst, 1.0);
+            assert_eq!(worse_score.worst, 1.0);
+            assert!(better_score.sum < worse_score.sum, "{better_score:?} {worse_score:?}");
 
-        let result = full(&d, &bound, 3, Objective::Max).unwrap();
-        assert_eq!(result.grid, keep_2);
-        assert_eq!(check_traced(&d, &bound, &result).unwrap(), score_2);
+            let result = full(&d, &bound, 3, Objective::Max).unwrap();
+            assert_eq!(result.grid, *better, "better first: {better_first}");
+            assert_eq!(check_traced(&d, &bound, &result).unwrap(), better_score);
 
-        // the other grid has the same worst error, so only the sum and the step points show it
-        let shifted = FullResult { grid: keep_1, ..result.clone() };
-        let message = check_traced(&d, &bound, &shifted).unwrap_err();
-        assert!(message.contains("traced table mismatch"), "{message}");
-        assert!(message.contains(&format!("{:?}", score_1.sum)), "{message}");
+            // the other grid has the same worst error, so only the sum and the step points show it
+            let shifted = FullResult { grid: worse.clone(), ..result.clone() };
+            let message = check_traced(&d, &bound, &shifted).unwrap_err();
+            assert!(message.contains("traced table mismatch"), "{message}");
+            assert!(message.contains(&format!("{:?}", worse_score.sum)), "{message}");
+        }
     }
 
     #[test]
@@ -426,6 +447,7 @@ mod tests {
     }
 
     #[test]
+    #[ignore = "benchmark: run with cargo test --release -- --ignored"]
     fn benchmark_full_55() {
         let mut rng = XorShift(0x5eed_0055);
         let d = random_dense(&mut rng, 55, 55, 4);

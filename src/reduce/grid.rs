@@ -4,8 +4,11 @@ fn near(a: f64, b: f64, relative: f64) -> bool {
     (a - b).abs() <= relative * a.abs().max(b.abs())
 }
 
+/// Relative distance within which a kit index value matches a dense axis value.
+pub const KIT_MATCH: f64 = 1e-9;
+
 fn find(axis: &[f64], value: f64) -> Option<usize> {
-    axis.iter().position(|&v| near(v, value, 1e-9))
+    axis.iter().position(|&v| near(v, value, KIT_MATCH))
 }
 
 /// Indices of the kit's own index values in the dense axes.
@@ -111,6 +114,20 @@ mod tests {
         assert_eq!(d.slews[g.rows[1]], 0.08);
         assert_eq!(d.loads[g.cols[1]], 0.004);
         assert_eq!(*g.rows.last().unwrap(), d.slews.len() - 1);
+    }
+
+    #[test]
+    fn kit_match_just_past_its_tolerance() {
+        let d = dense();
+        let loads = [0.0005, 0.004, 0.2];
+        for side in [1.0, -1.0] {
+            let inside = 0.08 * (1.0 + side * 0.9 * KIT_MATCH);
+            let outside = 0.08 * (1.0 + side * 1.1 * KIT_MATCH);
+            let g = kit_grid(&d, &[0.01, inside, 1.5], &loads).unwrap();
+            assert_eq!(d.slews[g.rows[1]], 0.08);
+            let message = kit_grid(&d, &[0.01, outside, 1.5], &loads).unwrap_err();
+            assert!(message.contains("not on the dense axis"), "{message}");
+        }
     }
 
     #[test]

@@ -115,6 +115,36 @@ mod tests {
         }
     }
 
+    // Flat at 10 with one bump at the centre of a 5 by 5 grid. At 2 by 2 the bump is the only
+    // error, and with no percentage part and a floor of 5 a bump of 4 gives exactly 0.8.
+    fn bump(height: f64) -> Dense {
+        let mut surface = vec![vec![10.0; 5]; 5];
+        surface[2][2] += height;
+        Dense { slews: vec![1.0, 2.0, 3.0, 4.0, 5.0], loads: vec![1.0, 2.0, 3.0, 4.0, 5.0], surfaces: vec![surface] }
+    }
+
+    #[test]
+    fn growth_target_just_past_its_limit() {
+        assert_eq!(GROWTH_TARGET, 0.8);
+        let bound = Bound { pct: 0.0, floor: 5.0 };
+        for method in [Method::Full, Method::Fast] {
+            let at = grow(&bump(4.0), &bound, 2, 4, GROWTH_TARGET, Objective::Max, method).unwrap();
+            assert_eq!(at.tried.len(), 1, "{method:?} {at:?}");
+            assert_eq!(at.chosen().score.worst, 0.8);
+            assert!(at.met);
+
+            let past = grow(&bump(4.0000005), &bound, 2, 4, GROWTH_TARGET, Objective::Max, method).unwrap();
+            assert!(past.tried[0].score.worst > 0.8 && past.tried[0].score.worst < 0.80000011, "{past:?}");
+            let sizes: Vec<usize> = past.tried.iter().map(|attempt| attempt.size).collect();
+            assert_eq!(sizes, vec![2, 3], "{method:?}");
+            assert!(past.met);
+            assert_eq!(past.chosen().grid, Grid { rows: vec![0, 2, 4], cols: vec![0, 2, 4] });
+
+            // the kept bump now spills half its height into its neighbours
+            assert!((past.chosen().score.worst - 0.40000005).abs() < 1e-9, "{past:?}");
+        }
+    }
+
     #[test]
     fn reports_a_miss_at_the_largest_size() {
         let d = bent(&[0.0, 3.0, 0.0, 3.0, 0.0, 3.0, 0.0, 3.0, 0.0]);

@@ -342,6 +342,8 @@ mod tests {
             assert!((got - want).abs() < 1e-12, "({x}, {y}): {got} against {want}");
         };
         close(3.0, 30.0, 11.25); // last interval on both axes
+        close(1.25, 15.0, 2.125); // t 0.25, u 0.5 in the first cell (2.375 with t and u swapped)
+        close(3.0, 25.0, 9.625); // t 0.5, u 0.25 in the last interval of both axes (9.125 swapped)
         close(5.0, 5.0, 4.25); // above the slews, below the loads
         close(0.5, 50.0, 2.0); // below the slews, above the loads
         close(2.0, 20.0, 5.0); // on a kept point
@@ -428,6 +430,7 @@ mod tests {
     }
 
     #[test]
+    #[ignore = "benchmark: run with cargo test --release -- --ignored"]
     fn benchmark_precompute_55() {
         let mut rng = XorShift(0x5eed_0055);
         let d = random_dense(&mut rng, 55, 55, 4);

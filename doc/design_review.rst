@@ -133,3 +133,73 @@ The departures from the plan that ``doc/design_notes.md`` records were given, wi
      - low
      - The tolerance is 5 %, and the notes state that the check guards the scale of the figure, not the edge split.
      - ``tests/capacitance_methods.rs``.
+
+Repairs after the first cells
+-----------------------------
+
+A reading of the code after the first two cells passed their gates found faults that the gates could not see, because the held-out check shares its testbench with the method. Each case below was shown by a run before its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R4-1
+     - One transient carried both input edges, and the second started after a hold sized from the kit's tables, with settling judged on the output only. On a221oi_1 A1 to Y ``cell_rise`` at 0.01 ns and 0.5 fF, with A2=1, B1=1 and B2, C1 low, ``hulltab probe`` gave 122.9 ps, while a start from the DC operating point with A1 high gives 131.6 ps (1.32 of the bound apart), because an internal node of the series stack was still moving.
+     - high
+     - Every input edge is its own transient, started from the DC operating point of its first level. The measurement version of the cache key is 2.
+     - ``tests/testbench_state.rs``: the flow against a hand deck in batch ngspice at 0.01 ns and 0.238 ns, within 0.1 of the bound (131.60 ps against 131.61 ps, 212.34 ps against 212.36 ps). The flow gave 122.919 ps at 0.01 ns before the repair.
+   * - R4-2
+     - Only the timed output's load was altered, so another output kept the load of the worker's previous point, and that load was outside the cache key. fa_1 A to SUM at 0.01 ns and 0.5 fF gave 318.1 ps with COUT at 1 fF and 301.2 ps with COUT at 155.65 fF.
+     - high
+     - Every output is loaded in every transient. An output that is not timed carries the smallest load index of its own kit tables, and the cell report and the Markdown report give that load.
+     - The unit test ``every_output_is_loaded_in_every_point`` in ``characterize::bench`` (a point that times fa_1 COUT sets SUM to its stated load). The run of the review case, ``every_output_carries_its_stated_load`` in ``tests/testbench_state.rs``, is ignored as a listed miss until fa_1's binate SUM arcs can be planned.
+   * - R4-3
+     - A point during which ngspice asked to exit was answered as ``Rejected``, stored in the cache and read back as a failure on the next run.
+     - medium
+     - The worker exits without answering such a point, so the pool retries it on a fresh worker and then reports a worker exit, which is never cached.
+     - ``tests/spice_cache.rs``: a point whose ``alter`` is ``quit``, run twice, is a worker exit both times, has no cache entry and is never a cache hit. It failed before the repair with a ``Rejected`` result.
+
+Review of the plan's revision
+-----------------------------
+
+The revised plan was given with the specification to a reviewer with no part in it. Its cases follow in our words, with the reviewer's figures. Those whose part comes with later work are marked not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV1
+     - If only the cells outside the CI sample are rebuilt and held to their committed files, a change that moves only an arc kind found in the sample (such as ebufn_2's disable threshold), or a change to reduction or growth, leaves the committed release tables stale while every check passes.
+     - high
+     - Not built yet. Every committed cell, the sample included, is rebuilt at its committed indices. The sample's output at the CI grid is committed and held to the fresh CI run, and ``make lib`` writes both sets of committed files and then runs ``make test``.
+     - Not built yet: a planted change of one measurement definition must fail ``[[rebuilt]]`` by value.
+   * - RV2
+     - With ``signoff``'s capacitance comparison declared as differing, the stand-in compared the delay-matched figures with one charge figure for both edges, so a swap of rise and fall would pass (on clkinv_8 A the fall figure is about 0.72 of the charge figure). On ebufn_2 Z the deck subtracts the same written figure that OpenSTA adds, so even a factor of 2 cancels.
+     - high
+     - Not built yet. At one point for each pin and edge, a driver into the real pin is compared in ngspice with the same driver into a capacitor of the written figure, at a driver slew other than the measurement's (for Z with the driver off), within 5 % or 2 ps of delay.
+     - Not built yet: that comparison in CI, and a planted swap of ``rise_capacitance`` and ``fall_capacitance`` that the path gate must catch by value.
+   * - RV3
+     - The disable delay still held Z at its own rail, where the driver carries only leakage (6.6 pA against 351 µA on ebufn_2 at tt), so every disable point finds no crossing or times a coupling spike.
+     - medium
+     - Not built yet. Z is held at the opposite rail, and the content of a disable arc's transition tables is defined before the arc is written. The rule stands in the description of ``release1:tristate_disable``.
+     - Not built yet: a one-point comparison with an independent second deck.
+   * - RV4
+     - A hold for rebuilt tables stated as 1 % alone holds a 0.6 ps entry near the zero crossing of a negative delay to 6 fs.
+     - medium
+     - The hold is 1 % or 0.5 ps, as ``signoff`` applies it.
+     - Not built yet: ``[[rebuilt]]`` in CI.
+   * - RV5
+     - The budget counted one run for each point and side state, while each edge now has its own transient, and the cost of a one-edge run had not been measured. A fault build of a cell outside the sample would run from an empty cache.
+     - low
+     - Transient counts are doubled, and the cost of a one-edge transient is measured before the CI grid is kept. A fault build rebuilds only its cell at the committed indices (not built yet).
+     - The README's budget table with the run that measured it.

@@ -31,6 +31,8 @@ The project needs these tools on the machine:
 | `hulltab lib merge` | merges the per-cell libraries of a corner again |
 | `hulltab pending` | the held-out gate on the cell reports, and the check that every left-out arc or cell stands on `signoff/pending` |
 | `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
+| `hulltab probe --cells CELL --arc PIN-OUT --slew S --load L` | simulates one point of an arc in every side state and prints its delays and slews, never from the cache |
+| `hulltab deck --cell CELL --arc PIN-OUT --slew S --load L` | writes one batch deck for each side state and input edge of that point into `build/decks/CELL/`; `ngspice -b` on a deck prints the flow's delay and transition in seconds |
 | `hulltab listed KEY --says TEXT -- COMMAND` | runs a check whose miss may stand on `signoff/pending` as KEY; it passes only if the check passes with no such row, or fails with TEXT in its output while the row stands |
 
 ## Liberty files

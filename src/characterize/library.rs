@@ -80,9 +80,9 @@ pub(super) fn cell_library(
         }
         if let Some(measured) = pins.iter().find(|report| report.pin == pin.name) {
             let average = 0.5 * (measured.rise_capacitance + measured.fall_capacitance);
-            group.statements.push(simple("capacitance", Value::Number(average)));
-            group.statements.push(simple("rise_capacitance", Value::Number(measured.rise_capacitance)));
-            group.statements.push(simple("fall_capacitance", Value::Number(measured.fall_capacitance)));
+            group.statements.push(simple("capacitance", Value::Number(significant(average))));
+            group.statements.push(simple("rise_capacitance", Value::Number(significant(measured.rise_capacitance))));
+            group.statements.push(simple("fall_capacitance", Value::Number(significant(measured.fall_capacitance))));
         } else if pin.direction == "input" {
             return Err(format!("{}: input {} has no measured capacitance", info.name, pin.name));
         }
@@ -113,9 +113,12 @@ pub(super) fn cell_library(
                     kind: surface.to_string(),
                     args: vec![quoted(&template_name(slews.len(), loads.len()))],
                     statements: vec![
-                        Statement::Table { name: "index_1".to_string(), rows: vec![slews.clone()] },
-                        Statement::Table { name: "index_2".to_string(), rows: vec![loads.clone()] },
-                        Statement::Table { name: "values".to_string(), rows: table.clone() },
+                        Statement::Table { name: "index_1".to_string(), rows: vec![row(slews)] },
+                        Statement::Table { name: "index_2".to_string(), rows: vec![row(loads)] },
+                        Statement::Table {
+                            name: "values".to_string(),
+                            rows: table.iter().map(|line| row(line)).collect(),
+                        },
                     ],
                 }));
             }
@@ -123,13 +126,23 @@ pub(super) fn cell_library(
         }
         let last_loads = plans.iter().filter(|plan| plan.output == pin.name).map(|plan| plan.loads.last().copied());
         if let Some(load) = largest_load(last_loads)? {
-            group.statements.push(simple("max_capacitance", Value::Number(load)));
+            group.statements.push(simple("max_capacitance", Value::Number(significant(load))));
         }
         cell.statements.push(Statement::Group(group));
     }
     let mut library = library_head(kit, settings);
     library.statements.push(Statement::Group(cell));
     Ok(library)
+}
+
+/// A measured figure to the seven significant digits that the library carries. The error of
+/// the rounding is below 1e-6 of the figure, far inside the bound.
+fn significant(value: f64) -> f64 {
+    format!("{value:.6e}").parse().unwrap_or(value)
+}
+
+fn row(values: &[f64]) -> Vec<f64> {
+    values.iter().map(|value| significant(*value)).collect()
 }
 
 /// The largest of the arcs' last load indices of one output, which becomes its
@@ -175,6 +188,15 @@ pub fn merge_library(build: &Path, corner: &str) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn figures_keep_seven_significant_digits() {
+        assert_eq!(significant(0.12291943649593348), 0.1229194);
+        assert_eq!(significant(-0.0011853181559316661), -0.001185318);
+        assert_eq!(significant(1.5), 1.5);
+        assert_eq!(significant(0.0), 0.0);
+        assert_eq!(format!("{}", significant(0.2380733573842071)), "0.2380734");
+    }
 
     #[test]
     fn max_capacitance_is_the_largest_last_load_in_either_order() {

@@ -187,10 +187,10 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
     }
     let _ = writeln!(
         text,
-        "\nEvery transient starts from the DC operating point of its first input level and carries one input edge. An output that a transient does not time carries the load given below, in the library's capacitance unit.\n"
+        "\nEvery transient starts from the DC operating point of its first input level and carries one input edge. The transients of a cell are those its run needed, simulated or read from the cache. An output that a transient does not time carries the load given below, in the library's capacitance unit.\n"
     );
-    let _ = writeln!(text, "| cell | simulations | cache hits | load of an output not timed |");
-    let _ = writeln!(text, "|---|---|---|---|");
+    let _ = writeln!(text, "| cell | transients | simulated | from the cache | load of an output not timed |");
+    let _ = writeln!(text, "|---|---|---|---|---|");
     for report in reports {
         let cell = text_field(report, "cell")?;
         let idle = field(report, "idle_loads")?.as_array().ok_or(format!("{cell}: idle_loads is not a list"))?;
@@ -198,16 +198,14 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
         for load in idle {
             loads.push(format!("{} {}", text_field(load, "output")?, number_field(load, "load")?));
         }
-        if loads.is_empty() {
-            return Err(format!("{cell}: no output load in the cell report"));
-        }
-        let _ = writeln!(
-            text,
-            "| {cell} | {} | {} | {} |",
-            number_field(report, "simulations")?,
-            number_field(report, "cache_hits")?,
-            loads.join(", ")
-        );
+        let loads = match loads.len() {
+            0 => return Err(format!("{cell}: no output load in the cell report")),
+            1 => "one output".to_string(),
+            _ => loads.join(", "),
+        };
+        let simulated = number_field(report, "simulations")?;
+        let cached = number_field(report, "cache_hits")?;
+        let _ = writeln!(text, "| {cell} | {} | {simulated} | {cached} | {loads} |", simulated + cached);
     }
     Ok(text)
 }
@@ -421,7 +419,11 @@ mod tests {
     fn report_needs_every_grid_and_one_profile() {
         let text = report_text(&[full_report("cell_one", 1), full_report("cell_two", 1)], "tt", "ci").unwrap();
         assert!(text.contains("| cell_two | A-Y | 1 | 0.500 (7x7) |"), "{text}");
-        assert!(text.contains("| cell_one | 10 | 0 | Y 0.0005 |"), "{text}");
+        assert!(text.contains("| cell_one | 10 | 10 | 0 | one output |"), "{text}");
+        let mut two = full_report("cell_one", 1);
+        two["idle_loads"] = json!([{"output": "COUT", "load": 0.0005}, {"output": "SUM", "load": 0.0007}]);
+        let text = report_text(&[two], "tt", "ci").unwrap();
+        assert!(text.contains("| COUT 0.0005, SUM 0.0007 |"), "{text}");
         let mut no_loads = full_report("cell_one", 1);
         no_loads["idle_loads"] = json!([]);
         assert!(report_text(&[no_loads], "tt", "ci").is_err());

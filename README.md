@@ -72,6 +72,10 @@ On the kit's tt library (12.8 MB) the round trip compares 25,874 groups, 72,374 
 
 These figures come from `make bench-liberty BENCH_RUNS=15` at commit aa4fc79 on 2026-12-20, 15 runs of each after one warm-up, pinned to one core (`taskset -c 5`) of an 8-core Xeon at 2.0 GHz while a CI run used two other cores. The spread was large (standard deviations of 10 to 16 percent of the mean), so the first ratio says only that the two are about equally fast. Inside one process the kit test of `cargo test` gave 0.543 s to parse, 0.256 s to write and 0.549 s to parse again.
 
+## Testbench
+
+Every point of an arc is simulated once for each side state and each input edge. A transient carries one edge of the related pin and starts from ngspice's DC operating point at that pin's first level, so no internal node still moves from an earlier edge. The output that is timed carries the point's load. Every other output carries the smallest load index of its own kit tables, which the cell report gives as `idle_loads`. A point whose output has not settled within 1 % of the supply is run again with twice the window, up to three times, and then fails with its name.
+
 ## Profiles
 
 | profile | dense grid | fresh points an arc | largest table | used by |
@@ -79,14 +83,24 @@ These figures come from `make bench-liberty BENCH_RUNS=15` at commit aa4fc79 on 
 | release | 50 by 50 before the kit's indices are merged | 64 | 12 by 12 | `make lib` |
 | CI | 20 by 20 before the kit's indices are merged (25 by 25 after) | 8 | 12 by 12 | `make test` |
 
-The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. At 20 by 20 the two cells take 13,932 transients (634 for clkinv_8, 13,298 for a221oi_1 over its 21 side states). The grid must be sized again before further cells join CI, because at this size the six first-release cells would not end within 60 minutes on 2 cores.
+The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. At 20 by 20 the two cells take 27,864 one-edge transients (1,268 for clkinv_8, 26,596 for a221oi_1 over its 21 side states). The grid must be sized again before further cells join CI, because at this size the six first-release cells would not end within 60 minutes on 2 cores.
+
+### Budget
+
+A transient of one edge costs a little more than half of one that carried both edges, so a point now costs about 1.16 times what it did. The figures below come from a221oi_1 at the kit grid (`hulltab characterize --dense 2 --fresh 1`, 49 points and 21 side states) on two workers pinned to cores 0 and 1, while five other workers ran the release library on other cores, from an empty cache each time. Both figures include the workers' model loads.
+
+| testbench | transients | time | worker seconds a transient |
+|---|---|---|---|
+| both edges in one transient (commit 66808fb) | 1,055 | 138.5 s | 0.263 |
+| one edge a transient (commit 0076220) | 2,110 | 160.2 s | 0.152 |
 
 | run | figure |
 |---|---|
-| `.ci/run` on a clean clone of commit 1361182, `taskset -c 0,1`, empty HOME, 2026-12-19 | 739 s in all, SIGNOFF OPEN with both planted faults caught |
-| `.ci/run` on a clean clone of commit 9379299 (integration at `reltol=1e-4`), same conditions | 713 s in all, of which 2 min 12 s for the cargo build from an empty cargo home |
-| `.ci/run` on a clean clone of commit 1fe2d0f, same conditions, on a later machine of the same kind (Xeon at 2.0 GHz), 2026-12-20 | 1,488 s in all (24 min 48 s), of which 3 min 2 s for the cargo build; the same held-out errors as the run of commit 1361182; SIGNOFF OPEN with both planted faults caught |
-| `make lib JOBS=6` under `taskset -c 2-7` at commit 1361182 | 775 s, 67,964 transients; the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
+| `.ci/run` on a clean clone of commit 1e2cd21, `taskset -c 0,1`, empty HOME, 2026-12-20 | 1,895 s in all (31 min 35 s), SIGNOFF OPEN with both planted faults caught; the characterisation simulated 27,864 transients |
+| `hulltab characterize` with the release grid on five workers (`taskset -c 3-7`) at commit 0076220 | 2,681 s, 135,928 transients (6,180 for clkinv_8, 129,748 for a221oi_1) |
+| `make lib JOBS=5` at commit RELEASE_COMMIT, from the cache of the run above | 76 s, no transient simulated; the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
+
+The release library's worst held-out errors are 0.701 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.464, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8). `signoff run signoff/hulltab.toml --only arcs` on that library passed 60 of 60 items.
 
 ## Packages
 

@@ -167,18 +167,7 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
 
     // SETTINGS AGAINST THE KIT
     for cell in &settings.cells {
-        for plan in plan_arcs(&cell_info(&kit, cell)?, settings.dense)? {
-            let kit_size = plan.kit_slews.len().max(plan.kit_loads.len());
-            if settings.largest < kit_size {
-                return Err(format!(
-                    "--largest {} is below the kit's {} by {} table of {cell}/{}",
-                    settings.largest,
-                    plan.kit_slews.len(),
-                    plan.kit_loads.len(),
-                    plan.name
-                ));
-            }
-        }
+        check_largest(&plan_arcs(&cell_info(&kit, cell)?, settings.dense)?, settings.largest, cell)?;
     }
 
     let run_root = settings.build.join("run");
@@ -213,6 +202,23 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
     }
     merge_library(&settings.build, &settings.corner)?;
     Ok(reports)
+}
+
+/// Refuses a largest table size below a kit table's larger side, where the reduction could
+/// never start at the kit's size.
+fn check_largest(plans: &[ArcPlan], largest: usize, cell: &str) -> Result<(), String> {
+    for plan in plans {
+        let kit_size = plan.kit_slews.len().max(plan.kit_loads.len());
+        if largest < kit_size {
+            return Err(format!(
+                "--largest {largest} is below the kit's {} by {} table of {cell}/{}",
+                plan.kit_slews.len(),
+                plan.kit_loads.len(),
+                plan.name
+            ));
+        }
+    }
+    Ok(())
 }
 
 /// What one transient of a cell is for. The roles of one point are listed side state by side
@@ -445,6 +451,20 @@ fn arc_outcome(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn largest_below_the_kit_size_is_refused() {
+        let corner = corner("tt").unwrap();
+        let kit = parse_file(&corner.liberty).unwrap();
+        let cell = "sky130_fd_sc_hd__clkinv_8";
+        let mut plans = plan_arcs(&cell_info(&kit, cell).unwrap(), 3).unwrap();
+        assert!(check_largest(&plans, 7, cell).is_ok());
+        let error = check_largest(&plans, 6, cell).unwrap_err();
+        assert!(error.contains("7 by 7"), "{error}");
+        plans[0].kit_loads.push(0.1);
+        assert!(check_largest(&plans, 7, cell).is_err(), "a 7 by 8 kit table needs 8");
+        assert!(check_largest(&plans, 8, cell).is_ok());
+    }
 
     #[test]
     fn bound_read_from_limits() {

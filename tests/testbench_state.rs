@@ -83,7 +83,7 @@ fn every_output_carries_its_stated_load() {
     let settings = Settings::probe(build.clone(), exe, 1);
     let sum = ProbeRequest { arc: "A-SUM".to_string(), slew: 0.01, load: 0.0005, step_scale: 1.0 };
     let heavy_carry = ProbeRequest { arc: "A-COUT".to_string(), slew: 0.01, load: 0.15565, step_scale: 1.0 };
-    let alone = probe(&settings, cell, &[sum.clone()]).unwrap().remove(0);
+    let alone = probe(&settings, cell, std::slice::from_ref(&sum)).unwrap().remove(0);
     let after_carry = probe(&settings, cell, &[heavy_carry, sum]).unwrap().remove(1);
     assert_eq!(alone.len(), after_carry.len());
     for (first, second) in alone.iter().zip(&after_carry) {

@@ -300,7 +300,10 @@ fn characterize_cell(
         }
     }
     for pin in &bench.inputs {
-        let runs = charges.get(pin.as_str()).map(Vec::as_slice).unwrap_or_default();
+        let Some(runs) = charges.get(pin.as_str()) else {
+            cell_failure = Some(format!("pin {pin}: no charge run"));
+            continue;
+        };
         match charge_figures(runs, header.capacitance_unit) {
             Ok((rise, fall)) => {
                 pins.push(PinReport { pin: pin.clone(), rise_capacitance: rise, fall_capacitance: fall })

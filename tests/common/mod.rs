@@ -77,3 +77,22 @@ pub fn assert_rc(result: &PointResult, resistance: f64, capacitance: f64) {
     let measured = delay(result);
     assert!((measured - expected).abs() < 0.01 * expected, "delay {measured:e} s against R*C*ln 2 = {expected:e} s");
 }
+
+/// Pin capacitance of one input by charge at a 1.5 ns slew against small-signal AC at 19 DC
+/// levels; each edge must agree within 5 %. The AC method holds this process's one ngspice
+/// session, so a test file may call this once.
+pub fn charge_against_small_signal(cell: &str, pin: &str) {
+    use hulltab::characterize::{capacitance_by_ac, capacitance_by_charge, write_netlists, Settings};
+
+    let build = run_root(&format!("capacitance-{cell}"));
+    write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
+    let settings = Settings::probe(build, exe().to_path_buf(), 1);
+    let (rise, fall) = capacitance_by_charge(&settings, cell, pin, 1.5).unwrap();
+    let small_signal = capacitance_by_ac(&settings, cell, pin, 19).unwrap();
+    println!("{cell} {pin}: charge rise {rise:.6} pF, fall {fall:.6} pF, small signal {small_signal:.6} pF");
+    for (edge, value) in [("rise", rise), ("fall", fall)] {
+        let ratio = value / small_signal;
+        assert!((0.95..1.05).contains(&ratio), "{edge} capacitance {value} pF against {small_signal} pF");
+    }
+    assert!(capacitance_by_ac(&settings, cell, pin, 1).is_err());
+}

@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 
 use super::bench::{arc_point, PointPlan};
-use super::run::{load_cell, state_name, EDGES};
+use super::run::{load_cell, output_edge, state_name, EDGES};
 use super::Settings;
 use crate::liberty::write::write_file_atomic;
 use crate::measure::{Edge, Measurement};
@@ -24,11 +24,7 @@ pub fn write_decks(settings: &Settings, cell: &str, arc: &str, slew: f64, load: 
             let Measurement::Arc { input_node, output_node, vdd, thresholds, .. } = &point.measurement else {
                 unreachable!("arc_point gives an arc measurement")
             };
-            let output_edge = match (edge, state.positive) {
-                (edge, true) => edge,
-                (Edge::Rise, false) => Edge::Fall,
-                (Edge::Fall, false) => Edge::Rise,
-            };
+            let output_edge = output_edge(edge, state);
             let (input_word, input_level) = match edge {
                 Edge::Rise => ("rise", thresholds.input_rise),
                 Edge::Fall => ("fall", thresholds.input_fall),

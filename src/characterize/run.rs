@@ -72,6 +72,15 @@ pub(super) fn run_points(
 
 // SURFACES
 
+/// The output edge that an input edge gives in a side state.
+pub(super) fn output_edge(input: Edge, state: &SideState) -> Edge {
+    match (input, state.positive) {
+        (edge, true) => edge,
+        (Edge::Rise, false) => Edge::Fall,
+        (Edge::Fall, false) => Edge::Rise,
+    }
+}
+
 /// Worst side state of each surface at one grid point, in Liberty time units. `results` holds
 /// two transients a side state, the related pin rising and then falling.
 pub(super) fn point_values(results: &[&PointResult], states: &[SideState], time_unit: f64) -> Result<[f64; 4], String> {
@@ -93,11 +102,7 @@ pub(super) fn point_values(results: &[&PointResult], states: &[SideState], time_
             if figure.input_edge != input_edge {
                 return Err(format!("the {input_edge:?} transient gave figures for a {:?} input", figure.input_edge));
             }
-            let expected = match (input_edge, state.positive) {
-                (edge, true) => edge,
-                (Edge::Rise, false) => Edge::Fall,
-                (Edge::Fall, false) => Edge::Rise,
-            };
+            let expected = output_edge(input_edge, state);
             if figure.output_edge != expected {
                 return Err(format!(
                     "input {:?} gave output {:?}, but the side state {:?} calls for {:?}",

@@ -4,13 +4,14 @@ RELEASE_GRID ?= --dense 50 --fresh 64
 CI_GRID ?= --dense 20 --fresh 8
 JOBS ?= $(shell nproc)
 HULLTAB = build/target/release/hulltab
+CI_LIB = build/lib/$(CORNER)/hulltab_$(CORNER).lib
 CHARACTERIZE = $(HULLTAB) characterize --corner $(CORNER) --jobs $(JOBS)
 KIT_TT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 ROUNDTRIP = build/roundtrip/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAP_DESIGN = DESIGN=tests/cases/map/small.v TOP=small
 BENCH_RUNS ?= 9
 
-.PHONY: all binary netlists lib ci-lib unit-tests roundtrip map gate report signoff test bench-liberty check-traceback fault-cell clean
+.PHONY: all binary netlists lib ci-lib unit-tests roundtrip map gate capacitance capacitance-miss paths report signoff test bench-liberty check-traceback fault-cell clean
 
 all: lib
 
@@ -42,10 +43,23 @@ roundtrip: binary
 # ABC needs a buffer and a two-input gate, so this miss stands on the pending list until both are built.
 map: binary
 	$(HULLTAB) listed release1:map_design --says "cell classes cannot be used" -- \
-	    env LIBERTY=build/lib/$(CORNER)/hulltab_$(CORNER).lib $(MAP_DESIGN) yosys -q -c sta/map.tcl
+	    env LIBERTY=$(CI_LIB) $(MAP_DESIGN) yosys -q -c sta/map.tcl
 
 gate:
 	$(HULLTAB) pending --corner $(CORNER) --pending signoff/pending
+
+# Each written rise_capacitance and fall_capacitance against the real pin, at another driver slew.
+capacitance:
+	$(HULLTAB) capacitance --corner $(CORNER) --jobs $(JOBS) --cells $(CELLS) --lib $(CI_LIB)
+
+# The check cannot yet see a swap or a factor of 2 on a221oi_1 inputs; this miss stands on the list.
+capacitance-miss:
+	$(HULLTAB) listed release1:capacitance_check_a221oi_1 --says "figures pass the second simulation" -- \
+	    cargo test --release --locked --test capacitance_match -- --ignored a221oi_1
+
+# Run by signoff as the bench of the timed-path row; prints worst_error_pct.
+paths:
+	$(HULLTAB) paths --corner $(CORNER) --jobs $(JOBS) --lib $(CI_LIB) --paths tests/cases/paths/paths.toml
 
 report:
 	$(HULLTAB) report --corner $(CORNER) --run ci-$(CORNER) -o build/report/ci-$(CORNER).md
@@ -53,7 +67,7 @@ report:
 signoff:
 	signoff run signoff/hulltab.toml
 
-test: unit-tests roundtrip ci-lib gate map report signoff
+test: unit-tests roundtrip ci-lib gate capacitance capacitance-miss map report signoff
 
 # PLANTED FAULTS
 # Re-characterises one cell from the cache; a traceback fault stops it with a value mismatch.

@@ -4,6 +4,7 @@ pub mod deck;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
+pub mod paths;
 pub mod reduce;
 pub mod report;
 pub mod spice;

@@ -16,9 +16,11 @@ usage:
   hulltab lib subset IN --cells CELL[,CELL...] -o OUT
   hulltab lib scale IN --quantity delay|transition|capacitance|power --factor F -o OUT
   hulltab report [--corner tt] [--build build] [--run NAME] -o FILE
-  hulltab pending --pending signoff/pending [--corner tt] [--build build]
+  hulltab pending --pending signoff/pending [--config signoff/hulltab.toml] [--corner tt] [--build build]
   hulltab probe --cells CELL --arc PIN-OUT --slew S --load L [--halve-step]
   hulltab deck --cell CELL --arc PIN-OUT --slew S --load L [--corner tt] [--build build]
+  hulltab capacitance --lib LIB --cells CELL[,CELL...] [--jobs N] [--corner tt] [--build build]
+  hulltab paths --lib LIB --paths FILE [--corner tt] [--build build] [--jobs N]
   hulltab listed KEY --says TEXT [--pending signoff/pending] -- COMMAND [ARG...]
   hulltab worker --run-dir DIR
 
@@ -163,6 +165,36 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             }
             Ok(())
         }
+        "capacitance" => {
+            let library = PathBuf::from(args.value("--lib")?.ok_or("--lib is required")?);
+            let cells = cells(&mut args)?;
+            let jobs = args.number("--jobs", 2)?;
+            args.finish()?;
+            let mut settings = probe_settings(corner, build, &cells[0])?;
+            settings.cells = cells;
+            settings.jobs = jobs.max(1);
+            let checks = hulltab::characterize::check_capacitance(&settings, &library)?;
+            let mut failed = 0;
+            for check in &checks {
+                println!(
+                    "{} {} {:<4} written {:.6} at driver slew {}: real pin {:.3} ps, capacitor {:.3} ps, limit {:.3} ps {}",
+                    check.cell,
+                    check.pin,
+                    check.edge,
+                    check.written,
+                    check.driver_slew,
+                    check.real_delay,
+                    check.probe_delay,
+                    check.limit,
+                    if check.pass { "pass" } else { "FAIL" }
+                );
+                failed += usize::from(!check.pass);
+            }
+            if failed > 0 {
+                return Err(format!("{failed} of {} pin capacitance checks failed", checks.len()));
+            }
+            Ok(())
+        }
         "probe" => {
             let cell = cells(&mut args)?.remove(0);
             let arc = args.value("--arc")?.ok_or("--arc is required")?;
@@ -184,6 +216,27 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
                     "{:<24} {:<5} delay {:.6} slew {:.6}",
                     figure.state, figure.output_edge, figure.delay, figure.slew
                 );
+            }
+            Ok(())
+        }
+        "paths" => {
+            let library = PathBuf::from(args.value("--lib")?.ok_or("--lib is required")?);
+            let description = PathBuf::from(args.value("--paths")?.ok_or("--paths is required")?);
+            let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+            let jobs = args.number("--jobs", cores)?;
+            args.finish()?;
+            let options = hulltab::paths::Options {
+                library,
+                description,
+                corner,
+                build,
+                jobs,
+                exe: std::env::current_exe().map_err(|error| error.to_string())?,
+                decks: PathBuf::from("decks"),
+                script: PathBuf::from("sta/paths.tcl"),
+            };
+            for line in hulltab::paths::run(&options)?.lines() {
+                println!("{line}");
             }
             Ok(())
         }
@@ -226,8 +279,9 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
         }
         "pending" => {
             let pending = PathBuf::from(args.value("--pending")?.unwrap_or_else(|| "signoff/pending".to_string()));
+            let config = PathBuf::from(args.value("--config")?.unwrap_or_else(|| "signoff/hulltab.toml".to_string()));
             args.finish()?;
-            hulltab::report::check_pending(&build, &corner, &pending)
+            hulltab::report::check_pending(&build, &corner, &pending, &config)
         }
         _ => Err(format!("unknown command {command}\n{USAGE}")),
     }

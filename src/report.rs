@@ -207,6 +207,46 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
         let cached = number_field(report, "cache_hits")?;
         let _ = writeln!(text, "| {cell} | {} | {simulated} | {cached} | {loads} |", simulated + cached);
     }
+    text.push_str(&pin_table(reports)?);
+    Ok(text)
+}
+
+/// Written (delay-matched) input capacitance beside the charge over the swing.
+fn pin_table(reports: &[Value]) -> Result<String, String> {
+    let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "
+The written `rise_capacitance` and `fall_capacitance` of an input are the capacitors that give the driver named below the same 50 % delay as the real pin, with the driver's input at the given slew and the cell's output at the given load, its other inputs in the given state. Charge over the full swing is given beside them. Figures are in the library's capacitance unit.\n"
+    );
+    let _ = writeln!(
+        text,
+        "| cell | pin | rise | fall | charge rise | charge fall | driver | driver slew | output load | side state |"
+    );
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
+    for report in reports {
+        let cell = text_field(report, "cell")?;
+        let pins = field(report, "pins")?.as_array().ok_or(format!("{cell}: pins is not a list"))?;
+        if pins.is_empty() && field(report, "written")?.as_bool() == Some(true) {
+            return Err(format!("{cell}: a written cell with no pin capacitance in its report"));
+        }
+        for pin in pins {
+            let state = text_field(pin, "side_state")?;
+            let _ = writeln!(
+                text,
+                "| {cell} | {} | {:.6} | {:.6} | {:.6} | {:.6} | {} | {} | {} | {} |",
+                text_field(pin, "pin")?,
+                number_field(pin, "rise_capacitance")?,
+                number_field(pin, "fall_capacitance")?,
+                number_field(pin, "charge_rise")?,
+                number_field(pin, "charge_fall")?,
+                text_field(pin, "driver")?,
+                number_field(pin, "driver_slew")?,
+                number_field(pin, "output_load")?,
+                if state.is_empty() { "none" } else { &state },
+            );
+        }
+    }
     Ok(text)
 }
 
@@ -332,10 +372,70 @@ pub fn listed_outcome(key: &str, says: &str, passed: bool, output: &str, pending
     }
 }
 
-pub fn check_pending(build: &Path, corner: &str, pending: &Path) -> Result<(), String> {
+// ACCURACY GATES
+
+/// Checks of the signoff configuration that are accuracy gates: the kit median, the direct
+/// runs on and off the grid, and the timed paths. None of them may stand on the pending list.
+pub const ACCURACY_KEYS: [&str; 3] = ["hulltab:reference", "hulltab:arcs", "hulltab:spec:timed_paths"];
+pub const PATH_ROW: &str = "timed_paths";
+pub const PATH_FIGURE: &str = "paths.worst_error_pct";
+pub const PATH_LIMIT_PCT: f64 = 10.0;
+
+/// Whether a pending row's key covers a check key or any item under it.
+fn covers(row: &str, check: &str) -> bool {
+    let item = format!("{check}:x");
+    key_matches(row, check) || key_matches(row, &item) || row.starts_with(&format!("{check}:"))
+}
+
+/// Rows of the pending list that stand on an accuracy gate.
+pub fn accuracy_rows(pending: &str) -> Result<Vec<String>, String> {
+    let mut found = Vec::new();
+    for (key, reason) in pending_rows(pending)? {
+        if let Some(check) = ACCURACY_KEYS.iter().find(|check| covers(&key, check)) {
+            found.push(format!("{key} ({reason}) stands on the accuracy gate {check}"));
+        }
+    }
+    Ok(found)
+}
+
+/// The timed-path row of the signoff configuration must hold its figure to the limit, with no
+/// out_of_reach record, no stretch and no narrowed corners.
+pub fn check_path_row(config: &str) -> Result<(), String> {
+    let table: toml::Table = config.parse().map_err(|error| format!("signoff configuration: {error}"))?;
+    let rows = table.get("spec").and_then(|value| value.as_array()).cloned().unwrap_or_default();
+    let named: Vec<&toml::Table> = rows
+        .iter()
+        .filter_map(|row| row.as_table())
+        .filter(|row| row.get("name").and_then(|name| name.as_str()) == Some(PATH_ROW))
+        .collect();
+    let [row] = named.as_slice() else {
+        return Err(format!("signoff configuration: {} spec rows named {PATH_ROW}, not one", named.len()));
+    };
+    if row.get("figure").and_then(|figure| figure.as_str()) != Some(PATH_FIGURE) {
+        return Err(format!("spec row {PATH_ROW}: figure is not {PATH_FIGURE}"));
+    }
+    let max = row.get("max").and_then(|max| max.as_float().or_else(|| max.as_integer().map(|value| value as f64)));
+    if !matches!(max, Some(max) if max <= PATH_LIMIT_PCT) {
+        return Err(format!("spec row {PATH_ROW}: max is {max:?}, not at most {PATH_LIMIT_PCT}"));
+    }
+    for key in ["out_of_reach", "stretch", "corners", "min"] {
+        if row.contains_key(key) {
+            return Err(format!("spec row {PATH_ROW}: an accuracy gate may not carry {key}"));
+        }
+    }
+    Ok(())
+}
+
+pub fn check_pending(build: &Path, corner: &str, pending: &Path, config: &Path) -> Result<(), String> {
     let reports = read_reports(build, corner)?;
     let text = std::fs::read_to_string(pending).map_err(|error| format!("{}: {error}", pending.display()))?;
     pending_rows(&text).map_err(|error| format!("{}: {error}", pending.display()))?;
+    let standing = accuracy_rows(&text)?;
+    if !standing.is_empty() {
+        return Err(format!("{}: {}", pending.display(), standing.join("; ")));
+    }
+    let settings = std::fs::read_to_string(config).map_err(|error| format!("{}: {error}", config.display()))?;
+    check_path_row(&settings).map_err(|error| format!("{}: {error}", config.display()))?;
     for line in gate(&reports, &text, corner)? {
         println!("{line}");
     }
@@ -412,6 +512,9 @@ mod tests {
         json!({"cell": cell, "dense": 20, "fresh": 8, "seed": seed, "objective": "max", "bound_pct": 5.0,
             "bound_ps": 2.0, "simulations": 10, "cache_hits": 0, "written": true, "measurement_version": 2,
             "idle_loads": [{"output": "Y", "load": 0.0005}],
+            "pins": [{"pin": "A", "rise_capacitance": 0.0178, "fall_capacitance": 0.013, "charge_rise": 0.018,
+                "charge_fall": 0.0179, "driver": "sky130_fd_sc_hd__clkinv_8", "driver_slew": 0.122474,
+                "output_load": 0.0262825, "side_state": "", "probes": 10}],
             "arcs": [{"arc": "A-Y", "side_states": 1, "grids": grids, "written": "full", "worst": 0.5}]})
     }
 
@@ -427,6 +530,13 @@ mod tests {
         let mut no_loads = full_report("cell_one", 1);
         no_loads["idle_loads"] = json!([]);
         assert!(report_text(&[no_loads], "tt", "ci").is_err());
+        assert!(text.contains("| cell_one | A | 0.017800 | 0.013000 | 0.018000 | 0.017900 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.0262825 | none |"), "{text}");
+        let mut no_pins = full_report("cell_one", 1);
+        no_pins["pins"] = json!([]);
+        assert!(report_text(&[no_pins], "tt", "ci").is_err());
+        let mut no_charge = full_report("cell_one", 1);
+        no_charge["pins"][0].as_object_mut().unwrap().remove("charge_fall");
+        assert!(report_text(&[no_charge], "tt", "ci").is_err());
         let mut old = full_report("cell_one", 1);
         old.as_object_mut().unwrap().remove("measurement_version");
         assert!(report_text(&[old], "tt", "ci").is_err());
@@ -549,10 +659,19 @@ mod tests {
         assert!(gate(&[report(Some(0.5), true)], garbled, "tt").is_err());
         assert!(listed_outcome("release1:map_design", "x", true, "", garbled).is_err());
         let build = cases().join("fresh_only");
-        assert!(check_pending(&build, "tt", &cases().join("fresh_only").join("absent")).is_err());
-        let message = check_pending(&build, "tt", &cases().join("pending_no_reason")).unwrap_err();
+        assert!(check_pending(
+            &build,
+            "tt",
+            &cases().join("fresh_only").join("absent"),
+            Path::new("signoff/hulltab.toml")
+        )
+        .is_err());
+        let message =
+            check_pending(&build, "tt", &cases().join("pending_no_reason"), Path::new("signoff/hulltab.toml"))
+                .unwrap_err();
         assert!(message.contains("pending_no_reason: pending list line 2"), "{message}");
-        let message = check_pending(&build, "tt", &cases().join("pending_bad_key")).unwrap_err();
+        let message = check_pending(&build, "tt", &cases().join("pending_bad_key"), Path::new("signoff/hulltab.toml"))
+            .unwrap_err();
         assert!(message.contains("pending_bad_key: pending list line 1"), "{message}");
     }
 
@@ -585,5 +704,46 @@ mod tests {
 
         // a row under a longer key does not stand for this one
         assert!(outcome(false, says, "release1:map_design_later  other\n").is_err());
+    }
+
+    #[test]
+    fn an_accuracy_gate_on_the_pending_list_fails() {
+        for row in [
+            "hulltab:spec:timed_paths  tool: the bench cannot run",
+            "hulltab:spec:*  not built yet",
+            "hulltab:*  everything open",
+            "hulltab:reference  median 12 %",
+            "hulltab:arcs:sky130_fd_sc_hd__clkinv_8/*  missed",
+        ] {
+            let found = accuracy_rows(&format!("release1:other  not built yet\n{row}\n")).unwrap();
+            assert_eq!(found.len(), 1, "{row}: {found:?}");
+        }
+        for row in [
+            "hulltab:spec:timed_paths_goal  stretch",
+            "hulltab:liberty:sky130_fd_sc_hd__fa_1/tt/present  not characterised yet",
+            "left_out:sky130_fd_sc_hd__a221oi_1/A1-Y  worst 1.400",
+            "release1:histograms  not built yet",
+        ] {
+            assert!(accuracy_rows(&format!("{row}\n")).unwrap().is_empty(), "{row}");
+        }
+        assert!(accuracy_rows("hulltab:spec:timed_paths\n").is_err(), "a row with no reason is garbled");
+    }
+
+    #[test]
+    fn the_path_row_must_hold_its_figure_at_ten_percent() {
+        let row = |extra: &str| {
+            format!("[[spec]]\nname = \"timed_paths\"\nfigure = \"paths.worst_error_pct\"\n{extra}\n[[spec]]\nname = \"other\"\nfigure = \"x.y\"\nmax = 50\n")
+        };
+        assert!(check_path_row(&row("max = 10")).is_ok());
+        assert!(check_path_row(&row("max = 9.5")).is_ok());
+        assert!(check_path_row(&row("max = 10.01")).is_err());
+        assert!(check_path_row(&row("")).is_err());
+        assert!(check_path_row(&row("max = 10\nstretch = true")).is_err());
+        assert!(check_path_row(&row("max = 10\nout_of_reach = [\"a\", \"b\", \"c\"]")).is_err());
+        assert!(check_path_row(&row("max = 10\ncorners = [\"tt\"]")).is_err());
+        assert!(check_path_row(&row("max = 10").replace("paths.worst_error_pct", "paths.median")).is_err());
+        assert!(check_path_row("[[spec]]\nname = \"other\"\nmax = 1\n").is_err());
+        assert!(check_path_row(&format!("{}{}", row("max = 10"), row("max = 10"))).is_err());
+        assert!(check_path_row("[[spec]\n").is_err());
     }
 }

@@ -19,6 +19,7 @@ mod bench;
 mod by_hand;
 mod capacitance;
 mod library;
+mod matching;
 pub(crate) mod plan;
 mod run;
 
@@ -27,10 +28,12 @@ pub use by_hand::write_decks;
 use capacitance::charge_figures;
 pub use capacitance::{capacitance_by_ac, capacitance_by_charge};
 pub use library::merge_library;
+pub use matching::{check_capacitance, matched_capacitance, CapacitanceCheck, DRIVER};
 pub use run::{probe, ProbeFigure, ProbeRequest};
 
 use bench::{arc_point, build_bench, capacitance_point, PointPlan};
 use library::cell_library;
+use matching::{build_match_bench, match_cases, pin_cases, MatchCase, Matched};
 use plan::{fresh_draws, plan_arcs, ArcPlan};
 use run::{point_values, run_points, EDGES};
 
@@ -102,11 +105,20 @@ pub fn read_bound(path: &Path) -> Result<(f64, f64), String> {
 
 // REPORTS
 
+/// Input pin capacitance in Liberty units: delay-matched (written) and by charge over the
+/// swing (reported beside it), with the conditions of the match.
 #[derive(Clone, Debug, Serialize)]
 pub struct PinReport {
     pub pin: String,
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
+    pub charge_rise: f64,
+    pub charge_fall: f64,
+    pub driver: String,
+    pub driver_slew: f64,
+    pub output_load: f64,
+    pub side_state: String,
+    pub probes: usize,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -173,17 +185,7 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
     let run_root = settings.build.join("run");
     let init: Vec<String> = Vec::new();
     let mut pool = Pool::new(&settings.exe, settings.jobs, &run_root, SPICE_LIMITS.clone(), &init)?;
-    let cache_folder = settings.build.join("cache");
-    std::fs::create_dir_all(&cache_folder).map_err(|error| format!("{}: {error}", cache_folder.display()))?;
-    let cache = Cache::open(&cache_folder.join("ngspice.sqlite"))?;
-    let context = KeyContext::new(
-        &corner.models,
-        &corner.section,
-        init.clone(),
-        pool.version().to_string(),
-        SPICE_LIMITS.clone(),
-        MEASUREMENT_VERSION,
-    )?;
+    let (cache, context) = open_cache(settings, &corner, &pool)?;
 
     let mut reports = Vec::new();
     for cell in &settings.cells {
@@ -202,6 +204,22 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
     }
     merge_library(&settings.build, &settings.corner)?;
     Ok(reports)
+}
+
+/// The project's ngspice cache and the key context of every point run for a corner.
+pub(super) fn open_cache(settings: &Settings, corner: &Corner, pool: &Pool) -> Result<(Cache, KeyContext), String> {
+    let folder = settings.build.join("cache");
+    std::fs::create_dir_all(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    let cache = Cache::open(&folder.join("ngspice.sqlite"))?;
+    let context = KeyContext::new(
+        &corner.models,
+        &corner.section,
+        Vec::new(),
+        pool.version().to_string(),
+        SPICE_LIMITS.clone(),
+        MEASUREMENT_VERSION,
+    )?;
+    Ok((cache, context))
 }
 
 /// Refuses a largest table size below a kit table's larger side, where the reduction could
@@ -299,16 +317,46 @@ fn characterize_cell(
             charges.entry(pin.as_str()).or_default().push(result);
         }
     }
+    let matching = build_match_bench(settings, corner, kit, header, info, &bench)?;
+    let driver_slews = &matching.driver_slews;
+    let driver_slew = driver_slews[driver_slews.len() / 2];
+    let (cases, start) = pin_cases(info, &plans, &bench.inputs, driver_slew, header)?;
+    let matched = match_cases(pool, Some((cache, context)), &matching, &bench, &cases, &start)?;
     for pin in &bench.inputs {
         let Some(runs) = charges.get(pin.as_str()) else {
             cell_failure = Some(format!("pin {pin}: no charge run"));
             continue;
         };
-        match charge_figures(runs, header.capacitance_unit) {
-            Ok((rise, fall)) => {
-                pins.push(PinReport { pin: pin.clone(), rise_capacitance: rise, fall_capacitance: fall })
+        let charge = match charge_figures(runs, header.capacitance_unit) {
+            Ok(charge) => charge,
+            Err(error) => {
+                cell_failure = Some(format!("pin {pin}: {error}"));
+                continue;
             }
-            Err(error) => cell_failure = Some(format!("pin {pin}: {error}")),
+        };
+        let of_pin: Vec<(&MatchCase, &Result<Matched, String>)> =
+            cases.iter().zip(&matched).filter(|(case, _)| &case.pin == pin).collect();
+        let [(rise_case, rise), (fall_case, fall)] = of_pin.as_slice() else {
+            cell_failure = Some(format!("pin {pin}: {} capacitance matches for two edges", of_pin.len()));
+            continue;
+        };
+        match (rise, fall) {
+            (Ok(rise), Ok(fall)) if rise_case.edge == EDGES[0] && fall_case.edge == EDGES[1] => {
+                pins.push(PinReport {
+                    pin: pin.clone(),
+                    rise_capacitance: rise.capacitance / header.capacitance_unit,
+                    fall_capacitance: fall.capacitance / header.capacitance_unit,
+                    charge_rise: charge.0,
+                    charge_fall: charge.1,
+                    driver: DRIVER.cell.to_string(),
+                    driver_slew,
+                    output_load: rise_case.load,
+                    side_state: run::state_name(&rise_case.state),
+                    probes: rise.probes + fall.probes,
+                });
+            }
+            (Err(error), _) | (_, Err(error)) => cell_failure = Some(format!("pin {pin}: {error}")),
+            _ => cell_failure = Some(format!("pin {pin}: capacitance matches out of edge order")),
         }
     }
 

@@ -1,0 +1,635 @@
+use std::collections::BTreeMap;
+use std::sync::Arc;
+
+use serde::Serialize;
+
+use super::bench::{expected_times, load_farads, load_name, pulse, source_name, Bench};
+use super::plan::{plan_arcs, ArcPlan};
+use super::run::{run_points, state_name};
+use super::Settings;
+use crate::corner::Corner;
+use crate::deck;
+use crate::liberty::cell::{cell_info, CellInfo};
+use crate::liberty::header::Header;
+use crate::liberty::tree::Group;
+use crate::logic::states::SideState;
+use crate::measure::{Edge, Figures, InputEdge, Measurement};
+use crate::spice::cache::{Cache, KeyContext};
+use crate::spice::{Circuit, Point, Pool};
+
+// DRIVER
+
+/// The written cell that drives a pin while its capacitance is matched.
+pub struct Driver {
+    pub cell: &'static str,
+    pub input: &'static str,
+    pub output: &'static str,
+    pub inverting: bool,
+}
+
+pub const DRIVER: Driver = Driver { cell: "sky130_fd_sc_hd__clkinv_8", input: "A", output: "Y", inverting: true };
+
+/// Secant steps after the two starting capacitors, and the delay difference that ends them.
+pub const MATCH_STEPS: usize = 12;
+pub const MATCH_TOLERANCE: f64 = 5e-15; // seconds
+
+const PROBE: &str = "probe";
+
+fn driver_source(pin: &str) -> String {
+    source_name(&format!("drv_{pin}"))
+}
+
+fn wire_name(pin: &str) -> String {
+    format!("cwire_{}", pin.to_ascii_lowercase())
+}
+
+fn driver_node(pin: &str) -> String {
+    format!("drv_{}", pin.to_ascii_lowercase())
+}
+
+// TESTBENCH
+
+pub(super) struct MatchBench {
+    pub(super) circuit: Arc<Circuit>,
+    pub(super) driver_slews: Vec<f64>, // the driver's kit slew index
+    pub(super) driver_load: f64,       // beside the pin on the driver's output, its middle kit load
+    driver_plan: ArcPlan,
+}
+
+pub(super) fn build_match_bench(
+    settings: &Settings,
+    corner: &Corner,
+    kit: &Group,
+    header: &Header,
+    info: &CellInfo,
+    bench: &Bench,
+) -> Result<MatchBench, String> {
+    let netlist_file = super::bench::netlist_path(&settings.build, &info.name);
+    let netlist = std::fs::read_to_string(&netlist_file)
+        .map_err(|error| format!("{}: {error} (run `hulltab netlist` first)", netlist_file.display()))?;
+    let ports = deck::subckt_ports(&netlist, &info.name)?;
+
+    // The driver comes from the kit's netlist, except when it is the cell under test, which
+    // may be a patched copy and must not be defined twice.
+    let driver_netlist = if info.name == DRIVER.cell {
+        netlist.clone()
+    } else {
+        let spice =
+            std::fs::read_to_string(&corner.spice).map_err(|error| format!("{}: {error}", corner.spice.display()))?;
+        deck::extract_subckt(&spice, DRIVER.cell).map_err(|error| format!("{}: {error}", corner.spice.display()))?
+    };
+    let driver_ports = deck::subckt_ports(&driver_netlist, DRIVER.cell)?;
+    let driver_info = cell_info(kit, DRIVER.cell)?;
+    let driver_plan = plan_arcs(&driver_info, 2)?
+        .into_iter()
+        .find(|plan| plan.related_pin == DRIVER.input && plan.output == DRIVER.output)
+        .ok_or_else(|| format!("{}: no arc {}-{}", DRIVER.cell, DRIVER.input, DRIVER.output))?;
+
+    let driver_line = |name: &str, input: &str, output: &str| -> Result<String, String> {
+        let nodes = driver_ports
+            .iter()
+            .map(|port| match port.as_str() {
+                port if port == DRIVER.input => Ok(input.to_string()),
+                port if port == DRIVER.output => Ok(output.to_string()),
+                "VPWR" | "VGND" | "VPB" | "VNB" => Ok(port.to_ascii_lowercase()),
+                other => Err(format!("{}: port {other} is neither its input, its output nor a supply", DRIVER.cell)),
+            })
+            .collect::<Result<Vec<_>, _>>()?;
+        Ok(format!("x{name} {} {}", nodes.join(" "), DRIVER.cell))
+    };
+    let mut drivers = Vec::new();
+    for pin in bench.inputs.iter().map(String::as_str).chain([PROBE]) {
+        let node = driver_node(pin);
+        drivers.push(format!("{} {node} 0 pulse(0 0 0 1p 1p 1n 2n)", driver_source(pin)));
+        let output = if pin == PROBE { PROBE.to_string() } else { pin.to_ascii_lowercase() };
+        drivers.push(driver_line(&node, &node, &output)?);
+        drivers.push(format!("{} {output} 0 1e-18", wire_name(pin)));
+    }
+
+    let outputs: Vec<&String> = bench.idle_loads.iter().map(|(output, _)| output).collect();
+    let netlists = if info.name == DRIVER.cell {
+        netlist.trim_end().to_string()
+    } else {
+        format!("{}\n{}", driver_netlist.trim_end(), netlist.trim_end())
+    };
+    let mut fields = BTreeMap::new();
+    fields.insert("cell", info.name.clone());
+    fields.insert("driver", DRIVER.cell.to_string());
+    fields.insert("corner", corner.name.clone());
+    fields.insert("models", corner.models.display().to_string());
+    fields.insert("section", corner.section.clone());
+    fields.insert("temp", format!("{}", header.temperature));
+    fields.insert("netlists", netlists);
+    fields.insert("vdd", format!("{}", bench.vdd));
+    fields.insert("drivers", drivers.join("\n"));
+    fields.insert(
+        "loads",
+        outputs
+            .iter()
+            .map(|pin| format!("{} {} 0 1f", load_name(pin), pin.to_ascii_lowercase()))
+            .collect::<Vec<_>>()
+            .join("\n"),
+    );
+    fields.insert("ports", ports.iter().map(|port| port.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
+    let text = deck::fill_file(&settings.decks.join("match.sp"), &fields)?;
+    let circuit = Arc::new(Circuit { name: format!("{} driven by {}", info.name, DRIVER.cell), text });
+    let driver_load = driver_plan.kit_loads[driver_plan.kit_loads.len() / 2];
+    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), driver_load, driver_plan })
+}
+
+/// One capacitance match of a pin: its edge, the driver's input slew, the load on the timed
+/// output of the cell under test and the side state of its other inputs.
+#[derive(Clone, Debug)]
+pub(super) struct MatchCase {
+    pub(super) pin: String,
+    pub(super) output: String,
+    pub(super) edge: Edge, // of the pin under test
+    pub(super) slew: f64,  // driver input, Liberty time units
+    pub(super) load: f64,  // on the cell's timed output, Liberty capacitance units
+    pub(super) state: SideState,
+}
+
+/// Both edges of every input pin, in EDGES order, at a driver slew, with the cell's timed
+/// output at the middle kit load of the pin's first arc and its other inputs in that arc's
+/// first side state, and the kit's pin capacitance in farads to start each match from.
+pub(super) fn pin_cases(
+    info: &CellInfo,
+    plans: &[ArcPlan],
+    inputs: &[String],
+    slew: f64,
+    header: &Header,
+) -> Result<(Vec<MatchCase>, Vec<f64>), String> {
+    let mut cases = Vec::new();
+    let mut start = Vec::new();
+    for pin in inputs {
+        let plan = plans
+            .iter()
+            .find(|plan| &plan.related_pin == pin)
+            .ok_or_else(|| format!("{}: input {pin} has no arc, so its capacitance has no side state", info.name))?;
+        let kit_capacitance = info
+            .pin(pin)
+            .and_then(|pin| pin.capacitance)
+            .ok_or_else(|| format!("{}: input {pin} has no kit capacitance to start the match from", info.name))?;
+        for edge in super::run::EDGES {
+            cases.push(MatchCase {
+                pin: pin.clone(),
+                output: plan.output.clone(),
+                edge,
+                slew,
+                load: plan.kit_loads[plan.kit_loads.len() / 2],
+                state: plan.states[0].clone(),
+            });
+            start.push(load_farads(kit_capacitance, header));
+        }
+    }
+    Ok((cases, start))
+}
+
+/// Delay-matched rise and fall capacitance of every input pin of a cell at the flow's driver
+/// slew, in Liberty units, simulated afresh.
+pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(String, f64, f64)>, String> {
+    let (corner, header, bench, plans) = super::run::load_cell(settings, cell)?;
+    let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+    let info = cell_info(&kit, cell)?;
+    let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
+    let slew = matching.driver_slews[matching.driver_slews.len() / 2];
+    let (cases, start) = pin_cases(&info, &plans, &bench.inputs, slew, &header)?;
+    let mut pool =
+        Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[])?;
+    let matched = match_cases(&mut pool, None, &matching, &bench, &cases, &start)?;
+    let mut pins = Vec::new();
+    for (pair, cases) in matched.chunks(2).zip(cases.chunks(2)) {
+        let [rise, fall] = pair else { return Err(format!("{cell}: an odd count of matches")) };
+        let (rise, fall) = (rise.as_ref()?, fall.as_ref()?);
+        let unit = header.capacitance_unit;
+        pins.push((cases[0].pin.clone(), rise.capacitance / unit, fall.capacitance / unit));
+    }
+    Ok(pins)
+}
+
+/// The driver's input edge that gives the pin its edge.
+fn driver_edge(pin_edge: Edge) -> Edge {
+    match (pin_edge, DRIVER.inverting) {
+        (edge, false) => edge,
+        (Edge::Rise, true) => Edge::Fall,
+        (Edge::Fall, true) => Edge::Rise,
+    }
+}
+
+/// One transient: the driver of the pin under test into the real pin (`probe` None) or the
+/// probe driver into `cmatch` of the given farads.
+pub(super) fn match_point(
+    matching: &MatchBench,
+    bench: &Bench,
+    case: &MatchCase,
+    probe: Option<f64>,
+    scale: f64,
+) -> Point {
+    let header = &bench.header;
+    let ramp = case.slew * header.time_unit * bench.swing_factor;
+    let expected_load =
+        probe.map(|farads| farads / header.capacitance_unit).unwrap_or(0.0).max(0.005) + matching.driver_load;
+    let (delay, transition) =
+        expected_times(&matching.driver_plan.estimate, case.slew, expected_load, header.time_unit);
+    let window = (ramp + 2.0 * delay + 6.0 * transition + 20e-12) * scale;
+    let start = 10e-12;
+    let stop = start + ramp + window;
+    let max_step = ramp.min(transition.max(1e-12)) / 8.0;
+
+    let input_edge = driver_edge(case.edge);
+    let (from, to) = match input_edge {
+        Edge::Rise => (0.0, bench.vdd),
+        Edge::Fall => (bench.vdd, 0.0),
+    };
+    let switching = pulse(from, to, start, ramp, 2.0 * stop, 4.0 * stop);
+    let level = |high: bool| {
+        let driver_high = high != DRIVER.inverting;
+        let volts = if driver_high { bench.vdd } else { 0.0 };
+        pulse(volts, volts, 0.0, 1e-12, 1.0, 2.0)
+    };
+    let mut alters = Vec::new();
+    for pin in &bench.inputs {
+        let source = driver_source(pin);
+        if *pin == case.pin {
+            alters.push(format!("alter @{source}[pulse] = {switching}"));
+        } else {
+            let high = case
+                .state
+                .levels
+                .iter()
+                .find(|(name, _)| name == pin)
+                .map(|(_, level)| *level)
+                .unwrap_or_else(|| panic!("side state {:?} gives no level to input {pin}", case.state.levels));
+            alters.push(format!("alter @{source}[pulse] = {}", level(high)));
+        }
+    }
+    let probe_source = driver_source(PROBE);
+    match probe {
+        Some(_) => alters.push(format!("alter @{probe_source}[pulse] = {switching}")),
+        None => alters.push(format!("alter @{probe_source}[pulse] = {}", level(false))),
+    }
+    alters.push(format!("alter cmatch = {:e}", probe.unwrap_or(1e-15)));
+    let wire = load_farads(matching.driver_load, header);
+    for pin in bench.inputs.iter().map(String::as_str).chain([PROBE]) {
+        let farads = if pin == case.pin || pin == PROBE { wire } else { 1e-18 };
+        alters.push(format!("alter {} = {farads:e}", wire_name(pin)));
+    }
+    for (output, idle) in &bench.idle_loads {
+        let load = if *output == case.output { case.load } else { *idle };
+        alters.push(format!("alter {} = {:e}", load_name(output), load_farads(load, header)));
+    }
+
+    let (input_node, output_node) = match probe {
+        Some(_) => (driver_node(PROBE), PROBE.to_string()),
+        None => (driver_node(&case.pin), case.pin.to_ascii_lowercase()),
+    };
+    Point {
+        alters,
+        step: max_step,
+        stop,
+        max_step,
+        measurement: Measurement::Arc {
+            input_node,
+            output_node,
+            edges: vec![InputEdge { edge: input_edge, start, end: start + ramp }],
+            vdd: bench.vdd,
+            thresholds: header.thresholds.clone(),
+        },
+    }
+}
+
+/// Driver delay of a match transient, with the pin's edge checked.
+fn driver_delay(result: &crate::spice::PointResult, case: &MatchCase) -> Result<f64, String> {
+    match result {
+        Ok(Figures::Arc(figures)) => match figures.as_slice() {
+            [figure] if figure.output_edge == case.edge => Ok(figure.delay),
+            other => Err(format!("{} {:?}: driver figures {other:?}", case.pin, case.edge)),
+        },
+        other => Err(format!("{} {:?}: {other:?}", case.pin, case.edge)),
+    }
+}
+
+// SECANT SEARCH
+
+/// Capacitor of one case that gives the driver the delay of the real pin.
+#[derive(Clone, Debug, Serialize)]
+pub struct Matched {
+    pub capacitance: f64, // farads
+    pub real_delay: f64,  // seconds
+    pub probe_delay: f64, // seconds, at the capacitance
+    pub probes: usize,
+}
+
+/// Finds, for every case, the capacitor whose delay equals the target, by the secant method
+/// from `start` and 1.25 times `start`. `probe` simulates a list of (case, farads) and gives
+/// each delay. A case fails when its delay does not grow with the capacitor or when it has not
+/// come within MATCH_TOLERANCE after `steps` secant steps.
+pub(super) fn secant_match(
+    targets: &[Result<f64, String>],
+    start: &[f64],
+    steps: usize,
+    probe: &mut dyn FnMut(&[(usize, f64)]) -> Result<Vec<Result<f64, String>>, String>,
+) -> Result<Vec<Result<Matched, String>>, String> {
+    let count = targets.len();
+    if start.len() != count {
+        return Err(format!("{} starting capacitors for {count} cases", start.len()));
+    }
+    let mut outcome: Vec<Option<Result<Matched, String>>> = vec![None; count];
+    let mut history: Vec<Vec<(f64, f64)>> = vec![Vec::new(); count];
+    for (index, target) in targets.iter().enumerate() {
+        if let Err(error) = target {
+            outcome[index] = Some(Err(error.clone()));
+        } else if !(start[index] > 0.0 && start[index].is_finite()) {
+            outcome[index] = Some(Err(format!("starting capacitor {:e} F", start[index])));
+        }
+    }
+
+    for step in 0..steps + 2 {
+        let mut asks = Vec::new();
+        for index in 0..count {
+            if outcome[index].is_some() {
+                continue;
+            }
+            let seen = &history[index];
+            let farads = match seen.len() {
+                0 => start[index],
+                1 => 1.25 * start[index],
+                _ => {
+                    let (c0, d0) = seen[seen.len() - 2];
+                    let (c1, d1) = seen[seen.len() - 1];
+                    if !((d1 - d0) * (c1 - c0) > 0.0) {
+                        outcome[index] = Some(Err(format!(
+                            "delay {d1:e} s at {c1:e} F against {d0:e} s at {c0:e} F does not grow with the capacitor"
+                        )));
+                        continue;
+                    }
+                    let target = *targets[index].as_ref().expect("failed targets have an outcome");
+                    let next = c1 + (target - d1) * (c1 - c0) / (d1 - d0);
+                    if !(next > 0.0) {
+                        outcome[index] = Some(Err(format!("the secant step reached {next:e} F")));
+                        continue;
+                    }
+                    next
+                }
+            };
+            asks.push((index, farads));
+        }
+        if asks.is_empty() {
+            break;
+        }
+        let delays = probe(&asks)?;
+        if delays.len() != asks.len() {
+            return Err(format!("{} delays for {} probes", delays.len(), asks.len()));
+        }
+        for (&(index, farads), delay) in asks.iter().zip(delays) {
+            let delay = match delay {
+                Ok(delay) => delay,
+                Err(error) => {
+                    outcome[index] = Some(Err(error));
+                    continue;
+                }
+            };
+            history[index].push((farads, delay));
+            let target = *targets[index].as_ref().expect("failed targets have an outcome");
+            if (delay - target).abs() <= MATCH_TOLERANCE {
+                let probes = history[index].len();
+                outcome[index] =
+                    Some(Ok(Matched { capacitance: farads, real_delay: target, probe_delay: delay, probes }));
+            } else if step == steps + 1 {
+                outcome[index] = Some(Err(format!(
+                    "no capacitor within {MATCH_TOLERANCE:e} s of the real pin's delay after {} probes (last {delay:e} s at {farads:e} F, real {target:e} s)",
+                    history[index].len()
+                )));
+            }
+        }
+    }
+    outcome.into_iter().map(|result| result.ok_or_else(|| "a case was never matched".to_string())).collect()
+}
+
+/// Real-pin delays and matched capacitors of every case, through the pool.
+pub(super) fn match_cases(
+    pool: &mut Pool,
+    cache: Option<(&Cache, &KeyContext)>,
+    matching: &MatchBench,
+    bench: &Bench,
+    cases: &[MatchCase],
+    start: &[f64],
+) -> Result<Vec<Result<Matched, String>>, String> {
+    let render = |index: usize, scale: f64| match_point(matching, bench, &cases[index], None, scale);
+    let reals = run_points(pool, cache, &matching.circuit, &render, cases.len())?;
+    let targets: Vec<Result<f64, String>> =
+        reals.iter().zip(cases).map(|(result, case)| driver_delay(result, case)).collect();
+    let mut probe = |asks: &[(usize, f64)]| -> Result<Vec<Result<f64, String>>, String> {
+        let render = |index: usize, scale: f64| {
+            let (case, farads) = asks[index];
+            match_point(matching, bench, &cases[case], Some(farads), scale)
+        };
+        let results = run_points(pool, cache, &matching.circuit, &render, asks.len())?;
+        Ok(results.iter().zip(asks).map(|(result, &(case, _))| driver_delay(result, &cases[case])).collect())
+    };
+    let matched = secant_match(&targets, start, MATCH_STEPS, &mut probe)?;
+    Ok(matched
+        .into_iter()
+        .zip(cases)
+        .map(|(result, case)| {
+            result
+                .map_err(|error| format!("{} {:?} in state {}: {error}", case.pin, case.edge, state_name(&case.state)))
+        })
+        .collect())
+}
+
+// SECOND SIMULATION
+
+/// One pin and edge of a written library: the driver into the real pin against the same
+/// driver into a capacitor of the written figure, at another driver slew than the match used.
+#[derive(Clone, Debug, Serialize)]
+pub struct CapacitanceCheck {
+    pub cell: String,
+    pub pin: String,
+    pub edge: String,
+    pub written: f64,     // Liberty capacitance units
+    pub driver_slew: f64, // Liberty time units
+    pub real_delay: f64,  // ps
+    pub probe_delay: f64, // ps
+    pub limit: f64,       // ps
+    pub pass: bool,
+}
+
+/// The delay into the written capacitor must lie within pct percent or ps picoseconds,
+/// whichever is larger, of the delay into the real pin.
+pub fn within_bound(real: f64, probe: f64, pct: f64, ps: f64) -> (bool, f64) {
+    let limit = (pct / 100.0 * real.abs()).max(ps * 1e-12);
+    ((probe - real).abs() <= limit, limit)
+}
+
+/// Driver slew of the check: two kit indices below the one the match used.
+pub(super) fn check_slew(driver_slews: &[f64]) -> f64 {
+    driver_slews[(driver_slews.len() / 2).saturating_sub(2)]
+}
+
+/// Rise and fall capacitance of an input pin of a written library.
+pub fn written_capacitance(library: &Group, cell: &str, pin: &str) -> Result<(f64, f64), String> {
+    let group = library
+        .group("cell", cell)
+        .ok_or_else(|| format!("the library has no cell {cell}"))?
+        .group("pin", pin)
+        .ok_or_else(|| format!("{cell} has no pin {pin}"))?;
+    let figure = |name: &str| {
+        group
+            .simple(name)
+            .and_then(|value| value.as_f64())
+            .filter(|value| value.is_finite() && *value > 0.0)
+            .ok_or_else(|| format!("{cell}/{pin}: no positive {name}"))
+    };
+    Ok((figure("rise_capacitance")?, figure("fall_capacitance")?))
+}
+
+pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) -> Result<Vec<CapacitanceCheck>, String> {
+    let (pct, ps) = super::read_bound(&settings.limits_file)?;
+    let library = crate::liberty::parse::parse_file(library_path).map_err(|error| error.to_string())?;
+    let corner = crate::corner::corner(&settings.corner)?;
+    let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+    let mut pool =
+        Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[])?;
+    let (cache, context) = super::open_cache(settings, &corner, &pool)?;
+
+    let mut checks = Vec::new();
+    for cell in &settings.cells {
+        let (_, header, bench, plans) = super::run::load_cell(settings, cell)?;
+        let info = cell_info(&kit, cell)?;
+        let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
+        let slew = check_slew(&matching.driver_slews);
+        let (cases, _) = pin_cases(&info, &plans, &bench.inputs, slew, &header)?;
+        let mut written = Vec::new();
+        for pin in &bench.inputs {
+            let (rise, fall) = written_capacitance(&library, cell, pin)
+                .map_err(|error| format!("{}: {error}", library_path.display()))?;
+            written.extend([rise, fall]);
+        }
+        let render = |index: usize, scale: f64| {
+            let probe = (index >= cases.len()).then(|| load_farads(written[index - cases.len()], &header));
+            match_point(&matching, &bench, &cases[index % cases.len()], probe, scale)
+        };
+        let results = run_points(&mut pool, Some((&cache, &context)), &matching.circuit, &render, 2 * cases.len())?;
+        for (index, case) in cases.iter().enumerate() {
+            let real = driver_delay(&results[index], case).map_err(|error| format!("{cell}: real pin: {error}"))?;
+            let probe = driver_delay(&results[index + cases.len()], case)
+                .map_err(|error| format!("{cell}: written capacitor: {error}"))?;
+            let (pass, limit) = within_bound(real, probe, pct, ps);
+            checks.push(CapacitanceCheck {
+                cell: cell.clone(),
+                pin: case.pin.clone(),
+                edge: format!("{:?}", case.edge).to_lowercase(),
+                written: written[index],
+                driver_slew: slew,
+                real_delay: real * 1e12,
+                probe_delay: probe * 1e12,
+                limit: limit * 1e12,
+                pass,
+            });
+        }
+    }
+    Ok(checks)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A delay that grows with the capacitor as a driver's does, with a little curvature.
+    fn delay(farads: f64) -> f64 {
+        20e-12 + 1.1e3 * farads + 4e15 * farads * farads * 1e-12
+    }
+
+    fn run_model(asks: &[(usize, f64)]) -> Result<Vec<Result<f64, String>>, String> {
+        Ok(asks.iter().map(|&(_, farads)| Ok(delay(farads))).collect())
+    }
+
+    #[test]
+    fn secant_finds_the_capacitor_of_the_real_delay() {
+        let truth = [13e-15, 19.5e-15];
+        let targets: Vec<Result<f64, String>> = truth.iter().map(|&farads| Ok(delay(farads))).collect();
+        let matched = secant_match(&targets, &[18e-15, 18e-15], MATCH_STEPS, &mut run_model).unwrap();
+        for (result, farads) in matched.iter().zip(truth) {
+            let found = result.as_ref().unwrap();
+            assert!((found.capacitance - farads).abs() < 0.01e-15, "{found:?} against {farads:e}");
+            assert!((found.probe_delay - found.real_delay).abs() <= MATCH_TOLERANCE);
+        }
+    }
+
+    #[test]
+    fn flat_or_falling_delay_and_failed_runs_fail_by_case() {
+        let targets = vec![Ok(30e-12), Err("real pin run failed".to_string()), Ok(30e-12)];
+        let mut flat = |asks: &[(usize, f64)]| -> Result<Vec<Result<f64, String>>, String> {
+            Ok(asks
+                .iter()
+                .map(|&(case, farads)| match case {
+                    0 => Ok(25e-12),
+                    _ => Ok(delay(farads)),
+                })
+                .collect())
+        };
+        let matched = secant_match(&targets, &[10e-15, 10e-15, 10e-15], MATCH_STEPS, &mut flat).unwrap();
+        assert!(matched[0].as_ref().unwrap_err().contains("does not grow"), "{:?}", matched[0]);
+        assert!(matched[1].as_ref().unwrap_err().contains("real pin run failed"));
+        assert!(matched[2].is_ok());
+
+        let mut failing = |asks: &[(usize, f64)]| -> Result<Vec<Result<f64, String>>, String> {
+            Ok(asks.iter().map(|_| Err("no crossing".to_string())).collect())
+        };
+        assert!(secant_match(&[Ok(30e-12)], &[10e-15], MATCH_STEPS, &mut failing).unwrap()[0].is_err());
+        assert!(secant_match(&[Ok(30e-12)], &[0.0], MATCH_STEPS, &mut run_model).unwrap()[0].is_err());
+        assert!(secant_match(&[Ok(30e-12)], &[], MATCH_STEPS, &mut run_model).is_err());
+    }
+
+    #[test]
+    fn bound_is_the_larger_of_percent_and_picoseconds_just_past_each() {
+        // 5 % of 100 ps is 5 ps, above the 2 ps floor
+        assert!(within_bound(100e-12, 104.99e-12, 5.0, 2.0).0);
+        assert!(!within_bound(100e-12, 105.01e-12, 5.0, 2.0).0);
+        assert!(!within_bound(100e-12, 94.99e-12, 5.0, 2.0).0);
+        // 5 % of 20 ps is 1 ps, below the 2 ps floor
+        assert!(within_bound(20e-12, 21.99e-12, 5.0, 2.0).0);
+        assert!(!within_bound(20e-12, 22.01e-12, 5.0, 2.0).0);
+        assert!(!within_bound(20e-12, f64::NAN, 5.0, 2.0).0);
+    }
+
+    #[test]
+    fn written_capacitance_needs_both_edges() {
+        let text = r#"library (test) {
+            cell (one) {
+                pin (A) { direction : input; rise_capacitance : 0.02; fall_capacitance : 0.013; }
+                pin (B) { direction : input; capacitance : 0.02; rise_capacitance : 0.02; }
+                pin (C) { direction : input; rise_capacitance : 0.02; fall_capacitance : -1; }
+            }
+        }"#;
+        let library = crate::liberty::parse::parse_str(text, "test.lib").unwrap();
+        assert_eq!(written_capacitance(&library, "one", "A").unwrap(), (0.02, 0.013));
+        assert!(written_capacitance(&library, "one", "B").unwrap_err().contains("fall_capacitance"));
+        assert!(written_capacitance(&library, "one", "C").is_err());
+        assert!(written_capacitance(&library, "one", "D").is_err());
+        assert!(written_capacitance(&library, "two", "A").is_err());
+    }
+
+    #[test]
+    fn check_slew_lies_below_the_match_slew() {
+        let slews = [0.01, 0.023, 0.0531, 0.1226, 0.2831, 0.6536, 1.5];
+        assert_eq!(slews[slews.len() / 2], 0.1226);
+        assert_eq!(check_slew(&slews), 0.023);
+    }
+
+    #[test]
+    fn a_search_fails_one_step_short_of_its_match() {
+        // a straight line is matched by the first secant step, exactly
+        let line = |farads: f64| 20e-12 + 1.1e3 * farads;
+        let mut straight = |asks: &[(usize, f64)]| -> Result<Vec<Result<f64, String>>, String> {
+            Ok(asks.iter().map(|&(_, farads)| Ok(line(farads))).collect())
+        };
+        let target = [Ok(line(15e-15))];
+        let found = secant_match(&target, &[10e-15], 1, &mut straight).unwrap().remove(0).unwrap();
+        assert_eq!(found.probes, 3);
+        assert!((found.capacitance - 15e-15).abs() < 1e-20);
+        let short = secant_match(&target, &[10e-15], 0, &mut straight).unwrap().remove(0);
+        assert!(short.unwrap_err().contains("after 2 probes"));
+    }
+}

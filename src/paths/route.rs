@@ -1,0 +1,281 @@
+use std::collections::{BTreeMap, BTreeSet};
+
+use super::description::PathSpec;
+use super::verilog::Module;
+use crate::liberty::cell::CellInfo;
+use crate::logic::states::{side_states, SideState};
+use crate::measure::Edge;
+
+// TRACED PATH
+
+#[derive(Clone, Debug)]
+pub struct Stage {
+    pub instance: String,
+    pub cell: String,
+    pub input_pin: String,
+    pub output_pin: String,
+    pub output_net: String,
+    pub sides: Vec<(String, String)>, // side pin and the top-level port that drives it
+    pub states: Vec<SideState>,       // of the stage's arc, from the library function
+}
+
+impl Stage {
+    pub fn arc(&self) -> String {
+        format!("{}-{}", self.input_pin, self.output_pin)
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Route {
+    pub stages: Vec<Stage>,
+    pub fixed: Vec<(String, bool)>,              // fanout side ports and their levels
+    pub disabled: Vec<(String, String, String)>, // instance, constant input pin, output pin
+}
+
+/// The output edge that an input edge gives in a side state.
+pub fn output_edge(input: Edge, state: &SideState) -> Edge {
+    match (input, state.positive) {
+        (edge, true) => edge,
+        (Edge::Rise, false) => Edge::Fall,
+        (Edge::Fall, false) => Edge::Rise,
+    }
+}
+
+/// Levels of a side state in the form that probes print, such as `A2=1 B1=0`.
+pub fn state_name(state: &SideState) -> String {
+    state.levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
+}
+
+fn input_pins(cell: &CellInfo) -> Vec<&str> {
+    cell.pins.iter().filter(|pin| pin.direction == "input").map(|pin| pin.name.as_str()).collect()
+}
+
+fn output_pins(cell: &CellInfo) -> Vec<&str> {
+    cell.pins.iter().filter(|pin| pin.direction == "output").map(|pin| pin.name.as_str()).collect()
+}
+
+/// Follows the single route of cells from the path input to the path output and sorts every
+/// other input port into a stage side input or a fixed fanout input.
+pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo>) -> Result<Route, String> {
+    let context = |text: String| format!("path {}: {text}", spec.name);
+
+    // CONNECTIVITY
+    let mut loads: BTreeMap<&str, Vec<(usize, &str)>> = BTreeMap::new();
+    let mut drivers: BTreeMap<&str, String> = BTreeMap::new();
+    for port in &module.inputs {
+        drivers.insert(port, format!("input port {port}"));
+    }
+    for (index, instance) in module.instances.iter().enumerate() {
+        let cell = cells
+            .get(&instance.cell)
+            .ok_or_else(|| context(format!("{}: cell {} is not in the library", instance.name, instance.cell)))?;
+        let inputs = input_pins(cell);
+        let outputs = output_pins(cell);
+        for (pin, net) in &instance.pins {
+            if !inputs.contains(&pin.as_str()) && !outputs.contains(&pin.as_str()) {
+                return Err(context(format!("{}: {} has no signal pin {pin}", instance.name, instance.cell)));
+            }
+            let Some(net) = net else {
+                if inputs.contains(&pin.as_str()) {
+                    return Err(context(format!("{}/{pin}: an input may not be left open", instance.name)));
+                }
+                continue;
+            };
+            if inputs.contains(&pin.as_str()) {
+                loads.entry(net).or_default().push((index, pin));
+            } else if let Some(other) = drivers.insert(net, format!("{}/{pin}", instance.name)) {
+                return Err(context(format!("net {net} is driven by {other} and by {}/{pin}", instance.name)));
+            }
+        }
+        for pin in inputs {
+            if !instance.pins.iter().any(|(name, _)| name == pin) {
+                return Err(context(format!("{}/{pin}: an input may not be left open", instance.name)));
+            }
+        }
+    }
+    if !module.inputs.contains(&spec.input) {
+        return Err(context(format!("{} is not an input port of {}", spec.input, module.name)));
+    }
+    if !module.outputs.contains(&spec.output) {
+        return Err(context(format!("{} is not an output port of {}", spec.output, module.name)));
+    }
+    for output in &module.outputs {
+        if !drivers.contains_key(output.as_str()) {
+            return Err(context(format!("output port {output} has no driver")));
+        }
+    }
+
+    // ROUTES
+    let mut routes = Vec::new();
+    let mut visited = vec![spec.input.as_str()];
+    walk(module, cells, &loads, &spec.output, &mut visited, &mut Vec::new(), &mut routes);
+    let hops = match routes.len() {
+        1 => routes.remove(0),
+        0 => return Err(context(format!("no route of cells from {} to {}", spec.input, spec.output))),
+        count => return Err(context(format!("{count} routes from {} to {}, one is needed", spec.input, spec.output))),
+    };
+
+    // STAGES AND SIDE INPUTS
+    let mut side_ports = BTreeSet::new();
+    let mut stages = Vec::new();
+    for (index, input_pin, output_pin) in hops {
+        let instance = &module.instances[index];
+        let cell = &cells[&instance.cell];
+        let net_of = |pin: &str| instance.pins.iter().find(|(name, _)| name == pin).and_then(|(_, net)| net.clone());
+        let mut sides = Vec::new();
+        for pin in input_pins(cell).into_iter().filter(|pin| *pin != input_pin) {
+            let net = net_of(pin).expect("every input was checked to be connected");
+            let dedicated = module.inputs.contains(&net)
+                && net != spec.input
+                && loads.get(net.as_str()).is_some_and(|pins| pins.len() == 1);
+            if !dedicated || spec.levels.contains_key(&net) {
+                return Err(context(format!(
+                    "side input {}/{pin} must be driven by an input port of its own, not listed in levels",
+                    instance.name
+                )));
+            }
+            side_ports.insert(net.clone());
+            sides.push((pin.to_string(), net));
+        }
+        sides.sort();
+        let timing = cell.pins.iter().find(|pin| pin.name == output_pin).and_then(|pin| {
+            pin.timings.iter().find(|timing| timing.related_pin == input_pin).map(|timing| (pin, timing))
+        });
+        let Some((pin, timing)) = timing else {
+            return Err(context(format!("{}: the library has no arc {input_pin}-{output_pin}", instance.cell)));
+        };
+        let function =
+            pin.function.as_deref().ok_or_else(|| context(format!("{}/{output_pin}: no function", instance.cell)))?;
+        let inputs: Vec<String> = input_pins(cell).into_iter().map(str::to_string).collect();
+        let sense = timing.timing_sense.as_deref().unwrap_or("non_unate");
+        let states = side_states(function, &inputs, input_pin, sense, timing.when.as_deref())
+            .map_err(|error| context(format!("{}/{input_pin}-{output_pin}: {error}", instance.cell)))?;
+        let output_net = net_of(output_pin).expect("a route leaves through a connected output");
+        stages.push(Stage {
+            instance: instance.name.clone(),
+            cell: instance.cell.clone(),
+            input_pin: input_pin.to_string(),
+            output_pin: output_pin.to_string(),
+            output_net,
+            sides,
+            states,
+        });
+    }
+
+    // FIXED INPUTS
+    let mut fixed = Vec::new();
+    for port in &module.inputs {
+        if *port == spec.input || side_ports.contains(port) {
+            continue;
+        }
+        let level = spec.levels.get(port).ok_or_else(|| context(format!("input port {port} has no level")))?;
+        fixed.push((port.clone(), *level));
+    }
+    if let Some(port) = spec.levels.keys().find(|port| !fixed.iter().any(|(name, _)| name == *port)) {
+        return Err(context(format!("levels names {port}, which is not a fanout input port")));
+    }
+
+    // ARCS FROM CONSTANT PINS
+    let constant: BTreeSet<&str> =
+        side_ports.iter().map(String::as_str).chain(fixed.iter().map(|(port, _)| port.as_str())).collect();
+    let mut disabled = Vec::new();
+    for instance in &module.instances {
+        let cell = &cells[&instance.cell];
+        for (pin, net) in &instance.pins {
+            if !net.as_deref().is_some_and(|net| constant.contains(net)) {
+                continue;
+            }
+            for output in
+                cell.pins.iter().filter(|output| output.timings.iter().any(|timing| timing.related_pin == *pin))
+            {
+                disabled.push((instance.name.clone(), pin.clone(), output.name.clone()));
+            }
+        }
+    }
+    Ok(Route { stages, fixed, disabled })
+}
+
+type Hop<'a> = (usize, &'a str, &'a str); // instance, input pin, output pin
+
+fn walk<'a>(
+    module: &'a Module,
+    cells: &'a BTreeMap<String, CellInfo>,
+    loads: &BTreeMap<&'a str, Vec<(usize, &'a str)>>,
+    output: &str,
+    visited: &mut Vec<&'a str>,
+    hops: &mut Vec<Hop<'a>>,
+    routes: &mut Vec<Vec<Hop<'a>>>,
+) {
+    let net = *visited.last().expect("a walk starts from a net");
+    if net == output {
+        routes.push(hops.clone());
+        return;
+    }
+    for &(index, pin) in loads.get(net).map(Vec::as_slice).unwrap_or(&[]) {
+        let instance = &module.instances[index];
+        let outputs = output_pins(&cells[&instance.cell]);
+        for (output_pin, next) in &instance.pins {
+            let Some(next) = next else { continue };
+            if !outputs.contains(&output_pin.as_str()) || visited.contains(&next.as_str()) {
+                continue;
+            }
+            visited.push(next);
+            hops.push((index, pin, output_pin));
+            walk(module, cells, loads, output, visited, hops, routes);
+            hops.pop();
+            visited.pop();
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::super::tests::{library_cells, spec};
+    use super::*;
+    use crate::paths::verilog::read_module;
+
+    const TWO: &str = "module two (in, s1, s2, s3, s4, tie, out);
+  input in, s1, s2, s3, s4, tie;
+  output out;
+  wire n1;
+  sky130_fd_sc_hd__clkinv_8 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__a221oi_1 f1 (.A1(n1), .A2(tie), .B1(tie), .B2(tie), .C1(tie), .Y());
+  sky130_fd_sc_hd__a221oi_1 u2 (.A1(n1), .A2(s1), .B1(s2), .B2(s3), .C1(s4), .Y(out));
+endmodule
+";
+
+    fn traced(text: &str, levels: &[(&str, bool)]) -> Result<Route, String> {
+        let module = read_module(text, "two").unwrap();
+        trace(&spec("two", levels), &module, library_cells())
+    }
+
+    #[test]
+    fn traces_stages_sides_and_fixed_inputs() {
+        let route = traced(TWO, &[("tie", false)]).unwrap();
+        let names: Vec<String> =
+            route.stages.iter().map(|stage| format!("{}:{}", stage.instance, stage.arc())).collect();
+        assert_eq!(names, ["u1:A-Y", "u2:A1-Y"]);
+        assert_eq!(route.stages[1].sides.len(), 4);
+        assert_eq!(route.stages[1].states.len(), 3, "A2 high and B1, B2 not both high");
+        assert_eq!(route.fixed, [("tie".to_string(), false)]);
+        assert!(route.disabled.contains(&("f1".to_string(), "C1".to_string(), "Y".to_string())));
+        assert!(route.disabled.contains(&("u2".to_string(), "A2".to_string(), "Y".to_string())));
+        assert!(!route.disabled.iter().any(|(_, pin, _)| pin == "A1"));
+    }
+
+    #[test]
+    fn a_path_needs_one_route_and_own_side_ports() {
+        assert!(traced(TWO, &[]).unwrap_err().contains("input port tie has no level"));
+        assert!(traced(TWO, &[("tie", false), ("s1", true)]).unwrap_err().contains("u2/A2 must be driven"));
+        let shared = TWO.replace(".B1(s2)", ".B1(s1)");
+        assert!(traced(&shared, &[("tie", false)]).unwrap_err().contains("u2/A2 must be driven"));
+        let twice = TWO.replace(".A2(s1)", ".A2(n1)");
+        assert!(traced(&twice, &[("tie", false)]).unwrap_err().contains("2 routes"));
+        let none = TWO.replace(".A1(n1), .A2(s1)", ".A1(s1), .A2(tie)");
+        assert!(traced(&none, &[("tie", false)]).unwrap_err().contains("no route"));
+        let open = TWO.replace(".C1(tie), .Y()", ".Y()");
+        assert!(traced(&open, &[("tie", false)]).unwrap_err().contains("may not be left open"));
+        let unknown = TWO.replace("sky130_fd_sc_hd__clkinv_8 u1", "nokit_inv u1");
+        assert!(traced(&unknown, &[("tie", false)]).unwrap_err().contains("not in the library"));
+    }
+}

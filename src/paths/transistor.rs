@@ -1,0 +1,394 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+use std::sync::Arc;
+
+use super::verilog::Module;
+use crate::characterize::SETTLE_RETRIES;
+use crate::corner::Corner;
+use crate::deck;
+use crate::liberty::header::{ramp_full_swing_factor_for, Header};
+use crate::measure::{Edge, Figures, InputEdge, Measurement};
+use crate::spice::cache::{Cache, KeyContext};
+use crate::spice::session::point_commands;
+use crate::spice::{Circuit, Point, PointError, PointResult, Pool, Task};
+
+/// Largest move of a path delay, in percent, when the maximum step is halved.
+pub const STEP_MOVE_PCT: f64 = 0.5;
+
+const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+const START: f64 = 10e-12; // input ramp start, seconds
+const STEP_DIVISOR: f64 = 4.0; // steps over the fastest edge of the path
+
+// DECK
+
+/// One path and input edge as a circuit: its side levels, input ramp and final load are part
+/// of the text, so a transient needs no `alter`.
+pub struct PathDeck {
+    pub circuit: Arc<Circuit>,
+    pub input_node: String,
+    pub output_node: String,
+    pub edge: Edge,
+    pub ramp: f64, // full swing, seconds
+}
+
+/// What STA expects of the path, in seconds, to size the window and the step.
+#[derive(Clone, Copy, Debug)]
+pub struct Expected {
+    pub arrival: f64,
+    pub fastest_slew: f64,
+    pub slowest_slew: f64,
+}
+
+pub struct DeckInput<'a> {
+    pub name: &'a str,
+    pub module: &'a Module,
+    pub input: &'a str,
+    pub output: &'a str,
+    pub edge: Edge,
+    pub transition_ns: f64,
+    pub load_pf: f64,
+    pub levels: &'a [(String, bool)], // every port but the path input
+}
+
+fn node(net: &str) -> String {
+    net.to_ascii_lowercase()
+}
+
+fn edge_word(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    }
+}
+
+pub fn build_deck(
+    template: &Path,
+    corner: &Corner,
+    kit_spice: &str,
+    header: &Header,
+    input: &DeckInput,
+) -> Result<PathDeck, String> {
+    let module = input.module;
+    let vdd = header.voltage;
+    let context = |text: String| format!("path {}: {text}", input.name);
+
+    // NODE NAMES
+    // ngspice folds case, so two nets or instances that differ only in case are refused.
+    let mut nodes = BTreeSet::from(["0".to_string()]);
+    nodes.extend(SUPPLIES.iter().map(|supply| node(supply)));
+    for net in module.inputs.iter().chain(&module.outputs).chain(&module.wires) {
+        if !nodes.insert(node(net)) {
+            return Err(context(format!("net {net} clashes with another node once case is folded")));
+        }
+    }
+    let mut instance_names = BTreeSet::new();
+    for instance in &module.instances {
+        if !instance_names.insert(instance.name.to_ascii_lowercase()) {
+            return Err(context(format!("instance {} clashes with another once case is folded", instance.name)));
+        }
+    }
+
+    // CELLS AND INSTANCES
+    let mut subckts = BTreeMap::new();
+    let mut instances = Vec::new();
+    for instance in &module.instances {
+        if !subckts.contains_key(&instance.cell) {
+            let text = deck::extract_subckt(kit_spice, &instance.cell).map_err(context)?;
+            let ports = deck::subckt_ports(&text, &instance.cell)?;
+            subckts.insert(instance.cell.clone(), (text, ports));
+        }
+        let ports = &subckts[&instance.cell].1;
+        for (pin, _) in &instance.pins {
+            if !ports.contains(pin) {
+                return Err(context(format!(
+                    "{}: the kit subcircuit {} has no port {pin}",
+                    instance.name, instance.cell
+                )));
+            }
+        }
+        let mut words = vec![format!("x{}", instance.name.to_ascii_lowercase())];
+        for port in ports {
+            let connected = instance.pins.iter().find(|(pin, _)| pin == port).and_then(|(_, net)| net.as_deref());
+            let word = match connected {
+                Some(net) => node(net),
+                None if SUPPLIES.contains(&port.as_str()) => node(port),
+                None => {
+                    let open = format!("nc_{}_{}", instance.name, port).to_ascii_lowercase();
+                    if !nodes.insert(open.clone()) {
+                        return Err(context(format!("open pin node {open} clashes with a net")));
+                    }
+                    open
+                }
+            };
+            words.push(word);
+        }
+        words.push(instance.cell.clone());
+        instances.push(words.join(" "));
+    }
+
+    // SOURCES
+    let mut sides = Vec::new();
+    for (port, high) in input.levels {
+        let level = if *high { vdd } else { 0.0 };
+        sides.push(format!("vport_{} {} 0 {level}", node(port), node(port)));
+    }
+    let ramp = input.transition_ns * 1e-9 * ramp_full_swing_factor_for(header, input.edge);
+    let (from, to) = match input.edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+    let source = format!("vin {} 0 pwl(0 {from} {START:e} {from} {:e} {to})", node(input.input), START + ramp);
+
+    let mut fields = BTreeMap::new();
+    fields.insert("path", input.name.to_string());
+    fields.insert("edge", edge_word(input.edge).to_string());
+    fields.insert("corner", corner.name.clone());
+    fields.insert("models", corner.models.display().to_string());
+    fields.insert("section", corner.section.clone());
+    fields.insert("temp", format!("{}", header.temperature));
+    fields.insert("vdd", format!("{vdd}"));
+    fields.insert("subckts", subckts.values().map(|(text, _)| text.trim_end()).collect::<Vec<_>>().join("\n\n"));
+    fields.insert("sides", sides.join("\n"));
+    fields.insert("input", source);
+    fields.insert("output", node(input.output));
+    fields.insert("load", format!("{:e}", input.load_pf * 1e-12));
+    fields.insert("instances", instances.join("\n"));
+    let text = deck::fill_file(template, &fields)?;
+    Ok(PathDeck {
+        circuit: Arc::new(Circuit { name: format!("{}_{}", input.name, edge_word(input.edge)), text }),
+        input_node: node(input.input),
+        output_node: node(input.output),
+        edge: input.edge,
+        ramp,
+    })
+}
+
+// POINTS
+
+/// A transient of the deck. The window covers one and a half times the STA arrival and four
+/// of its slowest slews, and grows by `scale`. The maximum step is a quarter of the fastest of
+/// the input ramp and every stage slew, times `step_scale`. Halving it moved no case path by
+/// more than 0.02 %, and an eighth took about twice as long.
+pub fn path_point(deck: &PathDeck, header: &Header, expected: &Expected, scale: f64, step_scale: f64) -> Point {
+    let window = (deck.ramp + 1.5 * expected.arrival + 4.0 * expected.slowest_slew + 20e-12) * scale;
+    let stop = START + deck.ramp + window;
+    let max_step = deck.ramp.min(expected.fastest_slew.max(1e-12)) / STEP_DIVISOR * step_scale;
+    Point {
+        alters: Vec::new(),
+        step: max_step,
+        stop,
+        max_step,
+        measurement: Measurement::Arc {
+            input_node: deck.input_node.clone(),
+            output_node: deck.output_node.clone(),
+            edges: vec![InputEdge { edge: deck.edge, start: START, end: START + deck.ramp }],
+            vdd: header.voltage,
+            thresholds: header.thresholds.clone(),
+        },
+    }
+}
+
+/// The deck with the transient and a `meas` of the path delay, for `ngspice -b`.
+pub fn hand_deck(deck: &PathDeck, point: &Point, output_edge: Edge) -> String {
+    let Measurement::Arc { input_node, output_node, vdd, thresholds, .. } = &point.measurement else {
+        unreachable!("path_point gives an arc measurement")
+    };
+    let mut lines: Vec<String> = deck.circuit.text.lines().map(str::to_string).collect();
+    while lines.last().is_some_and(|line| line.trim().is_empty() || line.trim().eq_ignore_ascii_case(".end")) {
+        lines.pop();
+    }
+    let (input_word, input_level) = match deck.edge {
+        Edge::Rise => ("rise", thresholds.input_rise),
+        Edge::Fall => ("fall", thresholds.input_fall),
+    };
+    let (output_word, output_level) = match output_edge {
+        Edge::Rise => ("rise", thresholds.output_rise),
+        Edge::Fall => ("fall", thresholds.output_fall),
+    };
+    lines.push(String::new());
+    lines.push("* TRANSIENT".to_string());
+    lines.push(".control".to_string());
+    lines.extend(point_commands(point));
+    lines.push(format!(
+        "meas tran path_delay trig v({input_node}) val={:.6} {input_word}=1 targ v({output_node}) val={:.6} {output_word}=1",
+        input_level * vdd,
+        output_level * vdd
+    ));
+    lines.push("print path_delay".to_string());
+    lines.push("quit".to_string());
+    lines.push(".endc".to_string());
+    lines.push(".end".to_string());
+    lines.join("\n") + "\n"
+}
+
+// RUNS
+
+/// Runs every task, and again with twice the window for each one that has not settled, at
+/// most SETTLE_RETRIES times.
+pub fn run_settled(
+    pool: &mut Pool,
+    cache: Option<(&Cache, &KeyContext)>,
+    count: usize,
+    task: &dyn Fn(usize, f64) -> Task,
+) -> Result<Vec<PointResult>, String> {
+    let mut results: Vec<Option<PointResult>> = vec![None; count];
+    let mut waiting: Vec<usize> = (0..count).collect();
+    let mut scale = 1.0;
+    for attempt in 0..=SETTLE_RETRIES {
+        let tasks: Vec<Task> = waiting.iter().map(|&index| task(index, scale)).collect();
+        let answers = pool.run(&tasks, cache)?;
+        let mut next = Vec::new();
+        for (&index, answer) in waiting.iter().zip(answers) {
+            if matches!(answer, Err(PointError::Unsettled(_))) && attempt < SETTLE_RETRIES {
+                next.push(index);
+            }
+            results[index] = Some(answer);
+        }
+        if next.is_empty() {
+            break;
+        }
+        waiting = next;
+        scale *= 2.0;
+    }
+    Ok(results.into_iter().map(|result| result.expect("every task ran at least once")).collect())
+}
+
+/// Input to output delay of a one-edge path transient, seconds.
+pub fn path_delay(result: &PointResult, edge: Edge, expected_output: Edge) -> Result<f64, String> {
+    let figures = match result {
+        Ok(Figures::Arc(figures)) => figures,
+        Ok(other) => return Err(format!("unexpected figures {other:?}")),
+        Err(error) => return Err(format!("ngspice run failed: {error:?}")),
+    };
+    let [figure] = figures.as_slice() else {
+        return Err(format!("{} figures from a one-edge transient", figures.len()));
+    };
+    if figure.input_edge != edge || figure.output_edge != expected_output {
+        return Err(format!(
+            "input {:?} gave output {:?}, STA has {edge:?} to {expected_output:?}",
+            figure.input_edge, figure.output_edge
+        ));
+    }
+    Ok(figure.delay)
+}
+
+/// Percent by which halving the step moved a delay; more than STEP_MOVE_PCT fails.
+pub fn step_move(full: f64, half: f64) -> Result<f64, String> {
+    let moved = (full - half).abs() / half.abs() * 100.0;
+    if !moved.is_finite() || moved > STEP_MOVE_PCT {
+        return Err(format!(
+            "halving the step moved the delay by {moved:.3} % ({:.3} ps to {:.3} ps), more than {STEP_MOVE_PCT} %",
+            full * 1e12,
+            half * 1e12
+        ));
+    }
+    Ok(moved)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::measure::EdgeFigures;
+
+    fn figures(input_edge: Edge, output_edge: Edge) -> PointResult {
+        Ok(Figures::Arc(vec![EdgeFigures { input_edge, output_edge, delay: 2e-10, slew: 1e-10 }]))
+    }
+
+    #[test]
+    fn step_halving_just_past_the_limit_fails() {
+        for (full, half) in [(100.51, 100.0), (99.49, 100.0)] {
+            let error = step_move(full * 1e-12, half * 1e-12).unwrap_err();
+            assert!(error.contains("0.510 %"), "{error}");
+        }
+        for (full, half) in [(100.49, 100.0), (99.51, 100.0)] {
+            let moved = step_move(full * 1e-12, half * 1e-12).unwrap();
+            assert!((moved - 0.49).abs() < 1e-9, "{moved}");
+        }
+        assert!(step_move(1e-10, 0.0).is_err());
+    }
+
+    #[test]
+    fn a_failed_or_wrong_point_fails() {
+        assert_eq!(path_delay(&figures(Edge::Rise, Edge::Fall), Edge::Rise, Edge::Fall).unwrap(), 2e-10);
+        let failed: PointResult = Err(PointError::Rejected("timestep too small".to_string()));
+        assert!(path_delay(&failed, Edge::Rise, Edge::Fall).unwrap_err().contains("timestep too small"));
+        let unsettled: PointResult = Err(PointError::Unsettled("output at 0.9 V".to_string()));
+        assert!(path_delay(&unsettled, Edge::Rise, Edge::Fall).is_err());
+        assert!(path_delay(&figures(Edge::Rise, Edge::Rise), Edge::Rise, Edge::Fall).is_err());
+        assert!(path_delay(&figures(Edge::Fall, Edge::Fall), Edge::Rise, Edge::Fall).is_err());
+        assert!(path_delay(&Ok(Figures::Arc(Vec::new())), Edge::Rise, Edge::Fall).is_err());
+    }
+
+    #[test]
+    fn the_deck_holds_the_path_in_kit_port_order() {
+        let text = "module two (in, s1, s2, s3, s4, tie, out);
+  input in, s1, s2, s3, s4, tie;
+  output out;
+  wire n1;
+  sky130_fd_sc_hd__clkinv_8 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__a221oi_1 f1 (.A1(n1), .A2(tie), .B1(tie), .B2(tie), .C1(tie), .Y());
+  sky130_fd_sc_hd__a221oi_1 u2 (.C1(s4), .B2(s3), .B1(s2), .A2(s1), .A1(n1), .Y(out));
+endmodule
+";
+        let library = crate::liberty::parse::parse_file(Path::new("lib/hulltab_tt.lib")).unwrap();
+        let header = crate::liberty::header::read_header(&library).unwrap();
+        let corner = crate::corner::corner("tt").unwrap();
+        let spice = std::fs::read_to_string(&corner.spice).unwrap();
+        let levels: Vec<(String, bool)> = [("tie", false), ("s1", true), ("s2", false), ("s3", false), ("s4", false)]
+            .iter()
+            .map(|(port, level)| (port.to_string(), *level))
+            .collect();
+        let module = crate::paths::verilog::read_module(text, "two").unwrap();
+        let input = DeckInput {
+            name: "two",
+            module: &module,
+            input: "in",
+            output: "out",
+            edge: Edge::Fall,
+            transition_ns: 0.3,
+            load_pf: 0.02,
+            levels: &levels,
+        };
+        let deck = build_deck(Path::new("decks/path.sp"), &corner, &spice, &header, &input).unwrap();
+        let lines: Vec<&str> = deck.circuit.text.lines().collect();
+        assert!(lines[0].starts_with("* hulltab timed path two, input fall"), "{}", lines[0]);
+        for line in [
+            "xu2 n1 s1 s2 s3 s4 vgnd vnb vpb vpwr out sky130_fd_sc_hd__a221oi_1",
+            "xf1 n1 tie tie tie tie vgnd vnb vpb vpwr nc_f1_y sky130_fd_sc_hd__a221oi_1",
+            "vport_s1 s1 0 1.8",
+            "vport_tie tie 0 0",
+            "cload out 0 2e-14",
+        ] {
+            assert!(lines.contains(&line), "no line {line} in\n{}", deck.circuit.text);
+        }
+        let ramp = 0.3e-9 * ramp_full_swing_factor_for(&header, Edge::Fall);
+        assert!((deck.ramp - 0.5e-9).abs() < 1e-18, "20 to 80 % slews take slew / 0.6: {}", deck.ramp);
+        assert!(lines.contains(&format!("vin in 0 pwl(0 1.8 {START:e} 1.8 {:e} 0)", START + ramp).as_str()));
+        assert_eq!(lines.iter().filter(|line| line.starts_with(".subckt")).count(), 2);
+
+        let expected = Expected { arrival: 1e-10, fastest_slew: 2e-11, slowest_slew: 1e-10 };
+        let point = path_point(&deck, &header, &expected, 1.0, 1.0);
+        assert_eq!(point.max_step, 2e-11 / STEP_DIVISOR);
+        let hand = hand_deck(&deck, &point, Edge::Rise);
+        assert!(hand.contains("meas tran path_delay trig v(in) val=0.900000 fall=1 targ v(out) val=0.900000 rise=1"));
+        assert!(hand.trim_end().ends_with(".endc\n.end"));
+
+        let clash = text.replace("wire n1;", "wire n1, N1;");
+        let module = crate::paths::verilog::read_module(&clash, "two").unwrap();
+        let error =
+            build_deck(Path::new("decks/path.sp"), &corner, &spice, &header, &DeckInput { module: &module, ..input })
+                .err()
+                .unwrap();
+        assert!(error.contains("net N1 clashes"), "{error}");
+    }
+
+    #[test]
+    fn path_deck_keeps_the_arc_testbench_options() {
+        let options = |path: &str| -> Vec<String> {
+            let text = std::fs::read_to_string(path).unwrap();
+            text.lines().filter(|line| line.starts_with(".options")).map(str::to_string).collect()
+        };
+        assert_eq!(options("decks/path.sp"), options("decks/arc.sp"));
+        assert_eq!(options("decks/path.sp").len(), 1);
+    }
+}

@@ -1,0 +1,91 @@
+mod common;
+
+use hulltab::characterize::{check_capacitance, matched_capacitance, write_netlists, Settings};
+
+const CELL: &str = "sky130_fd_sc_hd__clkinv_8";
+
+fn library(rise: f64, fall: f64) -> String {
+    format!(
+        "library (check) {{\n  cell ({CELL}) {{\n    pin (A) {{\n      direction : input;\n      rise_capacitance : {rise};\n      fall_capacitance : {fall};\n    }}\n  }}\n}}\n"
+    )
+}
+
+// The flow's figures are matched at the driver's middle kit slew and checked at another, so the
+// check is a second simulation of the written figure and not a replay of the match.
+#[test]
+fn written_figures_pass_and_a_swap_or_a_factor_of_two_fails() {
+    let build = common::run_root("capacitance-match");
+    write_netlists(&build, "tt", &[CELL.to_string()]).unwrap();
+    let mut settings = Settings::probe(build.clone(), common::exe().to_path_buf(), 2);
+    settings.cells = vec![CELL.to_string()];
+
+    let pins = matched_capacitance(&settings, CELL).unwrap();
+    let [(pin, rise, fall)] = pins.as_slice() else { panic!("{pins:?}") };
+    println!("{CELL} {pin}: rise {rise:.6} pF, fall {fall:.6} pF");
+    assert_eq!(pin, "A");
+    assert!(*fall < 0.8 * rise, "a falling input of {CELL} loads its driver less than a rising one");
+
+    for (case, rise, fall, pass) in [
+        ("measured", *rise, *fall, true),
+        ("swapped", *fall, *rise, false),
+        ("doubled", 2.0 * rise, 2.0 * fall, false),
+        ("halved", 0.5 * rise, 0.5 * fall, false),
+    ] {
+        let path = build.join(format!("{case}.lib"));
+        std::fs::write(&path, library(rise, fall)).unwrap();
+        let checks = check_capacitance(&settings, &path).unwrap();
+        assert_eq!(checks.len(), 2, "{case}: one check for each edge");
+        for check in &checks {
+            println!(
+                "{case} {} {}: {:.3} ps against {:.3} ps",
+                check.pin, check.edge, check.probe_delay, check.real_delay
+            );
+            assert_eq!(check.pass, pass, "{case} {} edge", check.edge);
+        }
+    }
+
+    // a written library without a figure, or none at all
+    let path = build.join("no_fall.lib");
+    std::fs::write(&path, library(*rise, *fall).replace("fall_capacitance", "capacitance")).unwrap();
+    assert!(check_capacitance(&settings, &path).unwrap_err().contains("fall_capacitance"));
+    assert!(check_capacitance(&settings, &build.join("absent.lib")).is_err());
+}
+
+// With clkinv_8 as the driver, an a221oi_1 input of about 1.6 fF moves the driver's delay by
+// less than the 2 ps floor even when its figure is doubled, so this check cannot see a swap or
+// a factor of 2 there until a weaker written driver (buf_1) takes over.
+#[test]
+#[ignore = "listed miss release1:capacitance_check_a221oi_1, run by make capacitance-miss"]
+fn a_swap_or_a_factor_of_two_on_a221oi_1_fails() {
+    let cell = "sky130_fd_sc_hd__a221oi_1";
+    let build = common::run_root("capacitance-match-a221oi_1");
+    write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
+    let mut settings = Settings::probe(build.clone(), common::exe().to_path_buf(), 2);
+    settings.cells = vec![cell.to_string()];
+    let pins = matched_capacitance(&settings, cell).unwrap();
+
+    for (case, factor, swap) in [("swapped", 1.0, true), ("doubled", 2.0, false)] {
+        let mut text = format!("library (check) {{\n  cell ({cell}) {{\n");
+        for (pin, rise, fall) in &pins {
+            let (rise, fall) = if swap { (fall, rise) } else { (rise, fall) };
+            text += &format!(
+                "    pin ({pin}) {{\n      direction : input;\n      rise_capacitance : {};\n      fall_capacitance : {};\n    }}\n",
+                factor * rise,
+                factor * fall
+            );
+        }
+        text += "  }\n}\n";
+        let path = build.join(format!("{case}.lib"));
+        std::fs::write(&path, text).unwrap();
+        let mut missed = Vec::new();
+        for check in check_capacitance(&settings, &path).unwrap() {
+            if check.pass {
+                missed.push(format!(
+                    "{} {} ({:.3} ps against {:.3} ps)",
+                    check.pin, check.edge, check.probe_delay, check.real_delay
+                ));
+            }
+        }
+        assert!(missed.is_empty(), "{case} a221oi_1 figures pass the second simulation: {}", missed.join(", "));
+    }
+}

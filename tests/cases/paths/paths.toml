@@ -1,0 +1,31 @@
+# Side inputs of path stages are chosen by measurement; levels fixes the inputs of fanout cells.
+
+[[path]]
+name = "inv_a1_b2"
+verilog = "inv_a1_b2.v"
+top = "inv_a1_b2"
+input = "in"
+output = "out"
+transition_ns = 0.05
+load_pf = 0.010
+levels = { tie_low = 0, tie_high = 1 }
+
+[[path]]
+name = "a2_c1_b1"
+verilog = "a2_c1_b1.v"
+top = "a2_c1_b1"
+input = "in"
+output = "out"
+transition_ns = 1.0
+load_pf = 0.030
+levels = { tie_low = 0, tie_high = 1 }
+
+[[path]]
+name = "c1_a2_b2_a1"
+verilog = "c1_a2_b2_a1.v"
+top = "c1_a2_b2_a1"
+input = "in"
+output = "out"
+transition_ns = 0.1
+load_pf = 0.020
+levels = { tie_low = 0, tie_high = 1 }

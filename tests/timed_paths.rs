@@ -1,0 +1,187 @@
+mod common;
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use hulltab::liberty::{cell_info, parse_file, read_header, CellInfo, Table2};
+use hulltab::paths::description::read_description;
+use hulltab::paths::route::trace;
+use hulltab::paths::verilog::read_module;
+
+const INVERTER: &str = "sky130_fd_sc_hd__clkinv_8";
+const A221OI: &str = "sky130_fd_sc_hd__a221oi_1";
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn library() -> PathBuf {
+    root().join("lib/hulltab_tt.lib")
+}
+
+fn text(out: &Output) -> String {
+    format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr))
+}
+
+fn paths(args: &[&str]) -> Output {
+    Command::new(common::exe()).arg("paths").args(args).current_dir(root()).output().unwrap()
+}
+
+fn table<'a>(cell: &'a CellInfo, name: &str) -> &'a Table2 {
+    let timing = &cell.pin("Y").unwrap().timings[0];
+    &timing.tables.iter().find(|(kind, _)| kind == name).unwrap().1
+}
+
+/// The index entry nearest to a value.
+fn nearest(axis: &[f64], value: f64) -> usize {
+    (0..axis.len()).min_by(|a, b| (axis[*a] - value).abs().total_cmp(&(axis[*b] - value).abs())).unwrap()
+}
+
+/// The figure after `word` in a result line, such as the 12.5 of `sta 12.5 ps`.
+fn figure(line: &str, word: &str) -> f64 {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let at = words.iter().position(|found| *found == word).unwrap_or_else(|| panic!("no {word} in {line}"));
+    words[at + 1].trim_end_matches(',').parse().unwrap_or_else(|_| panic!("garbled {word} figure in {line}"))
+}
+
+// HAND CHECK
+
+// One clkinv_8 at a grid point of the written table, so STA must give the table value itself
+// and ngspice must agree with the characterisation.
+#[test]
+fn one_inverter_at_a_grid_point_gives_the_table_value() {
+    let lib = parse_file(&library()).unwrap();
+    let header = read_header(&lib).unwrap();
+    let cell = cell_info(&lib, INVERTER).unwrap();
+    let folder = common::run_root("timed-paths");
+    std::fs::write(
+        folder.join("inverter.v"),
+        format!(
+            "module inverter (in, out);\n  input in;\n  output out;\n  {INVERTER} u1 (.A(in), .Y(out));\nendmodule\n"
+        ),
+    )
+    .unwrap();
+
+    // one path for each grid point, each edge checked against the table it times
+    type Checks<'a> = Vec<(&'a str, f64)>; // input edge and table value in ps
+    let mut points: Vec<((f64, f64), Checks)> = Vec::new();
+    for (name, input_edge) in [("cell_fall", "rise"), ("cell_rise", "fall")] {
+        let grid = table(&cell, name);
+        let row = nearest(&grid.index_1, 0.1);
+        let column = nearest(&grid.index_2, 0.02);
+        let point = (grid.index_1[row] * header.time_unit * 1e9, grid.index_2[column] * header.capacitance_unit * 1e12);
+        let table_ps = grid.values[row][column] * header.time_unit * 1e12;
+        match points.iter_mut().find(|(known, _)| *known == point) {
+            Some((_, checks)) => checks.push((input_edge, table_ps)),
+            None => points.push((point, vec![(input_edge, table_ps)])),
+        }
+    }
+    let mut description = String::new();
+    let mut expected = Vec::new();
+    for (index, ((transition_ns, load_pf), checks)) in points.iter().enumerate() {
+        description.push_str(&format!(
+            "[[path]]\nname = \"grid{index}\"\nverilog = \"inverter.v\"\ntop = \"inverter\"\ninput = \"in\"\n\
+             output = \"out\"\ntransition_ns = {transition_ns}\nload_pf = {load_pf}\n\n"
+        ));
+        for (input_edge, table_ps) in checks {
+            expected.push((format!("path grid{index} {input_edge}:"), *table_ps));
+        }
+    }
+    let toml = folder.join("inverter.toml");
+    std::fs::write(&toml, description).unwrap();
+
+    let build = folder.join("build");
+    let out = paths(&[
+        "--lib",
+        library().to_str().unwrap(),
+        "--paths",
+        toml.to_str().unwrap(),
+        "--build",
+        build.to_str().unwrap(),
+        "--jobs",
+        "2",
+    ]);
+    let said = text(&out);
+    assert!(out.status.success(), "{said}");
+    println!("{said}");
+    for (start, table_ps) in expected {
+        let line = said.lines().find(|line| line.starts_with(&start)).unwrap_or_else(|| panic!("no {start}\n{said}"));
+        let sta = figure(line, "sta");
+        let ngspice = figure(line, "ngspice");
+        assert!((sta - table_ps).abs() <= 0.5e-3 + 1e-9, "{start} STA {sta} ps against the table's {table_ps} ps");
+        let allowed = (0.05 * table_ps).max(2.0);
+        assert!(
+            (ngspice - table_ps).abs() <= allowed,
+            "{start} ngspice {ngspice} ps against the table's {table_ps} ps"
+        );
+    }
+    let lines: Vec<&str> = said.lines().collect();
+    assert!(lines[lines.len() - 2].starts_with("worst_error_pct = "), "{said}");
+    assert_eq!(lines[lines.len() - 1], "goal_pct = 2.5");
+}
+
+// COMMAND FAILURES
+
+#[test]
+fn a_missing_library_or_description_stops_the_command() {
+    let description = root().join("tests/cases/paths/paths.toml");
+    let out = paths(&["--lib", "lib/nokit.lib", "--paths", description.to_str().unwrap()]);
+    assert!(!out.status.success());
+    assert!(text(&out).contains("lib/nokit.lib"), "{}", text(&out));
+    assert!(!text(&out).contains("worst_error_pct"), "{}", text(&out));
+
+    let out = paths(&["--lib", library().to_str().unwrap(), "--paths", "tests/cases/paths/nokit.toml"]);
+    assert!(!out.status.success());
+    assert!(text(&out).contains("nokit.toml"), "{}", text(&out));
+
+    let out = paths(&["--lib", library().to_str().unwrap()]);
+    assert!(!out.status.success());
+    assert!(text(&out).contains("--paths is required"), "{}", text(&out));
+}
+
+// CASE SET
+
+#[test]
+fn the_case_paths_keep_their_rules() {
+    let lib = parse_file(&library()).unwrap();
+    let cells: BTreeMap<String, CellInfo> =
+        [INVERTER, A221OI].iter().map(|name| (name.to_string(), cell_info(&lib, name).unwrap())).collect();
+    let specs = read_description(&root().join("tests/cases/paths/paths.toml")).unwrap();
+    assert!(specs.len() >= 3, "{} paths", specs.len());
+
+    let mut a221oi_pins = BTreeSet::new();
+    for spec in &specs {
+        let module = read_module(&std::fs::read_to_string(&spec.verilog).unwrap(), &spec.top).unwrap();
+        let route = trace(spec, &module, &cells).unwrap();
+        assert!((4..=6).contains(&route.stages.len()), "{}: {} stages", spec.name, route.stages.len());
+        assert!((0.010..=0.030).contains(&spec.load_pf), "{}: load {} pF", spec.name, spec.load_pf);
+
+        // every path net feeds one to three cell inputs besides its stage
+        let mut nets = vec![spec.input.clone()];
+        nets.extend(route.stages.iter().map(|stage| stage.output_net.clone()));
+        for (index, net) in nets.iter().enumerate() {
+            let loads = module
+                .instances
+                .iter()
+                .flat_map(|instance| instance.pins.iter())
+                .filter(|(pin, connected)| connected.as_deref() == Some(net.as_str()) && pin != "Y")
+                .count();
+            let on_path = usize::from(index < route.stages.len());
+            assert!(
+                (1..=3).contains(&(loads - on_path)),
+                "{}: net {net} has {} fanout inputs",
+                spec.name,
+                loads - on_path
+            );
+        }
+        for stage in &route.stages {
+            if stage.cell == A221OI {
+                a221oi_pins.insert(stage.input_pin.clone());
+            }
+        }
+    }
+    assert_eq!(a221oi_pins.into_iter().collect::<Vec<_>>(), ["A1", "A2", "B1", "B2", "C1"]);
+    let transitions: Vec<f64> = specs.iter().map(|spec| spec.transition_ns).collect();
+    assert!(transitions.iter().any(|&ns| ns <= 0.05) && transitions.iter().any(|&ns| ns >= 1.0), "{transitions:?}");
+}

@@ -2,18 +2,21 @@
 
 These notes record where the built flow departs from, or adds to, the plan of the project. Each item names the reason and the run or test that shows it.
 
-## One circuit per cell
+## Pin capacitance by delay match
 
-The pin capacitance is measured on the arc testbench (`decks/arc.sp`) rather than on a testbench of its own, so that a worker loads the models and the cell once and serves every point of the cell. The pin is driven by its full-swing ramp at the kit's middle slew index, the output carries the kit's smallest load, and the other inputs sit in the first side state of the pin's first arc. Each edge is its own transient, started from the DC operating point of the pin's first level. The charge delivered by the pin's source over the edge, divided by the supply, gives `rise_capacitance` or `fall_capacitance`, and `capacitance` is their mean.
+The written `rise_capacitance` and `fall_capacitance` of an input are delay-matched. The testbench `decks/match.sp` gives every input of the cell its own driver (clkinv_8, the written driver until buf_1 is built) and adds a probe driver that drives a lone capacitor `cmatch`. For each pin and edge of the pin, the driver of the pin switches at the driver's middle kit slew (0.1225 ns), the cell's timed output carries the middle kit load of the pin's first arc, and the other inputs are held by their drivers in that arc's first side state. The probe driver sees the same edge, and a secant search over `cmatch`, from the kit's pin capacitance and 1.25 times it, stops when the probe driver's 50 % delay is within 5 fs of the real pin's. The search is limited to 12 secant steps. `capacitance` is the mean of the two figures.
 
-The figure is checked by a second method at one point of two cells: small-signal AC runs at 19 DC levels across the swing give C(v), whose mean over the swing is the quasi-static capacitance. Both tests require agreement within 5 %.
+The charge over the full swing is still measured on the arc testbench (`decks/arc.sp`, the pin driven by its ramp at the kit's middle slew, the output at the kit's smallest load) and reported beside the written figures, because the two differ. A full-swing charge between two settled states is the same for both edges, while a falling clkinv_8 input loads its driver as 0.72 of that charge. The figures below come from `make ci-lib` at the commit that brought this change.
 
-| pin | charge, rise | charge, fall | AC | test |
+| pin | charge, rise | charge, fall | matched, rise | matched, fall |
 |---|---|---|---|---|
-| clkinv_8 A | 17.979 fF | 17.977 fF | 17.853 fF | `tests/capacitance_methods.rs` |
-| a221oi_1 A1, with A2=1 and B1, B2, C1 low | 2.023 fF | 2.035 fF | 2.096 fF | `tests/capacitance_side_inputs.rs` |
+| clkinv_8 A | 0.017977 pF | 0.017973 pF | 0.017854 pF | 0.012966 pF |
+| a221oi_1 A1, with A2=1 and B1, B2, C1 low | 0.002020 pF | 0.002035 pF | 0.001851 pF | 0.001590 pF |
+| a221oi_1 C1, with the other inputs low | 0.002056 pF | 0.002055 pF | 0.001808 pF | 0.001594 pF |
 
-The charge runs used a 1.5 ns slew, and the figures come from those two tests at commit 631131c. Note that a full-swing charge between two settled states is the same for both edges, so rise and fall differ only by leakage over the window. A swap of the two edges therefore cannot be seen in this figure, and the check guards its scale.
+The charge figure is checked by small-signal AC runs at 19 DC levels across the swing, whose mean C(v) is the quasi-static capacitance, within 5 % at one point of two cells (clkinv_8 A and a221oi_1 A1, in `tests/capacitance_methods.rs` and `tests/capacitance_side_inputs.rs`).
+
+The written figures are checked by a second simulation, `make capacitance`, in CI. At another driver slew (0.0231 ns), the same driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. On the CI library every pin and edge passed, the largest difference being 0.397 ps (clkinv_8 A rise). `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (2.78 and 3.63 ps off), a factor of 2 and a factor of 0.5 fail. On a221oi_1 inputs, however, the check cannot see a swap or a factor of 2: a pin of about 1.6 fF moves the strong driver's delay by 1.65 ps even when doubled, under the 2 ps floor. That case stays as an ignored test, run by `make capacitance-miss` as the listed miss `release1:capacitance_check_a221oi_1`, until buf_1 can be the driver. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
 
 ## One transient an edge
 

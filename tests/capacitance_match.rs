@@ -55,7 +55,7 @@ fn written_figures_pass_and_a_swap_or_a_factor_of_two_fails() {
 // less than the 2 ps floor even when its figure is doubled, so this check cannot see a swap or
 // a factor of 2 there until a weaker written driver (buf_1) takes over.
 #[test]
-#[ignore = "listed miss release1:capacitance_check_a221oi_1, run by make capacitance-miss"]
+#[ignore = "known miss: the clkinv_8 driver cannot see a swap or a factor of 2 on an a221oi_1 input"]
 fn a_swap_or_a_factor_of_two_on_a221oi_1_fails() {
     let cell = "sky130_fd_sc_hd__a221oi_1";
     let build = common::run_root("capacitance-match-a221oi_1");

@@ -9,7 +9,7 @@ Two commands cover normal use:
 | command | what it does |
 |---|---|
 | `make lib` | builds the release library of the first cells at the tt corner with the release grid, in `build/lib/tt/hulltab_tt.lib` |
-| `make test` | runs every unit and integration test, checks the round trip of the kit's tt library with OpenSTA and Yosys, characterises the cells afresh with the CI grid, checks the held-out gate, the pending list and the map of the written library, and runs `signoff run signoff/hulltab.toml` |
+| `make test` | runs every unit and integration test, checks the round trip of the kit's tt library with OpenSTA and Yosys, characterises the cells afresh with the CI grid, checks the held-out gate, the pending list, the written pin capacitance and the map of the written library, and runs `signoff run signoff/hulltab.toml`, which also times the paths of `tests/cases/paths/` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -29,7 +29,9 @@ The project needs these tools on the machine:
 | `hulltab netlist --cells LIST` | copies each cell's subcircuit from the kit SPICE into `build/netlists/CELL.spice` |
 | `hulltab characterize --cells LIST` | simulates, reduces, checks and writes `build/cells/CORNER/CELL.lib`, then merges every cell of the corner into `build/lib/CORNER/hulltab_CORNER.lib` |
 | `hulltab lib merge` | merges the per-cell libraries of a corner again |
-| `hulltab pending` | the held-out gate on the cell reports, and the check that every left-out arc or cell stands on `signoff/pending` |
+| `hulltab pending` | the held-out gate on the cell reports, the check that every left-out arc or cell stands on `signoff/pending`, and the check that no accuracy gate (`reference`, `arcs`, the `timed_paths` row) stands there or is eased in `signoff/hulltab.toml` |
+| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin of the written library through clkinv_8 at another slew than the match used, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
+| `hulltab paths --lib LIB --paths FILE` | times each path of FILE with OpenSTA and in ngspice from the kit's netlists, both input edges, and prints each error and `worst_error_pct`, which `signoff` holds at 10 % |
 | `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
 | `hulltab probe --cells CELL --arc PIN-OUT --slew S --load L` | simulates one point of an arc in every side state and prints its delays and slews, never from the cache |
 | `hulltab deck --cell CELL --arc PIN-OUT --slew S --load L` | writes one batch deck for each side state and input edge of that point into `build/decks/CELL/`; `ngspice -b` on a deck prints the flow's delay and transition in seconds |
@@ -75,6 +77,12 @@ These figures come from `make bench-liberty BENCH_RUNS=15` at commit aa4fc79 on 
 ## Testbench
 
 Every point of an arc is simulated once for each side state and each input edge. A transient carries one edge of the related pin and starts from ngspice's DC operating point at that pin's first level, so no internal node still moves from an earlier edge. The output that is timed carries the point's load. Every other output carries the smallest load index of its own kit tables, which the cell report gives as `idle_loads`. A point whose output has not settled within 1 % of the supply is run again with twice the window, up to three times, and then fails with its name.
+
+## Timed paths
+
+The paths in `tests/cases/paths/` are structural Verilog of written cells, four to six stages each, with every path net loaded by further cell inputs. `hulltab paths` times each path from both edges of its input with OpenSTA (`sta/paths.tcl`, no wire load, `set_case_analysis` on every side input and `set_disable_timing` on the arcs of pins held constant) and runs the same path in ngspice from the kit's netlists (`decks/path.sp`), each edge from its DC operating point and again at half the step. The side inputs of each stage are held in the state of largest delay at that stage's slew and load, found by `hulltab probe`, which is the state that an unconditioned table took there. The bench `paths` of `signoff/hulltab.toml` runs the command, and the spec row `timed_paths` fails CI when the largest absolute path error exceeds 10 %. A stretch row prints the 2.5 % goal. `doc/timed_paths.md` gives the errors and their causes.
+
+The written pin capacitance is delay-matched by edge (see `doc/design_notes.md`), because a capacitor of the charge over the swing gave the paths errors of up to 10.6 %.
 
 ## Profiles
 

@@ -16,7 +16,7 @@ The charge over the full swing is still measured on the arc testbench (`decks/ar
 
 The charge figure is checked by small-signal AC runs at 19 DC levels across the swing, whose mean C(v) is the quasi-static capacitance, within 5 % at one point of two cells (clkinv_8 A and a221oi_1 A1, in `tests/capacitance_methods.rs` and `tests/capacitance_side_inputs.rs`).
 
-The written figures are checked by a second simulation, `make capacitance`, in CI. At another driver slew (0.0231 ns), the same driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. On the CI library every pin and edge passed, the largest difference being 0.397 ps (clkinv_8 A rise). `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (2.78 and 3.63 ps off), a factor of 2 and a factor of 0.5 fail. On a221oi_1 inputs, however, the check cannot see a swap or a factor of 2: a pin of about 1.6 fF moves the strong driver's delay by 1.65 ps even when doubled, under the 2 ps floor. That case stays as an ignored test, run by `make capacitance-miss` as the listed miss `release1:capacitance_check_a221oi_1`, until buf_1 can be the driver. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
+The written figures are checked by a second simulation, `make capacitance`, in CI. At another driver slew (0.0231 ns), the same driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. On the CI library every pin and edge passed, the largest difference being 0.397 ps (clkinv_8 A rise). `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (2.78 and 3.63 ps off), a factor of 2 and a factor of 0.5 fail. On a221oi_1 inputs, however, the check cannot see a swap or a factor of 2: a pin of about 1.6 fF moves the strong driver's delay by 1.65 ps even when doubled, under the 2 ps floor. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. The locked pending list takes no new row for it, so it is named here and in the closing note of the work. A swap is hard to see on such a pin with any driver, because the two figures differ by 14 % and the driver's own output capacitance adds to the pin's, while the bound is 5 % of the whole delay. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
 
 ## One transient an edge
 

@@ -116,6 +116,7 @@ pub struct PinReport {
     pub charge_fall: f64,
     pub driver: String,
     pub driver_slew: f64,
+    pub driver_load: f64, // beside the pin, on the driver's output
     pub output_load: f64,
     pub side_state: String,
     pub probes: usize,
@@ -350,6 +351,7 @@ fn characterize_cell(
                     charge_fall: charge.1,
                     driver: DRIVER.cell.to_string(),
                     driver_slew,
+                    driver_load: matching.driver_load,
                     output_load: rise_case.load,
                     side_state: run::state_name(&rise_case.state),
                     probes: rise.probes + fall.probes,

@@ -105,8 +105,8 @@ A transient of one edge costs a little more than half of one that carried both e
 | run | figure |
 |---|---|
 | `.ci/run` on a clean clone of commit 1e2cd21, `taskset -c 0,1`, empty HOME, 2026-12-20 | 1,895 s in all (31 min 35 s), SIGNOFF OPEN with both planted faults caught; the characterisation simulated 27,864 transients |
-| `hulltab characterize` with the release grid on five workers (`taskset -c 3-7`) at commit 0076220 | 2,681 s, 135,928 transients (6,180 for clkinv_8, 129,748 for a221oi_1) |
-| `make lib JOBS=5` at commit 57cb4be, from the cache of the run above | 76 s, no transient simulated; the library is committed as `lib/hulltab_tt.lib`, and its report `reports/release-tt.md` was written again by `hulltab report` at commit ed5547b |
+| `hulltab characterize` with the release grid on four workers (`taskset -c 4-7`) at commit a30d1b2, from an empty cache | 1,938 s, 135,985 transients (6,191 for clkinv_8, 129,794 for a221oi_1), the pin capacitance matches included |
+| the same command at the next commit, which adds the driver's load to the cell report, from the cache of the run above, then `hulltab report` | 33 s, no transient simulated; the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
 
 The release library's worst held-out errors are 0.701 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.464, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8). `signoff run signoff/hulltab.toml --only arcs` on that library passed 60 of 60 items.
 

@@ -217,7 +217,7 @@ fn pin_table(reports: &[Value]) -> Result<String, String> {
     let _ = writeln!(
         text,
         "
-The written `rise_capacitance` and `fall_capacitance` of an input are the capacitors that give the driver named below the same 50 % delay as the real pin, with the driver's input at the given slew, the driver's output carrying the given load beside the pin, and the cell's output at the given load with its other inputs in the given state. Charge over the full swing is given beside them. Figures are in the library's capacitance unit.\n"
+The written `rise_capacitance` and `fall_capacitance` of an input are the capacitors that give the driver named below the same 50 % delay as the real pin, with the driver's input at the given slew, the driver's output carrying the given load beside the pin for each edge (the load that gives the pin the middle slew of its own kit index), and the cell's output at the given load with its other inputs in the given state. Charge over the full swing is given beside them. Figures are in the library's capacitance unit.\n"
     );
     let _ = writeln!(
         text,
@@ -234,7 +234,7 @@ The written `rise_capacitance` and `fall_capacitance` of an input are the capaci
             let state = text_field(pin, "side_state")?;
             let _ = writeln!(
                 text,
-                "| {cell} | {} | {:.6} | {:.6} | {:.6} | {:.6} | {} | {} | {} | {} | {} |",
+                "| {cell} | {} | {:.6} | {:.6} | {:.6} | {:.6} | {} | {} | {:.6} | {:.6} | {} | {} |",
                 text_field(pin, "pin")?,
                 number_field(pin, "rise_capacitance")?,
                 number_field(pin, "fall_capacitance")?,
@@ -242,7 +242,8 @@ The written `rise_capacitance` and `fall_capacitance` of an input are the capaci
                 number_field(pin, "charge_fall")?,
                 text_field(pin, "driver")?,
                 number_field(pin, "driver_slew")?,
-                number_field(pin, "driver_load")?,
+                number_field(pin, "driver_load_rise")?,
+                number_field(pin, "driver_load_fall")?,
                 number_field(pin, "output_load")?,
                 if state.is_empty() { "none" } else { &state },
             );
@@ -514,7 +515,7 @@ mod tests {
             "bound_ps": 2.0, "simulations": 10, "cache_hits": 0, "written": true, "measurement_version": 2,
             "idle_loads": [{"output": "Y", "load": 0.0005}],
             "pins": [{"pin": "A", "rise_capacitance": 0.0178, "fall_capacitance": 0.013, "charge_rise": 0.018,
-                "charge_fall": 0.0179, "driver": "sky130_fd_sc_hd__clkinv_8", "driver_slew": 0.122474, "driver_load": 0.0262825,
+                "charge_fall": 0.0179, "driver": "sky130_fd_sc_hd__clkinv_8", "driver_slew": 0.122474, "driver_load_rise": 0.0712, "driver_load_fall": 0.0899,
                 "output_load": 0.0262825, "side_state": "", "probes": 10}],
             "arcs": [{"arc": "A-Y", "side_states": 1, "grids": grids, "written": "full", "worst": 0.5}]})
     }
@@ -531,7 +532,7 @@ mod tests {
         let mut no_loads = full_report("cell_one", 1);
         no_loads["idle_loads"] = json!([]);
         assert!(report_text(&[no_loads], "tt", "ci").is_err());
-        assert!(text.contains("| cell_one | A | 0.017800 | 0.013000 | 0.018000 | 0.017900 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.0262825 | 0.0262825 | none |"), "{text}");
+        assert!(text.contains("| cell_one | A | 0.017800 | 0.013000 | 0.018000 | 0.017900 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.071200 | 0.089900 | 0.0262825 | none |"), "{text}");
         let mut no_pins = full_report("cell_one", 1);
         no_pins["pins"] = json!([]);
         assert!(report_text(&[no_pins], "tt", "ci").is_err());

@@ -11,6 +11,7 @@ use crate::corner::Corner;
 use crate::deck;
 use crate::liberty::cell::{cell_info, CellInfo};
 use crate::liberty::header::Header;
+use crate::liberty::table::Table2;
 use crate::liberty::tree::Group;
 use crate::logic::states::SideState;
 use crate::measure::{Edge, Figures, InputEdge, Measurement};
@@ -52,7 +53,6 @@ fn driver_node(pin: &str) -> String {
 pub(super) struct MatchBench {
     pub(super) circuit: Arc<Circuit>,
     pub(super) driver_slews: Vec<f64>, // the driver's kit slew index
-    pub(super) driver_load: f64,       // beside the pin on the driver's output, its middle kit load
     driver_plan: ArcPlan,
 }
 
@@ -133,8 +133,7 @@ pub(super) fn build_match_bench(
     fields.insert("ports", ports.iter().map(|port| port.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
     let text = deck::fill_file(&settings.decks.join("match.sp"), &fields)?;
     let circuit = Arc::new(Circuit { name: format!("{} driven by {}", info.name, DRIVER.cell), text });
-    let driver_load = driver_plan.kit_loads[driver_plan.kit_loads.len() / 2];
-    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), driver_load, driver_plan })
+    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), driver_plan })
 }
 
 /// One capacitance match of a pin: its edge, the driver's input slew, the load on the timed
@@ -143,16 +142,20 @@ pub(super) fn build_match_bench(
 pub(super) struct MatchCase {
     pub(super) pin: String,
     pub(super) output: String,
-    pub(super) edge: Edge, // of the pin under test
-    pub(super) slew: f64,  // driver input, Liberty time units
-    pub(super) load: f64,  // on the cell's timed output, Liberty capacitance units
+    pub(super) edge: Edge,       // of the pin under test
+    pub(super) slew: f64,        // driver input, Liberty time units
+    pub(super) driver_load: f64, // beside the pin on the driver's output, Liberty capacitance units
+    pub(super) load: f64,        // on the cell's timed output, Liberty capacitance units
     pub(super) state: SideState,
 }
 
 /// Both edges of every input pin, in EDGES order, at a driver slew, with the cell's timed
 /// output at the middle kit load of the pin's first arc and its other inputs in that arc's
-/// first side state, and the kit's pin capacitance in farads to start each match from.
+/// first side state, and the kit's pin capacitance in farads to start each match from. The
+/// driver's output carries, beside the pin, the load that gives the pin the middle slew of its
+/// own kit index by the driver's kit table.
 pub(super) fn pin_cases(
+    matching: &MatchBench,
     info: &CellInfo,
     plans: &[ArcPlan],
     inputs: &[String],
@@ -170,12 +173,17 @@ pub(super) fn pin_cases(
             .pin(pin)
             .and_then(|pin| pin.capacitance)
             .ok_or_else(|| format!("{}: input {pin} has no kit capacitance to start the match from", info.name))?;
+        let pin_slew = plan.kit_slews[plan.kit_slews.len() / 2];
         for edge in super::run::EDGES {
+            let table = transition_table(&matching.driver_plan.estimate, edge);
+            let total = load_for_slew(table, slew, pin_slew)
+                .map_err(|error| format!("{}: {pin} {edge:?}: {error}", info.name))?;
             cases.push(MatchCase {
                 pin: pin.clone(),
                 output: plan.output.clone(),
                 edge,
                 slew,
+                driver_load: (total - kit_capacitance).max(0.0),
                 load: plan.kit_loads[plan.kit_loads.len() / 2],
                 state: plan.states[0].clone(),
             });
@@ -193,7 +201,7 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
     let info = cell_info(&kit, cell)?;
     let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
     let slew = matching.driver_slews[matching.driver_slews.len() / 2];
-    let (cases, start) = pin_cases(&info, &plans, &bench.inputs, slew, &header)?;
+    let (cases, start) = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
     let mut pool =
         Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[])?;
     let matched = match_cases(&mut pool, None, &matching, &bench, &cases, &start)?;
@@ -205,6 +213,40 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
         pins.push((cases[0].pin.clone(), rise.capacitance / unit, fall.capacitance / unit));
     }
     Ok(pins)
+}
+
+/// The driver's kit transition table of the pin's edge: `rise_transition` for a rising pin.
+fn transition_table(estimate: &[Table2], pin_edge: Edge) -> &Table2 {
+    match pin_edge {
+        Edge::Rise => &estimate[2],
+        Edge::Fall => &estimate[3],
+    }
+}
+
+/// Load at which a transition table gives `target` at input slew `slew`, found by bisection
+/// over the table's load range.
+pub(super) fn load_for_slew(table: &Table2, slew: f64, target: f64) -> Result<f64, String> {
+    let (Some(&low), Some(&high)) = (table.index_2.first(), table.index_2.last()) else {
+        return Err("the driver's transition table has no load index".to_string());
+    };
+    let at = |load: f64| table.lookup(slew, load);
+    if !(at(low) <= target && target <= at(high)) {
+        return Err(format!(
+            "a {target} transition lies outside the driver's {} to {} at input slew {slew}",
+            at(low),
+            at(high)
+        ));
+    }
+    let (mut below, mut above) = (low, high);
+    for _ in 0..60 {
+        let middle = 0.5 * (below + above);
+        if at(middle) < target {
+            below = middle;
+        } else {
+            above = middle;
+        }
+    }
+    Ok(0.5 * (below + above))
 }
 
 /// The driver's input edge that gives the pin its edge.
@@ -228,7 +270,7 @@ pub(super) fn match_point(
     let header = &bench.header;
     let ramp = case.slew * header.time_unit * bench.swing_factor;
     let expected_load =
-        probe.map(|farads| farads / header.capacitance_unit).unwrap_or(0.0).max(0.005) + matching.driver_load;
+        probe.map(|farads| farads / header.capacitance_unit).unwrap_or(0.0).max(0.005) + case.driver_load;
     let (delay, transition) =
         expected_times(&matching.driver_plan.estimate, case.slew, expected_load, header.time_unit);
     let window = (ramp + 2.0 * delay + 6.0 * transition + 20e-12) * scale;
@@ -269,7 +311,7 @@ pub(super) fn match_point(
         None => alters.push(format!("alter @{probe_source}[pulse] = {}", level(false))),
     }
     alters.push(format!("alter cmatch = {:e}", probe.unwrap_or(1e-15)));
-    let wire = load_farads(matching.driver_load, header);
+    let wire = load_farads(case.driver_load, header);
     for pin in bench.inputs.iter().map(String::as_str).chain([PROBE]) {
         let farads = if pin == case.pin || pin == PROBE { wire } else { 1e-18 };
         alters.push(format!("alter {} = {farads:e}", wire_name(pin)));
@@ -499,7 +541,7 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
         let info = cell_info(&kit, cell)?;
         let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
         let slew = check_slew(&matching.driver_slews);
-        let (cases, _) = pin_cases(&info, &plans, &bench.inputs, slew, &header)?;
+        let (cases, _) = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
         let mut written = Vec::new();
         for pin in &bench.inputs {
             let (rise, fall) = written_capacitance(&library, cell, pin)
@@ -580,6 +622,43 @@ mod tests {
         assert!(secant_match(&[Ok(30e-12)], &[10e-15], MATCH_STEPS, &mut failing).unwrap()[0].is_err());
         assert!(secant_match(&[Ok(30e-12)], &[0.0], MATCH_STEPS, &mut run_model).unwrap()[0].is_err());
         assert!(secant_match(&[Ok(30e-12)], &[], MATCH_STEPS, &mut run_model).is_err());
+    }
+
+    fn slope() -> Table2 {
+        // transition grows with load and slew, and every corner differs
+        Table2 {
+            index_1: vec![0.01, 0.1, 1.0],
+            index_2: vec![0.001, 0.01, 0.1],
+            values: vec![vec![0.02, 0.05, 0.31], vec![0.03, 0.06, 0.33], vec![0.1, 0.14, 0.4]],
+        }
+    }
+
+    #[test]
+    fn load_for_slew_inverts_the_table_off_the_grid_and_in_the_last_interval() {
+        let table = slope();
+        for (slew, target) in [(0.055, 0.045), (0.5, 0.2), (0.01, 0.3)] {
+            let load = load_for_slew(&table, slew, target).unwrap();
+            assert!((table.lookup(slew, load) - target).abs() < 1e-12, "{slew} {target}: {load}");
+        }
+        // the last interval of both axes
+        let load = load_for_slew(&table, 0.9, 0.35).unwrap();
+        assert!(load > 0.01 && load < 0.1, "{load}");
+        // just outside the range at either end
+        assert!(load_for_slew(&table, 0.01, 0.0199).is_err());
+        assert!(load_for_slew(&table, 0.01, 0.3101).is_err());
+        assert!(load_for_slew(&table, 0.01, 0.02).is_ok());
+        assert!(load_for_slew(&table, 0.01, 0.31).is_ok());
+        let empty = Table2 { index_1: vec![0.1], index_2: vec![], values: vec![vec![]] };
+        assert!(load_for_slew(&empty, 0.1, 0.1).is_err());
+    }
+
+    #[test]
+    fn a_rising_pin_takes_the_rise_transition_table() {
+        let flat =
+            |value: f64| Table2 { index_1: vec![0.1, 1.0], index_2: vec![0.01, 0.1], values: vec![vec![value; 2]; 2] };
+        let estimate = [flat(1.0), flat(2.0), flat(3.0), flat(4.0)];
+        assert_eq!(transition_table(&estimate, Edge::Rise).values[0][0], 3.0);
+        assert_eq!(transition_table(&estimate, Edge::Fall).values[0][0], 4.0);
     }
 
     #[test]

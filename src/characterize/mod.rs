@@ -116,7 +116,8 @@ pub struct PinReport {
     pub charge_fall: f64,
     pub driver: String,
     pub driver_slew: f64,
-    pub driver_load: f64, // beside the pin, on the driver's output
+    pub driver_load_rise: f64, // beside the pin, on the driver's output
+    pub driver_load_fall: f64,
     pub output_load: f64,
     pub side_state: String,
     pub probes: usize,
@@ -321,7 +322,7 @@ fn characterize_cell(
     let matching = build_match_bench(settings, corner, kit, header, info, &bench)?;
     let driver_slews = &matching.driver_slews;
     let driver_slew = driver_slews[driver_slews.len() / 2];
-    let (cases, start) = pin_cases(info, &plans, &bench.inputs, driver_slew, header)?;
+    let (cases, start) = pin_cases(&matching, info, &plans, &bench.inputs, driver_slew, header)?;
     let matched = match_cases(pool, Some((cache, context)), &matching, &bench, &cases, &start)?;
     for pin in &bench.inputs {
         let Some(runs) = charges.get(pin.as_str()) else {
@@ -351,7 +352,8 @@ fn characterize_cell(
                     charge_fall: charge.1,
                     driver: DRIVER.cell.to_string(),
                     driver_slew,
-                    driver_load: matching.driver_load,
+                    driver_load_rise: rise_case.driver_load,
+                    driver_load_fall: fall_case.driver_load,
                     output_load: rise_case.load,
                     side_state: run::state_name(&rise_case.state),
                     probes: rise.probes + fall.probes,

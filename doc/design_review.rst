@@ -186,8 +186,8 @@ The revised plan was given with the specification to a reviewer with no part in 
    * - RV2
      - With ``signoff``'s capacitance comparison declared as differing, the stand-in compared the delay-matched figures with one charge figure for both edges, so a swap of rise and fall would pass (on clkinv_8 A the fall figure is about 0.72 of the charge figure). On ebufn_2 Z the deck subtracts the same written figure that OpenSTA adds, so even a factor of 2 cancels.
      - high
-     - Built for input pins. ``make capacitance`` (``hulltab capacitance``) drives every input of the written library through clkinv_8 at 0.0231 ns, another slew than the match's 0.1225 ns, into the real pin and into a capacitor of the written ``rise_capacitance`` or ``fall_capacitance``, both in ngspice, and fails beyond 5 % or 2 ps of delay. On clkinv_8 A a swap is 2.78 and 3.63 ps off and fails. On a221oi_1 inputs of about 1.6 fF neither a swap nor a factor of 2 moves the strong driver's delay by 2 ps, which stays as an ignored test in ``tests/capacitance_match.rs`` and a known miss (the locked pending list takes no new row). Z of ebufn_2 is not built yet.
-     - ``tests/capacitance_match.rs`` (the flow's clkinv_8 figures pass, swapped, doubled and halved ones fail, a missing figure fails) and its ignored a221oi_1 case. The planted fault ``capacitance_edges_swapped`` swaps the two figures in the writer, and the ``timed_paths`` row of ``signoff`` must fail by value (24.2 % against 8.6 % on the CI library at commit 35b3c7b).
+     - Built for input pins. ``make capacitance`` (``hulltab capacitance``) drives every input of the written library through clkinv_8 at 0.0231 ns, another slew than the match's 0.1225 ns, with nothing else on its output, into the real pin and into a capacitor of the written ``rise_capacitance`` or ``fall_capacitance``, both in ngspice, and fails beyond 5 % or 2 ps of delay. On clkinv_8 A a swap is 2.72 and 3.99 ps off and fails. On a221oi_1 inputs of about 1.6 fF neither a swap nor a factor of 2 moves the strong driver's delay by 2 ps, which stays as an ignored test in ``tests/capacitance_match.rs`` and a known miss (the locked pending list takes no new row). Z of ebufn_2 is not built yet.
+     - ``tests/capacitance_match.rs`` (the flow's clkinv_8 figures pass, swapped, doubled and halved ones fail, a missing figure fails) and its ignored a221oi_1 case. The planted fault ``capacitance_edges_swapped`` swaps the two figures in the writer, and the ``timed_paths`` row of ``signoff`` must fail by value (23.9 % against 8.6 % in a ``signoff run`` at commit a30d1b2).
    * - RV3
      - The disable delay still held Z at its own rail, where the driver carries only leakage (6.6 pA against 351 µA on ebufn_2 at tt), so every disable point finds no crossing or times a coupling spike.
      - medium

@@ -20,7 +20,7 @@ usage:
   hulltab probe --cells CELL --arc PIN-OUT --slew S --load L [--halve-step]
   hulltab deck --cell CELL --arc PIN-OUT --slew S --load L [--corner tt] [--build build]
   hulltab capacitance --lib LIB --cells CELL[,CELL...] [--jobs N] [--corner tt] [--build build]
-  hulltab paths --lib LIB --paths FILE [--corner tt] [--build build] [--jobs N]
+  hulltab paths --lib LIB --paths FILE [--corner tt] [--build build] [--jobs N] [--budget]
   hulltab listed KEY --says TEXT [--pending signoff/pending] -- COMMAND [ARG...]
   hulltab worker --run-dir DIR
 
@@ -224,6 +224,13 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             let description = PathBuf::from(args.value("--paths")?.ok_or("--paths is required")?);
             let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
             let jobs = args.number("--jobs", cores)?;
+            let budget = match args.words.iter().position(|word| word == "--budget") {
+                Some(index) => {
+                    args.words.remove(index);
+                    true
+                }
+                None => false,
+            };
             args.finish()?;
             let options = hulltab::paths::Options {
                 library,
@@ -234,6 +241,7 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
                 exe: std::env::current_exe().map_err(|error| error.to_string())?,
                 decks: PathBuf::from("decks"),
                 script: PathBuf::from("sta/paths.tcl"),
+                budget,
             };
             for line in hulltab::paths::run(&options)?.lines() {
                 println!("{line}");

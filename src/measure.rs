@@ -44,6 +44,11 @@ pub enum Measurement {
     /// Charge delivered by a voltage source over each input edge (window from the edge's
     /// start to the next edge's start, or the stop time), divided by the swing.
     Charge { input_node: String, source: String, edges: Vec<InputEdge>, vdd: f64 },
+    /// Voltage of each node at every time point, every node within 1 % of a rail at `start`
+    /// and at the stop time.
+    Trace { nodes: Vec<String>, start: f64, vdd: f64 },
+    /// Several arc measurements of one transient, each on its own pair of nodes.
+    Arcs(Vec<Measurement>),
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -59,6 +64,13 @@ pub enum Figures {
     Arc(Vec<EdgeFigures>),
     /// Capacitance in farads for each input edge, in the order of `edges`.
     Charge(Vec<(Edge, f64)>),
+    /// Time points and, in the order of `nodes`, the voltage of each node at them.
+    Trace {
+        time: Vec<f64>,
+        values: Vec<Vec<f64>>,
+    },
+    /// The figures of each measurement of `Arcs`, in its order.
+    Arcs(Vec<Figures>),
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -410,6 +422,35 @@ pub fn measure_charge(
     Ok(Figures::Charge(figures))
 }
 
+/// The waveforms of a trace, each settled at both ends.
+pub fn measure_trace(m: &Measurement, waveforms: &[Waveform], stop: f64) -> Result<Figures, MeasureError> {
+    let Measurement::Trace { nodes, start, vdd } = m else {
+        return Err(failed("measure_trace needs a trace measurement".to_string()));
+    };
+    if nodes.is_empty() || nodes.len() != waveforms.len() {
+        return Err(failed(format!("{} waveforms for {} nodes", waveforms.len(), nodes.len())));
+    }
+    if !start.is_finite() || !stop.is_finite() || *start >= stop {
+        return Err(failed(format!("trace window {start} s to {stop} s")));
+    }
+    for (node, waveform) in nodes.iter().zip(waveforms) {
+        waveform.check(&format!("v({node})"))?;
+        if waveform.time != waveforms[0].time {
+            return Err(failed(format!("v({node}) has its own time points")));
+        }
+        for (time, name) in [(*start, "at the start"), (stop, "at the stop time")] {
+            let value = waveform.value_at(time)?;
+            if rail(value, *vdd).is_none() {
+                return Err(MeasureError::Unsettled(format!("{node} at {value} V {name}, not within 1 % of a rail")));
+            }
+        }
+    }
+    Ok(Figures::Trace {
+        time: waveforms[0].time.clone(),
+        values: waveforms.iter().map(|waveform| waveform.values.clone()).collect(),
+    })
+}
+
 // DISPATCH
 
 pub fn measure(
@@ -428,6 +469,20 @@ pub fn measure(
             let input = fetch(format!("v({})", input_node.to_lowercase()))?;
             let current = fetch(format!("{}#branch", source.to_lowercase()))?;
             measure_charge(m, &input, &current, stop)
+        }
+        Measurement::Trace { nodes, .. } => {
+            let waveforms = nodes
+                .iter()
+                .map(|node| fetch(format!("v({})", node.to_lowercase())))
+                .collect::<Result<Vec<Waveform>, MeasureError>>()?;
+            measure_trace(m, &waveforms, stop)
+        }
+        Measurement::Arcs(list) => {
+            if let Some(other) = list.iter().find(|m| !matches!(m, Measurement::Arc { .. })) {
+                return Err(failed(format!("Arcs holds a measurement that is not an arc: {other:?}")));
+            }
+            let figures = list.iter().map(|m| measure(m, vectors, stop)).collect::<Result<Vec<Figures>, _>>()?;
+            Ok(Figures::Arcs(figures))
         }
     }
 }
@@ -867,6 +922,52 @@ mod tests {
         assert!(close(figures[0].delay, 100.0 * PS));
         let list = capacitances(measure(&charge(), &vectors, STOP).unwrap());
         assert!(((list[1].1 - 2.0e-15) / 2.0e-15).abs() < 1e-6);
+    }
+
+    #[test]
+    fn a_trace_keeps_settled_nodes_and_refuses_an_unsettled_one() {
+        let input = input_ramps(RISE, (3.0 * NS, 4.9 * NS), STOP);
+        let output = inverter_output();
+        let trace = Measurement::Trace { nodes: vec!["A".into(), "Y".into()], start: 0.5 * NS, vdd: VDD };
+        let vectors = |name: &str| match name {
+            "v(a)" => Some(input.clone()),
+            "v(y)" => Some(output.clone()),
+            _ => None,
+        };
+        let Figures::Trace { time, values } = measure(&trace, &vectors, STOP).unwrap() else { panic!("not a trace") };
+        assert_eq!(time, input.time);
+        assert_eq!(values, [input.values.clone(), output.values.clone()]);
+        let error = measure(&trace, &vectors, 4.0 * NS).unwrap_err();
+        assert!(matches!(&error, MeasureError::Unsettled(text) if text.starts_with("A at")), "{error:?}");
+    }
+
+    #[test]
+    fn arcs_measure_each_pair_and_fail_with_any() {
+        let input = input_ramps(RISE, FALL, STOP);
+        let output = inverter_output();
+        let late = pwl(&[(0.0, VDD), (1.15 * NS, VDD), (1.35 * NS, 0.0), (3.02 * NS, 0.0), (3.22 * NS, VDD)], STOP);
+        let vectors = |name: &str| match name {
+            "v(a)" => Some(input.clone()),
+            "v(y)" => Some(output.clone()),
+            "v(z)" => Some(late.clone()),
+            _ => None,
+        };
+        let Measurement::Arc { input_node, edges, vdd, thresholds, .. } = arc(1.0, RISE, FALL) else { panic!() };
+        let pair = |output_node: &str| Measurement::Arc {
+            input_node: input_node.clone(),
+            output_node: output_node.to_string(),
+            edges: edges.clone(),
+            vdd,
+            thresholds: thresholds.clone(),
+        };
+        let Figures::Arcs(list) = measure(&Measurement::Arcs(vec![pair("Y"), pair("Z")]), &vectors, STOP).unwrap()
+        else {
+            panic!("not arcs")
+        };
+        let delays: Vec<f64> = list.into_iter().map(|figures| edge_figures(figures)[0].delay).collect();
+        assert!(close(delays[0], 100.0 * PS) && close(delays[1], 200.0 * PS), "{delays:?}");
+        assert!(measure(&Measurement::Arcs(vec![pair("Y"), pair("W")]), &vectors, STOP).is_err());
+        assert!(measure(&Measurement::Arcs(vec![charge()]), &vectors, STOP).is_err());
     }
 
     #[test]

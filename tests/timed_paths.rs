@@ -121,6 +121,86 @@ fn one_inverter_at_a_grid_point_gives_the_table_value() {
     assert_eq!(lines[lines.len() - 1], "goal_pct = 2.5");
 }
 
+// ERROR BUDGET
+
+// A clkinv_8 into a221oi_1 A1 with a clkinv_8 fanout, both edges. Every stage's terms must add
+// up to its error and the path shares to the path error, and the copy of the path waveform
+// must give the path's own stage delay back.
+#[test]
+fn the_budget_terms_add_up_stage_by_stage() {
+    let folder = common::run_root("timed-paths-budget");
+    std::fs::write(
+        folder.join("two.v"),
+        format!(
+            "module two (in, s1, s2, s3, s4, out);\n  input in, s1, s2, s3, s4;\n  output out;\n  wire n1;\n  \
+             {INVERTER} u1 (.A(in), .Y(n1));\n  {INVERTER} f1 (.A(n1), .Y());\n  \
+             {A221OI} u2 (.A1(n1), .A2(s1), .B1(s2), .B2(s3), .C1(s4), .Y(out));\nendmodule\n"
+        ),
+    )
+    .unwrap();
+    let toml = folder.join("two.toml");
+    std::fs::write(
+        &toml,
+        "[[path]]\nname = \"two\"\nverilog = \"two.v\"\ntop = \"two\"\ninput = \"in\"\noutput = \"out\"\n\
+         transition_ns = 0.2\nload_pf = 0.01\n",
+    )
+    .unwrap();
+    let build = folder.join("build");
+    let lib = library();
+    let out = paths(&[
+        "--lib",
+        lib.to_str().unwrap(),
+        "--paths",
+        toml.to_str().unwrap(),
+        "--build",
+        build.to_str().unwrap(),
+        "--jobs",
+        "2",
+        "--budget",
+    ]);
+    let said = text(&out);
+    assert!(out.status.success(), "{said}");
+    println!("{said}");
+
+    let lines: Vec<&str> = said.lines().collect();
+    let columns = ["load", "waveform", "slew", "state", "table", "residual"];
+    let mut checked = 0;
+    for edge in ["rise", "fall"] {
+        let head = lines.iter().position(|line| line.starts_with(&format!("path two {edge}:"))).unwrap();
+        let path_error = figure(lines[head], "error");
+        let mut stage_errors = 0.0;
+        let mut shares = None;
+        for line in &lines[head + 1..] {
+            if line.starts_with("path ") || !line.starts_with("  ") {
+                break;
+            }
+            if line.contains(" delay: ") || line.contains(" output slew: ") {
+                let error = figure(line, "error");
+                let sum: f64 = columns.iter().map(|column| figure(line, column)).sum();
+                assert!((sum - error).abs() <= 0.004, "the terms add up to {sum}, not {error}: {line}");
+                assert!(figure(line, "residual").abs() < 0.1, "the copy strays: {line}");
+                if line.contains(" delay: ") {
+                    assert!((error - (figure(line, "sta") - figure(line, "ngspice"))).abs() <= 0.002, "{line}");
+                    stage_errors += error;
+                }
+                checked += 1;
+            }
+            if line.starts_with("  budget shares") {
+                shares = Some(*line);
+            }
+        }
+        let shares = shares.unwrap_or_else(|| panic!("no shares for {edge}\n{said}"));
+        let sum: f64 = columns.iter().map(|column| figure(shares, column)).sum();
+        assert!((sum - path_error).abs() <= 0.004, "shares add up to {sum}, not {path_error}: {shares}");
+        assert!((figure(shares, "error") - path_error).abs() <= 0.001, "{shares}");
+        let sta = figure(lines[head], "sta");
+        let ngspice = figure(lines[head], "ngspice");
+        assert!((stage_errors - (sta - ngspice)).abs() <= 0.005, "stages add up to {stage_errors} ps");
+    }
+    assert_eq!(checked, 8, "{said}");
+    assert!(said.lines().any(|line| line.starts_with("budget: ")), "{said}");
+}
+
 // COMMAND FAILURES
 
 #[test]

@@ -34,8 +34,8 @@ pub fn write_netlists(build: &Path, corner_name: &str, cells: &[String]) -> Resu
 
 // DECK AND POINTS
 
-pub(super) struct Bench {
-    pub(super) circuit: Arc<Circuit>,
+pub(crate) struct Bench {
+    pub(crate) circuit: Arc<Circuit>,
     pub(super) inputs: Vec<String>,
     pub(super) idle_loads: Vec<(String, f64)>, // every output, at the load it carries while another is timed
     pub(super) vdd: f64,
@@ -128,12 +128,12 @@ pub(super) fn pulse(level_low: f64, level_high: f64, delay: f64, ramp: f64, widt
     format!("[ {level_low:e} {level_high:e} {delay:e} {ramp:e} {ramp:e} {width:e} {period:e} ]")
 }
 
-pub(super) struct PointPlan {
-    pub(super) edge: Edge, // of the related pin
-    pub(super) slew: f64,
-    pub(super) load: f64,
-    pub(super) scale: f64,
-    pub(super) step_scale: f64,
+pub(crate) struct PointPlan {
+    pub(crate) edge: Edge, // of the related pin
+    pub(crate) slew: f64,
+    pub(crate) load: f64,
+    pub(crate) scale: f64,
+    pub(crate) step_scale: f64,
 }
 
 /// Largest delay and largest transition of the kit's estimate at a point, in seconds.
@@ -153,7 +153,7 @@ pub(super) fn expected_times(estimate: &[Table2], slew: f64, load: f64, time_uni
 
 /// One input edge from the DC operating point of its starting level, so that no node of a
 /// series stack still moves from an earlier edge when the ramp starts.
-pub(super) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan) -> Point {
+pub(crate) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point: &PointPlan) -> Point {
     let header = &bench.header;
     let ramp = point.slew * header.time_unit * bench.swing_factor;
     let (delay, transition) = expected_times(&plan.estimate, point.slew, point.load, header.time_unit);

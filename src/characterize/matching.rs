@@ -483,7 +483,8 @@ pub(super) fn match_cases(
 // SECOND SIMULATION
 
 /// One pin and edge of a written library: the driver into the real pin against the same
-/// driver into a capacitor of the written figure, at another driver slew than the match used.
+/// driver into a capacitor of the written figure, at another driver slew than the match used
+/// and with nothing else on the driver's output.
 #[derive(Clone, Debug, Serialize)]
 pub struct CapacitanceCheck {
     pub cell: String,
@@ -541,7 +542,11 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
         let info = cell_info(&kit, cell)?;
         let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
         let slew = check_slew(&matching.driver_slews);
-        let (cases, _) = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
+        // The driver carries the pin alone here, where its delay moves most with the pin.
+        let (mut cases, _) = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
+        for case in &mut cases {
+            case.driver_load = 0.0;
+        }
         let mut written = Vec::new();
         for pin in &bench.inputs {
             let (rise, fall) = written_capacitance(&library, cell, pin)

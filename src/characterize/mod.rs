@@ -31,10 +31,12 @@ pub use library::merge_library;
 pub use matching::{check_capacitance, matched_capacitance, CapacitanceCheck, DRIVER};
 pub use run::{probe, ProbeFigure, ProbeRequest};
 
-use bench::{arc_point, build_bench, capacitance_point, PointPlan};
+pub(crate) use bench::{arc_point, Bench, PointPlan};
+use bench::{build_bench, capacitance_point};
 use library::cell_library;
 use matching::{build_match_bench, match_cases, pin_cases, MatchCase, Matched};
 use plan::{fresh_draws, plan_arcs, ArcPlan};
+pub(crate) use run::load_cell;
 use run::{point_values, run_points, EDGES};
 
 // SETTINGS

@@ -6,8 +6,8 @@ use super::SURFACES;
 
 // ARC PLANS
 
-pub(super) struct ArcPlan {
-    pub(super) name: String,
+pub(crate) struct ArcPlan {
+    pub(crate) name: String,
     pub(super) output: String,
     pub(super) related_pin: String,
     pub(super) timing_sense: String,
@@ -15,7 +15,7 @@ pub(super) struct ArcPlan {
     pub(super) kit_loads: Vec<f64>,
     pub(super) slews: Vec<f64>,
     pub(super) loads: Vec<f64>,
-    pub(super) states: Vec<SideState>,
+    pub(crate) states: Vec<SideState>,
     pub(super) estimate: Vec<Table2>,
     pub(super) timing_index: usize,
 }

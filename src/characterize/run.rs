@@ -141,7 +141,7 @@ pub struct ProbeFigure {
 }
 
 /// The kit corner, header, bench and arc plans of one cell.
-pub(super) fn load_cell(settings: &Settings, cell: &str) -> Result<(Corner, Header, Bench, Vec<ArcPlan>), String> {
+pub(crate) fn load_cell(settings: &Settings, cell: &str) -> Result<(Corner, Header, Bench, Vec<ArcPlan>), String> {
     let corner = corner(&settings.corner)?;
     let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
     let header = read_header(&kit)?;

@@ -16,16 +16,20 @@ use crate::measure::Edge;
 use crate::spice::cache::{Cache, KeyContext};
 use crate::spice::{Pool, Task};
 
+pub mod budget;
 pub mod description;
 pub mod route;
 pub mod sta;
 pub mod transistor;
 pub mod verilog;
 
+use budget::{run_budget, Counts, PathBudget};
 use description::{read_description, PathSpec};
 use route::{output_edge, state_name, trace, Route, Stage};
 use sta::{run_sta, stage_timings, StaReport, StaRequest, StageTiming};
-use transistor::{build_deck, hand_deck, path_delay, path_point, run_settled, step_move, DeckInput, Expected};
+use transistor::{
+    build_deck, hand_deck, path_delay, path_point, run_settled, step_move, DeckInput, Expected, PathDeck,
+};
 use verilog::{read_module, Module};
 
 /// The path error that the library is built towards, in percent.
@@ -41,6 +45,7 @@ pub struct Options {
     pub exe: PathBuf,
     pub decks: PathBuf,
     pub script: PathBuf,
+    pub budget: bool, // split every stage error into its causes
 }
 
 // OUTCOMES
@@ -64,6 +69,7 @@ pub struct EdgeOutcome {
     pub error_pct: f64,
     pub step_move_pct: f64,
     pub stages: Vec<StageChoice>,
+    pub budget: Option<PathBudget>,
 }
 
 #[derive(Clone, Debug)]
@@ -72,6 +78,8 @@ pub struct Summary {
     pub probe_transients: usize,
     pub path_transients: usize,
     pub cache_hits: usize,
+    pub budget_transients: usize,
+    pub budget_hits: usize,
     pub seconds: f64,
     pub worst_error_pct: f64,
 }
@@ -109,6 +117,9 @@ impl Summary {
                     stage.load
                 ));
             }
+            if let Some(budget) = &outcome.budget {
+                lines.extend(budget.lines());
+            }
         }
         lines.push(format!(
             "{} path edges in {:.1} s: {} path transients simulated, {} from the cache, {} probe transients",
@@ -118,6 +129,12 @@ impl Summary {
             self.cache_hits,
             self.probe_transients
         ));
+        if self.outcomes.iter().any(|outcome| outcome.budget.is_some()) {
+            lines.push(format!(
+                "budget: {} transients simulated, {} from the cache",
+                self.budget_transients, self.budget_hits
+            ));
+        }
         lines.push(format!("worst_error_pct = {:.3}", self.worst_error_pct));
         lines.push(format!("goal_pct = {GOAL_PCT}"));
         lines
@@ -242,15 +259,42 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let mut edges = first_pass(options, &paths, &cells, &header)?;
     let probe_transients = probe_states(options, &paths, &mut edges, &header)?;
     second_pass(options, &paths, &mut edges)?;
-    let (outcomes, pool) = simulate(options, &header, &paths, &edges)?;
+
+    // TRANSIENTS
+    let kit = corner(&options.corner)?;
+    let mut pool = Pool::new(&options.exe, options.jobs, &options.build.join("run"), SPICE_LIMITS.clone(), &[])?;
+    let cache_folder = options.build.join("cache");
+    std::fs::create_dir_all(&cache_folder).map_err(|error| format!("{}: {error}", cache_folder.display()))?;
+    let cache = Cache::open(&cache_folder.join("ngspice.sqlite"))?;
+    let context = KeyContext::new(
+        &kit.models,
+        &kit.section,
+        Vec::new(),
+        pool.version().to_string(),
+        SPICE_LIMITS.clone(),
+        MEASUREMENT_VERSION,
+    )?;
+    let (mut outcomes, decks) = simulate(options, &header, &paths, &edges, &mut pool, (&cache, &context))?;
+    let (path_transients, path_hits) = (pool.simulations(), pool.cache_hits());
+    let mut counts = Counts::default();
+    if options.budget {
+        let (budgets, budget_counts) =
+            run_budget(options, &header, &cells, &paths, &edges, &outcomes, &decks, &mut pool, (&cache, &context))?;
+        for (outcome, budget) in outcomes.iter_mut().zip(budgets) {
+            outcome.budget = Some(budget);
+        }
+        counts = budget_counts;
+    }
 
     let errors: Vec<f64> = outcomes.iter().map(|outcome| outcome.error_pct).collect();
     Ok(Summary {
         worst_error_pct: worst_error(&errors)?,
         outcomes,
         probe_transients,
-        path_transients: pool.simulations(),
-        cache_hits: pool.cache_hits(),
+        path_transients,
+        cache_hits: path_hits,
+        budget_transients: counts.simulations,
+        budget_hits: counts.hits,
         seconds: started.elapsed().as_secs_f64(),
     })
 }
@@ -359,13 +403,18 @@ fn port_levels(path: &PathWork, states: &[SideState]) -> Result<Vec<(String, boo
     Ok(levels)
 }
 
+/// Outcomes of every path and edge, and the decks that gave them.
+type Simulated = (Vec<EdgeOutcome>, Vec<(PathDeck, Expected)>);
+
 /// Simulates every path and edge at its step and at half of it, through the cache.
 fn simulate(
     options: &Options,
     header: &Header,
     paths: &[PathWork],
     edges: &[EdgeWork],
-) -> Result<(Vec<EdgeOutcome>, Pool), String> {
+    pool: &mut Pool,
+    cache: (&Cache, &KeyContext),
+) -> Result<Simulated, String> {
     let kit = corner(&options.corner)?;
     let spice = std::fs::read_to_string(&kit.spice).map_err(|error| format!("{}: {error}", kit.spice.display()))?;
     let template = options.decks.join("path.sp");
@@ -397,24 +446,12 @@ fn simulate(
     }
 
     // TRANSIENTS
-    let mut pool = Pool::new(&options.exe, options.jobs, &options.build.join("run"), SPICE_LIMITS.clone(), &[])?;
-    let cache_folder = options.build.join("cache");
-    std::fs::create_dir_all(&cache_folder).map_err(|error| format!("{}: {error}", cache_folder.display()))?;
-    let cache = Cache::open(&cache_folder.join("ngspice.sqlite"))?;
-    let context = KeyContext::new(
-        &kit.models,
-        &kit.section,
-        Vec::new(),
-        pool.version().to_string(),
-        SPICE_LIMITS.clone(),
-        MEASUREMENT_VERSION,
-    )?;
     let step_scales = [1.0, 0.5];
     let task = |index: usize, scale: f64| {
         let (deck, expected) = &decks[index / 2];
         Task { circuit: deck.circuit.clone(), point: path_point(deck, header, expected, scale, step_scales[index % 2]) }
     };
-    let results = run_settled(&mut pool, Some((&cache, &context)), 2 * decks.len(), &task)?;
+    let results = run_settled(pool, Some(cache), 2 * decks.len(), &task)?;
 
     // FIGURES
     let mut outcomes = Vec::new();
@@ -458,9 +495,10 @@ fn simulate(
             error_pct: (report.arrival_ps - spice_ps) / spice_ps * 100.0,
             step_move_pct,
             stages,
+            budget: None,
         });
     }
-    Ok((outcomes, pool))
+    Ok((outcomes, decks))
 }
 
 /// A stage's input slew and output load in Liberty units.
@@ -572,6 +610,7 @@ pub(crate) mod tests {
             spice_ps: 100.0,
             error_pct: 5.0,
             step_move_pct: 0.01,
+            budget: None,
             stages: vec![StageChoice {
                 instance: "u2".to_string(),
                 arc: "A1-Y".to_string(),
@@ -586,6 +625,8 @@ pub(crate) mod tests {
             probe_transients: 6,
             path_transients: 2,
             cache_hits: 0,
+            budget_transients: 0,
+            budget_hits: 0,
             seconds: 1.0,
             worst_error_pct: 5.0,
         };

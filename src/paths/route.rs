@@ -195,6 +195,46 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
     Ok(Route { stages, fixed, disabled })
 }
 
+/// The named instance and every instance that its outputs reach, in that order.
+pub fn downstream(module: &Module, cells: &BTreeMap<String, CellInfo>, instance: &str) -> Result<Vec<String>, String> {
+    let outputs_of = |index: usize| -> Result<Vec<&str>, String> {
+        let instance = &module.instances[index];
+        let cell = cells.get(&instance.cell).ok_or_else(|| format!("cell {} is not in the library", instance.cell))?;
+        let outputs = output_pins(cell);
+        Ok(instance
+            .pins
+            .iter()
+            .filter(|(pin, _)| outputs.contains(&pin.as_str()))
+            .filter_map(|(_, net)| net.as_deref())
+            .collect())
+    };
+    let start = module
+        .instances
+        .iter()
+        .position(|found| found.name == instance)
+        .ok_or_else(|| format!("no instance {instance}"))?;
+    let mut kept = vec![start];
+    let mut next = 0;
+    while next < kept.len() {
+        let nets = outputs_of(kept[next])?;
+        for (index, other) in module.instances.iter().enumerate() {
+            if kept.contains(&index) {
+                continue;
+            }
+            let cell = cells.get(&other.cell).ok_or_else(|| format!("cell {} is not in the library", other.cell))?;
+            let inputs = input_pins(cell);
+            let fed = other.pins.iter().any(|(pin, net)| {
+                inputs.contains(&pin.as_str()) && net.as_deref().is_some_and(|net| nets.contains(&net))
+            });
+            if fed {
+                kept.push(index);
+            }
+        }
+        next += 1;
+    }
+    Ok(kept.into_iter().map(|index| module.instances[index].name.clone()).collect())
+}
+
 type Hop<'a> = (usize, &'a str, &'a str); // instance, input pin, output pin
 
 fn walk<'a>(
@@ -261,6 +301,14 @@ endmodule
         assert!(route.disabled.contains(&("f1".to_string(), "C1".to_string(), "Y".to_string())));
         assert!(route.disabled.contains(&("u2".to_string(), "A2".to_string(), "Y".to_string())));
         assert!(!route.disabled.iter().any(|(_, pin, _)| pin == "A1"));
+    }
+
+    #[test]
+    fn downstream_keeps_the_stage_and_what_its_output_reaches() {
+        let module = read_module(TWO, "two").unwrap();
+        assert_eq!(downstream(&module, library_cells(), "u1").unwrap(), ["u1", "f1", "u2"]);
+        assert_eq!(downstream(&module, library_cells(), "u2").unwrap(), ["u2"]);
+        assert!(downstream(&module, library_cells(), "u9").is_err());
     }
 
     #[test]

@@ -30,7 +30,7 @@ The project needs these tools on the machine:
 | `hulltab characterize --cells LIST` | simulates, reduces, checks and writes `build/cells/CORNER/CELL.lib`, then merges every cell of the corner into `build/lib/CORNER/hulltab_CORNER.lib` |
 | `hulltab lib merge` | merges the per-cell libraries of a corner again |
 | `hulltab pending` | the held-out gate on the cell reports, the check that every left-out arc or cell stands on `signoff/pending`, and the check that no accuracy gate (`reference`, `arcs`, the `timed_paths` row) stands there or is eased in `signoff/hulltab.toml` |
-| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin of the written library through clkinv_8 at another slew than the match used, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
+| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin of the written library through clkinv_8 at another slew than the match used, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
 | `hulltab paths --lib LIB --paths FILE` | times each path of FILE with OpenSTA and in ngspice from the kit's netlists, both input edges, and prints each error and `worst_error_pct`, which `signoff` holds at 10 % |
 | `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
 | `hulltab probe --cells CELL --arc PIN-OUT --slew S --load L` | simulates one point of an arc in every side state and prints its delays and slews, never from the cache |
@@ -106,7 +106,7 @@ A transient of one edge costs a little more than half of one that carried both e
 |---|---|
 | `.ci/run` on a clean clone of commit 1e2cd21, `taskset -c 0,1`, empty HOME, 2026-12-20 | 1,895 s in all (31 min 35 s), SIGNOFF OPEN with both planted faults caught; the characterisation simulated 27,864 transients |
 | `hulltab characterize` with the release grid on four workers (`taskset -c 4-7`) at commit a30d1b2, from an empty cache | 1,938 s, 135,985 transients (6,191 for clkinv_8, 129,794 for a221oi_1), the pin capacitance matches included |
-| the same command at the next commit, which adds the driver's load to the cell report, from the cache of the run above, then `hulltab report` | 33 s, no transient simulated; the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
+| the same command at the commit that matches each pin at the middle slew of its own index, from the cache of the run above, then `hulltab report` | 82 s, 48 transients simulated (the new capacitance matches); the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
 
 The release library's worst held-out errors are 0.701 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.464, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8). `signoff run signoff/hulltab.toml --only arcs` on that library passed 60 of 60 items.
 

@@ -4,19 +4,21 @@ These notes record where the built flow departs from, or adds to, the plan of th
 
 ## Pin capacitance by delay match
 
-The written `rise_capacitance` and `fall_capacitance` of an input are delay-matched. The testbench `decks/match.sp` gives every input of the cell its own driver (clkinv_8, the written driver until buf_1 is built) and adds a probe driver that drives a lone capacitor `cmatch`. For each pin and edge of the pin, the driver of the pin switches at the driver's middle kit slew (0.1225 ns), the cell's timed output carries the middle kit load of the pin's first arc, and the other inputs are held by their drivers in that arc's first side state. The probe driver sees the same edge, and a secant search over `cmatch`, from the kit's pin capacitance and 1.25 times it, stops when the probe driver's 50 % delay is within 5 fs of the real pin's. The search is limited to 12 secant steps. `capacitance` is the mean of the two figures.
+The written `rise_capacitance` and `fall_capacitance` of an input are delay-matched. The testbench `decks/match.sp` gives every input of the cell its own driver (clkinv_8, the written driver until buf_1 is built) and adds a probe driver that drives a lone capacitor `cmatch`. For each pin and edge of the pin, the driver of the pin switches at the driver's middle kit slew (0.1225 ns). Beside the pin, the driver's output carries the load at which the driver's kit transition table gives the pin the middle slew of its own kit index (0.1225 ns), so the pin sees a middle edge. The cell's timed output carries the middle kit load of the pin's first arc, and the other inputs are held by their drivers in that arc's first side state. The probe driver sees the same edge with the same load beside `cmatch`. A secant search over `cmatch`, from the kit's pin capacitance and 1.25 times it, stops when the probe driver's 50 % delay is within 5 fs of the real pin's, after at most 12 secant steps. `capacitance` is the mean of the two figures.
 
-The charge over the full swing is still measured on the arc testbench (`decks/arc.sp`, the pin driven by its ramp at the kit's middle slew, the output at the kit's smallest load) and reported beside the written figures, because the two differ. A full-swing charge between two settled states is the same for both edges, while a falling clkinv_8 input loads its driver as 0.72 of that charge. The figures below come from `make ci-lib` at the commit that brought this change.
+The figure depends on the edge that the pin sees. A slow rising edge at clkinv_8 A loads its driver more than a fast one, because the output of the receiving inverter moves while the edge is still under way. With the pin alone on the driver (a faster edge), clkinv_8 A was 0.017854 pF rising, and with the middle slew it is 0.018371 pF. The timed paths behind a221oi_1, whose edges at that pin are far slower, still see more (Timed paths, Results).
+
+The charge over the full swing is still measured on the arc testbench (`decks/arc.sp`, the pin driven by its ramp at the kit's middle slew, the output at the kit's smallest load) and reported beside the written figures. A full-swing charge between two settled states is the same for both edges, while a falling clkinv_8 input loads its driver as 0.73 of that charge. The figures below come from `make ci-lib` at the commit that brought the middle-slew match.
 
 | pin | charge, rise | charge, fall | matched, rise | matched, fall |
 |---|---|---|---|---|
-| clkinv_8 A | 0.017977 pF | 0.017973 pF | 0.017854 pF | 0.012966 pF |
-| a221oi_1 A1, with A2=1 and B1, B2, C1 low | 0.002020 pF | 0.002035 pF | 0.001851 pF | 0.001590 pF |
-| a221oi_1 C1, with the other inputs low | 0.002056 pF | 0.002055 pF | 0.001808 pF | 0.001594 pF |
+| clkinv_8 A | 0.017977 pF | 0.017973 pF | 0.018371 pF | 0.013055 pF |
+| a221oi_1 A1, with A2=1 and B1, B2, C1 low | 0.002020 pF | 0.002035 pF | 0.001883 pF | 0.001619 pF |
+| a221oi_1 C1, with the other inputs low | 0.002056 pF | 0.002055 pF | 0.001872 pF | 0.001617 pF |
 
 The charge figure is checked by small-signal AC runs at 19 DC levels across the swing, whose mean C(v) is the quasi-static capacitance, within 5 % at one point of two cells (clkinv_8 A and a221oi_1 A1, in `tests/capacitance_methods.rs` and `tests/capacitance_side_inputs.rs`).
 
-The written figures are checked by a second simulation, `make capacitance`, in CI. At another driver slew (0.0231 ns), the same driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. On the CI library every pin and edge passed, the largest difference being 0.397 ps (clkinv_8 A rise). `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (2.78 and 3.63 ps off), a factor of 2 and a factor of 0.5 fail. On a221oi_1 inputs, however, the check cannot see a swap or a factor of 2: a pin of about 1.6 fF moves the strong driver's delay by 1.65 ps even when doubled, under the 2 ps floor. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. The locked pending list takes no new row for it, so it is named here and in the closing note of the work. A swap is hard to see on such a pin with any driver, because the two figures differ by 14 % and the driver's own output capacitance adds to the pin's, while the bound is 5 % of the whole delay. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
+The written figures are checked by a second simulation, `make capacitance`, in CI. At another driver slew (0.0231 ns), with nothing else on the driver's output, the same driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. On the CI library every pin and edge passed, the largest difference being 0.732 ps (clkinv_8 A rise). `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (2.72 and 3.99 ps off), a factor of 2 and a factor of 0.5 fail. On a221oi_1 inputs, however, the check cannot see a swap or a factor of 2: a pin of about 1.6 fF moves the strong driver's delay by 1.65 ps even when doubled, under the 2 ps floor. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. The locked pending list takes no new row for it, so it is named here and in the closing note of the work. A swap is hard to see on such a pin with any driver, because the two figures differ by 14 % and the driver's own output capacitance adds to the pin's, while the bound is 5 % of the whole delay. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
 
 ## One transient an edge
 

@@ -15,16 +15,16 @@ Every transient starts from the DC operating point of its first input level and 
 
 | cell | transients | simulated | from the cache | load of an output not timed |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | 129794 | 0 | 129794 | one output |
-| sky130_fd_sc_hd__clkinv_8 | 6191 | 0 | 6191 | one output |
+| sky130_fd_sc_hd__a221oi_1 | 129788 | 40 | 129748 | one output |
+| sky130_fd_sc_hd__clkinv_8 | 6188 | 8 | 6180 | one output |
 
-The written `rise_capacitance` and `fall_capacitance` of an input are the capacitors that give the driver named below the same 50 % delay as the real pin, with the driver's input at the given slew, the driver's output carrying the given load beside the pin, and the cell's output at the given load with its other inputs in the given state. Charge over the full swing is given beside them. Figures are in the library's capacitance unit.
+The written `rise_capacitance` and `fall_capacitance` of an input are the capacitors that give the driver named below the same 50 % delay as the real pin, with the driver's input at the given slew, the driver's output carrying the given load beside the pin for each edge (the load that gives the pin the middle slew of its own kit index), and the cell's output at the given load with its other inputs in the given state. Charge over the full swing is given beside them. Figures are in the library's capacitance unit.
 
 | cell | pin | rise | fall | charge rise | charge fall | driver | driver slew | output load | side state |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | A1 | 0.001870 | 0.001604 | 0.002020 | 0.002035 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.0262825 | 0.00524126 | A2=1 B1=0 B2=0 C1=0 |
-| sky130_fd_sc_hd__a221oi_1 | A2 | 0.001867 | 0.001623 | 0.001986 | 0.001978 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.0262825 | 0.00524126 | A1=1 B1=0 B2=0 C1=0 |
-| sky130_fd_sc_hd__a221oi_1 | B1 | 0.001827 | 0.001589 | 0.002024 | 0.002036 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.0262825 | 0.00524126 | A1=0 A2=0 B2=1 C1=0 |
-| sky130_fd_sc_hd__a221oi_1 | B2 | 0.001834 | 0.001600 | 0.001989 | 0.001979 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.0262825 | 0.00524126 | A1=0 A2=0 B1=1 C1=0 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | 0.001831 | 0.001612 | 0.002056 | 0.002055 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.0262825 | 0.00524126 | A1=0 A2=0 B1=0 B2=0 |
-| sky130_fd_sc_hd__clkinv_8 | A | 0.018079 | 0.013005 | 0.017977 | 0.017973 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.0262825 | 0.0262825 | none |
+| sky130_fd_sc_hd__a221oi_1 | A1 | 0.001883 | 0.001619 | 0.002020 | 0.002035 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102640 | 0.107427 | 0.00524126 | A2=1 B1=0 B2=0 C1=0 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | 0.001926 | 0.001629 | 0.001986 | 0.001978 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102647 | 0.107434 | 0.00524126 | A1=1 B1=0 B2=0 C1=0 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | 0.001860 | 0.001607 | 0.002024 | 0.002036 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102626 | 0.107413 | 0.00524126 | A1=0 A2=0 B2=1 C1=0 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | 0.001906 | 0.001616 | 0.001989 | 0.001979 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102607 | 0.107394 | 0.00524126 | A1=0 A2=0 B1=1 C1=0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | 0.001872 | 0.001617 | 0.002056 | 0.002055 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102702 | 0.107489 | 0.00524126 | A1=0 A2=0 B1=0 B2=0 |
+| sky130_fd_sc_hd__clkinv_8 | A | 0.018371 | 0.013055 | 0.017977 | 0.017973 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.084740 | 0.089527 | 0.0262825 | none |

@@ -1,0 +1,140 @@
+# Timed paths
+
+The timed-path check times short chains of library cells twice: with OpenSTA reading our library, and with ngspice running the same chain at transistor level from the kit's netlists. The error of a path is (STA − ngspice) / ngspice of its input-to-output delay. `hulltab paths --lib LIB --paths tests/cases/paths/paths.toml` runs the check, and `make paths` runs it on the CI library.
+
+## Paths
+
+Every path is a structural Verilog module with one route of cells from its input port to its output port. Every path net drives one to three cell inputs besides the next stage. The inputs of those fanout cells are tied by the `levels` of the description, and every side input of a path stage has an input port of its own.
+
+| path | stages (cell input) | input transition | final load |
+|---|---|---|---|
+| inv_a1_b2 | clkinv_8 A, a221oi_1 A1, clkinv_8 A, a221oi_1 B2, clkinv_8 A | 0.05 ns | 10 fF |
+| a2_c1_b1 | a221oi_1 A2, clkinv_8 A, a221oi_1 C1, a221oi_1 B1 | 1.0 ns | 30 fF |
+| c1_a2_b2_a1 | a221oi_1 C1, a221oi_1 A2, clkinv_8 A, clkinv_8 A, a221oi_1 B2, a221oi_1 A1 | 0.1 ns | 20 fF |
+
+Each path is checked for a rising and a falling input, so the three paths give six path edges.
+
+## Side states
+
+The tables are unconditioned, so a path stage with side inputs is timed by STA with the worst delay over its side states, while the path holds one state. We choose that state by measurement. A first STA pass holds every stage in its first side state and gives each stage's input slew and load. Each stage with more than one side state is then probed on the arc testbench in every state at that slew and load, and the state of largest delay to the stage's output edge is kept. A second STA pass times the path with the kept states, and its report is the one compared.
+
+## STA
+
+`sta/paths.tcl` reads the library and the netlist, sets the input transition on the path input and the final load on the path output, and sets every side and fanout port to its level by `set_case_analysis`. Every arc from a pin on a constant port is cut with `set_disable_timing`, because OpenSTA would otherwise merge the slew of those arcs into the cell output. No wire load model is set, so each net carries its pin capacitances alone. The full path report gives every pin's arrival, slew and load, and a stage whose slew or load lies outside its table range fails the run.
+
+## Transistor-level run
+
+`decks/path.sp` holds the kit subcircuits of the path, the ports at their levels, a straight input ramp of the path's transition (full swing = slew / 0.6 with the library's 20 to 80 % thresholds) and the final load, with the integration options of the arc testbench. Each path edge is one transient from the DC operating point of its first input level. The window covers the ramp, 1.5 times the STA arrival and four times the slowest STA slew. The maximum step is a quarter of the fastest of the input ramp and every stage slew.
+
+Every path edge is simulated again at half the maximum step. A move of the path delay beyond 0.5 % fails the run. The delay is taken between the library's input and output thresholds (50 % here).
+
+## Gate
+
+`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the six path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
+
+## Error budget
+
+`hulltab paths ... --budget` splits every stage error into its causes by a chain of single-stage runs. Each run differs from the one before in one thing, so the terms of a stage add up exactly to its error STA − ngspice, and the terms of the stages add up to the path error. The gate runs without it.
+
+A further transient of each path edge keeps the waveform of every path net. From it we take each net's 50 % crossing and its 20 to 80 % slew by the library's thresholds and derate. The ngspice stage delay runs from the crossing of the stage input to that of its output, and the STA stage delay is the difference of the two arrivals in the report.
+
+| run | stage input | stage load | testbench |
+|---|---|---|---|
+| path | path waveform | real receivers | path transient |
+| copy | PWL copy of the path waveform | the stage with everything after it, as in the path | stage deck |
+| capacitor | PWL copy | written pin capacitance | stage deck |
+| ramp | ramp at ngspice's slew | written pin capacitance | stage deck |
+| bench | ramp at ngspice's slew | written pin capacitance | arc testbench |
+| carried | ramp at STA's slew less the state excess of the stage before | written pin capacitance | arc testbench |
+| state | ramp at STA's slew, every side state of the output edge | written pin capacitance | arc testbench |
+| STA | STA's slew | STA's load | table |
+
+The written pin capacitance is the sum of `rise_capacitance` or `fall_capacitance` over the cell inputs on the stage output net, by the edge of that net, and the final load is added on the last stage. The stage and its copies hold the path's side state, and the ramps have the full swing slew / 0.6.
+
+| term | difference of runs |
+|---|---|
+| load | capacitor − copy |
+| waveform | ramp − capacitor |
+| slew carried in | carried − bench |
+| side state | (own state − carried) + (worst state − own state) |
+| interpolation and table | STA − worst state |
+| residual | (copy − path) + (bench − ramp) |
+
+The state excess of a stage is the largest output slew over its side states less that of the path's own state, both on the arc testbench at STA's slew. It is what a worst-of-states transition table adds to the slew that the next stage sees. The side-state term therefore holds that excess carried into the next stage, and any delay by which another state is slower than the path's own at STA's point.
+
+The same runs give a budget of each stage's output slew against STA's, with the same six terms. It shows where the slew that the next stage carries in comes from.
+
+Details of the runs:
+
+- The copy follows the path waveform within 20 µV and ends where the waveform has settled to that tolerance.
+- One stage deck (`decks/stage.sp`) holds every stage of a path edge, each in a subcircuit of its own with its side sources, its copy source, its ramp and its capacitors. One transient measures all of them. It keeps the path transient's time base, stop time and maximum step.
+- The bench, carried and state runs are points of the arc testbench that wrote the tables, with its own window and step rules. STA − worst state is therefore the table's interpolation error at the stage's point, plus any difference between the characterisation that wrote the table and a run today.
+- A path transient and its trace must agree on the path delay within 0.05 ps, or the budget fails.
+- Every run goes through the ngspice cache. Each group of circuits runs on new workers, because libngspice takes longer for each further load of the kit models in one process (6 s, then 16, 28 and 61 s in one worker).
+- The stage decks are written beside the path decks as `build/paths/tt/PATH_EDGE_stages.sp` with a `meas` line for every testbench, and `ngspice -b` runs them.
+
+The residual holds the copy's fidelity and the different time steps of the path transient, the stage deck and the arc testbench. On the case paths it stays within 0.37 ps a stage. The largest is on a2_c1_b1 fall u1 (1033.5 ps), whose path moves by 0.018 % (0.30 ps) at half the step.
+
+## Results
+
+Before the load-model change the pins carried one capacitance for both edges, the charge over the full swing. On the CI library of that kind (`make ci-lib` at commit fc992a1), `hulltab paths` at the commit that brought the path check (35b3c7b) gave these errors.
+
+| path | rise | fall |
+|---|---|---|
+| inv_a1_b2 | −6.70 % | +10.64 % |
+| a2_c1_b1 | +3.26 % | −3.64 % |
+| c1_a2_b2_a1 | −2.38 % | +1.05 % |
+
+The worst, 10.64 %, missed the gate. With delay-matched `rise_capacitance` and `fall_capacitance` the figures below come from `hulltab paths --lib build/lib/tt/hulltab_tt.lib --paths tests/cases/paths/paths.toml --jobs 4 --budget` on the CI library of `make ci-lib` at the commit that merged the budget (the match with the pin at the middle slew of its own index). Every share is a percentage of the ngspice path delay, and the shares of a path edge add up to its error.
+
+| path | edge | STA | ngspice | error | load | waveform | slew carried in | side state | table | residual |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_a1_b2 | rise | 1409.9 ps | 1524.3 ps | −7.50 % | −5.61 | −0.44 | −1.09 | 0.00 | −0.37 | 0.00 |
+| inv_a1_b2 | fall | 398.9 ps | 432.7 ps | −7.81 % | +0.10 | −0.98 | −6.50 | +0.20 | −0.63 | 0.00 |
+| a2_c1_b1 | rise | 1341.2 ps | 1366.6 ps | −1.86 % | −0.33 | +0.34 | −1.39 | +0.13 | −0.61 | −0.01 |
+| a2_c1_b1 | fall | 1562.7 ps | 1656.9 ps | −5.68 % | −2.91 | −1.19 | −1.38 | 0.00 | −0.18 | −0.03 |
+| c1_a2_b2_a1 | rise | 1554.2 ps | 1631.4 ps | −4.73 % | −2.24 | −1.01 | −1.05 | 0.00 | −0.43 | 0.00 |
+| c1_a2_b2_a1 | fall | 1016.4 ps | 1076.2 ps | −5.55 % | −1.38 | −1.48 | −2.55 | +0.14 | −0.28 | −0.01 |
+
+STA is fast on every path edge, and the worst error is 7.81 %. The same command on the committed release library (`lib/hulltab_tt.lib`) gave −1.82 to −7.84 %, and on two earlier matches of the pin (a clkinv_8 driver with no load beside the pin, then with its middle kit load beside it) the worst errors were 9.44 and 8.62 %. The budget found no fault in the runner or the script. STA's load equals the written pin capacitance of the receivers to 0.1 aF on all 30 stages, STA's input slew equals the path ramp, and every run gives the output edge that STA has.
+
+The load term is largest where a221oi_1 drives a clkinv_8 input. Those eight stages hold nearly all of it, in the delay where the clkinv_8 input rises and in the output slew where it falls.
+
+| path, edge | stage | clkinv_8 A | delay error | of it load | output slew error | of it load |
+|---|---|---|---|---|---|---|
+| inv_a1_b2, rise | u2 A1-Y | rises | −38.5 ps | −36.5 ps | −33.5 ps | −33.5 ps |
+| inv_a1_b2, rise | u4 B2-Y | rises | −67.7 ps | −48.4 ps | −36.3 ps | −36.1 ps |
+| a2_c1_b1, fall | u1 A2-Y | rises | −44.0 ps | −42.4 ps | −38.0 ps | −41.7 ps |
+| c1_a2_b2_a1, rise | u2 A2-Y | rises | −40.2 ps | −34.6 ps | −37.3 ps | −37.2 ps |
+| inv_a1_b2, fall | u2 A1-Y | falls | −3.0 ps | −0.7 ps | −32.0 ps | −34.7 ps |
+| inv_a1_b2, fall | u4 B2-Y | falls | −6.6 ps | −0.4 ps | −55.6 ps | −55.0 ps |
+| a2_c1_b1, rise | u1 A2-Y | falls | −8.2 ps | −1.7 ps | −62.6 ps | −68.4 ps |
+| c1_a2_b2_a1, fall | u2 A2-Y | falls | −10.8 ps | −0.8 ps | −35.5 ps | −31.8 ps |
+
+The written clkinv_8 A figures (18.37 fF rising, 13.06 fF falling) are matched with the pin at 0.1225 ns, the middle of its own slew index (Design notes, Pin capacitance by delay match). Behind a221oi_1, whose edges on that pin take 170 to 840 ps from 20 to 80 %, the rising pin loads the driver more than 18.37 fF does. The falling figure still gives the 50 % delay within 2 ps of the load term, but STA's slew comes out 32 to 63 ps fast, and the next stage carries that in. This is most of the slew term of inv_a1_b2 fall (−6.50 %).
+
+## Side-state cost
+
+The worst-of-states delay costs nothing on the case paths. The probe's state is still the slowest at the second pass's point on all 30 stages, so the side-state term has no delay part at the stage itself.
+
+The worst-of-states slew does cost. On four stages a state other than the path's gives a slower output slew, and STA carries it into the next stage.
+
+| path, edge | stage | state excess of the output slew | delay added at the next stage | share of the path |
+|---|---|---|---|---|
+| inv_a1_b2, fall | u2 A1-Y | 2.72 ps | u3, 0.85 ps | +0.20 % |
+| a2_c1_b1, rise | u1 A2-Y | 7.72 ps | u2, 1.80 ps | +0.13 % |
+| c1_a2_b2_a1, fall | u2 A2-Y | 4.11 ps | u3, 1.46 ps | +0.14 % |
+| c1_a2_b2_a1, fall | u6 A1-Y | 3.66 ps | last stage | 0 |
+
+The cost is pessimistic and at most 0.20 % of a path. It counts the next stage's delay only. The part that the larger slew passes on through that stage's output slew appears as the slew term further on, and it is smaller again (u3's output slew in inv_a1_b2 fall moves by 0.51 ps).
+
+## What the 2.5 % goal still needs
+
+- The load model comes first. Directly it is −5.6 to +0.1 % of a path, and most of the slew term (−1.0 to −6.5 %) is the slew that it carries on, and it lies in one pin: clkinv_8 A behind a weak driver. One capacitance an edge, matched with the pin at a middle slew, holds neither the delay of a slow rising edge nor the slew of a falling one. Moving the match from a fast edge (no load beside the pin) to the middle slew moved the worst path from 9.44 to 7.81 %, but the slow edges of a221oi_1 lie at the far end of the pin's index. A receiver model whose capacitance follows the input slew, such as Liberty's CCS receiver capacitance, is the candidate.
+- The waveform is the next term, as expected. Measured directly it is −0.44 to −1.48 % (+0.34 % on a2_c1_b1 rise), and part of the slew term is its own, carried on.
+- Interpolation costs −0.18 to −0.63 % of a path.
+- Without the load and slew terms, the direct terms (waveform, side state, table and residual) sum to −0.15 to −1.62 % on the case paths. The part of the slew term that the waveform causes comes on top, so a load model without error would leave somewhat more than that, and the goal would still be close.
+
+## Run time
+
+The budget adds one trace transient and one stage-deck transient per path edge, and 123 arc testbench runs on the case paths (135 transients in all). From an empty cache the whole `--budget` run took 377 s with two workers, against 73 s without the budget (commit 35b3c7b with the budget changes). With the path runs in the cache and the budget runs new, it took 177 s on four workers. The gate runs without the budget, in about 45 s on two workers.

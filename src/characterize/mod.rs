@@ -36,7 +36,7 @@ use bench::{build_bench, capacitance_point};
 use library::cell_library;
 use matching::{build_match_bench, match_cases, pin_cases, MatchCase, Matched};
 use plan::{fresh_draws, plan_arcs, ArcPlan};
-pub(crate) use run::load_cell;
+pub(crate) use run::{load_cell, settle};
 use run::{point_values, run_points, EDGES};
 
 // SETTINGS

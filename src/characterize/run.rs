@@ -22,7 +22,7 @@ pub(super) const EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
 
 /// Runs every point and re-runs the unsettled ones, each time with twice the window, at most
 /// SETTLE_RETRIES times. `run` simulates the listed points at a window scale.
-pub(super) fn settle(
+pub(crate) fn settle(
     count: usize,
     run: &mut dyn FnMut(&[usize], f64) -> Result<Vec<PointResult>, String>,
 ) -> Result<Vec<PointResult>, String> {

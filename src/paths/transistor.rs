@@ -3,14 +3,14 @@ use std::path::Path;
 use std::sync::Arc;
 
 use super::verilog::{Instance, Module};
-use crate::characterize::SETTLE_RETRIES;
+use crate::characterize::settle;
 use crate::corner::Corner;
 use crate::deck;
 use crate::liberty::header::{ramp_full_swing_factor_for, Header};
 use crate::measure::{Edge, Figures, InputEdge, Measurement};
 use crate::spice::cache::{Cache, KeyContext};
 use crate::spice::session::point_commands;
-use crate::spice::{Circuit, Point, PointError, PointResult, Pool, Task};
+use crate::spice::{Circuit, Point, PointResult, Pool, Task};
 
 /// Largest move of a path delay, in percent, when the maximum step is halved.
 pub const STEP_MOVE_PCT: f64 = 0.5;
@@ -512,26 +512,10 @@ pub fn run_settled(
     count: usize,
     task: &dyn Fn(usize, f64) -> Task,
 ) -> Result<Vec<PointResult>, String> {
-    let mut results: Vec<Option<PointResult>> = vec![None; count];
-    let mut waiting: Vec<usize> = (0..count).collect();
-    let mut scale = 1.0;
-    for attempt in 0..=SETTLE_RETRIES {
-        let tasks: Vec<Task> = waiting.iter().map(|&index| task(index, scale)).collect();
-        let answers = pool.run(&tasks, cache)?;
-        let mut next = Vec::new();
-        for (&index, answer) in waiting.iter().zip(answers) {
-            if matches!(answer, Err(PointError::Unsettled(_))) && attempt < SETTLE_RETRIES {
-                next.push(index);
-            }
-            results[index] = Some(answer);
-        }
-        if next.is_empty() {
-            break;
-        }
-        waiting = next;
-        scale *= 2.0;
-    }
-    Ok(results.into_iter().map(|result| result.expect("every task ran at least once")).collect())
+    settle(count, &mut |indices: &[usize], scale: f64| {
+        let tasks: Vec<Task> = indices.iter().map(|&index| task(index, scale)).collect();
+        pool.run(&tasks, cache)
+    })
 }
 
 /// Input to output delay of a one-edge path transient, seconds.
@@ -570,6 +554,7 @@ pub fn step_move(full: f64, half: f64) -> Result<f64, String> {
 mod tests {
     use super::*;
     use crate::measure::EdgeFigures;
+    use crate::spice::PointError;
 
     fn figures(input_edge: Edge, output_edge: Edge) -> PointResult {
         Ok(Figures::Arc(vec![EdgeFigures { input_edge, output_edge, delay: 2e-10, slew: 1e-10 }]))
@@ -600,9 +585,7 @@ mod tests {
         assert!(path_delay(&Ok(Figures::Arc(Vec::new())), Edge::Rise, Edge::Fall).is_err());
     }
 
-    #[test]
-    fn the_deck_holds_the_path_in_kit_port_order() {
-        let text = "module two (in, s1, s2, s3, s4, tie, out);
+    const TWO_STAGES: &str = "module two (in, s1, s2, s3, s4, tie, out);
   input in, s1, s2, s3, s4, tie;
   output out;
   wire n1;
@@ -611,14 +594,24 @@ mod tests {
   sky130_fd_sc_hd__a221oi_1 u2 (.C1(s4), .B2(s3), .B1(s2), .A2(s1), .A1(n1), .Y(out));
 endmodule
 ";
+
+    /// Header of the committed library, the tt corner, its kit SPICE and the side levels of TWO_STAGES.
+    fn two_stage_setting() -> (Header, Corner, String, Vec<(String, bool)>) {
         let library = crate::liberty::parse::parse_file(Path::new("lib/hulltab_tt.lib")).unwrap();
         let header = crate::liberty::header::read_header(&library).unwrap();
         let corner = crate::corner::corner("tt").unwrap();
         let spice = std::fs::read_to_string(&corner.spice).unwrap();
-        let levels: Vec<(String, bool)> = [("tie", false), ("s1", true), ("s2", false), ("s3", false), ("s4", false)]
+        let levels = [("tie", false), ("s1", true), ("s2", false), ("s3", false), ("s4", false)]
             .iter()
             .map(|(port, level)| (port.to_string(), *level))
             .collect();
+        (header, corner, spice, levels)
+    }
+
+    #[test]
+    fn the_deck_holds_the_path_in_kit_port_order() {
+        let text = TWO_STAGES;
+        let (header, corner, spice, levels) = two_stage_setting();
         let module = crate::paths::verilog::read_module(text, "two").unwrap();
         let input = DeckInput {
             name: "two",
@@ -676,23 +669,8 @@ endmodule
 
     #[test]
     fn a_stage_bench_drives_the_stage_and_two_copies() {
-        let text = "module two (in, s1, s2, s3, s4, tie, out);
-  input in, s1, s2, s3, s4, tie;
-  output out;
-  wire n1;
-  sky130_fd_sc_hd__clkinv_8 u1 (.A(in), .Y(n1));
-  sky130_fd_sc_hd__a221oi_1 f1 (.A1(n1), .A2(tie), .B1(tie), .B2(tie), .C1(tie), .Y());
-  sky130_fd_sc_hd__a221oi_1 u2 (.C1(s4), .B2(s3), .B1(s2), .A2(s1), .A1(n1), .Y(out));
-endmodule
-";
-        let library = crate::liberty::parse::parse_file(Path::new("lib/hulltab_tt.lib")).unwrap();
-        let header = crate::liberty::header::read_header(&library).unwrap();
-        let corner = crate::corner::corner("tt").unwrap();
-        let spice = std::fs::read_to_string(&corner.spice).unwrap();
-        let levels: Vec<(String, bool)> = [("tie", false), ("s1", true), ("s2", false), ("s3", false), ("s4", false)]
-            .iter()
-            .map(|(port, level)| (port.to_string(), *level))
-            .collect();
+        let text = TWO_STAGES;
+        let (header, corner, spice, levels) = two_stage_setting();
         let module = crate::paths::verilog::read_module(text, "two").unwrap();
         let path =
             StagePath { name: "two", module: &module, output: "out", edge: Edge::Rise, load_pf: 0.02, levels: &levels };

@@ -487,6 +487,22 @@ pub fn measure(
     }
 }
 
+/// Thresholds at 50 % with 20 to 80 % slews and no derate, for unit tests.
+#[cfg(test)]
+pub(crate) fn twenty_eighty() -> Thresholds {
+    Thresholds {
+        input_rise: 0.5,
+        input_fall: 0.5,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        slew_lower_rise: 0.2,
+        slew_upper_rise: 0.8,
+        slew_lower_fall: 0.2,
+        slew_upper_fall: 0.8,
+        slew_derate: 1.0,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

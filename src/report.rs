@@ -404,7 +404,10 @@ pub fn accuracy_rows(pending: &str) -> Result<Vec<String>, String> {
 /// out_of_reach record, no stretch and no narrowed corners.
 pub fn check_path_row(config: &str) -> Result<(), String> {
     let table: toml::Table = config.parse().map_err(|error| format!("signoff configuration: {error}"))?;
-    let rows = table.get("spec").and_then(|value| value.as_array()).cloned().unwrap_or_default();
+    let rows = match table.get("spec") {
+        Some(value) => value.as_array().ok_or("signoff configuration: spec is not a list of tables")?.clone(),
+        None => return Err(format!("signoff configuration: no [[spec]] row, so no {PATH_ROW}")),
+    };
     let named: Vec<&toml::Table> = rows
         .iter()
         .filter_map(|row| row.as_table())

@@ -145,13 +145,14 @@ pub(super) struct MatchCase {
     pub(super) edge: Edge,       // of the pin under test
     pub(super) slew: f64,        // driver input, Liberty time units
     pub(super) driver_load: f64, // beside the pin on the driver's output, Liberty capacitance units
+    pub(super) start: f64,       // the kit's pin capacitance, farads, where the match starts
     pub(super) load: f64,        // on the cell's timed output, Liberty capacitance units
     pub(super) state: SideState,
 }
 
 /// Both edges of every input pin, in EDGES order, at a driver slew, with the cell's timed
 /// output at the middle kit load of the pin's first arc and its other inputs in that arc's
-/// first side state, and the kit's pin capacitance in farads to start each match from. The
+/// first side state, each starting from the kit's pin capacitance. The
 /// driver's output carries, beside the pin, the load that gives the pin the middle slew of its
 /// own kit index by the driver's kit table.
 pub(super) fn pin_cases(
@@ -161,9 +162,8 @@ pub(super) fn pin_cases(
     inputs: &[String],
     slew: f64,
     header: &Header,
-) -> Result<(Vec<MatchCase>, Vec<f64>), String> {
+) -> Result<Vec<MatchCase>, String> {
     let mut cases = Vec::new();
-    let mut start = Vec::new();
     for pin in inputs {
         let plan = plans
             .iter()
@@ -184,13 +184,13 @@ pub(super) fn pin_cases(
                 edge,
                 slew,
                 driver_load: (total - kit_capacitance).max(0.0),
+                start: load_farads(kit_capacitance, header),
                 load: plan.kit_loads[plan.kit_loads.len() / 2],
                 state: plan.states[0].clone(),
             });
-            start.push(load_farads(kit_capacitance, header));
         }
     }
-    Ok((cases, start))
+    Ok(cases)
 }
 
 /// Delay-matched rise and fall capacitance of every input pin of a cell at the flow's driver
@@ -201,10 +201,10 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
     let info = cell_info(&kit, cell)?;
     let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
     let slew = matching.driver_slews[matching.driver_slews.len() / 2];
-    let (cases, start) = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
+    let cases = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
     let mut pool =
         Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[])?;
-    let matched = match_cases(&mut pool, None, &matching, &bench, &cases, &start)?;
+    let matched = match_cases(&mut pool, None, &matching, &bench, &cases)?;
     let mut pins = Vec::new();
     for (pair, cases) in matched.chunks(2).zip(cases.chunks(2)) {
         let [rise, fall] = pair else { return Err(format!("{cell}: an odd count of matches")) };
@@ -269,8 +269,7 @@ pub(super) fn match_point(
 ) -> Point {
     let header = &bench.header;
     let ramp = case.slew * header.time_unit * bench.swing_factor;
-    let expected_load =
-        probe.map(|farads| farads / header.capacitance_unit).unwrap_or(0.0).max(0.005) + case.driver_load;
+    let expected_load = probe.unwrap_or(case.start) / header.capacitance_unit + case.driver_load;
     let (delay, transition) =
         expected_times(&matching.driver_plan.estimate, case.slew, expected_load, header.time_unit);
     let window = (ramp + 2.0 * delay + 6.0 * transition + 20e-12) * scale;
@@ -455,7 +454,6 @@ pub(super) fn match_cases(
     matching: &MatchBench,
     bench: &Bench,
     cases: &[MatchCase],
-    start: &[f64],
 ) -> Result<Vec<Result<Matched, String>>, String> {
     let render = |index: usize, scale: f64| match_point(matching, bench, &cases[index], None, scale);
     let reals = run_points(pool, cache, &matching.circuit, &render, cases.len())?;
@@ -469,7 +467,8 @@ pub(super) fn match_cases(
         let results = run_points(pool, cache, &matching.circuit, &render, asks.len())?;
         Ok(results.iter().zip(asks).map(|(result, &(case, _))| driver_delay(result, &cases[case])).collect())
     };
-    let matched = secant_match(&targets, start, MATCH_STEPS, &mut probe)?;
+    let start: Vec<f64> = cases.iter().map(|case| case.start).collect();
+    let matched = secant_match(&targets, &start, MATCH_STEPS, &mut probe)?;
     Ok(matched
         .into_iter()
         .zip(cases)
@@ -543,7 +542,7 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
         let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
         let slew = check_slew(&matching.driver_slews);
         // The driver carries the pin alone here, where its delay moves most with the pin.
-        let (mut cases, _) = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
+        let mut cases = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
         for case in &mut cases {
             case.driver_load = 0.0;
         }

@@ -324,8 +324,8 @@ fn characterize_cell(
     let matching = build_match_bench(settings, corner, kit, header, info, &bench)?;
     let driver_slews = &matching.driver_slews;
     let driver_slew = driver_slews[driver_slews.len() / 2];
-    let (cases, start) = pin_cases(&matching, info, &plans, &bench.inputs, driver_slew, header)?;
-    let matched = match_cases(pool, Some((cache, context)), &matching, &bench, &cases, &start)?;
+    let cases = pin_cases(&matching, info, &plans, &bench.inputs, driver_slew, header)?;
+    let matched = match_cases(pool, Some((cache, context)), &matching, &bench, &cases)?;
     for pin in &bench.inputs {
         let Some(runs) = charges.get(pin.as_str()) else {
             cell_failure = Some(format!("pin {pin}: no charge run"));

@@ -746,20 +746,6 @@ mod tests {
     const PS: f64 = 1e-12;
     const VDD: f64 = 1.8;
 
-    fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
-    }
-
     /// Every run one power of two later than the one before, so that each term is its own sum.
     fn doubling(states: Vec<(bool, f64)>) -> StageFigures {
         StageFigures { path: 0.0, copy: 1.0, capacitor: 3.0, ramp: 7.0, bench: 15.0, carried: 31.0, states, sta: 255.0 }
@@ -881,7 +867,8 @@ mod tests {
     fn path_nets_give_their_crossings_and_slews() {
         let third = [(400.0 * PS, 0.0), (500.0 * PS, VDD)];
         let edges = [Edge::Rise, Edge::Fall, Edge::Rise];
-        let (waveforms, timings) = net_timings(&trace(&third), &names(), &edges, VDD, &thresholds()).unwrap();
+        let (waveforms, timings) =
+            net_timings(&trace(&third), &names(), &edges, VDD, &crate::measure::twenty_eighty()).unwrap();
         assert_eq!(waveforms.len(), 3);
         let close = |a: f64, b: f64| (a - b).abs() < 1e-6 * PS;
         assert!(close(timings[0].input_time, 150.0 * PS) && close(timings[0].slew, 60.0 * PS), "{timings:?}");
@@ -893,26 +880,31 @@ mod tests {
     fn a_missing_stage_crossing_or_a_garbled_trace_fails() {
         let edges = [Edge::Rise, Edge::Fall, Edge::Rise];
         let flat = [(0.0, 0.0), (1.0, 0.0)];
-        let error = net_timings(&trace(&flat), &names(), &edges, VDD, &thresholds()).unwrap_err();
+        let error = net_timings(&trace(&flat), &names(), &edges, VDD, &crate::measure::twenty_eighty()).unwrap_err();
         assert!(error.contains("net out rise") && error.contains("no rise"), "{error}");
         let half = [(400.0 * PS, 0.0), (500.0 * PS, 0.6 * VDD)];
-        let error = net_timings(&trace(&half), &names(), &edges, VDD, &thresholds()).unwrap_err();
+        let error = net_timings(&trace(&half), &names(), &edges, VDD, &crate::measure::twenty_eighty()).unwrap_err();
         assert!(error.contains("net out rise"), "{error}");
 
         let good = [(400.0 * PS, 0.0), (500.0 * PS, VDD)];
         let wrong_edge = [Edge::Rise, Edge::Rise, Edge::Rise];
-        assert!(net_timings(&trace(&good), &names(), &wrong_edge, VDD, &thresholds()).unwrap_err().contains("net n1"));
-        assert!(net_timings(&trace(&good), &names()[..2], &edges[..2], VDD, &thresholds()).is_err());
+        assert!(net_timings(&trace(&good), &names(), &wrong_edge, VDD, &crate::measure::twenty_eighty())
+            .unwrap_err()
+            .contains("net n1"));
+        assert!(net_timings(&trace(&good), &names()[..2], &edges[..2], VDD, &crate::measure::twenty_eighty()).is_err());
         let Ok(Figures::Trace { time, mut values }) = trace(&good) else { unreachable!() };
         values[1][500] = f64::NAN;
         let garbled = Ok(Figures::Trace { time: time.clone(), values: values.clone() });
-        assert!(net_timings(&garbled, &names(), &edges, VDD, &thresholds()).is_err());
+        assert!(net_timings(&garbled, &names(), &edges, VDD, &crate::measure::twenty_eighty()).is_err());
         values[1].pop();
         let short = Ok(Figures::Trace { time, values });
-        assert!(net_timings(&short, &names(), &edges, VDD, &thresholds()).is_err());
+        assert!(net_timings(&short, &names(), &edges, VDD, &crate::measure::twenty_eighty()).is_err());
         let failed: PointResult = Err(PointError::Rejected("timestep too small".to_string()));
-        assert!(net_timings(&failed, &names(), &edges, VDD, &thresholds()).unwrap_err().contains("timestep too small"));
-        assert!(net_timings(&Ok(Figures::Arcs(Vec::new())), &names(), &edges, VDD, &thresholds()).is_err());
+        assert!(net_timings(&failed, &names(), &edges, VDD, &crate::measure::twenty_eighty())
+            .unwrap_err()
+            .contains("timestep too small"));
+        assert!(net_timings(&Ok(Figures::Arcs(Vec::new())), &names(), &edges, VDD, &crate::measure::twenty_eighty())
+            .is_err());
     }
 
     #[test]

@@ -232,7 +232,7 @@ pub fn storable(result: &PointResult) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::measure::{Edge, Figures, InputEdge, Measurement, Thresholds};
+    use crate::measure::{Edge, Figures, InputEdge, Measurement};
 
     fn scratch(name: &str) -> PathBuf {
         let dir = std::env::temp_dir().join(format!("hulltab-cache-{name}-{}", std::process::id()));
@@ -260,17 +260,7 @@ mod tests {
                 output_node: "out".into(),
                 edges: vec![InputEdge { edge: Edge::Rise, start: 1e-9, end: 1.01e-9 }],
                 vdd: 1.8,
-                thresholds: Thresholds {
-                    input_rise: 0.5,
-                    input_fall: 0.5,
-                    output_rise: 0.5,
-                    output_fall: 0.5,
-                    slew_lower_rise: 0.2,
-                    slew_upper_rise: 0.8,
-                    slew_lower_fall: 0.2,
-                    slew_upper_fall: 0.8,
-                    slew_derate: 1.0,
-                },
+                thresholds: crate::measure::twenty_eighty(),
             },
         }
     }

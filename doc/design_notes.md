@@ -65,3 +65,7 @@ While the written library cannot be mapped, its check runs through `hulltab list
 ## Scaling
 
 `hulltab lib scale` multiplies the values of one quantity and leaves index values, limits, constraint tables and wire-load figures as they are, since an index records where a table was measured and a limit is a design rule. The lists of tables and attributes of each quantity are given in the README.
+
+## Waveforms for the path budget
+
+Only figures leave a worker, with one exception. The error budget of the timed paths (`hulltab paths --budget`) asks for a `Trace` of every path net, the node voltages at every accepted time point, because each stage is then driven by a piecewise-linear copy of its real input. Such a result is held in the ngspice cache like any other, so a repeated budget reads it back. The gate itself never asks for a trace.

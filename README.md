@@ -104,7 +104,7 @@ A transient of one edge costs a little more than half of one that carried both e
 
 | run | figure |
 |---|---|
-| `.ci/run` on a clean clone of commit 1e2cd21, `taskset -c 0,1`, empty HOME, 2026-12-20 | 1,895 s in all (31 min 35 s), SIGNOFF OPEN with both planted faults caught; the characterisation simulated 27,864 transients |
+| `.ci/run` on a clean clone of commit 955b700, `taskset -c 0,1`, empty HOME, 2026-12-20 | 1,879 s in all (31 min 19 s), SIGNOFF OPEN with the three planted faults caught; the characterisation simulated 27,912 transients (48 of them capacitance matches), and the timed-path bench took 307 s of the sign-off while the fault copies were built beside it |
 | `hulltab characterize` with the release grid on four workers (`taskset -c 4-7`) at commit a30d1b2, from an empty cache | 1,938 s, 135,985 transients (6,191 for clkinv_8, 129,794 for a221oi_1), the pin capacitance matches included |
 | the same command at the commit that matches each pin at the middle slew of its own index, from the cache of the run above, then `hulltab report` | 82 s, 48 transients simulated (the new capacitance matches); the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
 

@@ -85,7 +85,7 @@ Before the load-model change the pins carried one capacitance for both edges, th
 | a2_c1_b1 | +3.26 % | −3.64 % |
 | c1_a2_b2_a1 | −2.38 % | +1.05 % |
 
-The worst, 10.64 %, missed the gate. With delay-matched `rise_capacitance` and `fall_capacitance` the figures below come from `hulltab paths --lib build/lib/tt/hulltab_tt.lib --paths tests/cases/paths/paths.toml --jobs 4 --budget` on the CI library of `make ci-lib` at the commit that merged the budget (the match with the pin at the middle slew of its own index). Every share is a percentage of the ngspice path delay, and the shares of a path edge add up to its error.
+The worst, 10.64 %, missed the gate. With delay-matched `rise_capacitance` and `fall_capacitance` the figures below come from `hulltab paths --lib build/lib/tt/hulltab_tt.lib --paths tests/cases/paths/paths.toml --jobs 4 --budget` on the CI library of `make ci-lib` at commit 955b700, which merged the budget and matches each pin at the middle slew of its own index. Every share is a percentage of the ngspice path delay, and the shares of a path edge add up to its error.
 
 | path | edge | STA | ngspice | error | load | waveform | slew carried in | side state | table | residual |
 |---|---|---|---|---|---|---|---|---|---|---|

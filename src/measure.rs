@@ -536,17 +536,7 @@ mod tests {
     }
 
     fn thresholds(derate: f64) -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.3,
-            slew_upper_fall: 0.7,
-            slew_derate: derate,
-        }
+        Thresholds { slew_lower_fall: 0.3, slew_upper_fall: 0.7, slew_derate: derate, ..twenty_eighty() }
     }
 
     fn edges(rise: (f64, f64), fall: (f64, f64)) -> Vec<InputEdge> {

@@ -28,6 +28,18 @@ fn paths(args: &[&str]) -> Output {
     Command::new(common::exe()).arg("paths").args(args).current_dir(root()).output().unwrap()
 }
 
+/// Output of a successful run on the committed library with two workers.
+fn paths_on(description: &Path, build: &Path, extra: &[&str]) -> String {
+    let lib = library();
+    let mut args = vec!["--lib", lib.to_str().unwrap(), "--paths", description.to_str().unwrap()];
+    args.extend(["--build", build.to_str().unwrap(), "--jobs", "2"]);
+    args.extend(extra);
+    let out = paths(&args);
+    let said = text(&out);
+    assert!(out.status.success(), "{said}");
+    said
+}
+
 fn table<'a>(cell: &'a CellInfo, name: &str) -> &'a Table2 {
     let timing = &cell.pin("Y").unwrap().timings[0];
     &timing.tables.iter().find(|(kind, _)| kind == name).unwrap().1
@@ -92,18 +104,7 @@ fn one_inverter_at_a_grid_point_gives_the_table_value() {
     std::fs::write(&toml, description).unwrap();
 
     let build = folder.join("build");
-    let out = paths(&[
-        "--lib",
-        library().to_str().unwrap(),
-        "--paths",
-        toml.to_str().unwrap(),
-        "--build",
-        build.to_str().unwrap(),
-        "--jobs",
-        "2",
-    ]);
-    let said = text(&out);
-    assert!(out.status.success(), "{said}");
+    let said = paths_on(&toml, &build, &[]);
     println!("{said}");
     for (start, table_ps) in expected {
         let line = said.lines().find(|line| line.starts_with(&start)).unwrap_or_else(|| panic!("no {start}\n{said}"));
@@ -146,20 +147,7 @@ fn the_budget_terms_add_up_stage_by_stage() {
     )
     .unwrap();
     let build = folder.join("build");
-    let lib = library();
-    let out = paths(&[
-        "--lib",
-        lib.to_str().unwrap(),
-        "--paths",
-        toml.to_str().unwrap(),
-        "--build",
-        build.to_str().unwrap(),
-        "--jobs",
-        "2",
-        "--budget",
-    ]);
-    let said = text(&out);
-    assert!(out.status.success(), "{said}");
+    let said = paths_on(&toml, &build, &["--budget"]);
     println!("{said}");
 
     let lines: Vec<&str> = said.lines().collect();

@@ -259,24 +259,20 @@ impl PathBudget {
     pub fn lines(&self) -> Vec<String> {
         let mut lines = Vec::new();
         for stage in &self.stages {
-            lines.push(format!(
-                "  budget {} {} delay: sta {:.3} ps, ngspice {:.3} ps, error {:+.3} ps, in ps {}",
-                stage.instance,
-                stage.arc,
-                stage.sta * 1e12,
-                stage.spice * 1e12,
-                (stage.sta - stage.spice) * 1e12,
-                stage.terms.times(1e12).text()
-            ));
-            lines.push(format!(
-                "  budget {} {} output slew: sta {:.3} ps, ngspice {:.3} ps, error {:+.3} ps, in ps {}",
-                stage.instance,
-                stage.arc,
-                stage.sta_output_slew * 1e12,
-                stage.spice_output_slew * 1e12,
-                (stage.sta_output_slew - stage.spice_output_slew) * 1e12,
-                stage.slew_terms.times(1e12).text()
-            ));
+            for (figure, sta, spice, terms) in [
+                ("delay", stage.sta, stage.spice, &stage.terms),
+                ("output slew", stage.sta_output_slew, stage.spice_output_slew, &stage.slew_terms),
+            ] {
+                lines.push(format!(
+                    "  budget {} {} {figure}: sta {:.3} ps, ngspice {:.3} ps, error {:+.3} ps, in ps {}",
+                    stage.instance,
+                    stage.arc,
+                    sta * 1e12,
+                    spice * 1e12,
+                    (sta - spice) * 1e12,
+                    terms.times(1e12).text()
+                ));
+            }
             lines.push(format!(
                 "    input slew sta {:.3} ps, ngspice {:.3} ps, load sta {:.4} fF, written pins {:.4} fF, \
                  worst side state's output slew {:.3} ps above the path's",

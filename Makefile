@@ -1,17 +1,26 @@
 CORNER ?= tt
-CELLS ?= sky130_fd_sc_hd__clkinv_8,sky130_fd_sc_hd__a221oi_1
+CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a221oi_1
+# Run by the whole method in CI: an inverter and a cell with many side states.
+SAMPLE ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a221oi_1
 RELEASE_GRID ?= --dense 50 --fresh 64
 CI_GRID ?= --dense 20 --fresh 8
 JOBS ?= $(shell nproc)
 HULLTAB = build/target/release/hulltab
-CI_LIB = build/lib/$(CORNER)/hulltab_$(CORNER).lib
+METHOD = build/cells/$(CORNER)
+SAMPLE_LIB = build/lib/$(CORNER)/sample_$(CORNER).lib
+REBUILT = build/rebuilt/$(CORNER)
+CI_LIB = build/rebuilt/hulltab_$(CORNER).lib
+comma := ,
+empty :=
+space := $(empty) $(empty)
+commas = $(subst $(space),$(comma),$(strip $(1)))
 CHARACTERIZE = $(HULLTAB) characterize --corner $(CORNER) --jobs $(JOBS)
 KIT_TT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 ROUNDTRIP = build/roundtrip/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAP_DESIGN = DESIGN=tests/cases/map/small.v TOP=small
 BENCH_RUNS ?= 9
 
-.PHONY: all binary netlists lib ci-lib unit-tests roundtrip map gate capacitance paths report signoff test bench-liberty check-traceback fault-cell clean
+.PHONY: all binary netlists lib ci-lib rebuild unit-tests roundtrip map gate capacitance paths report signoff test bench-liberty check-traceback fault-cell clean
 
 all: lib
 
@@ -19,17 +28,38 @@ binary:
 	cargo build --release --locked
 
 netlists: binary
-	$(HULLTAB) netlist --corner $(CORNER) --cells $(CELLS)
+	$(HULLTAB) netlist --corner $(CORNER) --cells $(call commas,$(CELLS))
 
 # RELEASE LIBRARY
+# The release grid on every cell, committed per cell and merged, then the sample's CI-grid
+# files, then every test on what was just committed.
 lib: netlists
-	$(CHARACTERIZE) --cells $(CELLS) $(RELEASE_GRID)
+	rm -rf $(METHOD) build/report/$(CORNER)
+	$(CHARACTERIZE) --cells $(call commas,$(CELLS)) $(RELEASE_GRID)
 	$(HULLTAB) pending --corner $(CORNER) --pending signoff/pending
 	$(HULLTAB) report --corner $(CORNER) --run release-$(CORNER) -o reports/release-$(CORNER).md
+	mkdir -p lib/$(CORNER) lib/ci/$(CORNER)
+	rm -f lib/$(CORNER)/*.lib lib/ci/$(CORNER)/*.lib
+	cp $(METHOD)/*.lib lib/$(CORNER)/
+	$(HULLTAB) lib merge lib/$(CORNER)/*.lib -o lib/hulltab_$(CORNER).lib
+	$(MAKE) ci-lib
+	cp $(METHOD)/*.lib lib/ci/$(CORNER)/
+	$(MAKE) test
 
 # CI LIBRARY AND CHECKS
+# The whole method on the sample, at the CI grid, read by OpenSTA.
 ci-lib: netlists
-	$(CHARACTERIZE) --cells $(CELLS) $(CI_GRID)
+	rm -rf $(METHOD) build/report/$(CORNER)
+	$(CHARACTERIZE) --cells $(call commas,$(SAMPLE)) $(CI_GRID)
+	$(HULLTAB) lib merge $(METHOD)/*.lib -o $(SAMPLE_LIB)
+	LIBERTY=$(SAMPLE_LIB) sta -no_init -no_splash -exit sta/read_liberty.tcl
+
+# Every committed cell simulated again at its committed indices, with no reduction, and
+# merged into the library that signoff judges.
+rebuild: netlists
+	rm -rf $(REBUILT)
+	$(HULLTAB) rebuild --corner $(CORNER) --jobs $(JOBS) --from lib/$(CORNER) --out $(REBUILT)
+	$(HULLTAB) lib merge $(REBUILT)/*.lib -o $(CI_LIB)
 
 unit-tests:
 	cargo test --release --locked
@@ -50,7 +80,7 @@ gate:
 
 # Each written rise_capacitance and fall_capacitance against the real pin, at another driver slew.
 capacitance:
-	$(HULLTAB) capacitance --corner $(CORNER) --jobs $(JOBS) --cells $(CELLS) --lib $(CI_LIB)
+	$(HULLTAB) capacitance --corner $(CORNER) --jobs $(JOBS) --cells $(call commas,$(CELLS)) --lib $(CI_LIB)
 
 # Run by signoff as the bench of the timed-path row; prints worst_error_pct.
 paths:
@@ -62,16 +92,17 @@ report:
 signoff:
 	signoff run signoff/hulltab.toml
 
-test: unit-tests roundtrip ci-lib gate capacitance map report signoff
+test: unit-tests roundtrip ci-lib gate rebuild capacitance map report signoff
 
 # PLANTED FAULTS
 # Re-characterises one cell from the cache; a traceback fault stops it with a value mismatch.
 check-traceback: netlists
 	$(HULLTAB) characterize --corner $(CORNER) --jobs 1 --cells sky130_fd_sc_hd__clkinv_8 $(CI_GRID)
 
-# Re-characterises one cell and merges it with the cells already built.
+# Rebuilds one cell at its committed indices into the judged library.
 fault-cell: binary
-	$(CHARACTERIZE) --cells $(FAULT_CELL) $(CI_GRID)
+	$(HULLTAB) rebuild --corner $(CORNER) --jobs $(JOBS) --from lib/$(CORNER) --out $(REBUILT) --cells $(FAULT_CELL)
+	$(HULLTAB) lib merge $(REBUILT)/*.lib -o $(CI_LIB)
 
 # BENCHMARK
 # Whole processes on the kit's tt library: hulltab parse and write (lib set of the comment),

@@ -181,8 +181,8 @@ The revised plan was given with the specification to a reviewer with no part in 
    * - RV1
      - If only the cells outside the CI sample are rebuilt and held to their committed files, a change that moves only an arc kind found in the sample (such as ebufn_2's disable threshold), or a change to reduction or growth, leaves the committed release tables stale while every check passes.
      - high
-     - Not built yet. Every committed cell, the sample included, is rebuilt at its committed indices. The sample's output at the CI grid is committed and held to the fresh CI run, and ``make lib`` writes both sets of committed files and then runs ``make test``.
-     - Not built yet: a planted change of one measurement definition must fail ``[[rebuilt]]`` by value.
+     - Every committed cell, the sample included, is rebuilt at its committed indices (``hulltab rebuild``, ``make rebuild``). The sample's output at the CI grid is committed in ``lib/ci/tt/`` and held to the fresh CI run, and ``make lib`` writes both sets of committed files and then runs ``make test``.
+     - The three ``[[rebuilt]]`` pairs of ``signoff/hulltab.toml`` in CI. The planted fault ``delay_threshold_045`` reads the rising input's delay threshold as 0.45 and rebuilds clkinv_8, and ``signoff``'s rebuilt check must fail by value (a trial of the check on the patched rebuild gave ``cell_fall`` 0.01161991 against 0.01245324 ns).
    * - RV2
      - With ``signoff``'s capacitance comparison declared as differing, the stand-in compared the delay-matched figures with one charge figure for both edges, so a swap of rise and fall would pass (on clkinv_8 A the fall figure is about 0.72 of the charge figure). On ebufn_2 Z the deck subtracts the same written figure that OpenSTA adds, so even a factor of 2 cancels.
      - high
@@ -197,9 +197,50 @@ The revised plan was given with the specification to a reviewer with no part in 
      - A hold for rebuilt tables stated as 1 % alone holds a 0.6 ps entry near the zero crossing of a negative delay to 6 fs.
      - medium
      - The hold is 1 % or 0.5 ps, as ``signoff`` applies it.
-     - Not built yet: ``[[rebuilt]]`` in CI.
+     - ``[[rebuilt]]`` in CI. In a trial of the check on a copy of the committed a221oi_1 file, one ``cell_rise`` entry moved by 0.8 % passed and one moved by 1.5 % failed by value, a changed comment passed and a changed ``related_pin`` failed.
    * - RV5
      - The budget counted one run for each point and side state, while each edge now has its own transient, and the cost of a one-edge run had not been measured. A fault build of a cell outside the sample would run from an empty cache.
      - low
      - Transient counts are doubled, and the cost of a one-edge transient is measured before the CI grid is kept. A fault build rebuilds only its cell at the committed indices (not built yet).
      - The README's budget table with the run that measured it.
+
+Review of the CI sample and the rebuild
+---------------------------------------
+
+The change that runs the method on a fixed sample of cells and rebuilds every committed cell at its own indices was given, with the specification and the plan, to a reviewer with no part in it. Its cases follow in our words. The reviewer ran no simulation, and its figures are arithmetic on the kit's tt tables used as a stand-in surface.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV9-1
+     - The judged library took the sample cells from the CI-grid run, and today the sample holds every built cell, so no shipped table was judged between its points. A commit that drops one slew index and its row from clkinv_8's committed file passes every ``[[rebuilt]]`` pair, while the kit's tables put ``cell_fall`` at 0.282 ns and 26.3 fF at 1.96 of the bound from the dropped row.
+     - high
+     - The library that ``signoff`` judges is the merge of every committed cell as rebuilt at its committed indices (``build/rebuilt/hulltab_tt.lib``), so the arcs, reference and liberty checks, the capacitance check and the timed paths run on the indices that ship. The sample's CI-grid tables are held by the held-out gate, by ``[[rebuilt]]`` against ``lib/ci/tt/``, and read by OpenSTA in ``make ci-lib``.
+     - ``signoff run`` in CI on the rebuilt library. The planted fault ``load_unit_div_1000`` rebuilds clkinv_8 into that library and must fail ``arcs`` by value.
+   * - RV9-2
+     - An arc of a sample cell that the release leaves out but the CI grid writes would ship missing with no pending row, because both sides of its ``[[rebuilt]]`` pair lack it and the judged library held the CI-grid arc.
+     - high
+     - The judged library is the release (RV9-1), and ``hulltab rebuild`` fails when a kit arc has no committed table and no ``left_out:CELL/ARC`` row.
+     - ``characterize::rebuild`` tests: a committed a221oi_1 file without its C1 group is rebuilt without that arc, and the rebuild fails unless the row for C1-Y stands.
+   * - RV9-3
+     - With fa_1 and ebufn_2 in the sample, its side states grow from 22 to 45, which at today's cost per point is 45 to 65 minutes of CI for the sample alone, and a rebuild of the eight cells is 6,468 to 19,008 transients, almost none of them cache hits.
+     - medium
+     - The CI grid is sized again from the measured cost a point and side state before those cells join the sample, and the next change prunes side states and sets the step rule by measurement. The README's budget table gives the measured cost of each cell's sample run and rebuild and the projection for the eight cells.
+     - The README's budget table with the run that measured it; not built yet for fa_1 and ebufn_2.
+   * - RV9-4
+     - A swap patch in a writer that the merge also uses is applied a second time by the merge, which undoes it on the faulty cell and plants it on the others.
+     - medium
+     - No fault here, because the patch of ``capacitance_edges_swapped`` is in the assembly of a cell's pins from measured figures (``characterize::library``), and ``hulltab lib merge`` copies parsed groups through the plain writer, which no patch touches. The fa_1 carry swap must be placed the same way.
+     - ``capacitance_edges_swapped`` in ``signoff run``: the timed-path row must fail by value on the merged library. fa_1 is not built yet.
+   * - RV9-5
+     - Taking the worst of every side state and both edges at each point does not give the tables of ebufn_2's three-state arcs, whose ``cell_rise`` and ``cell_fall`` come from different states, and a rising TE_B in the enable arc finds no crossing.
+     - medium
+     - The rebuild runs the characteriser's own point list, testbench and table assembly (``run_cell`` and ``point_values``) at the committed indices, so whatever rule a timing type takes in the method it takes in the rebuild. Scalar disable transitions, which would break the shared index of the four tables, must be settled when ebufn_2 is built.
+     - Not built yet (ebufn_2).
+

@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use hulltab::characterize::{characterize, merge_library, write_netlists, Settings};
+use hulltab::characterize::{characterize, committed_cells, rebuild, write_netlists, Settings};
 use hulltab::reduce::Objective;
 
 const USAGE: &str = "\
@@ -9,10 +9,11 @@ usage:
   hulltab netlist --cells CELL[,CELL...] [--corner tt] [--build build]
   hulltab characterize --cells CELL[,CELL...] [--corner tt] [--dense 50] [--fresh 64]
                        [--largest 12] [--jobs N] [--objective max|sum] [--seed 1] [--build build]
+  hulltab rebuild --from lib/tt --out build/rebuilt/tt [--cells CELL[,CELL...]] [--corner tt]
+                  [--jobs N] [--pending signoff/pending] [--build build]
   hulltab lib roundtrip IN [-o OUT]
   hulltab lib set IN PATH ATTRIBUTE VALUE -o OUT
   hulltab lib merge A B ... -o OUT
-  hulltab lib merge [--corner tt] [--build build]
   hulltab lib subset IN --cells CELL[,CELL...] -o OUT
   hulltab lib scale IN --quantity delay|transition|capacitance|power --factor F -o OUT
   hulltab report [--corner tt] [--build build] [--run NAME] -o FILE
@@ -153,6 +154,27 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             }
             Ok(())
         }
+        "rebuild" => {
+            let from = PathBuf::from(args.value("--from")?.ok_or("--from is required")?);
+            let out = PathBuf::from(args.value("--out")?.ok_or("--out is required")?);
+            let pending = PathBuf::from(args.value("--pending")?.unwrap_or_else(|| "signoff/pending".to_string()));
+            let cells = match args.words.iter().any(|word| word == "--cells") {
+                true => cells(&mut args)?,
+                false => committed_cells(&from)?,
+            };
+            let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+            let jobs = args.number("--jobs", cores)?;
+            args.finish()?;
+            if jobs == 0 {
+                return Err("--jobs must be at least 1".to_string());
+            }
+            let exe = std::env::current_exe().map_err(|error| error.to_string())?;
+            let settings = Settings { cells, ..Settings::release(corner, build, exe, jobs) };
+            for cell in rebuild(&settings, &from, &out, &pending)? {
+                println!("{}", cell.summary());
+            }
+            Ok(())
+        }
         "deck" => {
             let cell = args.value("--cell")?.ok_or("--cell is required")?;
             let arc = args.value("--arc")?.ok_or("--arc is required")?;
@@ -250,7 +272,7 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
         }
         "lib" => {
             let verb = if args.words.is_empty() { String::new() } else { args.words.remove(0) };
-            lib_command(&verb, args, &build, &corner)
+            lib_command(&verb, args)
         }
         "listed" => {
             let split = args.words.iter().position(|word| word == "--").ok_or("listed needs -- before the command")?;
@@ -299,7 +321,7 @@ fn output(args: &mut Args) -> Result<PathBuf, String> {
     args.value("-o")?.map(PathBuf::from).ok_or_else(|| "-o OUT is required".to_string())
 }
 
-fn lib_command(verb: &str, mut args: Args, build: &Path, corner: &str) -> Result<(), String> {
+fn lib_command(verb: &str, mut args: Args) -> Result<(), String> {
     use hulltab::liberty::command;
 
     let summary = match verb {
@@ -312,9 +334,6 @@ fn lib_command(verb: &str, mut args: Args, build: &Path, corner: &str) -> Result
             let output = output(&mut args)?;
             let [input, path, attribute, value] = positional::<4>(args)?;
             command::set(Path::new(&input), &path, &attribute, &value, &output)?
-        }
-        "merge" if args.words.is_empty() => {
-            return merge_library(build, corner);
         }
         "merge" => {
             let output = output(&mut args)?;

@@ -21,14 +21,15 @@ mod capacitance;
 mod library;
 mod matching;
 pub(crate) mod plan;
+mod rebuild;
 mod run;
 
 pub use bench::{load_farads, netlist_path, write_netlists};
 pub use by_hand::write_decks;
 use capacitance::charge_figures;
 pub use capacitance::{capacitance_by_ac, capacitance_by_charge};
-pub use library::merge_library;
 pub use matching::{check_capacitance, matched_capacitance, CapacitanceCheck, DRIVER};
+pub use rebuild::{committed_cells, rebuild, RebuiltArc, RebuiltCell};
 pub use run::{probe, ProbeFigure, ProbeRequest};
 
 pub(crate) use bench::{arc_point, Bench, PointPlan};
@@ -66,6 +67,25 @@ pub struct Settings {
 }
 
 impl Settings {
+    /// The defaults of `hulltab characterize`, which a rebuild keeps so that its header
+    /// (the table templates up to `largest`) equals the release's.
+    pub fn release(corner: String, build: PathBuf, exe: PathBuf, jobs: usize) -> Settings {
+        Settings {
+            corner,
+            cells: Vec::new(),
+            dense: 50,
+            fresh: 64,
+            largest: 12,
+            jobs,
+            objective: Objective::Max,
+            seed: 1,
+            build,
+            decks: PathBuf::from("decks"),
+            limits_file: PathBuf::from("signoff/hulltab.limits.toml"),
+            exe,
+        }
+    }
+
     /// Settings for probes and tests at the tt corner: the project's decks and limits, and
     /// this binary as the worker.
     pub fn probe(build: PathBuf, exe: PathBuf, jobs: usize) -> Settings {
@@ -206,7 +226,6 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
         write_file_atomic(&report_path, &text).map_err(|error| format!("{}: {error}", report_path.display()))?;
         reports.push(report);
     }
-    merge_library(&settings.build, &settings.corner)?;
     Ok(reports)
 }
 
@@ -251,25 +270,39 @@ enum Role {
     Capacitance { pin: String, arc: usize, edge: Edge, slew: f64 },
 }
 
-#[allow(clippy::too_many_arguments)]
-fn characterize_cell(
-    settings: &Settings,
-    corner: &Corner,
-    kit: &Group,
-    header: &Header,
-    bound: &Bound,
-    info: &CellInfo,
+/// The transients of one cell, grouped: per arc, each grid point's and each fresh point's
+/// results (two a side state), and the measured pins.
+pub(super) struct CellRuns {
+    pub(super) dense: Vec<BTreeMap<(usize, usize), Vec<PointResult>>>,
+    pub(super) fresh: Vec<BTreeMap<usize, Vec<PointResult>>>,
+    pub(super) pins: Vec<PinReport>,
+    pub(super) failure: Option<String>,
+}
+
+/// The kit's cell as it is simulated: testbench, corner and thresholds.
+pub(super) struct CellSetup<'a> {
+    pub(super) settings: &'a Settings,
+    pub(super) corner: &'a Corner,
+    pub(super) kit: &'a Group,
+    pub(super) header: &'a Header,
+    pub(super) info: &'a CellInfo,
+    pub(super) bench: &'a Bench,
+}
+
+/// Simulates every arc at each point of its `slews` by `loads` grid and at its fresh points,
+/// in every side state and both edges, and measures each input pin's capacitance.
+pub(super) fn run_cell(
+    setup: &CellSetup,
+    plans: &[ArcPlan],
+    fresh: &[Vec<(f64, f64)>],
     pool: &mut Pool,
     cache: &Cache,
     context: &KeyContext,
-    limits: (f64, f64),
-) -> Result<CellReport, String> {
-    let bench = build_bench(settings, corner, header, info)?;
-    let plans = plan_arcs(info, settings.dense)?;
+) -> Result<CellRuns, String> {
+    let CellSetup { settings, corner, kit, header, info, bench } = *setup;
 
     // POINT LIST
     let mut roles = Vec::new();
-    let mut fresh: Vec<Vec<(f64, f64)>> = Vec::new();
     for (arc, plan) in plans.iter().enumerate() {
         for (row, &slew) in plan.slews.iter().enumerate() {
             for (col, &load) in plan.loads.iter().enumerate() {
@@ -280,15 +313,13 @@ fn characterize_cell(
                 }
             }
         }
-        let draws = fresh_draws(plan, settings.fresh, settings.seed);
-        for (index, &(slew, load)) in draws.iter().enumerate() {
+        for (index, &(slew, load)) in fresh[arc].iter().enumerate() {
             for state in 0..plan.states.len() {
                 for edge in EDGES {
                     roles.push(Role::Fresh { arc, index, state, edge, slew, load });
                 }
             }
         }
-        fresh.push(draws);
     }
     for pin in &bench.inputs {
         let arc = plans
@@ -305,43 +336,43 @@ fn characterize_cell(
         match &roles[index] {
             Role::Dense { arc, state, edge, slew, load, .. } | Role::Fresh { arc, state, edge, slew, load, .. } => {
                 let point = PointPlan { edge: *edge, slew: *slew, load: *load, scale, step_scale: 1.0 };
-                arc_point(&bench, &plans[*arc], &plans[*arc].states[*state], &point)
+                arc_point(bench, &plans[*arc], &plans[*arc].states[*state], &point)
             }
-            Role::Capacitance { arc, edge, slew, .. } => capacitance_point(&bench, &plans[*arc], *edge, *slew, scale),
+            Role::Capacitance { arc, edge, slew, .. } => capacitance_point(bench, &plans[*arc], *edge, *slew, scale),
         }
     };
     let results = run_points(pool, Some((cache, context)), &bench.circuit, &render, roles.len())?;
 
     // CAPACITANCE
     let mut pins: Vec<PinReport> = Vec::new();
-    let mut cell_failure: Option<String> = None;
+    let mut failure: Option<String> = None;
     let mut charges: BTreeMap<&str, Vec<&PointResult>> = BTreeMap::new();
     for (role, result) in roles.iter().zip(&results) {
         if let Role::Capacitance { pin, .. } = role {
             charges.entry(pin.as_str()).or_default().push(result);
         }
     }
-    let matching = build_match_bench(settings, corner, kit, header, info, &bench)?;
+    let matching = build_match_bench(settings, corner, kit, header, info, bench)?;
     let driver_slews = &matching.driver_slews;
     let driver_slew = driver_slews[driver_slews.len() / 2];
-    let cases = pin_cases(&matching, info, &plans, &bench.inputs, driver_slew, header)?;
-    let matched = match_cases(pool, Some((cache, context)), &matching, &bench, &cases)?;
+    let cases = pin_cases(&matching, info, plans, &bench.inputs, driver_slew, header)?;
+    let matched = match_cases(pool, Some((cache, context)), &matching, bench, &cases)?;
     for pin in &bench.inputs {
         let Some(runs) = charges.get(pin.as_str()) else {
-            cell_failure = Some(format!("pin {pin}: no charge run"));
+            failure = Some(format!("pin {pin}: no charge run"));
             continue;
         };
         let charge = match charge_figures(runs, header.capacitance_unit) {
             Ok(charge) => charge,
             Err(error) => {
-                cell_failure = Some(format!("pin {pin}: {error}"));
+                failure = Some(format!("pin {pin}: {error}"));
                 continue;
             }
         };
         let of_pin: Vec<(&MatchCase, &Result<Matched, String>)> =
             cases.iter().zip(&matched).filter(|(case, _)| &case.pin == pin).collect();
         let [(rise_case, rise), (fall_case, fall)] = of_pin.as_slice() else {
-            cell_failure = Some(format!("pin {pin}: {} capacitance matches for two edges", of_pin.len()));
+            failure = Some(format!("pin {pin}: {} capacitance matches for two edges", of_pin.len()));
             continue;
         };
         match (rise, fall) {
@@ -361,41 +392,77 @@ fn characterize_cell(
                     probes: rise.probes + fall.probes,
                 });
             }
-            (Err(error), _) | (_, Err(error)) => cell_failure = Some(format!("pin {pin}: {error}")),
-            _ => cell_failure = Some(format!("pin {pin}: capacitance matches out of edge order")),
+            (Err(error), _) | (_, Err(error)) => failure = Some(format!("pin {pin}: {error}")),
+            _ => failure = Some(format!("pin {pin}: capacitance matches out of edge order")),
         }
     }
 
-    // PER-ARC SURFACES
-    let mut grouped_dense: Vec<BTreeMap<(usize, usize), Vec<&PointResult>>> = vec![BTreeMap::new(); plans.len()];
-    let mut grouped_fresh: Vec<BTreeMap<usize, Vec<&PointResult>>> = vec![BTreeMap::new(); plans.len()];
-    for (role, result) in roles.iter().zip(&results) {
+    // PER-ARC POINTS
+    let mut dense = vec![BTreeMap::new(); plans.len()];
+    let mut fresh_results = vec![BTreeMap::new(); plans.len()];
+    for (role, result) in roles.iter().zip(results) {
         match role {
-            Role::Dense { arc, row, col, .. } => grouped_dense[*arc].entry((*row, *col)).or_default().push(result),
-            Role::Fresh { arc, index, .. } => grouped_fresh[*arc].entry(*index).or_default().push(result),
+            Role::Dense { arc, row, col, .. } => dense[*arc].entry((*row, *col)).or_insert_with(Vec::new).push(result),
+            Role::Fresh { arc, index, .. } => fresh_results[*arc].entry(*index).or_insert_with(Vec::new).push(result),
             Role::Capacitance { .. } => {}
         }
     }
+    Ok(CellRuns { dense, fresh: fresh_results, pins, failure })
+}
 
-    let mut outcomes = Vec::new();
-    for (arc, plan) in plans.iter().enumerate() {
-        let outcome =
-            arc_outcome(settings, header, bound, info, plan, &grouped_dense[arc], &grouped_fresh[arc], &fresh[arc])?;
-        outcomes.push(outcome);
+/// Writes the cell's library when nothing failed and at least one arc has tables, and
+/// otherwise removes a file left by an earlier run. Returns the reason the cell is left out.
+pub(super) fn write_cell(
+    setup: &CellSetup,
+    plans: &[ArcPlan],
+    outcomes: &[ArcOutcome],
+    pins: &[PinReport],
+    failure: Option<String>,
+    folder: &Path,
+) -> Result<Option<String>, String> {
+    let mut failure = failure;
+    if failure.is_none() && !outcomes.iter().any(|outcome| outcome.tables.is_some()) {
+        failure = Some("every arc missed the held-out bound or failed".to_string());
     }
-
-    let written_arcs = outcomes.iter().filter(|outcome| outcome.tables.is_some()).count();
-    if cell_failure.is_none() && written_arcs == 0 {
-        cell_failure = Some("every arc missed the held-out bound or failed".to_string());
-    }
-    let cell_file = settings.build.join("cells").join(&settings.corner).join(format!("{}.lib", info.name));
-    if cell_failure.is_none() {
-        let library = cell_library(kit, header, info, &plans, &outcomes, &pins, settings)?;
+    let cell_file = folder.join(format!("{}.lib", setup.info.name));
+    if failure.is_none() {
+        let library = cell_library(setup.kit, setup.info, plans, outcomes, pins, setup.settings)?;
         write_file_atomic(&cell_file, &write_string(&library))
             .map_err(|error| format!("{}: {error}", cell_file.display()))?;
     } else if cell_file.exists() {
         std::fs::remove_file(&cell_file).map_err(|error| format!("{}: {error}", cell_file.display()))?;
     }
+    Ok(failure)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn characterize_cell(
+    settings: &Settings,
+    corner: &Corner,
+    kit: &Group,
+    header: &Header,
+    bound: &Bound,
+    info: &CellInfo,
+    pool: &mut Pool,
+    cache: &Cache,
+    context: &KeyContext,
+    limits: (f64, f64),
+) -> Result<CellReport, String> {
+    let bench = build_bench(settings, corner, header, info)?;
+    let plans = plan_arcs(info, settings.dense)?;
+    let fresh: Vec<Vec<(f64, f64)>> =
+        plans.iter().map(|plan| fresh_draws(plan, settings.fresh, settings.seed)).collect();
+    let setup = CellSetup { settings, corner, kit, header, info, bench: &bench };
+    let runs = run_cell(&setup, &plans, &fresh, pool, cache, context)?;
+
+    let mut outcomes = Vec::new();
+    for (arc, plan) in plans.iter().enumerate() {
+        let outcome =
+            arc_outcome(settings, header, bound, info, plan, &runs.dense[arc], &runs.fresh[arc], &fresh[arc])?;
+        outcomes.push(outcome);
+    }
+    let folder = settings.build.join("cells").join(&settings.corner);
+    let failure = write_cell(&setup, &plans, &outcomes, &runs.pins, runs.failure, &folder)?;
 
     Ok(CellReport {
         cell: info.name.clone(),
@@ -414,11 +481,32 @@ fn characterize_cell(
             .iter()
             .map(|(output, load)| IdleLoad { output: output.clone(), load: *load })
             .collect(),
-        pins,
+        pins: runs.pins,
         arcs: outcomes.into_iter().map(|outcome| outcome.report).collect(),
-        written: cell_failure.is_none(),
-        left_out: cell_failure,
+        written: failure.is_none(),
+        left_out: failure,
     })
+}
+
+/// The worst side state of each surface at every point of the arc's grid.
+pub(super) fn surfaces(
+    plan: &ArcPlan,
+    dense_results: &BTreeMap<(usize, usize), Vec<PointResult>>,
+    time_unit: f64,
+) -> Result<Vec<Vec<Vec<f64>>>, String> {
+    let mut surfaces = vec![vec![vec![0.0; plan.loads.len()]; plan.slews.len()]; 4];
+    for row in 0..plan.slews.len() {
+        for col in 0..plan.loads.len() {
+            let results = dense_results.get(&(row, col)).ok_or("dense point missing")?;
+            let refs: Vec<&PointResult> = results.iter().collect();
+            let values = point_values(&refs, &plan.states, time_unit)
+                .map_err(|error| format!("point slew {} load {}: {error}", plan.slews[row], plan.loads[col]))?;
+            for (surface, value) in values.iter().enumerate() {
+                surfaces[surface][row][col] = *value;
+            }
+        }
+    }
+    Ok(surfaces)
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -428,8 +516,8 @@ fn arc_outcome(
     bound: &Bound,
     info: &CellInfo,
     plan: &ArcPlan,
-    dense_results: &BTreeMap<(usize, usize), Vec<&PointResult>>,
-    fresh_results: &BTreeMap<usize, Vec<&PointResult>>,
+    dense_results: &BTreeMap<(usize, usize), Vec<PointResult>>,
+    fresh_results: &BTreeMap<usize, Vec<PointResult>>,
     fresh_draws: &[(f64, f64)],
 ) -> Result<ArcOutcome, String> {
     let mut report = ArcReport {
@@ -446,23 +534,12 @@ fn arc_outcome(
         left_out: None,
     };
     let outcome = (|| -> Result<(String, f64, Grid, Dense, Vec<GridReport>), String> {
-        let mut surfaces = vec![vec![vec![0.0; plan.loads.len()]; plan.slews.len()]; 4];
-        for row in 0..plan.slews.len() {
-            for col in 0..plan.loads.len() {
-                let results = dense_results.get(&(row, col)).ok_or("dense point missing")?;
-                let values = point_values(results, &plan.states, header.time_unit).map_err(|error| {
-                    format!("dense point slew {} load {}: {error}", plan.slews[row], plan.loads[col])
-                })?;
-                for (surface, value) in values.iter().enumerate() {
-                    surfaces[surface][row][col] = *value;
-                }
-            }
-        }
+        let surfaces = surfaces(plan, dense_results, header.time_unit)?;
         let dense = Dense { slews: plan.slews.clone(), loads: plan.loads.clone(), surfaces };
         let mut fresh = Vec::new();
         for (index, &(slew, load)) in fresh_draws.iter().enumerate() {
-            let results = fresh_results.get(&index).ok_or("fresh point missing")?;
-            let values = point_values(results, &plan.states, header.time_unit)
+            let results: Vec<&PointResult> = fresh_results.get(&index).ok_or("fresh point missing")?.iter().collect();
+            let values = point_values(&results, &plan.states, header.time_unit)
                 .map_err(|error| format!("fresh point slew {slew} load {load}: {error}"))?;
             fresh.push(FreshPoint { slew, load, values: values.to_vec() });
         }

@@ -8,8 +8,8 @@ Two commands cover normal use:
 
 | command | what it does |
 |---|---|
-| `make lib` | builds the release library of the first cells at the tt corner with the release grid, in `build/lib/tt/hulltab_tt.lib` |
-| `make test` | runs every unit and integration test, checks the round trip of the kit's tt library with OpenSTA and Yosys, characterises the cells afresh with the CI grid, checks the held-out gate, the pending list, the written pin capacitance and the map of the written library, and runs `signoff run signoff/hulltab.toml`, which also times the paths of `tests/cases/paths/` |
+| `make lib` | characterises the release cells (`CELLS`) at the tt corner with the release grid and writes each cell to `lib/tt/CELL.lib`, their merge to `lib/hulltab_tt.lib` and the report to `reports/release-tt.md`, then runs the method sample (`SAMPLE`) at the CI grid into `lib/ci/tt/`, then runs `make test` on what it has just written |
+| `make test` | runs every unit and integration test, checks the round trip of the kit's tt library with OpenSTA and Yosys, runs the whole method on the sample at the CI grid with its held-out gate, rebuilds every committed cell at its committed indices into the library that is judged, checks the pending list, the written pin capacitance and the map of that library, and runs `signoff run signoff/hulltab.toml`, which also holds the committed files to the ones just built and times the paths of `tests/cases/paths/` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -27,8 +27,8 @@ The project needs these tools on the machine:
 | command | action |
 |---|---|
 | `hulltab netlist --cells LIST` | copies each cell's subcircuit from the kit SPICE into `build/netlists/CELL.spice` |
-| `hulltab characterize --cells LIST` | simulates, reduces, checks and writes `build/cells/CORNER/CELL.lib`, then merges every cell of the corner into `build/lib/CORNER/hulltab_CORNER.lib` |
-| `hulltab lib merge` | merges the per-cell libraries of a corner again |
+| `hulltab characterize --cells LIST` | simulates, reduces, checks and writes `build/cells/CORNER/CELL.lib` with its cell report in `build/report/CORNER/` |
+| `hulltab rebuild --from lib/tt --out DIR` | simulates every committed cell of the folder again at exactly the indices of its file, in every side state, with no reduction, and writes it to DIR; a kit arc that the file lacks must stand on `signoff/pending` as `left_out:CELL/ARC` |
 | `hulltab pending` | the held-out gate on the cell reports, the check that every left-out arc or cell stands on `signoff/pending`, and the check that no accuracy gate (`reference`, `arcs`, the `timed_paths` row) stands there or is eased in `signoff/hulltab.toml` |
 | `hulltab capacitance --lib LIB --cells LIST` | drives every input pin of the written library through clkinv_8 at another slew than the match used, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
 | `hulltab paths --lib LIB --paths FILE` | times each path of FILE with OpenSTA and in ngspice from the kit's netlists, both input edges, and prints each error and `worst_error_pct`, which `signoff` holds at 10 % |
@@ -84,6 +84,20 @@ The paths in `tests/cases/paths/` are structural Verilog of written cells, four 
 
 The written pin capacitance is delay-matched by edge (see `doc/design_notes.md`), because a capacitor of the charge over the swing gave the paths errors of up to 10.6 %.
 
+## Release library and CI
+
+The release library is committed one file a cell and corner (`lib/tt/CELL.lib`) and merged (`lib/hulltab_tt.lib`). CI cannot run the method on every cell within its time, so it runs the whole method (dense grid, both programmes, kit grid, held-out gate) on a fixed sample of cells, `SAMPLE` in the Makefile, which must cover every arc kind that the library holds. Today it holds clkinv_8 and a221oi_1, an inverter and a cell of 21 side states. CI then simulates every committed cell again at exactly its committed indices, in every side state and both edges (`make rebuild`), and merges the rebuilt cells into `build/rebuilt/hulltab_tt.lib`, which is the library that `signoff` judges and the capacitance check, the map check and the timed paths read. The sample's CI-grid cells are merged into `build/lib/tt/sample_tt.lib`, which OpenSTA must read with no warning.
+
+`signoff`'s rebuilt check holds each committed file to the one that CI has just built, within 1 % or 0.5 ps, with every name and string equal and no file missing or extra on either side:
+
+| committed | built in CI by |
+|---|---|
+| `lib/tt/CELL.lib` | `hulltab rebuild` into `build/rebuilt/tt/` |
+| `lib/hulltab_tt.lib` | `hulltab lib merge` of the rebuilt cells |
+| `lib/ci/tt/CELL.lib` | `hulltab characterize` of the sample at the CI grid, into `build/cells/tt/` |
+
+A change that moves a figure therefore fails CI until `make lib` regenerates the committed files in the same commit. A planted fault that reads the delay threshold of a rising input as 0.45 (`delay_threshold_045`) must fail the rebuilt check by value, and the fault builds of `signoff/hulltab.toml` rebuild only their cell at its committed indices (`make fault-cell`).
+
 ## Profiles
 
 | profile | dense grid | fresh points an arc | largest table | used by |
@@ -91,24 +105,42 @@ The written pin capacitance is delay-matched by edge (see `doc/design_notes.md`)
 | release | 50 by 50 before the kit's indices are merged | 64 | 12 by 12 | `make lib` |
 | CI | 20 by 20 before the kit's indices are merged (25 by 25 after) | 8 | 12 by 12 | `make test` |
 
-The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. At 20 by 20 the two cells take 27,864 one-edge transients (1,268 for clkinv_8, 26,596 for a221oi_1 over its 21 side states). The grid must be sized again before further cells join CI, because at this size the six first-release cells would not end within 60 minutes on 2 cores.
+The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. It must be sized again before a further cell joins the sample (see the projection below).
 
 ### Budget
 
-A transient of one edge costs a little more than half of one that carried both edges, so a point now costs about 1.16 times what it did. The figures below come from a221oi_1 at the kit grid (`hulltab characterize --dense 2 --fresh 1`, 49 points and 21 side states) on two workers pinned to cores 0 and 1, while five other workers ran the release library on other cores, from an empty cache each time. Both figures include the workers' model loads.
+Each cell's cost was measured by one command on two workers pinned to cores 0 and 1 (`taskset -c 0,1`, `--jobs 2`), each from an empty cache, while other runs used other cores of the 8-core machine. CPU time is user plus system time of the command and its workers, model loads included. The sample runs are `hulltab characterize --dense 20 --fresh 8`. The rebuilds are `hulltab rebuild` on the release files of this change.
+
+| cell | side states | sample: transients | sample: CPU min | rebuild: transients | rebuild: CPU min |
+|---|---|---|---|---|---|
+| clkinv_8 | 1 | 1,276 | 1.49 | 172 | 0.58 |
+| a221oi_1 | 21 | 26,636 | 21.0 | 2,378 | 2.39 |
+
+A side state at the CI grid is 1,266 transients (25 by 25 points and 8 fresh points, two edges), and each pin's capacitance adds about 10. The projection below is arithmetic on those counts and on the measured a221oi_1 costs (0.047 CPU s a transient in the sample run, 0.060 in the rebuild, whose model loads weigh more). The sample is the four cells that cover the arc kinds (clkinv_8, a221oi_1, fa_1 and ebufn_2, 45 side states), and each of the six cells not built yet is rebuilt at 8 by 8 points an arc (66 side states over the eight cells). Heavier cells such as o2bb2ai_4 cost more a transient, so the CPU figures are a floor.
+
+| projection | sample: transients | sample: CPU min | rebuild: transients | rebuild: CPU min |
+|---|---|---|---|---|
+| two cells today | 27,912 | 22.5 | 2,550 | 3.0 |
+| eight first-release cells at tt | about 57,100 | about 45 | about 8,300 | about 8.3 |
+| the same at three corners | about 171,200 | about 135 | about 25,000 | about 25 |
+
+At tt the eight cells' sample alone would take about 22 minutes of the 2 cores, so the next change prunes side states and chooses the step rule by measurement, and the CI grid is sized again before fa_1 and ebufn_2 join the sample. At three corners the sample cannot run at every corner in CI.
+
+| run | figure |
+|---|---|
+| `hulltab characterize` with the release grid on six workers at this change, not pinned, while cargo builds and tests ran beside it, from an empty cache | 1,409 s, 135,976 transients (6,188 for clkinv_8, 129,788 for a221oi_1) |
+| `make lib JOBS=6` under `taskset -c 2-7` at this change, with the release characterisation read from the cache of the run above | 712 s in all: the sample at the CI grid (25,344 transients simulated), then `make test` with the rebuild (2,236 simulated) and `signoff run` with its four planted faults (96 s); SIGNOFF OPEN |
+
+A `make lib` from an empty cache therefore takes about 35 minutes on six cores.
+
+A transient of one edge costs a little more than half of one that carried both edges, so a point costs about 1.16 times what it did with both edges in one transient. These figures come from a221oi_1 at the kit grid (`hulltab characterize --dense 2 --fresh 1`, 49 points and 21 side states) on two workers pinned to cores 0 and 1, while five other workers ran the release library on other cores, from an empty cache each time, model loads included.
 
 | testbench | transients | time | worker seconds a transient |
 |---|---|---|---|
 | both edges in one transient (commit 66808fb) | 1,055 | 138.5 s | 0.263 |
 | one edge a transient (commit 0076220) | 2,110 | 160.2 s | 0.152 |
 
-| run | figure |
-|---|---|
-| `.ci/run` on a clean clone of commit 955b700, `taskset -c 0,1`, empty HOME, 2026-12-20 | 1,879 s in all (31 min 19 s), SIGNOFF OPEN with the three planted faults caught; the characterisation simulated 27,912 transients (48 of them capacitance matches), and the timed-path bench took 307 s of the sign-off while the fault copies were built beside it |
-| `hulltab characterize` with the release grid on four workers (`taskset -c 4-7`) at commit a30d1b2, from an empty cache | 1,938 s, 135,985 transients (6,191 for clkinv_8, 129,794 for a221oi_1), the pin capacitance matches included |
-| the same command at the commit that matches each pin at the middle slew of its own index, from the cache of the run above, then `hulltab report` | 82 s, 48 transients simulated (the new capacitance matches); the library is committed as `lib/hulltab_tt.lib` and its report as `reports/release-tt.md` |
-
-The release library's worst held-out errors are 0.701 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.464, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8). `signoff run signoff/hulltab.toml --only arcs` on that library passed 60 of 60 items.
+The release library's worst held-out errors are 0.701 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.464, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them.
 
 ## Packages
 

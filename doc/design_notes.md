@@ -56,6 +56,14 @@ Cargo's output is kept under `build/target`, so that the copies that `signoff` m
 
 The CI profile uses a 20 by 20 dense grid before the kit's indices are merged (25 by 25 after) and 8 fresh points an arc. At 10 by 10 clkinv_8 missed the bound at a fresh point between two dense slews (1.115 of the bound at 1.29 ns and 10.4 fF).
 
+## CI sample and rebuild
+
+CI runs the whole method on a fixed sample of cells (`SAMPLE` in the Makefile) and simulates every committed cell again at exactly the indices of its committed file (`hulltab rebuild`), as the plan asks. We depart from the plan in which library `signoff` judges. The plan merged the sample's fresh CI-grid tables with the rebuilt other cells. Because the sample holds every built cell today, that library held no table that ships, and a commit that dropped an index of a sample cell's committed file would pass every check (RV9-1). `signoff` therefore judges the merge of every committed cell as rebuilt in CI (`build/rebuilt/hulltab_tt.lib`), which is written afresh by that run at the indices that ship. The sample's CI-grid output is judged by the held-out gate at every dense point that its grid did not keep and at its fresh points, held by `[[rebuilt]]` to `lib/ci/tt/`, and read by OpenSTA with no warning.
+
+The rebuild shares the method's point list, testbench, side states and table assembly, and it takes no reduction and no fresh points. A committed table whose four surfaces do not share their indices, a committed timing group with no kit group, or a kit arc with no committed table and no `left_out:` row stops it, and so does any point that fails, because the committed file holds a figure there. A rebuild at the indices of a release run reproduces its tables to the last written digit or one unit of it, because the written indices are rounded to seven significant digits. The committed clkinv_8 release file, rebuilt by this change, gave every entry equal or one unit apart in the seventh digit.
+
+The written header names no grid or run, since the merge of cell files needs equal headers. The report of each run gives its grid.
+
 ## Mapping check
 
 The map check is `sta/map.tcl`, run in Yosys's Tcl mode (`yosys -c`) rather than as a plain Yosys script, so that it takes its library, design and top from the environment and serves both the kit's round-trip copy and the library that `make test` writes. Beyond the map itself it requires that only library cells remain, that every cell type is known to the library, and that Yosys proves the mapped netlist equivalent to the source with the cell functions read from the same library (`equiv_make`, `equiv_simple`, `equiv_status -assert`). A wrong cell function in the library is therefore not caught, because mapping and proof both read it.

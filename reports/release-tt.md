@@ -15,8 +15,8 @@ Every transient starts from the DC operating point of its first input level and 
 
 | cell | transients | simulated | from the cache | load of an output not timed |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | 129788 | 40 | 129748 | one output |
-| sky130_fd_sc_hd__clkinv_8 | 6188 | 2 | 6186 | one output |
+| sky130_fd_sc_hd__a221oi_1 | 129788 | 0 | 129788 | one output |
+| sky130_fd_sc_hd__clkinv_8 | 6188 | 0 | 6188 | one output |
 
 The written `rise_capacitance` and `fall_capacitance` of an input are the capacitors that give the driver named below the same 50 % delay as the real pin, with the driver's input at the given slew, the driver's output carrying the given load beside the pin for each edge (the load that gives the pin the middle slew of its own kit index), and the cell's output at the given load with its other inputs in the given state. Charge over the full swing is given beside them. Figures are in the library's capacitance unit.
 

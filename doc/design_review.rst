@@ -182,7 +182,7 @@ The revised plan was given with the specification to a reviewer with no part in 
      - If only the cells outside the CI sample are rebuilt and held to their committed files, a change that moves only an arc kind found in the sample (such as ebufn_2's disable threshold), or a change to reduction or growth, leaves the committed release tables stale while every check passes.
      - high
      - Every committed cell, the sample included, is rebuilt at its committed indices (``hulltab rebuild``, ``make rebuild``). The sample's output at the CI grid is committed in ``lib/ci/tt/`` and held to the fresh CI run, and ``make lib`` writes both sets of committed files and then runs ``make test``.
-     - The three ``[[rebuilt]]`` pairs of ``signoff/hulltab.toml`` in CI. The planted fault ``delay_threshold_045`` reads the rising input's delay threshold as 0.45 and rebuilds clkinv_8, and ``signoff``'s rebuilt check must fail by value (a trial of the check on the patched rebuild gave ``cell_fall`` 0.01161991 against 0.01245324 ns).
+     - The three ``[[rebuilt]]`` pairs of ``signoff/hulltab.toml`` in CI. The planted fault ``delay_threshold_045`` reads the rising input's delay threshold as 0.45 and rebuilds clkinv_8, and ``signoff``'s rebuilt check must fail by value (``cell_fall`` 0.01161991 against 0.01245324 ns in the CI run of commit f30f491).
    * - RV2
      - With ``signoff``'s capacitance comparison declared as differing, the stand-in compared the delay-matched figures with one charge figure for both edges, so a swap of rise and fall would pass (on clkinv_8 A the fall figure is about 0.72 of the charge figure). On ebufn_2 Z the deck subtracts the same written figure that OpenSTA adds, so even a factor of 2 cancels.
      - high
@@ -201,7 +201,7 @@ The revised plan was given with the specification to a reviewer with no part in 
    * - RV5
      - The budget counted one run for each point and side state, while each edge now has its own transient, and the cost of a one-edge run had not been measured. A fault build of a cell outside the sample would run from an empty cache.
      - low
-     - Transient counts are doubled, and the cost of a one-edge transient is measured before the CI grid is kept. A fault build rebuilds only its cell at the committed indices (not built yet).
+     - Transient counts are doubled, and the cost of a one-edge transient is measured before the CI grid is kept. A fault build rebuilds only its cell at the committed indices (``make fault-cell``).
      - The README's budget table with the run that measured it.
 
 Review of the CI sample and the rebuild
@@ -222,7 +222,7 @@ The change that runs the method on a fixed sample of cells and rebuilds every co
      - The judged library took the sample cells from the CI-grid run, and today the sample holds every built cell, so no shipped table was judged between its points. A commit that drops one slew index and its row from clkinv_8's committed file passes every ``[[rebuilt]]`` pair, while the kit's tables put ``cell_fall`` at 0.282 ns and 26.3 fF at 1.96 of the bound from the dropped row.
      - high
      - The library that ``signoff`` judges is the merge of every committed cell as rebuilt at its committed indices (``build/rebuilt/hulltab_tt.lib``), so the arcs, reference and liberty checks, the capacitance check and the timed paths run on the indices that ship. The sample's CI-grid tables are held by the held-out gate, by ``[[rebuilt]]`` against ``lib/ci/tt/``, and read by OpenSTA in ``make ci-lib``.
-     - ``signoff run`` in CI on the rebuilt library. The planted fault ``load_unit_div_1000`` rebuilds clkinv_8 into that library and must fail ``arcs`` by value.
+     - ``signoff run`` in CI on the rebuilt library. The planted fault ``load_unit_div_1000`` rebuilds clkinv_8 into that library and must fail ``arcs`` by value (in the CI run of commit f30f491, 23.8 ps in the table against 46.77 ps in ngspice at 142.8 ps and 10.8 fF).
    * - RV9-2
      - An arc of a sample cell that the release leaves out but the CI grid writes would ship missing with no pending row, because both sides of its ``[[rebuilt]]`` pair lack it and the judged library held the CI-grid arc.
      - high
@@ -237,7 +237,7 @@ The change that runs the method on a fixed sample of cells and rebuilds every co
      - A swap patch in a writer that the merge also uses is applied a second time by the merge, which undoes it on the faulty cell and plants it on the others.
      - medium
      - No fault here, because the patch of ``capacitance_edges_swapped`` is in the assembly of a cell's pins from measured figures (``characterize::library``), and ``hulltab lib merge`` copies parsed groups through the plain writer, which no patch touches. The fa_1 carry swap must be placed the same way.
-     - ``capacitance_edges_swapped`` in ``signoff run``: the timed-path row must fail by value on the merged library. fa_1 is not built yet.
+     - ``capacitance_edges_swapped`` in ``signoff run``: the timed-path row must fail by value on the merged library (23.142 % against 7.842 % clean in the CI run of commit f30f491). fa_1 is not built yet.
    * - RV9-5
      - Taking the worst of every side state and both edges at each point does not give the tables of ebufn_2's three-state arcs, whose ``cell_rise`` and ``cell_fall`` come from different states, and a rising TE_B in the enable arc finds no crossing.
      - medium

@@ -89,20 +89,7 @@ impl Settings {
     /// Settings for probes and tests at the tt corner: the project's decks and limits, and
     /// this binary as the worker.
     pub fn probe(build: PathBuf, exe: PathBuf, jobs: usize) -> Settings {
-        Settings {
-            corner: "tt".to_string(),
-            cells: Vec::new(),
-            dense: 2,
-            fresh: 1,
-            largest: 2,
-            jobs,
-            objective: Objective::Max,
-            seed: 1,
-            build,
-            decks: PathBuf::from("decks"),
-            limits_file: PathBuf::from("signoff/hulltab.limits.toml"),
-            exe,
-        }
+        Settings { dense: 2, fresh: 1, largest: 2, ..Settings::release("tt".to_string(), build, exe, jobs) }
     }
 }
 
@@ -158,6 +145,25 @@ pub struct ArcReport {
     pub written: Option<String>,
     pub worst: Option<f64>,
     pub left_out: Option<String>,
+}
+
+impl ArcReport {
+    /// The report of an arc before any grid is scored.
+    pub(super) fn planned(plan: &ArcPlan, fresh_points: usize) -> ArcReport {
+        ArcReport {
+            arc: plan.name.clone(),
+            related_pin: plan.related_pin.clone(),
+            output: plan.output.clone(),
+            timing_sense: plan.timing_sense.clone(),
+            side_states: plan.states.len(),
+            dense_size: [plan.slews.len(), plan.loads.len()],
+            fresh_points,
+            grids: Vec::new(),
+            written: None,
+            worst: None,
+            left_out: None,
+        }
+    }
 }
 
 /// The load an output carries in every transient that times another output.
@@ -520,19 +526,7 @@ fn arc_outcome(
     fresh_results: &BTreeMap<usize, Vec<PointResult>>,
     fresh_draws: &[(f64, f64)],
 ) -> Result<ArcOutcome, String> {
-    let mut report = ArcReport {
-        arc: plan.name.clone(),
-        related_pin: plan.related_pin.clone(),
-        output: plan.output.clone(),
-        timing_sense: plan.timing_sense.clone(),
-        side_states: plan.states.len(),
-        dense_size: [plan.slews.len(), plan.loads.len()],
-        fresh_points: fresh_draws.len(),
-        grids: Vec::new(),
-        written: None,
-        worst: None,
-        left_out: None,
-    };
+    let mut report = ArcReport::planned(plan, fresh_draws.len());
     let outcome = (|| -> Result<(String, f64, Grid, Dense, Vec<GridReport>), String> {
         let surfaces = surfaces(plan, dense_results, header.time_unit)?;
         let dense = Dense { slews: plan.slews.clone(), loads: plan.loads.clone(), surfaces };

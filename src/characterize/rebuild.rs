@@ -208,19 +208,7 @@ pub fn rebuild(settings: &Settings, from: &Path, out: &Path, pending: &Path) -> 
         let mut outcomes = Vec::new();
         let mut arcs = Vec::new();
         for (arc, plan) in simulated.iter().enumerate() {
-            let report = ArcReport {
-                arc: plan.name.clone(),
-                related_pin: plan.related_pin.clone(),
-                output: plan.output.clone(),
-                timing_sense: plan.timing_sense.clone(),
-                side_states: plan.states.len(),
-                dense_size: [plan.slews.len(), plan.loads.len()],
-                fresh_points: 0,
-                grids: Vec::new(),
-                written: None,
-                worst: None,
-                left_out: None,
-            };
+            let report = ArcReport::planned(plan, 0);
             if grids[arc].is_none() {
                 outcomes.push(ArcOutcome { report, tables: None });
                 continue;

@@ -128,6 +128,7 @@ At tt the eight cells' sample alone would take about 22 minutes of the 2 cores, 
 
 | run | figure |
 |---|---|
+| `.ci/run` on a clean clone of commit f30f491, `taskset -c 0,1`, empty HOME, 2026-12-20 | 1,631 s in all (27 min 11 s), SIGNOFF OPEN with the four planted faults caught (284 s of the sign-off) and the five rebuilt pairs equal; the sample simulated 27,912 transients and the rebuild 2,236 (314 more from the cache); the timed paths on the rebuilt release gave 7.842 % |
 | `hulltab characterize` with the release grid on six workers at this change, not pinned, while cargo builds and tests ran beside it, from an empty cache | 1,409 s, 135,976 transients (6,188 for clkinv_8, 129,788 for a221oi_1) |
 | `make lib JOBS=6` under `taskset -c 2-7` at this change, with the release characterisation read from the cache of the run above | 712 s in all: the sample at the CI grid (25,344 transients simulated), then `make test` with the rebuild (2,236 simulated) and `signoff run` with its four planted faults (96 s); SIGNOFF OPEN |
 

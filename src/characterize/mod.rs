@@ -285,7 +285,7 @@ pub(super) struct CellRuns {
     pub(super) failure: Option<String>,
 }
 
-/// The kit's cell as it is simulated: testbench, corner and thresholds.
+/// A kit cell with its corner, header and testbench, as every run of the cell uses them.
 pub(super) struct CellSetup<'a> {
     pub(super) settings: &'a Settings,
     pub(super) corner: &'a Corner,

@@ -3,8 +3,7 @@ use std::path::{Path, PathBuf};
 use super::bench::build_bench;
 use super::plan::{plan_arcs, ArcPlan};
 use super::{
-    open_cache, read_bound, run_cell, surfaces, write_cell, ArcOutcome, ArcReport, CellSetup, Settings, SPICE_LIMITS,
-    SURFACES,
+    open_cache, run_cell, surfaces, write_cell, ArcOutcome, ArcReport, CellSetup, Settings, SPICE_LIMITS, SURFACES,
 };
 use crate::corner::corner;
 use crate::liberty::cell::{cell_info, CellInfo, TimingInfo};
@@ -167,7 +166,6 @@ pub(super) fn check_missing_arcs(
 /// writes it to `out`/CELL.lib. A point that fails stops the rebuild, because the committed
 /// file holds a figure there.
 pub fn rebuild(settings: &Settings, from: &Path, out: &Path, pending: &Path) -> Result<Vec<RebuiltCell>, String> {
-    read_bound(&settings.limits_file)?;
     let pending_text = std::fs::read_to_string(pending).map_err(|error| format!("{}: {error}", pending.display()))?;
     let corner = corner(&settings.corner)?;
     let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;

@@ -10,6 +10,7 @@ METHOD = build/cells/$(CORNER)
 SAMPLE_LIB = build/lib/$(CORNER)/sample_$(CORNER).lib
 REBUILT = build/rebuilt/$(CORNER)
 CI_LIB = build/rebuilt/hulltab_$(CORNER).lib
+COMMITTED = $(basename $(notdir $(wildcard lib/$(CORNER)/*.lib)))
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -80,7 +81,7 @@ gate:
 
 # Each written rise_capacitance and fall_capacitance against the real pin, at another driver slew.
 capacitance:
-	$(HULLTAB) capacitance --corner $(CORNER) --jobs $(JOBS) --cells $(call commas,$(CELLS)) --lib $(CI_LIB)
+	$(HULLTAB) capacitance --corner $(CORNER) --jobs $(JOBS) --cells $(call commas,$(COMMITTED)) --lib $(CI_LIB)
 
 # Run by signoff as the bench of the timed-path row; prints worst_error_pct.
 paths:

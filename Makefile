@@ -3,7 +3,8 @@ CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a221oi_1
 # Run by the whole method in CI: an inverter and a cell with many side states.
 SAMPLE ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a221oi_1
 RELEASE_GRID ?= --dense 50 --fresh 64
-CI_GRID ?= --dense 20 --fresh 8
+CI_GRID_DENSE = --dense 20
+CI_GRID ?= $(CI_GRID_DENSE) --fresh 8
 JOBS ?= $(shell nproc)
 HULLTAB = build/target/release/hulltab
 METHOD = build/cells/$(CORNER)
@@ -21,7 +22,7 @@ ROUNDTRIP = build/roundtrip/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAP_DESIGN = DESIGN=tests/cases/map/small.v TOP=small
 BENCH_RUNS ?= 9
 
-.PHONY: all binary netlists lib ci-lib rebuild unit-tests roundtrip map gate capacitance paths report signoff test bench-liberty check-traceback fault-cell clean
+.PHONY: all binary netlists lib ci-lib rebuild unit-tests roundtrip map gate capacitance paths report signoff test bench-liberty study-steps study-prune check-traceback fault-cell clean
 
 all: lib
 
@@ -117,6 +118,20 @@ bench-liberty: binary
 	    -n 'OpenSTA read_liberty' 'sta -no_init -no_splash -exit build/bench/read_kit.tcl'
 	python3 -c 'import json; r = json.load(open("build/bench/liberty.json"))["results"]; \
 	    [print("%s: median %.3f s over %d runs, %.2f of OpenSTA" % (x["command"], x["median"], len(x["times"]), x["median"] / r[-1]["median"])) for x in r]'
+
+# STUDIES
+# The step rule against a converged run on the kit grid of every first-release cell that the
+# method can plan today (mux2i_2 and fa_1 need binate arcs split by sense, ebufn_2 three-state
+# arcs), and side-state pruning at each margin on a221oi_1 at the CI grid. Not part of make test.
+STEP_STUDY_CELLS = $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 nand2_1 o2bb2ai_4)
+
+study-steps: netlists
+	mkdir -p build/study
+	$(HULLTAB) study steps --corner $(CORNER) --jobs $(JOBS) --cells $(call commas,$(STEP_STUDY_CELLS)) -o build/study/steps-$(CORNER).md
+
+study-prune: netlists
+	mkdir -p build/study
+	$(HULLTAB) study prune --corner $(CORNER) --jobs $(JOBS) --cells sky130_fd_sc_hd__a221oi_1 $(CI_GRID_DENSE) -o build/study/prune-$(CORNER).md
 
 clean:
 	rm -rf build

@@ -244,3 +244,48 @@ The change that runs the method on a fixed sample of cells and rebuilds every co
      - The rebuild runs the characteriser's own point list, testbench and table assembly (``run_cell`` and ``point_values``) at the committed indices, so whatever rule a timing type takes in the method it takes in the rebuild. Scalar disable transitions, which would break the shared index of the four tables, must be settled when ebufn_2 is built.
      - Not built yet (ebufn_2).
 
+
+Review of side-state pruning and the step rule
+----------------------------------------------
+
+The change that prunes side states on the kit grid and replaces the step rule of one eighth of the faster edge was given, with the specification and the plan, to a reviewer with no part in it. Its cases follow in our words. The reviewer ran no simulation. The case of RV10-1 is a constructed surface, not a measured one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV10-1
+     - At margin 0 a third state that is below the worst at every kit point can still be the worst between them, where the worst of two others bends. With three linear delays of o2bb2ai_4's kind at one load, the dropped state is the worst from 0.334 to 0.559 ns and the pruned table is 3.29 ps (0.51 of the bound) low at 0.4286 ns. Eight fresh points miss that band with a chance of 0.42, and a hit that adds 0.51 may still pass the gate.
+     - high
+     - After the reduction every dropped state is simulated at every written index. When a dropped state lies more than 0.05 of the bound above the kept worst there or at a fresh point, the arc is run again on the dense grid with every state and reduced again, and the report gives each arc's check. The pruning study was also run on a221oi_1 at the release grid, and it gave 0.000 there as well. o2bb2ai_4 has not been studied, because it is not built yet, so its pruning study is due when it joins the release.
+     - ``characterize::prune`` tests: a dropped state 0.04 of the bound above the kept worst at a written index passes the check, 0.06 fails it, and so does one at a fresh point, and a missing point fails. A state that overtakes between kit points on a synthetic surface fails the held-out gate. The report of every run gives the check per arc (0.000 for every a221oi_1 arc in the release run of this change).
+   * - RV10-2
+     - In the case of RV10-1 a committed index near the bend holds the pruned value, and the rebuild, which runs every state, finds a value 2.6 % higher, past the 1 % or 0.5 ps of ``[[rebuilt]]``. ``make lib`` would write the pruned value again, so the failure could not be cleared and would name the rebuild rather than the prune.
+     - medium
+     - The check of RV10-1 runs at every written index, so a committed table is within 0.05 of the bound (0.25 % or 0.1 ps) of the worst over every state there, inside the hold of ``[[rebuilt]]``.
+     - ``[[rebuilt]]`` in CI on every committed cell.
+   * - RV10-3
+     - Margin 0 decides which state to keep on differences below the testbench's own error (0.082 of the bound from a converged run), and a margin of 0.1 would save only 2,304 transients of a221oi_1's sample. With the step rule alone CI would take about 1,266 s.
+     - medium
+     - No change to the margin. The study shows 0.000 at margin 0 on both grids, where a margin of 0.1 keeps every state of B1, B2 and C1 because the 2 ps floor makes small figures equal. A wrong choice on a near tie is bounded by the check of RV10-1. Pruning saves 16,128 of 26,250 dense transients of the a221oi_1 sample, and its worth grows with the cells still to come. The budget is measured in CI.
+     - The pruning study in ``doc/studies.md``; the README's budget table.
+   * - RV10-4
+     - Under the chosen rule the step cap is not active (slower/8 to slower/1 and window/10 give the same error), so a run at half the step is nearly the same simulation and cannot fail, and the three corners of the CI test miss the worst point of the study.
+     - medium
+     - The converged reference is the guard, and the half-step run stays because the plan asks for it. ``tests/step_halving.rs`` adds a221oi_1 at 0.2823 ns and 0.5 fF, the worst kit point of the study under the old rule, and buf_1, whose slowest corner is the worst point under the chosen one.
+     - ``tests/step_halving.rs`` in CI.
+   * - RV10-5
+     - The plan records a 1.9 ps slew error on nand2_1 at 10 ps slew with a 20 ps print step. The new rule allows a print step of at least 16.7 ps there, and the study held only clkinv_8 and a221oi_1.
+     - medium
+     - The study was run again on every first-release cell that the method can plan today (clkinv_8, a221oi_1, buf_1, nand2_1 and o2bb2ai_4), and it chose the same rule. nand2_1 and buf_1 join the CI test. mux2i_2, fa_1 and ebufn_2 cannot be planned yet, and the study must be run again when they join.
+     - The step study in ``doc/studies.md``; ``tests/step_halving.rs``.
+   * - RV10-6
+     - The disable delay of ebufn_2 ends at 10 % of a driver current that falls by decades in a short time and that the truncation-error control does not watch, so a step set by the slower edge could misplace it.
+     - low
+     - Not built yet. The three-state testbench keeps the rule of one eighth of the faster edge until ebufn_2's arcs are in the step study.
+     - Not built yet (ebufn_2).

@@ -19,6 +19,8 @@ usage:
   hulltab report [--corner tt] [--build build] [--run NAME] -o FILE
   hulltab pending --pending signoff/pending [--config signoff/hulltab.toml] [--corner tt] [--build build]
   hulltab probe --cells CELL --arc PIN-OUT --slew S --load L [--halve-step]
+  hulltab study steps --cells CELL[,CELL...] [--rules RULE;RULE...] [--jobs N] [-o FILE]
+  hulltab study prune --cells CELL[,CELL...] [--dense 20] [--margins M,M...] [--jobs N] [-o FILE]
   hulltab deck --cell CELL --arc PIN-OUT --slew S --load L [--corner tt] [--build build]
   hulltab capacitance --lib LIB --cells CELL[,CELL...] [--jobs N] [--corner tt] [--build build]
   hulltab paths --lib LIB --paths FILE [--corner tt] [--build build] [--jobs N] [--budget]
@@ -29,6 +31,28 @@ Liberty comments are not kept when a library is written. PATH names groups from 
 down, such as cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()[1], and . is the library itself.
 scale multiplies table values and pin or cell attributes of the quantity; indices, limits
 (max_transition, max_capacitance) and constraint tables are left as they are.";
+
+/// Step rules and tolerances that `hulltab study steps` tries when none are named.
+const STEP_CANDIDATES: [&str; 12] = [
+    "faster/8,reltol=1e-5,trtol=0.15",
+    "faster/4,reltol=1e-5,trtol=0.15",
+    "faster/2,reltol=1e-5,trtol=0.15",
+    "slower/8,reltol=1e-5,trtol=0.15",
+    "slower/4,reltol=1e-5,trtol=0.15",
+    "slower/2,reltol=1e-5,trtol=0.15",
+    "slower/1,reltol=1e-5,trtol=0.15",
+    "window/50,reltol=1e-5,trtol=0.15",
+    "window/10,reltol=1e-5,trtol=0.15",
+    "slower/4,reltol=1e-5,trtol=0.3",
+    "slower/4,reltol=3e-5,trtol=0.15",
+    "window/50,reltol=1e-5,trtol=1",
+];
+/// Largest distance of any figure from the converged reference, in units of the bound.
+const STEP_LIMIT: f64 = 0.1;
+/// Margins that `hulltab study prune` tries when none are named, in units of the bound.
+const PRUNE_MARGINS: &str = "0,0.02,0.05,0.1,0.25,0.5,1";
+/// Largest distance of the pruned worst surface from the full one, in units of the bound.
+const PRUNE_LIMIT: f64 = 0.05;
 
 struct Args {
     words: Vec<String>,
@@ -231,13 +255,56 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             };
             args.finish()?;
             let settings = probe_settings(corner, build, &cell)?;
-            let step_scale = if halve { 0.5 } else { 1.0 };
-            let request = hulltab::characterize::ProbeRequest { arc, slew, load, step_scale };
+            let mut request = hulltab::characterize::ProbeRequest::at(&arc, slew, load);
+            if halve {
+                request.rule = request.rule.finer(2.0);
+            }
             for figure in hulltab::characterize::probe(&settings, &cell, &[request])?.remove(0) {
                 println!(
                     "{:<24} {:<5} delay {:.6} slew {:.6}",
                     figure.state, figure.output_edge, figure.delay, figure.slew
                 );
+            }
+            Ok(())
+        }
+        "study" => {
+            let kind = if args.words.is_empty() { String::new() } else { args.words.remove(0) };
+            let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+            let cells = cells(&mut args)?;
+            let jobs = args.number("--jobs", cores)?;
+            let output = args.value("-o")?.map(PathBuf::from);
+            let mut settings =
+                Settings::release(corner, build, std::env::current_exe().map_err(|e| e.to_string())?, jobs);
+            settings.cells = cells;
+            let text = match kind.as_str() {
+                "steps" => {
+                    let rules = args.value("--rules")?.unwrap_or_else(|| STEP_CANDIDATES.join(";"));
+                    args.finish()?;
+                    let candidates = rules
+                        .split(';')
+                        .map(hulltab::characterize::StepCandidate::parse)
+                        .collect::<Result<Vec<_>, String>>()?;
+                    write_netlists(&settings.build, &settings.corner, &settings.cells)?;
+                    let rows = hulltab::characterize::step_study(&settings, &candidates)?;
+                    hulltab::characterize::study_table(&rows, STEP_LIMIT)
+                }
+                "prune" => {
+                    settings.dense = args.number("--dense", 20)?;
+                    let margins = args.value("--margins")?.unwrap_or_else(|| PRUNE_MARGINS.to_string());
+                    args.finish()?;
+                    let margins = margins
+                        .split(',')
+                        .map(|text| text.trim().parse::<f64>().map_err(|_| format!("--margins: not a number: {text}")))
+                        .collect::<Result<Vec<_>, String>>()?;
+                    write_netlists(&settings.build, &settings.corner, &settings.cells)?;
+                    let study = hulltab::characterize::prune_study(&settings, &margins)?;
+                    hulltab::characterize::prune_table(&study, PRUNE_LIMIT)
+                }
+                other => return Err(format!("study: {other:?} is neither steps nor prune")),
+            };
+            print!("{text}");
+            if let Some(path) = output {
+                std::fs::write(&path, &text).map_err(|error| format!("{}: {error}", path.display()))?;
             }
             Ok(())
         }

@@ -18,7 +18,10 @@ pub fn cell_summary(report: &CellReport) -> String {
         if report.written { "written" } else { "left out" }
     );
     for arc in &report.arcs {
-        let _ = write!(text, "\n  {:<10}", arc.arc);
+        let _ = write!(text, "\n  {:<10} {}/{} states", arc.arc, arc.kept_states.len(), arc.side_states);
+        if let Some(check) = arc.prune_check {
+            let _ = write!(text, " (check {check:.3}{})", if arc.restored { ", every state run again" } else { "" });
+        }
         for grid in &arc.grids {
             let _ = write!(text, " {} {}x{} {:.3}", grid.grid, grid.size[0], grid.size[1], grid.worst);
             if grid.dense_worst.is_none() {
@@ -207,7 +210,67 @@ fn report_text(reports: &[Value], corner: &str, run: &str) -> Result<String, Str
         let cached = number_field(report, "cache_hits")?;
         let _ = writeln!(text, "| {cell} | {} | {simulated} | {cached} | {loads} |", simulated + cached);
     }
+    text.push_str(&pruning_table(reports)?);
     text.push_str(&pin_table(reports)?);
+    Ok(text)
+}
+
+/// Side states carried onto the dense grid, per arc, with the transients that the others saved.
+fn pruning_table(reports: &[Value]) -> Result<String, String> {
+    let mut margins = Vec::new();
+    let mut rows = String::new();
+    for report in reports {
+        let cell = text_field(report, "cell")?;
+        for arc in field(report, "arcs")?.as_array().ok_or("cell report arcs is not a list")? {
+            let name = text_field(arc, "arc")?;
+            let margin = number_field(arc, "state_margin")?;
+            if !margins.contains(&margin) {
+                margins.push(margin);
+            }
+            let kept = field(arc, "kept_states")?
+                .as_array()
+                .ok_or(format!("{cell}/{name}: kept_states is not a list"))?
+                .iter()
+                .map(|state| state.as_str().map(|state| if state.is_empty() { "none" } else { state }))
+                .collect::<Option<Vec<&str>>>()
+                .ok_or(format!("{cell}/{name}: kept_states holds a value that is not a state"))?;
+            let states = number_field(arc, "side_states")?;
+            if kept.len() as f64 > states {
+                return Err(format!("{cell}/{name}: {} kept side states of {states}", kept.len()));
+            }
+            let check = match field(arc, "prune_check")? {
+                Value::Null => "none dropped".to_string(),
+                value => format!("{:.3}", value.as_f64().ok_or(format!("{cell}/{name}: prune_check is not a number"))?),
+            };
+            let restored = match field(arc, "restored")?.as_bool() {
+                Some(true) => ", every state run again",
+                Some(false) => "",
+                None => return Err(format!("{cell}/{name}: restored is not true or false")),
+            };
+            let _ = writeln!(
+                rows,
+                "| {cell} | {name} | {states} | {} | {check}{restored} | {} | {} |",
+                kept.len(),
+                number_field(arc, "transients_saved")?,
+                kept.join("; ")
+            );
+        }
+    }
+    let [margin] = margins.as_slice() else {
+        return Err(format!(
+            "cell reports give {} side-state margins, so one sentence cannot state them",
+            margins.len()
+        ));
+    };
+    let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "\nEvery side state of an arc is simulated on the kit's index grid and at the fresh points. A state is carried onto the rest of the dense grid only if one of its four figures comes within {margin} of the bound of the worst state's figure at some kit point. The transients saved are the dropped states' at the dense points off the kit grid, two edges each. The dropped states are then simulated at every written index, and the check gives the largest distance in units of the bound by which a dropped state lies above the kept worst there or at a fresh point. An arc whose check exceeds {} is run again with every state.\n",
+        crate::characterize::PRUNE_CHECK
+    );
+    let _ = writeln!(text, "| cell | arc | states | kept | check | transients saved | kept states |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    text.push_str(&rows);
     Ok(text)
 }
 
@@ -221,9 +284,9 @@ The written `rise_capacitance` and `fall_capacitance` of an input are the capaci
     );
     let _ = writeln!(
         text,
-        "| cell | pin | rise | fall | charge rise | charge fall | driver | driver slew | output load | side state |"
+        "| cell | pin | rise | fall | charge rise | charge fall | driver | driver slew | driver load rise | driver load fall | output load | side state |"
     );
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|");
     for report in reports {
         let cell = text_field(report, "cell")?;
         let pins = field(report, "pins")?.as_array().ok_or(format!("{cell}: pins is not a list"))?;
@@ -520,7 +583,9 @@ mod tests {
             "pins": [{"pin": "A", "rise_capacitance": 0.0178, "fall_capacitance": 0.013, "charge_rise": 0.018,
                 "charge_fall": 0.0179, "driver": "sky130_fd_sc_hd__clkinv_8", "driver_slew": 0.122474, "driver_load_rise": 0.0712, "driver_load_fall": 0.0899,
                 "output_load": 0.0262825, "side_state": "", "probes": 10}],
-            "arcs": [{"arc": "A-Y", "side_states": 1, "grids": grids, "written": "full", "worst": 0.5}]})
+            "arcs": [{"arc": "A-Y", "side_states": 1, "state_margin": 0.5, "kept_states": [""], "transients_saved": 0,
+                "prune_check": null, "restored": false,
+                "grids": grids, "written": "full", "worst": 0.5}]})
     }
 
     #[test]
@@ -551,6 +616,39 @@ mod tests {
         missing["arcs"][0]["grids"].as_array_mut().unwrap().remove(2);
         assert!(report_text(&[missing], "tt", "ci").is_err());
         assert!(report_text(&[], "tt", "ci").is_err());
+    }
+
+    #[test]
+    fn report_states_the_margin_and_the_kept_states() {
+        let mut pruned = full_report("cell_two", 1);
+        pruned["arcs"][0]["side_states"] = json!(3);
+        pruned["arcs"][0]["kept_states"] = json!(["B=0 C=0", "B=1 C=0"]);
+        pruned["arcs"][0]["transients_saved"] = json!(1152);
+        pruned["arcs"][0]["prune_check"] = json!(0.0123);
+        let text = report_text(&[full_report("cell_one", 1), pruned.clone()], "tt", "ci").unwrap();
+        assert!(text.contains("within 0.5 of the bound"), "{text}");
+        assert!(text.contains("| cell_one | A-Y | 1 | 1 | none dropped | 0 | none |"), "{text}");
+        assert!(text.contains("| cell_two | A-Y | 3 | 2 | 0.012 | 1152 | B=0 C=0; B=1 C=0 |"), "{text}");
+        let mut restored = pruned.clone();
+        restored["arcs"][0]["prune_check"] = json!(0.07);
+        restored["arcs"][0]["restored"] = json!(true);
+        let text = report_text(&[restored], "tt", "ci").unwrap();
+        assert!(text.contains("| 0.070, every state run again |"), "{text}");
+
+        let mut other_margin = pruned.clone();
+        other_margin["arcs"][0]["state_margin"] = json!(1.0);
+        assert!(report_text(&[full_report("cell_one", 1), other_margin], "tt", "ci").is_err());
+        let mut too_many = pruned.clone();
+        too_many["arcs"][0]["kept_states"] = json!(["a", "b", "c", "d"]);
+        assert!(report_text(&[too_many], "tt", "ci").is_err());
+        for name in ["state_margin", "kept_states", "transients_saved", "prune_check", "restored"] {
+            let mut missing = pruned.clone();
+            missing["arcs"][0].as_object_mut().unwrap().remove(name);
+            assert!(report_text(&[missing], "tt", "ci").is_err(), "{name}");
+        }
+        let mut garbled = pruned;
+        garbled["arcs"][0]["kept_states"] = json!([1]);
+        assert!(report_text(&[garbled], "tt", "ci").is_err());
     }
 
     #[test]

@@ -37,9 +37,7 @@ fn a_hand_deck_gives_the_flow_figures() {
     assert_eq!(decks.len(), 2, "one deck for each input edge: {listed}");
 
     let settings = Settings::probe(build.clone(), Path::new(env!("CARGO_BIN_EXE_hulltab")).to_path_buf(), 2);
-    let flow = probe(&settings, CELL, &[ProbeRequest { arc: "A-Y".to_string(), slew, load, step_scale: 1.0 }])
-        .unwrap()
-        .remove(0);
+    let flow = probe(&settings, CELL, &[ProbeRequest::at("A-Y", slew, load)]).unwrap().remove(0);
     for deck in &decks {
         let output = Command::new("ngspice").arg("-b").arg(deck).current_dir(&build).output().expect("ngspice -b");
         let stdout = String::from_utf8_lossy(&output.stdout);

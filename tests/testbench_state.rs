@@ -48,7 +48,7 @@ fn each_edge_starts_from_its_own_operating_point() {
     write_netlists(&build, "tt", &[CELL.to_string()]).unwrap();
     let settings = Settings::probe(build.clone(), exe, 2);
     for slew in [0.01, 0.238] {
-        let request = ProbeRequest { arc: "A1-Y".to_string(), slew, load: 0.0005, step_scale: 1.0 };
+        let request = ProbeRequest::at("A1-Y", slew, 0.0005);
         let figures = probe(&settings, CELL, &[request]).unwrap().remove(0);
         let figure = figures
             .iter()
@@ -81,8 +81,8 @@ fn every_output_carries_its_stated_load() {
     let exe = Path::new(env!("CARGO_BIN_EXE_hulltab")).to_path_buf();
     write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
     let settings = Settings::probe(build.clone(), exe, 1);
-    let sum = ProbeRequest { arc: "A-SUM".to_string(), slew: 0.01, load: 0.0005, step_scale: 1.0 };
-    let heavy_carry = ProbeRequest { arc: "A-COUT".to_string(), slew: 0.01, load: 0.15565, step_scale: 1.0 };
+    let sum = ProbeRequest::at("A-SUM", 0.01, 0.0005);
+    let heavy_carry = ProbeRequest::at("A-COUT", 0.01, 0.15565);
     let alone = probe(&settings, cell, std::slice::from_ref(&sum)).unwrap().remove(0);
     let after_carry = probe(&settings, cell, &[heavy_carry, sum]).unwrap().remove(1);
     assert_eq!(alone.len(), after_carry.len());

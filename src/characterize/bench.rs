@@ -128,12 +128,48 @@ pub(super) fn pulse(level_low: f64, level_high: f64, delay: f64, ramp: f64, widt
     format!("[ {level_low:e} {level_high:e} {delay:e} {ramp:e} {ramp:e} {width:e} {period:e} ]")
 }
 
+/// The time that sets a transient's largest internal step.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum StepEdge {
+    Faster, // the input ramp's full swing or the expected output transition, whichever is shorter
+    Slower,
+    Window, // the whole transient
+}
+
+/// Largest internal time step of a transient: a time of the point divided by `divisor`.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct StepRule {
+    pub edge: StepEdge,
+    pub divisor: f64,
+}
+
+/// Chosen by `hulltab study steps`: with the arc testbench's tolerances, ngspice's own error
+/// control sets the step, and this cap only keeps it within the slower edge.
+pub const STEP_RULE: StepRule = StepRule { edge: StepEdge::Slower, divisor: 1.0 };
+
+impl StepRule {
+    pub fn max_step(&self, ramp: f64, transition: f64, stop: f64) -> f64 {
+        let transition = transition.max(1e-12);
+        let time = match self.edge {
+            StepEdge::Faster => ramp.min(transition),
+            StepEdge::Slower => ramp.max(transition),
+            StepEdge::Window => stop,
+        };
+        time / self.divisor
+    }
+
+    /// The same rule with the step divided by `factor`.
+    pub fn finer(&self, factor: f64) -> StepRule {
+        StepRule { divisor: self.divisor * factor, ..*self }
+    }
+}
+
 pub(crate) struct PointPlan {
     pub(crate) edge: Edge, // of the related pin
     pub(crate) slew: f64,
     pub(crate) load: f64,
     pub(crate) scale: f64,
-    pub(crate) step_scale: f64,
+    pub(crate) rule: StepRule,
 }
 
 /// Largest delay and largest transition of the kit's estimate at a point, in seconds.
@@ -160,7 +196,7 @@ pub(crate) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point:
     let window = (ramp + 2.0 * delay + 6.0 * transition + 20e-12) * point.scale;
     let start = 10e-12;
     let stop = start + ramp + window;
-    let max_step = ramp.min(transition.max(1e-12)) / 8.0 * point.step_scale;
+    let max_step = point.rule.max_step(ramp, transition, stop);
 
     let mut alters = Vec::new();
     for pin in &bench.inputs {
@@ -204,7 +240,7 @@ pub(crate) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point:
 /// Pin capacitance by charge over one full swing, with the output loaded by the smallest
 /// kit load and the other inputs in the pin's first side state.
 pub(super) fn capacitance_point(bench: &Bench, plan: &ArcPlan, edge: Edge, slew: f64, scale: f64) -> Point {
-    let setup = PointPlan { edge, slew, load: plan.kit_loads[0], scale, step_scale: 1.0 };
+    let setup = PointPlan { edge, slew, load: plan.kit_loads[0], scale, rule: STEP_RULE };
     let point = arc_point(bench, plan, &plan.states[0], &setup);
     let Measurement::Arc { input_node, edges, vdd, .. } = point.measurement.clone() else {
         unreachable!("arc_point gives an arc measurement")
@@ -271,7 +307,7 @@ mod tests {
                 &bench,
                 &plan,
                 &plan.states[0],
-                &PointPlan { edge, slew: 0.01, load: 0.15565, scale: 1.0, step_scale: 1.0 },
+                &PointPlan { edge, slew: 0.01, load: 0.15565, scale: 1.0, rule: STEP_RULE },
             );
             let sum = format!("alter cload_sum = {:e}", load_farads(idle[1].1, &header));
             let cout = format!("alter cload_cout = {:e}", load_farads(0.15565, &header));

@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use super::bench::{arc_point, PointPlan};
+use super::bench::{arc_point, PointPlan, STEP_RULE};
 use super::run::{load_cell, output_edge, state_name, EDGES};
 use super::Settings;
 use crate::liberty::write::write_file_atomic;
@@ -20,7 +20,7 @@ pub fn write_decks(settings: &Settings, cell: &str, arc: &str, slew: f64, load: 
     let mut written = Vec::new();
     for state in &plan.states {
         for edge in EDGES {
-            let point = arc_point(&bench, plan, state, &PointPlan { edge, slew, load, scale: 1.0, step_scale: 1.0 });
+            let point = arc_point(&bench, plan, state, &PointPlan { edge, slew, load, scale: 1.0, rule: STEP_RULE });
             let Measurement::Arc { input_node, output_node, vdd, thresholds, .. } = &point.measurement else {
                 unreachable!("arc_point gives an arc measurement")
             };

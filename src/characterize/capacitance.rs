@@ -1,4 +1,4 @@
-use super::bench::{arc_point, capacitance_point, pulse, source_name, PointPlan};
+use super::bench::{arc_point, capacitance_point, pulse, source_name, PointPlan, STEP_RULE};
 use super::run::{load_cell, run_points, EDGES};
 use super::{Settings, SPICE_LIMITS};
 use crate::measure::{Edge, Figures};
@@ -51,7 +51,7 @@ pub fn capacitance_by_ac(settings: &Settings, cell: &str, pin: &str, levels: usi
         &bench,
         plan,
         &plan.states[0],
-        &PointPlan { edge: Edge::Rise, slew: plan.kit_slews[0], load: plan.kit_loads[0], scale: 1.0, step_scale: 1.0 },
+        &PointPlan { edge: Edge::Rise, slew: plan.kit_slews[0], load: plan.kit_loads[0], scale: 1.0, rule: STEP_RULE },
     );
     for alter in setup.alters.iter().filter(|alter| !alter.contains(&format!("@{source}["))) {
         session.command(alter)?;

@@ -21,19 +21,25 @@ mod capacitance;
 mod library;
 mod matching;
 pub(crate) mod plan;
+mod prune;
 mod rebuild;
 mod run;
+mod steps;
 
 pub use bench::{load_farads, netlist_path, write_netlists};
 pub use by_hand::write_decks;
 use capacitance::charge_figures;
 pub use capacitance::{capacitance_by_ac, capacitance_by_charge};
 pub use matching::{check_capacitance, matched_capacitance, CapacitanceCheck, DRIVER};
+use prune::grid_state_values;
+pub use prune::{kept_states, prune_study, prune_table, pruned_distance, PruneArc, PRUNE_CHECK, STATE_MARGIN};
 pub use rebuild::{committed_cells, rebuild, RebuiltArc, RebuiltCell};
 pub use run::{probe, ProbeFigure, ProbeRequest};
+pub use steps::{candidate_decks, step_study, study_table, StepCandidate, StepStudyRow, REFERENCE};
 
 pub(crate) use bench::{arc_point, Bench, PointPlan};
 use bench::{build_bench, capacitance_point};
+pub use bench::{StepEdge, StepRule, STEP_RULE};
 use library::cell_library;
 use matching::{build_match_bench, match_cases, pin_cases, MatchCase, Matched};
 use plan::{fresh_draws, plan_arcs, ArcPlan};
@@ -139,6 +145,11 @@ pub struct ArcReport {
     pub output: String,
     pub timing_sense: String,
     pub side_states: usize,
+    pub state_margin: f64,
+    pub kept_states: Vec<String>, // carried onto the dense grid
+    pub transients_saved: usize,
+    pub prune_check: Option<f64>, // dropped states against the kept worst, of the bound
+    pub restored: bool,           // run again with every state after the check
     pub dense_size: [usize; 2],
     pub fresh_points: usize,
     pub grids: Vec<GridReport>,
@@ -156,6 +167,11 @@ impl ArcReport {
             output: plan.output.clone(),
             timing_sense: plan.timing_sense.clone(),
             side_states: plan.states.len(),
+            state_margin: STATE_MARGIN,
+            kept_states: plan.states.iter().map(run::state_name).collect(),
+            transients_saved: 0,
+            prune_check: None,
+            restored: false,
             dense_size: [plan.slews.len(), plan.loads.len()],
             fresh_points,
             grids: Vec::new(),
@@ -296,11 +312,13 @@ pub(super) struct CellSetup<'a> {
 }
 
 /// Simulates every arc at each point of its `slews` by `loads` grid and at its fresh points,
-/// in every side state and both edges, and measures each input pin's capacitance.
+/// in each of its side states and both edges, and measures each input pin's capacitance when
+/// `pins` is set.
 pub(super) fn run_cell(
     setup: &CellSetup,
     plans: &[ArcPlan],
     fresh: &[Vec<(f64, f64)>],
+    pins: bool,
     pool: &mut Pool,
     cache: &Cache,
     context: &KeyContext,
@@ -327,7 +345,7 @@ pub(super) fn run_cell(
             }
         }
     }
-    for pin in &bench.inputs {
+    for pin in bench.inputs.iter().filter(|_| pins) {
         let arc = plans
             .iter()
             .position(|plan| &plan.related_pin == pin)
@@ -341,7 +359,7 @@ pub(super) fn run_cell(
     let render = |index: usize, scale: f64| -> Point {
         match &roles[index] {
             Role::Dense { arc, state, edge, slew, load, .. } | Role::Fresh { arc, state, edge, slew, load, .. } => {
-                let point = PointPlan { edge: *edge, slew: *slew, load: *load, scale, step_scale: 1.0 };
+                let point = PointPlan { edge: *edge, slew: *slew, load: *load, scale, rule: STEP_RULE };
                 arc_point(bench, &plans[*arc], &plans[*arc].states[*state], &point)
             }
             Role::Capacitance { arc, edge, slew, .. } => capacitance_point(bench, &plans[*arc], *edge, *slew, scale),
@@ -350,6 +368,7 @@ pub(super) fn run_cell(
     let results = run_points(pool, Some((cache, context)), &bench.circuit, &render, roles.len())?;
 
     // CAPACITANCE
+    let measure_pins = pins;
     let mut pins: Vec<PinReport> = Vec::new();
     let mut failure: Option<String> = None;
     let mut charges: BTreeMap<&str, Vec<&PointResult>> = BTreeMap::new();
@@ -361,9 +380,10 @@ pub(super) fn run_cell(
     let matching = build_match_bench(settings, corner, kit, header, info, bench)?;
     let driver_slews = &matching.driver_slews;
     let driver_slew = driver_slews[driver_slews.len() / 2];
-    let cases = pin_cases(&matching, info, plans, &bench.inputs, driver_slew, header)?;
+    let measured: &[String] = if measure_pins { &bench.inputs } else { &[] };
+    let cases = pin_cases(&matching, info, plans, measured, driver_slew, header)?;
     let matched = match_cases(pool, Some((cache, context)), &matching, bench, &cases)?;
-    for pin in &bench.inputs {
+    for pin in measured {
         let Some(runs) = charges.get(pin.as_str()) else {
             failure = Some(format!("pin {pin}: no charge run"));
             continue;
@@ -459,16 +479,105 @@ fn characterize_cell(
     let fresh: Vec<Vec<(f64, f64)>> =
         plans.iter().map(|plan| fresh_draws(plan, settings.fresh, settings.seed)).collect();
     let setup = CellSetup { settings, corner, kit, header, info, bench: &bench };
-    let runs = run_cell(&setup, &plans, &fresh, pool, cache, context)?;
+
+    // KIT GRID, FRESH POINTS AND PINS, EVERY SIDE STATE
+    let on_kit: Vec<ArcPlan> = plans.iter().map(ArcPlan::on_kit_grid).collect();
+    let first = run_cell(&setup, &on_kit, &fresh, true, pool, cache, context)?;
+    let mut prunes = Vec::new();
+    for (plan, results) in on_kit.iter().zip(&first.dense) {
+        let kept = grid_state_values(plan, results, header.time_unit)
+            .and_then(|values| kept_states(&values, bound, STATE_MARGIN));
+        prunes.push(kept);
+    }
+
+    // DENSE GRID, KEPT SIDE STATES
+    // An arc whose kit points failed has nothing to carry, and is left out below.
+    let pruned: Vec<ArcPlan> =
+        plans.iter().zip(&prunes).map(|(plan, kept)| plan.with_states(kept.as_deref().unwrap_or(&[]))).collect();
+    let no_fresh = vec![Vec::new(); plans.len()];
+    let second = run_cell(&setup, &pruned, &no_fresh, false, pool, cache, context)?;
 
     let mut outcomes = Vec::new();
     for (arc, plan) in plans.iter().enumerate() {
-        let outcome =
-            arc_outcome(settings, header, bound, info, plan, &runs.dense[arc], &runs.fresh[arc], &fresh[arc])?;
+        let outcome = match &prunes[arc] {
+            Ok(kept) => {
+                let runs = ArcRuns { kept, dense: &second.dense[arc], fresh: &first.fresh[arc], draws: &fresh[arc] };
+                arc_outcome(settings, header, bound, info, plan, &pruned[arc], &runs)?
+            }
+            Err(error) => {
+                let mut report = ArcReport::planned(plan, fresh[arc].len());
+                report.kept_states = Vec::new();
+                report.left_out = Some(format!("{}/{}: kit grid: {error}", info.name, plan.name));
+                ArcOutcome { report, tables: None }
+            }
+        };
         outcomes.push(outcome);
     }
+
+    // WRITTEN INDICES, DROPPED SIDE STATES
+    // A dropped state can overtake the kept ones between kit points, so it is simulated at
+    // every written index, and an arc where it or a fresh point lies more than PRUNE_CHECK
+    // above the kept worst is run again with every state.
+    let mut checks = Vec::new();
+    for (arc, plan) in plans.iter().enumerate() {
+        let written = outcomes[arc].tables.as_ref().map(|(slews, loads, _)| (slews.as_slice(), loads.as_slice()));
+        checks.push(match &prunes[arc] {
+            Ok(kept) => prune::check_plan(plan, kept, written),
+            Err(_) => plan.with_states(&[]),
+        });
+    }
+    let third = run_cell(&setup, &checks, &no_fresh, false, pool, cache, context)?;
+    let mut restore = vec![false; plans.len()];
+    for (arc, plan) in plans.iter().enumerate() {
+        let Ok(kept) = &prunes[arc] else { continue };
+        if checks[arc].states.is_empty() {
+            continue;
+        }
+        let distance = prune::written_check(
+            plan,
+            kept,
+            &second.dense[arc],
+            &checks[arc],
+            &third.dense[arc],
+            &first.fresh[arc],
+            header.time_unit,
+            bound,
+        );
+        let report = &mut outcomes[arc].report;
+        match distance {
+            Ok(distance) => {
+                report.prune_check = Some(distance);
+                restore[arc] = distance > PRUNE_CHECK;
+            }
+            Err(error) => {
+                report.written = None;
+                report.left_out = Some(format!("{}/{}: side-state check: {error}", info.name, plan.name));
+                outcomes[arc].tables = None;
+            }
+        }
+    }
+
+    // RESTORED ARCS, EVERY SIDE STATE
+    if restore.contains(&true) {
+        let every: Vec<ArcPlan> = plans
+            .iter()
+            .zip(&restore)
+            .map(|(plan, &again)| if again { plan.clone() } else { plan.with_states(&[]) })
+            .collect();
+        let fourth = run_cell(&setup, &every, &no_fresh, false, pool, cache, context)?;
+        for (arc, plan) in plans.iter().enumerate().filter(|(arc, _)| restore[*arc]) {
+            let all: Vec<usize> = (0..plan.states.len()).collect();
+            let runs = ArcRuns { kept: &all, dense: &fourth.dense[arc], fresh: &first.fresh[arc], draws: &fresh[arc] };
+            let checked = outcomes[arc].report.prune_check;
+            let mut outcome = arc_outcome(settings, header, bound, info, plan, plan, &runs)?;
+            outcome.report.prune_check = checked;
+            outcome.report.restored = true;
+            outcomes[arc] = outcome;
+        }
+    }
+
     let folder = settings.build.join("cells").join(&settings.corner);
-    let failure = write_cell(&setup, &plans, &outcomes, &runs.pins, runs.failure, &folder)?;
+    let failure = write_cell(&setup, &plans, &outcomes, &first.pins, first.failure, &folder)?;
 
     Ok(CellReport {
         cell: info.name.clone(),
@@ -487,7 +596,7 @@ fn characterize_cell(
             .iter()
             .map(|(output, load)| IdleLoad { output: output.clone(), load: *load })
             .collect(),
-        pins: runs.pins,
+        pins: first.pins,
         arcs: outcomes.into_iter().map(|outcome| outcome.report).collect(),
         written: failure.is_none(),
         left_out: failure,
@@ -515,20 +624,33 @@ pub(super) fn surfaces(
     Ok(surfaces)
 }
 
-#[allow(clippy::too_many_arguments)]
+/// The runs of one arc: the dense grid in the kept side states, and the fresh points in every
+/// side state.
+struct ArcRuns<'a> {
+    kept: &'a [usize],
+    dense: &'a BTreeMap<(usize, usize), Vec<PointResult>>,
+    fresh: &'a BTreeMap<usize, Vec<PointResult>>,
+    draws: &'a [(f64, f64)],
+}
+
+/// `plan` has every side state of the arc and `pruned` only the kept ones.
 fn arc_outcome(
     settings: &Settings,
     header: &Header,
     bound: &Bound,
     info: &CellInfo,
     plan: &ArcPlan,
-    dense_results: &BTreeMap<(usize, usize), Vec<PointResult>>,
-    fresh_results: &BTreeMap<usize, Vec<PointResult>>,
-    fresh_draws: &[(f64, f64)],
+    pruned: &ArcPlan,
+    runs: &ArcRuns,
 ) -> Result<ArcOutcome, String> {
+    let (dense_results, fresh_results, fresh_draws) = (runs.dense, runs.fresh, runs.draws);
     let mut report = ArcReport::planned(plan, fresh_draws.len());
+    report.kept_states = pruned.states.iter().map(run::state_name).collect();
+    let dense_points = plan.slews.len() * plan.loads.len();
+    let kit_points = plan.kit_slews.len() * plan.kit_loads.len();
+    report.transients_saved = prune::transients_saved(plan.states.len(), runs.kept.len(), dense_points, kit_points);
     let outcome = (|| -> Result<(String, f64, Grid, Dense, Vec<GridReport>), String> {
-        let surfaces = surfaces(plan, dense_results, header.time_unit)?;
+        let surfaces = surfaces(pruned, dense_results, header.time_unit)?;
         let dense = Dense { slews: plan.slews.clone(), loads: plan.loads.clone(), surfaces };
         let mut fresh = Vec::new();
         for (index, &(slew, load)) in fresh_draws.iter().enumerate() {

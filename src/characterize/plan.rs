@@ -6,6 +6,7 @@ use super::SURFACES;
 
 // ARC PLANS
 
+#[derive(Clone)]
 pub(crate) struct ArcPlan {
     pub(crate) name: String,
     pub(super) output: String,
@@ -18,6 +19,23 @@ pub(crate) struct ArcPlan {
     pub(crate) states: Vec<SideState>,
     pub(super) estimate: Vec<Table2>,
     pub(super) timing_index: usize,
+}
+
+impl ArcPlan {
+    /// The same arc on the kit's own index grid.
+    pub(super) fn on_kit_grid(&self) -> ArcPlan {
+        ArcPlan { slews: self.kit_slews.clone(), loads: self.kit_loads.clone(), ..self.clone() }
+    }
+
+    /// The arc's name with its sense, which tells apart the timing groups of a binate arc.
+    pub(crate) fn label(&self) -> String {
+        format!("{}:{}", self.name, self.timing_sense)
+    }
+
+    /// The same arc with only the listed side states.
+    pub(super) fn with_states(&self, kept: &[usize]) -> ArcPlan {
+        ArcPlan { states: kept.iter().map(|&state| self.states[state].clone()).collect(), ..self.clone() }
+    }
 }
 
 pub(super) fn input_pins(info: &CellInfo) -> Vec<String> {

@@ -198,7 +198,7 @@ pub fn rebuild(settings: &Settings, from: &Path, out: &Path, pending: &Path) -> 
         let simulations_before = pool.simulations();
         let hits_before = pool.cache_hits();
         let setup = CellSetup { settings, corner: &corner, kit: &kit, header: &header, info: &info, bench: &bench };
-        let runs = run_cell(&setup, &simulated, &fresh, &mut pool, &cache, &context)?;
+        let runs = run_cell(&setup, &simulated, &fresh, true, &mut pool, &cache, &context)?;
         if let Some(failure) = &runs.failure {
             return Err(format!("{cell}: {failure}"));
         }

@@ -2,7 +2,7 @@ use std::sync::Arc;
 
 use serde::Serialize;
 
-use super::bench::{arc_point, build_bench, Bench, PointPlan};
+use super::bench::{arc_point, build_bench, Bench, PointPlan, StepRule, STEP_RULE};
 use super::plan::{plan_arcs, ArcPlan};
 use super::{Settings, SETTLE_RETRIES, SPICE_LIMITS};
 use crate::corner::{corner, Corner};
@@ -12,6 +12,7 @@ use crate::liberty::parse::parse_file;
 use crate::logic::states::{worst_of, SideState};
 use crate::measure::{Edge, Figures};
 use crate::spice::cache::{Cache, KeyContext};
+use crate::spice::pool::Cost;
 use crate::spice::{Circuit, Point, PointError, PointResult, Pool, Task};
 
 /// The input edges of the related pin, one transient each, in the order that every list of
@@ -84,11 +85,28 @@ pub(super) fn output_edge(input: Edge, state: &SideState) -> Edge {
 /// Worst side state of each surface at one grid point, in Liberty time units. `results` holds
 /// two transients a side state, the related pin rising and then falling.
 pub(super) fn point_values(results: &[&PointResult], states: &[SideState], time_unit: f64) -> Result<[f64; 4], String> {
+    let by_state = state_values(results, states, time_unit)?;
+    let mut values = [0.0; 4];
+    for (surface, value) in values.iter_mut().enumerate() {
+        let column: Vec<f64> = by_state.iter().map(|figures| figures[surface]).collect();
+        *value = worst_of(&column)?;
+    }
+    Ok(values)
+}
+
+/// The four figures of each side state at one grid point (cell_rise, cell_fall,
+/// rise_transition, fall_transition), in Liberty time units.
+pub(super) fn state_values(
+    results: &[&PointResult],
+    states: &[SideState],
+    time_unit: f64,
+) -> Result<Vec<[f64; 4]>, String> {
     if results.len() != EDGES.len() * states.len() {
         return Err(format!("{} results for {} side states of two edges each", results.len(), states.len()));
     }
-    let mut columns: [Vec<f64>; 4] = Default::default();
+    let mut by_state = Vec::new();
     for (pair, state) in results.chunks(EDGES.len()).zip(states) {
+        let mut values = [0.0; 4];
         let mut seen = [false; 2];
         for (result, input_edge) in pair.iter().zip(EDGES) {
             let figures = match result {
@@ -114,30 +132,29 @@ pub(super) fn point_values(results: &[&PointResult], states: &[SideState], time_
                 Edge::Fall => (1, 3),
             };
             seen[delay] = true;
-            columns[delay].push(figure.delay / time_unit);
-            columns[slew].push(figure.slew / time_unit);
+            values[delay] = figure.delay / time_unit;
+            values[slew] = figure.slew / time_unit;
         }
         if !seen[0] || !seen[1] {
             return Err("a side state did not give both output edges".to_string());
         }
+        by_state.push(values);
     }
-    let mut values = [0.0; 4];
-    for (value, column) in values.iter_mut().zip(columns.iter()) {
-        *value = worst_of(column)?;
-    }
-    Ok(values)
+    Ok(by_state)
 }
 
 // PROBES
 
-/// Figures of one arc at one point, for each side state, in Liberty units: (state, output
-/// edge, delay, slew). `step_scale` shrinks the maximum time step.
+/// Figures of one transient of an arc at one point in Liberty units, with the transient's
+/// accepted time points and the worker CPU seconds of its runs.
 #[derive(Clone, Debug, Serialize)]
 pub struct ProbeFigure {
     pub state: String,
     pub output_edge: String,
     pub delay: f64,
     pub slew: f64,
+    pub points: usize,
+    pub cpu_seconds: f64,
 }
 
 /// The kit corner, header, bench and arc plans of one cell.
@@ -151,60 +168,116 @@ pub(crate) fn load_cell(settings: &Settings, cell: &str) -> Result<(Corner, Head
     Ok((corner, header, bench, plans))
 }
 
-/// One probe request: an arc at one point, with a factor on the maximum time step.
+/// One probe request: an arc at one point, with the rule of its largest time step.
 #[derive(Clone, Debug)]
 pub struct ProbeRequest {
     pub arc: String,
     pub slew: f64,
     pub load: f64,
-    pub step_scale: f64,
+    pub rule: StepRule,
+}
+
+impl ProbeRequest {
+    /// A request at the characteriser's own step rule.
+    pub fn at(arc: &str, slew: f64, load: f64) -> ProbeRequest {
+        ProbeRequest { arc: arc.to_string(), slew, load, rule: STEP_RULE }
+    }
 }
 
 pub(super) fn state_name(state: &SideState) -> String {
     state.levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
 }
 
+/// A cell as probes use it: its header, testbench and arc plans.
+pub(crate) struct ProbeCell {
+    pub(crate) cell: String,
+    pub(crate) header: Header,
+    pub(crate) bench: Bench,
+    pub(crate) plans: Vec<ArcPlan>,
+}
+
+impl ProbeCell {
+    pub(crate) fn load(settings: &Settings, cell: &str) -> Result<ProbeCell, String> {
+        let (_, header, bench, plans) = load_cell(settings, cell)?;
+        Ok(ProbeCell { cell: cell.to_string(), header, bench, plans })
+    }
+}
+
 /// Simulates each request in every side state and both edges, never from the cache, so a
 /// probe always shows what ngspice gives now.
 pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Result<Vec<Vec<ProbeFigure>>, String> {
-    let (_, header, bench, plans) = load_cell(settings, cell)?;
+    let probe_cell = ProbeCell::load(settings, cell)?;
     let mut pool = Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), SPICE_LIMITS.clone(), &[])?;
+    Ok(probe_in(&mut pool, &[(&probe_cell, requests)])?.remove(0))
+}
 
+/// Probes of several cells, or of one cell under several testbenches, in one pool run.
+/// Figures come back per set and request, a side state's two edges in EDGES order.
+pub(crate) fn probe_in(
+    pool: &mut Pool,
+    sets: &[(&ProbeCell, &[ProbeRequest])],
+) -> Result<Vec<Vec<Vec<ProbeFigure>>>, String> {
     let mut renders = Vec::new();
-    for (request_index, request) in requests.iter().enumerate() {
-        let arc = plans.iter().position(|plan| plan.name == request.arc).ok_or_else(|| {
-            let names: Vec<&str> = plans.iter().map(|plan| plan.name.as_str()).collect();
-            format!("{cell}: no arc {}; arcs are {}", request.arc, names.join(", "))
-        })?;
-        for state in 0..plans[arc].states.len() {
-            for edge in EDGES {
-                renders.push((request_index, arc, state, edge));
+    for (set, (probe_cell, requests)) in sets.iter().enumerate() {
+        let plans = &probe_cell.plans;
+        for (request_index, request) in requests.iter().enumerate() {
+            let arc = plans
+                .iter()
+                .position(|plan| plan.name == request.arc || plan.label() == request.arc)
+                .ok_or_else(|| {
+                    let names: Vec<&str> = plans.iter().map(|plan| plan.name.as_str()).collect();
+                    format!("{}: no arc {}; arcs are {}", probe_cell.cell, request.arc, names.join(", "))
+                })?;
+            for state in 0..plans[arc].states.len() {
+                for edge in EDGES {
+                    renders.push((set, request_index, arc, state, edge));
+                }
             }
         }
     }
     let render = |index: usize, scale: f64| {
-        let (request_index, arc, state, edge) = renders[index];
+        let (set, request_index, arc, state, edge) = renders[index];
+        let (probe_cell, requests) = sets[set];
         let request = &requests[request_index];
-        let point = PointPlan { edge, slew: request.slew, load: request.load, scale, step_scale: request.step_scale };
-        arc_point(&bench, &plans[arc], &plans[arc].states[state], &point)
+        let plan = &probe_cell.plans[arc];
+        let point = PointPlan { edge, slew: request.slew, load: request.load, scale, rule: request.rule };
+        Task {
+            circuit: probe_cell.bench.circuit.clone(),
+            point: arc_point(&probe_cell.bench, plan, &plan.states[state], &point),
+        }
     };
-    let results = run_points(&mut pool, None, &bench.circuit, &render, renders.len())?;
+    let mut costs = vec![Cost { points: 0, cpu_seconds: 0.0 }; renders.len()];
+    let results = settle(renders.len(), &mut |indices: &[usize], scale: f64| {
+        let tasks: Vec<Task> = indices.iter().map(|&index| render(index, scale)).collect();
+        let answers = pool.run(&tasks, None)?;
+        for (&index, cost) in indices.iter().zip(pool.costs()) {
+            let cost = cost.ok_or_else(|| format!("probe {index} has no simulation cost"))?;
+            costs[index] = Cost { points: cost.points, cpu_seconds: costs[index].cpu_seconds + cost.cpu_seconds };
+        }
+        Ok(answers)
+    })?;
 
-    let mut figures = vec![Vec::new(); requests.len()];
-    for (&(request_index, arc, state, _), result) in renders.iter().zip(results) {
-        let levels = state_name(&plans[arc].states[state]);
+    let mut figures: Vec<Vec<Vec<ProbeFigure>>> =
+        sets.iter().map(|(_, requests)| vec![Vec::new(); requests.len()]).collect();
+    for ((&(set, request_index, arc, state, _), result), cost) in renders.iter().zip(results).zip(costs) {
+        let probe_cell = sets[set].0;
+        let plan = &probe_cell.plans[arc];
+        let levels = state_name(&plan.states[state]);
+        let time_unit = probe_cell.header.time_unit;
         match result {
             Ok(Figures::Arc(edges)) => {
                 for edge in edges {
-                    figures[request_index].push(ProbeFigure {
+                    figures[set][request_index].push(ProbeFigure {
                         state: levels.clone(),
                         output_edge: format!("{:?}", edge.output_edge).to_lowercase(),
-                        delay: edge.delay / header.time_unit,
-                        slew: edge.slew / header.time_unit,
+                        delay: edge.delay / time_unit,
+                        slew: edge.slew / time_unit,
+                        points: cost.points,
+                        cpu_seconds: cost.cpu_seconds,
                     });
                 }
             }
-            other => return Err(format!("{cell}/{} state {levels}: {other:?}", plans[arc].name)),
+            other => return Err(format!("{}/{} state {levels}: {other:?}", probe_cell.cell, plan.name)),
         }
     }
     Ok(figures)

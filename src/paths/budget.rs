@@ -8,7 +8,9 @@ use super::transistor::{
 };
 use super::{edge_word, port_levels, EdgeOutcome, EdgeWork, Options, PathWork};
 use crate::characterize::plan::ArcPlan;
-use crate::characterize::{arc_point, load_cell, write_netlists, Bench, PointPlan, Settings, SPICE_LIMITS};
+use crate::characterize::{
+    arc_point, load_cell, write_netlists, Bench, PointPlan, Settings, StepEdge, StepRule, SPICE_LIMITS,
+};
 use crate::corner::corner;
 use crate::liberty::cell::CellInfo;
 use crate::liberty::header::{ramp_full_swing_factor_for, Header};
@@ -139,6 +141,11 @@ pub struct StageFigures {
     pub states: Vec<(bool, f64)>, // ramp at STA's slew in each state, true for the path's own
     pub sta: f64,
 }
+
+/// The budget's arc-testbench runs keep a step of one eighth of the faster edge, near the path
+/// transient's own, so that the residual holds the copy's fidelity. At the characteriser's
+/// rule the residual of a221oi_1's output slew on the budget test path grew to 0.142 ps.
+const BENCH_RULE: StepRule = StepRule { edge: StepEdge::Faster, divisor: 8.0 };
 
 /// Terms of a stage error in seconds, which add up to STA less ngspice.
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
@@ -448,7 +455,7 @@ fn run_benches(
                 slew: slew / header.time_unit,
                 load: load / header.capacitance_unit,
                 scale,
-                step_scale: 1.0,
+                rule: BENCH_RULE,
             };
             Task { circuit: bench.circuit.clone(), point: arc_point(bench, plan, state, &point) }
         };

@@ -339,7 +339,7 @@ fn probe_states(
         for (stage_index, (stage, timing)) in paths[work.path].route.stages.iter().zip(&work.first).enumerate() {
             if stage.states.len() > 1 {
                 let (slew, load) = liberty_point(timing, header);
-                let request = ProbeRequest { arc: stage.arc(), slew, load, step_scale: 1.0 };
+                let request = ProbeRequest::at(&stage.arc(), slew, load);
                 requests.entry(stage.cell.clone()).or_default().push((edge_index, stage_index, request));
                 transients += 2 * stage.states.len();
             }
@@ -549,7 +549,14 @@ pub(crate) mod tests {
     }
 
     fn figure(state: &str, edge: &str, delay: f64) -> ProbeFigure {
-        ProbeFigure { state: state.to_string(), output_edge: edge.to_string(), delay, slew: 0.1 }
+        ProbeFigure {
+            state: state.to_string(),
+            output_edge: edge.to_string(),
+            delay,
+            slew: 0.1,
+            points: 0,
+            cpu_seconds: 0.0,
+        }
     }
 
     #[test]

@@ -79,7 +79,26 @@ extern "C" {
 
 // POSIX
 
+#[repr(C)]
+pub struct Timespec {
+    pub seconds: i64,
+    pub nanoseconds: i64,
+}
+
+/// Linux clock id of the calling process's CPU time.
+pub const CLOCK_PROCESS_CPUTIME_ID: c_int = 2;
+
 extern "C" {
     pub fn dup(fd: c_int) -> c_int;
     pub fn dup2(old: c_int, new: c_int) -> c_int;
+    pub fn clock_gettime(clock: c_int, time: *mut Timespec) -> c_int;
+}
+
+/// CPU seconds used by this process so far, user and system time together.
+pub fn process_cpu_seconds() -> f64 {
+    let mut time = Timespec { seconds: 0, nanoseconds: 0 };
+    // the clock exists on every Linux kernel, so a failure is a bug
+    let status = unsafe { clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &mut time) };
+    assert_eq!(status, 0, "clock_gettime(CLOCK_PROCESS_CPUTIME_ID) failed");
+    time.seconds as f64 + time.nanoseconds as f64 * 1e-9
 }

@@ -46,6 +46,13 @@ fn log_tail(dir: &Path) -> String {
     lines[lines.len().saturating_sub(LOG_LINES)..].join("\n")
 }
 
+/// Accepted time points of a task's last transient and the worker CPU seconds of all its tries.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Cost {
+    pub points: usize,
+    pub cpu_seconds: f64,
+}
+
 pub struct Pool {
     exe: PathBuf,
     run_root: PathBuf,
@@ -61,7 +68,7 @@ pub struct Pool {
     simulations: usize,
     cache_hits: usize,
     loads: usize,
-    point_counts: Vec<Option<usize>>,
+    costs: Vec<Option<Cost>>,
 }
 
 impl Pool {
@@ -89,7 +96,7 @@ impl Pool {
             simulations: 0,
             cache_hits: 0,
             loads: 0,
-            point_counts: Vec::new(),
+            costs: Vec::new(),
         };
         for index in 0..jobs {
             // a new pool starts each worker's log afresh; a restarted worker appends to it
@@ -199,8 +206,14 @@ impl Pool {
     }
 
     /// Accepted time points of each task's last transient in the last run (None for cache hits).
-    pub fn point_counts(&self) -> &[Option<usize>] {
-        &self.point_counts
+    pub fn point_counts(&self) -> Vec<Option<usize>> {
+        self.costs.iter().map(|cost| cost.map(|cost| cost.points)).collect()
+    }
+
+    /// Cost of each task's simulations in the last run, summed over its tries (None for cache
+    /// hits and for a task whose every try ended in a worker exit).
+    pub fn costs(&self) -> &[Option<Cost>] {
+        &self.costs
     }
 
     fn send(&mut self, index: usize, request: &Request) {
@@ -231,7 +244,7 @@ impl Pool {
         // CACHE LOOKUP
         let mut results: Vec<Option<PointResult>> = vec![None; tasks.len()];
         let mut keys = Vec::new();
-        self.point_counts = vec![None; tasks.len()];
+        self.costs = vec![None; tasks.len()];
         if let Some((store, context)) = cache {
             for (index, task) in tasks.iter().enumerate() {
                 let task_key = key(&task.circuit, &task.point, context);
@@ -293,13 +306,14 @@ impl Pool {
                         continue;
                     }
                     match reply {
-                        Reply::Done { id, result, points } => {
+                        Reply::Done { id, result, points, cpu_seconds } => {
                             if self.workers[worker].busy == Some(id) {
                                 self.workers[worker].busy = None;
                             }
                             let Some(task) = in_flight.remove(&id) else { continue };
                             self.simulations += 1;
-                            self.point_counts[task] = Some(points);
+                            let spent = self.costs[task].map_or(0.0, |cost| cost.cpu_seconds);
+                            self.costs[task] = Some(Cost { points, cpu_seconds: spent + cpu_seconds });
                             if let Err(PointError::CountLimit(_)) = &result {
                                 tries[task] += 1;
                                 if tries[task] < self.limits.tries {

@@ -24,7 +24,7 @@ pub enum Request {
 pub enum Reply {
     Ready { version: String },
     Failed(String),
-    Done { id: u64, result: PointResult, points: usize },
+    Done { id: u64, result: PointResult, points: usize, cpu_seconds: f64 },
 }
 
 struct Options {
@@ -128,10 +128,12 @@ pub fn worker_main(args: &[String]) -> i32 {
                 }
             }
             Request::Run { id, point, max_points } => {
+                let started = ffi::process_cpu_seconds();
                 let result = match &load_error {
                     Some(message) => Err(PointError::Rejected(format!("circuit rejected: {message}"))),
                     None => session.run(&point, max_points),
                 };
+                let cpu_seconds = ffi::process_cpu_seconds() - started;
 
                 // Exit without a reply once ngspice has asked to exit. The pool then tries the point
                 // again on a fresh worker and never caches it.
@@ -139,7 +141,7 @@ pub fn worker_main(args: &[String]) -> i32 {
                     eprintln!("hulltab worker: ngspice asked to exit during point {id}");
                     return EXIT_NGSPICE;
                 }
-                let reply = Reply::Done { id, result, points: session.last_points() };
+                let reply = Reply::Done { id, result, points: session.last_points(), cpu_seconds };
                 if send(&mut channel, &reply).is_err() {
                     return 2;
                 }

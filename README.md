@@ -34,6 +34,8 @@ The project needs these tools on the machine:
 | `hulltab paths --lib LIB --paths FILE` | times each path of FILE with OpenSTA and in ngspice from the kit's netlists, both input edges, and prints each error and `worst_error_pct`, which `signoff` holds at 10 % |
 | `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
 | `hulltab probe --cells CELL --arc PIN-OUT --slew S --load L` | simulates one point of an arc in every side state and prints its delays and slews, never from the cache |
+| `hulltab study steps --cells LIST` | runs each candidate step rule and tolerance set at every kit point of every arc, in every side state, against a converged run, and prints each one's worst error in units of the bound and its time points and CPU seconds a transient |
+| `hulltab study prune --cells LIST --dense N` | runs every side state on the whole dense grid, prunes on its kit points at each margin, and prints the states kept and the largest distance of the pruned worst surface from the full one |
 | `hulltab deck --cell CELL --arc PIN-OUT --slew S --load L` | writes one batch deck for each side state and input edge of that point into `build/decks/CELL/`; `ngspice -b` on a deck prints the flow's delay and transition in seconds |
 | `hulltab listed KEY --says TEXT -- COMMAND` | runs a check whose miss may stand on `signoff/pending` as KEY; it passes only if the check passes with no such row, or fails with TEXT in its output while the row stands |
 
@@ -77,6 +79,8 @@ These figures come from `make bench-liberty BENCH_RUNS=15` at commit aa4fc79 on 
 ## Testbench
 
 Every point of an arc is simulated once for each side state and each input edge. A transient carries one edge of the related pin and starts from ngspice's DC operating point at that pin's first level, so no internal node still moves from an earlier edge. The output that is timed carries the point's load. Every other output carries the smallest load index of its own kit tables, which the cell report gives as `idle_loads`. A point whose output has not settled within 1 % of the supply is run again with twice the window, up to three times, and then fails with its name.
+
+A transient's largest step is the slower of the input ramp's full swing and the expected output transition, under Gear integration with `reltol=1e-5` and `trtol=0.15`. `hulltab characterize` simulates every side state of an arc on the kit's own index grid and at the fresh points, and carries a state onto the rest of the dense grid only where it is the worst state, ties included, on one of the four surfaces at one kit point at least (a margin of 0 of the bound). The rebuild at committed indices runs every side state. The report of each run gives the margin, the states kept per arc and the transients saved. `doc/studies.md` gives the measurements that chose the step rule and the margin, and `make study-steps` and `make study-prune` run them again.
 
 ## Timed paths
 

@@ -34,7 +34,9 @@ Every output of a cell carries a load in every transient, and that load is part 
 
 ## Integration settings
 
-The arc testbench runs Gear integration with `reltol=1e-5` and `trtol=0.15`. The step rule of one eighth of the faster edge was not enough on its own. At ngspice's default tolerances, a221oi_1 C1 to Y fall at 1.326 ns and 1.53 fF gave 22.3 ps (17.6 ps at half the step), while a converged run (Gear, `reltol=1e-5`, `trtol=0.1`) gave 16.3 ps. With `reltol=1e-4` and `trtol=0.15` that point gave 16.5 ps at both steps, but clkinv_8's fall slew at 1.5 ns and 0.5 fF still moved from 104.99 ps to 104.05 ps at half the step (0.18 of the bound). With `reltol=1e-5` it gives 104.00 ps and 103.96 ps. On clkinv_8 at the CI grid with four workers the run took 75 CPU seconds against 66 with `reltol=1e-4`, about 20 of each being model loads.
+The arc testbench runs Gear integration with `reltol=1e-5` and `trtol=0.15`, and each transient's largest step is the slower of the input ramp's full swing and the expected output transition. These tolerances, not the step cap, set the accuracy. At ngspice's default tolerances, a221oi_1 C1 to Y fall at 1.326 ns and 1.53 fF gave 22.3 ps (17.6 ps at half the step), while a converged run gave 16.3 ps. With `reltol=1e-4` clkinv_8's fall slew at 1.5 ns and 0.5 fF still moved by 0.18 of the bound at half the step. The step study in the notes on the step rule and side-state pruning compares every candidate rule with a converged run on the kit grid of every built cell.
+
+We depart from the plan's rule of one eighth of the faster edge. Under that rule a transient with a slow input ramp and a fast output took up to 6,443 accepted time points, because the cap held over the whole window, while the error from the converged run was no smaller than under the chosen rule. The match and path testbenches keep the rule of one eighth of the faster edge, and they were not part of the study.
 
 ## Windows
 

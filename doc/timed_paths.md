@@ -68,7 +68,7 @@ Details of the runs:
 
 - The copy follows the path waveform within 20 µV and ends where the waveform has settled to that tolerance.
 - One stage deck (`decks/stage.sp`) holds every stage of a path edge, each in a subcircuit of its own with its side sources, its copy source, its ramp and its capacitors. One transient measures all of them. It keeps the path transient's time base, stop time and maximum step.
-- The bench, carried and state runs are points of the arc testbench that wrote the tables, with its own window and step rules. STA − worst state is therefore the table's interpolation error at the stage's point, plus any difference between the characterisation that wrote the table and a run today.
+- The bench, carried and state runs are points of the arc testbench that wrote the tables, with its own window, and with a step of one eighth of the faster edge, near the path transient's own. STA − worst state is therefore the table's interpolation error at the stage's point, plus any difference between the characterisation that wrote the table (under its own step rule) and a run today.
 - A path transient and its trace must agree on the path delay within 0.05 ps, or the budget fails.
 - Every run goes through the ngspice cache. Each group of circuits runs on new workers, because libngspice takes longer for each further load of the kit models in one process (6 s, then 16, 28 and 61 s in one worker).
 - The stage decks are written beside the path decks as `build/paths/tt/PATH_EDGE_stages.sp` with a `meas` line for every testbench, and `ngspice -b` runs them.

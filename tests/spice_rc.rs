@@ -170,3 +170,37 @@ fn one_circuit_spreads_only_with_enough_waiting_points() {
     }
     assert_eq!(many.loads(), 2);
 }
+
+extern "C" {
+    fn sysconf(name: i32) -> i64;
+}
+
+/// User and system time of a process in clock ticks, from /proc.
+fn process_ticks(pid: u32) -> u64 {
+    let stat = std::fs::read_to_string(format!("/proc/{pid}/stat")).unwrap();
+    // the fields after the command name, which is in parentheses and may hold spaces
+    let fields: Vec<&str> = stat[stat.rfind(')').unwrap() + 2..].split(' ').collect();
+    fields[11].parse::<u64>().unwrap() + fields[12].parse::<u64>().unwrap()
+}
+
+#[test]
+fn transient_cpu_time_agrees_with_the_kernel_count() {
+    let mut pool = pool("cpu", 1, limits(2_000_000));
+    let circuit = rc_circuit("rc");
+    let mut point = rc_point(&["alter r1 1k"], 12e-9);
+    pool.run(&[task(&circuit, point.clone())], None).unwrap();
+    point.step = 5e-14;
+    point.max_step = 5e-14;
+
+    let worker = pool.worker_ids()[0];
+    let before = process_ticks(worker);
+    let results = pool.run(&[task(&circuit, point)], None).unwrap();
+    let after = process_ticks(worker);
+    assert_rc(&results[0], 1e3, 1e-12);
+    let ticks_per_second = unsafe { sysconf(2) } as f64; // _SC_CLK_TCK
+    let kernel = (after - before) as f64 / ticks_per_second;
+    let reported = pool.costs()[0].unwrap().cpu_seconds;
+    println!("transient: {reported:.3} CPU s reported, {kernel:.3} s counted by the kernel");
+    assert!(kernel > 0.3, "the transient is too short to compare: {kernel} s");
+    assert!((reported - kernel).abs() <= 0.1 * kernel + 0.02, "{reported} s reported against {kernel} s");
+}

@@ -480,9 +480,9 @@ fn characterize_cell(
         plans.iter().map(|plan| fresh_draws(plan, settings.fresh, settings.seed)).collect();
     let setup = CellSetup { settings, corner, kit, header, info, bench: &bench };
 
-    // KIT GRID, FRESH POINTS AND PINS, EVERY SIDE STATE
+    // KIT GRID AND FRESH POINTS, EVERY SIDE STATE
     let on_kit: Vec<ArcPlan> = plans.iter().map(ArcPlan::on_kit_grid).collect();
-    let first = run_cell(&setup, &on_kit, &fresh, true, pool, cache, context)?;
+    let first = run_cell(&setup, &on_kit, &fresh, false, pool, cache, context)?;
     let mut prunes = Vec::new();
     for (plan, results) in on_kit.iter().zip(&first.dense) {
         let kept = grid_state_values(plan, results, header.time_unit)
@@ -576,8 +576,15 @@ fn characterize_cell(
         }
     }
 
+    // PIN CAPACITANCE
+    // Measured last, because the match testbench is another circuit and each switch between
+    // circuits loads the models again in every worker.
+    let no_points: Vec<ArcPlan> =
+        plans.iter().map(|plan| ArcPlan { slews: Vec::new(), loads: Vec::new(), ..plan.clone() }).collect();
+    let measured = run_cell(&setup, &no_points, &no_fresh, true, pool, cache, context)?;
+
     let folder = settings.build.join("cells").join(&settings.corner);
-    let failure = write_cell(&setup, &plans, &outcomes, &first.pins, first.failure, &folder)?;
+    let failure = write_cell(&setup, &plans, &outcomes, &measured.pins, measured.failure, &folder)?;
 
     Ok(CellReport {
         cell: info.name.clone(),
@@ -596,7 +603,7 @@ fn characterize_cell(
             .iter()
             .map(|(output, load)| IdleLoad { output: output.clone(), load: *load })
             .collect(),
-        pins: first.pins,
+        pins: measured.pins,
         arcs: outcomes.into_iter().map(|outcome| outcome.report).collect(),
         written: failure.is_none(),
         left_out: failure,

@@ -202,7 +202,7 @@ The revised plan was given with the specification to a reviewer with no part in 
      - The budget counted one run for each point and side state, while each edge now has its own transient, and the cost of a one-edge run had not been measured. A fault build of a cell outside the sample would run from an empty cache.
      - low
      - Transient counts are doubled, and the cost of a one-edge transient is measured before the CI grid is kept. A fault build rebuilds only its cell at the committed indices (``make fault-cell``).
-     - The README's budget table with the run that measured it.
+     - The README's one-edge table: a221oi_1 at the kit grid took 0.263 worker seconds a transient with both edges in one transient (commit 66808fb) and 0.152 with one edge a transient (commit 0076220). The README's budget table gives each cell's cost at the step rule and pruning of the change of RV10 and the CI run of commit cc0fe55 on two cores (1,604 s).
 
 Review of the CI sample and the rebuild
 ---------------------------------------
@@ -277,7 +277,7 @@ The change that prunes side states on the kit grid and replaces the step rule of
    * - RV10-4
      - Under the chosen rule the step cap is not active (slower/8 to slower/1 and window/10 give the same error), so a run at half the step is nearly the same simulation and cannot fail, and the three corners of the CI test miss the worst point of the study.
      - medium
-     - The converged reference is the guard, and the half-step run stays because the plan asks for it. ``tests/step_halving.rs`` adds a221oi_1 at 0.2823 ns and 0.5 fF, the worst kit point of the study under the old rule, and buf_1, whose slowest corner is the worst point under the chosen one.
+     - The converged reference is the guard, and the half-step run stays because the plan asks for it. ``tests/step_halving.rs`` adds a221oi_1 at 0.2823 ns and 0.5 fF, a221oi_1's worst kit point under the slower-edge rules, and buf_1, whose slowest corner is the worst point of the chosen rule.
      - ``tests/step_halving.rs`` in CI.
    * - RV10-5
      - The plan records a 1.9 ps slew error on nand2_1 at 10 ps slew with a 20 ps print step. The new rule allows a print step of at least 16.7 ps there, and the study held only clkinv_8 and a221oi_1.

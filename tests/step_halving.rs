@@ -7,7 +7,7 @@ use hulltab::characterize::{
 // Each cell's arcs with the largest load index of its kit tables and any further point. The
 // smallest and largest corners of every arc's grid are checked, and the slowest slew at the
 // smallest load too, because there a small delay sits between two slow edges. a221oi_1 adds
-// the worst kit point of the old rule that the step study found.
+// its worst kit point under the slower-edge rules in the step study, C1 to Y at 0.2823 ns.
 const CELLS: [(&str, &[&str], f64, &[(f64, f64)]); 4] = [
     ("sky130_fd_sc_hd__clkinv_8", &["A-Y"], 1.38154, &[]),
     ("sky130_fd_sc_hd__a221oi_1", &["A1-Y", "A2-Y", "B1-Y", "B2-Y", "C1-Y"], 0.0549416, &[(0.282311, 0.0005)]),

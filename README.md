@@ -113,30 +113,30 @@ The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, be
 
 ### Budget
 
-Each cell's cost was measured by one command on two workers pinned to cores 0 and 1 (`taskset -c 0,1`, `--jobs 2`), each from an empty cache, while other runs used other cores of the 8-core machine. CPU time is user plus system time of the command and its workers, model loads included. The sample runs are `hulltab characterize --dense 20 --fresh 8`. The rebuilds are `hulltab rebuild` on the release files of this change.
+Each cell's cost was measured at commit 2d73fd5 by one command on two workers pinned to cores 2 and 3 (`taskset -c 2,3`, `--jobs 2`), each from an empty cache, while a CI run used cores 0 and 1. CPU time is user plus system time of the command and its workers, model loads included. The sample runs are `hulltab characterize --dense 20 --fresh 8`, which prune side states. The rebuilds are `hulltab rebuild` on the committed release files, in every side state. The figures before pruning and the new step rule were 1.49 and 21.0 CPU minutes for the two samples, with 26,636 transients for a221oi_1.
 
-| cell | side states | sample: transients | sample: CPU min | rebuild: transients | rebuild: CPU min |
-|---|---|---|---|---|---|
-| clkinv_8 | 1 | 1,276 | 1.49 | 172 | 0.58 |
-| a221oi_1 | 21 | 26,636 | 21.0 | 2,378 | 2.39 |
+| cell | side states | kept on the dense grid | sample: transients | sample: CPU min | rebuild: transients | rebuild: CPU min |
+|---|---|---|---|---|---|---|
+| clkinv_8 | 1 | 1 | 1,276 | 1.42 | 172 | 0.57 |
+| a221oi_1 | 21 | 7 | 12,084 | 5.61 | 2,378 | 1.75 |
 
-A side state at the CI grid is 1,266 transients (25 by 25 points and 8 fresh points, two edges), and each pin's capacitance adds about 10. The projection below is arithmetic on those counts and on the measured a221oi_1 costs (0.047 CPU s a transient in the sample run, 0.060 in the rebuild, whose model loads weigh more). The sample is the four cells that cover the arc kinds (clkinv_8, a221oi_1, fa_1 and ebufn_2, 45 side states), and each of the six cells not built yet is rebuilt at 8 by 8 points an arc (66 side states over the eight cells). Heavier cells such as o2bb2ai_4 cost more a transient, so the CPU figures are a floor.
+A side state carried onto the dense grid costs 1,266 transients at the CI grid (25 by 25 points and 8 fresh points, two edges). A dropped one costs the kit grid, the fresh points and the check at the written indices, at most about 276. Each pin's capacitance adds about 10. The projection below is arithmetic on those counts and on the measured a221oi_1 costs (0.028 CPU s a transient in the sample run and 0.044 in the rebuild, whose model loads weigh more). The sample is the four cells that cover the arc kinds (clkinv_8, a221oi_1, fa_1 and ebufn_2, 45 side states), and each of the six cells not built yet is rebuilt at 8 by 8 points an arc (66 side states over the eight cells). The rows with pruning assume that a third of the states is kept, as on a221oi_1, which must be measured on each cell as it joins. Heavier cells such as o2bb2ai_4 cost more a transient, so the CPU figures are a floor.
 
 | projection | sample: transients | sample: CPU min | rebuild: transients | rebuild: CPU min |
 |---|---|---|---|---|
-| two cells today | 27,912 | 22.5 | 2,550 | 3.0 |
-| eight first-release cells at tt | about 57,100 | about 45 | about 8,300 | about 8.3 |
-| the same at three corners | about 171,200 | about 135 | about 25,000 | about 25 |
+| two cells today (measured above) | 13,360 | 7.0 | 2,550 | 2.3 |
+| eight first-release cells at tt, no state pruned | about 57,100 | about 27 | about 8,300 | about 6.1 |
+| the same with a third of the states kept | about 27,600 | about 13 | about 8,300 | about 6.1 |
+| the same at three corners | about 82,800 | about 38 | about 24,900 | about 18 |
 
-At tt the eight cells' sample alone would take about 22 minutes of the 2 cores, so the next change prunes side states and chooses the step rule by measurement, and the CI grid is sized again before fa_1 and ebufn_2 join the sample. At three corners the sample cannot run at every corner in CI.
+At tt the eight cells' sample would therefore take about 6.5 minutes of the 2 cores with pruning as on a221oi_1, and about 13 with none. The CI grid is sized again before fa_1 and ebufn_2 join the sample. At three corners the sample cannot run at every corner in CI.
 
 | run | figure |
 |---|---|
-| `.ci/run` on a clean clone of commit f30f491, `taskset -c 0,1`, empty HOME, 2026-12-20 | 1,631 s in all (27 min 11 s), SIGNOFF OPEN with the four planted faults caught (284 s of the sign-off) and the five rebuilt pairs equal; the sample simulated 27,912 transients and the rebuild 2,236 (314 more from the cache); the timed paths on the rebuilt release gave 7.842 % |
-| `hulltab characterize` with the release grid on six workers at this change, not pinned, while cargo builds and tests ran beside it, from an empty cache | 1,409 s, 135,976 transients (6,188 for clkinv_8, 129,788 for a221oi_1) |
-| `make lib JOBS=6` under `taskset -c 2-7` at this change, with the release characterisation read from the cache of the run above | 712 s in all: the sample at the CI grid (25,344 transients simulated), then `make test` with the rebuild (2,236 simulated) and `signoff run` with its four planted faults (96 s); SIGNOFF OPEN |
-
-A `make lib` from an empty cache therefore takes about 35 minutes on six cores.
+| `.ci/run` on a clean clone of commit cc0fe55, `taskset -c 0,1`, empty HOME, 2026-12-20, while the measurements of this section ran on cores 2 to 7 | 1,604 s in all (26 min 44 s): 2.1 min to build, 4.2 min for the tests and the round trip, 5.6 min for the sample (13,360 transients), 1.2 min for the rebuild (2,236 transients simulated, 314 from the cache), 0.7 min for the capacitance, map and report, and 12.9 min of `signoff run` (306 s for the timed paths, which gave 7.84 %, and 468 s for the four planted faults, all caught); SIGNOFF OPEN |
+| `.ci/run` on a clean clone of commit f30f491, before pruning and the new step rule | 1,631 s in all (27 min 11 s); the sample simulated 27,912 transients |
+| `hulltab characterize` with the release grid on six workers pinned to cores 2 to 7 at commit 2d73fd5, from an empty cache | 410 s, 54,108 transients (6,188 for clkinv_8, 47,920 for a221oi_1), 29.7 CPU min; its files equal the committed ones. Before pruning and the new step rule it took 1,409 s and 135,976 transients |
+| `make lib JOBS=6` under `taskset -c 2-7` at commit cc0fe55, with most of the release read from the cache of the pruning study | 504 s in all, ending in SIGNOFF OPEN |
 
 A transient of one edge costs a little more than half of one that carried both edges, so a point costs about 1.16 times what it did with both edges in one transient. These figures come from a221oi_1 at the kit grid (`hulltab characterize --dense 2 --fresh 1`, 49 points and 21 side states) on two workers pinned to cores 0 and 1, while five other workers ran the release library on other cores, from an empty cache each time, model loads included.
 
@@ -145,7 +145,7 @@ A transient of one edge costs a little more than half of one that carried both e
 | both edges in one transient (commit 66808fb) | 1,055 | 138.5 s | 0.263 |
 | one edge a transient (commit 0076220) | 2,110 | 160.2 s | 0.152 |
 
-The release library's worst held-out errors are 0.701 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.464, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them.
+The release library's worst held-out errors are 0.698 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.462, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them.
 
 ## Packages
 

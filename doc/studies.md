@@ -1,6 +1,6 @@
 # Step rule and side-state pruning
 
-These two studies set what a transient costs and how many transients an arc needs. Both were run with the code of this change on 2026-12-20, on the 8-core machine, with six workers of one ngspice thread each.
+These two studies set what a transient costs and how many transients an arc needs. Both were run on 2026-12-20 with a build of the working tree whose study code and testbench are those of commit cc0fe55, on the 8-core machine, with six workers of one ngspice thread each.
 
 ## Step rule
 
@@ -38,7 +38,7 @@ Every candidate with the chosen tolerances stays between 0.082 and 0.093 of the 
 
 The CPU seconds are the worker's process CPU time over the transient alone, without model loads, measured in the same run for every candidate while cargo builds and tests ran on the other two cores. They move by up to a quarter from run to run: an earlier run of the same candidates on the same cells gave a mean of 0.0939 s under the old rule and 0.0365 s under the chosen one. The time points do not move between runs.
 
-The match testbench (delay-matched pin capacitance) and the path testbench keep the rule of one eighth of the faster edge. They were not part of the study. `tests/step_halving.rs` holds the chosen rule within 0.1 of the bound of the converged reference and of a run at half the step, at three corners of every arc of clkinv_8, a221oi_1 and nand2_1 and at the worst point of this study.
+The match testbench (delay-matched pin capacitance) and the path testbench keep the rule of one eighth of the faster edge. They were not part of the study. `tests/step_halving.rs` holds the chosen rule within 0.1 of the bound of the converged reference and of a run at half the step, at three corners of every arc of clkinv_8, a221oi_1, nand2_1 and buf_1 (buf_1's slowest corner is the worst point of the chosen rule), and on a221oi_1 at 0.2823 ns and 0.5 fF, where C1 to Y gave the worst figure of a221oi_1 under every slower-edge rule in a first run of the study on clkinv_8 and a221oi_1 alone.
 
 ## Side-state pruning
 

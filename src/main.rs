@@ -304,7 +304,8 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             };
             print!("{text}");
             if let Some(path) = output {
-                std::fs::write(&path, &text).map_err(|error| format!("{}: {error}", path.display()))?;
+                hulltab::liberty::write::write_file_atomic(&path, &text)
+                    .map_err(|error| format!("{}: {error}", path.display()))?;
             }
             Ok(())
         }

@@ -497,6 +497,45 @@ mod tests {
         assert_eq!((check.slews.as_slice(), check.loads.as_slice()), (&[0.1][..], &[0.01][..]));
     }
 
+    // STUDY TABLE
+
+    fn studied(arc: &str, at: &[(f64, f64)]) -> PruneArc {
+        PruneArc {
+            cell: "sky130_fd_sc_hd__a221oi_1".to_string(),
+            arc: arc.to_string(),
+            states: 3,
+            dense_points: 625,
+            kit_points: 49,
+            margins: at
+                .iter()
+                .map(|&(margin, worst)| PruneAtMargin {
+                    margin,
+                    kept: vec!["B1=0".to_string()],
+                    worst,
+                    worst_at: String::new(),
+                    transients_saved: 2304,
+                })
+                .collect(),
+        }
+    }
+
+    #[test]
+    fn smallest_margin_that_every_arc_meets_in_either_order() {
+        // the first arc meets the limit from 0.1 and the second from 0.25, listed either way
+        let first = studied("A1-Y", &[(0.5, 0.0), (0.1, 0.04), (0.25, 0.0), (0.0, 0.06)]);
+        let second = studied("B1-Y", &[(0.5, 0.0), (0.1, 0.051), (0.25, 0.05), (0.0, 0.2)]);
+        assert_eq!(smallest_margin(&[first.clone(), second.clone()], 0.05), Some(0.25));
+        assert_eq!(smallest_margin(&[second.clone(), first.clone()], 0.05), Some(0.25));
+        assert_eq!(smallest_margin(&[first.clone()], 0.05), Some(0.1));
+        let never = studied("C1-Y", &[(0.0, 0.3), (1.0, 0.06)]);
+        assert_eq!(smallest_margin(&[never.clone()], 0.05), None);
+        assert!(prune_table(&[never], 0.05).contains("No margin keeps every arc"));
+        assert!(prune_table(&[], 0.05).contains("No arcs"));
+        let text = prune_table(&[first, second], 0.05);
+        assert!(text.contains("Smallest margin with every arc within 0.05 of the bound: 0.25"), "{text}");
+        assert!(text.contains("| a221oi_1 | B1-Y | 3 | 625 | 1, 0.000 | 1, 0.051 | 1, 0.050 | 1, 0.200 |"), "{text}");
+    }
+
     // A STATE THAT OVERTAKES THE WORST BETWEEN KIT POINTS
 
     const SLEWS: [f64; 9] = [0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.5];

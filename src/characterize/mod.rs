@@ -323,7 +323,7 @@ pub(super) fn run_cell(
     cache: &Cache,
     context: &KeyContext,
 ) -> Result<CellRuns, String> {
-    let CellSetup { settings, corner, kit, header, info, bench } = *setup;
+    let CellSetup { info, bench, .. } = *setup;
 
     // POINT LIST
     let mut roles = Vec::new();
@@ -368,11 +368,41 @@ pub(super) fn run_cell(
     let results = run_points(pool, Some((cache, context)), &bench.circuit, &render, roles.len())?;
 
     // CAPACITANCE
-    let measure_pins = pins;
+    // Only when asked, because the match testbench reads the kit's whole SPICE file.
+    let (pins, failure) = match pins {
+        true => measure_pins(setup, plans, &roles, &results, pool, cache, context)?,
+        false => (Vec::new(), None),
+    };
+
+    // PER-ARC POINTS
+    let mut dense = vec![BTreeMap::new(); plans.len()];
+    let mut fresh_results = vec![BTreeMap::new(); plans.len()];
+    for (role, result) in roles.iter().zip(results) {
+        match role {
+            Role::Dense { arc, row, col, .. } => dense[*arc].entry((*row, *col)).or_insert_with(Vec::new).push(result),
+            Role::Fresh { arc, index, .. } => fresh_results[*arc].entry(*index).or_insert_with(Vec::new).push(result),
+            Role::Capacitance { .. } => {}
+        }
+    }
+    Ok(CellRuns { dense, fresh: fresh_results, pins, failure })
+}
+
+/// Delay-matched and charge capacitance of every input pin, from the charge runs among
+/// `results` and the match testbench, with the reason of any pin that failed.
+fn measure_pins(
+    setup: &CellSetup,
+    plans: &[ArcPlan],
+    roles: &[Role],
+    results: &[PointResult],
+    pool: &mut Pool,
+    cache: &Cache,
+    context: &KeyContext,
+) -> Result<(Vec<PinReport>, Option<String>), String> {
+    let CellSetup { settings, corner, kit, header, info, bench } = *setup;
     let mut pins: Vec<PinReport> = Vec::new();
     let mut failure: Option<String> = None;
     let mut charges: BTreeMap<&str, Vec<&PointResult>> = BTreeMap::new();
-    for (role, result) in roles.iter().zip(&results) {
+    for (role, result) in roles.iter().zip(results) {
         if let Role::Capacitance { pin, .. } = role {
             charges.entry(pin.as_str()).or_default().push(result);
         }
@@ -380,10 +410,9 @@ pub(super) fn run_cell(
     let matching = build_match_bench(settings, corner, kit, header, info, bench)?;
     let driver_slews = &matching.driver_slews;
     let driver_slew = driver_slews[driver_slews.len() / 2];
-    let measured: &[String] = if measure_pins { &bench.inputs } else { &[] };
-    let cases = pin_cases(&matching, info, plans, measured, driver_slew, header)?;
+    let cases = pin_cases(&matching, info, plans, &bench.inputs, driver_slew, header)?;
     let matched = match_cases(pool, Some((cache, context)), &matching, bench, &cases)?;
-    for pin in measured {
+    for pin in &bench.inputs {
         let Some(runs) = charges.get(pin.as_str()) else {
             failure = Some(format!("pin {pin}: no charge run"));
             continue;
@@ -423,17 +452,7 @@ pub(super) fn run_cell(
         }
     }
 
-    // PER-ARC POINTS
-    let mut dense = vec![BTreeMap::new(); plans.len()];
-    let mut fresh_results = vec![BTreeMap::new(); plans.len()];
-    for (role, result) in roles.iter().zip(results) {
-        match role {
-            Role::Dense { arc, row, col, .. } => dense[*arc].entry((*row, *col)).or_insert_with(Vec::new).push(result),
-            Role::Fresh { arc, index, .. } => fresh_results[*arc].entry(*index).or_insert_with(Vec::new).push(result),
-            Role::Capacitance { .. } => {}
-        }
-    }
-    Ok(CellRuns { dense, fresh: fresh_results, pins, failure })
+    Ok((pins, failure))
 }
 
 /// Writes the cell's library when nothing failed and at least one arc has tables, and

@@ -587,7 +587,8 @@ mod tests {
         assert!(worst > GATE, "the wrong prune passed the gate: {worst}");
         for report in &reports {
             assert!(report.fresh_worst > GATE, "{}: {}", report.grid, report.fresh_worst);
-            assert!(report.dense_worst.unwrap_or(0.0) < 1e-9, "{}: the kept plane is exact", report.grid);
+            let dense_worst = report.dense_worst.expect("a grid of at most 6 by 6 leaves dense points out");
+            assert!(dense_worst < 1e-9, "{}: the kept plane is exact", report.grid);
         }
     }
 }

@@ -1,7 +1,8 @@
 CORNER ?= tt
-CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a221oi_1
-# Run by the whole method in CI: an inverter and a cell with many side states.
-SAMPLE ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a221oi_1
+CELLS ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 nand2_1 o2bb2ai_4)
+# Run by the whole method in CI: an inverter, a cell with many side states, and a buffer for
+# the positive-unate arcs.
+SAMPLE ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1)
 RELEASE_GRID ?= --dense 50 --fresh 64
 CI_GRID_DENSE = --dense 20
 CI_GRID ?= $(CI_GRID_DENSE) --fresh 8
@@ -72,10 +73,9 @@ roundtrip: binary
 	LIBERTY=$(ROUNDTRIP) sta -no_init -no_splash -exit sta/read_liberty.tcl
 	LIBERTY=$(ROUNDTRIP) $(MAP_DESIGN) yosys -q -c sta/map.tcl
 
-# ABC needs a buffer and a two-input gate, so this miss stands on the pending list until both are built.
+# The small design mapped by ABC onto the judged library alone, and proven equivalent to its source.
 map: binary
-	$(HULLTAB) listed release1:map_design --says "cell classes cannot be used" -- \
-	    env LIBERTY=$(CI_LIB) $(MAP_DESIGN) yosys -q -c sta/map.tcl
+	LIBERTY=$(CI_LIB) $(MAP_DESIGN) yosys -q -c sta/map.tcl
 
 gate:
 	$(HULLTAB) pending --corner $(CORNER) --pending signoff/pending

@@ -43,7 +43,7 @@ First review
    * - DR6
      - The load-unit fault as a multiplication by 1000 makes every point stop on its count limit, so nothing fails by value.
      - high
-     - The patch reads the load in pF as fF (a division), and its build re-characterises one cell (clkinv_8 until buf_1 is built).
+     - The patch reads the load in pF as fF (a division), and its build rebuilds one cell at its committed indices (buf_1, the cheapest).
      - The planted fault ``load_unit_1000`` in ``signoff/hulltab.toml``.
    * - DR7
      - The CI budget left out ``signoff run``, the nested runs of each fault, crate rebuilds in fault copies and a cargo build from an empty HOME.
@@ -186,8 +186,8 @@ The revised plan was given with the specification to a reviewer with no part in 
    * - RV2
      - With ``signoff``'s capacitance comparison declared as differing, the stand-in compared the delay-matched figures with one charge figure for both edges, so a swap of rise and fall would pass (on clkinv_8 A the fall figure is about 0.72 of the charge figure). On ebufn_2 Z the deck subtracts the same written figure that OpenSTA adds, so even a factor of 2 cancels.
      - high
-     - Built for input pins. ``make capacitance`` (``hulltab capacitance``) drives every input of the written library through clkinv_8 at 0.0231 ns, another slew than the match's 0.1225 ns, with nothing else on its output, into the real pin and into a capacitor of the written ``rise_capacitance`` or ``fall_capacitance``, both in ngspice, and fails beyond 5 % or 2 ps of delay. On clkinv_8 A a swap is 2.72 and 3.99 ps off and fails. On a221oi_1 inputs of about 1.6 fF neither a swap nor a factor of 2 moves the strong driver's delay by 2 ps, which stays as an ignored test in ``tests/capacitance_match.rs`` and a known miss (the locked pending list takes no new row). Z of ebufn_2 is not built yet.
-     - ``tests/capacitance_match.rs`` (the flow's clkinv_8 figures pass, swapped, doubled and halved ones fail, a missing figure fails) and its ignored a221oi_1 case. The planted fault ``capacitance_edges_swapped`` swaps the two figures in the writer, and the ``timed_paths`` row of ``signoff`` must fail by value (23.9 % against 8.6 % in a ``signoff run`` at commit a30d1b2).
+     - Built for input pins. ``make capacitance`` (``hulltab capacitance``) drives every input of the written library through buf_1 (the match uses clkinv_8) at 0.0231 ns, another slew than the match's 0.1225 ns, with nothing else on its output, into the real pin and into a capacitor of the written ``rise_capacitance`` or ``fall_capacitance``, both in ngspice, and fails beyond 5 % or 2 ps of delay. On clkinv_8 A a swap is 55.5 and 22.1 ps off and fails, and a factor of 2 on every a221oi_1 input is 8.7 to 19.6 ps off and fails. A swap on a221oi_1, whose two figures differ by about 16 %, moves buf_1's delay by about 4.4 %, inside the bound, which stays as an ignored test in ``tests/capacitance_match.rs`` and a known miss (the locked pending list takes no new row). With clkinv_8 as the check's driver neither a swap nor a factor of 2 on a221oi_1 had moved its delay by 2 ps. Z of ebufn_2 is not built yet.
+     - ``tests/capacitance_match.rs`` (the flow's clkinv_8 figures pass, swapped, doubled and halved ones fail, a missing figure fails, doubled a221oi_1 figures fail) and its ignored a221oi_1 swap. The planted fault ``capacitance_edges_swapped`` swaps the two figures in the writer, and the ``timed_paths`` row of ``signoff`` must fail by value (23.9 % against 8.6 % in a ``signoff run`` at commit a30d1b2).
    * - RV3
      - The disable delay still held Z at its own rail, where the driver carries only leakage (6.6 pA against 351 µA on ebufn_2 at tt), so every disable point finds no crossing or times a coupling spike.
      - medium
@@ -222,7 +222,7 @@ The change that runs the method on a fixed sample of cells and rebuilds every co
      - The judged library took the sample cells from the CI-grid run, and today the sample holds every built cell, so no shipped table was judged between its points. A commit that drops one slew index and its row from clkinv_8's committed file passes every ``[[rebuilt]]`` pair, while the kit's tables put ``cell_fall`` at 0.282 ns and 26.3 fF at 1.96 of the bound from the dropped row.
      - high
      - The library that ``signoff`` judges is the merge of every committed cell as rebuilt at its committed indices (``build/rebuilt/hulltab_tt.lib``), so the arcs, reference and liberty checks, the capacitance check and the timed paths run on the indices that ship. The sample's CI-grid tables are held by the held-out gate, by ``[[rebuilt]]`` against ``lib/ci/tt/``, and read by OpenSTA in ``make ci-lib``.
-     - ``signoff run`` in CI on the rebuilt library. The planted fault ``load_unit_div_1000`` rebuilds clkinv_8 into that library and must fail ``arcs`` by value (in the CI run of commit f30f491, 23.8 ps in the table against 46.77 ps in ngspice at 142.8 ps and 10.8 fF).
+     - ``signoff run`` in CI on the rebuilt library. The planted fault ``load_unit_div_1000`` rebuilds buf_1 into that library and must fail ``arcs`` by value (in a ``signoff run`` on the working tree that added buf_1, 39.96 ps in the table against 82.18 ps in ngspice at 10 ps and 8.063 fF; with clkinv_8 in the CI run of commit f30f491, 23.8 ps against 46.77 ps at 142.8 ps and 10.8 fF).
    * - RV9-2
      - An arc of a sample cell that the release leaves out but the CI grid writes would ship missing with no pending row, because both sides of its ``[[rebuilt]]`` pair lack it and the judged library held the CI-grid arc.
      - high

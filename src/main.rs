@@ -223,11 +223,12 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             let mut failed = 0;
             for check in &checks {
                 println!(
-                    "{} {} {:<4} written {:.6} at driver slew {}: real pin {:.3} ps, capacitor {:.3} ps, limit {:.3} ps {}",
+                    "{} {} {:<4} written {:.6}, {} at slew {}: real pin {:.3} ps, capacitor {:.3} ps, limit {:.3} ps {}",
                     check.cell,
                     check.pin,
                     check.edge,
                     check.written,
+                    check.driver,
                     check.driver_slew,
                     check.real_delay,
                     check.probe_delay,

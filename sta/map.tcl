@@ -37,7 +37,7 @@ close $reader
 file delete $stat_file
 set used {}
 foreach line [split $stat \n] {
-    if {[regexp {^\s*(\d+)\s+[0-9.]+\s+(\S+)\s*$} $line -> count cell]} {
+    if {[regexp {^\s*(\d+)\s+[0-9.]+\s+(\S+)\s*$} $line -> count cell] && $cell ne "cells"} {
         lappend used "$cell $count"
     }
 }

@@ -51,41 +51,52 @@ fn written_figures_pass_and_a_swap_or_a_factor_of_two_fails() {
     assert!(check_capacitance(&settings, &build.join("absent.lib")).is_err());
 }
 
-// With clkinv_8 as the driver, an a221oi_1 input of about 1.6 fF moves the driver's delay by
-// less than the 2 ps floor even when its figure is doubled, so this check cannot see a swap or
-// a factor of 2 there until a weaker written driver (buf_1) takes over.
-#[test]
-#[ignore = "known miss: the clkinv_8 driver cannot see a swap or a factor of 2 on an a221oi_1 input"]
-fn a_swap_or_a_factor_of_two_on_a221oi_1_fails() {
+// A221OI_1 WITH THE BUF_1 DRIVER
+
+fn a221oi_1_checks(case: &str, factor: f64, swap: bool) -> Vec<String> {
     let cell = "sky130_fd_sc_hd__a221oi_1";
-    let build = common::run_root("capacitance-match-a221oi_1");
+    let build = common::run_root(&format!("capacitance-match-a221oi_1-{case}"));
     write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
     let mut settings = Settings::probe(build.clone(), common::exe().to_path_buf(), 2);
     settings.cells = vec![cell.to_string()];
     let pins = matched_capacitance(&settings, cell).unwrap();
 
-    for (case, factor, swap) in [("swapped", 1.0, true), ("doubled", 2.0, false)] {
-        let mut text = format!("library (check) {{\n  cell ({cell}) {{\n");
-        for (pin, rise, fall) in &pins {
-            let (rise, fall) = if swap { (fall, rise) } else { (rise, fall) };
-            text += &format!(
-                "    pin ({pin}) {{\n      direction : input;\n      rise_capacitance : {};\n      fall_capacitance : {};\n    }}\n",
-                factor * rise,
-                factor * fall
-            );
-        }
-        text += "  }\n}\n";
-        let path = build.join(format!("{case}.lib"));
-        std::fs::write(&path, text).unwrap();
-        let mut missed = Vec::new();
-        for check in check_capacitance(&settings, &path).unwrap() {
-            if check.pass {
-                missed.push(format!(
-                    "{} {} ({:.3} ps against {:.3} ps)",
-                    check.pin, check.edge, check.probe_delay, check.real_delay
-                ));
-            }
-        }
-        assert!(missed.is_empty(), "{case} a221oi_1 figures pass the second simulation: {}", missed.join(", "));
+    let mut text = format!("library (check) {{\n  cell ({cell}) {{\n");
+    for (pin, rise, fall) in &pins {
+        let (rise, fall) = if swap { (fall, rise) } else { (rise, fall) };
+        text += &format!(
+            "    pin ({pin}) {{\n      direction : input;\n      rise_capacitance : {};\n      fall_capacitance : {};\n    }}\n",
+            factor * rise,
+            factor * fall
+        );
     }
+    text += "  }\n}\n";
+    let path = build.join(format!("{case}.lib"));
+    std::fs::write(&path, text).unwrap();
+    let mut missed = Vec::new();
+    for check in check_capacitance(&settings, &path).unwrap() {
+        println!("{case} {} {}: {:.3} ps against {:.3} ps", check.pin, check.edge, check.probe_delay, check.real_delay);
+        if check.pass {
+            missed.push(format!(
+                "{} {} ({:.3} ps against {:.3} ps)",
+                check.pin, check.edge, check.probe_delay, check.real_delay
+            ));
+        }
+    }
+    missed
+}
+
+#[test]
+fn a_factor_of_two_on_a221oi_1_fails() {
+    let missed = a221oi_1_checks("doubled", 2.0, false);
+    assert!(missed.is_empty(), "doubled a221oi_1 figures pass the second simulation: {}", missed.join(", "));
+}
+
+// The rise and fall figures of an a221oi_1 input differ by about 16 %, and a swap moves the
+// buf_1 driver's delay by about 4.4 %, inside the 5 % bound of the check.
+#[test]
+#[ignore = "known miss: a swap of the a221oi_1 figures moves the buf_1 driver's delay by less than the bound"]
+fn a_swap_on_a221oi_1_fails() {
+    let missed = a221oi_1_checks("swapped", 1.0, true);
+    assert!(missed.is_empty(), "swapped a221oi_1 figures pass the second simulation: {}", missed.join(", "));
 }

@@ -128,6 +128,55 @@ fn map_fails_on_a_design_that_differs_or_a_cell_outside_the_library() {
     assert!(text(&out).contains("nokit_nand2"), "{}", text(&out));
 }
 
+// THE WRITTEN LIBRARY
+
+const WRITTEN: &str = "lib/hulltab_tt.lib";
+
+/// The committed release library less nand2_1, the only two-input gate that ABC can use.
+fn written_without_nand2_1() -> &'static PathBuf {
+    static FILE: OnceLock<PathBuf> = OnceLock::new();
+    FILE.get_or_init(|| {
+        let folder = common::run_root("sta-written");
+        let less = folder.join("without_nand2_1.lib");
+        let cells = ["clkinv_8", "a221oi_1", "buf_1", "o2bb2ai_4"].map(|cell| format!("sky130_fd_sc_hd__{cell}"));
+        let out = Command::new(common::exe())
+            .args(["lib", "subset", WRITTEN, "--cells", &cells.join(","), "-o", less.to_str().unwrap()])
+            .current_dir(root())
+            .output()
+            .unwrap();
+        assert!(out.status.success(), "{}", text(&out));
+        less
+    })
+}
+
+#[test]
+fn abc_maps_with_the_written_library_and_the_proof_holds() {
+    let out = map(&root().join(WRITTEN), "map/small.v", Some("small"), None);
+    assert!(out.status.success(), "{}", text(&out));
+    assert!(text(&out).contains("proven equivalent"), "{}", text(&out));
+    assert!(text(&out).contains("sky130_fd_sc_hd__nand2_1:"), "{}", text(&out));
+    assert!(!text(&out).contains("  cells:"), "{}", text(&out));
+}
+
+#[test]
+fn map_with_the_written_library_fails_without_nand2_1() {
+    let out = map(written_without_nand2_1(), "map/small.v", Some("small"), None);
+    assert!(!out.status.success());
+    assert!(text(&out).contains("ABC failed"), "{}", text(&out));
+}
+
+#[test]
+fn map_with_the_written_library_fails_on_a_design_that_differs_or_a_cell_outside_it() {
+    let written = root().join(WRITTEN);
+    let out = map(&written, "map/small.v", Some("small"), Some("map/small_inverted.v"));
+    assert!(!out.status.success());
+    assert!(text(&out).contains("unproven $equiv"), "{}", text(&out));
+
+    let out = map(&written, "map/kit_cell_outside.v", Some("kit_cell_outside"), None);
+    assert!(!out.status.success());
+    assert!(text(&out).contains("sky130_fd_sc_hd__nor2_1"), "{}", text(&out));
+}
+
 #[test]
 fn map_fails_on_a_missing_or_garbled_library_or_a_missing_top() {
     let out = map(&case("liberty/nokit.lib"), "map/small.v", Some("small"), None);

@@ -11,6 +11,9 @@ use hulltab::paths::verilog::read_module;
 
 const INVERTER: &str = "sky130_fd_sc_hd__clkinv_8";
 const A221OI: &str = "sky130_fd_sc_hd__a221oi_1";
+const BUFFER: &str = "sky130_fd_sc_hd__buf_1";
+const NAND2: &str = "sky130_fd_sc_hd__nand2_1";
+const O2BB2AI: &str = "sky130_fd_sc_hd__o2bb2ai_4";
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -213,12 +216,15 @@ fn a_missing_library_or_description_stops_the_command() {
 #[test]
 fn the_case_paths_keep_their_rules() {
     let lib = parse_file(&library()).unwrap();
-    let cells: BTreeMap<String, CellInfo> =
-        [INVERTER, A221OI].iter().map(|name| (name.to_string(), cell_info(&lib, name).unwrap())).collect();
+    let cells: BTreeMap<String, CellInfo> = [INVERTER, A221OI, BUFFER, NAND2, O2BB2AI]
+        .iter()
+        .map(|name| (name.to_string(), cell_info(&lib, name).unwrap()))
+        .collect();
+    let is_input = |cell: &str, pin: &str| cells[cell].pin(pin).is_some_and(|info| info.direction == "input");
     let specs = read_description(&root().join("tests/cases/paths/paths.toml")).unwrap();
-    assert!(specs.len() >= 3, "{} paths", specs.len());
+    assert!(specs.len() >= 5, "{} paths", specs.len());
 
-    let mut a221oi_pins = BTreeSet::new();
+    let mut stage_pins = BTreeSet::new();
     for spec in &specs {
         let module = read_module(&std::fs::read_to_string(&spec.verilog).unwrap(), &spec.top).unwrap();
         let route = trace(spec, &module, &cells).unwrap();
@@ -232,8 +238,10 @@ fn the_case_paths_keep_their_rules() {
             let loads = module
                 .instances
                 .iter()
-                .flat_map(|instance| instance.pins.iter())
-                .filter(|(pin, connected)| connected.as_deref() == Some(net.as_str()) && pin != "Y")
+                .flat_map(|instance| instance.pins.iter().map(move |pin| (instance, pin)))
+                .filter(|(instance, (pin, connected))| {
+                    connected.as_deref() == Some(net.as_str()) && is_input(&instance.cell, pin)
+                })
                 .count();
             let on_path = usize::from(index < route.stages.len());
             assert!(
@@ -244,12 +252,19 @@ fn the_case_paths_keep_their_rules() {
             );
         }
         for stage in &route.stages {
-            if stage.cell == A221OI {
-                a221oi_pins.insert(stage.input_pin.clone());
-            }
+            stage_pins.insert((stage.cell.clone(), stage.input_pin.clone()));
         }
     }
-    assert_eq!(a221oi_pins.into_iter().collect::<Vec<_>>(), ["A1", "A2", "B1", "B2", "C1"]);
+    let pins_of = |cell: &str| -> Vec<&str> {
+        stage_pins.iter().filter(|(name, _)| name == cell).map(|(_, pin)| pin.as_str()).collect()
+    };
+    assert_eq!(pins_of(A221OI), ["A1", "A2", "B1", "B2", "C1"]);
+    assert_eq!(pins_of(INVERTER), ["A"]);
+    assert_eq!(pins_of(BUFFER), ["A"]);
+    assert!(!pins_of(NAND2).is_empty());
+    let o2bb2ai = pins_of(O2BB2AI);
+    assert!(o2bb2ai.iter().any(|pin| pin.ends_with("_N")), "{o2bb2ai:?}");
+    assert!(o2bb2ai.iter().any(|pin| pin.starts_with('B')), "{o2bb2ai:?}");
     let transitions: Vec<f64> = specs.iter().map(|spec| spec.transition_ns).collect();
     assert!(transitions.iter().any(|&ns| ns <= 0.05) && transitions.iter().any(|&ns| ns >= 1.0), "{transitions:?}");
 }

@@ -30,6 +30,10 @@ pub struct Driver {
 
 pub const DRIVER: Driver = Driver { cell: "sky130_fd_sc_hd__clkinv_8", input: "A", output: "Y", inverting: true };
 
+/// The second simulation of a written figure drives the pin from another cell than the match,
+/// so a capacitance that only suits the match's driver shows.
+pub const CHECK_DRIVER: Driver = Driver { cell: "sky130_fd_sc_hd__buf_1", input: "A", output: "X", inverting: false };
+
 /// Secant steps after the two starting capacitors, and the delay difference that ends them.
 pub const MATCH_STEPS: usize = 12;
 pub const MATCH_TOLERANCE: f64 = 5e-15; // seconds
@@ -53,6 +57,7 @@ fn driver_node(pin: &str) -> String {
 pub(super) struct MatchBench {
     pub(super) circuit: Arc<Circuit>,
     pub(super) driver_slews: Vec<f64>, // the driver's kit slew index
+    driver: &'static Driver,
     driver_plan: ArcPlan,
 }
 
@@ -63,6 +68,7 @@ pub(super) fn build_match_bench(
     header: &Header,
     info: &CellInfo,
     bench: &Bench,
+    driver: &'static Driver,
 ) -> Result<MatchBench, String> {
     let netlist_file = super::bench::netlist_path(&settings.build, &info.name);
     let netlist = std::fs::read_to_string(&netlist_file)
@@ -71,31 +77,31 @@ pub(super) fn build_match_bench(
 
     // The driver comes from the kit's netlist, except when it is the cell under test, which
     // may be a patched copy and must not be defined twice.
-    let driver_netlist = if info.name == DRIVER.cell {
+    let driver_netlist = if info.name == driver.cell {
         netlist.clone()
     } else {
         let spice =
             std::fs::read_to_string(&corner.spice).map_err(|error| format!("{}: {error}", corner.spice.display()))?;
-        deck::extract_subckt(&spice, DRIVER.cell).map_err(|error| format!("{}: {error}", corner.spice.display()))?
+        deck::extract_subckt(&spice, driver.cell).map_err(|error| format!("{}: {error}", corner.spice.display()))?
     };
-    let driver_ports = deck::subckt_ports(&driver_netlist, DRIVER.cell)?;
-    let driver_info = cell_info(kit, DRIVER.cell)?;
+    let driver_ports = deck::subckt_ports(&driver_netlist, driver.cell)?;
+    let driver_info = cell_info(kit, driver.cell)?;
     let driver_plan = plan_arcs(&driver_info, 2)?
         .into_iter()
-        .find(|plan| plan.related_pin == DRIVER.input && plan.output == DRIVER.output)
-        .ok_or_else(|| format!("{}: no arc {}-{}", DRIVER.cell, DRIVER.input, DRIVER.output))?;
+        .find(|plan| plan.related_pin == driver.input && plan.output == driver.output)
+        .ok_or_else(|| format!("{}: no arc {}-{}", driver.cell, driver.input, driver.output))?;
 
     let driver_line = |name: &str, input: &str, output: &str| -> Result<String, String> {
         let nodes = driver_ports
             .iter()
             .map(|port| match port.as_str() {
-                port if port == DRIVER.input => Ok(input.to_string()),
-                port if port == DRIVER.output => Ok(output.to_string()),
+                port if port == driver.input => Ok(input.to_string()),
+                port if port == driver.output => Ok(output.to_string()),
                 "VPWR" | "VGND" | "VPB" | "VNB" => Ok(port.to_ascii_lowercase()),
-                other => Err(format!("{}: port {other} is neither its input, its output nor a supply", DRIVER.cell)),
+                other => Err(format!("{}: port {other} is neither its input, its output nor a supply", driver.cell)),
             })
             .collect::<Result<Vec<_>, _>>()?;
-        Ok(format!("x{name} {} {}", nodes.join(" "), DRIVER.cell))
+        Ok(format!("x{name} {} {}", nodes.join(" "), driver.cell))
     };
     let mut drivers = Vec::new();
     for pin in bench.inputs.iter().map(String::as_str).chain([PROBE]) {
@@ -107,14 +113,14 @@ pub(super) fn build_match_bench(
     }
 
     let outputs: Vec<&String> = bench.idle_loads.iter().map(|(output, _)| output).collect();
-    let netlists = if info.name == DRIVER.cell {
+    let netlists = if info.name == driver.cell {
         netlist.trim_end().to_string()
     } else {
         format!("{}\n{}", driver_netlist.trim_end(), netlist.trim_end())
     };
     let mut fields = BTreeMap::new();
     fields.insert("cell", info.name.clone());
-    fields.insert("driver", DRIVER.cell.to_string());
+    fields.insert("driver", driver.cell.to_string());
     fields.insert("corner", corner.name.clone());
     fields.insert("models", corner.models.display().to_string());
     fields.insert("section", corner.section.clone());
@@ -132,8 +138,8 @@ pub(super) fn build_match_bench(
     );
     fields.insert("ports", ports.iter().map(|port| port.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
     let text = deck::fill_file(&settings.decks.join("match.sp"), &fields)?;
-    let circuit = Arc::new(Circuit { name: format!("{} driven by {}", info.name, DRIVER.cell), text });
-    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), driver_plan })
+    let circuit = Arc::new(Circuit { name: format!("{} driven by {}", info.name, driver.cell), text });
+    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), driver, driver_plan })
 }
 
 /// One capacitance match of a pin: its edge, the driver's input slew, the load on the timed
@@ -199,7 +205,7 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
     let (corner, header, bench, plans) = super::run::load_cell(settings, cell)?;
     let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
     let info = cell_info(&kit, cell)?;
-    let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
+    let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER)?;
     let slew = matching.driver_slews[matching.driver_slews.len() / 2];
     let cases = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
     let mut pool =
@@ -250,8 +256,8 @@ pub(super) fn load_for_slew(table: &Table2, slew: f64, target: f64) -> Result<f6
 }
 
 /// The driver's input edge that gives the pin its edge.
-fn driver_edge(pin_edge: Edge) -> Edge {
-    match (pin_edge, DRIVER.inverting) {
+fn driver_edge(pin_edge: Edge, driver: &Driver) -> Edge {
+    match (pin_edge, driver.inverting) {
         (edge, false) => edge,
         (Edge::Rise, true) => Edge::Fall,
         (Edge::Fall, true) => Edge::Rise,
@@ -277,14 +283,14 @@ pub(super) fn match_point(
     let stop = start + ramp + window;
     let max_step = ramp.min(transition.max(1e-12)) / 8.0;
 
-    let input_edge = driver_edge(case.edge);
+    let input_edge = driver_edge(case.edge, matching.driver);
     let (from, to) = match input_edge {
         Edge::Rise => (0.0, bench.vdd),
         Edge::Fall => (bench.vdd, 0.0),
     };
     let switching = pulse(from, to, start, ramp, 2.0 * stop, 4.0 * stop);
     let level = |high: bool| {
-        let driver_high = high != DRIVER.inverting;
+        let driver_high = high != matching.driver.inverting;
         let volts = if driver_high { bench.vdd } else { 0.0 };
         pulse(volts, volts, 0.0, 1e-12, 1.0, 2.0)
     };
@@ -489,7 +495,8 @@ pub struct CapacitanceCheck {
     pub cell: String,
     pub pin: String,
     pub edge: String,
-    pub written: f64,     // Liberty capacitance units
+    pub written: f64, // Liberty capacitance units
+    pub driver: String,
     pub driver_slew: f64, // Liberty time units
     pub real_delay: f64,  // ps
     pub probe_delay: f64, // ps
@@ -531,15 +538,18 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
     let library = crate::liberty::parse::parse_file(library_path).map_err(|error| error.to_string())?;
     let corner = crate::corner::corner(&settings.corner)?;
     let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
-    let mut pool =
-        Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[])?;
-    let (cache, context) = super::open_cache(settings, &corner, &pool)?;
+    let new_pool =
+        || Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[]);
+    let (cache, context) = super::open_cache(settings, &corner, &new_pool()?)?;
 
     let mut checks = Vec::new();
     for cell in &settings.cells {
+        // Each cell gets new workers, because every further load of the kit models in one
+        // worker takes longer.
+        let mut pool = new_pool()?;
         let (_, header, bench, plans) = super::run::load_cell(settings, cell)?;
         let info = cell_info(&kit, cell)?;
-        let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench)?;
+        let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &CHECK_DRIVER)?;
         let slew = check_slew(&matching.driver_slews);
         // The driver carries the pin alone here, where its delay moves most with the pin.
         let mut cases = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
@@ -567,6 +577,7 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
                 pin: case.pin.clone(),
                 edge: format!("{:?}", case.edge).to_lowercase(),
                 written: written[index],
+                driver: CHECK_DRIVER.cell.to_string(),
                 driver_slew: slew,
                 real_delay: real * 1e12,
                 probe_delay: probe * 1e12,

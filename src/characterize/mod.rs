@@ -407,7 +407,7 @@ fn measure_pins(
             charges.entry(pin.as_str()).or_default().push(result);
         }
     }
-    let matching = build_match_bench(settings, corner, kit, header, info, bench)?;
+    let matching = build_match_bench(settings, corner, kit, header, info, bench, &DRIVER)?;
     let driver_slews = &matching.driver_slews;
     let driver_slew = driver_slews[driver_slews.len() / 2];
     let cases = pin_cases(&matching, info, plans, &bench.inputs, driver_slew, header)?;

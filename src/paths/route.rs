@@ -284,9 +284,24 @@ mod tests {
 endmodule
 ";
 
+    const FOLLOWING: &str = "module two (in, s1, s2, s3, s4, tie, out);
+  input in, s1, s2, s3, s4, tie;
+  output out;
+  wire n1, n2;
+  sky130_fd_sc_hd__buf_1 u1 (.A(in), .X(n1));
+  sky130_fd_sc_hd__nand2_1 f1 (.A(n1), .B(tie), .Y());
+  sky130_fd_sc_hd__o2bb2ai_4 u2 (.A1_N(n1), .A2_N(s1), .B1(s2), .B2(s3), .Y(n2));
+  sky130_fd_sc_hd__nand2_1 u3 (.A(s4), .B(n2), .Y(out));
+endmodule
+";
+
     fn traced(text: &str, levels: &[(&str, bool)]) -> Result<Route, String> {
         let module = read_module(text, "two").unwrap();
         trace(&spec("two", levels), &module, library_cells())
+    }
+
+    fn level(state: &SideState, pin: &str) -> bool {
+        state.levels.iter().find(|(name, _)| name == pin).unwrap().1
     }
 
     #[test]
@@ -301,6 +316,35 @@ endmodule
         assert!(route.disabled.contains(&("f1".to_string(), "C1".to_string(), "Y".to_string())));
         assert!(route.disabled.contains(&("u2".to_string(), "A2".to_string(), "Y".to_string())));
         assert!(!route.disabled.iter().any(|(_, pin, _)| pin == "A1"));
+    }
+
+    #[test]
+    fn positive_unate_stages_keep_the_edge_and_their_side_states() {
+        let route = traced(FOLLOWING, &[("tie", true)]).unwrap();
+        let names: Vec<String> =
+            route.stages.iter().map(|stage| format!("{}:{}", stage.instance, stage.arc())).collect();
+        assert_eq!(names, ["u1:A-X", "u2:A1_N-Y", "u3:B-Y"]);
+        assert_eq!(route.stages[0].states, [SideState { levels: Vec::new(), positive: true }]);
+        assert_eq!(route.stages[0].output_net, "n1");
+
+        // A1_N reaches Y through the internal inverter with A2_N high and B1 or B2 high
+        let states = &route.stages[1].states;
+        assert_eq!(states.len(), 3);
+        assert!(states.iter().all(|state| state.positive && level(state, "A2_N")));
+        assert!(states.iter().all(|state| level(state, "B1") || level(state, "B2")));
+        assert_eq!(route.stages[2].states.len(), 1);
+        assert!(!route.stages[2].states[0].positive && level(&route.stages[2].states[0], "A"));
+
+        let mut edge = Edge::Rise;
+        let mut edges = Vec::new();
+        for stage in &route.stages {
+            edge = output_edge(edge, &stage.states[0]);
+            edges.push(edge);
+        }
+        assert_eq!(edges, [Edge::Rise, Edge::Rise, Edge::Fall]);
+        assert!(route.disabled.contains(&("f1".to_string(), "B".to_string(), "Y".to_string())));
+        assert!(route.disabled.contains(&("u2".to_string(), "A2_N".to_string(), "Y".to_string())));
+        assert!(!route.disabled.iter().any(|(instance, _, _)| instance == "u1"));
     }
 
     #[test]

@@ -29,3 +29,23 @@ output = "out"
 transition_ns = 0.1
 load_pf = 0.020
 levels = { tie_low = 0, tie_high = 1 }
+
+[[path]]
+name = "buf_a1n_nand_b2"
+verilog = "buf_a1n_nand_b2.v"
+top = "buf_a1n_nand_b2"
+input = "in"
+output = "out"
+transition_ns = 0.02
+load_pf = 0.015
+levels = { tie_low = 0, tie_high = 1 }
+
+[[path]]
+name = "nand_b1_buf_a2n"
+verilog = "nand_b1_buf_a2n.v"
+top = "nand_b1_buf_a2n"
+input = "in"
+output = "out"
+transition_ns = 0.5
+load_pf = 0.025
+levels = { tie_low = 0, tie_high = 1 }

@@ -30,7 +30,7 @@ The project needs these tools on the machine:
 | `hulltab characterize --cells LIST` | simulates, reduces, checks and writes `build/cells/CORNER/CELL.lib` with its cell report in `build/report/CORNER/` |
 | `hulltab rebuild --from lib/tt --out DIR` | simulates every committed cell of the folder again at exactly the indices of its file, in every side state, with no reduction, and writes it to DIR; a kit arc that the file lacks must stand on `signoff/pending` as `left_out:CELL/ARC` |
 | `hulltab pending` | the held-out gate on the cell reports, the check that every left-out arc or cell stands on `signoff/pending`, and the check that no accuracy gate (`reference`, `arcs`, the `timed_paths` row) stands there or is eased in `signoff/hulltab.toml` |
-| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin of the written library through clkinv_8 at another slew than the match used, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
+| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin of the written library through buf_1 at another slew than the match used, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
 | `hulltab paths --lib LIB --paths FILE` | times each path of FILE with OpenSTA and in ngspice from the kit's netlists, both input edges, and prints each error and `worst_error_pct`, which `signoff` holds at 10 % |
 | `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
 | `hulltab probe --cells CELL --arc PIN-OUT --slew S --load L` | simulates one point of an arc in every side state and prints its delays and slews, never from the cache |
@@ -60,7 +60,7 @@ The quantities of `scale` are these. Index values, limits (`max_transition`, `ma
 | `capacitance` | | pin `capacitance`, `rise_capacitance`, `fall_capacitance`, `rise_capacitance_range`, `fall_capacitance_range`; bus and bundle `capacitance`; `default_input_pin_cap`, `default_output_pin_cap`, `default_inout_pin_cap` |
 | `power` | `rise_power`, `fall_power`, `power` of `internal_power` | `cell_leakage_power`, `value` of `leakage_power`, `default_cell_leakage_power`, `default_leakage_power_density` |
 
-`make test` checks the round trip on the kit's tt library: `hulltab lib roundtrip` must find no difference, OpenSTA must read the written copy with no warning or error (`sta/read_liberty.tcl`), and Yosys must map `tests/cases/map/small.v` onto it with ABC and prove the mapped netlist equivalent to the source with the cell functions read from that library (`sta/map.tcl`). The written copy stays in `build/roundtrip/`. The same map check runs on the library that `make test` writes, and stands on `signoff/pending` as `release1:map_design` while that library has no buffer and no two-input gate, which ABC needs.
+`make test` checks the round trip on the kit's tt library: `hulltab lib roundtrip` must find no difference, OpenSTA must read the written copy with no warning or error (`sta/read_liberty.tcl`), and Yosys must map `tests/cases/map/small.v` onto it with ABC and prove the mapped netlist equivalent to the source with the cell functions read from that library (`sta/map.tcl`). The written copy stays in `build/roundtrip/`. The same map check runs in CI on the library that `signoff` judges (`make map`), and fails CI when ABC cannot map or the proof does not hold. ABC needs a buffer or an inverter and a two-input gate, so the written library maps only because nand2_1 is in it. `tests/sta_scripts.rs` shows that the committed library less nand2_1 fails the map, and that a design whose source differs from the mapped one, or which instantiates a kit cell outside the written library (nor2_1), fails the check.
 
 On the kit's tt library (12.8 MB) the round trip compares 25,874 groups, 72,374 attributes and 540,663 table values.
 
@@ -90,7 +90,7 @@ The written pin capacitance is delay-matched by edge (see `doc/design_notes.md`)
 
 ## Release library and CI
 
-The release library is committed one file a cell and corner (`lib/tt/CELL.lib`) and merged (`lib/hulltab_tt.lib`). CI cannot run the method on every cell within its time, so it runs the whole method (dense grid, both programmes, kit grid, held-out gate) on a fixed sample of cells, `SAMPLE` in the Makefile, which must cover every arc kind that the library holds. Today it holds clkinv_8 and a221oi_1, an inverter and a cell of 21 side states. CI then simulates every committed cell again at exactly its committed indices, in every side state and both edges (`make rebuild`), and merges the rebuilt cells into `build/rebuilt/hulltab_tt.lib`, which is the library that `signoff` judges and the capacitance check, the map check and the timed paths read. The sample's CI-grid cells are merged into `build/lib/tt/sample_tt.lib`, which OpenSTA must read with no warning.
+The release library is committed one file a cell and corner (`lib/tt/CELL.lib`) and merged (`lib/hulltab_tt.lib`). CI cannot run the method on every cell within its time, so it runs the whole method (dense grid, both programmes, kit grid, held-out gate) on a fixed sample of cells, `SAMPLE` in the Makefile, which must cover every arc kind that the library holds. Today it holds clkinv_8, a221oi_1 and buf_1: an inverter, a cell of 21 side states, and a buffer for the positive-unate arcs (o2bb2ai_4's A1_N and A2_N arcs are positive-unate too, through an internal inverter, but o2bb2ai_4 takes 12,034 transients at the CI grid against buf_1's 1,276). nand2_1 and o2bb2ai_4 bring no other arc kind, so they are rebuilt and judged but not run by the method in CI. CI then simulates every committed cell again at exactly its committed indices, in every side state and both edges (`make rebuild`), and merges the rebuilt cells into `build/rebuilt/hulltab_tt.lib`, which is the library that `signoff` judges and the capacitance check, the map check and the timed paths read. The sample's CI-grid cells are merged into `build/lib/tt/sample_tt.lib`, which OpenSTA must read with no warning.
 
 `signoff`'s rebuilt check holds each committed file to the one that CI has just built, within 1 % or 0.5 ps, with every name and string equal and no file missing or extra on either side:
 
@@ -109,7 +109,7 @@ A change that moves a figure therefore fails CI until `make lib` regenerates the
 | release | 50 by 50 before the kit's indices are merged | 64 | 12 by 12 | `make lib` |
 | CI | 20 by 20 before the kit's indices are merged (25 by 25 after) | 8 | 12 by 12 | `make test` |
 
-The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. It must be sized again before a further cell joins the sample (see the projection below).
+The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. Before buf_1 joined the sample, `hulltab characterize --dense 20 --fresh 8` on buf_1, nand2_1 and o2bb2ai_4 wrote every arc, the worst held-out errors being 0.483 (buf_1 A to X, 7 by 7), 0.749 (nand2_1 B to Y, 8 by 8) and 0.746 (o2bb2ai_4 B2 to Y, 8 by 8). The grid must be sized again before a further cell joins the sample (see the projection below).
 
 ### Budget
 
@@ -119,6 +119,11 @@ Each cell's cost was measured at commit 2d73fd5 by one command on two workers pi
 |---|---|---|---|---|---|---|
 | clkinv_8 | 1 | 1 | 1,276 | 1.42 | 172 | 0.57 |
 | a221oi_1 | 21 | 7 | 12,084 | 5.61 | 2,378 | 1.75 |
+| buf_1 | 1 | 1 | 1,276 | 0.71 | 108 | 0.45 |
+| nand2_1 | 2 | 2 | not in the sample | | 276 | 0.59 |
+| o2bb2ai_4 | 12 | 9 | not in the sample (12,034 transients at the CI grid) | | 1,306 | 2.65 |
+
+The rows of buf_1, nand2_1 and o2bb2ai_4 were measured the same way on the working tree that added them, on cores 4 and 5 or 6 and 7 while other runs used cores 0 to 3.
 
 A side state carried onto the dense grid costs 1,266 transients at the CI grid (25 by 25 points and 8 fresh points, two edges). A dropped one costs the kit grid, the fresh points and the check at the written indices, at most about 276. Each pin's capacitance adds about 10. The projection below is arithmetic on those counts and on the measured a221oi_1 costs (0.028 CPU s a transient in the sample run and 0.044 in the rebuild, whose model loads weigh more). The sample is the four cells that cover the arc kinds (clkinv_8, a221oi_1, fa_1 and ebufn_2, 45 side states), and each of the six cells not built yet is rebuilt at 8 by 8 points an arc (66 side states over the eight cells). The rows with pruning assume that a third of the states is kept, as on a221oi_1, which must be measured on each cell as it joins. Heavier cells such as o2bb2ai_4 cost more a transient, so the CPU figures are a floor.
 

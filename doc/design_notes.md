@@ -4,7 +4,7 @@ These notes record where the built flow departs from, or adds to, the plan of th
 
 ## Pin capacitance by delay match
 
-The written `rise_capacitance` and `fall_capacitance` of an input are delay-matched. The testbench `decks/match.sp` gives every input of the cell its own driver (clkinv_8, the written driver until buf_1 is built) and adds a probe driver that drives a lone capacitor `cmatch`. For each pin and edge of the pin, the driver of the pin switches at the driver's middle kit slew (0.1225 ns). Beside the pin, the driver's output carries the load at which the driver's kit transition table gives the pin the middle slew of its own kit index (0.1225 ns), so the pin sees a middle edge. The cell's timed output carries the middle kit load of the pin's first arc, and the other inputs are held by their drivers in that arc's first side state. The probe driver sees the same edge with the same load beside `cmatch`. A secant search over `cmatch`, from the kit's pin capacitance and 1.25 times it, stops when the probe driver's 50 % delay is within 5 fs of the real pin's, after at most 12 secant steps. `capacitance` is the mean of the two figures.
+The written `rise_capacitance` and `fall_capacitance` of an input are delay-matched. The testbench `decks/match.sp` gives every input of the cell its own driver (clkinv_8) and adds a probe driver that drives a lone capacitor `cmatch`. For each pin and edge of the pin, the driver of the pin switches at the driver's middle kit slew (0.1225 ns). Beside the pin, the driver's output carries the load at which the driver's kit transition table gives the pin the middle slew of its own kit index (0.1225 ns), so the pin sees a middle edge. The cell's timed output carries the middle kit load of the pin's first arc, and the other inputs are held by their drivers in that arc's first side state. The probe driver sees the same edge with the same load beside `cmatch`. A secant search over `cmatch`, from the kit's pin capacitance and 1.25 times it, stops when the probe driver's 50 % delay is within 5 fs of the real pin's, after at most 12 secant steps. `capacitance` is the mean of the two figures.
 
 The figure depends on the edge that the pin sees. A slow rising edge at clkinv_8 A loads its driver more than a fast one, because the output of the receiving inverter moves while the edge is still under way. With the pin alone on the driver (a faster edge), clkinv_8 A was 0.017854 pF rising, and with the middle slew it is 0.018371 pF. The timed paths behind a221oi_1, whose edges at that pin are far slower, still see more (Timed paths, Results).
 
@@ -18,7 +18,9 @@ The charge over the full swing is still measured on the arc testbench (`decks/ar
 
 The charge figure is checked by small-signal AC runs at 19 DC levels across the swing, whose mean C(v) is the quasi-static capacitance, within 5 % at one point of two cells (clkinv_8 A and a221oi_1 A1, in `tests/capacitance_methods.rs` and `tests/capacitance_side_inputs.rs`).
 
-The written figures are checked by a second simulation, `make capacitance`, in CI. At another driver slew (0.0231 ns), with nothing else on the driver's output, the same driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. On the CI library every pin and edge passed, the largest difference being 0.732 ps (clkinv_8 A rise). `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (2.72 and 3.99 ps off), a factor of 2 and a factor of 0.5 fail. On a221oi_1 inputs, however, the check cannot see a swap or a factor of 2: a pin of about 1.6 fF moves the strong driver's delay by 1.65 ps even when doubled, under the 2 ps floor. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. The locked pending list takes no new row for it, so it is named here and in the closing note of the work. A swap is hard to see on such a pin with any driver, because the two figures differ by 14 % and the driver's own output capacitance adds to the pin's, while the bound is 5 % of the whole delay. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
+The written figures are checked by a second simulation, `make capacitance`, in CI. Another written cell drives the pin than the one that matched it (buf_1, the weakest driver of the library), at another driver slew (0.0231 ns) and with nothing else on the driver's output. The driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. A figure that holds only for the match's own driver and edge therefore shows. On the release library of 5 cells every pin and edge passed (`make capacitance` on the rebuilt library of the commit that added buf_1, nand2_1 and o2bb2ai_4). The largest difference was 6.15 ps on 214.7 ps (clkinv_8 A rise, 2.9 %), and on every other pin at most 1.44 ps (o2bb2ai_4 A1_N rise).
+
+`tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (55.5 and 22.1 ps off), a factor of 2 and a factor of 0.5 fail, and that a factor of 2 on every a221oi_1 input fails (8.7 to 19.6 ps off). With clkinv_8 as the check's driver, a doubled a221oi_1 input had moved its delay by only 1.65 ps, under the 2 ps floor. A swap of the a221oi_1 figures still passes, because the two figures of an input differ by about 16 %, which moves buf_1's delay by about 4.4 %, inside the 5 % bound. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. The locked pending list takes no new row for it, so it is named here and in the closing note of the work. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
 
 ## One transient an edge
 

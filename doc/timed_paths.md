@@ -11,12 +11,18 @@ Every path is a structural Verilog module with one route of cells from its input
 | inv_a1_b2 | clkinv_8 A, a221oi_1 A1, clkinv_8 A, a221oi_1 B2, clkinv_8 A | 0.05 ns | 10 fF |
 | a2_c1_b1 | a221oi_1 A2, clkinv_8 A, a221oi_1 C1, a221oi_1 B1 | 1.0 ns | 30 fF |
 | c1_a2_b2_a1 | a221oi_1 C1, a221oi_1 A2, clkinv_8 A, clkinv_8 A, a221oi_1 B2, a221oi_1 A1 | 0.1 ns | 20 fF |
+| buf_a1n_nand_b2 | buf_1 A, o2bb2ai_4 A1_N, nand2_1 B, clkinv_8 A, o2bb2ai_4 B2 | 0.02 ns | 15 fF |
+| nand_b1_buf_a2n | nand2_1 A, o2bb2ai_4 B1, buf_1 A, o2bb2ai_4 A2_N | 0.5 ns | 25 fF |
 
-Each path is checked for a rising and a falling input, so the three paths give six path edges.
+Each path is checked for a rising and a falling input, so the five paths give ten path edges.
+
+The last two paths carry the three cells that joined the library later (buf_1, nand2_1 and o2bb2ai_4), and their fanout cells include all five cells. buf_1 A and o2bb2ai_4 A1_N and A2_N are positive-unate, so those stages pass the edge of their input on. o2bb2ai_4 reaches Y from A1_N and A2_N through an internal gate, and from B1 and B2 directly.
 
 ## Side states
 
 The tables are unconditioned, so a path stage with side inputs is timed by STA with the worst delay over its side states, while the path holds one state. We choose that state by measurement. A first STA pass holds every stage in its first side state and gives each stage's input slew and load. Each stage with more than one side state is then probed on the arc testbench in every state at that slew and load, and the state of largest delay to the stage's output edge is kept. A second STA pass times the path with the kept states, and its report is the one compared.
+
+The output edge that the second pass must show follows from the sense of the kept state, so a positive-unate stage is checked for the edge of its input. Of the new cells, buf_1 has no side input and nand2_1 has one side state (the other input high), so only the o2bb2ai_4 stages are probed, in three states each.
 
 ## STA
 
@@ -26,11 +32,13 @@ The tables are unconditioned, so a path stage with side inputs is timed by STA w
 
 `decks/path.sp` holds the kit subcircuits of the path, the ports at their levels, a straight input ramp of the path's transition (full swing = slew / 0.6 with the library's 20 to 80 % thresholds) and the final load, with the integration options of the arc testbench. Each path edge is one transient from the DC operating point of its first input level. The window covers the ramp, 1.5 times the STA arrival and four times the slowest STA slew. The maximum step is a quarter of the fastest of the input ramp and every stage slew.
 
+The path decks run in groups of one deck a worker, and each group starts new workers. libngspice takes longer for each further load of the kit models in one process, and with all ten decks in one pool of two workers the transients took about 190 s instead of under 70 s.
+
 Every path edge is simulated again at half the maximum step. A move of the path delay beyond 0.5 % fails the run. The delay is taken between the library's input and output thresholds (50 % here).
 
 ## Gate
 
-`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the six path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
+`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the ten path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
 
 ## Error budget
 
@@ -77,6 +85,8 @@ The residual holds the copy's fidelity and the different time steps of the path 
 
 ## Results
 
+### Three paths
+
 Before the load-model change the pins carried one capacitance for both edges, the charge over the full swing. On the CI library of that kind (`make ci-lib` at commit fc992a1), `hulltab paths` at the commit that brought the path check (35b3c7b) gave these errors.
 
 | path | rise | fall |
@@ -113,9 +123,67 @@ The load term is largest where a221oi_1 drives a clkinv_8 input. Those eight sta
 
 The written clkinv_8 A figures (18.37 fF rising, 13.06 fF falling) are matched with the pin at 0.1225 ns, the middle of its own slew index (Design notes, Pin capacitance by delay match). Behind a221oi_1, whose edges on that pin take 170 to 840 ps from 20 to 80 %, the rising pin loads the driver more than 18.37 fF does. The falling figure still gives the 50 % delay within 2 ps of the load term, but STA's slew comes out 32 to 63 ps fast, and the next stage carries that in. This is most of the slew term of inv_a1_b2 fall (−6.50 %).
 
+### Five paths
+
+The figures below come from `hulltab paths --corner tt --jobs 2 --lib lib/hulltab_tt.lib --paths tests/cases/paths/paths.toml` on cores 0 and 1, run by the binary of the working tree of 20 December 2026 (commit 9db0a0a with uncommitted changes), on the release library of that day with clkinv_8, a221oi_1, buf_1, nand2_1 and o2bb2ai_4. The tables and pins of clkinv_8 and a221oi_1 are those of the earlier release library, and the three older paths give −1.82 to −7.84 % as before.
+
+| path | edge | STA | ngspice | error |
+|---|---|---|---|---|
+| inv_a1_b2 | rise | 1413.3 ps | 1524.3 ps | −7.28 % |
+| inv_a1_b2 | fall | 398.7 ps | 432.7 ps | −7.84 % |
+| a2_c1_b1 | rise | 1341.8 ps | 1366.6 ps | −1.82 % |
+| a2_c1_b1 | fall | 1563.6 ps | 1656.9 ps | −5.63 % |
+| c1_a2_b2_a1 | rise | 1556.0 ps | 1631.4 ps | −4.62 % |
+| c1_a2_b2_a1 | fall | 1016.8 ps | 1076.2 ps | −5.52 % |
+| buf_a1n_nand_b2 | rise | 730.9 ps | 805.0 ps | −9.20 % |
+| buf_a1n_nand_b2 | fall | 720.1 ps | 784.7 ps | −8.23 % |
+| nand_b1_buf_a2n | rise | 941.6 ps | 1021.6 ps | −7.83 % |
+| nand_b1_buf_a2n | fall | 855.7 ps | 916.8 ps | −6.66 % |
+
+`worst_error_pct` is 9.204, on buf_a1n_nand_b2 rise, so the gate passes with 0.8 % to spare. Halving the step moved no path edge by more than 0.018 %.
+
+The same binary and library with `--budget --jobs 4` (cores 0 to 3) split the new paths as follows, in percent of the ngspice path delay.
+
+| path | edge | error | load | waveform | slew carried in | side state | table | residual |
+|---|---|---|---|---|---|---|---|---|
+| buf_a1n_nand_b2 | rise | −9.20 % | −4.38 | −1.66 | −2.81 | 0.00 | −0.35 | 0.00 |
+| buf_a1n_nand_b2 | fall | −8.23 % | −1.49 | −3.01 | −3.48 | 0.00 | −0.25 | 0.00 |
+| nand_b1_buf_a2n | rise | −7.83 % | −2.50 | −1.90 | −2.68 | +0.01 | −0.76 | 0.00 |
+| nand_b1_buf_a2n | fall | −6.66 % | −1.76 | −2.18 | −2.35 | +0.01 | −0.38 | 0.00 |
+
+The load term again lies on the nets that hold a clkinv_8 A behind a weak driver, here buf_1 and nand2_1. Those eight stages hold nearly all of it, with the same pattern as behind a221oi_1. Where the clkinv_8 input rises, the error lies in the delay and the output slew, and where it falls, in the output slew alone. On every other stage of the new paths the load term of the delay lies between −1.05 and +0.48 ps. Each of these nets also holds one or two o2bb2ai_4 or nand2_1 inputs, and the budget does not split a load term between the receivers of a net.
+
+| path, edge | stage | clkinv_8 A | delay error | of it load | output slew error | of it load |
+|---|---|---|---|---|---|---|
+| buf_a1n_nand_b2, rise | u1 A-X | rises | −36.1 ps | −35.8 ps | −44.8 ps | −45.0 ps |
+| buf_a1n_nand_b2, fall | u3 B-Y | rises | −16.8 ps | −10.9 ps | −21.6 ps | −20.9 ps |
+| nand_b1_buf_a2n, fall | u1 A-Y | rises | −19.5 ps | −17.7 ps | −13.5 ps | −20.9 ps |
+| nand_b1_buf_a2n, rise | u3 A-X | rises | −25.3 ps | −22.9 ps | −23.1 ps | −23.3 ps |
+| buf_a1n_nand_b2, fall | u1 A-X | falls | −0.4 ps | −0.8 ps | −53.9 ps | −54.0 ps |
+| buf_a1n_nand_b2, rise | u3 B-Y | falls | −6.4 ps | −0.5 ps | −59.7 ps | −58.5 ps |
+| nand_b1_buf_a2n, rise | u1 A-Y | falls | −5.4 ps | −1.7 ps | −67.7 ps | −66.3 ps |
+| nand_b1_buf_a2n, fall | u3 A-X | falls | +0.9 ps | +1.6 ps | −45.5 ps | −45.3 ps |
+
+The slew that these stages hand on is most of the slew term. On the worst path edge, u4 (clkinv_8) loses 14.6 ps to the 59.7 ps fast slew of u3. The waveform term is largest on the o2bb2ai_4 stages behind the slow edges of buf_1 and nand2_1, at −7.9 to −17.4 ps a stage.
+
+The state that the runner kept is the slowest at the second pass's point on all eight o2bb2ai_4 stages, so the side-state term has no delay part at the stage itself. Three o2bb2ai_4 stages keep a state whose output slew lies below the worst state's. On the two B1 stages of nand_b1_buf_a2n (0.43 and 0.13 ps) this adds 0.09 and 0.06 ps to u3, and u5 of buf_a1n_nand_b2 fall (0.36 ps) is the last stage. The probes at the first-pass points (`hulltab probe`, delays in ps) show the choice and its margin.
+
+| path, edge | stage | output | kept state | delay | next state | delay |
+|---|---|---|---|---|---|---|
+| buf_a1n_nand_b2, rise | u2 A1_N-Y | rise | A2_N=1 B1=1 B2=0 | 127.31 | A2_N=1 B1=0 B2=1 | 126.79 |
+| buf_a1n_nand_b2, fall | u2 A1_N-Y | fall | A2_N=1 B1=1 B2=0 | 138.30 | A2_N=1 B1=0 B2=1 | 129.74 |
+| buf_a1n_nand_b2, rise | u5 B2-Y | fall | A1_N=1 A2_N=0 B1=0 | 52.89 | A1_N=0 A2_N=1 B1=0 | 52.89 |
+| buf_a1n_nand_b2, fall | u5 B2-Y | rise | A1_N=0 A2_N=0 B1=0 | 130.77 | A1_N=1 A2_N=0 B1=0 | 130.62 |
+| nand_b1_buf_a2n, rise | u2 B1-Y | rise | A1_N=0 A2_N=0 B2=0 | 187.68 | A1_N=1 A2_N=0 B2=0 | 187.50 |
+| nand_b1_buf_a2n, fall | u2 B1-Y | fall | A1_N=0 A2_N=1 B2=0 | 98.34 | A1_N=1 A2_N=0 B2=0 | 98.34 |
+| nand_b1_buf_a2n, rise | u4 A2_N-Y | rise | A1_N=1 B1=1 B2=0 | 160.63 | A1_N=1 B1=0 B2=1 | 160.19 |
+| nand_b1_buf_a2n, fall | u4 A2_N-Y | fall | A1_N=1 B1=1 B2=0 | 148.47 | A1_N=1 B1=0 B2=1 | 140.28 |
+
+The two states with one of A1_N and A2_N high give the same delay to 1 fs, so the runner's choice between them follows the last digits of its own probe and has no weight.
+
 ## Side-state cost
 
-The worst-of-states delay costs nothing on the case paths. The probe's state is still the slowest at the second pass's point on all 30 stages, so the side-state term has no delay part at the stage itself.
+The figures of this section come from the three-path run at commit 955b700 above. The worst-of-states delay costs nothing on the case paths. The probe's state is still the slowest at the second pass's point on all 30 stages, so the side-state term has no delay part at the stage itself.
 
 The worst-of-states slew does cost. On four stages a state other than the path's gives a slower output slew, and STA carries it into the next stage.
 
@@ -130,11 +198,11 @@ The cost is pessimistic and at most 0.20 % of a path. It counts the next stage's
 
 ## What the 2.5 % goal still needs
 
-- The load model comes first. Directly it is −5.6 to +0.1 % of a path, and most of the slew term (−1.0 to −6.5 %) is the slew that it carries on, and it lies in one pin: clkinv_8 A behind a weak driver. One capacitance an edge, matched with the pin at a middle slew, holds neither the delay of a slow rising edge nor the slew of a falling one. Moving the match from a fast edge (no load beside the pin) to the middle slew moved the worst path from 9.44 to 7.81 %, but the slow edges of a221oi_1 lie at the far end of the pin's index. A receiver model whose capacitance follows the input slew, such as Liberty's CCS receiver capacitance, is the candidate.
+- The load model comes first. Directly it is −5.6 to +0.1 % of a path, and most of the slew term (−1.0 to −6.5 %) is the slew that it carries on, and it lies in one pin: clkinv_8 A behind a weak driver. One capacitance an edge, matched with the pin at a middle slew, holds neither the delay of a slow rising edge nor the slew of a falling one. Moving the match from a fast edge (no load beside the pin) to the middle slew moved the worst path from 9.44 to 7.81 %, but the slow edges of a221oi_1 lie at the far end of the pin's index. A receiver model whose capacitance follows the input slew, such as Liberty's CCS receiver capacitance, is the candidate. The new paths show the same behind buf_1 and nand2_1, where the load term is up to −4.38 % of a path.
 - The waveform is the next term, as expected. Measured directly it is −0.44 to −1.48 % (+0.34 % on a2_c1_b1 rise), and part of the slew term is its own, carried on.
 - Interpolation costs −0.18 to −0.63 % of a path.
 - Without the load and slew terms, the direct terms (waveform, side state, table and residual) sum to −0.15 to −1.62 % on the case paths. The part of the slew term that the waveform causes comes on top, so a load model without error would leave somewhat more than that, and the goal would still be close.
 
 ## Run time
 
-The budget adds one trace transient and one stage-deck transient per path edge, and 123 arc testbench runs on the case paths (135 transients in all). From an empty cache the whole `--budget` run took 377 s with two workers, against 73 s without the budget (commit 35b3c7b with the budget changes). With the path runs in the cache and the budget runs new, it took 177 s on four workers. The gate runs without the budget, in about 45 s on two workers.
+The budget adds one trace transient and one stage-deck transient per path edge, and 123 arc testbench runs on the case paths (135 transients in all). From an empty cache the whole `--budget` run took 377 s with two workers, against 73 s without the budget (commit 35b3c7b with the budget changes). With the path runs in the cache and the budget runs new, it took 177 s on four workers. The gate runs without the budget. On the five paths from an empty cache it takes 83 s on two workers (cores 0 and 1), of which the probes and the STA passes take about 18 s. The three older paths alone take 49 s. Before the path decks were given new workers a group at a time, the five paths took 208 s and the three older ones 82 s. The budget of the two new paths, with their path runs in the cache, ran 62 transients and took 129 s on four workers.

@@ -24,7 +24,6 @@ usage:
   hulltab deck --cell CELL --arc PIN-OUT --slew S --load L [--corner tt] [--build build]
   hulltab capacitance --lib LIB --cells CELL[,CELL...] [--jobs N] [--corner tt] [--build build]
   hulltab paths --lib LIB --paths FILE [--corner tt] [--build build] [--jobs N] [--budget]
-  hulltab listed KEY --says TEXT [--pending signoff/pending] -- COMMAND [ARG...]
   hulltab worker --run-dir DIR
 
 Liberty comments are not kept when a library is written. PATH names groups from the library
@@ -342,33 +341,6 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
         "lib" => {
             let verb = if args.words.is_empty() { String::new() } else { args.words.remove(0) };
             lib_command(&verb, args)
-        }
-        "listed" => {
-            let split = args.words.iter().position(|word| word == "--").ok_or("listed needs -- before the command")?;
-            let command: Vec<String> = args.words.drain(split..).skip(1).collect();
-            let says = args.value("--says")?.ok_or("--says is required")?;
-            let pending = PathBuf::from(args.value("--pending")?.unwrap_or_else(|| "signoff/pending".to_string()));
-            if args.words.len() != 1 {
-                return Err(format!("listed takes one KEY\n{USAGE}"));
-            }
-            let key = args.words.remove(0);
-            let (program, rest) = command.split_first().ok_or("listed names no command after --")?;
-            let pending_text =
-                std::fs::read_to_string(&pending).map_err(|error| format!("{}: {error}", pending.display()))?;
-            let ran = std::process::Command::new(program)
-                .args(rest)
-                .output()
-                .map_err(|error| format!("{key}: cannot run {program}: {error}"))?;
-            let output = format!("{}{}", String::from_utf8_lossy(&ran.stdout), String::from_utf8_lossy(&ran.stderr));
-            let verdict = hulltab::report::listed_outcome(&key, &says, ran.status.success(), &output, &pending_text);
-            if verdict.is_err() || !ran.status.success() {
-                let tail: Vec<&str> = output.lines().rev().take(12).collect();
-                for line in tail.iter().rev() {
-                    println!("  {line}");
-                }
-            }
-            println!("{}", verdict?);
-            Ok(())
         }
         "report" => {
             let output = PathBuf::from(args.value("-o")?.ok_or("-o is required")?);

@@ -419,24 +419,6 @@ pub fn gate(reports: &[Value], pending: &str, corner: &str) -> Result<Vec<String
     }
 }
 
-/// Verdict on a check whose miss may stand on the pending list under `key`. A miss counts as
-/// listed only when the row is there and the check failed the way `says` gives; a pass with the
-/// row still standing fails, because the row must then be removed.
-pub fn listed_outcome(key: &str, says: &str, passed: bool, output: &str, pending: &str) -> Result<String, String> {
-    if says.trim().is_empty() {
-        return Err(format!("{key}: no expected failure text given"));
-    }
-    let rows = pending_rows(pending)?;
-    let row = rows.iter().find(|(row_key, _)| row_key == key);
-    match (passed, row) {
-        (true, None) => Ok(format!("{key}: passes")),
-        (true, Some(_)) => Err(format!("{key}: passes but still stands on the pending list; remove the row")),
-        (false, None) => Err(format!("{key}: fails and is not on the pending list")),
-        (false, Some((_, reason))) if output.contains(says) => Ok(format!("{key}: listed miss ({reason})")),
-        (false, Some(_)) => Err(format!("{key}: fails, but not with \"{says}\" as its pending row expects")),
-    }
-}
-
 // ACCURACY GATES
 
 /// Checks of the signoff configuration that are accuracy gates: the kit median, the direct
@@ -760,7 +742,6 @@ mod tests {
         // every reader of the list fails on it
         let garbled = "left_out:cell_one/A-Y\n";
         assert!(gate(&[report(Some(0.5), true)], garbled, "tt").is_err());
-        assert!(listed_outcome("release1:map_design", "x", true, "", garbled).is_err());
         let build = cases().join("fresh_only");
         assert!(check_pending(
             &build,
@@ -782,31 +763,6 @@ mod tests {
     fn wildcard_rows() {
         assert!(key_matches("hulltab:liberty:*/tt/present", "hulltab:liberty:cell_one/tt/present"));
         assert!(!key_matches("hulltab:liberty:*/tt/present", "hulltab:liberty:cell_one/ss/present"));
-    }
-
-    #[test]
-    fn listed_miss_needs_its_row_and_its_failure() {
-        let says = "ABC script did not complete";
-        let row = "release1:other  not built yet\nrelease1:map_design  ABC cannot map yet\n";
-        let outcome = |passed: bool, output: &str, pending: &str| {
-            listed_outcome("release1:map_design", says, passed, output, pending)
-        };
-
-        assert_eq!(
-            outcome(false, "ERROR: ABC script did not complete successfully", row).unwrap(),
-            "release1:map_design: listed miss (ABC cannot map yet)"
-        );
-        assert_eq!(outcome(true, "", "").unwrap(), "release1:map_design: passes");
-        assert!(outcome(true, "", row).unwrap_err().contains("remove the row"));
-        assert!(outcome(false, says, "release1:other  not built yet\n")
-            .unwrap_err()
-            .contains("is not on the pending list"));
-        assert!(outcome(false, "ERROR: Can't open input file", row).unwrap_err().contains("not with"));
-        assert!(outcome(false, says, "release1:map_design\n").unwrap_err().contains("gives no reason"));
-        assert!(listed_outcome("release1:map_design", " ", false, says, row).is_err());
-
-        // a row under a longer key does not stand for this one
-        assert!(outcome(false, says, "release1:map_design_later  other\n").is_err());
     }
 
     #[test]

@@ -120,6 +120,32 @@ fn two_workers_keep_task_order() {
 }
 
 #[test]
+fn a_worker_is_replaced_before_it_loads_another_circuit() {
+    let mut pool = pool("replace", 1, limits(100_000));
+    let first = rc_circuit("rc-a");
+    let second = Arc::new(Circuit { name: "rc-b".into(), text: first.text.replace("c1 out 0 1p", "c1 out 0 2p") });
+    let tasks = [
+        task(&first, rc_point(&["alter r1 1k"], 12e-9)),
+        task(&second, rc_point(&["alter r1 1k"], 22e-9)),
+        task(&first, rc_point(&["alter r1 2k"], 22e-9)),
+    ];
+    let results = pool.run(&tasks[..2], None).unwrap();
+    assert_rc(&results[0], 1e3, 1e-12);
+    assert_rc(&results[1], 1e3, 2e-12);
+    assert_eq!((pool.loads(), pool.workers_replaced(), pool.worker_exits()), (2, 1, 0));
+
+    // the same circuit again keeps the worker, another one replaces it
+    let id = pool.worker_ids()[0];
+    let results = pool.run(&tasks[1..2], None).unwrap();
+    assert_rc(&results[0], 1e3, 2e-12);
+    assert_eq!(pool.worker_ids()[0], id);
+    let results = pool.run(&tasks[2..], None).unwrap();
+    assert_rc(&results[0], 2e3, 1e-12);
+    assert_ne!(pool.worker_ids()[0], id);
+    assert_eq!((pool.loads(), pool.workers_replaced(), pool.worker_exits()), (3, 2, 0));
+}
+
+#[test]
 fn killed_worker_is_restarted_and_the_point_runs() {
     let mut pool = pool("kill", 1, limits(100_000));
     let circuit = rc_circuit("rc");

@@ -538,15 +538,12 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
     let library = crate::liberty::parse::parse_file(library_path).map_err(|error| error.to_string())?;
     let corner = crate::corner::corner(&settings.corner)?;
     let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
-    let new_pool =
-        || Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[]);
-    let (cache, context) = super::open_cache(settings, &corner, &new_pool()?)?;
+    let mut pool =
+        Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[])?;
+    let (cache, context) = super::open_cache(settings, &corner, &pool)?;
 
     let mut checks = Vec::new();
     for cell in &settings.cells {
-        // Each cell gets new workers, because every further load of the kit models in one
-        // worker takes longer.
-        let mut pool = new_pool()?;
         let (_, header, bench, plans) = super::run::load_cell(settings, cell)?;
         let info = cell_info(&kit, cell)?;
         let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &CHECK_DRIVER)?;

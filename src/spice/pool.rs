@@ -68,6 +68,7 @@ pub struct Pool {
     simulations: usize,
     cache_hits: usize,
     loads: usize,
+    replaced: usize,
     costs: Vec<Option<Cost>>,
 }
 
@@ -96,6 +97,7 @@ impl Pool {
             simulations: 0,
             cache_hits: 0,
             loads: 0,
+            replaced: 0,
             costs: Vec::new(),
         };
         for index in 0..jobs {
@@ -196,6 +198,11 @@ impl Pool {
         self.loads
     }
 
+    /// Workers replaced by a fresh process before they loaded another circuit.
+    pub fn workers_replaced(&self) -> usize {
+        self.replaced
+    }
+
     pub fn worker_exits(&self) -> usize {
         self.exits
     }
@@ -283,6 +290,12 @@ impl Pool {
                 let circuit = groups[group].0.clone();
                 let holds = self.workers[worker].circuit.as_ref().is_some_and(|held| same_circuit(held, &circuit));
                 if !holds {
+                    // libngspice takes longer for each further load of the kit models in one
+                    // process (6 s, then 16, 28 and 61 s), so a worker that has held a circuit
+                    // is replaced before it loads another.
+                    if self.workers[worker].circuit.is_some() {
+                        self.replace(worker)?;
+                    }
                     self.send(worker, &Request::Load((*circuit).clone()));
                     self.workers[worker].circuit = Some(circuit);
                     self.loads += 1;
@@ -389,6 +402,17 @@ impl Pool {
             .filter(waiting)
             .filter(|group| groups[*group].1.len() / (holders(&groups[*group].0) + 1) >= SPLIT_POINTS)
             .max_by_key(|group| (groups[*group].1.len() / holders(&groups[*group].0), std::cmp::Reverse(*group)))
+    }
+
+    /// Ends an idle worker and starts a fresh one in its place.
+    fn replace(&mut self, worker: usize) -> Result<(), String> {
+        let old = &mut self.workers[worker];
+        old.stdin = None;
+        let _ = old.child.kill();
+        let _ = old.child.wait();
+        self.workers[worker] = self.spawn(worker)?;
+        self.replaced += 1;
+        Ok(())
     }
 
     /// Replaces an exited worker and returns the reason for its exit.

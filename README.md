@@ -37,7 +37,6 @@ The project needs these tools on the machine:
 | `hulltab study steps --cells LIST` | runs each candidate step rule and tolerance set at every kit point of every arc, in every side state, against a converged run, and prints each one's worst error in units of the bound and its time points and CPU seconds a transient |
 | `hulltab study prune --cells LIST --dense N` | runs every side state on the whole dense grid, prunes on its kit points at each margin, and prints the states kept and the largest distance of the pruned worst surface from the full one |
 | `hulltab deck --cell CELL --arc PIN-OUT --slew S --load L` | writes one batch deck for each side state and input edge of that point into `build/decks/CELL/`; `ngspice -b` on a deck prints the flow's delay and transition in seconds |
-| `hulltab listed KEY --says TEXT -- COMMAND` | runs a check whose miss may stand on `signoff/pending` as KEY; it passes only if the check passes with no such row, or fails with TEXT in its output while the row stands |
 
 ## Liberty files
 
@@ -81,6 +80,8 @@ These figures come from `make bench-liberty BENCH_RUNS=15` at commit aa4fc79 on 
 Every point of an arc is simulated once for each side state and each input edge. A transient carries one edge of the related pin and starts from ngspice's DC operating point at that pin's first level, so no internal node still moves from an earlier edge. The output that is timed carries the point's load. Every other output carries the smallest load index of its own kit tables, which the cell report gives as `idle_loads`. A point whose output has not settled within 1 % of the supply is run again with twice the window, up to three times, and then fails with its name.
 
 A transient's largest step is the slower of the input ramp's full swing and the expected output transition, under Gear integration with `reltol=1e-5` and `trtol=0.15`. `hulltab characterize` simulates every side state of an arc on the kit's own index grid and at the fresh points, and carries a state onto the rest of the dense grid only where it is the worst state, ties included, on one of the four surfaces at one kit point at least (a margin of 0 of the bound). The dropped states are then simulated at every written index, and an arc where one of them lies more than 0.05 of the bound above the kept worst there or at a fresh point is run again with every state. The rebuild at committed indices runs every side state. The report of each run gives the margin, the states kept per arc and the transients saved. `doc/studies.md` gives the measurements that chose the step rule and the margin, and `make study-steps` and `make study-prune` run them again.
+
+The transients run in a pool of worker processes, one ngspice each, and a worker loads one circuit at a time. A worker that has held a circuit is replaced by a fresh process before it loads another, because libngspice takes longer for each further load of the kit models in one process (6 s, then 16, 28 and 61 s). `hulltab rebuild` of the five committed cells on two workers, from an empty cache, took 670 s (15.1 CPU min) with the workers kept and 176 s (4.7 CPU min) with them replaced, and wrote equal files. The two runs ran side by side, pinned to cores 2 and 3 and to cores 4 and 5. The capacitance check of the same cells went from 177 to 30 s.
 
 ## Timed paths
 
@@ -138,8 +139,10 @@ At tt the eight cells' sample would therefore take about 6.5 minutes of the 2 co
 
 | run | figure |
 |---|---|
+| `.ci/run` on a clean clone of commit 17070e9 (five cells, buf_1 in the sample, workers kept between circuits), `taskset -c 0,1`, empty HOME, 2026-12-20, with cores 2 to 7 nearly idle | 1,645 s in all (27 min 25 s): 2.5 min to build, 4.5 min for the tests and the round trip, 7.3 min for the sample (14,636 transients), 7.0 min for the rebuild (3,900 transients simulated, 340 from the cache), 0.6 min for the capacitance, map and report, and 5.5 min of `signoff run` (124 s for the timed paths, which gave 9.204 %, and 204 s for the four planted faults, all caught); SIGNOFF OPEN |
 | `.ci/run` on a clean clone of commit cc0fe55, `taskset -c 0,1`, empty HOME, 2026-12-20, while the measurements of this section ran on cores 2 to 7 | 1,604 s in all (26 min 44 s): 2.1 min to build, 4.2 min for the tests and the round trip, 5.6 min for the sample (13,360 transients), 1.2 min for the rebuild (2,236 transients simulated, 314 from the cache), 0.7 min for the capacitance, map and report, and 12.9 min of `signoff run` (306 s for the timed paths, which gave 7.84 %, and 468 s for the four planted faults, all caught); SIGNOFF OPEN |
 | `.ci/run` on a clean clone of commit f30f491, before pruning and the new step rule | 1,631 s in all (27 min 11 s); the sample simulated 27,912 transients |
+| `hulltab characterize` with the release grid on six workers pinned to cores 2 to 7 for the five cells of commit 17070e9, with clkinv_8 and a221oi_1 read from the cache | 1,006 s, 73,366 transients simulated (6,064 for buf_1, 12,128 for nand2_1, 55,174 for o2bb2ai_4), with the workers kept between circuits |
 | `hulltab characterize` with the release grid on six workers pinned to cores 2 to 7 at commit 2d73fd5, from an empty cache | 410 s, 54,108 transients (6,188 for clkinv_8, 47,920 for a221oi_1), 29.7 CPU min; its files equal the committed ones. Before pruning and the new step rule it took 1,409 s and 135,976 transients |
 | `make lib JOBS=6` under `taskset -c 2-7` at commit cc0fe55, with most of the release read from the cache of the pruning study | 504 s in all, ending in SIGNOFF OPEN |
 

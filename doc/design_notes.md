@@ -72,7 +72,7 @@ The written header names no grid or run, since the merge of cell files needs equ
 
 The map check is `sta/map.tcl`, run in Yosys's Tcl mode (`yosys -c`) rather than as a plain Yosys script, so that it takes its library, design and top from the environment and serves both the kit's round-trip copy and the library that `make test` writes. Beyond the map itself it requires that only library cells remain, that every cell type is known to the library, and that Yosys proves the mapped netlist equivalent to the source with the cell functions read from the same library (`equiv_make`, `equiv_simple`, `equiv_status -assert`). A wrong cell function in the library is therefore not caught, because mapping and proof both read it.
 
-While the written library cannot be mapped, its check runs through `hulltab listed`, which accepts the failure only when the row `release1:map_design` stands on `signoff/pending` and Yosys fails with the message that the row expects (ABC's "cell classes cannot be used"). A failure for any other reason, such as a missing library, fails `make test`, and a pass with the row still standing fails it too.
+ABC needs an inverter or a buffer and a two-input gate before it will map. With clkinv_8 and a221oi_1 alone it stopped with "cell classes cannot be used", and with the written library less nand2_1 its mapper fails an assertion ("ABC failed with status 6"), so nand2_1 is what lets the written library map. `tests/sta_scripts.rs` keeps both cases.
 
 ## Scaling
 

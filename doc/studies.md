@@ -44,7 +44,7 @@ The match testbench (delay-matched pin capacitance) and the path testbench keep 
 
 `hulltab characterize` simulates every side state of an arc at every point of the kit's index grid and at every fresh point. A state is carried onto the rest of the dense grid only if one of its four figures comes within the margin of the worst state's figure at some kit point. The margin is 0 of the bound, so a state is kept where it is the worst, ties included, on one surface at one kit point. The dense grid holds the kit's indices exactly, so the kit points of the dense grid still hold every state. The rebuild at committed indices runs every state.
 
-`hulltab study prune` (`make study-prune`) runs every state of every arc on the whole dense grid once, prunes on the kit points of that grid at each margin, and gives the largest distance, in units of the bound, between the worst over the kept states and the worst over every state at every dense point and on every surface. It was run on a221oi_1 at the CI grid (25 by 25 points after the kit's indices are merged) and at the release grid (55 by 55).
+`hulltab study prune` (`make study-prune`) runs every state of every arc on the whole dense grid once, prunes on the kit points of that grid at each margin, and gives the largest distance, in units of the bound, between the worst over the kept states and the worst over every state at every dense point and on every surface. It was run on a221oi_1 at the CI grid (25 by 25 points after the kit's indices are merged) and at the release grid (55 by 55), and on o2bb2ai_4 at the CI grid.
 
 Each cell of the table gives the states kept and the largest distance at that margin, on the CI grid:
 
@@ -55,8 +55,12 @@ Each cell of the table gives the states kept and the largest distance at that ma
 | a221oi_1 | B1-Y | 3 | 625 | 1, 0.000 | 1, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 |
 | a221oi_1 | B2-Y | 3 | 625 | 1, 0.000 | 1, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 |
 | a221oi_1 | C1-Y | 9 | 625 | 1, 0.000 | 1, 0.000 | 6, 0.000 | 9, 0.000 | 9, 0.000 | 9, 0.000 | 9, 0.000 |
+| o2bb2ai_4 | A1_N-Y | 3 | 625 | 2, 0.000 | 2, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 |
+| o2bb2ai_4 | A2_N-Y | 3 | 625 | 1, 0.000 | 2, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 |
+| o2bb2ai_4 | B1-Y | 3 | 625 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 |
+| o2bb2ai_4 | B2-Y | 3 | 625 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 | 3, 0.000 |
 
-The release grid gave the same kept states at every margin, and 0.000 everywhere. The transients of both runs were simulated by `hulltab study prune` at the chosen step rule (678 CPU s for the CI grid and 2,520 CPU s for the release grid on six workers), and the tables above come from a second run of each that read them from the cache.
+The o2bb2ai_4 rows come from `hulltab study prune` at the CI grid on the working tree after commit 17070e9, which replaces workers between circuits (430 CPU s on six workers, with the kept states of an earlier CI-grid run of the cell read from the cache). For B1 and B2 the two states with one of A1_N and A2_N high are mirror images, and at the probes of the timed paths they gave delays equal to 1 fs, so which of two such states a margin keeps follows the last digits. Every state of B1 and B2 is the worst somewhere on the kit grid. The a221oi_1 release grid gave the same kept states at every margin, and 0.000 everywhere. The transients of both runs were simulated by `hulltab study prune` at the chosen step rule (678 CPU s for the CI grid and 2,520 CPU s for the release grid on six workers), and the tables above come from a second run of each that read them from the cache.
 
 At every margin studied the pruned worst surface equals the full one at every dense point of both grids. Where figures are small, the 2 ps floor of the bound puts every state close to the worst, so from a margin of 0.05 B1 and B2 keep every state, from 0.1 C1 does too, and the prune saves almost nothing. Margins 0 and 0.02 keep the same states, and we take 0.
 

@@ -125,7 +125,7 @@ The written clkinv_8 A figures (18.37 fF rising, 13.06 fF falling) are matched w
 
 ### Five paths
 
-The figures below come from `hulltab paths --corner tt --jobs 2 --lib lib/hulltab_tt.lib --paths tests/cases/paths/paths.toml` on cores 0 and 1, run by the binary of the working tree of 20 December 2026 (commit 9db0a0a with uncommitted changes), on the release library of that day with clkinv_8, a221oi_1, buf_1, nand2_1 and o2bb2ai_4. The tables and pins of clkinv_8 and a221oi_1 are those of the earlier release library, and the three older paths give −1.82 to −7.84 % as before.
+The figures below come from `hulltab paths --corner tt --jobs 2 --lib lib/hulltab_tt.lib --paths tests/cases/paths/paths.toml` on cores 0 and 1, run by the binary of the working tree that became commit 17070e9, on the release library committed there with clkinv_8, a221oi_1, buf_1, nand2_1 and o2bb2ai_4. The tables and pins of clkinv_8 and a221oi_1 are those of the earlier release library, and the three older paths give −1.82 to −7.84 % as before.
 
 | path | edge | STA | ngspice | error |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ The figures below come from `hulltab paths --corner tt --jobs 2 --lib lib/hullta
 | nand_b1_buf_a2n | rise | 941.6 ps | 1021.6 ps | −7.83 % |
 | nand_b1_buf_a2n | fall | 855.7 ps | 916.8 ps | −6.66 % |
 
-`worst_error_pct` is 9.204, on buf_a1n_nand_b2 rise, so the gate passes with 0.8 % to spare. Halving the step moved no path edge by more than 0.018 %.
+`worst_error_pct` is 9.204, on buf_a1n_nand_b2 rise, so the gate passes with 0.8 % to spare. `signoff run` in CI on a clean clone of commit 17070e9, on the rebuilt library, gave the same 9.204 %. Halving the step moved no path edge by more than 0.018 %.
 
 The same binary and library with `--budget --jobs 4` (cores 0 to 3) split the new paths as follows, in percent of the ngspice path delay.
 

@@ -407,15 +407,10 @@ pub struct Counts {
     pub hits: usize,
 }
 
-/// Circuit indices in groups of at most `jobs`, so that each worker of a new pool loads one.
-pub(super) fn groups(count: usize, jobs: usize) -> Vec<Vec<usize>> {
-    (0..count).collect::<Vec<_>>().chunks(jobs.max(1)).map(<[usize]>::to_vec).collect()
-}
-
 /// Runs tasks in a pool of their own. libngspice takes longer for each further load of the
 /// kit models in one process (6 s, then 16, 28 and 61 s in one worker), so every group of
 /// circuits gets new workers.
-pub(super) fn run_fresh(
+fn run_fresh(
     options: &Options,
     cache: (&Cache, &KeyContext),
     counts: &mut Counts,
@@ -482,6 +477,7 @@ pub(super) fn run_budget(
     edges: &[EdgeWork],
     outcomes: &[EdgeOutcome],
     decks: &[(PathDeck, Expected)],
+    pool: &mut Pool,
     cache: (&Cache, &KeyContext),
 ) -> Result<(Vec<PathBudget>, Counts), String> {
     let vdd = header.voltage;
@@ -510,11 +506,10 @@ pub(super) fn run_budget(
         let measurement = Measurement::Trace { nodes, start: START, vdd };
         Task { circuit: deck.circuit.clone(), point: Point { measurement, ..point } }
     };
-    let mut traces = Vec::new();
-    for chunk in groups(edges.len(), options.jobs) {
-        let task = |index: usize, scale: f64| trace_task(chunk[index], scale);
-        traces.extend(run_fresh(options, cache, &mut counts, chunk.len(), &task)?);
-    }
+    let (simulations, hits) = (pool.simulations(), pool.cache_hits());
+    let traces = run_settled(pool, Some(cache), edges.len(), &trace_task)?;
+    counts.simulations += pool.simulations() - simulations;
+    counts.hits += pool.cache_hits() - hits;
 
     // STAGE DECKS
     let mut stages: Vec<StageWork> = Vec::new();
@@ -603,7 +598,7 @@ pub(super) fn run_budget(
         stage_point(deck, header, START + (stop - START) * scale, *max_step)
     };
     let mut deck_results = Vec::new();
-    for chunk in groups(stage_decks.len(), options.jobs) {
+    for chunk in (0..stage_decks.len()).collect::<Vec<_>>().chunks(options.jobs) {
         let task = |index: usize, scale: f64| Task {
             circuit: stage_decks[chunk[index]].0.circuit.clone(),
             point: stage_point_at(chunk[index], scale),
@@ -932,14 +927,6 @@ mod tests {
         for (&t, &v) in waveform.time.iter().zip(&waveform.values).filter(|(t, _)| **t <= end.0) {
             assert!((copy.value_at(t).unwrap() - v).abs() <= COPY_TOLERANCE * 1.001, "at {t}");
         }
-    }
-
-    #[test]
-    fn circuits_are_grouped_one_a_worker_in_order() {
-        assert_eq!(groups(5, 2), [vec![0, 1], vec![2, 3], vec![4]]);
-        assert_eq!(groups(3, 4), [vec![0, 1, 2]]);
-        assert_eq!(groups(2, 0), [vec![0], vec![1]]);
-        assert!(groups(0, 2).is_empty());
     }
 
     #[test]

@@ -23,11 +23,13 @@ pub mod sta;
 pub mod transistor;
 pub mod verilog;
 
-use budget::{groups, run_budget, run_fresh, Counts, PathBudget};
+use budget::{run_budget, Counts, PathBudget};
 use description::{read_description, PathSpec};
 use route::{output_edge, state_name, trace, Route, Stage};
 use sta::{run_sta, stage_timings, StaReport, StaRequest, StageTiming};
-use transistor::{build_deck, hand_deck, path_delay, path_point, step_move, DeckInput, Expected, PathDeck};
+use transistor::{
+    build_deck, hand_deck, path_delay, path_point, run_settled, step_move, DeckInput, Expected, PathDeck,
+};
 use verilog::{read_module, Module};
 
 /// The path error that the library is built towards, in percent.
@@ -260,18 +262,24 @@ pub fn run(options: &Options) -> Result<Summary, String> {
 
     // TRANSIENTS
     let kit = corner(&options.corner)?;
-    let version =
-        Pool::new(&options.exe, 1, &options.build.join("run"), SPICE_LIMITS.clone(), &[])?.version().to_string();
+    let mut pool = Pool::new(&options.exe, options.jobs, &options.build.join("run"), SPICE_LIMITS.clone(), &[])?;
     let cache_folder = options.build.join("cache");
     std::fs::create_dir_all(&cache_folder).map_err(|error| format!("{}: {error}", cache_folder.display()))?;
     let cache = Cache::open(&cache_folder.join("ngspice.sqlite"))?;
-    let context =
-        KeyContext::new(&kit.models, &kit.section, Vec::new(), version, SPICE_LIMITS.clone(), MEASUREMENT_VERSION)?;
-    let (mut outcomes, decks, path_counts) = simulate(options, &header, &paths, &edges, (&cache, &context))?;
+    let context = KeyContext::new(
+        &kit.models,
+        &kit.section,
+        Vec::new(),
+        pool.version().to_string(),
+        SPICE_LIMITS.clone(),
+        MEASUREMENT_VERSION,
+    )?;
+    let (mut outcomes, decks) = simulate(options, &header, &paths, &edges, &mut pool, (&cache, &context))?;
+    let (path_transients, path_hits) = (pool.simulations(), pool.cache_hits());
     let mut counts = Counts::default();
     if options.budget {
         let (budgets, budget_counts) =
-            run_budget(options, &header, &cells, &paths, &edges, &outcomes, &decks, (&cache, &context))?;
+            run_budget(options, &header, &cells, &paths, &edges, &outcomes, &decks, &mut pool, (&cache, &context))?;
         for (outcome, budget) in outcomes.iter_mut().zip(budgets) {
             outcome.budget = Some(budget);
         }
@@ -283,8 +291,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         worst_error_pct: worst_error(&errors)?,
         outcomes,
         probe_transients,
-        path_transients: path_counts.simulations,
-        cache_hits: path_counts.hits,
+        path_transients,
+        cache_hits: path_hits,
         budget_transients: counts.simulations,
         budget_hits: counts.hits,
         seconds: started.elapsed().as_secs_f64(),
@@ -395,8 +403,8 @@ fn port_levels(path: &PathWork, states: &[SideState]) -> Result<Vec<(String, boo
     Ok(levels)
 }
 
-/// Outcomes of every path and edge, the decks that gave them, and the transients they took.
-type Simulated = (Vec<EdgeOutcome>, Vec<(PathDeck, Expected)>, Counts);
+/// Outcomes of every path and edge, and the decks that gave them.
+type Simulated = (Vec<EdgeOutcome>, Vec<(PathDeck, Expected)>);
 
 /// Simulates every path and edge at its step and at half of it, through the cache.
 fn simulate(
@@ -404,6 +412,7 @@ fn simulate(
     header: &Header,
     paths: &[PathWork],
     edges: &[EdgeWork],
+    pool: &mut Pool,
     cache: (&Cache, &KeyContext),
 ) -> Result<Simulated, String> {
     let kit = corner(&options.corner)?;
@@ -437,20 +446,12 @@ fn simulate(
     }
 
     // TRANSIENTS
-    // Each group of decks runs on new workers, one deck a worker, because every further load
-    // of the kit models in a worker takes longer. The ten case path decks took about 190 s in
-    // one pool of two workers and under 70 s this way.
     let step_scales = [1.0, 0.5];
-    let mut counts = Counts::default();
-    let mut results = Vec::new();
-    for chunk in groups(decks.len(), options.jobs) {
-        let task = |index: usize, scale: f64| {
-            let (deck, expected) = &decks[chunk[index / 2]];
-            let point = path_point(deck, header, expected, scale, step_scales[index % 2]);
-            Task { circuit: deck.circuit.clone(), point }
-        };
-        results.extend(run_fresh(options, cache, &mut counts, 2 * chunk.len(), &task)?);
-    }
+    let task = |index: usize, scale: f64| {
+        let (deck, expected) = &decks[index / 2];
+        Task { circuit: deck.circuit.clone(), point: path_point(deck, header, expected, scale, step_scales[index % 2]) }
+    };
+    let results = run_settled(pool, Some(cache), 2 * decks.len(), &task)?;
 
     // FIGURES
     let mut outcomes = Vec::new();
@@ -497,7 +498,7 @@ fn simulate(
             budget: None,
         });
     }
-    Ok((outcomes, decks, counts))
+    Ok((outcomes, decks))
 }
 
 /// A stage's input slew and output load in Liberty units.

@@ -32,7 +32,7 @@ The output edge that the second pass must show follows from the sense of the kep
 
 `decks/path.sp` holds the kit subcircuits of the path, the ports at their levels, a straight input ramp of the path's transition (full swing = slew / 0.6 with the library's 20 to 80 % thresholds) and the final load, with the integration options of the arc testbench. Each path edge is one transient from the DC operating point of its first input level. The window covers the ramp, 1.5 times the STA arrival and four times the slowest STA slew. The maximum step is a quarter of the fastest of the input ramp and every stage slew.
 
-The path decks run in groups of one deck a worker, and each group starts new workers. libngspice takes longer for each further load of the kit models in one process, and with all ten decks in one pool of two workers the transients took about 190 s instead of under 70 s.
+The path decks run in one pool of workers, and a worker is replaced by a fresh process before it loads another deck, because libngspice takes longer for each further load of the kit models in one process. With the workers kept, the ten decks took about 190 s on two workers.
 
 Every path edge is simulated again at half the maximum step. A move of the path delay beyond 0.5 % fails the run. The delay is taken between the library's input and output thresholds (50 % here).
 
@@ -78,7 +78,7 @@ Details of the runs:
 - One stage deck (`decks/stage.sp`) holds every stage of a path edge, each in a subcircuit of its own with its side sources, its copy source, its ramp and its capacitors. One transient measures all of them. It keeps the path transient's time base, stop time and maximum step.
 - The bench, carried and state runs are points of the arc testbench that wrote the tables, with its own window, and with a step of one eighth of the faster edge, near the path transient's own. STA − worst state is therefore the table's interpolation error at the stage's point, plus any difference between the characterisation that wrote the table (under its own step rule) and a run today.
 - A path transient and its trace must agree on the path delay within 0.05 ps, or the budget fails.
-- Every run goes through the ngspice cache. Each group of circuits runs on new workers, because libngspice takes longer for each further load of the kit models in one process (6 s, then 16, 28 and 61 s in one worker).
+- Every run goes through the ngspice cache. Each group of circuits runs in a pool of its own, and the pool replaces a worker before it loads another circuit, because libngspice takes longer for each further load of the kit models in one process (6 s, then 16, 28 and 61 s in one worker).
 - The stage decks are written beside the path decks as `build/paths/tt/PATH_EDGE_stages.sp` with a `meas` line for every testbench, and `ngspice -b` runs them.
 
 The residual holds the copy's fidelity and the different time steps of the path transient, the stage deck and the arc testbench. On the case paths it stays within 0.37 ps a stage. The largest is on a2_c1_b1 fall u1 (1033.5 ps), whose path moves by 0.018 % (0.30 ps) at half the step.
@@ -205,4 +205,4 @@ The cost is pessimistic and at most 0.20 % of a path. It counts the next stage's
 
 ## Run time
 
-The budget adds one trace transient and one stage-deck transient per path edge, and 123 arc testbench runs on the case paths (135 transients in all). From an empty cache the whole `--budget` run took 377 s with two workers, against 73 s without the budget (commit 35b3c7b with the budget changes). With the path runs in the cache and the budget runs new, it took 177 s on four workers. The gate runs without the budget. On the five paths from an empty cache it takes 83 s on two workers (cores 0 and 1), of which the probes and the STA passes take about 18 s. The three older paths alone take 49 s. Before the path decks were given new workers a group at a time, the five paths took 208 s and the three older ones 82 s. The budget of the two new paths, with their path runs in the cache, ran 62 transients and took 129 s on four workers.
+The budget adds one trace transient and one stage-deck transient per path edge, and 123 arc testbench runs on the case paths (135 transients in all). From an empty cache the whole `--budget` run took 377 s with two workers, against 73 s without the budget (commit 35b3c7b with the budget changes). With the path runs in the cache and the budget runs new, it took 177 s on four workers. The gate runs without the budget. On the five paths from an empty cache it takes 65 s on two workers (cores 2 and 3, with the pool replacing workers between circuits, on the working tree after commit aa1d24d). With the workers kept, the five paths took 208 s and the three older ones 82 s. The budget of the two new paths, with their path runs in the cache, ran 62 transients and took 129 s on four workers.

@@ -222,7 +222,7 @@ The change that runs the method on a fixed sample of cells and rebuilds every co
      - The judged library took the sample cells from the CI-grid run, and today the sample holds every built cell, so no shipped table was judged between its points. A commit that drops one slew index and its row from clkinv_8's committed file passes every ``[[rebuilt]]`` pair, while the kit's tables put ``cell_fall`` at 0.282 ns and 26.3 fF at 1.96 of the bound from the dropped row.
      - high
      - The library that ``signoff`` judges is the merge of every committed cell as rebuilt at its committed indices (``build/rebuilt/hulltab_tt.lib``), so the arcs, reference and liberty checks, the capacitance check and the timed paths run on the indices that ship. The sample's CI-grid tables are held by the held-out gate, by ``[[rebuilt]]`` against ``lib/ci/tt/``, and read by OpenSTA in ``make ci-lib``.
-     - ``signoff run`` in CI on the rebuilt library. The planted fault ``load_unit_div_1000`` rebuilds buf_1 into that library and must fail ``arcs`` by value (in a ``signoff run`` on the working tree that added buf_1, 39.96 ps in the table against 82.18 ps in ngspice at 10 ps and 8.063 fF; with clkinv_8 in the CI run of commit f30f491, 23.8 ps against 46.77 ps at 142.8 ps and 10.8 fF).
+     - ``signoff run`` in CI on the rebuilt library. The planted fault ``load_unit_div_1000`` rebuilds buf_1 into that library and must fail ``arcs`` by value (in the CI run of commit d548163, 39.96 ps in the table against 82.18 ps in ngspice at 10 ps and 8.063 fF; with clkinv_8 in the CI run of commit f30f491, 23.8 ps against 46.77 ps at 142.8 ps and 10.8 fF).
    * - RV9-2
      - An arc of a sample cell that the release leaves out but the CI grid writes would ship missing with no pending row, because both sides of its ``[[rebuilt]]`` pair lack it and the judged library held the CI-grid arc.
      - high

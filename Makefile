@@ -1,8 +1,8 @@
 CORNER ?= tt
-CELLS ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 nand2_1 o2bb2ai_4)
-# Run by the whole method in CI: an inverter, a cell with many side states, and a buffer for
-# the positive-unate arcs.
-SAMPLE ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1)
+CELLS ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 nand2_1 o2bb2ai_4 mux2i_2 fa_1)
+# Run by the whole method in CI: an inverter, a cell with many side states, a buffer for the
+# positive-unate arcs, and mux2i_2 for a binate arc split into a group of each sense.
+SAMPLE ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 mux2i_2)
 RELEASE_GRID ?= --dense 50 --fresh 64
 CI_GRID_DENSE = --dense 20
 CI_GRID ?= $(CI_GRID_DENSE) --fresh 8
@@ -23,7 +23,7 @@ ROUNDTRIP = build/roundtrip/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAP_DESIGN = DESIGN=tests/cases/map/small.v TOP=small
 BENCH_RUNS ?= 9
 
-.PHONY: all binary netlists lib ci-lib rebuild unit-tests roundtrip map gate capacitance paths report signoff test bench-liberty study-steps study-prune check-traceback fault-cell clean
+.PHONY: all binary netlists lib ci-lib rebuild unit-tests roundtrip map gate capacitance paths report signoff test bench-liberty study-steps study-prune study-long-gate check-traceback fault-cell clean
 
 all: lib
 
@@ -120,10 +120,11 @@ bench-liberty: binary
 	    [print("%s: median %.3f s over %d runs, %.2f of OpenSTA" % (x["command"], x["median"], len(x["times"]), x["median"] / r[-1]["median"])) for x in r]'
 
 # STUDIES
-# The step rule against a converged run on the kit grid of every first-release cell that the
-# method can plan today (mux2i_2 and fa_1 need binate arcs split by sense, ebufn_2 three-state
-# arcs), and side-state pruning at each margin on a221oi_1 at the CI grid. Not part of make test.
-STEP_STUDY_CELLS = $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 nand2_1 o2bb2ai_4)
+# The step rule against a converged run on the kit grid of every built cell (ebufn_2 needs
+# three-state arcs first), and side-state pruning at each margin at the CI grid. Not part of
+# make test.
+STEP_STUDY_CELLS = $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 nand2_1 o2bb2ai_4 mux2i_2 fa_1)
+PRUNE_STUDY_CELLS ?= sky130_fd_sc_hd__a221oi_1
 
 study-steps: netlists
 	mkdir -p build/study
@@ -131,7 +132,13 @@ study-steps: netlists
 
 study-prune: netlists
 	mkdir -p build/study
-	$(HULLTAB) study prune --corner $(CORNER) --jobs $(JOBS) --cells sky130_fd_sc_hd__a221oi_1 $(CI_GRID_DENSE) -o build/study/prune-$(CORNER).md
+	$(HULLTAB) study prune --corner $(CORNER) --jobs $(JOBS) --cells $(call commas,$(PRUNE_STUDY_CELLS)) $(CI_GRID_DENSE) -o build/study/prune-$(CORNER).md
+
+# Each transistor of mux2i_2 at twice its length in turn, against the kit's netlist, which
+# picks the transistor of the planted long-gate fault.
+study-long-gate: netlists
+	mkdir -p build/study
+	$(HULLTAB) study long-gate --corner $(CORNER) --jobs $(JOBS) --cell sky130_fd_sc_hd__mux2i_2 -o build/study/long-gate-$(CORNER).md
 
 clean:
 	rm -rf build

@@ -157,7 +157,7 @@ A reading of the code after the first two cells passed their gates found faults 
      - Only the timed output's load was altered, so another output kept the load of the worker's previous point, and that load was outside the cache key. fa_1 A to SUM at 0.01 ns and 0.5 fF gave 318.1 ps with COUT at 1 fF and 301.2 ps with COUT at 155.65 fF.
      - high
      - Every output is loaded in every transient. An output that is not timed carries the smallest load index of its own kit tables, and the cell report and the Markdown report give that load.
-     - The unit test ``every_output_is_loaded_in_every_point`` in ``characterize::bench`` (a point that times fa_1 COUT sets SUM to its stated load). The run of the review case, ``every_output_carries_its_stated_load`` in ``tests/testbench_state.rs``, is ignored as a listed miss until fa_1's binate SUM arcs can be planned.
+     - The unit test ``every_output_is_loaded_in_every_point`` in ``characterize::bench`` (a point that times fa_1 COUT sets SUM to its stated load). The run of the review case, ``every_output_carries_its_stated_load`` in ``tests/testbench_state.rs``, runs both groups of fa_1 A to SUM alone and after a point that timed COUT at 155.65 fF in the same worker, and requires equal figures (it was ignored until binate arcs were split by sense).
    * - R4-3
      - A point during which ngspice asked to exit was answered as ``Rejected``, stored in the cache and read back as a failure on the next run.
      - medium
@@ -232,12 +232,12 @@ The change that runs the method on a fixed sample of cells and rebuilds every co
      - With fa_1 and ebufn_2 in the sample, its side states grow from 22 to 45, which at today's cost per point is 45 to 65 minutes of CI for the sample alone, and a rebuild of the eight cells is 6,468 to 19,008 transients, almost none of them cache hits.
      - medium
      - The CI grid is sized again from the measured cost a point and side state before those cells join the sample, and the next change prunes side states and sets the step rule by measurement. The README's budget table gives the measured cost of each cell's sample run and rebuild and the projection for the eight cells.
-     - The README's budget table with the run that measured it; not built yet for fa_1 and ebufn_2.
+     - The README's budget table with the run that measured it. fa_1 keeps all 18 of its side states on the dense grid of the release run, so at the CI grid it would cost about 22,800 transients, and it is rebuilt and judged but not in the sample. mux2i_2 joined the sample for the binate arcs split by sense (7,626 transients at the CI grid). ebufn_2 is not built yet.
    * - RV9-4
      - A swap patch in a writer that the merge also uses is applied a second time by the merge, which undoes it on the faulty cell and plants it on the others.
      - medium
-     - No fault here, because the patch of ``capacitance_edges_swapped`` is in the assembly of a cell's pins from measured figures (``characterize::library``), and ``hulltab lib merge`` copies parsed groups through the plain writer, which no patch touches. The fa_1 carry swap must be placed the same way.
-     - ``capacitance_edges_swapped`` in ``signoff run``: the timed-path row must fail by value on the merged library (23.142 % against 7.842 % clean in the CI run of commit f30f491). fa_1 is not built yet.
+     - No fault here, because the patch of ``capacitance_edges_swapped`` is in the assembly of a cell's pins from measured figures (``characterize::library``), and ``hulltab lib merge`` copies parsed groups through the plain writer, which no patch touches. The fa_1 carry swap is placed in the same function, on the tables of the CIN to COUT group.
+     - ``capacitance_edges_swapped`` in ``signoff run``: the timed-path row must fail by value on the merged library (23.142 % against 7.842 % clean in the CI run of commit f30f491). ``fa_1_carry_swap`` in ``signoff run``: ``arcs`` on fa_1 must fail by value on the merged library.
    * - RV9-5
      - Taking the worst of every side state and both edges at each point does not give the tables of ebufn_2's three-state arcs, whose ``cell_rise`` and ``cell_fall`` come from different states, and a rising TE_B in the enable arc finds no crossing.
      - medium
@@ -282,7 +282,7 @@ The change that prunes side states on the kit grid and replaces the step rule of
    * - RV10-5
      - The plan records a 1.9 ps slew error on nand2_1 at 10 ps slew with a 20 ps print step. The new rule allows a print step of at least 16.7 ps there, and the study held only clkinv_8 and a221oi_1.
      - medium
-     - The study was run again on every first-release cell that the method can plan today (clkinv_8, a221oi_1, buf_1, nand2_1 and o2bb2ai_4), and it chose the same rule. nand2_1 and buf_1 join the CI test. mux2i_2, fa_1 and ebufn_2 cannot be planned yet, and the study must be run again when they join.
+     - The study was run again on every first-release cell that the method can plan today (clkinv_8, a221oi_1, buf_1, nand2_1 and o2bb2ai_4), and it chose the same rule. nand2_1 and buf_1 join the CI test. Once binate arcs were split by sense, the chosen rule and the old one were run on mux2i_2 and fa_1 against the converged reference, and the chosen rule stayed within 0.1 of the bound (0.080). ebufn_2 cannot be planned yet, and the study must be run again when it joins.
      - The step study in ``doc/studies.md``; ``tests/step_halving.rs``.
    * - RV10-6
      - The disable delay of ebufn_2 ends at 10 % of a driver current that falls by decades in a short time and that the truncation-error control does not watch, so a step set by the slower edge could misplace it.

@@ -21,6 +21,7 @@ usage:
   hulltab probe --cells CELL --arc PIN-OUT --slew S --load L [--halve-step]
   hulltab study steps --cells CELL[,CELL...] [--rules RULE;RULE...] [--jobs N] [-o FILE]
   hulltab study prune --cells CELL[,CELL...] [--dense 20] [--margins M,M...] [--jobs N] [-o FILE]
+  hulltab study long-gate --cell CELL [--jobs N] [-o FILE]
   hulltab deck --cell CELL --arc PIN-OUT --slew S --load L [--corner tt] [--build build]
   hulltab capacitance --lib LIB --cells CELL[,CELL...] [--jobs N] [--corner tt] [--build build]
   hulltab paths --lib LIB --paths FILE [--corner tt] [--build build] [--jobs N] [--budget]
@@ -270,14 +271,21 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
         "study" => {
             let kind = if args.words.is_empty() { String::new() } else { args.words.remove(0) };
             let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
-            let cells = cells(&mut args)?;
             let jobs = args.number("--jobs", cores)?;
             let output = args.value("-o")?.map(PathBuf::from);
             let mut settings =
                 Settings::release(corner, build, std::env::current_exe().map_err(|e| e.to_string())?, jobs);
-            settings.cells = cells;
             let text = match kind.as_str() {
+                "long-gate" => {
+                    let cell = args.value("--cell")?.ok_or("--cell is required")?;
+                    args.finish()?;
+                    settings.cells = vec![cell.clone()];
+                    write_netlists(&settings.build, &settings.corner, &settings.cells)?;
+                    let study = hulltab::characterize::long_gate_study(&settings, &cell)?;
+                    hulltab::characterize::long_gate_table(&study)
+                }
                 "steps" => {
+                    settings.cells = cells(&mut args)?;
                     let rules = args.value("--rules")?.unwrap_or_else(|| STEP_CANDIDATES.join(";"));
                     args.finish()?;
                     let candidates = rules
@@ -289,6 +297,7 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
                     hulltab::characterize::study_table(&rows, STEP_LIMIT)
                 }
                 "prune" => {
+                    settings.cells = cells(&mut args)?;
                     settings.dense = args.number("--dense", 20)?;
                     let margins = args.value("--margins")?.unwrap_or_else(|| PRUNE_MARGINS.to_string());
                     args.finish()?;
@@ -300,7 +309,7 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
                     let study = hulltab::characterize::prune_study(&settings, &margins)?;
                     hulltab::characterize::prune_table(&study, PRUNE_LIMIT)
                 }
-                other => return Err(format!("study: {other:?} is neither steps nor prune")),
+                other => return Err(format!("study: {other:?} is none of steps, prune and long-gate")),
             };
             print!("{text}");
             if let Some(path) = output {

@@ -1,8 +1,10 @@
 # OpenSTA times one path of VERILOG (top TOP) from an EDGE of INPUT to OUTPUT with LIBERTY and
 # prints the full path report in ps and fF. TRANSITION is in ns and LOAD in pF. CASES lists
-# ports and levels, DISABLED lists instance, from pin and to pin of every arc to cut.
+# ports and levels, DISABLED lists instance, from pin and to pin of every arc to cut, SENSES
+# lists instance, from pin, to pin and sense of every timing group of a binate arc to cut.
 # Usage: LIBERTY=x.lib VERILOG=p.v TOP=p INPUT=in OUTPUT=out EDGE=rise TRANSITION=0.1 LOAD=0.02 \
-#        CASES="s1 1 s2 0" DISABLED="u2 A2 Y u2 B1 Y" sta -no_init -no_splash -exit sta/paths.tcl
+#        CASES="s1 1 s2 0" DISABLED="u2 A2 Y u2 B1 Y" SENSES="u3 S Y positive_unate" \
+#        sta -no_init -no_splash -exit sta/paths.tcl
 
 proc fail {message} {
     puts "paths: $message"
@@ -14,7 +16,7 @@ foreach name {LIBERTY VERILOG TOP INPUT OUTPUT EDGE TRANSITION LOAD} {
         fail "$name is not set"
     }
 }
-foreach name {CASES DISABLED} {
+foreach name {CASES DISABLED SENSES} {
     if {![info exists ::env($name)]} {
         set ::env($name) ""
     }
@@ -23,8 +25,8 @@ set edge $::env(EDGE)
 if {$edge ne "rise" && $edge ne "fall"} {
     fail "EDGE is $edge, neither rise nor fall"
 }
-if {[llength $::env(CASES)] % 2 != 0 || [llength $::env(DISABLED)] % 3 != 0} {
-    fail "CASES must come in pairs and DISABLED in threes"
+if {[llength $::env(CASES)] % 2 != 0 || [llength $::env(DISABLED)] % 3 != 0 || [llength $::env(SENSES)] % 4 != 0} {
+    fail "CASES must come in pairs, DISABLED in threes and SENSES in fours"
 }
 
 # DESIGN
@@ -59,6 +61,25 @@ if {[catch {
     }
 } message]} {
     fail $message
+}
+
+# The case analysis picks the group of a binate arc that gives the delay, but OpenSTA still
+# merges the slew of the other group into the output, so that group is cut as well.
+foreach {instance from to sense} $::env(SENSES) {
+    set cut 0
+    if {[catch {
+        foreach group [get_timing_edges -from [get_pins $instance/$from] -to [get_pins $instance/$to]] {
+            if {[get_property $group sense] eq $sense} {
+                set_disable_timing $group
+                incr cut
+            }
+        }
+    } message]} {
+        fail $message
+    }
+    if {$cut != 1} {
+        fail "$instance $from to $to has $cut $sense groups, one expected"
+    }
 }
 
 # REPORT

@@ -74,17 +74,25 @@ fn each_edge_starts_from_its_own_operating_point() {
 // carries the load of the worker's previous point. fa_1 A to SUM at 0.01 ns and 0.5 fF gave
 // 318.1 ps with COUT at 1 fF and 301.2 ps with COUT at 155.65 fF.
 #[test]
-#[ignore = "listed miss: fa_1's SUM arcs are binate and are not planned until the binate-arc work, so A-SUM cannot be probed yet"]
 fn every_output_carries_its_stated_load() {
     let cell = "sky130_fd_sc_hd__fa_1";
     let build = build_folder().join("fa_1");
     let exe = Path::new(env!("CARGO_BIN_EXE_hulltab")).to_path_buf();
     write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
     let settings = Settings::probe(build.clone(), exe, 1);
-    let sum = ProbeRequest::at("A-SUM", 0.01, 0.0005);
+    let sums = [
+        ProbeRequest::at("A-SUM:positive_unate", 0.01, 0.0005),
+        ProbeRequest::at("A-SUM:negative_unate", 0.01, 0.0005),
+    ];
     let heavy_carry = ProbeRequest::at("A-COUT", 0.01, 0.15565);
-    let alone = probe(&settings, cell, std::slice::from_ref(&sum)).unwrap().remove(0);
-    let after_carry = probe(&settings, cell, &[heavy_carry, sum]).unwrap().remove(1);
+    let alone: Vec<_> = probe(&settings, cell, &sums).unwrap().into_iter().flatten().collect();
+    let after_carry: Vec<_> = probe(&settings, cell, &[heavy_carry, sums[0].clone(), sums[1].clone()])
+        .unwrap()
+        .into_iter()
+        .skip(1)
+        .flatten()
+        .collect();
+    assert_eq!(alone.len(), 8, "two side states of each sense, two edges each");
     assert_eq!(alone.len(), after_carry.len());
     for (first, second) in alone.iter().zip(&after_carry) {
         assert_eq!((&first.state, &first.output_edge), (&second.state, &second.output_edge));

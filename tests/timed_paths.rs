@@ -14,6 +14,8 @@ const A221OI: &str = "sky130_fd_sc_hd__a221oi_1";
 const BUFFER: &str = "sky130_fd_sc_hd__buf_1";
 const NAND2: &str = "sky130_fd_sc_hd__nand2_1";
 const O2BB2AI: &str = "sky130_fd_sc_hd__o2bb2ai_4";
+const MUX2I: &str = "sky130_fd_sc_hd__mux2i_2";
+const FULL_ADDER: &str = "sky130_fd_sc_hd__fa_1";
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -216,15 +218,16 @@ fn a_missing_library_or_description_stops_the_command() {
 #[test]
 fn the_case_paths_keep_their_rules() {
     let lib = parse_file(&library()).unwrap();
-    let cells: BTreeMap<String, CellInfo> = [INVERTER, A221OI, BUFFER, NAND2, O2BB2AI]
+    let cells: BTreeMap<String, CellInfo> = [INVERTER, A221OI, BUFFER, NAND2, O2BB2AI, MUX2I, FULL_ADDER]
         .iter()
         .map(|name| (name.to_string(), cell_info(&lib, name).unwrap()))
         .collect();
     let is_input = |cell: &str, pin: &str| cells[cell].pin(pin).is_some_and(|info| info.direction == "input");
     let specs = read_description(&root().join("tests/cases/paths/paths.toml")).unwrap();
-    assert!(specs.len() >= 5, "{} paths", specs.len());
+    assert!(specs.len() >= 8, "{} paths", specs.len());
 
     let mut stage_pins = BTreeSet::new();
+    let mut groups = BTreeSet::new();
     for spec in &specs {
         let module = read_module(&std::fs::read_to_string(&spec.verilog).unwrap(), &spec.top).unwrap();
         let route = trace(spec, &module, &cells).unwrap();
@@ -253,6 +256,7 @@ fn the_case_paths_keep_their_rules() {
         }
         for stage in &route.stages {
             stage_pins.insert((stage.cell.clone(), stage.input_pin.clone()));
+            groups.insert((stage.cell.clone(), stage.output_pin.clone(), stage.split, stage.sense.clone()));
         }
     }
     let pins_of = |cell: &str| -> Vec<&str> {
@@ -265,6 +269,17 @@ fn the_case_paths_keep_their_rules() {
     let o2bb2ai = pins_of(O2BB2AI);
     assert!(o2bb2ai.iter().any(|pin| pin.ends_with("_N")), "{o2bb2ai:?}");
     assert!(o2bb2ai.iter().any(|pin| pin.starts_with('B')), "{o2bb2ai:?}");
+
+    // mux2i_2 through S and a data input, fa_1 to SUM in both senses and to COUT
+    let mux2i = pins_of(MUX2I);
+    assert!(mux2i.contains(&"S") && (mux2i.contains(&"A0") || mux2i.contains(&"A1")), "{mux2i:?}");
+    let has = |cell: &str, output: &str, split: bool, sense: &str| {
+        groups.contains(&(cell.to_string(), output.to_string(), split, sense.to_string()))
+    };
+    assert!(has(MUX2I, "Y", true, "positive_unate") || has(MUX2I, "Y", true, "negative_unate"), "{groups:?}");
+    assert!(has(FULL_ADDER, "SUM", true, "positive_unate") && has(FULL_ADDER, "SUM", true, "negative_unate"));
+    assert!(has(FULL_ADDER, "COUT", false, "positive_unate"), "{groups:?}");
+
     let transitions: Vec<f64> = specs.iter().map(|spec| spec.transition_ns).collect();
     assert!(transitions.iter().any(|&ns| ns <= 0.05) && transitions.iter().any(|&ns| ns >= 1.0), "{transitions:?}");
 }

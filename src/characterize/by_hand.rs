@@ -1,6 +1,7 @@
 use std::path::PathBuf;
 
 use super::bench::{arc_point, PointPlan, STEP_RULE};
+use super::plan::find_plan;
 use super::run::{load_cell, output_edge, state_name, EDGES};
 use super::Settings;
 use crate::liberty::write::write_file_atomic;
@@ -12,10 +13,7 @@ use crate::spice::session::point_commands;
 /// arc's delay and transition. `ngspice -b DECK` prints the figures in seconds.
 pub fn write_decks(settings: &Settings, cell: &str, arc: &str, slew: f64, load: f64) -> Result<Vec<PathBuf>, String> {
     let (_, header, bench, plans) = load_cell(settings, cell)?;
-    let plan = plans.iter().find(|plan| plan.name == arc).ok_or_else(|| {
-        let names: Vec<&str> = plans.iter().map(|plan| plan.name.as_str()).collect();
-        format!("{cell}: no arc {arc}; arcs are {}", names.join(", "))
-    })?;
+    let plan = &plans[find_plan(&plans, arc).map_err(|error| format!("{cell}: {error}"))?];
     let folder = settings.build.join("decks").join(cell);
     let mut written = Vec::new();
     for state in &plan.states {

@@ -19,6 +19,7 @@ mod bench;
 mod by_hand;
 mod capacitance;
 mod library;
+mod long_gate;
 mod matching;
 pub(crate) mod plan;
 mod prune;
@@ -30,6 +31,10 @@ pub use bench::{load_farads, netlist_path, write_netlists};
 pub use by_hand::write_decks;
 use capacitance::charge_figures;
 pub use capacitance::{capacitance_by_ac, capacitance_by_charge};
+pub use long_gate::{
+    compare, largest_change, lengthen, long_gate_study, long_gate_table, transistors, ArcFigures, LongGateRow,
+    LongGateStudy, DOUBLE_LENGTH, KIT_LENGTH,
+};
 pub use matching::{check_capacitance, matched_capacitance, CapacitanceCheck, DRIVER};
 use prune::grid_state_values;
 pub use prune::{kept_states, prune_study, prune_table, pruned_distance, PruneArc, PRUNE_CHECK, STATE_MARGIN};
@@ -162,7 +167,7 @@ impl ArcReport {
     /// The report of an arc before any grid is scored.
     pub(super) fn planned(plan: &ArcPlan, fresh_points: usize) -> ArcReport {
         ArcReport {
-            arc: plan.name.clone(),
+            arc: plan.title(),
             related_pin: plan.related_pin.clone(),
             output: plan.output.clone(),
             timing_sense: plan.timing_sense.clone(),
@@ -526,7 +531,7 @@ fn characterize_cell(
             Err(error) => {
                 let mut report = ArcReport::planned(plan, fresh[arc].len());
                 report.kept_states = Vec::new();
-                report.left_out = Some(format!("{}/{}: kit grid: {error}", info.name, plan.name));
+                report.left_out = Some(format!("{}/{}: kit grid: {error}", info.name, plan.title()));
                 ArcOutcome { report, tables: None }
             }
         };
@@ -570,7 +575,7 @@ fn characterize_cell(
             }
             Err(error) => {
                 report.written = None;
-                report.left_out = Some(format!("{}/{}: side-state check: {error}", info.name, plan.name));
+                report.left_out = Some(format!("{}/{}: side-state check: {error}", info.name, plan.title()));
                 outcomes[arc].tables = None;
             }
         }
@@ -713,7 +718,7 @@ fn arc_outcome(
             }
         }
         Err(error) => {
-            let message = format!("{}/{}: {error}", info.name, plan.name);
+            let message = format!("{}/{}: {error}", info.name, plan.title());
             // A traceback fault stops the run, so it is never absorbed as a left-out arc.
             if error.contains("traced table mismatch") {
                 return Err(message);

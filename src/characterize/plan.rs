@@ -19,6 +19,7 @@ pub(crate) struct ArcPlan {
     pub(crate) states: Vec<SideState>,
     pub(super) estimate: Vec<Table2>,
     pub(super) timing_index: usize,
+    pub(super) split: bool, // one of two groups of a binate arc, split by sense
 }
 
 impl ArcPlan {
@@ -30,6 +31,14 @@ impl ArcPlan {
     /// The arc's name with its sense, which tells apart the timing groups of a binate arc.
     pub(crate) fn label(&self) -> String {
         format!("{}:{}", self.name, self.timing_sense)
+    }
+
+    /// The name that reports and pending rows use: the label where the arc is split by sense.
+    pub(crate) fn title(&self) -> String {
+        match self.split {
+            true => self.label(),
+            false => self.name.clone(),
+        }
     }
 
     /// The same arc with only the listed side states.
@@ -66,10 +75,67 @@ pub(super) fn plan_arcs_of(info: &CellInfo, dense: usize, only: &str) -> Result<
     if plans.is_empty() && only.is_empty() {
         return Err(format!("{}: no timing arcs in the kit cell", info.name));
     }
+    for index in 0..plans.len() {
+        let name = &plans[index].name;
+        plans[index].split = plans.iter().filter(|plan| &plan.name == name).count() > 1;
+    }
+    if only.is_empty() {
+        check_binate_cover(info, &inputs)?;
+    }
     if plans.is_empty() {
         return Err(format!("{}: no arc {only} in the kit cell", info.name));
     }
     Ok(plans)
+}
+
+/// The arc of `name`, given as PIN-OUT or, for an arc split by sense, as its label.
+pub(crate) fn find_plan(plans: &[ArcPlan], name: &str) -> Result<usize, String> {
+    let found: Vec<usize> =
+        (0..plans.len()).filter(|&index| plans[index].name == name || plans[index].label() == name).collect();
+    match found.as_slice() {
+        [index] => Ok(*index),
+        [] => {
+            let names: Vec<String> = plans.iter().map(ArcPlan::title).collect();
+            Err(format!("no arc {name}; arcs are {}", names.join(", ")))
+        }
+        _ => {
+            let labels: Vec<String> = found.iter().map(|&index| plans[index].label()).collect();
+            Err(format!("{name} names {} groups split by sense; name one of {}", found.len(), labels.join(", ")))
+        }
+    }
+}
+
+/// Refuses a binate input whose groups without `when` leave the states of one sense untimed,
+/// as a kit cell with one of its two groups lost would.
+fn check_binate_cover(info: &CellInfo, inputs: &[String]) -> Result<(), String> {
+    for pin in info.pins.iter().filter(|pin| !pin.timings.is_empty()) {
+        let Some(function) = pin.function.as_deref() else { continue };
+        let mut related: Vec<&str> = pin.timings.iter().map(|timing| timing.related_pin.as_str()).collect();
+        related.sort();
+        related.dedup();
+        for related_pin in related {
+            let senses: Vec<&str> = pin
+                .timings
+                .iter()
+                .filter(|timing| timing.related_pin == related_pin && timing.when.is_none())
+                .filter_map(|timing| timing.timing_sense.as_deref())
+                .collect();
+            if senses.is_empty() || senses.contains(&"non_unate") {
+                continue;
+            }
+            let states = side_states(function, inputs, related_pin, "non_unate", None)
+                .map_err(|error| format!("{}/{related_pin}-{}: {error}", info.name, pin.name))?;
+            for (sense, positive) in [("positive_unate", true), ("negative_unate", false)] {
+                if states.iter().any(|state| state.positive == positive) && !senses.contains(&sense) {
+                    return Err(format!(
+                        "{}/{related_pin}-{}: `{function}` is {sense} in some side states, but no group without when has that sense",
+                        info.name, pin.name
+                    ));
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 fn plan_arc(
@@ -123,6 +189,7 @@ fn plan_arc(
         states,
         estimate,
         timing_index,
+        split: false,
     })
 }
 
@@ -145,4 +212,72 @@ pub(super) fn fresh_draws(plan: &ArcPlan, count: usize, seed: u64) -> Vec<(f64, 
             (slew, load)
         })
         .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::corner::corner;
+    use crate::liberty::cell::cell_info;
+    use crate::liberty::parse::parse_file;
+
+    fn kit_cell(name: &str) -> CellInfo {
+        let kit = parse_file(&corner("tt").unwrap().liberty).unwrap();
+        cell_info(&kit, name).unwrap()
+    }
+
+    #[test]
+    fn split_arcs_are_titled_by_sense_and_found_by_label() {
+        let info = kit_cell("sky130_fd_sc_hd__mux2i_2");
+        let plans = plan_arcs(&info, 2).unwrap();
+        let titles: Vec<String> = plans.iter().map(ArcPlan::title).collect();
+        assert_eq!(titles, vec!["A0-Y", "A1-Y", "S-Y:negative_unate", "S-Y:positive_unate"]);
+        assert_eq!(find_plan(&plans, "A1-Y").unwrap(), 1);
+        assert_eq!(find_plan(&plans, "S-Y:positive_unate").unwrap(), 3);
+        assert_eq!(plans[3].states.len(), 1);
+        assert!(plans[3].states[0].positive);
+        let error = find_plan(&plans, "S-Y").unwrap_err();
+        assert!(error.contains("S-Y:negative_unate, S-Y:positive_unate"), "{error}");
+        assert!(find_plan(&plans, "B-Y").is_err());
+        assert!(find_plan(&plans, "S-Y:non_unate").is_err());
+    }
+
+    #[test]
+    fn fa_1_plans_both_outputs_and_each_sum_sense() {
+        let info = kit_cell("sky130_fd_sc_hd__fa_1");
+        let plans = plan_arcs(&info, 2).unwrap();
+        let titles: Vec<String> = plans.iter().map(ArcPlan::title).collect();
+        assert_eq!(
+            titles,
+            vec![
+                "A-COUT",
+                "B-COUT",
+                "CIN-COUT",
+                "A-SUM:positive_unate",
+                "A-SUM:negative_unate",
+                "B-SUM:positive_unate",
+                "B-SUM:negative_unate",
+                "CIN-SUM:positive_unate",
+                "CIN-SUM:negative_unate"
+            ]
+        );
+        assert!(plans.iter().all(|plan| plan.states.len() == 2));
+        for plan in &plans {
+            let positive = plan.timing_sense == "positive_unate";
+            assert!(plan.states.iter().all(|state| state.positive == positive), "{}", plan.title());
+        }
+    }
+
+    #[test]
+    fn a_binate_pin_with_one_group_lost_is_refused() {
+        let mut info = kit_cell("sky130_fd_sc_hd__mux2i_2");
+        let output = info.pins.iter_mut().find(|pin| pin.name == "Y").unwrap();
+        let last = output.timings.iter().rposition(|timing| timing.related_pin == "S").unwrap();
+        output.timings.remove(last);
+        let error = plan_arcs(&info, 2).err().unwrap();
+        assert!(error.contains("S-Y") && error.contains("positive_unate"), "{error}");
+
+        // one arc of such a cell can still be planned on its own, as a probe does
+        assert_eq!(plan_arcs_of(&info, 2, "A0-Y").unwrap().len(), 1);
+    }
 }

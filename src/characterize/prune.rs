@@ -258,7 +258,7 @@ pub fn prune_study(settings: &Settings, margins: &[f64]) -> Result<Vec<PruneArc>
             }
             arcs.push(PruneArc {
                 cell: cell.clone(),
-                arc: plan.name.clone(),
+                arc: plan.title(),
                 states: plan.states.len(),
                 dense_points: values.len(),
                 kit_points,
@@ -437,6 +437,7 @@ mod tests {
             states: vec![negative(false), negative(true), negative(false)],
             estimate: Vec::new(),
             timing_index: 0,
+            split: false,
         }
     }
 

@@ -146,7 +146,7 @@ pub(super) fn check_missing_arcs(
     let rows = pending_rows(pending)?;
     let mut unlisted = Vec::new();
     for (plan, grid) in plans.iter().zip(grids) {
-        let key = format!("left_out:{cell}/{}", plan.name);
+        let key = format!("left_out:{cell}/{}", plan.title());
         if grid.is_none() && !rows.iter().any(|(row, _)| *row == key) {
             unlisted.push(key);
         }
@@ -214,7 +214,7 @@ pub fn rebuild(settings: &Settings, from: &Path, out: &Path, pending: &Path) -> 
             let tables = surfaces(plan, &runs.dense[arc], header.time_unit)
                 .map_err(|error| format!("{cell}/{}: {error}", plan.name))?;
             arcs.push(RebuiltArc {
-                arc: plan.name.clone(),
+                arc: plan.title(),
                 size: [plan.slews.len(), plan.loads.len()],
                 side_states: plan.states.len(),
             });

@@ -3,7 +3,7 @@ use std::sync::Arc;
 use serde::Serialize;
 
 use super::bench::{arc_point, build_bench, Bench, PointPlan, StepRule, STEP_RULE};
-use super::plan::{plan_arcs, ArcPlan};
+use super::plan::{find_plan, plan_arcs, ArcPlan};
 use super::{Settings, SETTLE_RETRIES, SPICE_LIMITS};
 use crate::corner::{corner, Corner};
 use crate::liberty::cell::cell_info;
@@ -150,6 +150,7 @@ pub(super) fn state_values(
 #[derive(Clone, Debug, Serialize)]
 pub struct ProbeFigure {
     pub state: String,
+    pub input_edge: String,
     pub output_edge: String,
     pub delay: f64,
     pub slew: f64,
@@ -221,13 +222,7 @@ pub(crate) fn probe_in(
     for (set, (probe_cell, requests)) in sets.iter().enumerate() {
         let plans = &probe_cell.plans;
         for (request_index, request) in requests.iter().enumerate() {
-            let arc = plans
-                .iter()
-                .position(|plan| plan.name == request.arc || plan.label() == request.arc)
-                .ok_or_else(|| {
-                    let names: Vec<&str> = plans.iter().map(|plan| plan.name.as_str()).collect();
-                    format!("{}: no arc {}; arcs are {}", probe_cell.cell, request.arc, names.join(", "))
-                })?;
+            let arc = find_plan(plans, &request.arc).map_err(|error| format!("{}: {error}", probe_cell.cell))?;
             for state in 0..plans[arc].states.len() {
                 for edge in EDGES {
                     renders.push((set, request_index, arc, state, edge));
@@ -269,6 +264,7 @@ pub(crate) fn probe_in(
                 for edge in edges {
                     figures[set][request_index].push(ProbeFigure {
                         state: levels.clone(),
+                        input_edge: format!("{:?}", edge.input_edge).to_lowercase(),
                         output_edge: format!("{:?}", edge.output_edge).to_lowercase(),
                         delay: edge.delay / time_unit,
                         slew: edge.slew / time_unit,

@@ -402,6 +402,7 @@ mod tests {
     fn figure(output_edge: &str, delay: f64, slew: f64, points: usize) -> ProbeFigure {
         ProbeFigure {
             state: "B=0".to_string(),
+            input_edge: "rise".to_string(),
             output_edge: output_edge.to_string(),
             delay,
             slew,

@@ -74,11 +74,24 @@ pub fn side_states(
                 continue;
             }
         }
-        let positive = high;
-        if (positive && !want_positive) || (!positive && !want_negative) {
-            return Err(format!("timing_sense {} does not fit `{}` at {}", timing_sense, function, describe(&levels)));
-        }
-        states.push(SideState { levels, positive });
+        states.push(SideState { levels, positive: high });
+    }
+
+    // Sense of each state
+    // A unate group on a binate pin without `when` is one of the kit's pair of groups split by
+    // sense, so it takes only the states of its own sense. Under `when`, or on a unate pin, a
+    // state of the other sense means the group does not fit the function.
+    let binate = states.iter().any(|state| state.positive) && states.iter().any(|state| !state.positive);
+    let fits = |state: &SideState| (state.positive && want_positive) || (!state.positive && want_negative);
+    if binate && when_expr.is_none() {
+        states.retain(|state| fits(state));
+    } else if let Some(state) = states.iter().find(|state| !fits(state)) {
+        return Err(format!(
+            "timing_sense {} does not fit `{}` at {}",
+            timing_sense,
+            function,
+            describe(&state.levels)
+        ));
     }
 
     if states.is_empty() {
@@ -114,6 +127,9 @@ mod tests {
 
     const CLKINV_8: &str = "(!A)";
     const A221OI_1: &str = "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)";
+    const MUX2I_2: &str = "(!A0&!S) | (!A1&S)";
+    const FA_1_COUT: &str = "(A&B) | (A&CIN) | (B&CIN)";
+    const FA_1_SUM: &str = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)";
 
     fn pins(names: &[&str]) -> Vec<String> {
         names.iter().map(|name| name.to_string()).collect()
@@ -186,10 +202,61 @@ mod tests {
     #[test]
     fn sense_that_does_not_fit_fails() {
         assert!(side_states(CLKINV_8, &pins(&["A"]), "A", "positive_unate", None).is_err());
-        assert!(side_states("A^B", &pins(&["A", "B"]), "A", "negative_unate", None).is_err());
-        assert!(side_states("A^B", &pins(&["A", "B"]), "A", "positive_unate", None).is_err());
+        assert!(side_states("A&B", &pins(&["A", "B"]), "A", "negative_unate", None).is_err());
         assert!(side_states("A&B", &pins(&["A", "B"]), "A", "positive_unate", None).is_ok());
         assert!(side_states("A&B", &pins(&["A", "B"]), "A", "sideways_unate", None).is_err());
+    }
+
+    fn levels_of(states: &[SideState]) -> Vec<String> {
+        states.iter().map(|state| describe(&state.levels)).collect()
+    }
+
+    #[test]
+    fn mux2i_2_select_split_by_sense() {
+        let inputs = pins(&["A0", "A1", "S"]);
+        let negative = side_states(MUX2I_2, &inputs, "S", "negative_unate", None).unwrap();
+        assert_eq!(levels_of(&negative), vec!["A0=0 A1=1"]);
+        assert!(negative.iter().all(|state| !state.positive));
+        let positive = side_states(MUX2I_2, &inputs, "S", "positive_unate", None).unwrap();
+        assert_eq!(levels_of(&positive), vec!["A0=1 A1=0"]);
+        assert!(positive.iter().all(|state| state.positive));
+        let both = side_states(MUX2I_2, &inputs, "S", "non_unate", None).unwrap();
+        assert_eq!(both.len(), 2);
+
+        // a data pin is unate, so a positive group on it is refused
+        assert_eq!(side_states(MUX2I_2, &inputs, "A0", "negative_unate", None).unwrap().len(), 2);
+        assert!(side_states(MUX2I_2, &inputs, "A0", "positive_unate", None).is_err());
+    }
+
+    #[test]
+    fn fa_1_sum_split_by_sense() {
+        let inputs = pins(&["A", "B", "CIN"]);
+        let positive = side_states(FA_1_SUM, &inputs, "A", "positive_unate", None).unwrap();
+        assert_eq!(levels_of(&positive), vec!["B=0 CIN=0", "B=1 CIN=1"]);
+        let negative = side_states(FA_1_SUM, &inputs, "A", "negative_unate", None).unwrap();
+        assert_eq!(levels_of(&negative), vec!["B=1 CIN=0", "B=0 CIN=1"]);
+        assert!(negative.iter().all(|state| !state.positive));
+
+        // the carry is unate in every input
+        let carry = side_states(FA_1_COUT, &inputs, "CIN", "positive_unate", None).unwrap();
+        assert_eq!(levels_of(&carry), vec!["A=1 B=0", "A=0 B=1"]);
+        assert!(side_states(FA_1_COUT, &inputs, "CIN", "negative_unate", None).is_err());
+    }
+
+    #[test]
+    fn state_of_the_other_sense_is_refused() {
+        // `when` names one state, so a group whose sense it contradicts does not fit
+        let inputs = pins(&["A", "B", "CIN"]);
+        let error = side_states(FA_1_SUM, &inputs, "A", "positive_unate", Some("B&!CIN")).unwrap_err();
+        assert!(error.contains("does not fit") && error.contains("B=1 CIN=0"), "{error}");
+        let kept = side_states(FA_1_SUM, &inputs, "A", "negative_unate", Some("B&!CIN")).unwrap();
+        assert_eq!(levels_of(&kept), vec!["B=1 CIN=0"]);
+
+        // a `when` that allows both senses leaves a unate group ambiguous
+        let error = side_states(FA_1_SUM, &inputs, "A", "positive_unate", Some("B")).unwrap_err();
+        assert!(error.contains("does not fit"), "{error}");
+        let mux = pins(&["A0", "A1", "S"]);
+        assert!(side_states(MUX2I_2, &mux, "S", "negative_unate", Some("A0&!A1")).is_err());
     }
 
     #[test]

@@ -394,10 +394,11 @@ type Benches = BTreeMap<String, (Header, Bench, Vec<ArcPlan>)>;
 
 fn arc_plan<'a>(benches: &'a Benches, stage: &Stage) -> Result<&'a ArcPlan, String> {
     let plans = &benches[&stage.cell].2;
+    let group = stage.group();
     plans
         .iter()
-        .find(|plan| plan.name == stage.arc())
-        .ok_or_else(|| format!("{}: the arc testbench has no arc {}", stage.cell, stage.arc()))
+        .find(|plan| if stage.split { plan.label() == group } else { plan.name == group })
+        .ok_or_else(|| format!("{}: the arc testbench has no arc {group}", stage.cell))
 }
 
 /// Simulations and cache hits of the budget.
@@ -651,7 +652,7 @@ pub(super) fn run_budget(
             return Err(format!(
                 "{} {}: side state {own} is not one of the arc's",
                 work.stage.instance,
-                work.stage.arc()
+                work.stage.group()
             ));
         }
     }
@@ -724,7 +725,7 @@ pub(super) fn run_budget(
         let slews = pick(|(_, slew)| slew, work.spice_output_slew, work.sta_output_slew);
         budgets[work.edge].stages.push(StageBudget {
             instance: work.stage.instance.clone(),
-            arc: work.stage.arc(),
+            arc: work.stage.group(),
             sta: work.sta,
             spice: work.spice,
             terms: terms(&delays).map_err(context_of(work.edge))?,

@@ -23,10 +23,13 @@ struct Entry {
     load_pf: f64,
     #[serde(default)]
     levels: BTreeMap<String, u8>,
+    #[serde(default)]
+    senses: BTreeMap<String, String>,
 }
 
 /// One timed path as the description gives it. `levels` holds the fixed inputs of fanout
-/// cells; the side inputs of path stages are chosen by measurement.
+/// cells; the side inputs of path stages are chosen by measurement. `senses` names, by
+/// instance, the timing group that a stage on a binate arc takes.
 #[derive(Clone, Debug, PartialEq)]
 pub struct PathSpec {
     pub name: String,
@@ -37,7 +40,10 @@ pub struct PathSpec {
     pub transition_ns: f64,
     pub load_pf: f64,
     pub levels: BTreeMap<String, bool>,
+    pub senses: BTreeMap<String, String>, // instance and positive_unate or negative_unate
 }
+
+pub const SENSES: [&str; 2] = ["positive_unate", "negative_unate"];
 
 pub fn read_description(path: &Path) -> Result<Vec<PathSpec>, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -73,6 +79,13 @@ pub fn parse_description(text: &str, folder: &Path) -> Result<Vec<PathSpec>, Str
                 other => return Err(format!("path {name}: level {other} of {port} is neither 0 nor 1")),
             };
         }
+        for (instance, sense) in &entry.senses {
+            if !SENSES.contains(&sense.as_str()) {
+                return Err(format!(
+                    "path {name}: sense {sense:?} of {instance} is neither positive_unate nor negative_unate"
+                ));
+            }
+        }
         specs.push(PathSpec {
             name,
             verilog: folder.join(entry.verilog),
@@ -82,6 +95,7 @@ pub fn parse_description(text: &str, folder: &Path) -> Result<Vec<PathSpec>, Str
             transition_ns: entry.transition_ns,
             load_pf: entry.load_pf,
             levels,
+            senses: entry.senses,
         });
     }
     Ok(specs)
@@ -110,6 +124,23 @@ levels = { tie_low = 0, tie_high = 1 }
         assert_eq!(specs[0].verilog, Path::new("cases/chain.v"));
         assert_eq!(specs[0].levels.get("tie_low"), Some(&false));
         assert_eq!(specs[0].levels.get("tie_high"), Some(&true));
+        assert!(specs[0].senses.is_empty());
+    }
+
+    #[test]
+    fn reads_the_sense_of_binate_stages() {
+        let text = format!("{GOOD}senses = {{ u3 = \"negative_unate\", u5 = \"positive_unate\" }}\n");
+        let specs = parse_description(&text, Path::new(".")).unwrap();
+        assert_eq!(specs[0].senses.get("u3").map(String::as_str), Some("negative_unate"));
+        assert_eq!(specs[0].senses.get("u5").map(String::as_str), Some("positive_unate"));
+        assert_eq!(specs[0].senses.len(), 2);
+
+        for sense in ["\"non_unate\"", "\"negative\"", "\"\"", "1"] {
+            let text = format!("{GOOD}senses = {{ u3 = {sense} }}\n");
+            assert!(parse_description(&text, Path::new(".")).is_err(), "accepted {sense}");
+        }
+        assert!(parse_description(&format!("{GOOD}senses = \"u3\"\n"), Path::new(".")).is_err());
+        assert!(parse_description(&format!("{GOOD}sense = {{ u3 = \"negative_unate\" }}\n"), Path::new(".")).is_err());
     }
 
     #[test]

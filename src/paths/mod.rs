@@ -152,12 +152,21 @@ pub fn worst_error(errors: &[f64]) -> Result<f64, String> {
     Ok(errors.iter().map(|error| error.abs()).fold(0.0, f64::max))
 }
 
-/// The side state whose delay to `edge` is largest, which is the one an unconditioned table
-/// took near that point.
-pub fn choose_state(figures: &[ProbeFigure], edge: Edge) -> Result<String, String> {
-    let word = edge_word(edge);
+/// The side state whose delay from an `input` edge to an `output` edge is largest, which is
+/// the one an unconditioned table took near that point. Figures of other edges are passed over,
+/// so a state of the other sense is never kept.
+pub fn choose_state(figures: &[ProbeFigure], input: Edge, output: Edge) -> Result<String, String> {
+    let (input_word, output_word) = (edge_word(input), edge_word(output));
     let mut best: Option<&ProbeFigure> = None;
-    for figure in figures.iter().filter(|figure| figure.output_edge == word) {
+    for figure in figures {
+        for word in [&figure.input_edge, &figure.output_edge] {
+            if !EDGES.iter().any(|edge| edge_word(*edge) == word.as_str()) {
+                return Err(format!("side state {} gave an edge {word:?}", figure.state));
+            }
+        }
+        if figure.input_edge != input_word || figure.output_edge != output_word {
+            continue;
+        }
         if !figure.delay.is_finite() {
             return Err(format!("side state {} gave a delay of {}", figure.state, figure.delay));
         }
@@ -165,7 +174,8 @@ pub fn choose_state(figures: &[ProbeFigure], edge: Edge) -> Result<String, Strin
             best = Some(figure);
         }
     }
-    best.map(|figure| figure.state.clone()).ok_or_else(|| format!("the probe gave no {word} output"))
+    best.map(|figure| figure.state.clone())
+        .ok_or_else(|| format!("the probe gave no {output_word} output from a {input_word} input"))
 }
 
 // RUN
@@ -198,18 +208,14 @@ fn sta_pass(options: &Options, work: &PathWork, edge: Edge, states: &[SideState]
         load_pf: work.spec.load_pf,
         cases,
         disabled: &work.route.disabled,
+        other_senses: &work.route.other_senses,
     };
     run_sta(&options.script, &request).map_err(|error| format!("path {} {}: {error}", work.spec.name, edge_word(edge)))
 }
 
 /// Refuses a stage outside the index range of its arc's tables in the library.
 fn check_range(cell: &CellInfo, stage: &Stage, slew: f64, load: f64) -> Result<(), String> {
-    let timing = cell
-        .pins
-        .iter()
-        .find(|pin| pin.name == stage.output_pin)
-        .and_then(|pin| pin.timings.iter().find(|timing| timing.related_pin == stage.input_pin))
-        .ok_or_else(|| format!("{}: no arc {}", cell.name, stage.arc()))?;
+    let timing = stage.timing(cell).ok_or_else(|| format!("{}: no arc {}", cell.name, stage.group()))?;
     for (_, table) in &timing.tables {
         for (name, axis, value) in [("slew", &table.index_1, slew), ("load", &table.index_2, load)] {
             let (Some(low), Some(high)) = (axis.first(), axis.last()) else { continue };
@@ -318,6 +324,7 @@ fn first_pass(
             for (stage, timing) in work.route.stages.iter().zip(&timings) {
                 let (slew, load) = liberty_point(timing, header);
                 check_range(&cells[&stage.cell], stage, slew, load).map_err(context)?;
+                check_edges(stage, timing).map_err(context)?;
             }
             edges.push(EdgeWork { path: index, edge, first: timings, states, report: None });
         }
@@ -339,7 +346,7 @@ fn probe_states(
         for (stage_index, (stage, timing)) in paths[work.path].route.stages.iter().zip(&work.first).enumerate() {
             if stage.states.len() > 1 {
                 let (slew, load) = liberty_point(timing, header);
-                let request = ProbeRequest::at(&stage.arc(), slew, load);
+                let request = ProbeRequest::at(&stage.group(), slew, load);
                 requests.entry(stage.cell.clone()).or_default().push((edge_index, stage_index, request));
                 transients += 2 * stage.states.len();
             }
@@ -357,15 +364,37 @@ fn probe_states(
             let work = &mut edges[*edge_index];
             let stage = &paths[work.path].route.stages[*stage_index];
             let context = |error: String| format!("path {} {}: {error}", paths[work.path].spec.name, stage.instance);
-            let chosen = choose_state(figures, work.first[*stage_index].output_edge).map_err(context)?;
-            let state =
-                stage.states.iter().find(|state| state_name(state) == chosen).ok_or_else(|| {
-                    context(format!("the probe's state {chosen} is not a side state of {}", stage.arc()))
-                })?;
+            let timing = &work.first[*stage_index];
+            let chosen =
+                choose_state(figures, timing.input_edge, stage_output(stage, timing.input_edge)).map_err(context)?;
+            let state = stage.states.iter().find(|state| state_name(state) == chosen).ok_or_else(|| {
+                context(format!("the probe's state {chosen} is not a side state of {}", stage.group()))
+            })?;
             work.states[*stage_index] = state.clone();
         }
     }
     Ok(transients)
+}
+
+/// The output edge of a stage for an input edge, by the sense of its timing group.
+fn stage_output(stage: &Stage, input: Edge) -> Edge {
+    output_edge(input, &SideState { levels: Vec::new(), positive: stage.positive() })
+}
+
+/// Refuses a stage that STA timed to an output edge other than its group's sense gives.
+fn check_edges(stage: &Stage, timing: &StageTiming) -> Result<(), String> {
+    let expected = stage_output(stage, timing.input_edge);
+    if timing.output_edge != expected {
+        return Err(format!(
+            "{} {} gives {:?} from {:?}, where its {} group gives {expected:?}",
+            stage.instance,
+            stage.arc(),
+            timing.output_edge,
+            timing.input_edge,
+            stage.sense
+        ));
+    }
+    Ok(())
 }
 
 /// Times every path and edge again with the chosen side states.
@@ -377,6 +406,7 @@ fn second_pass(options: &Options, paths: &[PathWork], edges: &mut [EdgeWork]) ->
         let timings =
             stage_timings(&report, &path.spec.input, &path.spec.output, &path.route.stages).map_err(context)?;
         for ((timing, state), stage) in timings.iter().zip(&work.states).zip(&path.route.stages) {
+            check_edges(stage, timing).map_err(context)?;
             let expected = output_edge(timing.input_edge, state);
             if timing.output_edge != expected {
                 return Err(context(format!(
@@ -478,7 +508,7 @@ fn simulate(
                 let (slew, load) = liberty_point(timing, header);
                 StageChoice {
                     instance: stage.instance.clone(),
-                    arc: stage.arc(),
+                    arc: stage.group(),
                     output_edge: timing.output_edge,
                     slew,
                     load,
@@ -534,7 +564,22 @@ pub(crate) mod tests {
             transition_ns: 0.1,
             load_pf: 0.02,
             levels: levels.iter().map(|(port, level)| (port.to_string(), *level)).collect(),
+            senses: BTreeMap::new(),
         }
+    }
+
+    /// mux2i_2 and fa_1 as the kit's Liberty writes them, with each binate arc as two groups.
+    pub(crate) fn binate_cells() -> &'static BTreeMap<String, CellInfo> {
+        static CELLS: OnceLock<BTreeMap<String, CellInfo>> = OnceLock::new();
+        CELLS.get_or_init(|| {
+            let kit = corner("tt").unwrap();
+            let library = parse_file(&kit.liberty).unwrap();
+            let mut cells = library_cells().clone();
+            for name in ["sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1"] {
+                cells.insert(name.to_string(), cell_info(&library, name).unwrap());
+            }
+            cells
+        })
     }
 
     #[test]
@@ -547,10 +592,11 @@ pub(crate) mod tests {
         assert!(worst_error(&[1.0, f64::NAN]).is_err());
     }
 
-    fn figure(state: &str, edge: &str, delay: f64) -> ProbeFigure {
+    fn figure(state: &str, input: &str, output: &str, delay: f64) -> ProbeFigure {
         ProbeFigure {
             state: state.to_string(),
-            output_edge: edge.to_string(),
+            input_edge: input.to_string(),
+            output_edge: output.to_string(),
             delay,
             slew: 0.1,
             points: 0,
@@ -560,17 +606,82 @@ pub(crate) mod tests {
 
     #[test]
     fn the_slowest_state_of_the_output_edge_is_chosen() {
-        let slow = figure("A2=1 B1=0", "fall", 0.30);
-        let fast = figure("A2=1 B1=1", "fall", 0.20);
-        let other_edge = figure("A2=1 B1=1", "rise", 0.90);
+        let slow = figure("A2=1 B1=0", "rise", "fall", 0.30);
+        let fast = figure("A2=1 B1=1", "rise", "fall", 0.20);
+        let other_edge = figure("A2=1 B1=1", "fall", "rise", 0.90);
         for figures in
             [[slow.clone(), fast.clone(), other_edge.clone()], [other_edge.clone(), fast.clone(), slow.clone()]]
         {
-            assert_eq!(choose_state(&figures, Edge::Fall).unwrap(), "A2=1 B1=0");
-            assert_eq!(choose_state(&figures, Edge::Rise).unwrap(), "A2=1 B1=1");
+            assert_eq!(choose_state(&figures, Edge::Rise, Edge::Fall).unwrap(), "A2=1 B1=0");
+            assert_eq!(choose_state(&figures, Edge::Fall, Edge::Rise).unwrap(), "A2=1 B1=1");
         }
-        assert!(choose_state(std::slice::from_ref(&fast), Edge::Rise).is_err());
-        assert!(choose_state(&[fast, figure("A2=1 B1=0", "fall", f64::NAN)], Edge::Fall).is_err());
+        assert!(choose_state(std::slice::from_ref(&fast), Edge::Fall, Edge::Rise).is_err());
+        let garbled = figure("A2=1 B1=0", "rise", "fall", f64::NAN);
+        assert!(choose_state(&[fast, garbled], Edge::Rise, Edge::Fall).is_err());
+    }
+
+    #[test]
+    fn a_slower_state_of_the_wrong_input_edge_or_sense_is_passed_over() {
+        // fa_1 A-SUM: a falling SUM comes from a rising A in a negative state and from a
+        // falling A in a positive one, and those must not stand in for each other
+        let negative_fast = figure("B=1 CIN=0", "rise", "fall", 0.20);
+        let negative_slow = figure("B=0 CIN=1", "rise", "fall", 0.25);
+        let positive = figure("B=1 CIN=1", "fall", "fall", 0.40);
+        let wrong_input = figure("B=0 CIN=0", "fall", "rise", 0.50);
+        let figures = [positive.clone(), negative_fast.clone(), wrong_input.clone(), negative_slow.clone()];
+        let reversed = [negative_slow.clone(), wrong_input.clone(), negative_fast.clone(), positive.clone()];
+        for figures in [figures, reversed] {
+            assert_eq!(choose_state(&figures, Edge::Rise, Edge::Fall).unwrap(), "B=0 CIN=1");
+            assert_eq!(choose_state(&figures, Edge::Fall, Edge::Fall).unwrap(), "B=1 CIN=1");
+            assert_eq!(choose_state(&figures, Edge::Fall, Edge::Rise).unwrap(), "B=0 CIN=0");
+            assert!(choose_state(&figures, Edge::Rise, Edge::Rise).unwrap_err().contains("no rise output"));
+        }
+
+        // the slowest figure is of the other sense only
+        for figures in [[positive.clone(), negative_fast.clone()], [negative_fast.clone(), positive.clone()]] {
+            assert_eq!(choose_state(&figures, Edge::Rise, Edge::Fall).unwrap(), "B=1 CIN=0");
+        }
+        assert!(choose_state(std::slice::from_ref(&positive), Edge::Rise, Edge::Fall).is_err());
+        assert!(choose_state(&[], Edge::Rise, Edge::Fall).is_err());
+        for (input, output) in [("up", "fall"), ("rise", ""), ("Rise", "fall")] {
+            let garbled = figure("B=1 CIN=0", input, output, 0.1);
+            let error = choose_state(&[negative_slow.clone(), garbled], Edge::Rise, Edge::Fall).unwrap_err();
+            assert!(error.contains("gave an edge"), "{error}");
+        }
+    }
+
+    fn binate_stage(sense: &str) -> Stage {
+        Stage {
+            instance: "u1".to_string(),
+            cell: "sky130_fd_sc_hd__mux2i_2".to_string(),
+            input_pin: "S".to_string(),
+            output_pin: "Y".to_string(),
+            output_net: "out".to_string(),
+            sides: Vec::new(),
+            sense: sense.to_string(),
+            split: true,
+            states: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn a_binate_stage_takes_the_group_of_its_sense() {
+        let cell = &binate_cells()["sky130_fd_sc_hd__mux2i_2"];
+        for sense in ["negative_unate", "positive_unate"] {
+            let stage = binate_stage(sense);
+            assert_eq!(stage.group(), format!("S-Y:{sense}"));
+            let timing = stage.timing(cell).unwrap();
+            assert_eq!(timing.timing_sense.as_deref(), Some(sense));
+        }
+        assert!(binate_stage("non_unate").timing(cell).is_none());
+
+        let positive = binate_stage("positive_unate");
+        let negative = binate_stage("negative_unate");
+        let timing = |input_edge, output_edge| StageTiming { input_edge, output_edge, slew_ps: 50.0, load_ff: 10.0 };
+        assert!(check_edges(&positive, &timing(Edge::Rise, Edge::Rise)).is_ok());
+        assert!(check_edges(&negative, &timing(Edge::Rise, Edge::Fall)).is_ok());
+        assert!(check_edges(&positive, &timing(Edge::Rise, Edge::Fall)).unwrap_err().contains("positive_unate"));
+        assert!(check_edges(&negative, &timing(Edge::Fall, Edge::Fall)).is_err());
     }
 
     #[test]
@@ -583,6 +694,8 @@ pub(crate) mod tests {
             output_pin: "Y".to_string(),
             output_net: "out".to_string(),
             sides: Vec::new(),
+            sense: "negative_unate".to_string(),
+            split: false,
             states: Vec::new(),
         };
         let tables: Vec<_> = cell.pin("Y").unwrap().timings[0].tables.iter().map(|(_, table)| table).collect();

@@ -1,8 +1,8 @@
 use std::collections::{BTreeMap, BTreeSet};
 
-use super::description::PathSpec;
+use super::description::{PathSpec, SENSES};
 use super::verilog::Module;
-use crate::liberty::cell::CellInfo;
+use crate::liberty::cell::{CellInfo, TimingInfo};
 use crate::logic::states::{side_states, SideState};
 use crate::measure::Edge;
 
@@ -16,12 +16,36 @@ pub struct Stage {
     pub output_pin: String,
     pub output_net: String,
     pub sides: Vec<(String, String)>, // side pin and the top-level port that drives it
-    pub states: Vec<SideState>,       // of the stage's arc, from the library function
+    pub sense: String,                // timing_sense of the stage's timing group
+    pub split: bool,                  // the arc is written as two groups split by sense
+    pub states: Vec<SideState>,       // of the stage's group, from the library function
 }
 
 impl Stage {
     pub fn arc(&self) -> String {
         format!("{}-{}", self.input_pin, self.output_pin)
+    }
+
+    /// The arc as probes and the arc testbench name it, with the sense where it is split.
+    pub fn group(&self) -> String {
+        match self.split {
+            true => format!("{}:{}", self.arc(), self.sense),
+            false => self.arc(),
+        }
+    }
+
+    pub fn positive(&self) -> bool {
+        self.sense == "positive_unate"
+    }
+
+    /// The stage's timing group in the library.
+    pub fn timing<'a>(&self, cell: &'a CellInfo) -> Option<&'a TimingInfo> {
+        let pin = cell.pins.iter().find(|pin| pin.name == self.output_pin)?;
+        let mut groups = pin.timings.iter().filter(|timing| timing.related_pin == self.input_pin);
+        match self.split {
+            true => groups.find(|timing| timing.timing_sense.as_deref() == Some(self.sense.as_str())),
+            false => groups.next(),
+        }
     }
 }
 
@@ -30,6 +54,7 @@ pub struct Route {
     pub stages: Vec<Stage>,
     pub fixed: Vec<(String, bool)>,              // fanout side ports and their levels
     pub disabled: Vec<(String, String, String)>, // instance, constant input pin, output pin
+    pub other_senses: Vec<(String, String, String, String)>, // instance, pins and sense of a group to cut
 }
 
 /// The output edge that an input edge gives in a side state.
@@ -118,6 +143,7 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
     // STAGES AND SIDE INPUTS
     let mut side_ports = BTreeSet::new();
     let mut stages = Vec::new();
+    let mut other_senses = Vec::new();
     for (index, input_pin, output_pin) in hops {
         let instance = &module.instances[index];
         let cell = &cells[&instance.cell];
@@ -138,18 +164,64 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
             sides.push((pin.to_string(), net));
         }
         sides.sort();
-        let timing = cell.pins.iter().find(|pin| pin.name == output_pin).and_then(|pin| {
-            pin.timings.iter().find(|timing| timing.related_pin == input_pin).map(|timing| (pin, timing))
-        });
-        let Some((pin, timing)) = timing else {
+        let arc = format!("{}/{input_pin}-{output_pin}", instance.cell);
+        let pin = cell.pins.iter().find(|pin| pin.name == output_pin);
+        let groups: Vec<&TimingInfo> =
+            pin.iter().flat_map(|pin| &pin.timings).filter(|timing| timing.related_pin == input_pin).collect();
+        let (Some(pin), Some(first)) = (pin, groups.first()) else {
             return Err(context(format!("{}: the library has no arc {input_pin}-{output_pin}", instance.cell)));
         };
+        let sense_of = |timing: &TimingInfo| timing.timing_sense.as_deref().unwrap_or("non_unate").to_string();
+
+        // SENSE OF THE STAGE
+        // A binate arc is written as one group of each sense, and the path must name the one it
+        // takes, because the side states of the two groups give opposite output edges.
+        let senses: BTreeSet<String> = groups.iter().map(|timing| sense_of(timing)).collect();
+        let split = SENSES.iter().all(|sense| senses.contains(*sense));
+        let stated = spec.senses.get(&instance.name);
+        let timing = match (split, stated) {
+            (true, Some(sense)) => {
+                let chosen: Vec<&&TimingInfo> = groups.iter().filter(|timing| sense_of(timing) == *sense).collect();
+                match chosen.as_slice() {
+                    [timing] => **timing,
+                    found => {
+                        return Err(context(format!("{arc}: {} groups of sense {sense}, one is needed", found.len())))
+                    }
+                }
+            }
+            (true, None) => {
+                return Err(context(format!(
+                    "{arc} of {} is written as groups of both senses, so senses must name its sense",
+                    instance.name
+                )));
+            }
+            (false, Some(sense)) => {
+                return Err(context(format!(
+                    "senses gives {} the sense {sense}, but its arc {arc} has one sense",
+                    instance.name
+                )));
+            }
+            (false, None) => *first,
+        };
+        let sense = sense_of(timing);
+        if !SENSES.contains(&sense.as_str()) {
+            return Err(context(format!("{arc}: a {sense} group gives no single output edge")));
+        }
+        if split {
+            let other = SENSES.iter().find(|other| **other != sense).expect("two senses");
+            other_senses.push((
+                instance.name.clone(),
+                input_pin.to_string(),
+                output_pin.to_string(),
+                other.to_string(),
+            ));
+        }
+
         let function =
             pin.function.as_deref().ok_or_else(|| context(format!("{}/{output_pin}: no function", instance.cell)))?;
         let inputs: Vec<String> = input_pins(cell).into_iter().map(str::to_string).collect();
-        let sense = timing.timing_sense.as_deref().unwrap_or("non_unate");
-        let states = side_states(function, &inputs, input_pin, sense, timing.when.as_deref())
-            .map_err(|error| context(format!("{}/{input_pin}-{output_pin}: {error}", instance.cell)))?;
+        let states = side_states(function, &inputs, input_pin, &sense, timing.when.as_deref())
+            .map_err(|error| context(format!("{arc}: {error}")))?;
         let output_net = net_of(output_pin).expect("a route leaves through a connected output");
         stages.push(Stage {
             instance: instance.name.clone(),
@@ -158,8 +230,13 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
             output_pin: output_pin.to_string(),
             output_net,
             sides,
+            sense,
+            split,
             states,
         });
+    }
+    if let Some(instance) = spec.senses.keys().find(|name| !stages.iter().any(|stage| stage.instance == **name)) {
+        return Err(context(format!("senses names {instance}, which is not a stage of the path")));
     }
 
     // FIXED INPUTS
@@ -192,7 +269,7 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
             }
         }
     }
-    Ok(Route { stages, fixed, disabled })
+    Ok(Route { stages, fixed, disabled, other_senses })
 }
 
 /// The named instance and every instance that its outputs reach, in that order.
@@ -270,7 +347,7 @@ fn walk<'a>(
 
 #[cfg(test)]
 mod tests {
-    use super::super::tests::{library_cells, spec};
+    use super::super::tests::{binate_cells, library_cells, spec};
     use super::*;
     use crate::paths::verilog::read_module;
 
@@ -295,9 +372,31 @@ endmodule
 endmodule
 ";
 
+    const BINATE: &str = "module two (in, a0, a1, b, cin, u3_a, u3_b, tie, out);
+  input in, a0, a1, b, cin, u3_a, u3_b, tie;
+  output out;
+  wire n1, n2;
+  sky130_fd_sc_hd__mux2i_2 u1 (.A0(a0), .A1(a1), .S(in), .Y(n1));
+  sky130_fd_sc_hd__fa_1 f1 (.A(n1), .B(tie), .CIN(tie), .COUT(), .SUM());
+  sky130_fd_sc_hd__fa_1 u2 (.A(n1), .B(b), .CIN(cin), .COUT(), .SUM(n2));
+  sky130_fd_sc_hd__fa_1 u3 (.A(u3_a), .B(u3_b), .CIN(n2), .COUT(out), .SUM());
+endmodule
+";
+
     fn traced(text: &str, levels: &[(&str, bool)]) -> Result<Route, String> {
         let module = read_module(text, "two").unwrap();
         trace(&spec("two", levels), &module, library_cells())
+    }
+
+    fn traced_binate(senses: &[(&str, &str)]) -> Result<Route, String> {
+        let module = read_module(BINATE, "two").unwrap();
+        let mut spec = spec("two", &[("tie", false)]);
+        spec.senses = senses.iter().map(|(instance, sense)| (instance.to_string(), sense.to_string())).collect();
+        trace(&spec, &module, binate_cells())
+    }
+
+    fn names(states: &[SideState]) -> Vec<String> {
+        states.iter().map(state_name).collect()
     }
 
     fn level(state: &SideState, pin: &str) -> bool {
@@ -345,6 +444,68 @@ endmodule
         assert!(route.disabled.contains(&("f1".to_string(), "B".to_string(), "Y".to_string())));
         assert!(route.disabled.contains(&("u2".to_string(), "A2_N".to_string(), "Y".to_string())));
         assert!(!route.disabled.iter().any(|(instance, _, _)| instance == "u1"));
+    }
+
+    #[test]
+    fn binate_stages_take_the_group_and_states_of_their_sense() {
+        let route = traced_binate(&[("u1", "negative_unate"), ("u2", "positive_unate")]).unwrap();
+        let groups: Vec<String> = route.stages.iter().map(Stage::group).collect();
+        assert_eq!(groups, ["S-Y:negative_unate", "A-SUM:positive_unate", "CIN-COUT"]);
+        assert_eq!(names(&route.stages[0].states), ["A0=0 A1=1"]);
+        assert_eq!(names(&route.stages[1].states), ["B=0 CIN=0", "B=1 CIN=1"]);
+        assert_eq!(names(&route.stages[2].states), ["A=1 B=0", "A=0 B=1"]);
+        assert!(!route.stages[0].positive() && route.stages[1].positive() && route.stages[2].positive());
+        assert!(!route.stages[2].split && route.stages[2].sense == "positive_unate");
+        for stage in &route.stages {
+            assert!(stage.states.iter().all(|state| state.positive == stage.positive()), "{}", stage.instance);
+        }
+        let cut = |instance: &str, from: &str, to: &str, sense: &str| {
+            (instance.to_string(), from.to_string(), to.to_string(), sense.to_string())
+        };
+        assert_eq!(
+            route.other_senses,
+            [cut("u1", "S", "Y", "positive_unate"), cut("u2", "A", "SUM", "negative_unate")]
+        );
+
+        let route = traced_binate(&[("u1", "positive_unate"), ("u2", "negative_unate")]).unwrap();
+        let groups: Vec<String> = route.stages.iter().map(Stage::group).collect();
+        assert_eq!(groups, ["S-Y:positive_unate", "A-SUM:negative_unate", "CIN-COUT"]);
+        assert_eq!(names(&route.stages[0].states), ["A0=1 A1=0"]);
+        assert_eq!(names(&route.stages[1].states), ["B=1 CIN=0", "B=0 CIN=1"]);
+        assert!(route.stages[0].positive() && !route.stages[1].positive());
+        assert_eq!(
+            route.other_senses,
+            [cut("u1", "S", "Y", "negative_unate"), cut("u2", "A", "SUM", "positive_unate")]
+        );
+
+        // a positive S stage keeps the edge, a negative A-SUM stage turns it
+        let mut edge = Edge::Rise;
+        for stage in &route.stages {
+            edge = output_edge(edge, &stage.states[0]);
+        }
+        assert_eq!(edge, Edge::Fall);
+    }
+
+    #[test]
+    fn the_sense_is_required_on_binate_stages_and_refused_elsewhere() {
+        let error = traced_binate(&[("u1", "negative_unate")]).unwrap_err();
+        assert!(error.contains("A-SUM of u2 is written as groups of both senses"), "{error}");
+        let error = traced_binate(&[]).unwrap_err();
+        assert!(error.contains("S-Y of u1"), "{error}");
+
+        let both = [("u1", "negative_unate"), ("u2", "positive_unate")];
+        let error = traced_binate(&[both[0], both[1], ("u3", "positive_unate")]).unwrap_err();
+        assert!(error.contains("senses gives u3 the sense positive_unate, but its arc"), "{error}");
+        let error = traced_binate(&[both[0], both[1], ("f1", "positive_unate")]).unwrap_err();
+        assert!(error.contains("senses names f1, which is not a stage"), "{error}");
+        let error = traced_binate(&[both[0], both[1], ("u9", "negative_unate")]).unwrap_err();
+        assert!(error.contains("senses names u9"), "{error}");
+
+        // a unate stage of a written cell refuses a sense as well
+        let module = read_module(TWO, "two").unwrap();
+        let mut unate = spec("two", &[("tie", false)]);
+        unate.senses.insert("u1".to_string(), "negative_unate".to_string());
+        assert!(trace(&unate, &module, library_cells()).unwrap_err().contains("senses gives u1"));
     }
 
     #[test]

@@ -17,6 +17,7 @@ pub struct StaRequest<'a> {
     pub load_pf: f64,
     pub cases: Vec<(String, bool)>,
     pub disabled: &'a [(String, String, String)],
+    pub other_senses: &'a [(String, String, String, String)], // groups of a binate arc to cut
 }
 
 /// One row of the path report: times in ps, the load in fF (driver pins only).
@@ -49,6 +50,11 @@ pub fn run_sta(script: &Path, request: &StaRequest) -> Result<StaReport, String>
     let cases: Vec<String> = request.cases.iter().map(|(port, high)| format!("{port} {}", level(*high))).collect();
     let disabled: Vec<String> =
         request.disabled.iter().map(|(instance, from, to)| format!("{instance} {from} {to}")).collect();
+    let other_senses: Vec<String> = request
+        .other_senses
+        .iter()
+        .map(|(instance, from, to, sense)| format!("{instance} {from} {to} {sense}"))
+        .collect();
     let edge = match request.edge {
         Edge::Rise => "rise",
         Edge::Fall => "fall",
@@ -66,6 +72,7 @@ pub fn run_sta(script: &Path, request: &StaRequest) -> Result<StaReport, String>
         .env("LOAD", format!("{}", request.load_pf))
         .env("CASES", cases.join(" "))
         .env("DISABLED", disabled.join(" "))
+        .env("SENSES", other_senses.join(" "))
         .output()
         .map_err(|error| format!("cannot run sta (OpenSTA): {error}"))?;
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
@@ -251,6 +258,8 @@ Path Type: max
             output_pin: "Y".to_string(),
             output_net: String::new(),
             sides: Vec::new(),
+            sense: "negative_unate".to_string(),
+            split: false,
             states: Vec::new(),
         };
         let report = parse_report(REPORT).unwrap();
@@ -261,6 +270,52 @@ Path Type: max
         );
         assert!(stage_timings(&report, "in", "out", &[stage("u1", "A"), stage("u2", "A2")]).is_err());
         assert!(stage_timings(&report, "in", "out", &[stage("u1", "A")]).is_err());
+    }
+
+    #[test]
+    fn the_other_group_of_a_binate_stage_is_cut() {
+        let kit = crate::corner::corner("tt").unwrap();
+        let folder = std::env::temp_dir().join(format!("hulltab-senses-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let verilog = folder.join("mux.v");
+        std::fs::write(
+            &verilog,
+            "module mux (in, a0, a1, out);\n  input in, a0, a1;\n  output out;\n  \
+             sky130_fd_sc_hd__mux2i_2 u1 (.A0(a0), .A1(a1), .S(in), .Y(out));\nendmodule\n",
+        )
+        .unwrap();
+        let disabled =
+            [("A0", "Y"), ("A1", "Y")].map(|(from, to)| ("u1".to_string(), from.to_string(), to.to_string()));
+        let cut = |sense: &str| vec![("u1".to_string(), "S".to_string(), "Y".to_string(), sense.to_string())];
+        let run = |other_senses: &[(String, String, String, String)]| {
+            let request = StaRequest {
+                liberty: &kit.liberty,
+                verilog: &verilog,
+                top: "mux",
+                input: "in",
+                output: "out",
+                edge: Edge::Rise,
+                transition_ns: 0.1,
+                load_pf: 0.01,
+                cases: vec![("a0".to_string(), false), ("a1".to_string(), true)],
+                disabled: &disabled,
+                other_senses,
+            };
+            run_sta(Path::new("sta/paths.tcl"), &request)
+        };
+
+        // A0=0 A1=1 makes S negative: the delay is the negative group's either way, and the
+        // output slew is that group's alone once the positive group is cut
+        let merged = run(&[]).unwrap();
+        let own = run(&cut("positive_unate")).unwrap();
+        assert_eq!(own.arrival_ps, merged.arrival_ps);
+        let slew = |report: &StaReport| report.points.iter().find(|point| point.pin == "u1/Y").unwrap().slew_ps;
+        assert!(slew(&own) < slew(&merged), "{} against {}", slew(&own), slew(&merged));
+
+        // cutting the group that times the path leaves no path, and a group that is not there fails
+        assert!(run(&cut("negative_unate")).unwrap_err().contains("0 paths"));
+        assert!(run(&cut("non_unate")).unwrap_err().contains("has 0 non_unate groups"));
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
@@ -276,6 +331,7 @@ Path Type: max
             load_pf: 0.02,
             cases: Vec::new(),
             disabled: &[],
+            other_senses: &[],
         };
         let error = run_sta(Path::new("sta/paths.tcl"), &request).unwrap_err();
         assert!(error.contains("failed"), "{error}");

@@ -1,4 +1,5 @@
-# Side inputs of path stages are chosen by measurement; levels fixes the inputs of fanout cells.
+# Side inputs of path stages are chosen by measurement; levels fixes the inputs of fanout cells,
+# and senses names the timing group that each stage on a binate arc takes.
 
 [[path]]
 name = "inv_a1_b2"
@@ -49,3 +50,36 @@ output = "out"
 transition_ns = 0.5
 load_pf = 0.025
 levels = { tie_low = 0, tie_high = 1 }
+
+[[path]]
+name = "inv_s_suma_nand_cout"
+verilog = "inv_s_suma_nand_cout.v"
+top = "inv_s_suma_nand_cout"
+input = "in"
+output = "out"
+transition_ns = 0.05
+load_pf = 0.020
+levels = { tie_low = 0, tie_high = 1 }
+senses = { u2 = "negative_unate", u3 = "positive_unate" }
+
+[[path]]
+name = "buf_sumb_a1_a2n_s"
+verilog = "buf_sumb_a1_a2n_s.v"
+top = "buf_sumb_a1_a2n_s"
+input = "in"
+output = "out"
+transition_ns = 0.3
+load_pf = 0.010
+levels = { tie_low = 0, tie_high = 1 }
+senses = { u2 = "negative_unate", u5 = "positive_unate" }
+
+[[path]]
+name = "b1_sumcin_a0_couta"
+verilog = "b1_sumcin_a0_couta.v"
+top = "b1_sumcin_a0_couta"
+input = "in"
+output = "out"
+transition_ns = 0.8
+load_pf = 0.030
+levels = { tie_low = 0, tie_high = 1 }
+senses = { u2 = "positive_unate" }

@@ -36,6 +36,7 @@ The project needs these tools on the machine:
 | `hulltab probe --cells CELL --arc PIN-OUT --slew S --load L` | simulates one point of an arc in every side state and prints its delays and slews, never from the cache |
 | `hulltab study steps --cells LIST` | runs each candidate step rule and tolerance set at every kit point of every arc, in every side state, against a converged run, and prints each one's worst error in units of the bound and its time points and CPU seconds a transient |
 | `hulltab study prune --cells LIST --dense N` | runs every side state on the whole dense grid, prunes on its kit points at each margin, and prints the states kept and the largest distance of the pruned worst surface from the full one |
+| `hulltab study long-gate --cell CELL` | doubles each transistor's length in turn in a copy of the netlist, probes every timing group at the kit grid's corners and middle point, and prints per transistor the largest relative change of a worst-state delay or transition, naming the largest |
 | `hulltab deck --cell CELL --arc PIN-OUT --slew S --load L` | writes one batch deck for each side state and input edge of that point into `build/decks/CELL/`; `ngspice -b` on a deck prints the flow's delay and transition in seconds |
 
 ## Liberty files
@@ -79,19 +80,21 @@ These figures come from `make bench-liberty BENCH_RUNS=15` at commit aa4fc79 on 
 
 Every point of an arc is simulated once for each side state and each input edge. A transient carries one edge of the related pin and starts from ngspice's DC operating point at that pin's first level, so no internal node still moves from an earlier edge. The output that is timed carries the point's load. Every other output carries the smallest load index of its own kit tables, which the cell report gives as `idle_loads`. A point whose output has not settled within 1 % of the supply is run again with twice the window, up to three times, and then fails with its name.
 
+A binate input is written by the kit as two timing groups on the same related pin with no `when`, one `positive_unate` and one `negative_unate` (mux2i_2 S to Y, and fa_1 A, B and CIN to SUM). Each group takes the side states in which the output follows the input with its own sense, and its tables are the worst over those states alone (mux2i_2 S to Y is negative with A0=0 and A1=1 and positive with A0=1 and A1=0). Reports, probes, decks and `left_out:` rows name such a group by its label, such as `S-Y:positive_unate`, and a bare `S-Y` is refused there as ambiguous. A cell that has only one of the two groups of a binate input is refused before any simulation, because the states of the other sense would go untimed.
+
 A transient's largest step is the slower of the input ramp's full swing and the expected output transition, under Gear integration with `reltol=1e-5` and `trtol=0.15`. `hulltab characterize` simulates every side state of an arc on the kit's own index grid and at the fresh points, and carries a state onto the rest of the dense grid only where it is the worst state, ties included, on one of the four surfaces at one kit point at least (a margin of 0 of the bound). The dropped states are then simulated at every written index, and an arc where one of them lies more than 0.05 of the bound above the kept worst there or at a fresh point is run again with every state. The rebuild at committed indices runs every side state. The report of each run gives the margin, the states kept per arc and the transients saved. `doc/studies.md` gives the measurements that chose the step rule and the margin, and `make study-steps` and `make study-prune` run them again.
 
 The transients run in a pool of worker processes, one ngspice each, and a worker loads one circuit at a time. A worker that has held a circuit is replaced by a fresh process before it loads another, because libngspice takes longer for each further load of the kit models in one process (6 s, then 16, 28 and 61 s). `hulltab rebuild` of the five committed cells on two workers, from an empty cache, took 670 s (15.1 CPU min) with the workers kept and 176 s (4.7 CPU min) with them replaced, and wrote equal files. The two runs ran side by side, pinned to cores 2 and 3 and to cores 4 and 5. The capacitance check of the same cells went from 177 to 30 s.
 
 ## Timed paths
 
-The paths in `tests/cases/paths/` are structural Verilog of written cells, four to six stages each, with every path net loaded by further cell inputs. `hulltab paths` times each path from both edges of its input with OpenSTA (`sta/paths.tcl`, no wire load, `set_case_analysis` on every side input and `set_disable_timing` on the arcs of pins held constant) and runs the same path in ngspice from the kit's netlists (`decks/path.sp`), each edge from its DC operating point and again at half the step. The side inputs of each stage are held in the state of largest delay at that stage's slew and load, found by `hulltab probe`, which is the state that an unconditioned table took there. The bench `paths` of `signoff/hulltab.toml` runs the command, and the spec row `timed_paths` fails CI when the largest absolute path error exceeds 10 %. A stretch row prints the 2.5 % goal. `doc/timed_paths.md` gives the errors and their causes.
+The paths in `tests/cases/paths/` are structural Verilog of written cells, four to six stages each, with every path net loaded by further cell inputs. `hulltab paths` times each path from both edges of its input with OpenSTA (`sta/paths.tcl`, no wire load, `set_case_analysis` on every side input and `set_disable_timing` on the arcs of pins held constant) and runs the same path in ngspice from the kit's netlists (`decks/path.sp`), each edge from its DC operating point and again at half the step. The side inputs of each stage are held in the state of largest delay at that stage's slew and load, found by `hulltab probe`, which is the state that an unconditioned table took there. A stage on a binate arc must name the group it takes in the path's `senses` table by instance, such as `senses = { u2 = "negative_unate" }`, and is then held only in that group's side states. The bench `paths` of `signoff/hulltab.toml` runs the command, and the spec row `timed_paths` fails CI when the largest absolute path error exceeds 10 %. A stretch row prints the 2.5 % goal. `doc/timed_paths.md` gives the errors and their causes.
 
 The written pin capacitance is delay-matched by edge (see `doc/design_notes.md`), because a capacitor of the charge over the swing gave the paths errors of up to 10.6 %.
 
 ## Release library and CI
 
-The release library is committed one file a cell and corner (`lib/tt/CELL.lib`) and merged (`lib/hulltab_tt.lib`). CI cannot run the method on every cell within its time, so it runs the whole method (dense grid, both programmes, kit grid, held-out gate) on a fixed sample of cells, `SAMPLE` in the Makefile, which must cover every arc kind that the library holds. Today it holds clkinv_8, a221oi_1 and buf_1: an inverter, a cell of 21 side states, and a buffer for the positive-unate arcs (o2bb2ai_4's A1_N and A2_N arcs are positive-unate too, through an internal inverter, but o2bb2ai_4 takes 12,034 transients at the CI grid against buf_1's 1,276). nand2_1 and o2bb2ai_4 bring no other arc kind, so they are rebuilt and judged but not run by the method in CI. CI then simulates every committed cell again at exactly its committed indices, in every side state and both edges (`make rebuild`), and merges the rebuilt cells into `build/rebuilt/hulltab_tt.lib`, which is the library that `signoff` judges and the capacitance check, the map check and the timed paths read. The sample's CI-grid cells are merged into `build/lib/tt/sample_tt.lib`, which OpenSTA must read with no warning.
+The release library is committed one file a cell and corner (`lib/tt/CELL.lib`) and merged (`lib/hulltab_tt.lib`). CI cannot run the method on every cell within its time, so it runs the whole method (dense grid, both programmes, kit grid, held-out gate) on a fixed sample of cells, `SAMPLE` in the Makefile, which must cover every arc kind that the library holds. Today it holds clkinv_8, a221oi_1, buf_1 and mux2i_2: an inverter, a cell of 21 side states, a buffer for the positive-unate arcs (o2bb2ai_4's A1_N and A2_N arcs are positive-unate too, through an internal inverter, but o2bb2ai_4 takes 12,034 transients at the CI grid against buf_1's 1,276), and a binate arc split into a group of each sense (mux2i_2 S to Y). nand2_1 and o2bb2ai_4 bring no other arc kind, so they are rebuilt and judged but not run by the method in CI. fa_1 has binate arcs too, and it is the one cell with two outputs, which concerns the testbench (the load of the output that is not timed) and not the method, so the rebuild covers it. Every one of fa_1's 18 side states is the worst somewhere on the kit grid, so none is pruned, and at the CI grid fa_1 would cost about 22,800 transients (18 states at 1,266 each, arithmetic), three times mux2i_2's 7,626. CI then simulates every committed cell again at exactly its committed indices, in every side state and both edges (`make rebuild`), and merges the rebuilt cells into `build/rebuilt/hulltab_tt.lib`, which is the library that `signoff` judges and the capacitance check, the map check and the timed paths read. The sample's CI-grid cells are merged into `build/lib/tt/sample_tt.lib`, which OpenSTA must read with no warning.
 
 `signoff`'s rebuilt check holds each committed file to the one that CI has just built, within 1 % or 0.5 ps, with every name and string equal and no file missing or extra on either side:
 
@@ -110,7 +113,7 @@ A change that moves a figure therefore fails CI until `make lib` regenerates the
 | release | 50 by 50 before the kit's indices are merged | 64 | 12 by 12 | `make lib` |
 | CI | 20 by 20 before the kit's indices are merged (25 by 25 after) | 8 | 12 by 12 | `make test` |
 
-The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. Before buf_1 joined the sample, `hulltab characterize --dense 20 --fresh 8` on buf_1, nand2_1 and o2bb2ai_4 wrote every arc, the worst held-out errors being 0.483 (buf_1 A to X, 7 by 7), 0.749 (nand2_1 B to Y, 8 by 8) and 0.746 (o2bb2ai_4 B2 to Y, 8 by 8). The grid must be sized again before a further cell joins the sample (see the projection below).
+The CI grid was sized from measured costs. A 10 by 10 grid left clkinv_8 out, because a fresh point at 1.29 ns and 10.4 fF, between two dense slews, missed the bound by 1.115 times, and the 20 by 20 grid passes every arc of both cells. Before buf_1 joined the sample, `hulltab characterize --dense 20 --fresh 8` on buf_1, nand2_1 and o2bb2ai_4 wrote every arc, the worst held-out errors being 0.483 (buf_1 A to X, 7 by 7), 0.749 (nand2_1 B to Y, 8 by 8) and 0.746 (o2bb2ai_4 B2 to Y, 8 by 8). The grid must be sized again before a further cell joins the sample (see the projection below). mux2i_2 joined at this grid: `hulltab characterize --dense 20 --fresh 8` (the run of its budget row below) wrote every arc, the worst held-out errors being 0.761 (A0 to Y), 0.755 (A1 to Y), 0.629 (S to Y, negative) and 0.256 (S to Y, positive), all with the full grid at 7 by 7.
 
 ### Budget
 
@@ -123,10 +126,12 @@ Each cell's cost was measured at commit 2d73fd5 by one command on two workers pi
 | buf_1 | 1 | 1 | 1,276 | 0.71 | 108 | 0.45 |
 | nand2_1 | 2 | 2 | not in the sample | | 276 | 0.59 |
 | o2bb2ai_4 | 12 | 9 | not in the sample (12,034 transients at the CI grid) | | 1,306 | 2.65 |
+| mux2i_2 | 6 | 6 | 7,626 | 9.40 | 618 | 1.35 |
+| fa_1 | 18 | 18 | not in the sample (about 22,800 transients at the CI grid) | | 1,795 | 4.76 |
 
-The rows of buf_1, nand2_1 and o2bb2ai_4 were measured the same way on the working tree that added them, on cores 4 and 5 or 6 and 7 while other runs used cores 0 to 3.
+The rows of buf_1, nand2_1 and o2bb2ai_4 were measured the same way on the working tree that added them, on cores 4 and 5 or 6 and 7 while other runs used cores 0 to 3. The rows of mux2i_2 and fa_1 were measured the same way on 2026-12-21 on the working tree that added them, pinned to cores 0 and 1 while a release characterisation used the other six. The mux2i_2 sample shared its two cores with a run of the timed paths, so its CPU figure may be high. A transient of mux2i_2 or fa_1 costs two to four times one of a221oi_1.
 
-A side state carried onto the dense grid costs 1,266 transients at the CI grid (25 by 25 points and 8 fresh points, two edges). A dropped one costs the kit grid, the fresh points and the check at the written indices, at most about 276. Each pin's capacitance adds about 10. The projection below is arithmetic on those counts and on the measured a221oi_1 costs (0.028 CPU s a transient in the sample run and 0.044 in the rebuild, whose model loads weigh more). The sample is the four cells that cover the arc kinds (clkinv_8, a221oi_1, fa_1 and ebufn_2, 45 side states), and each of the six cells not built yet is rebuilt at 8 by 8 points an arc (66 side states over the eight cells). The rows with pruning assume that a third of the states is kept, as on a221oi_1, which must be measured on each cell as it joins. Heavier cells such as o2bb2ai_4 cost more a transient, so the CPU figures are a floor.
+A side state carried onto the dense grid costs 1,266 transients at the CI grid (25 by 25 points and 8 fresh points, two edges). A dropped one costs the kit grid, the fresh points and the check at the written indices, at most about 276. Each pin's capacitance adds about 10. The projection below is arithmetic on those counts and on the measured a221oi_1 costs (0.028 CPU s a transient in the sample run and 0.044 in the rebuild, whose model loads weigh more). It was made before mux2i_2 and fa_1 were built, and it takes the sample as clkinv_8, a221oi_1, fa_1 and ebufn_2 (45 side states) and each of the six cells then not built as rebuilt at 8 by 8 points an arc (66 side states over the eight cells). The rows with pruning assume that a third of the states is kept, as on a221oi_1. On mux2i_2 and fa_1 no state was pruned in the release run, because every state is the worst somewhere on the kit grid. Heavier cells such as o2bb2ai_4 cost more a transient, so the CPU figures are a floor.
 
 | projection | sample: transients | sample: CPU min | rebuild: transients | rebuild: CPU min |
 |---|---|---|---|---|
@@ -135,7 +140,7 @@ A side state carried onto the dense grid costs 1,266 transients at the CI grid (
 | the same with a third of the states kept | about 27,600 | about 13 | about 8,300 | about 6.1 |
 | the same at three corners | about 82,800 | about 38 | about 24,900 | about 18 |
 
-At tt the eight cells' sample would therefore take about 6.5 minutes of the 2 cores with pruning as on a221oi_1, and about 13 with none. The CI grid is sized again before fa_1 and ebufn_2 join the sample. At three corners the sample cannot run at every corner in CI.
+At tt the eight cells' sample would therefore take about 6.5 minutes of the 2 cores with pruning as on a221oi_1, and about 13 with none. The sample took mux2i_2 rather than fa_1 (see Release library and CI), and the CI grid is sized again before ebufn_2 joins it. At three corners the sample cannot run at every corner in CI.
 
 | run | figure |
 |---|---|
@@ -154,7 +159,7 @@ A transient of one edge costs a little more than half of one that carried both e
 | both edges in one transient (commit 66808fb) | 1,055 | 138.5 s | 0.263 |
 | one edge a transient (commit 0076220) | 2,110 | 160.2 s | 0.152 |
 
-The release library's worst held-out errors are 0.698 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.462, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them.
+The release library's worst held-out errors are 0.698 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.462, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them. mux2i_2's are 0.671 and 0.679 for A0 and A1 to Y and 0.538 and 0.238 for the negative and positive groups of S to Y, and fa_1's lie between 0.197 and 0.346 over its three carry arcs and six sum groups, all with the full grid at 7 by 7. On fa_1 the kit's own grid reaches 1.103 (CIN to COUT).
 
 ## Packages
 

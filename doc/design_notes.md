@@ -28,7 +28,7 @@ Every input edge is its own transient, and ngspice's DC operating point at the f
 
 ## Outputs that are not timed
 
-Every output of a cell carries a load in every transient, and that load is part of the point's `alter` commands and so of its cache key. The output that is timed carries the point's load. Every other output carries the smallest load index of its own kit tables, and the cell report lists these loads as `idle_loads`. Before this rule, an output that a point left alone kept the load of the worker's previous point. The review case was fa_1 A to SUM at 0.01 ns and 0.5 fF (318.1 ps with COUT at 1 fF, 301.2 ps with COUT at 155.65 fF). A unit test in `characterize::bench` checks that a point timing fa_1's COUT sets SUM to its stated load. The fa_1 run of the review case stays in `tests/testbench_state.rs` as an ignored, listed miss, because fa_1's SUM arcs are binate and are not planned until that work is built.
+Every output of a cell carries a load in every transient, and that load is part of the point's `alter` commands and so of its cache key. The output that is timed carries the point's load. Every other output carries the smallest load index of its own kit tables, and the cell report lists these loads as `idle_loads`. Before this rule, an output that a point left alone kept the load of the worker's previous point. The review case was fa_1 A to SUM at 0.01 ns and 0.5 fF (318.1 ps with COUT at 1 fF, 301.2 ps with COUT at 155.65 fF). A unit test in `characterize::bench` checks that a point timing fa_1's COUT sets SUM to its stated load. `tests/testbench_state.rs` runs the review case in ngspice: both groups of fa_1 A to SUM at 0.01 ns and 0.5 fF, alone and after a point that timed COUT at 155.65 fF in the same worker, must give equal figures. They did, in every side state and edge (321.24 ps for B=1 CIN=0 with A rising, for example), on the working tree of the binate-arc work.
 
 ## Hand decks
 

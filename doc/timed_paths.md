@@ -13,10 +13,15 @@ Every path is a structural Verilog module with one route of cells from its input
 | c1_a2_b2_a1 | a221oi_1 C1, a221oi_1 A2, clkinv_8 A, clkinv_8 A, a221oi_1 B2, a221oi_1 A1 | 0.1 ns | 20 fF |
 | buf_a1n_nand_b2 | buf_1 A, o2bb2ai_4 A1_N, nand2_1 B, clkinv_8 A, o2bb2ai_4 B2 | 0.02 ns | 15 fF |
 | nand_b1_buf_a2n | nand2_1 A, o2bb2ai_4 B1, buf_1 A, o2bb2ai_4 A2_N | 0.5 ns | 25 fF |
+| inv_s_suma_nand_cout | clkinv_8 A, mux2i_2 S (negative), fa_1 A to SUM (positive), nand2_1 B, fa_1 CIN to COUT | 0.05 ns | 20 fF |
+| buf_sumb_a1_a2n_s | buf_1 A, fa_1 B to SUM (negative), mux2i_2 A1, o2bb2ai_4 A2_N, mux2i_2 S (positive) | 0.3 ns | 10 fF |
+| b1_sumcin_a0_couta | a221oi_1 B1, fa_1 CIN to SUM (positive), mux2i_2 A0, fa_1 A to COUT, clkinv_8 A | 0.8 ns | 30 fF |
 
-Each path is checked for a rising and a falling input, so the five paths give ten path edges.
+Each path is checked for a rising and a falling input, so the eight paths give sixteen path edges.
 
 The last two paths carry the three cells that joined the library later (buf_1, nand2_1 and o2bb2ai_4), and their fanout cells include all five cells. buf_1 A and o2bb2ai_4 A1_N and A2_N are positive-unate, so those stages pass the edge of their input on. o2bb2ai_4 reaches Y from A1_N and A2_N through an internal gate, and from B1 and B2 directly.
+
+The last three paths carry mux2i_2 and fa_1. Between them they take mux2i_2 S in both senses and both data inputs, fa_1 to SUM in both senses from each of its three inputs, and fa_1 to COUT from A and CIN. Each of the seven cells is a stage of at least one of them, and their fanout cells include all seven.
 
 ## Side states
 
@@ -24,9 +29,19 @@ The tables are unconditioned, so a path stage with side inputs is timed by STA w
 
 The output edge that the second pass must show follows from the sense of the kept state, so a positive-unate stage is checked for the edge of its input. Of the new cells, buf_1 has no side input and nand2_1 has one side state (the other input high), so only the o2bb2ai_4 stages are probed, in three states each.
 
+## Binate stages
+
+mux2i_2 S to Y and fa_1 A, B and CIN to SUM are binate. The kit writes each of these arcs as two timing groups on the same related pin without `when`, one `positive_unate` and one `negative_unate`, and each group holds only the side states of its own sense. A path holding its side inputs constant takes one of the two, so its description must say which, in the table `senses` keyed by instance:
+
+```toml
+senses = { u2 = "negative_unate", u3 = "positive_unate" }
+```
+
+A stage whose arc has groups of both senses must be named there, and the description is refused when it names a unate stage, an instance that is not a stage of the path, or a sense other than these two. The stage then takes the side states of its group, the probe asks for the group by its label (`S-Y:negative_unate`), and the state kept is the slowest of those that give the stage's input edge and the output edge of its sense. A probe figure of another edge pair is passed over even when it is slower, and the run fails when no figure has the expected pair. Both STA passes check that every stage gives the output edge of its sense. A stage on a `non_unate` group is refused, because it has no single output edge.
+
 ## STA
 
-`sta/paths.tcl` reads the library and the netlist, sets the input transition on the path input and the final load on the path output, and sets every side and fanout port to its level by `set_case_analysis`. Every arc from a pin on a constant port is cut with `set_disable_timing`, because OpenSTA would otherwise merge the slew of those arcs into the cell output. No wire load model is set, so each net carries its pin capacitances alone. The full path report gives every pin's arrival, slew and load, and a stage whose slew or load lies outside its table range fails the run.
+`sta/paths.tcl` reads the library and the netlist, sets the input transition on the path input and the final load on the path output, and sets every side and fanout port to its level by `set_case_analysis`. Every arc from a pin on a constant port is cut with `set_disable_timing`, because OpenSTA would otherwise merge the slew of those arcs into the cell output. For the same reason the group of the other sense on a binate stage is cut by its timing edge (`SENSES`). The case analysis already gives the delay of the right group, but the output slew is the larger of the two groups' slews. On mux2i_2 S with A0 = 0 and A1 = 1, a rising 0.1 ns input and 10 fF, the kit's Liberty gave a falling slew of 73.73 ps with both groups and 70.78 ps, the negative group's own, with the positive group cut (OpenSTA 3.1.0, run by hand on the working tree after commit 47694db). No wire load model is set, so each net carries its pin capacitances alone. The full path report gives every pin's arrival, slew and load, and a stage whose slew or load lies outside its table range fails the run.
 
 ## Transistor-level run
 
@@ -38,7 +53,7 @@ Every path edge is simulated again at half the maximum step. A move of the path 
 
 ## Gate
 
-`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the ten path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
+`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the sixteen path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
 
 ## Error budget
 
@@ -181,6 +196,49 @@ The state that the runner kept is the slowest at the second pass's point on all 
 
 The two states with one of A1_N and A2_N high give the same delay to 1 fs, so the runner's choice between them follows the last digits of its own probe and has no weight.
 
+### Eight paths
+
+The three paths through mux2i_2 and fa_1 were run with `taskset -c 0,1 hulltab paths --corner tt --jobs 2 --lib build/paths-work/hulltab_tt.lib --paths tests/cases/paths/paths.toml --build build/paths-work` on 2026-12-21, by the binary of the working tree after commit 47694db with the binate-stage changes. The library was merged by `hulltab lib merge` from the five committed cells of `lib/tt/` and the release run's files of mux2i_2 and fa_1 in `build/cells/tt/`, before those two were committed. The five older paths gave the figures of the five-path run above to the last digit.
+
+| path | edge | STA | ngspice | error |
+|---|---|---|---|---|
+| inv_s_suma_nand_cout | rise | 933.4 ps | 1019.9 ps | −8.48 % |
+| inv_s_suma_nand_cout | fall | 1044.4 ps | 1093.3 ps | −4.47 % |
+| buf_sumb_a1_a2n_s | rise | 1076.6 ps | 1099.6 ps | −2.10 % |
+| buf_sumb_a1_a2n_s | fall | 944.9 ps | 981.6 ps | −3.75 % |
+| b1_sumcin_a0_couta | rise | 1183.2 ps | 1191.8 ps | −0.72 % |
+| b1_sumcin_a0_couta | fall | 1371.7 ps | 1382.2 ps | −0.77 % |
+
+`worst_error_pct` stays 9.204, on buf_a1n_nand_b2 rise, and the new paths lie between −0.72 and −8.48 %. Halving the step moved no new path edge by more than 0.002 %.
+
+The same binary and library with `--budget` on the three new paths alone split them as follows, in percent of the ngspice path delay.
+
+| path | edge | error | load | waveform | slew carried in | side state | table | residual |
+|---|---|---|---|---|---|---|---|---|
+| inv_s_suma_nand_cout | rise | −8.48 % | −0.03 | −4.88 | −3.04 | 0.00 | −0.53 | 0.00 |
+| inv_s_suma_nand_cout | fall | −4.47 % | −1.35 | −1.93 | −0.76 | 0.00 | −0.43 | 0.00 |
+| buf_sumb_a1_a2n_s | rise | −2.10 % | −0.50 | −0.98 | −0.53 | +0.29 | −0.34 | −0.03 |
+| buf_sumb_a1_a2n_s | fall | −3.75 % | +0.72 | −3.05 | −1.43 | +0.16 | +0.01 | −0.16 |
+| b1_sumcin_a0_couta | rise | −0.72 % | +0.59 | −0.56 | −0.51 | +0.27 | −0.49 | −0.01 |
+| b1_sumcin_a0_couta | fall | −0.77 % | +0.84 | −0.39 | −0.59 | +0.17 | −0.80 | 0.00 |
+
+Most of the worst new path edge, inv_s_suma_nand_cout rise, lies in its last stage. u5 (fa_1 CIN to COUT, 457.9 ps in ngspice) is 66.9 ps fast, of which 40.4 ps is the waveform term and 25.6 ps the slew carried in. Its input is the falling output of u4 (nand2_1 B), whose net also holds a clkinv_8 A, and STA's slew there is 60.7 ps fast, 56.5 ps of it the load term. This is the pattern of the five-path run, where a falling clkinv_8 input behind a weak driver costs output slew but little delay. The path's load share holds only the load terms of the stage delays, which sum to −0.35 ps here, and the load term of u4's output slew appears at u5 as slew carried in. The slow COUT stage turns both the slew and the shape of that edge into delay.
+
+mux2i_2 S has one side state in each group, so its stages were not probed and held A0=0 A1=1 (u2 of inv_s_suma_nand_cout, negative) and A0=1 A1=0 (u5 of buf_sumb_a1_a2n_s, positive). Each fa_1 SUM stage was probed in the two states of its group and kept these.
+
+| path, edge | stage | group | output | kept state |
+|---|---|---|---|---|
+| inv_s_suma_nand_cout, rise | u3 | A-SUM:positive_unate | rise | B=1 CIN=1 |
+| inv_s_suma_nand_cout, fall | u3 | A-SUM:positive_unate | fall | B=0 CIN=0 |
+| buf_sumb_a1_a2n_s, rise | u2 | B-SUM:negative_unate | fall | A=0 CIN=1 |
+| buf_sumb_a1_a2n_s, fall | u2 | B-SUM:negative_unate | rise | A=0 CIN=1 |
+| b1_sumcin_a0_couta, rise | u2 | CIN-SUM:positive_unate | fall | A=0 B=0 |
+| b1_sumcin_a0_couta, fall | u2 | CIN-SUM:positive_unate | rise | A=1 B=1 |
+
+The cut of the other group changes STA's arrival only where that group's transition table lies above the own group's at the stage's point. With the same cases and cuts but `SENSES` left empty, OpenSTA gave the same arrivals on four of the six new path edges, 0.61 ps more on inv_s_suma_nand_cout fall and 4.34 ps more on buf_sumb_a1_a2n_s rise (−1.70 % instead of −2.10 %).
+
+The side-state term reaches +0.29 % on the new paths, above the +0.20 % of the older ones. It comes mostly from states of mux2i_2 A0 and A1 and of fa_1 SUM whose output slew lies 3.5 to 11.7 ps above the kept state's, carried into the next stage. The residual reaches 1.53 ps on buf_sumb_a1_a2n_s fall u2 (fa_1 B to SUM, 419.8 ps), against 0.37 ps on the older paths.
+
 ## Side-state cost
 
 The figures of this section come from the three-path run at commit 955b700 above. The worst-of-states delay costs nothing on the case paths. The probe's state is still the slowest at the second pass's point on all 30 stages, so the side-state term has no delay part at the stage itself.
@@ -200,9 +258,12 @@ The cost is pessimistic and at most 0.20 % of a path. It counts the next stage's
 
 - The load model comes first. Directly it is −5.6 to +0.1 % of a path, and most of the slew term (−1.0 to −6.5 %) is the slew that it carries on, and it lies in one pin: clkinv_8 A behind a weak driver. One capacitance an edge, matched with the pin at a middle slew, holds neither the delay of a slow rising edge nor the slew of a falling one. Moving the match from a fast edge (no load beside the pin) to the middle slew moved the worst path from 9.44 to 7.81 %, but the slow edges of a221oi_1 lie at the far end of the pin's index. A receiver model whose capacitance follows the input slew, such as Liberty's CCS receiver capacitance, is the candidate. The new paths show the same behind buf_1 and nand2_1, where the load term is up to −4.38 % of a path.
 - The waveform is the next term, as expected. Measured directly it is −0.44 to −1.48 % (+0.34 % on a2_c1_b1 rise), and part of the slew term is its own, carried on.
-- Interpolation costs −0.18 to −0.63 % of a path.
+- Interpolation costs −0.18 to −0.63 % of a path (up to −0.80 % on the paths through mux2i_2 and fa_1).
+- The waveform term grows on the slow fa_1 stages. On inv_s_suma_nand_cout rise it is −4.88 % of the path, most of it at fa_1 CIN to COUT behind a nand2_1 edge that also drives a clkinv_8 input.
 - Without the load and slew terms, the direct terms (waveform, side state, table and residual) sum to −0.15 to −1.62 % on the case paths. The part of the slew term that the waveform causes comes on top, so a load model without error would leave somewhat more than that, and the goal would still be close.
 
 ## Run time
 
 The budget adds one trace transient and one stage-deck transient per path edge, and 123 arc testbench runs on the case paths (135 transients in all). From an empty cache the whole `--budget` run took 377 s with two workers, against 73 s without the budget (commit 35b3c7b with the budget changes). With the path runs in the cache and the budget runs new, it took 177 s on four workers. The gate runs without the budget. On the five paths from an empty cache it takes 65 s on two workers (cores 2 and 3, with the pool replacing workers between circuits, on the working tree after commit aa1d24d). With the workers kept, the five paths took 208 s and the three older ones 82 s. The budget of the two new paths, with their path runs in the cache, ran 62 transients and took 129 s on four workers.
+
+The eight paths took 440 s from an empty cache on two workers (cores 0 and 1, while a release characterisation ran on cores 2 to 7), with 32 path transients and 284 probe transients. The five older paths alone took 142 s under the same load, so the three paths through mux2i_2 and fa_1 add about 300 s to the gate. With the path transients in the cache the eight paths took 48 s, nearly all of it probes, which never come from the cache. The budget of the three new paths, with their path runs in the cache, ran 100 transients and 80 probe transients and took 867 s on two workers.

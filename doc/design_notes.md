@@ -18,7 +18,7 @@ The charge over the full swing is still measured on the arc testbench (`decks/ar
 
 The charge figure is checked by small-signal AC runs at 19 DC levels across the swing, whose mean C(v) is the quasi-static capacitance, within 5 % at one point of two cells (clkinv_8 A and a221oi_1 A1, in `tests/capacitance_methods.rs` and `tests/capacitance_side_inputs.rs`).
 
-The written figures are checked by a second simulation, `make capacitance`, in CI. Another written cell drives the pin than the one that matched it (buf_1, the weakest driver of the library), at another driver slew (0.0231 ns) and with nothing else on the driver's output. The driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. A figure that holds only for the match's own driver and edge therefore shows. On the release library of 5 cells every pin and edge passed (`make capacitance` in the CI run of commit d548163). The largest difference was 6.15 ps on 214.7 ps (clkinv_8 A rise, 2.9 %), and on every other pin at most 1.44 ps (o2bb2ai_4 A1_N rise).
+The written figures are checked by a second simulation, `make capacitance`, in CI. Another written cell drives the pin than the one that matched it (buf_1, the weakest driver of the library), at another driver slew (0.0231 ns) and with nothing else on the driver's output. The driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. A figure that holds only for the match's own driver and edge therefore shows. On the release library of 7 cells every pin and edge passed (`make capacitance` in the CI run of commit 4e5b846, 38 checks). The largest difference was 6.15 ps on 214.7 ps (clkinv_8 A rise, 2.9 %), and on every other pin at most 1.44 ps (o2bb2ai_4 A1_N rise). On the pins of mux2i_2 and fa_1 it was at most 0.76 ps (mux2i_2 A0 and A1 rise, on 70.9 ps).
 
 `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (55.5 and 22.1 ps off), a factor of 2 and a factor of 0.5 fail, and that a factor of 2 on every a221oi_1 input fails (8.7 to 19.6 ps off). With clkinv_8 as the check's driver, a doubled a221oi_1 input had moved its delay by only 1.65 ps, under the 2 ps floor. A swap of the a221oi_1 figures still passes, because the two figures of an input differ by about 16 %, which moves buf_1's delay by about 4.4 %, inside the 5 % bound. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. The locked pending list takes no new row for it, so it is named here and in the closing note of the work. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
 

@@ -266,4 +266,4 @@ The cost is pessimistic and at most 0.20 % of a path. It counts the next stage's
 
 The budget adds one trace transient and one stage-deck transient per path edge, and 123 arc testbench runs on the case paths (135 transients in all). From an empty cache the whole `--budget` run took 377 s with two workers, against 73 s without the budget (commit 35b3c7b with the budget changes). With the path runs in the cache and the budget runs new, it took 177 s on four workers. The gate runs without the budget. On the five paths from an empty cache it takes 65 s on two workers (cores 2 and 3, with the pool replacing workers between circuits, on the working tree after commit aa1d24d). With the workers kept, the five paths took 208 s and the three older ones 82 s. The budget of the two new paths, with their path runs in the cache, ran 62 transients and took 129 s on four workers.
 
-The eight paths took 440 s from an empty cache on two workers (cores 0 and 1, while a release characterisation ran on cores 2 to 7), with 32 path transients and 284 probe transients. The five older paths alone took 142 s under the same load, so the three paths through mux2i_2 and fa_1 add about 300 s to the gate. With the path transients in the cache the eight paths took 48 s, nearly all of it probes, which never come from the cache. The budget of the three new paths, with their path runs in the cache, ran 100 transients and 80 probe transients and took 867 s on two workers.
+In the CI run of commit 4e5b846 the eight paths took 457 s of `signoff run` on two cores from an empty cache and gave the figures above to the last digit but for 0.001 to 0.005 ps. The eight paths took 440 s from an empty cache on two workers (cores 0 and 1, while a release characterisation ran on cores 2 to 7), with 32 path transients and 284 probe transients. The five older paths alone took 142 s under the same load, so the three paths through mux2i_2 and fa_1 add about 300 s to the gate. With the path transients in the cache the eight paths took 48 s, nearly all of it probes, which never come from the cache. The budget of the three new paths, with their path runs in the cache, ran 100 transients and 80 probe transients and took 867 s on two workers.

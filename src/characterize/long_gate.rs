@@ -62,9 +62,12 @@ pub fn lengthen(text: &str, device: &str) -> Result<String, String> {
 }
 
 /// Kind and gate net of a transistor line (d g s b model), for the study table.
-fn describe(text: &str, device: &str) -> String {
-    let line = text.lines().map(words).find(|line| line.first().is_some_and(|(_, name)| *name == device));
-    let line = line.unwrap_or_default();
+fn describe(text: &str, device: &str) -> Result<String, String> {
+    let line = text
+        .lines()
+        .map(words)
+        .find(|line| line.first().is_some_and(|(_, name)| *name == device))
+        .ok_or_else(|| format!("no line for transistor {device}"))?;
     match line.as_slice() {
         [_, _, (_, gate), _, _, (_, model), ..] => {
             let kind = if model.contains("pfet") {
@@ -74,9 +77,9 @@ fn describe(text: &str, device: &str) -> String {
             } else {
                 model
             };
-            format!("{kind}, gate {gate}")
+            Ok(format!("{kind}, gate {gate}"))
         }
-        _ => "unknown".to_string(),
+        _ => Err(format!("transistor {device} is not a line of drain, gate, source, body and model")),
     }
 }
 
@@ -276,7 +279,7 @@ pub fn long_gate_study(settings: &Settings, cell: &str) -> Result<LongGateStudy,
             .map_err(|error| format!("{}: {error}", patched_file.display()))?;
         let patched = figures(&folder, device)?;
         let mut row = compare(device, position, &reference, &patched, &bound)?;
-        row.device = describe(&netlist, device);
+        row.device = describe(&netlist, device)?;
         rows.push(row);
     }
 
@@ -366,7 +369,9 @@ X10 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
         let changed = NETLIST.bytes().zip(patched.bytes()).filter(|(before, after)| before != after).count();
         assert_eq!(changed, 2, "15 of 150000u becomes 30");
         assert_eq!(transistors(NETLIST), ["X0", "X1", "X10"]);
-        assert_eq!(describe(NETLIST, "X0"), "nfet, gate A");
+        assert_eq!(describe(NETLIST, "X0").unwrap(), "nfet, gate A");
+        assert!(describe(NETLIST, "X2").is_err());
+        assert!(describe("X0 Y A VGND\n", "X0").is_err(), "a short line");
     }
 
     #[test]

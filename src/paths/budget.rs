@@ -7,7 +7,7 @@ use super::transistor::{
     BENCHES, START,
 };
 use super::{edge_word, port_levels, EdgeOutcome, EdgeWork, Options, PathWork};
-use crate::characterize::plan::ArcPlan;
+use crate::characterize::plan::{find_plan, ArcPlan};
 use crate::characterize::{
     arc_point, load_cell, write_netlists, Bench, PointPlan, Settings, StepEdge, StepRule, SPICE_LIMITS,
 };
@@ -394,11 +394,9 @@ type Benches = BTreeMap<String, (Header, Bench, Vec<ArcPlan>)>;
 
 fn arc_plan<'a>(benches: &'a Benches, stage: &Stage) -> Result<&'a ArcPlan, String> {
     let plans = &benches[&stage.cell].2;
-    let group = stage.group();
-    plans
-        .iter()
-        .find(|plan| if stage.split { plan.label() == group } else { plan.name == group })
-        .ok_or_else(|| format!("{}: the arc testbench has no arc {group}", stage.cell))
+    let index =
+        find_plan(plans, &stage.group()).map_err(|error| format!("{}: the arc testbench: {error}", stage.cell))?;
+    Ok(&plans[index])
 }
 
 /// Simulations and cache hits of the budget.

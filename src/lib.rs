@@ -1,4 +1,5 @@
 pub mod characterize;
+pub mod cleanup;
 pub mod corner;
 pub mod deck;
 pub mod liberty;

@@ -16,7 +16,7 @@ fn library(rise: f64, fall: f64) -> String {
 fn written_figures_pass_and_a_swap_or_a_factor_of_two_fails() {
     let build = common::run_root("capacitance-match");
     write_netlists(&build, "tt", &[CELL.to_string()]).unwrap();
-    let mut settings = Settings::probe(build.clone(), common::exe().to_path_buf(), 2);
+    let mut settings = Settings::probe(build.clone(), common::exe(), 2);
     settings.cells = vec![CELL.to_string()];
 
     let pins = matched_capacitance(&settings, CELL).unwrap();
@@ -57,7 +57,7 @@ fn a221oi_1_checks(case: &str, factor: f64, swap: bool) -> Vec<String> {
     let cell = "sky130_fd_sc_hd__a221oi_1";
     let build = common::run_root(&format!("capacitance-match-a221oi_1-{case}"));
     write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
-    let mut settings = Settings::probe(build.clone(), common::exe().to_path_buf(), 2);
+    let mut settings = Settings::probe(build.clone(), common::exe(), 2);
     settings.cells = vec![cell.to_string()];
     let pins = matched_capacitance(&settings, cell).unwrap();
 

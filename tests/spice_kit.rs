@@ -64,7 +64,7 @@ fn point(ramp: f64, load: f64) -> Point {
 #[test]
 fn clkinv_8_runs_on_the_kit_models() {
     let init = vec!["set ngbehavior=hsa".to_string(), "set ng_nomodcheck".to_string()];
-    let mut pool = Pool::new(exe(), 1, &run_root("kit"), limits(200_000), &init).unwrap();
+    let mut pool = Pool::new(&exe(), 1, &run_root("kit"), limits(200_000), &init).unwrap();
     let circuit = Arc::new(deck());
 
     // first point includes the model load

@@ -144,9 +144,18 @@ fn space(i: &str) -> Res<'_, ()> {
 
 // TOKENS
 
+fn identifier_char(c: char) -> bool {
+    c.is_ascii_alphanumeric() || c == '_' || c == '.'
+}
+
+/// A group or attribute name as the parser reads one.
+pub fn is_identifier(name: &str) -> bool {
+    !name.is_empty() && name.chars().all(identifier_char) && !name.starts_with(|c: char| c.is_ascii_digit() || c == '.')
+}
+
 fn identifier(i: &str) -> Res<'_, &str> {
-    let (rest, name) = take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_' || c == '.')(i)?;
-    if name.starts_with(|c: char| c.is_ascii_digit() || c == '.') {
+    let (rest, name) = take_while1(identifier_char)(i)?;
+    if !is_identifier(name) {
         return Err(Err::Error(Expect { at: i, what: "a name".into() }));
     }
     Ok((rest, name))

@@ -1,13 +1,17 @@
 #![allow(dead_code)]
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::sync::Arc;
 
 use hulltab::measure::{Edge, Figures, InputEdge, Measurement, Thresholds};
 use hulltab::spice::{Circuit, Limits, Point, PointResult, Pool, Task};
 
-pub fn exe() -> &'static Path {
-    Path::new(env!("CARGO_BIN_EXE_hulltab"))
+/// The binary under test; HULLTAB_EXE names another build, such as one of an older commit.
+pub fn exe() -> PathBuf {
+    match std::env::var_os("HULLTAB_EXE") {
+        Some(path) => PathBuf::from(path),
+        None => PathBuf::from(env!("CARGO_BIN_EXE_hulltab")),
+    }
 }
 
 pub fn run_root(name: &str) -> PathBuf {
@@ -22,7 +26,7 @@ pub fn limits(max_points: usize) -> Limits {
 }
 
 pub fn pool(name: &str, jobs: usize, limits: Limits) -> Pool {
-    Pool::new(exe(), jobs, &run_root(name), limits, &[]).unwrap()
+    Pool::new(&exe(), jobs, &run_root(name), limits, &[]).unwrap()
 }
 
 pub fn thresholds() -> Thresholds {
@@ -86,7 +90,7 @@ pub fn charge_against_small_signal(cell: &str, pin: &str) {
 
     let build = run_root(&format!("capacitance-{cell}"));
     write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
-    let settings = Settings::probe(build, exe().to_path_buf(), 1);
+    let settings = Settings::probe(build, exe(), 1);
     let (rise, fall) = capacitance_by_charge(&settings, cell, pin, 1.5).unwrap();
     let small_signal = capacitance_by_ac(&settings, cell, pin, 19).unwrap();
     println!("{cell} {pin}: charge rise {rise:.6} pF, fall {fall:.6} pF, small signal {small_signal:.6} pF");

@@ -6,6 +6,7 @@ pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod paths;
+pub mod progress;
 pub mod reduce;
 pub mod report;
 pub mod spice;

@@ -1,36 +1,18 @@
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
 
-use hulltab::characterize::{characterize, committed_cells, rebuild, write_netlists, Settings};
+use clap::error::ErrorKind;
+use clap::{Args, CommandFactory, Parser, Subcommand, ValueEnum};
+
+use hulltab::characterize::{characterize, committed_cells, rebuild, write_netlists, Settings, StepCandidate};
 use hulltab::reduce::Objective;
 
-const USAGE: &str = "\
-usage:
-  hulltab netlist --cells CELL[,CELL...] [--corner tt] [--build build]
-  hulltab characterize --cells CELL[,CELL...] [--corner tt] [--dense 50] [--fresh 64]
-                       [--largest 12] [--jobs N] [--objective max|sum] [--seed 1] [--build build]
-  hulltab rebuild --from lib/tt --out build/rebuilt/tt [--cells CELL[,CELL...]] [--corner tt]
-                  [--jobs N] [--pending signoff/pending] [--build build]
-  hulltab lib roundtrip IN [-o OUT]
-  hulltab lib set IN PATH ATTRIBUTE VALUE -o OUT
-  hulltab lib merge A B ... -o OUT
-  hulltab lib subset IN --cells CELL[,CELL...] -o OUT
-  hulltab lib scale IN --quantity delay|transition|capacitance|power --factor F -o OUT
-  hulltab report [--corner tt] [--build build] [--run NAME] -o FILE
-  hulltab pending --pending signoff/pending [--config signoff/hulltab.toml] [--corner tt] [--build build]
-  hulltab probe --cells CELL --arc PIN-OUT --slew S --load L [--halve-step]
-  hulltab study steps --cells CELL[,CELL...] [--rules RULE;RULE...] [--jobs N] [-o FILE]
-  hulltab study prune --cells CELL[,CELL...] [--dense 20] [--margins M,M...] [--jobs N] [-o FILE]
-  hulltab study long-gate --cell CELL [--jobs N] [-o FILE]
-  hulltab deck --cell CELL --arc PIN-OUT --slew S --load L [--corner tt] [--build build]
-  hulltab capacitance --lib LIB --cells CELL[,CELL...] [--jobs N] [--corner tt] [--build build]
-  hulltab paths --lib LIB --paths FILE [--corner tt] [--build build] [--jobs N] [--budget]
-  hulltab worker --run-dir DIR
+// LIMITS
 
-Liberty comments are not kept when a library is written. PATH names groups from the library
-down, such as cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()[1], and . is the library itself.
-scale multiplies table values and pin or cell attributes of the quantity; indices, limits
-(max_transition, max_capacitance) and constraint tables are left as they are.";
+const DENSE_LEAST: usize = 2;
+const DENSE_MOST: usize = 100;
+const LARGEST_LEAST: usize = 2;
+const JOBS_MOST: usize = 64;
 
 /// Step rules and tolerances that `hulltab study steps` tries when none are named.
 const STEP_CANDIDATES: [&str; 12] = [
@@ -50,60 +32,503 @@ const STEP_CANDIDATES: [&str; 12] = [
 /// Largest distance of any figure from the converged reference, in units of the bound.
 const STEP_LIMIT: f64 = 0.1;
 /// Margins that `hulltab study prune` tries when none are named, in units of the bound.
-const PRUNE_MARGINS: &str = "0,0.02,0.05,0.1,0.25,0.5,1";
+const PRUNE_MARGINS: [f64; 7] = [0.0, 0.02, 0.05, 0.1, 0.25, 0.5, 1.0];
 /// Largest distance of the pruned worst surface from the full one, in units of the bound.
 const PRUNE_LIMIT: f64 = 0.05;
 
-struct Args {
-    words: Vec<String>,
+// HELP TEXT
+
+const LIMITS_HELP: &str = "\
+Limits:
+  --dense     2 to 100 points an axis. Each side state costs two transients a point of the
+              grid with the kit's indices merged (about 22,000 at 100 against 6,050 at the
+              release's 50), and the full programme's rectangle scores grow with the fourth
+              power (about 0.5 GB at 100 against 35 MB at 50).
+  --largest   2 to --dense, because the reduced table is chosen from the dense grid's points.
+  --fresh     1 to the square of --dense, so that the held-out check never costs more
+              transients than the dense grid it checks.
+  --jobs      1 to 64. The pool starts every worker before the first transient, each an ngspice
+              process of about 80 MB once the kit's models are loaded, so 64 take about 5 GB.";
+
+const LIB_HELP: &str = "\
+Every command reads and checks all its input before it writes, and writes through a temporary
+file in the output's folder that is renamed into place. Liberty comments are not kept when a
+library is written.";
+
+const SET_HELP: &str = "\
+Sets one simple attribute of the group at PATH, or adds it. A quoted attribute stays quoted and
+a numeric one takes only a number.
+
+PATH names groups from the library down, with the index of a group among its equals counted
+from 0, and . is the library itself. For example:
+
+  hulltab lib set IN 'cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()[0]' timing_type combinational -o OUT";
+
+const SCALE_HELP: &str = "\
+Multiplies the values of one quantity by F and records both in the library's comment.
+
+  delay        cell_rise, cell_fall, rise_propagation and fall_propagation tables; intrinsic_rise
+               and intrinsic_fall
+  transition   rise_transition and fall_transition tables
+  capacitance  pin capacitance, rise_capacitance, fall_capacitance and their ranges; bus and
+               bundle capacitance; the library's default pin capacitances
+  power        rise_power, fall_power and power tables of internal_power; cell_leakage_power,
+               value of leakage_power and the library's default leakage figures
+
+Only the values tables are scaled. Indices, limits (max_transition, max_capacitance,
+default_max_transition), constraint tables and wire-load figures are left as they are.";
+
+// COMMAND LINE
+
+#[derive(Parser)]
+#[command(
+    name = "hulltab",
+    version,
+    about = "Liberty tables whose index grids are chosen by measurement in ngspice",
+    after_long_help = LIMITS_HELP,
+    subcommand_required = true,
+    arg_required_else_help = true
+)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
 }
 
-impl Args {
-    /// Takes a flag and its value from the words before any `--`, which belong to a command.
-    fn value(&mut self, flag: &str) -> Result<Option<String>, String> {
-        let end = self.words.iter().position(|word| word == "--").unwrap_or(self.words.len());
-        match self.words[..end].iter().position(|word| word == flag) {
-            None => Ok(None),
-            Some(index) => {
-                if index + 1 >= end {
-                    return Err(format!("{flag} needs a value"));
-                }
-                let value = self.words.remove(index + 1);
-                self.words.remove(index);
-                Ok(Some(value))
-            }
-        }
-    }
+#[derive(Args)]
+struct Place {
+    /// Corner of the kit (tt, ss or ff)
+    #[arg(long, value_name = "CORNER", default_value = "tt")]
+    corner: String,
+    /// Folder of netlists, runs, cache, cells and reports
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    build: PathBuf,
+}
 
-    fn number(&mut self, flag: &str, default: usize) -> Result<usize, String> {
-        match self.value(flag)? {
-            None => Ok(default),
-            Some(text) => text.parse().map_err(|_| format!("{flag}: not a whole number: {text}")),
-        }
-    }
+#[derive(Subcommand)]
+enum Command {
+    /// Copy each cell's subcircuit from the kit SPICE into DIR/netlists/CELL.spice
+    Netlist {
+        /// Cells of the kit, separated by commas
+        #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+        cells: Cells,
+        #[command(flatten)]
+        place: Place,
+    },
+    /// Simulate, reduce, check and write DIR/cells/CORNER/CELL.lib with its cell report
+    #[command(after_long_help = LIMITS_HELP)]
+    Characterize(CharacterizeArgs),
+    /// Simulate every committed cell again at exactly the indices of its file, and write it into --out
+    Rebuild(RebuildArgs),
+    /// Read, edit and write Liberty files
+    #[command(subcommand, long_about = LIB_HELP)]
+    Lib(Lib),
+    /// Write a short Markdown report of the held-out errors of every arc and grid
+    Report {
+        /// Markdown file to write
+        #[arg(short = 'o', value_name = "FILE")]
+        output: PathBuf,
+        /// Name of the run in the report's title
+        #[arg(long, value_name = "NAME", default_value = "unnamed")]
+        run: String,
+        #[command(flatten)]
+        place: Place,
+    },
+    /// Check the held-out gate, the left-out arcs against the pending list, and the accuracy gates
+    Pending {
+        /// List of pending rows
+        #[arg(long, value_name = "FILE", default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Sign-off configuration whose accuracy gates must not be eased
+        #[arg(long, value_name = "FILE", default_value = "signoff/hulltab.toml")]
+        config: PathBuf,
+        #[command(flatten)]
+        place: Place,
+    },
+    /// Simulate one point of an arc in every side state and print its delays and slews
+    Probe(ProbeArgs),
+    /// Measurements that chose the step rule, the pruning margin and the long-gate fault
+    #[command(subcommand)]
+    Study(Study),
+    /// Write one batch deck for each side state and input edge of one point into DIR/decks/CELL/
+    Deck(DeckArgs),
+    /// Check each written rise_capacitance and fall_capacitance against the real pin
+    Capacitance(CapacitanceArgs),
+    /// Time each path with OpenSTA and in ngspice, and print each error and worst_error_pct
+    Paths(PathsArgs),
+    /// One ngspice worker of a pool, started by hulltab itself
+    #[command(hide = true)]
+    Worker {
+        #[arg(long, value_name = "DIR")]
+        run_dir: String,
+        #[arg(long, value_name = "COMMAND", allow_hyphen_values = true)]
+        init: Vec<String>,
+    },
+}
 
-    fn finish(&self) -> Result<(), String> {
-        match self.words.first() {
-            None => Ok(()),
-            Some(word) => Err(format!("unexpected argument {word}")),
-        }
+#[derive(Args)]
+struct CharacterizeArgs {
+    /// Cells of the kit, separated by commas
+    #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+    cells: Cells,
+    /// Dense grid points an axis before the kit's indices are merged, 2 to 100
+    #[arg(long, value_name = "N", default_value_t = 50, value_parser = dense)]
+    dense: usize,
+    /// Held-out points an arc, 1 to the square of --dense
+    #[arg(long, value_name = "N", default_value_t = 64, value_parser = fresh)]
+    fresh: usize,
+    /// Largest reduced table an axis, 2 to --dense
+    #[arg(long, value_name = "N", default_value_t = 12, value_parser = largest)]
+    largest: usize,
+    /// Worker processes, 1 to 64 [default: the cores this process may use]
+    #[arg(long, value_name = "N", value_parser = jobs)]
+    jobs: Option<usize>,
+    /// Score of a reduced table: its worst point or the sum over its points
+    #[arg(long, value_enum, default_value_t = ObjectiveArg::Max)]
+    objective: ObjectiveArg,
+    /// Seed of the held-out points
+    #[arg(long, value_name = "N", default_value_t = 1)]
+    seed: u64,
+    #[arg(long, value_name = "DIR", default_value = "decks", hide = true)]
+    decks: PathBuf,
+    #[arg(long, value_name = "FILE", default_value = "signoff/hulltab.limits.toml", hide = true)]
+    limits: PathBuf,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Args)]
+struct RebuildArgs {
+    /// Folder of the committed cell files
+    #[arg(long, value_name = "DIR")]
+    from: PathBuf,
+    /// Folder of the rebuilt cell files
+    #[arg(long, value_name = "DIR")]
+    out: PathBuf,
+    /// Cells to rebuild [default: every file of --from]
+    #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+    cells: Option<Cells>,
+    /// Worker processes, 1 to 64 [default: the cores this process may use]
+    #[arg(long, value_name = "N", value_parser = jobs)]
+    jobs: Option<usize>,
+    /// List of pending rows, which must name every kit arc that a file lacks
+    #[arg(long, value_name = "FILE", default_value = "signoff/pending")]
+    pending: PathBuf,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Args)]
+struct ProbeArgs {
+    /// The one cell to probe
+    #[arg(long, value_name = "CELL", value_parser = one_cell)]
+    cells: String,
+    #[command(flatten)]
+    point: Point,
+    /// Take half the characteriser's largest time step
+    #[arg(long)]
+    halve_step: bool,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Args)]
+struct DeckArgs {
+    /// Cell of the kit
+    #[arg(long, value_name = "CELL")]
+    cell: String,
+    #[command(flatten)]
+    point: Point,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Args)]
+struct Point {
+    /// Arc as PIN-OUT, or its label such as S-Y:positive_unate for a binate input
+    #[arg(long, value_name = "PIN-OUT")]
+    arc: String,
+    /// Input slew in ns, a positive finite number
+    #[arg(long, value_name = "S", value_parser = positive, allow_negative_numbers = true)]
+    slew: f64,
+    /// Output load in pF, a positive finite number
+    #[arg(long, value_name = "L", value_parser = positive, allow_negative_numbers = true)]
+    load: f64,
+}
+
+#[derive(Args)]
+struct CapacitanceArgs {
+    /// Library whose pin capacitance is checked
+    #[arg(long, value_name = "LIB")]
+    lib: PathBuf,
+    /// Cells of the library, separated by commas
+    #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+    cells: Cells,
+    /// Worker processes, 1 to 64
+    #[arg(long, value_name = "N", default_value_t = 2, value_parser = jobs)]
+    jobs: usize,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Args)]
+struct PathsArgs {
+    /// Library that OpenSTA reads
+    #[arg(long, value_name = "LIB")]
+    lib: PathBuf,
+    /// Description of the paths (TOML)
+    #[arg(long, value_name = "FILE")]
+    paths: PathBuf,
+    /// Worker processes, 1 to 64 [default: the cores this process may use]
+    #[arg(long, value_name = "N", value_parser = jobs)]
+    jobs: Option<usize>,
+    /// Split every stage error into its causes
+    #[arg(long)]
+    budget: bool,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Subcommand)]
+enum Study {
+    /// Run each step rule and tolerance set at every kit point of every arc against a converged run
+    Steps {
+        /// Cells of the kit, separated by commas
+        #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+        cells: Cells,
+        /// Candidates as EDGE/DIVISOR,reltol=R,trtol=T separated by ; [default: the twelve of the study]
+        #[arg(long, value_name = "RULE;RULE...", value_parser = rule_list)]
+        rules: Option<Rules>,
+        #[command(flatten)]
+        common: StudyArgs,
+    },
+    /// Prune the side states on the kit points at each margin and compare with the whole dense grid
+    Prune {
+        /// Cells of the kit, separated by commas
+        #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+        cells: Cells,
+        /// Dense grid points an axis before the kit's indices are merged, 2 to 100
+        #[arg(long, value_name = "N", default_value_t = 20, value_parser = dense)]
+        dense: usize,
+        /// Margins in units of the bound, each a finite number of at least 0
+        /// [default: 0,0.02,0.05,0.1,0.25,0.5,1]
+        #[arg(long, value_name = "M,M...", value_parser = margin_list, allow_negative_numbers = true)]
+        margins: Option<Margins>,
+        #[command(flatten)]
+        common: StudyArgs,
+    },
+    /// Double each transistor's length in turn and print the largest change of a worst-state figure
+    LongGate {
+        /// Cell of the kit
+        #[arg(long, value_name = "CELL")]
+        cell: String,
+        #[command(flatten)]
+        common: StudyArgs,
+    },
+}
+
+#[derive(Args)]
+struct StudyArgs {
+    /// Worker processes, 1 to 64 [default: the cores this process may use]
+    #[arg(long, value_name = "N", value_parser = jobs)]
+    jobs: Option<usize>,
+    /// Also write the printed table to FILE
+    #[arg(short = 'o', value_name = "FILE")]
+    output: Option<PathBuf>,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Subcommand)]
+enum Lib {
+    /// Parse, write, parse the text again and compare every group, attribute and table value
+    Roundtrip {
+        /// Liberty file to read
+        #[arg(value_name = "IN")]
+        input: PathBuf,
+        /// Also write the text to OUT
+        #[arg(short = 'o', value_name = "OUT")]
+        output: Option<PathBuf>,
+    },
+    /// Set one simple attribute of the group at PATH, or add it
+    #[command(long_about = SET_HELP)]
+    Set {
+        /// Liberty file to read
+        #[arg(value_name = "IN")]
+        input: PathBuf,
+        /// Group such as cell(NAME)/pin(Y)/timing()[0], or . for the library
+        #[arg(value_name = "PATH")]
+        path: String,
+        /// Simple attribute of that group
+        #[arg(value_name = "ATTRIBUTE")]
+        attribute: String,
+        /// New value; one that begins with a hyphen and is not a number follows --
+        #[arg(value_name = "VALUE", allow_negative_numbers = true)]
+        value: String,
+        /// Liberty file to write
+        #[arg(short = 'o', value_name = "OUT")]
+        output: PathBuf,
+    },
+    /// Join libraries whose headers agree exactly; a cell that appears twice is refused
+    Merge {
+        /// Liberty files to read, in order
+        #[arg(value_name = "IN", required = true)]
+        inputs: Vec<PathBuf>,
+        /// Liberty file to write
+        #[arg(short = 'o', value_name = "OUT")]
+        output: PathBuf,
+    },
+    /// Keep the header and the listed cells; an unknown cell is refused
+    Subset {
+        /// Liberty file to read
+        #[arg(value_name = "IN")]
+        input: PathBuf,
+        /// Cells to keep, separated by commas
+        #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+        cells: Cells,
+        /// Liberty file to write
+        #[arg(short = 'o', value_name = "OUT")]
+        output: PathBuf,
+    },
+    /// Multiply the values of one quantity by F
+    #[command(long_about = SCALE_HELP)]
+    Scale {
+        /// Liberty file to read
+        #[arg(value_name = "IN")]
+        input: PathBuf,
+        /// delay, transition, capacitance or power
+        #[arg(long, value_name = "Q")]
+        quantity: String,
+        /// Factor, a positive finite number
+        #[arg(long, value_name = "F", allow_negative_numbers = true)]
+        factor: String,
+        /// Liberty file to write
+        #[arg(short = 'o', value_name = "OUT")]
+        output: PathBuf,
+    },
+}
+
+#[derive(Clone, Copy, ValueEnum)]
+enum ObjectiveArg {
+    Max,
+    Sum,
+}
+
+#[derive(Clone)]
+struct Cells(Vec<String>);
+
+#[derive(Clone)]
+struct Rules(Vec<StepCandidate>);
+
+#[derive(Clone)]
+struct Margins(Vec<f64>);
+
+// VALUE CHECKS
+
+fn whole(text: &str) -> Result<usize, String> {
+    text.parse().map_err(|_| format!("{text} is not a whole number"))
+}
+
+fn dense(text: &str) -> Result<usize, String> {
+    match whole(text)? {
+        value @ DENSE_LEAST..=DENSE_MOST => Ok(value),
+        _ => Err(format!("the dense grid takes {DENSE_LEAST} to {DENSE_MOST} points an axis")),
     }
 }
 
-fn cells(args: &mut Args) -> Result<Vec<String>, String> {
-    let list = args.value("--cells")?.ok_or("--cells is required")?;
+fn largest(text: &str) -> Result<usize, String> {
+    match whole(text)? {
+        value if value >= LARGEST_LEAST => Ok(value),
+        _ => Err(format!("a reduced table has at least {LARGEST_LEAST} indices an axis")),
+    }
+}
+
+fn fresh(text: &str) -> Result<usize, String> {
+    match whole(text)? {
+        0 => Err("at least 1 held-out point an arc".to_string()),
+        value => Ok(value),
+    }
+}
+
+fn jobs(text: &str) -> Result<usize, String> {
+    match whole(text)? {
+        value @ 1..=JOBS_MOST => Ok(value),
+        _ => Err(format!("a pool takes 1 to {JOBS_MOST} workers")),
+    }
+}
+
+fn positive(text: &str) -> Result<f64, String> {
+    match text.trim().parse::<f64>() {
+        Ok(value) if value.is_finite() && value > 0.0 => Ok(value),
+        _ => Err(format!("{text} is not a positive finite number")),
+    }
+}
+
+fn cell_list(text: &str) -> Result<Cells, String> {
     let cells: Vec<String> =
-        list.split(',').map(str::trim).filter(|cell| !cell.is_empty()).map(str::to_string).collect();
+        text.split(',').map(str::trim).filter(|cell| !cell.is_empty()).map(str::to_string).collect();
     if cells.is_empty() {
-        return Err("--cells names no cell".to_string());
+        return Err("names no cell".to_string());
     }
-    Ok(cells)
+    Ok(Cells(cells))
+}
+
+fn one_cell(text: &str) -> Result<String, String> {
+    match <[String; 1]>::try_from(cell_list(text)?.0) {
+        Ok([cell]) => Ok(cell),
+        Err(cells) => Err(format!("names {} cells, and probe takes one", cells.len())),
+    }
+}
+
+fn rule_list(text: &str) -> Result<Rules, String> {
+    text.split(';').map(StepCandidate::parse).collect::<Result<Vec<_>, String>>().map(Rules)
+}
+
+fn margin_list(text: &str) -> Result<Margins, String> {
+    let margin = |item: &str| match item.trim().parse::<f64>() {
+        Ok(value) if value.is_finite() && value >= 0.0 => Ok(value),
+        _ => Err(format!("margin {item:?} is not a finite number of at least 0")),
+    };
+    text.split(',').map(margin).collect::<Result<Vec<_>, String>>().map(Margins)
+}
+
+/// Refuses settings that only fail together, as clap refuses a single bad value.
+fn check_grid(args: &CharacterizeArgs) -> Result<(), clap::Error> {
+    let refuse = |message: String| {
+        let mut command = Cli::command();
+        command.build();
+        let characterize = command.find_subcommand_mut("characterize").expect("characterize is a command");
+        Err(characterize.error(ErrorKind::ValueValidation, message))
+    };
+    if args.largest > args.dense {
+        return refuse(format!(
+            "--largest {} exceeds --dense {}: the reduced table is chosen from the dense grid, so at most {}",
+            args.largest, args.dense, args.dense
+        ));
+    }
+    let points = args.dense * args.dense;
+    if args.fresh > points {
+        return refuse(format!(
+            "--fresh {} exceeds the {points} points of the {} by {} dense grid that it checks",
+            args.fresh, args.dense, args.dense
+        ));
+    }
+    Ok(())
+}
+
+// COMMANDS
+
+fn cores() -> usize {
+    std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(JOBS_MOST)
+}
+
+fn this_exe() -> Result<PathBuf, String> {
+    std::env::current_exe().map_err(|error| error.to_string())
 }
 
 /// Settings of a probe or a hand deck: one cell at one point, with the project's decks and limits.
-fn probe_settings(corner: String, build: PathBuf, cell: &str) -> Result<Settings, String> {
+fn probe_settings(place: Place, cell: &str) -> Result<Settings, String> {
     Ok(Settings {
-        corner,
+        corner: place.corner,
         cells: vec![cell.to_string()],
         dense: 2,
         fresh: 1,
@@ -113,151 +538,65 @@ fn probe_settings(corner: String, build: PathBuf, cell: &str) -> Result<Settings
         seed: 1,
         decks: PathBuf::from("decks"),
         limits_file: PathBuf::from("signoff/hulltab.limits.toml"),
-        exe: std::env::current_exe().map_err(|error| error.to_string())?,
-        build,
+        exe: this_exe()?,
+        build: place.build,
     })
 }
 
-fn number(text: Option<String>, flag: &str) -> Result<f64, String> {
-    let text = text.ok_or(format!("{flag} is required"))?;
-    text.parse().map_err(|_| format!("{flag}: not a number: {text}"))
-}
-
-fn run(mut words: Vec<String>) -> Result<(), String> {
-    if words.is_empty() {
-        return Err(USAGE.to_string());
-    }
-    let command = words.remove(0);
-    if command == "worker" {
-        let code = hulltab::spice::worker::worker_main(&words);
-        if code == 0 {
-            return Ok(());
-        }
-        return Err(format!("worker exited with {code}"));
-    }
-    let mut args = Args { words };
-    let build = PathBuf::from(args.value("--build")?.unwrap_or_else(|| "build".to_string()));
-    let corner = args.value("--corner")?.unwrap_or_else(|| "tt".to_string());
-    match command.as_str() {
-        "netlist" => {
-            let cells = cells(&mut args)?;
-            args.finish()?;
-            write_netlists(&build, &corner, &cells)
-        }
-        "characterize" => {
-            let cells = cells(&mut args)?;
-            let objective = match args.value("--objective")?.as_deref() {
-                None | Some("max") => Objective::Max,
-                Some("sum") => Objective::Sum,
-                Some(other) => return Err(format!("--objective: {other} is neither max nor sum")),
-            };
-            let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+fn run(command: Command) -> Result<(), String> {
+    match command {
+        Command::Netlist { cells, place } => write_netlists(&place.build, &place.corner, &cells.0),
+        Command::Characterize(args) => {
             let settings = Settings {
-                corner,
-                cells,
-                dense: args.number("--dense", 50)?,
-                fresh: args.number("--fresh", 64)?,
-                largest: args.number("--largest", 12)?,
-                jobs: args.number("--jobs", cores)?,
-                objective,
-                seed: args.number("--seed", 1)? as u64,
-                decks: PathBuf::from(args.value("--decks")?.unwrap_or_else(|| "decks".to_string())),
-                limits_file: PathBuf::from(
-                    args.value("--limits")?.unwrap_or_else(|| "signoff/hulltab.limits.toml".to_string()),
-                ),
-                exe: std::env::current_exe().map_err(|error| error.to_string())?,
-                build,
+                corner: args.place.corner,
+                cells: args.cells.0,
+                dense: args.dense,
+                fresh: args.fresh,
+                largest: args.largest,
+                jobs: args.jobs.unwrap_or_else(cores),
+                objective: match args.objective {
+                    ObjectiveArg::Max => Objective::Max,
+                    ObjectiveArg::Sum => Objective::Sum,
+                },
+                seed: args.seed,
+                decks: args.decks,
+                limits_file: args.limits,
+                exe: this_exe()?,
+                build: args.place.build,
             };
-            args.finish()?;
-            if settings.jobs == 0 || settings.fresh == 0 || settings.dense < 2 {
-                return Err("--jobs and --fresh must be at least 1 and --dense at least 2".to_string());
-            }
-            let reports = characterize(&settings)?;
-            for report in &reports {
+            for report in &characterize(&settings)? {
                 println!("{}", hulltab::report::cell_summary(report));
             }
             Ok(())
         }
-        "rebuild" => {
-            let from = PathBuf::from(args.value("--from")?.ok_or("--from is required")?);
-            let out = PathBuf::from(args.value("--out")?.ok_or("--out is required")?);
-            let pending = PathBuf::from(args.value("--pending")?.unwrap_or_else(|| "signoff/pending".to_string()));
-            let cells = match args.words.iter().any(|word| word == "--cells") {
-                true => cells(&mut args)?,
-                false => committed_cells(&from)?,
+        Command::Rebuild(args) => {
+            let cells = match args.cells {
+                Some(cells) => cells.0,
+                None => committed_cells(&args.from)?,
             };
-            let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
-            let jobs = args.number("--jobs", cores)?;
-            args.finish()?;
-            if jobs == 0 {
-                return Err("--jobs must be at least 1".to_string());
-            }
-            let exe = std::env::current_exe().map_err(|error| error.to_string())?;
-            let settings = Settings { cells, ..Settings::release(corner, build, exe, jobs) };
-            for cell in rebuild(&settings, &from, &out, &pending)? {
+            let jobs = args.jobs.unwrap_or_else(cores);
+            let settings =
+                Settings { cells, ..Settings::release(args.place.corner, args.place.build, this_exe()?, jobs) };
+            for cell in rebuild(&settings, &args.from, &args.out, &args.pending)? {
                 println!("{}", cell.summary());
             }
             Ok(())
         }
-        "deck" => {
-            let cell = args.value("--cell")?.ok_or("--cell is required")?;
-            let arc = args.value("--arc")?.ok_or("--arc is required")?;
-            let slew = number(args.value("--slew")?, "--slew")?;
-            let load = number(args.value("--load")?, "--load")?;
-            args.finish()?;
-            let settings = probe_settings(corner, build, &cell)?;
-            for path in hulltab::characterize::write_decks(&settings, &cell, &arc, slew, load)? {
+        Command::Deck(args) => {
+            let point = args.point;
+            let settings = probe_settings(args.place, &args.cell)?;
+            for path in hulltab::characterize::write_decks(&settings, &args.cell, &point.arc, point.slew, point.load)? {
                 println!("{}", path.display());
             }
             Ok(())
         }
-        "capacitance" => {
-            let library = PathBuf::from(args.value("--lib")?.ok_or("--lib is required")?);
-            let cells = cells(&mut args)?;
-            let jobs = args.number("--jobs", 2)?;
-            args.finish()?;
-            let mut settings = probe_settings(corner, build, &cells[0])?;
-            settings.cells = cells;
-            settings.jobs = jobs.max(1);
-            let checks = hulltab::characterize::check_capacitance(&settings, &library)?;
-            let mut failed = 0;
-            for check in &checks {
-                println!(
-                    "{} {} {:<4} written {:.6}, {} at slew {}: real pin {:.3} ps, capacitor {:.3} ps, limit {:.3} ps {}",
-                    check.cell,
-                    check.pin,
-                    check.edge,
-                    check.written,
-                    check.driver,
-                    check.driver_slew,
-                    check.real_delay,
-                    check.probe_delay,
-                    check.limit,
-                    if check.pass { "pass" } else { "FAIL" }
-                );
-                failed += usize::from(!check.pass);
-            }
-            if failed > 0 {
-                return Err(format!("{failed} of {} pin capacitance checks failed", checks.len()));
-            }
-            Ok(())
-        }
-        "probe" => {
-            let cell = cells(&mut args)?.remove(0);
-            let arc = args.value("--arc")?.ok_or("--arc is required")?;
-            let slew = number(args.value("--slew")?, "--slew")?;
-            let load = number(args.value("--load")?, "--load")?;
-            let halve = match args.words.iter().position(|word| word == "--halve-step") {
-                Some(index) => {
-                    args.words.remove(index);
-                    true
-                }
-                None => false,
-            };
-            args.finish()?;
-            let settings = probe_settings(corner, build, &cell)?;
-            let mut request = hulltab::characterize::ProbeRequest::at(&arc, slew, load);
-            if halve {
+        Command::Capacitance(args) => capacitance(args),
+        Command::Probe(args) => {
+            let cell = args.cells;
+            let settings = probe_settings(args.place, &cell)?;
+            let mut request =
+                hulltab::characterize::ProbeRequest::at(&args.point.arc, args.point.slew, args.point.load);
+            if args.halve_step {
                 request.rule = request.rule.finer(2.0);
             }
             for figure in hulltab::characterize::probe(&settings, &cell, &[request])?.remove(0) {
@@ -268,156 +607,145 @@ fn run(mut words: Vec<String>) -> Result<(), String> {
             }
             Ok(())
         }
-        "study" => {
-            let kind = if args.words.is_empty() { String::new() } else { args.words.remove(0) };
-            let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
-            let jobs = args.number("--jobs", cores)?;
-            let output = args.value("-o")?.map(PathBuf::from);
-            let mut settings =
-                Settings::release(corner, build, std::env::current_exe().map_err(|e| e.to_string())?, jobs);
-            let text = match kind.as_str() {
-                "long-gate" => {
-                    let cell = args.value("--cell")?.ok_or("--cell is required")?;
-                    args.finish()?;
-                    settings.cells = vec![cell.clone()];
-                    write_netlists(&settings.build, &settings.corner, &settings.cells)?;
-                    let study = hulltab::characterize::long_gate_study(&settings, &cell)?;
-                    hulltab::characterize::long_gate_table(&study)
-                }
-                "steps" => {
-                    settings.cells = cells(&mut args)?;
-                    let rules = args.value("--rules")?.unwrap_or_else(|| STEP_CANDIDATES.join(";"));
-                    args.finish()?;
-                    let candidates = rules
-                        .split(';')
-                        .map(hulltab::characterize::StepCandidate::parse)
-                        .collect::<Result<Vec<_>, String>>()?;
-                    write_netlists(&settings.build, &settings.corner, &settings.cells)?;
-                    let rows = hulltab::characterize::step_study(&settings, &candidates)?;
-                    hulltab::characterize::study_table(&rows, STEP_LIMIT)
-                }
-                "prune" => {
-                    settings.cells = cells(&mut args)?;
-                    settings.dense = args.number("--dense", 20)?;
-                    let margins = args.value("--margins")?.unwrap_or_else(|| PRUNE_MARGINS.to_string());
-                    args.finish()?;
-                    let margins = margins
-                        .split(',')
-                        .map(|text| text.trim().parse::<f64>().map_err(|_| format!("--margins: not a number: {text}")))
-                        .collect::<Result<Vec<_>, String>>()?;
-                    write_netlists(&settings.build, &settings.corner, &settings.cells)?;
-                    let study = hulltab::characterize::prune_study(&settings, &margins)?;
-                    hulltab::characterize::prune_table(&study, PRUNE_LIMIT)
-                }
-                other => return Err(format!("study: {other:?} is none of steps, prune and long-gate")),
-            };
-            print!("{text}");
-            if let Some(path) = output {
-                hulltab::liberty::write::write_file_atomic(&path, &text)
-                    .map_err(|error| format!("{}: {error}", path.display()))?;
-            }
-            Ok(())
-        }
-        "paths" => {
-            let library = PathBuf::from(args.value("--lib")?.ok_or("--lib is required")?);
-            let description = PathBuf::from(args.value("--paths")?.ok_or("--paths is required")?);
-            let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
-            let jobs = args.number("--jobs", cores)?;
-            let budget = match args.words.iter().position(|word| word == "--budget") {
-                Some(index) => {
-                    args.words.remove(index);
-                    true
-                }
-                None => false,
-            };
-            args.finish()?;
+        Command::Study(study) => run_study(study),
+        Command::Paths(args) => {
             let options = hulltab::paths::Options {
-                library,
-                description,
-                corner,
-                build,
-                jobs,
-                exe: std::env::current_exe().map_err(|error| error.to_string())?,
+                library: args.lib,
+                description: args.paths,
+                corner: args.place.corner,
+                build: args.place.build,
+                jobs: args.jobs.unwrap_or_else(cores),
+                exe: this_exe()?,
                 decks: PathBuf::from("decks"),
                 script: PathBuf::from("sta/paths.tcl"),
-                budget,
+                budget: args.budget,
             };
             for line in hulltab::paths::run(&options)?.lines() {
                 println!("{line}");
             }
             Ok(())
         }
-        "lib" => {
-            let verb = if args.words.is_empty() { String::new() } else { args.words.remove(0) };
-            lib_command(&verb, args)
+        Command::Lib(verb) => lib_command(verb),
+        Command::Report { output, run, place } => {
+            hulltab::report::write_report(&place.build, &place.corner, &run, &output)
         }
-        "report" => {
-            let output = PathBuf::from(args.value("-o")?.ok_or("-o is required")?);
-            let run = args.value("--run")?.unwrap_or_else(|| "unnamed".to_string());
-            args.finish()?;
-            hulltab::report::write_report(&build, &corner, &run, &output)
+        Command::Pending { pending, config, place } => {
+            hulltab::report::check_pending(&place.build, &place.corner, &pending, &config)
         }
-        "pending" => {
-            let pending = PathBuf::from(args.value("--pending")?.unwrap_or_else(|| "signoff/pending".to_string()));
-            let config = PathBuf::from(args.value("--config")?.unwrap_or_else(|| "signoff/hulltab.toml".to_string()));
-            args.finish()?;
-            hulltab::report::check_pending(&build, &corner, &pending, &config)
+        Command::Worker { run_dir, init } => {
+            let mut words = vec!["--run-dir".to_string(), run_dir];
+            for line in init {
+                words.extend(["--init".to_string(), line]);
+            }
+            match hulltab::spice::worker::worker_main(&words) {
+                0 => Ok(()),
+                code => Err(format!("worker exited with {code}")),
+            }
         }
-        _ => Err(format!("unknown command {command}\n{USAGE}")),
     }
 }
 
-fn output(args: &mut Args) -> Result<PathBuf, String> {
-    args.value("-o")?.map(PathBuf::from).ok_or_else(|| "-o OUT is required".to_string())
+fn capacitance(args: CapacitanceArgs) -> Result<(), String> {
+    let mut settings = probe_settings(args.place, &args.cells.0[0])?;
+    settings.cells = args.cells.0;
+    settings.jobs = args.jobs;
+    let checks = hulltab::characterize::check_capacitance(&settings, &args.lib)?;
+    let mut failed = 0;
+    for check in &checks {
+        println!(
+            "{} {} {:<4} written {:.6}, {} at slew {}: real pin {:.3} ps, capacitor {:.3} ps, limit {:.3} ps {}",
+            check.cell,
+            check.pin,
+            check.edge,
+            check.written,
+            check.driver,
+            check.driver_slew,
+            check.real_delay,
+            check.probe_delay,
+            check.limit,
+            if check.pass { "pass" } else { "FAIL" }
+        );
+        failed += usize::from(!check.pass);
+    }
+    if failed > 0 {
+        return Err(format!("{failed} of {} pin capacitance checks failed", checks.len()));
+    }
+    Ok(())
 }
 
-fn lib_command(verb: &str, mut args: Args) -> Result<(), String> {
+fn run_study(study: Study) -> Result<(), String> {
+    let common = match &study {
+        Study::Steps { common, .. } | Study::Prune { common, .. } | Study::LongGate { common, .. } => common,
+    };
+    let jobs = common.jobs.unwrap_or_else(cores);
+    let output = common.output.clone();
+    let mut settings = Settings::release(common.place.corner.clone(), common.place.build.clone(), this_exe()?, jobs);
+    let text = match study {
+        Study::LongGate { cell, .. } => {
+            settings.cells = vec![cell.clone()];
+            write_netlists(&settings.build, &settings.corner, &settings.cells)?;
+            let study = hulltab::characterize::long_gate_study(&settings, &cell)?;
+            hulltab::characterize::long_gate_table(&study)
+        }
+        Study::Steps { cells, rules, .. } => {
+            settings.cells = cells.0;
+            let candidates = match rules {
+                Some(rules) => rules.0,
+                None => rule_list(&STEP_CANDIDATES.join(";"))?.0,
+            };
+            write_netlists(&settings.build, &settings.corner, &settings.cells)?;
+            let rows = hulltab::characterize::step_study(&settings, &candidates)?;
+            hulltab::characterize::study_table(&rows, STEP_LIMIT)
+        }
+        Study::Prune { cells, dense, margins, .. } => {
+            settings.cells = cells.0;
+            settings.dense = dense;
+            let margins = margins.map_or(PRUNE_MARGINS.to_vec(), |margins| margins.0);
+            write_netlists(&settings.build, &settings.corner, &settings.cells)?;
+            let study = hulltab::characterize::prune_study(&settings, &margins)?;
+            hulltab::characterize::prune_table(&study, PRUNE_LIMIT)
+        }
+    };
+    print!("{text}");
+    if let Some(path) = output {
+        hulltab::liberty::write::write_file_atomic(&path, &text)
+            .map_err(|error| format!("{}: {error}", path.display()))?;
+    }
+    Ok(())
+}
+
+fn lib_command(verb: Lib) -> Result<(), String> {
     use hulltab::liberty::command;
 
     let summary = match verb {
-        "roundtrip" => {
-            let output = args.value("-o")?.map(PathBuf::from);
-            let [input] = positional::<1>(args)?;
-            command::roundtrip(Path::new(&input), output.as_deref())?
-        }
-        "set" => {
-            let output = output(&mut args)?;
-            let [input, path, attribute, value] = positional::<4>(args)?;
-            command::set(Path::new(&input), &path, &attribute, &value, &output)?
-        }
-        "merge" => {
-            let output = output(&mut args)?;
-            let inputs: Vec<&Path> = args.words.iter().map(Path::new).collect();
+        Lib::Roundtrip { input, output } => command::roundtrip(&input, output.as_deref())?,
+        Lib::Set { input, path, attribute, value, output } => command::set(&input, &path, &attribute, &value, &output)?,
+        Lib::Merge { inputs, output } => {
+            let inputs: Vec<&std::path::Path> = inputs.iter().map(PathBuf::as_path).collect();
             command::merge_files(&inputs, &output)?
         }
-        "subset" => {
-            let output = output(&mut args)?;
-            let cells = cells(&mut args)?;
-            let [input] = positional::<1>(args)?;
-            command::subset_file(Path::new(&input), &cells, &output)?
-        }
-        "scale" => {
-            let output = output(&mut args)?;
-            let quantity = args.value("--quantity")?.ok_or("--quantity is required")?;
-            let factor = args.value("--factor")?.ok_or("--factor is required")?;
-            let [input] = positional::<1>(args)?;
-            command::scale_file(Path::new(&input), &quantity, &factor, &output)?
-        }
-        _ => return Err(format!("unknown lib command {verb}\n{USAGE}")),
+        Lib::Subset { input, cells, output } => command::subset_file(&input, &cells.0, &output)?,
+        Lib::Scale { input, quantity, factor, output } => command::scale_file(&input, &quantity, &factor, &output)?,
     };
     println!("{summary}");
     Ok(())
 }
 
-/// Exactly N words left after the flags were taken.
-fn positional<const N: usize>(args: Args) -> Result<[String; N], String> {
-    let count = args.words.len();
-    args.words.try_into().map_err(|_| format!("expected {N} positional arguments, found {count}\n{USAGE}"))
-}
-
 fn main() -> ExitCode {
-    let words: Vec<String> = std::env::args().skip(1).collect();
-    match run(words) {
+    let cli = Cli::parse();
+    if let Command::Characterize(args) = &cli.command {
+        if let Err(error) = check_grid(args) {
+            error.exit();
+        }
+    }
+    if !matches!(cli.command, Command::Worker { .. }) {
+        hulltab::progress::start_clock();
+        if let Err(message) = hulltab::cleanup::install() {
+            eprintln!("hulltab: {message}");
+            return ExitCode::FAILURE;
+        }
+    }
+    match run(cli.command) {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {
             eprintln!("hulltab: {message}");

@@ -210,7 +210,7 @@ fn a_missing_library_or_description_stops_the_command() {
 
     let out = paths(&["--lib", library().to_str().unwrap()]);
     assert!(!out.status.success());
-    assert!(text(&out).contains("--paths is required"), "{}", text(&out));
+    assert!(text(&out).contains("required arguments were not provided:\n  --paths <FILE>"), "{}", text(&out));
 }
 
 // CASE SET

@@ -534,6 +534,7 @@ pub fn written_capacitance(library: &Group, cell: &str, pin: &str) -> Result<(f6
 }
 
 pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) -> Result<Vec<CapacitanceCheck>, String> {
+    crate::progress::start_clock();
     let (pct, ps) = super::read_bound(&settings.limits_file)?;
     let library = crate::liberty::parse::parse_file(library_path).map_err(|error| error.to_string())?;
     let corner = crate::corner::corner(&settings.corner)?;
@@ -563,7 +564,9 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
             let probe = (index >= cases.len()).then(|| load_farads(written[index - cases.len()], &header));
             match_point(&matching, &bench, &cases[index % cases.len()], probe, scale)
         };
+        pool.begin_progress(&format!("capacitance {cell}"));
         let results = run_points(&mut pool, Some((&cache, &context)), &matching.circuit, &render, 2 * cases.len())?;
+        pool.end_progress();
         for (index, case) in cases.iter().enumerate() {
             let real = driver_delay(&results[index], case).map_err(|error| format!("{cell}: real pin: {error}"))?;
             let probe = driver_delay(&results[index + cases.len()], case)

@@ -8,7 +8,7 @@ use crate::liberty::cell::{cell_info, CellInfo};
 use crate::liberty::header::{read_header, Header};
 use crate::liberty::parse::parse_file;
 use crate::liberty::tree::Group;
-use crate::liberty::write::{write_file_atomic, write_string};
+use crate::liberty::write::{write_file_atomic, write_library_atomic};
 use crate::measure::Edge;
 use crate::reduce::{Bound, Dense, Grid, Objective};
 use crate::spice::cache::{Cache, KeyContext};
@@ -222,6 +222,7 @@ pub(super) struct ArcOutcome {
 }
 
 pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
+    crate::progress::start_clock();
     let (pct, ps) = read_bound(&settings.limits_file)?;
     let corner = corner(&settings.corner)?;
     let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
@@ -243,9 +244,11 @@ pub fn characterize(settings: &Settings) -> Result<Vec<CellReport>, String> {
         let info = cell_info(&kit, cell)?;
         let simulations_before = pool.simulations();
         let hits_before = pool.cache_hits();
+        pool.begin_progress(&format!("characterize {cell}"));
         let report =
             characterize_cell(settings, &corner, &kit, &header, &bound, &info, &mut pool, &cache, &context, (pct, ps));
         let mut report = report?;
+        pool.end_progress();
         report.simulations = pool.simulations() - simulations_before;
         report.cache_hits = pool.cache_hits() - hits_before;
         let report_path = settings.build.join("report").join(&settings.corner).join(format!("{cell}.json"));
@@ -477,8 +480,7 @@ pub(super) fn write_cell(
     let cell_file = folder.join(format!("{}.lib", setup.info.name));
     if failure.is_none() {
         let library = cell_library(setup.kit, setup.info, plans, outcomes, pins, setup.settings)?;
-        write_file_atomic(&cell_file, &write_string(&library))
-            .map_err(|error| format!("{}: {error}", cell_file.display()))?;
+        write_library_atomic(&cell_file, &library)?;
     } else if cell_file.exists() {
         std::fs::remove_file(&cell_file).map_err(|error| format!("{}: {error}", cell_file.display()))?;
     }

@@ -9,6 +9,7 @@ use crate::corner::corner;
 use crate::liberty::cell::{cell_info, CellInfo, TimingInfo};
 use crate::liberty::header::read_header;
 use crate::liberty::parse::parse_file;
+use crate::progress::start_clock;
 use crate::report::pending_rows;
 use crate::spice::Pool;
 
@@ -166,6 +167,7 @@ pub(super) fn check_missing_arcs(
 /// writes it to `out`/CELL.lib. A point that fails stops the rebuild, because the committed
 /// file holds a figure there.
 pub fn rebuild(settings: &Settings, from: &Path, out: &Path, pending: &Path) -> Result<Vec<RebuiltCell>, String> {
+    start_clock();
     let pending_text = std::fs::read_to_string(pending).map_err(|error| format!("{}: {error}", pending.display()))?;
     let corner = corner(&settings.corner)?;
     let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
@@ -198,7 +200,9 @@ pub fn rebuild(settings: &Settings, from: &Path, out: &Path, pending: &Path) -> 
         let simulations_before = pool.simulations();
         let hits_before = pool.cache_hits();
         let setup = CellSetup { settings, corner: &corner, kit: &kit, header: &header, info: &info, bench: &bench };
+        pool.begin_progress(&format!("rebuild {cell}"));
         let runs = run_cell(&setup, &simulated, &fresh, true, &mut pool, &cache, &context)?;
+        pool.end_progress();
         if let Some(failure) = &runs.failure {
             return Err(format!("{cell}: {failure}"));
         }

@@ -11,6 +11,7 @@ use crate::liberty::header::{read_header, Header};
 use crate::liberty::parse::parse_file;
 use crate::logic::states::{worst_of, SideState};
 use crate::measure::{Edge, Figures};
+use crate::progress::start_clock;
 use crate::spice::cache::{Cache, KeyContext};
 use crate::spice::pool::Cost;
 use crate::spice::{Circuit, Point, PointError, PointResult, Pool, Task};
@@ -207,9 +208,13 @@ impl ProbeCell {
 /// Simulates each request in every side state and both edges, never from the cache, so a
 /// probe always shows what ngspice gives now.
 pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Result<Vec<Vec<ProbeFigure>>, String> {
+    start_clock();
     let probe_cell = ProbeCell::load(settings, cell)?;
     let mut pool = Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), SPICE_LIMITS.clone(), &[])?;
-    Ok(probe_in(&mut pool, &[(&probe_cell, requests)])?.remove(0))
+    pool.begin_progress(&format!("probe {cell}"));
+    let figures = probe_in(&mut pool, &[(&probe_cell, requests)])?.remove(0);
+    pool.end_progress();
+    Ok(figures)
 }
 
 /// Probes of several cells, or of one cell under several testbenches, in one pool run.

@@ -4,37 +4,39 @@ use super::compare::compare;
 use super::edit::set_attribute;
 use super::ops::{merge, subset};
 use super::parse::{parse_file, parse_str};
-use super::scale::{scale, Quantity};
+use super::scale::{parse_factor, scale, Quantity};
 use super::tree::Group;
-use super::write::{try_write_string, write_file_atomic};
+use super::write::{try_write_string, write_library_atomic};
 
 // Every command reads and checks all its input before it writes, and writes through a
-// temporary file in the output's folder, so a refused or interrupted run leaves OUT as it was.
+// temporary file in the output's folder that is read back before the rename, so a refused or
+// interrupted run leaves OUT as it was.
 
 fn read(path: &Path) -> Result<Group, String> {
     parse_file(path).map_err(|e| e.to_string())
 }
 
 fn write(lib: &Group, output: &Path) -> Result<(), String> {
-    let text = try_write_string(lib).map_err(|e| format!("{}: {e}", output.display()))?;
-    write_file_atomic(output, &text).map_err(|e| format!("{}: {e}", output.display()))
+    write_library_atomic(output, lib).map(|_| ())
 }
 
 fn cell_count(lib: &Group) -> usize {
     lib.groups("cell").count()
 }
 
-/// Parse, write, parse the text again and compare the two trees; OUT, if given, receives the
-/// written text only when the two agree.
+/// Parse, write, parse the text again and compare the two trees. With OUT the text is read
+/// back from OUT's temporary file, which is renamed into place only when the two agree.
 pub fn roundtrip(input: &Path, output: Option<&Path>) -> Result<String, String> {
     let lib = read(input)?;
-    let text = try_write_string(&lib).map_err(|e| format!("{}: {e}", input.display()))?;
-    let written_name = format!("{} as written", input.display());
-    let again = parse_str(&text, &written_name).map_err(|e| format!("round trip: {e}"))?;
-    let counts = compare(&lib, &again).map_err(|e| format!("{}: round trip differs at {e}", input.display()))?;
-    if let Some(output) = output {
-        write_file_atomic(output, &text).map_err(|e| format!("{}: {e}", output.display()))?;
-    }
+    let counts = match output {
+        Some(output) => write_library_atomic(output, &lib)?,
+        None => {
+            let text = try_write_string(&lib).map_err(|e| format!("{}: {e}", input.display()))?;
+            let written_name = format!("{} as written", input.display());
+            let again = parse_str(&text, &written_name).map_err(|e| format!("round trip: {e}"))?;
+            compare(&lib, &again).map_err(|e| format!("{}: round trip differs at {e}", input.display()))?
+        }
+    };
     Ok(format!(
         "{}: {} groups, {} attributes and {} table values compared, no difference",
         input.display(),
@@ -71,7 +73,7 @@ pub fn subset_file(input: &Path, cells: &[String], output: &Path) -> Result<Stri
 
 pub fn scale_file(input: &Path, quantity: &str, factor: &str, output: &Path) -> Result<String, String> {
     let quantity: Quantity = quantity.parse()?;
-    let factor: f64 = factor.trim().parse().map_err(|_| format!("factor {factor}: not a number"))?;
+    let factor = parse_factor(factor)?;
     let mut lib = read(input)?;
     let scaled = scale(&mut lib, quantity, factor).map_err(|e| format!("{}: {e}", input.display()))?;
     write(&lib, output)?;

@@ -11,7 +11,7 @@ pub struct Counts {
 /// Compares two trees exactly (numbers by their bits) and counts what was compared.
 pub fn compare(a: &Group, b: &Group) -> Result<Counts, String> {
     let mut counts = Counts::default();
-    compare_group(a, b, &a.label(), &mut counts)?;
+    compare_group(a, b, &|| a.label(), &mut counts)?;
     Ok(counts)
 }
 
@@ -22,13 +22,14 @@ fn same_value(a: &Value, b: &Value) -> bool {
     }
 }
 
-fn same_list(path: &str, what: &str, a: &[Value], b: &[Value]) -> Result<(), String> {
-    if a.len() != b.len() || a.iter().zip(b).any(|(x, y)| !same_value(x, y)) {
-        let left: Vec<String> = a.iter().map(Value::to_string).collect();
-        let right: Vec<String> = b.iter().map(Value::to_string).collect();
-        return Err(format!("{path}: {what} ({}) against ({})", left.join(", "), right.join(", ")));
-    }
-    Ok(())
+fn same_values(a: &[Value], b: &[Value]) -> bool {
+    a.len() == b.len() && a.iter().zip(b).all(|(x, y)| same_value(x, y))
+}
+
+fn list_difference(path: &str, what: &str, a: &[Value], b: &[Value]) -> String {
+    let left: Vec<String> = a.iter().map(Value::to_string).collect();
+    let right: Vec<String> = b.iter().map(Value::to_string).collect();
+    format!("{path}: {what} ({}) against ({})", left.join(", "), right.join(", "))
 }
 
 /// Child path segment; repeated groups with the same label get their position among them.
@@ -43,47 +44,56 @@ fn child_label(parent: &Group, index: usize, child: &Group) -> String {
     format!("{label}[{position}]")
 }
 
-fn compare_group(a: &Group, b: &Group, path: &str, counts: &mut Counts) -> Result<(), String> {
+/// The path is built only for a message, because labelling a child counts its siblings and a
+/// library of many cells would otherwise cost time quadratic in their number.
+fn compare_group(a: &Group, b: &Group, path: &dyn Fn() -> String, counts: &mut Counts) -> Result<(), String> {
     counts.groups += 1;
     if a.kind != b.kind {
-        return Err(format!("{path}: group kind {} against {}", a.kind, b.kind));
+        return Err(format!("{}: group kind {} against {}", path(), a.kind, b.kind));
     }
-    same_list(path, "arguments", &a.args, &b.args)?;
+    if !same_values(&a.args, &b.args) {
+        return Err(list_difference(&path(), "arguments", &a.args, &b.args));
+    }
 
     for (k, (x, y)) in a.statements.iter().zip(&b.statements).enumerate() {
-        let here = match x {
-            Statement::Group(g) => format!("{path}/{}", child_label(a, k, g)),
-            other => format!("{path}/{}", other.name()),
+        let here = || match x {
+            Statement::Group(g) => format!("{}/{}", path(), child_label(a, k, g)),
+            other => format!("{}/{}", path(), other.name()),
         };
         match (x, y) {
             (Statement::Group(g), Statement::Group(h)) => compare_group(g, h, &here, counts)?,
             (Statement::Simple { name: n, value: v }, Statement::Simple { name: m, value: w }) if n == m => {
                 counts.attributes += 1;
                 if !same_value(v, w) {
-                    return Err(format!("{here}: {} against {}", v, w));
+                    return Err(format!("{}: {} against {}", here(), v, w));
                 }
             }
             (Statement::Complex { name: n, values: v }, Statement::Complex { name: m, values: w }) if n == m => {
                 counts.attributes += 1;
-                same_list(&here, "values", v, w)?;
+                if !same_values(v, w) {
+                    return Err(list_difference(&here(), "values", v, w));
+                }
             }
             (Statement::Define(v), Statement::Define(w)) => {
                 counts.attributes += 1;
-                same_list(&here, "define", v, w)?;
+                if !same_values(v, w) {
+                    return Err(list_difference(&here(), "define", v, w));
+                }
             }
             (Statement::Table { name: n, rows: r }, Statement::Table { name: m, rows: s }) if n == m => {
                 counts.attributes += 1;
                 if r.len() != s.len() {
-                    return Err(format!("{here}: {} rows against {}", r.len(), s.len()));
+                    return Err(format!("{}: {} rows against {}", here(), r.len(), s.len()));
                 }
                 for (row, (p, q)) in r.iter().zip(s).enumerate() {
                     if p.len() != q.len() {
-                        return Err(format!("{here}: row {row} has {} values against {}", p.len(), q.len()));
+                        return Err(format!("{}: row {row} has {} values against {}", here(), p.len(), q.len()));
                     }
                     for (col, (u, v)) in p.iter().zip(q).enumerate() {
                         if u.to_bits() != v.to_bits() {
                             return Err(format!(
-                                "{here}: row {row} value {col} is {} against {}",
+                                "{}: row {row} value {col} is {} against {}",
+                                here(),
                                 format_number(*u),
                                 format_number(*v)
                             ));
@@ -92,12 +102,12 @@ fn compare_group(a: &Group, b: &Group, path: &str, counts: &mut Counts) -> Resul
                     counts.table_values += p.len();
                 }
             }
-            _ => return Err(format!("{path}: statement {k} is {} against {}", kind_of(x), kind_of(y))),
+            _ => return Err(format!("{}: statement {k} is {} against {}", path(), kind_of(x), kind_of(y))),
         }
     }
 
     if a.statements.len() != b.statements.len() {
-        return Err(format!("{path}: {} statements against {}", a.statements.len(), b.statements.len()));
+        return Err(format!("{}: {} statements against {}", path(), a.statements.len(), b.statements.len()));
     }
     Ok(())
 }

@@ -1,4 +1,4 @@
-use super::parse::parse_value;
+use super::parse::{is_identifier, parse_value};
 use super::tree::{Group, Statement, Value};
 
 /// One step of a group path, such as `pin(A)` or `timing()[1]`.
@@ -88,6 +88,11 @@ pub fn find_group_mut<'a>(lib: &'a mut Group, path: &str) -> Result<(&'a mut Gro
 /// Sets one simple attribute of the group at `path`, or appends it when the group has none.
 /// A quoted attribute stays quoted, and a numeric one takes only a number.
 pub fn set_attribute(lib: &mut Group, path: &str, attribute: &str, text: &str) -> Result<(), String> {
+    if !is_identifier(attribute) {
+        return Err(format!(
+            "attribute name {attribute:?} is not a Liberty identifier (ASCII letters, digits, _ and ., not starting with a digit or .)"
+        ));
+    }
     let given = parse_value(text).map_err(|e| format!("value {text}: {e}"))?;
     let (group, label) = find_group_mut(lib, path)?;
 
@@ -195,5 +200,9 @@ mod tests {
         assert!(refuse("cell(inv", "area", "1").starts_with("path step cell(inv: expected"));
         assert!(refuse("cell(inv)", "area", "1 2").starts_with("value 1 2:"));
         assert!(refuse("cell(inv)", "area", "\"open").starts_with("value \"open:"));
+        for name in ["", "a b", "area:", "pin(Y)", "1area", ".area", "ar\u{e9}a", "area;"] {
+            let e = refuse(".", name, "1.0");
+            assert!(e.starts_with(&format!("attribute name {name:?} is not a Liberty identifier")), "{e}");
+        }
     }
 }

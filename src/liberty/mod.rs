@@ -19,7 +19,7 @@ pub use parse::{parse_file, parse_str, parse_value, ParseError};
 pub use scale::{scale, Quantity, Scaled};
 pub use table::Table2;
 pub use tree::{Group, Statement, Value};
-pub use write::{try_write_string, write_file_atomic, write_string};
+pub use write::{try_write_string, write_file_atomic, write_library_atomic, write_string};
 
 #[cfg(test)]
 mod tests;

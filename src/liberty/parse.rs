@@ -1,3 +1,4 @@
+use std::collections::HashMap;
 use std::fmt;
 use std::path::Path;
 
@@ -53,29 +54,37 @@ fn fail<'a, T>(at: &'a str, what: impl Into<String>) -> Res<'a, T> {
 
 // ENTRY POINTS
 
+/// Deepest group nesting read. Liberty needs seven levels at most (library, cell, bus, pin, timing,
+/// output_current_rise, vector). The parser recurses once a level, so the limit bounds its stack.
+pub const MAX_DEPTH: usize = 64;
+
+fn locate(text: &str, offset: usize) -> (usize, usize) {
+    let before = &text[..offset];
+    let line = before.matches('\n').count() + 1;
+    let line_start = before.rfind('\n').map(|p| p + 1).unwrap_or(0);
+    (line, text[line_start..offset].chars().count() + 1)
+}
+
 pub fn parse_str(text: &str, file: &str) -> Result<Group, ParseError> {
     let located = |e: Expect| {
-        let offset = text.len() - e.at.len();
-        let before = &text[..offset];
-        let line = before.matches('\n').count() + 1;
-        let line_start = before.rfind('\n').map(|p| p + 1).unwrap_or(0);
-        let column = text[line_start..offset].chars().count() + 1;
+        let (line, column) = locate(text, text.len() - e.at.len());
         ParseError { file: file.to_string(), line, column, expected: e.what }
     };
 
     let result = (|| {
+        let mut reader = Reader::default();
         let (rest, _) = space(text)?;
-        let (rest, name) = match identifier(rest) {
+        let (after, name) = match identifier(rest) {
             Ok(r) => r,
             Err(_) => return fail(rest, "a library group"),
         };
-        let (rest, _) = space(rest)?;
-        let (rest, group) = group_after_name(rest, name)?;
-        let (rest, _) = space(rest)?;
-        if !rest.is_empty() {
-            return fail(rest, "end of file after the library group");
+        let (after, _) = space(after)?;
+        let (after, group) = group_after_name(after, rest, name, "", &mut reader)?;
+        let (after, _) = space(after)?;
+        if !after.is_empty() {
+            return fail(after, "end of file after the library group");
         }
-        Ok((rest, group))
+        Ok((after, group))
     })();
 
     match result {
@@ -87,12 +96,27 @@ pub fn parse_str(text: &str, file: &str) -> Result<Group, ParseError> {
 
 pub fn parse_file(path: &Path) -> Result<Group, ParseError> {
     let name = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|e| ParseError {
+    let bytes = std::fs::read(path).map_err(|e| ParseError {
         file: name.clone(),
         line: 0,
         column: 0,
         expected: format!("a readable UTF-8 file ({e})"),
     })?;
+    let text = match String::from_utf8(bytes) {
+        Ok(text) => text,
+        Err(e) => {
+            let bytes = e.as_bytes();
+            let good = e.utf8_error().valid_up_to();
+            let prefix = std::str::from_utf8(&bytes[..good]).unwrap_or_default();
+            let (line, column) = locate(prefix, good);
+            return Err(ParseError {
+                file: name,
+                line,
+                column,
+                expected: format!("UTF-8 text, found byte 0x{:02x}", bytes[good]),
+            });
+        }
+    };
     parse_str(&text, &name)
 }
 
@@ -245,12 +269,18 @@ fn looks_numeric(s: &str) -> bool {
     k == b.len()
 }
 
+/// Normal doubles and zero only. A written zero (`0.0`, `0e-9`) is kept, but a number that
+/// underflows to zero or to a subnormal would change value silently, so it is refused like one
+/// that overflows.
 fn number<'a>(at: &'a str, text: &str) -> Result<f64, Err<Expect<'a>>> {
+    let written_zero = || text.bytes().take_while(|b| !matches!(b, b'e' | b'E')).all(|b| !(b'1'..=b'9').contains(&b));
     match text.parse::<f64>() {
-        Ok(x) if x.is_finite() => Ok(x),
-        _ => Err(Err::Failure(Expect { at, what: format!("a finite number, found {text}") })),
+        Ok(x) if x.is_normal() || (x == 0.0 && written_zero()) => Ok(x),
+        _ => Err(Err::Failure(Expect { at, what: format!("{NUMBER_RANGE}, found {text}") })),
     }
 }
+
+pub const NUMBER_RANGE: &str = "a number of magnitude 2.2250738585072014e-308 to 1.7976931348623157e308, or zero";
 
 /// A value and its raw text when quoted (table rows are read from the raw text).
 fn value(i: &str) -> Res<'_, (Value, Option<&str>)> {
@@ -317,6 +347,20 @@ fn table_row<'a>(raw: &'a str, start: &'a str) -> Result<Vec<f64>, Err<Expect<'a
 
 // STATEMENTS
 
+#[derive(Default)]
+struct Reader {
+    depth: usize,
+    templates: HashMap<String, Vec<(String, Option<Shape>)>>, // by name: kind and shape
+}
+
+/// Where the `values` and `index_N` statements of the group being read begin.
+#[derive(Default)]
+struct Site<'a> {
+    values: Option<&'a str>,
+    rows: Vec<&'a str>,
+    index: [Option<&'a str>; 3],
+}
+
 /// Statement end: a semicolon, or a line end, closing brace or end of file when it is left out.
 fn statement_end<'a>(i: &'a str, name: &str) -> Res<'a, ()> {
     let (rest, newline) = space_lines(i)?;
@@ -329,7 +373,14 @@ fn statement_end<'a>(i: &'a str, name: &str) -> Res<'a, ()> {
     fail(rest, format!("; after {name}"))
 }
 
-fn group_after_name<'a>(i: &'a str, kind: &str) -> Res<'a, Group> {
+/// A group from its argument list on; `start` is where its name begins.
+fn group_after_name<'a>(i: &'a str, start: &'a str, kind: &str, parent: &str, reader: &mut Reader) -> Res<'a, Group> {
+    if reader.depth >= MAX_DEPTH {
+        return fail(
+            start,
+            format!("at most {MAX_DEPTH} levels of nested groups, found group {kind} at level {}", reader.depth + 1),
+        );
+    }
     let (i, _) = match char::<_, Expect>('(')(i) {
         Ok(r) => r,
         Err(_) => return fail(i, format!("( after {kind}")),
@@ -341,23 +392,41 @@ fn group_after_name<'a>(i: &'a str, kind: &str) -> Res<'a, Group> {
     }
     let args = args.into_iter().map(|(v, _, _)| v).collect();
     let mut group = Group { kind: kind.to_string(), args, statements: Vec::new() };
-    let (i, statements) = body(&i[1..], &group)?;
+
+    reader.depth += 1;
+    let body = body(&i[1..], &group, reader);
+    reader.depth -= 1;
+    let (i, (statements, site)) = body?;
     group.statements = statements;
+
+    if site.values.is_some() {
+        check_shape(&group, parent, &site, reader)?;
+    }
+    if reader.depth == 1 && kind.ends_with("_template") {
+        if let Some(name) = group.name() {
+            let shape = template_shape(&group);
+            let entry = reader.templates.entry(name.to_string()).or_default();
+            entry.retain(|(k, _)| k != kind);
+            entry.push((kind.to_string(), shape));
+        }
+    }
     Ok((i, group))
 }
 
-fn body<'a>(mut i: &'a str, owner: &Group) -> Res<'a, Vec<Statement>> {
+fn body<'a>(mut i: &'a str, owner: &Group, reader: &mut Reader) -> Res<'a, (Vec<Statement>, Site<'a>)> {
     let mut statements = Vec::new();
+    let mut site = Site::default();
     loop {
         let (rest, _) = space(i)?;
         i = rest;
         if let Some(rest) = i.strip_prefix('}') {
-            return Ok((rest, statements));
+            return Ok((rest, (statements, site)));
         }
         if i.is_empty() {
             return fail(i, format!("}} to close group {}", owner.label()));
         }
 
+        let start = i;
         let (rest, name) = match identifier(i) {
             Ok(r) => r,
             Err(_) => return fail(i, "an attribute or group name"),
@@ -382,7 +451,7 @@ fn body<'a>(mut i: &'a str, owner: &Group) -> Res<'a, Vec<Statement>> {
 
         // child group
         if look.starts_with('{') {
-            let (rest, group) = group_after_name(rest, name)?;
+            let (rest, group) = group_after_name(rest, start, name, &owner.kind, reader)?;
             statements.push(Statement::Group(group));
 
             // Some writers put a semicolon after the closing brace; it is dropped.
@@ -393,6 +462,17 @@ fn body<'a>(mut i: &'a str, owner: &Group) -> Res<'a, Vec<Statement>> {
 
         // define, table or complex attribute
         let (rest, _) = statement_end(after_args, name)?;
+        match name {
+            "values" if site.values.is_none() => {
+                site.values = Some(start);
+                site.rows = args.iter().map(|(_, _, at)| *at).collect();
+            }
+            "index_1" | "index_2" | "index_3" => {
+                let axis = usize::from(name.as_bytes()[6] - b'1');
+                site.index[axis].get_or_insert(start);
+            }
+            _ => {}
+        }
         let statement = if name == "define" {
             Statement::Define(args.into_iter().map(|(v, _, _)| v).collect())
         } else if is_table_name(name) && !args.is_empty() && args.iter().all(|(_, raw, _)| raw.is_some()) {
@@ -407,4 +487,214 @@ fn body<'a>(mut i: &'a str, owner: &Group) -> Res<'a, Vec<Statement>> {
         statements.push(statement);
         i = rest;
     }
+}
+
+// TABLE SHAPES
+// A values table must match its indices as OpenSTA 3.1.0 reads it (messages 1259 to 1261 of its
+// Liberty reader). Each axis is the table's own index_N where it has one, else its template's.
+// Three axes give index_1 times index_2 rows of index_3 values, two give index_1 rows of index_2
+// values, one gives a single row of index_1 values, and none a single value (the built-in
+// `scalar` template). A table whose template OpenSTA would not find, or whose template names an
+// axis variable that OpenSTA does not know, is not checked, because OpenSTA reads no shape there
+// either. An index_N that the template has no variable_N for is refused, since OpenSTA crashes
+// on it.
+
+const AXIS_VARIABLES: [&str; 18] = [
+    "total_output_net_capacitance",
+    "equal_or_opposite_output_net_capacitance",
+    "input_net_transition",
+    "input_transition_time",
+    "related_pin_transition",
+    "constrained_pin_transition",
+    "output_pin_transition",
+    "connect_delay",
+    "related_out_total_output_net_capacitance",
+    "time",
+    "iv_output_voltage",
+    "input_noise_width",
+    "input_noise_height",
+    "input_voltage",
+    "output_voltage",
+    "path_depth",
+    "path_distance",
+    "normalized_voltage",
+];
+
+/// Length of each axis that a template declares with `variable_N`.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct Shape([Option<usize>; 3]);
+
+const SCALAR: Shape = Shape([None; 3]);
+
+/// Values in one argument as OpenSTA counts them: a number is one, and a string holds those of
+/// its words (split at blanks, commas and braces) that read as numbers.
+fn values_in(argument: &Value) -> usize {
+    match argument {
+        Value::Number(_) => 1,
+        Value::Quoted(text) | Value::Bare(text) => {
+            text.split([' ', ',', '{', '}']).filter(|word| !word.is_empty() && word.parse::<f64>().is_ok()).count()
+        }
+    }
+}
+
+fn row_lengths(statement: &Statement) -> Vec<usize> {
+    match statement {
+        Statement::Table { rows, .. } => rows.iter().map(Vec::len).collect(),
+        Statement::Complex { values, .. } => values.iter().map(values_in).collect(),
+        _ => Vec::new(),
+    }
+}
+
+fn value_count(statement: &Statement) -> usize {
+    row_lengths(statement).iter().sum()
+}
+
+fn find_statement<'g>(group: &'g Group, name: &str) -> Option<&'g Statement> {
+    group
+        .statements
+        .iter()
+        .find(|s| matches!(s, Statement::Table { .. } | Statement::Complex { .. }) && s.name() == name)
+}
+
+/// None when the template uses a fourth axis or a variable outside OpenSTA's list.
+fn template_shape(template: &Group) -> Option<Shape> {
+    if template.simple("variable_4").is_some() {
+        return None;
+    }
+    let mut axes = [None; 3];
+    for (n, axis) in axes.iter_mut().enumerate() {
+        let Some(variable) = template.simple(&format!("variable_{}", n + 1)) else { continue };
+        if !variable.as_str().is_some_and(|v| AXIS_VARIABLES.contains(&v)) {
+            return None;
+        }
+        *axis = Some(find_statement(template, &format!("index_{}", n + 1)).map_or(0, value_count));
+    }
+    Some(Shape(axes))
+}
+
+/// Template kind that OpenSTA 3.1.0 looks in for this table group, for the groups that it reads
+/// as tables at all. It reads no other table, so no other is checked here either.
+fn template_kind(parent: &str, kind: &str) -> Option<&'static str> {
+    const TIMING: [&str; 12] = [
+        "cell_rise",
+        "cell_fall",
+        "rise_transition",
+        "fall_transition",
+        "rise_constraint",
+        "fall_constraint",
+        "receiver_capacitance_rise",
+        "receiver_capacitance_fall",
+        "receiver_capacitance1_rise",
+        "receiver_capacitance1_fall",
+        "receiver_capacitance2_rise",
+        "receiver_capacitance2_fall",
+    ];
+    const STATISTICS: [&str; 4] = ["ocv_sigma_", "ocv_std_dev_", "ocv_mean_shift_", "ocv_skewness_"];
+    const MEASURES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+    let statistic =
+        || STATISTICS.iter().any(|prefix| kind.strip_prefix(prefix).is_some_and(|measure| MEASURES.contains(&measure)));
+    match parent {
+        "timing" if TIMING.contains(&kind) || statistic() => Some("lu_table_template"),
+        "library"
+            if matches!(
+                kind,
+                "normalized_driver_waveform" | "rise_transition_degradation" | "fall_transition_degradation"
+            ) =>
+        {
+            Some("lu_table_template")
+        }
+        "internal_power" if matches!(kind, "rise_power" | "fall_power" | "power") => Some("power_lut_template"),
+        "output_current_rise" | "output_current_fall" if kind == "vector" => Some("output_current_template"),
+        "ocv_derate" if kind == "ocv_derate_factors" => Some("ocv_table_template"),
+        _ => None,
+    }
+}
+
+/// The template's shape; None when OpenSTA would not find it, or could not read it.
+fn find_template(name: &str, kind: &str, reader: &Reader) -> Option<Shape> {
+    let defined = reader.templates.get(name).map(Vec::as_slice).unwrap_or_default();
+    match defined.iter().find(|(k, _)| k == kind) {
+        Some((_, shape)) => *shape,
+        None if name == "scalar" => Some(SCALAR),
+        None => None,
+    }
+}
+
+const INDEX: [&str; 3] = ["index_1", "index_2", "index_3"];
+
+fn check_shape<'a>(group: &Group, parent: &str, site: &Site<'a>, reader: &Reader) -> Result<(), Err<Expect<'a>>> {
+    let Some(values_at) = site.values else { return Ok(()) };
+    let Some(template) = group.args.first().and_then(Value::as_str) else { return Ok(()) };
+    if find_statement(group, "index_4").is_some() {
+        return Ok(());
+    }
+    let Some(template_kind) = template_kind(parent, &group.kind) else { return Ok(()) };
+    let Some(shape) = find_template(template, template_kind, reader) else { return Ok(()) };
+    let refuse = |at: &'a str, what: String| Err(Err::Failure(Expect { at, what }));
+
+    // each axis: its length, and whether the table gives it itself
+    let mut axes: [Option<(usize, bool)>; 3] = [None; 3];
+    for (n, axis) in axes.iter_mut().enumerate() {
+        let own = find_statement(group, INDEX[n]).map(value_count).filter(|&count| count > 0);
+        *axis = match (own, shape.0[n]) {
+            (Some(_), None) => {
+                let at = site.index[n].unwrap_or(values_at);
+                let label = group.label();
+                return refuse(
+                    at,
+                    format!("no {} in {label}, because template {template} has no variable_{}", INDEX[n], n + 1),
+                );
+            }
+            (Some(count), Some(_)) => Some((count, true)),
+            (None, Some(count)) => Some((count, false)),
+            (None, None) => None,
+        };
+        if let Some((0, _)) = axis {
+            let label = group.label();
+            let what = format!("{} values for {label}, since neither it nor template {template} gives any", INDEX[n]);
+            return refuse(values_at, what);
+        }
+    }
+    let (rows, columns) = match axes {
+        [Some((a, _)), Some((b, _)), Some((c, _))] => (a * b, c),
+        [Some((a, _)), Some((b, _)), None] => (a, b),
+        [Some((a, _)), None, _] => (1, a),
+        [None, None, None] => (1, 1),
+        _ => return Ok(()),
+    };
+
+    let Some(values) = find_statement(group, "values") else { return Ok(()) };
+    let lengths = row_lengths(values);
+    let wrong_row = lengths.iter().position(|&length| length != columns);
+    if wrong_row.is_none() && lengths.len() == rows {
+        return Ok(());
+    }
+
+    // the message, which names where each count comes from
+    let source = |n: usize| match axes[n] {
+        Some((_, true)) => format!("its own {}", INDEX[n]),
+        _ => format!("{} of template {template}", INDEX[n]),
+    };
+    let (rows_from, columns_from) = match axes {
+        [Some((a, _)), Some((b, _)), Some(_)] => (
+            format!("one for each pair of values of {} and {} ({a} by {b})", source(0), source(1)),
+            format!("one for each value of {}", source(2)),
+        ),
+        [Some(_), Some(_), None] => {
+            (format!("one for each value of {}", source(0)), format!("one for each value of {}", source(1)))
+        }
+        [Some(_), None, _] => ("which has one index".to_string(), format!("one for each value of {}", source(0))),
+        _ => ("which has no index".to_string(), "which has no index".to_string()),
+    };
+    let counted = |n: usize, what: &str| if n == 1 { format!("1 {what}") } else { format!("{n} {what}s") };
+    let label = group.label();
+    if let Some(k) = wrong_row {
+        let at = site.rows.get(k).copied().unwrap_or(values_at);
+        let found = lengths[k];
+        return refuse(
+            at,
+            format!("{} in row {k} of {label}, {columns_from}, found {found}", counted(columns, "value")),
+        );
+    }
+    refuse(values_at, format!("{} of values in {label}, {rows_from}, found {}", counted(rows, "row"), lengths.len()))
 }

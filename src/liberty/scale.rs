@@ -1,6 +1,7 @@
 use std::fmt;
 use std::str::FromStr;
 
+use super::parse::NUMBER_RANGE;
 use super::tree::{Group, Statement, Value};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -91,15 +92,31 @@ pub struct Scaled {
     pub attributes: usize,
 }
 
+/// A factor as given on the command line, read the way the parser reads a number.
+pub fn parse_factor(text: &str) -> Result<f64, String> {
+    let factor: f64 = text.trim().parse().map_err(|_| format!("factor {text}: not a number"))?;
+    if factor.is_normal() && factor > 0.0 {
+        Ok(factor)
+    } else {
+        Err(format!("factor {text}: expected {}", FACTOR_RANGE))
+    }
+}
+
+const FACTOR_RANGE: &str = "a number from 2.2250738585072014e-308 to 1.7976931348623157e308";
+
 /// Multiplies every value of the quantity by `factor` and records both in the library's
-/// `comment`. A library with no such value is refused, as is a non-number where one belongs.
+/// `comment`. A library with no such value is refused, as is a non-number where one belongs,
+/// and so is a product that leaves the range of normal numbers from a value that was not zero.
 pub fn scale(lib: &mut Group, quantity: Quantity, factor: f64) -> Result<Scaled, String> {
-    if !(factor.is_finite() && factor > 0.0) {
-        return Err(format!("factor {factor}: must be a finite number above zero"));
+    if !(factor.is_normal() && factor > 0.0) {
+        return Err(format!("factor {factor:?}: expected {FACTOR_RANGE}"));
     }
     let mut scaled = Scaled::default();
     let label = lib.label();
-    scale_group(lib, None, &label, quantity, factor, &mut scaled)?;
+
+    // A first pass only checks, so that a refusal leaves the library as it was.
+    scale_group(lib, None, &label, quantity, factor, false, &mut Scaled::default())?;
+    scale_group(lib, None, &label, quantity, factor, true, &mut scaled)?;
     if scaled.table_values + scaled.attributes == 0 {
         return Err(format!("{label}: holds no {quantity} table or attribute to scale"));
     }
@@ -117,10 +134,22 @@ pub fn scale(lib: &mut Group, quantity: Quantity, factor: f64) -> Result<Scaled,
     Ok(scaled)
 }
 
-fn multiply(value: &mut Value, factor: f64, path: &str) -> Result<(), String> {
+/// The product, or the reason it is refused; the caller adds the path.
+fn product(x: f64, factor: f64) -> Result<f64, String> {
+    let scaled = x * factor;
+    if x != 0.0 && !scaled.is_normal() {
+        return Err(format!("{x:?} times {factor:?} gives {scaled:?}, but a scaled value must be {NUMBER_RANGE}"));
+    }
+    Ok(scaled)
+}
+
+fn multiply(value: &mut Value, factor: f64, apply: bool, path: &str) -> Result<(), String> {
     match value {
         Value::Number(x) => {
-            *x *= factor;
+            let scaled = product(*x, factor).map_err(|e| format!("{path}: {e}"))?;
+            if apply {
+                *x = scaled;
+            }
             Ok(())
         }
         other => Err(format!("{path}: {other} is not a number")),
@@ -133,6 +162,7 @@ fn scale_group(
     path: &str,
     quantity: Quantity,
     factor: f64,
+    apply: bool,
     scaled: &mut Scaled,
 ) -> Result<(), String> {
     let is_table = parent.is_some_and(|p| tables(quantity).contains(&(p, group.kind.as_str())));
@@ -146,27 +176,30 @@ fn scale_group(
         match statement {
             Statement::Group(child) => {
                 let here = format!("{path}/{}", child.label());
-                scale_group(child, Some(&kind), &here, quantity, factor, scaled)?;
+                scale_group(child, Some(&kind), &here, quantity, factor, apply, scaled)?;
             }
             Statement::Table { name, rows } if is_table && name == "values" => {
                 for x in rows.iter_mut().flatten() {
-                    *x *= factor;
+                    let product = product(*x, factor).map_err(|e| format!("{path}/values: {e}"))?;
+                    if apply {
+                        *x = product;
+                    }
                     scaled.table_values += 1;
                 }
             }
             Statement::Complex { name, values } if is_table && name == "values" => {
                 for v in values.iter_mut() {
-                    multiply(v, factor, &format!("{path}/values"))?;
+                    multiply(v, factor, apply, &format!("{path}/values"))?;
                     scaled.table_values += 1;
                 }
             }
             Statement::Simple { name, value } if owned.contains(&name.as_str()) => {
-                multiply(value, factor, &format!("{path}/{name}"))?;
+                multiply(value, factor, apply, &format!("{path}/{name}"))?;
                 scaled.attributes += 1;
             }
             Statement::Complex { name, values } if owned.contains(&name.as_str()) => {
                 for v in values.iter_mut() {
-                    multiply(v, factor, &format!("{path}/{name}"))?;
+                    multiply(v, factor, apply, &format!("{path}/{name}"))?;
                 }
                 scaled.attributes += 1;
             }
@@ -306,12 +339,14 @@ mod tests {
 
     #[test]
     fn refuses_bad_factor_quantity_and_values() {
-        for factor in [0.0, -2.0, f64::NAN, f64::INFINITY] {
+        let subnormal = f64::from_bits(f64::MIN_POSITIVE.to_bits() - 1);
+        for factor in [0.0, -0.0, -2.0, f64::NAN, f64::INFINITY, f64::NEG_INFINITY, 5e-324, subnormal] {
             let mut copy = lib();
-            assert!(scale(&mut copy, Quantity::Delay, factor).is_err(), "{factor}");
+            let e = scale(&mut copy, Quantity::Delay, factor).unwrap_err();
+            assert!(e.ends_with(": expected a number from 2.2250738585072014e-308 to 1.7976931348623157e308"), "{e}");
             assert_eq!(copy, lib());
         }
-        assert!(scale(&mut lib(), Quantity::Delay, f64::MIN_POSITIVE).is_ok());
+        assert!(scale(&mut lib(), Quantity::Transition, f64::MIN_POSITIVE * 1e10).is_ok());
         assert_eq!(
             "nokit".parse::<Quantity>().unwrap_err(),
             "unknown quantity nokit: expected delay, transition, capacitance or power"
@@ -327,5 +362,42 @@ mod tests {
         let mut garbled = parse_str("library (x) { cell (a) { pin (A) { capacitance : big; } } }", "x").unwrap();
         let e = scale(&mut garbled, Quantity::Capacitance, 2.0).unwrap_err();
         assert!(e.starts_with("library(x)/cell(a)/pin(A)/capacitance:"), "{e}");
+    }
+
+    #[test]
+    fn refuses_products_that_leave_the_normal_range() {
+        // 0.02 ns times the least normal factor is subnormal, and 1.25 ns times 1.5e308 overflows
+        let cell_rise = "library(x)/cell(inv)/pin(Y)/timing()/cell_rise(d)/values: ";
+        for (factor, product) in [
+            (f64::MIN_POSITIVE, "0.02 times 2.2250738585072014e-308 gives 4.4501477170144e-310"),
+            (1.5e308, "1.25 times 1.5e308 gives inf"),
+        ] {
+            let mut copy = lib();
+            let e = scale(&mut copy, Quantity::Delay, factor).unwrap_err();
+            assert_eq!(e, format!("{cell_rise}{product}, but a scaled value must be {NUMBER_RANGE}"));
+            assert_eq!(copy, lib());
+        }
+
+        // a zero stays zero, and the first value past the range is named by its attribute
+        let mut copy = lib();
+        scale(&mut copy, Quantity::Capacitance, 1e-300).unwrap();
+        assert_eq!(copy.simple("default_input_pin_cap"), Some(&Value::Number(0.0)));
+        let mut copy = lib();
+        let e = scale(&mut copy, Quantity::Capacitance, 1e-306).unwrap_err();
+        assert!(e.starts_with("library(x)/cell(inv)/pin(A)/capacitance: 0.0017 times 1e-306 gives "), "{e}");
+        assert_eq!(copy, lib());
+    }
+
+    #[test]
+    fn factor_text_is_read_strictly() {
+        assert_eq!(parse_factor(" 2 "), Ok(2.0));
+        assert_eq!(parse_factor("2.2250738585072014e-308"), Ok(f64::MIN_POSITIVE));
+        for text in ["4.9e-324", "1e-400", "0", "-1", "inf", "NaN", "1e400"] {
+            assert_eq!(
+                parse_factor(text).unwrap_err(),
+                format!("factor {text}: expected a number from 2.2250738585072014e-308 to 1.7976931348623157e308")
+            );
+        }
+        assert_eq!(parse_factor("two").unwrap_err(), "factor two: not a number");
     }
 }

@@ -127,7 +127,7 @@ fn values_are_typed() {
 
 #[test]
 fn integer_valued_numbers_stay_floats() {
-    for x in [1.0, 0.0, -0.0, 25.0, 1e20, 1e-7, 123456789.0, f64::MAX, f64::MIN_POSITIVE, 5e-324] {
+    for x in [1.0, 0.0, -0.0, 25.0, 1e20, 1e-7, 123456789.0, f64::MAX, f64::MIN_POSITIVE, -f64::MIN_POSITIVE] {
         let text = write::format_number(x);
         assert!(text.contains('.') || text.contains('e'), "{text}");
         let lib = parse_str(&format!("library (n) {{ x : {text}; }}"), "n").unwrap();
@@ -197,7 +197,10 @@ fn garbled_input_fails_with_a_location() {
     assert_eq!(error_of("library (x) {\n  a (1, 2;\n}\n"), "bad.lib:2:10: expected , or ) in the argument list");
     assert_eq!(error_of("library (x) {\n  a = 1;\n}\n"), "bad.lib:2:5: expected : or ( after a");
     assert_eq!(error_of("library (x) {\n}\n}\n"), "bad.lib:3:1: expected end of file after the library group");
-    assert_eq!(error_of("library (x) {\n  a : 1e999;\n}\n"), "bad.lib:2:7: expected a finite number, found 1e999");
+    assert_eq!(
+        error_of("library (x) {\n  a : 1e999;\n}\n"),
+        format!("bad.lib:2:7: expected {}, found 1e999", parse::NUMBER_RANGE)
+    );
     assert_eq!(error_of(""), "bad.lib:1:1: expected a library group");
     assert_eq!(
         error_of("library (x) {\n  index_1 (\"\");\n}\n"),
@@ -220,4 +223,259 @@ fn semicolon_after_group_is_dropped() {
 fn missing_file_fails() {
     let e = parse_file(&case("nokit.lib")).unwrap_err();
     assert!(e.to_string().contains("nokit.lib: expected a readable UTF-8 file"), "{e}");
+}
+
+// NUMBER RANGE
+
+#[test]
+fn numbers_that_leave_the_normal_range_are_refused() {
+    let refused = |text: &str| format!("expected {}, found {text}", parse::NUMBER_RANGE);
+
+    // simple attribute, complex attribute, index and table row
+    for text in ["1e-400", "-1e-400", "1.5e-310", "4.9e-324", "2.2250738585072009e-308", "1.8e308", "-1e400"] {
+        assert_eq!(
+            error_of(&format!("library (x) {{\n  a : {text};\n}}\n")),
+            format!("bad.lib:2:7: {}", refused(text))
+        );
+        assert_eq!(
+            error_of(&format!("library (x) {{\n  a (1.0, {text});\n}}\n")),
+            format!("bad.lib:2:11: {}", refused(text))
+        );
+        assert_eq!(
+            error_of(&format!("library (x) {{\n  index_1 (\"1.0, {text}\");\n}}\n")),
+            format!("bad.lib:2:18: {}", refused(text))
+        );
+        assert_eq!(
+            error_of(&format!("library (x) {{\n  values (\"1.0, 2.0\", \\\n    \"3.0,{text}\");\n}}\n")),
+            format!("bad.lib:3:10: {}", refused(text))
+        );
+        let e = parse_value(text).unwrap_err();
+        assert_eq!(e, format!("{} at column 1", refused(text)));
+    }
+
+    // the ends of the range, and zeros as written
+    let ends = [
+        ("2.2250738585072014e-308", f64::MIN_POSITIVE),
+        ("-2.2250738585072014e-308", -f64::MIN_POSITIVE),
+        ("1.7976931348623157e308", f64::MAX),
+        ("0.0", 0.0),
+        ("-0.0", -0.0),
+        ("0e-400", 0.0),
+        ("0.000e5", 0.0),
+        ("000", 0.0),
+    ];
+    for (text, x) in ends {
+        let lib = parse_str(&format!("library (n) {{ a : {text}; b (\"{text}\"); }}"), "n").unwrap();
+        assert_eq!(lib.simple("a").and_then(Value::as_f64).map(f64::to_bits), Some(x.to_bits()), "{text}");
+        assert_eq!(parse_value(text), Ok(Value::Number(x)), "{text}");
+    }
+    let largest_subnormal = f64::from_bits(f64::MIN_POSITIVE.to_bits() - 1);
+    assert_eq!("2.2250738585072009e-308".parse::<f64>(), Ok(largest_subnormal));
+}
+
+#[test]
+fn range_cases_name_their_line() {
+    let cases = [
+        ("range/attribute.lib", "5:37", "1e-400"),
+        ("range/complex.lib", "5:23", "-2.5e-400"),
+        ("range/table.lib", "17:49", "1.5e-310"),
+    ];
+    for (name, place, text) in cases {
+        let path = case(name);
+        let e = parse_file(&path).unwrap_err().to_string();
+        assert_eq!(e, format!("{}:{place}: expected {}, found {text}", path.display(), parse::NUMBER_RANGE));
+    }
+}
+
+// NESTING
+
+/// A library of `levels` nested groups, each opening on its own line.
+fn nested(levels: usize) -> String {
+    let mut text = String::from("library (deep) {\n");
+    for _ in 1..levels {
+        text.push_str("pin (x) {\n");
+    }
+    text.push_str(&"}\n".repeat(levels));
+    text
+}
+
+#[test]
+fn nesting_is_limited() {
+    let lib = parse_str(&nested(parse::MAX_DEPTH), "deep").unwrap();
+    let mut depth = 1;
+    let mut group = &lib;
+    while let Some(Statement::Group(child)) = group.statements.first() {
+        group = child;
+        depth += 1;
+    }
+    assert_eq!(depth, 64);
+    round_trip(&lib);
+
+    let past = "bad.lib:65:1: expected at most 64 levels of nested groups, found group pin at level 65";
+    assert_eq!(error_of(&nested(parse::MAX_DEPTH + 1)), past);
+    assert_eq!(error_of(&nested(100_000)), past);
+}
+
+// ENCODING
+
+#[test]
+fn bad_utf8_is_placed_by_line_and_column() {
+    let path = case("latin1.lib");
+    let e = parse_file(&path).unwrap_err();
+    assert_eq!(e.to_string(), format!("{}:1:25: expected UTF-8 text, found byte 0xe9", path.display()));
+
+    // a character of two bytes before the bad byte counts as one column
+    let folder = std::env::temp_dir().join(format!("hulltab-utf8-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let file = folder.join("mixed.lib");
+    std::fs::write(&file, b"library (x) {\n  comment : \"\xc3\xa9\xff\";\n}\n").unwrap();
+    let e = parse_file(&file).unwrap_err();
+    assert_eq!((e.line, e.column, e.expected.as_str()), (2, 15, "UTF-8 text, found byte 0xff"));
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+// TABLE SHAPES
+
+#[test]
+fn well_formed_tables_of_every_kind_are_read() {
+    let lib = parse_file(&case("tables.lib")).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(round_trip(&lib).table_values, 86);
+}
+
+/// Each table of tables.lib loses the last value of its first row in turn, or gains one where
+/// the row holds one value. Every table that OpenSTA reads must then be refused at that row.
+#[test]
+fn every_table_kind_is_checked() {
+    let text = std::fs::read_to_string(case("tables.lib")).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    let mut checked = Vec::new();
+    for (k, line) in lines.iter().enumerate() {
+        let Some(start) = line.find("values (\"") else { continue };
+        let quote = start + 8;
+        let end = quote + 1 + line[quote + 1..].find('"').unwrap();
+        let row = &line[quote + 1..end];
+        let changed = match row.rfind(", ") {
+            Some(cut) => format!("{}{}", &line[..quote + 1 + cut], &line[end..]),
+            None => format!("{}, 9.0{}", &line[..end], &line[end..]),
+        };
+        let mut damaged = lines.clone();
+        damaged[k] = &changed;
+        let result = parse_str(&damaged.join("\n"), "tables.lib");
+        let kind = lines[..k].iter().rev().find(|l| l.contains(") {")).unwrap().trim().to_string();
+        match result {
+            Err(e) => {
+                assert_eq!((e.line, e.column), (k + 1, quote + 1), "{kind}: {e}");
+                assert!(e.expected.contains(" in row 0 of "), "{kind}: {e}");
+                checked.push(kind.split(' ').next().unwrap().to_string());
+            }
+            Ok(_) => assert!(kind.starts_with("dc_current"), "{kind} was not checked"),
+        }
+    }
+    assert_eq!(
+        checked,
+        [
+            "normalized_driver_waveform",
+            "ocv_derate_factors",
+            "rise_constraint",
+            "fall_constraint",
+            "cell_rise",
+            "rise_transition",
+            "cell_fall",
+            "fall_transition",
+            "vector",
+            "rise_power",
+            "fall_power",
+        ]
+    );
+}
+
+#[test]
+fn bad_shapes_are_refused_where_they_stand() {
+    let cases = [
+        ("rows_short.lib", "23:21: expected 3 rows of values in cell_rise(del_3_2), one for each value of index_1 of template del_3_2, found 2"),
+        ("row_short.lib", "24:29: expected 2 values in row 1 of cell_rise(del_3_2), one for each value of index_2 of template del_3_2, found 1"),
+        ("own_index.lib", "24:21: expected 2 rows of values in cell_fall(del_3_2), one for each value of its own index_1, found 3"),
+        ("three_axes.lib", "31:21: expected 4 rows of values in rise_constraint(con_2_2_2), one for each pair of values of index_1 of template con_2_2_2 and index_2 of template con_2_2_2 (2 by 2), found 3"),
+        ("scalar.lib", "23:29: expected 1 value in row 0 of rise_transition(scalar), which has no index, found 2"),
+        ("index_past_template.lib", "27:21: expected no index_2 in rise_constraint(con_3), because template con_3 has no variable_2"),
+        ("power_row_short.lib", "29:45: expected 2 values in row 1 of rise_power(pow_2_2), one for each value of index_2 of template pow_2_2, found 1"),
+        ("no_index.lib", "27:21: expected index_1 values for fall_transition(bare_2), since neither it nor template bare_2 gives any"),
+    ];
+    for (name, message) in cases {
+        let path = case(&format!("shape/{name}"));
+        assert_eq!(parse_file(&path).unwrap_err().to_string(), format!("{}:{message}", path.display()));
+    }
+}
+
+#[test]
+fn shapes_that_opensta_leaves_alone_are_read() {
+    let template = "library (x) {\n  lu_table_template (t) {\n    variable_1 : input_net_transition;\n    index_1 (\"1, 2\");\n  }\n  TABLE\n}\n";
+    let accepted = [
+        // a template that is not found, or of another kind, or names an unknown variable
+        "cell_rise (nokit) { values (\"1, 2\", \"3\"); }",
+        "timing () { rise_power (t) { values (\"1\"); } }",
+        "internal_power () { cell_rise (t) { values (\"1\"); } }",
+        // tables that OpenSTA does not read, and a table with no template name
+        "timing () { rise_propagation (t) { values (\"1\"); } }",
+        "timing () { cell_rise () { values (\"1\"); } }",
+        // the table's own index wins over its template's
+        "timing () { cell_rise (t) { index_1 (\"1, 2, 3\"); values (\"1, 2, 3\"); } }",
+        "timing () { cell_rise (scalar) { values (\"1\"); } }",
+    ];
+    for table in accepted {
+        parse_str(&template.replace("TABLE", table), "x").unwrap_or_else(|e| panic!("{table}: {e}"));
+    }
+    let unknown = "library (x) {\n  lu_table_template (u) {\n    variable_1 : nokit;\n    variable_2 : time;\n  }\n  timing () { cell_rise (u) { values (\"1\"); } }\n}\n";
+    parse_str(unknown, "x").unwrap();
+
+    // a template defined after the table is not yet known, as in OpenSTA
+    let late = "library (x) {\n  timing () { cell_rise (t) { values (\"1\"); } }\n  lu_table_template (t) {\n    variable_1 : input_net_transition;\n    index_1 (\"1, 2\");\n  }\n}\n";
+    parse_str(late, "x").unwrap();
+
+    // the later of two definitions of one template holds
+    let redefined = template.replace("TABLE", "lu_table_template (t) {\n    variable_1 : input_net_transition;\n    index_1 (\"1\");\n  }\n  timing () { cell_rise (t) { values (\"1\"); } }");
+    parse_str(&redefined, "x").unwrap();
+    let e = parse_str(&redefined.replace("values (\"1\")", "values (\"1, 2\")"), "x").unwrap_err();
+    assert!(e.expected.starts_with("1 value in row 0 of cell_rise(t)"), "{e}");
+
+    // unquoted values and an empty list are rows too
+    let e = parse_str(&template.replace("TABLE", "timing () { cell_rise (t) { values (1, 2); } }"), "x").unwrap_err();
+    assert_eq!(e.expected, "2 values in row 0 of cell_rise(t), one for each value of index_1 of template t, found 1");
+    let e = parse_str(&template.replace("TABLE", "timing () { cell_rise (t) { values (); } }"), "x").unwrap_err();
+    assert_eq!(e.expected, "1 row of values in cell_rise(t), which has one index, found 0");
+}
+
+/// The kit's tt library with its first cell_rise table damaged: a row removed, or a value
+/// removed from its third row. Returns the text and the expected location and message.
+fn damaged_kit(remove_row: bool) -> (String, usize, usize, String) {
+    let text = std::fs::read_to_string(kit_tt()).unwrap();
+    let mut lines: Vec<String> = text.split('\n').map(str::to_string).collect();
+    let table = lines.iter().position(|l| l.trim_start().starts_with("cell_rise (")).unwrap();
+    let values = table + lines[table..].iter().position(|l| l.trim_start().starts_with("values(")).unwrap();
+    let label = "cell_rise(del_1_7_7)";
+    if remove_row {
+        lines.remove(values + 1);
+        let column = lines[values].find("values").unwrap() + 1;
+        let message = format!("7 rows of values in {label}, one for each value of its own index_1, found 6");
+        (lines.join("\n"), values + 1, column, message)
+    } else {
+        let row = &lines[values + 2];
+        let first = row.find(", ").unwrap();
+        let second = first + 2 + row[first + 2..].find(", ").unwrap();
+        let shorter = format!("{}{}", &row[..first], &row[second..]);
+        let column = shorter.find('"').unwrap() + 1;
+        lines[values + 2] = shorter;
+        let message = format!("7 values in row 2 of {label}, one for each value of its own index_2, found 6");
+        (lines.join("\n"), values + 3, column, message)
+    }
+}
+
+#[test]
+fn kit_table_with_a_row_or_a_value_removed_is_refused() {
+    for remove_row in [true, false] {
+        let (text, line, column, message) = damaged_kit(remove_row);
+        let e = parse_str(&text, "kit").unwrap_err();
+        println!("{e}");
+        assert_eq!((e.line, e.column, e.expected.as_str()), (line, column, message.as_str()));
+    }
 }

@@ -13,6 +13,7 @@ use crate::liberty::tree::Group;
 use crate::liberty::write::write_file_atomic;
 use crate::logic::states::SideState;
 use crate::measure::Edge;
+use crate::progress::start_clock;
 use crate::spice::cache::{Cache, KeyContext};
 use crate::spice::{Pool, Task};
 
@@ -249,6 +250,7 @@ fn read_path(spec: PathSpec, library: &Group) -> Result<(PathWork, BTreeMap<Stri
 
 pub fn run(options: &Options) -> Result<Summary, String> {
     let started = Instant::now();
+    start_clock();
     let library = parse_file(&options.library).map_err(|error| format!("{}: {error}", options.library.display()))?;
     let header = read_header(&library).map_err(|error| format!("{}: {error}", options.library.display()))?;
     if options.jobs == 0 {
@@ -280,7 +282,9 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         SPICE_LIMITS.clone(),
         MEASUREMENT_VERSION,
     )?;
+    pool.begin_progress(&format!("paths {}", options.description.display()));
     let (mut outcomes, decks) = simulate(options, &header, &paths, &edges, &mut pool, (&cache, &context))?;
+    pool.end_progress();
     let (path_transients, path_hits) = (pool.simulations(), pool.cache_hits());
     let mut counts = Counts::default();
     if options.budget {

@@ -1,15 +1,14 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use rusqlite::{params, Connection, OptionalExtension};
+use rusqlite::types::ValueRef;
+use rusqlite::{params, Connection, Transaction, TransactionBehavior};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 
 use super::session::point_commands;
 use super::Limits;
 use super::{Circuit, Point, PointError, PointResult};
-
-const SCHEMA_VERSION: i64 = 1;
 
 // KEY
 
@@ -158,41 +157,116 @@ fn visit(
 
 // STORE
 
+/// Version 1 held no checksums and is converted at open.
+const SCHEMA_VERSION: i64 = 2;
+
+/// A row without a checksum, as from a binary of version 1 that still had the file open
+/// while it was converted, gets the empty default and so reads as damaged.
+const TABLE: &str =
+    "CREATE TABLE results (key TEXT PRIMARY KEY, result TEXT NOT NULL, checksum TEXT NOT NULL DEFAULT '')";
+
+/// What the cache holds for a key.
+#[derive(Debug, PartialEq)]
+pub enum Stored {
+    Absent,
+    Found(PointResult),
+    /// The entry does not match its checksum; the message names the key.
+    Damaged(String),
+}
+
 pub struct Cache {
     connection: Connection,
+    path: PathBuf,
+    notice: Option<String>,
 }
 
 impl Cache {
     /// Opens or creates the cache file; its folder must exist.
     pub fn open(path: &Path) -> Result<Cache, String> {
-        let fail = |error: rusqlite::Error| format!("cache {}: {error}", path.display());
-        let connection = Connection::open(path).map_err(fail)?;
-        let version: i64 = connection.query_row("PRAGMA user_version", [], |row| row.get(0)).map_err(fail)?;
-        let tables: i64 =
-            connection.query_row("SELECT count(*) FROM sqlite_master", [], |row| row.get(0)).map_err(fail)?;
-        if tables == 0 {
-            connection
-                .execute_batch(&format!(
-                    "CREATE TABLE results (key TEXT PRIMARY KEY, result TEXT NOT NULL);
-                     PRAGMA user_version = {SCHEMA_VERSION};"
-                ))
-                .map_err(fail)?;
-        } else if version != SCHEMA_VERSION {
-            return Err(format!("cache {}: schema version {version}, expected {SCHEMA_VERSION}", path.display()));
+        let name = path.display().to_string();
+        let fail = |error: rusqlite::Error| format!("cache {name}: {error}");
+        let state = match fs::metadata(path) {
+            Ok(metadata) if metadata.is_file() && metadata.len() == 0 => Some("is empty"),
+            Ok(_) => None,
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => Some("does not exist"),
+            Err(error) => return Err(format!("cache {name}: {error}")),
+        };
+        let mut connection = Connection::open(path).map_err(fail)?;
+
+        // PAGE CHECK
+        let verdict: String = connection.query_row("PRAGMA quick_check", [], |row| row.get(0)).map_err(fail)?;
+        if verdict != "ok" {
+            let verdict = verdict.lines().collect::<Vec<_>>().join(" ");
+            return Err(format!(
+                "cache {name} fails SQLite's quick check: {verdict} (delete the file to start a new cache)"
+            ));
         }
-        connection.prepare("SELECT key, result FROM results LIMIT 1").map_err(fail)?;
-        Ok(Cache { connection })
+
+        // SCHEMA
+        // Creation and conversion run under an immediate lock and read the schema again inside
+        // it, so two runs that open one file never both write it.
+        let mut notice = None;
+        if schema(&connection).map_err(fail)? != (true, SCHEMA_VERSION) {
+            let transaction = connection.transaction_with_behavior(TransactionBehavior::Immediate).map_err(fail)?;
+            notice = match schema(&transaction).map_err(fail)? {
+                (false, 0) => {
+                    transaction
+                        .execute_batch(&format!("{TABLE}; PRAGMA user_version = {SCHEMA_VERSION};"))
+                        .map_err(fail)?;
+                    Some(format!("cache {name} {}, so a new cache is made", state.unwrap_or("holds no tables")))
+                }
+                (true, 1) => Some(format!("cache {name}: {}", convert(&transaction).map_err(fail)?)),
+                (true, SCHEMA_VERSION) => None,
+                (_, version) => {
+                    return Err(format!("cache {name}: schema version {version}, expected {SCHEMA_VERSION}"))
+                }
+            };
+            transaction.commit().map_err(fail)?;
+        }
+        connection.prepare("SELECT key, result, checksum FROM results LIMIT 1").map_err(fail)?;
+
+        if let Some(notice) = &notice {
+            eprintln!("{notice}");
+        }
+        Ok(Cache { connection, path: path.to_path_buf(), notice })
     }
 
+    /// What was said on stderr at open: a new cache or a converted one.
+    pub fn notice(&self) -> Option<&str> {
+        self.notice.as_deref()
+    }
+
+    pub fn read(&self, key: &str) -> Result<Stored, String> {
+        let fail = |error: rusqlite::Error| format!("cache {} read: {error}", self.path.display());
+        let mut statement =
+            self.connection.prepare_cached("SELECT result, checksum FROM results WHERE key = ?1").map_err(fail)?;
+        let mut rows = statement.query(params![key]).map_err(fail)?;
+        let Some(row) = rows.next().map_err(fail)? else { return Ok(Stored::Absent) };
+
+        // Damage can leave bytes that are no longer UTF-8, so the checksum is taken over raw bytes.
+        let text = match row.get_ref(0).map_err(fail)? {
+            ValueRef::Text(bytes) | ValueRef::Blob(bytes) => bytes.to_vec(),
+            other => return Ok(Stored::Damaged(format!("cache entry {key} holds a {:?} value", other.data_type()))),
+        };
+        let stored: Option<String> = row.get(1).ok();
+        if stored.as_deref() != Some(checksum(key, &text).as_str()) {
+            return Ok(Stored::Damaged(format!("cache entry {key} does not match its checksum")));
+        }
+        let garbled = |error: String| format!("cache entry {key} is garbled: {error}");
+        let text = String::from_utf8(text).map_err(|error| garbled(error.to_string()))?;
+        decode(&text).map(Stored::Found).map_err(garbled)
+    }
+
+    /// A damaged entry is said on stderr and reads as absent, so the point is simulated again
+    /// and its entry replaced.
     pub fn get(&self, key: &str) -> Result<Option<PointResult>, String> {
-        let stored: Option<String> = self
-            .connection
-            .query_row("SELECT result FROM results WHERE key = ?1", params![key], |row| row.get(0))
-            .optional()
-            .map_err(|error| format!("cache read: {error}"))?;
-        match stored {
-            None => Ok(None),
-            Some(text) => decode(&text).map(Some).map_err(|error| format!("cache entry {key} is garbled: {error}")),
+        match self.read(key)? {
+            Stored::Absent => Ok(None),
+            Stored::Found(result) => Ok(Some(result)),
+            Stored::Damaged(message) => {
+                eprintln!("{message}, so the point is simulated again");
+                Ok(None)
+            }
         }
     }
 
@@ -202,11 +276,74 @@ impl Cache {
             return Ok(false);
         }
         let text = encode(result)?;
+        let sum = checksum(key, text.as_bytes());
         self.connection
-            .execute("INSERT OR REPLACE INTO results (key, result) VALUES (?1, ?2)", params![key, text])
-            .map_err(|error| format!("cache write: {error}"))?;
+            .execute(
+                "INSERT OR REPLACE INTO results (key, result, checksum) VALUES (?1, ?2, ?3)",
+                params![key, text, sum],
+            )
+            .map_err(|error| format!("cache {} write: {error}", self.path.display()))?;
         Ok(true)
     }
+}
+
+/// Whether the file holds any table, and its user version.
+fn schema(connection: &Connection) -> Result<(bool, i64), rusqlite::Error> {
+    let version = connection.query_row("PRAGMA user_version", [], |row| row.get(0))?;
+    let tables: i64 = connection.query_row("SELECT count(*) FROM sqlite_master", [], |row| row.get(0))?;
+    Ok((tables > 0, version))
+}
+
+/// Hex SHA-256 over the key and the stored text, each preceded by its length.
+pub fn checksum(key: &str, text: &[u8]) -> String {
+    let mut hasher = Sha256::new();
+    hasher.update((key.len() as u64).to_le_bytes());
+    hasher.update(key.as_bytes());
+    hasher.update((text.len() as u64).to_le_bytes());
+    hasher.update(text);
+    hex(&hasher.finalize())
+}
+
+/// Adds a checksum to every entry of a version 1 cache. An entry that is not a result would
+/// fail every run that reads it, so it is dropped and simulated again.
+fn convert(transaction: &Transaction) -> Result<String, rusqlite::Error> {
+    let mut sums = Vec::new();
+    let mut dropped = Vec::new();
+    {
+        let mut statement = transaction.prepare("SELECT rowid, key, result FROM results")?;
+        let mut rows = statement.query([])?;
+        while let Some(row) = rows.next()? {
+            let rowid: i64 = row.get(0)?;
+            let key: String = row.get(1)?;
+            let text = match row.get_ref(2)? {
+                ValueRef::Text(bytes) => std::str::from_utf8(bytes).ok().map(str::to_string),
+                _ => None,
+            };
+            match text.filter(|text| decode(text).is_ok()) {
+                Some(text) => sums.push((rowid, checksum(&key, text.as_bytes()))),
+                None => dropped.push((rowid, key)),
+            }
+        }
+    }
+
+    transaction.execute_batch("ALTER TABLE results ADD COLUMN checksum TEXT NOT NULL DEFAULT ''")?;
+    {
+        let mut update = transaction.prepare("UPDATE results SET checksum = ?1 WHERE rowid = ?2")?;
+        for (rowid, sum) in &sums {
+            update.execute(params![sum, rowid])?;
+        }
+        let mut delete = transaction.prepare("DELETE FROM results WHERE rowid = ?1")?;
+        for (rowid, key) in &dropped {
+            eprintln!("cache entry {key} is not a result and is dropped in the conversion");
+            delete.execute(params![rowid])?;
+        }
+    }
+    transaction.execute_batch(&format!("PRAGMA user_version = {SCHEMA_VERSION}"))?;
+    Ok(format!(
+        "schema version 1 converted to {SCHEMA_VERSION}, checksums added to {} entries, {} dropped",
+        sums.len(),
+        dropped.len()
+    ))
 }
 
 // ENTRIES
@@ -402,11 +539,66 @@ mod tests {
         Connection::open(&foreign).unwrap().execute_batch("CREATE TABLE other (x INTEGER);").unwrap();
         assert!(Cache::open(&foreign).is_err());
 
-        // an entry whose text is not a result
+        for version in [0, 3] {
+            let other = dir.join(format!("version-{version}.sqlite"));
+            Connection::open(&other)
+                .unwrap()
+                .execute_batch(&format!("{TABLE}; PRAGMA user_version = {version};"))
+                .unwrap();
+            let error = Cache::open(&other).err().unwrap();
+            assert!(error.contains(&format!("schema version {version}, expected 2")), "{error}");
+        }
+
+        // an entry that matches its checksum but is not a result was written so, and fails by name
         let path = dir.join("entry.sqlite");
         let cache = Cache::open(&path).unwrap();
-        cache.connection.execute("INSERT INTO results VALUES ('k', '[result')", []).unwrap();
-        assert!(cache.get("k").is_err());
+        cache
+            .connection
+            .execute("INSERT INTO results VALUES ('k', '[result', ?1)", params![checksum("k", b"[result")])
+            .unwrap();
+        let error = cache.get("k").unwrap_err();
+        assert!(error.contains("cache entry k is garbled"), "{error}");
+        let bytes = [0xffu8, 0xfe];
+        cache
+            .connection
+            .execute("INSERT INTO results VALUES ('b', ?1, ?2)", params![bytes, checksum("b", &bytes)])
+            .unwrap();
+        let error = cache.get("b").unwrap_err();
+        assert!(error.contains("cache entry b is garbled"), "{error}");
+    }
+
+    #[test]
+    fn checksum_separates_key_from_text() {
+        assert_ne!(checksum("ab", b"c"), checksum("a", b"bc"));
+        assert_ne!(checksum("a", b"b"), checksum("b", b"a"));
+        assert_eq!(checksum("a", b"b"), checksum("a", b"b"));
+        assert_eq!(checksum("a", b"b").len(), 64);
+    }
+
+    #[test]
+    fn entry_without_its_checksum_reads_as_damaged() {
+        let dir = scratch("checksum");
+        let cache = Cache::open(&dir.join("ngspice.sqlite")).unwrap();
+        let text = encode(&figures()).unwrap();
+        let rows = [
+            ("empty", text.clone().into_bytes(), String::new()),
+            ("other key", text.clone().into_bytes(), checksum("k", text.as_bytes())),
+            ("not utf-8", vec![0xff, 0xfe], checksum("x", b"")),
+        ];
+        for (key, bytes, sum) in rows {
+            cache.connection.execute("INSERT INTO results VALUES (?1, ?2, ?3)", params![key, bytes, sum]).unwrap();
+            match cache.read(key).unwrap() {
+                Stored::Damaged(message) => assert!(message.contains(key), "{message}"),
+                other => panic!("{key}: {other:?}"),
+            }
+            assert_eq!(cache.get(key).unwrap(), None);
+        }
+
+        // a row written without a checksum, as by a version 1 binary
+        cache.connection.execute("INSERT INTO results (key, result) VALUES ('old', ?1)", params![text]).unwrap();
+        assert!(matches!(cache.read("old").unwrap(), Stored::Damaged(_)));
+        assert!(cache.put("old", &figures()).unwrap());
+        assert_eq!(cache.read("old").unwrap(), Stored::Found(figures()));
     }
 
     #[test]

@@ -8,6 +8,7 @@ use std::sync::Arc;
 use super::cache::{key, Cache, KeyContext};
 use super::worker::{Reply, Request};
 use super::{Circuit, Limits, Point, PointError, PointResult};
+use crate::progress::{start_clock, Progress};
 
 /// A model load costs as much as tens of transients, so a circuit is spread to one more
 /// worker only when every holder would still keep this many points waiting.
@@ -70,6 +71,7 @@ pub struct Pool {
     loads: usize,
     replaced: usize,
     costs: Vec<Option<Cost>>,
+    progress: Progress,
 }
 
 impl Pool {
@@ -81,6 +83,7 @@ impl Pool {
         if limits.tries == 0 || limits.max_points == 0 {
             return Err(format!("limits must allow at least one try and one time point: {limits:?}"));
         }
+        start_clock();
         let (sender, events) = channel();
         let mut pool = Pool {
             exe: exe.to_path_buf(),
@@ -99,6 +102,7 @@ impl Pool {
             loads: 0,
             replaced: 0,
             costs: Vec::new(),
+            progress: Progress::stderr(),
         };
         for index in 0..jobs {
             // a new pool starts each worker's log afresh; a restarted worker appends to it
@@ -223,6 +227,21 @@ impl Pool {
         &self.costs
     }
 
+    /// Counts the transients of the following runs on stderr under `label`, from the start
+    /// line to the line of `end_progress`.
+    pub fn begin_progress(&mut self, label: &str) {
+        self.progress.begin(label);
+    }
+
+    pub fn end_progress(&mut self) {
+        self.progress.end();
+    }
+
+    /// Writes progress elsewhere than to stderr.
+    pub fn set_progress(&mut self, progress: Progress) {
+        self.progress = progress;
+    }
+
     fn send(&mut self, index: usize, request: &Request) {
         let mut line = serde_json::to_string(request).expect("plain data serialises");
         line.push('\n');
@@ -262,6 +281,9 @@ impl Pool {
                 keys.push(task_key);
             }
         }
+        let hits = results.iter().filter(|result| result.is_some()).count();
+        self.progress.queue(tasks.len());
+        self.progress.finish(hits, hits);
 
         // GROUPS BY CIRCUIT
         let mut groups: Vec<(Arc<Circuit>, VecDeque<usize>)> = Vec::new();
@@ -325,12 +347,14 @@ impl Pool {
                             }
                             let Some(task) = in_flight.remove(&id) else { continue };
                             self.simulations += 1;
+                            self.progress.finish(1, 0);
                             let spent = self.costs[task].map_or(0.0, |cost| cost.cpu_seconds);
                             self.costs[task] = Some(Cost { points, cpu_seconds: spent + cpu_seconds });
                             if let Err(PointError::CountLimit(_)) = &result {
                                 tries[task] += 1;
                                 if tries[task] < self.limits.tries {
                                     requeue(&mut groups, &tasks[task].circuit, task);
+                                    self.progress.queue(1);
                                     continue;
                                 }
                             }
@@ -357,9 +381,12 @@ impl Pool {
                     }
                     let message = self.restart(worker)?;
                     if let Some(task) = self.workers[worker].busy.take().and_then(|id| in_flight.remove(&id)) {
+                        // the lost transient ends here, and a retry is queued as another
+                        self.progress.finish(1, 0);
                         tries[task] += 1;
                         if tries[task] < self.limits.tries {
                             requeue(&mut groups, &tasks[task].circuit, task);
+                            self.progress.queue(1);
                         } else {
                             results[task] = Some(Err(PointError::WorkerExit(message)));
                             open -= 1;

@@ -1,0 +1,5 @@
+/* the comment holds cafÈ, written in Latin-1 */
+library (latin) {
+    comment : "r√©sum√© µm";
+    cell (demo_inv) { area : 3.75; }
+}

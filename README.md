@@ -39,6 +39,8 @@ The project needs these tools on the machine:
 | `hulltab study long-gate --cell CELL` | doubles each transistor's length in turn in a copy of the netlist, probes every timing group at the kit grid's corners and middle point, and prints per transistor the largest relative change of a worst-state delay or transition, naming the largest |
 | `hulltab deck --cell CELL --arc PIN-OUT --slew S --load L` | writes one batch deck for each side state and input edge of that point into `build/decks/CELL/`; `ngspice -b` on a deck prints the flow's delay and transition in seconds |
 
+`hulltab COMMAND --help` gives each flag with its default and its limits. A flag that the command does not take, a flag without its value and a value past its limit are refused before any work, with exit status 2.
+
 ## Liberty files
 
 These commands work on any Liberty file, the kit's own included. Each reads and checks all its input before it writes, and writes through a temporary file in the output's folder that is renamed into place, so a refused or interrupted run leaves the old output whole. A parse error names the file, line and column. Comments are not kept.
@@ -46,7 +48,7 @@ These commands work on any Liberty file, the kit's own included. Each reads and 
 | command | action |
 |---|---|
 | `hulltab lib roundtrip IN [-o OUT]` | parses, writes, parses the text again and compares every group, attribute and table value; prints the counts and stops at the first difference with its path; OUT receives the written text |
-| `hulltab lib set IN PATH ATTRIBUTE VALUE -o OUT` | sets one simple attribute of the group at PATH (such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()[1]`, or `.` for the library), or adds it; a quoted attribute stays quoted and a numeric one takes only a number |
+| `hulltab lib set IN PATH ATTRIBUTE VALUE -o OUT` | sets one simple attribute of the group at PATH (such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()[0]`, the first timing group of pin Y, or `.` for the library), or adds it; a quoted attribute stays quoted and a numeric one takes only a number |
 | `hulltab lib merge A B ... -o OUT` | joins libraries whose headers agree exactly; a cell that appears twice is refused |
 | `hulltab lib subset IN --cells LIST -o OUT` | keeps the header and the listed cells; an unknown cell is refused |
 | `hulltab lib scale IN --quantity Q --factor F -o OUT` | multiplies the values of one quantity by F and records both in the library's `comment` |

@@ -1,36 +1,13 @@
 mod common;
 
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use common::{every_lib_command_refuses, hulltab, liberty_case as case, path, refused, text};
 
 use hulltab::liberty::{compare, parse_file, Value};
-
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
-}
-
-fn hulltab(args: &[&str]) -> Output {
-    Command::new(common::exe()).args(args).output().expect("hulltab runs")
-}
-
-fn text(bytes: &[u8]) -> String {
-    String::from_utf8_lossy(bytes).into_owned()
-}
 
 fn ok(args: &[&str]) -> String {
     let out = hulltab(args);
     assert!(out.status.success(), "hulltab {args:?} failed: {}", text(&out.stderr));
     text(&out.stdout)
-}
-
-fn refused(args: &[&str]) -> String {
-    let out = hulltab(args);
-    assert!(!out.status.success(), "hulltab {args:?} should fail: {}", text(&out.stdout));
-    text(&out.stderr)
-}
-
-fn path(p: &Path) -> &str {
-    p.to_str().unwrap()
 }
 
 // ROUND TRIP
@@ -47,28 +24,6 @@ fn roundtrip_prints_counts_and_writes_the_copy() {
 
 // GARBLED AND MISSING INPUT
 
-/// Runs every command that reads IN against an output that already exists; each must fail with
-/// `message` and leave that output as it was, and leave no temporary file beside it.
-fn every_command_refuses(input: &Path, message: &str) {
-    let folder = common::run_root(&format!("lib-refuse-{}", input.file_stem().unwrap().to_string_lossy()));
-    let out = folder.join("out.lib");
-    std::fs::write(&out, "old library\n").unwrap();
-    let good = case("two_cells.lib");
-    let commands: Vec<Vec<&str>> = vec![
-        vec!["lib", "roundtrip", path(input), "-o", path(&out)],
-        vec!["lib", "set", path(input), "cell(inv)", "area", "1.0", "-o", path(&out)],
-        vec!["lib", "subset", path(input), "--cells", "inv", "-o", path(&out)],
-        vec!["lib", "scale", path(input), "--quantity", "delay", "--factor", "2", "-o", path(&out)],
-        vec!["lib", "merge", path(&good), path(input), "-o", path(&out)],
-    ];
-    for args in commands {
-        let said = refused(&args);
-        assert!(said.contains(message), "hulltab {args:?}: {said}");
-        assert_eq!(std::fs::read_to_string(&out).unwrap(), "old library\n", "hulltab {args:?} touched the output");
-        assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 1, "hulltab {args:?} left a file");
-    }
-}
-
 #[test]
 fn garbled_files_fail_with_their_line_and_write_nothing() {
     let cases = [
@@ -80,14 +35,14 @@ fn garbled_files_fail_with_their_line_and_write_nothing() {
     ];
     for (name, message) in cases {
         let input = case(&format!("garbled/{name}"));
-        every_command_refuses(&input, &format!("{}{message}", input.display()));
+        every_lib_command_refuses(&input, "inv", &format!("{}{message}", input.display()));
     }
 }
 
 #[test]
 fn missing_file_fails_and_writes_nothing() {
     let input = case("nokit.lib");
-    every_command_refuses(&input, &format!("{}: expected a readable UTF-8 file", input.display()));
+    every_lib_command_refuses(&input, "inv", &format!("{}: expected a readable UTF-8 file", input.display()));
 }
 
 #[test]

@@ -1,64 +1,16 @@
 mod common;
 
-use std::hash::{DefaultHasher, Hash, Hasher};
+use common::{every_lib_command_refuses, hulltab, liberty_case as case, path, refused, text};
+
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::Command;
 
 const RANGE: &str = "a number of magnitude 2.2250738585072014e-308 to 1.7976931348623157e308, or zero";
 const KIT_NAME: &str = "sky130_fd_sc_hd__tt_025C_1v80.lib";
 
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
-}
-
 fn kit_tt() -> PathBuf {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK folder");
     Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib").join(KIT_NAME)
-}
-
-fn hulltab(args: &[&str]) -> Output {
-    Command::new(common::exe()).args(args).output().expect("hulltab runs")
-}
-
-fn text(bytes: &[u8]) -> String {
-    String::from_utf8_lossy(bytes).into_owned()
-}
-
-fn path(p: &Path) -> &str {
-    p.to_str().unwrap()
-}
-
-/// Runs the command, which must exit with status 1 (a refusal, not a crash), and returns stderr.
-fn refused(args: &[&str]) -> String {
-    let out = hulltab(args);
-    let said = text(&out.stderr);
-    assert_eq!(out.status.code(), Some(1), "hulltab {args:?} should be refused: {said}{}", text(&out.stdout));
-    said
-}
-
-/// Every command that reads IN, run against an output that already exists, must be refused
-/// with `message`, leave that output as it was and leave no other file beside it.
-fn every_command_refuses(input: &Path, message: &str) {
-    let mut hasher = DefaultHasher::new();
-    input.hash(&mut hasher);
-    let folder = common::run_root(&format!("lib-input-{:016x}", hasher.finish()));
-    let out = folder.join("out.lib");
-    std::fs::write(&out, "old library\n").unwrap();
-    let good = case("two_cells.lib");
-    let commands: Vec<Vec<&str>> = vec![
-        vec!["lib", "roundtrip", path(input), "-o", path(&out)],
-        vec!["lib", "set", path(input), "cell(demo_inv)", "area", "1.0", "-o", path(&out)],
-        vec!["lib", "subset", path(input), "--cells", "demo_inv", "-o", path(&out)],
-        vec!["lib", "scale", path(input), "--quantity", "delay", "--factor", "2", "-o", path(&out)],
-        vec!["lib", "merge", path(&good), path(input), "-o", path(&out)],
-    ];
-    for args in commands {
-        let said = refused(&args);
-        assert!(said.contains(message), "hulltab {args:?}: {said}");
-        assert_eq!(std::fs::read_to_string(&out).unwrap(), "old library\n", "hulltab {args:?} touched the output");
-        assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 1, "hulltab {args:?} left a file");
-    }
-    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 // TABLE SHAPES
@@ -112,14 +64,14 @@ fn damaged_kit(name: &str, remove_row: bool) -> (PathBuf, PathBuf, String) {
 #[test]
 fn kit_table_with_a_row_removed_is_refused_by_every_command() {
     let (root, file, message) = damaged_kit("lib-input-kit-row", true);
-    every_command_refuses(&file, &message);
+    every_lib_command_refuses(&file, "demo_inv", &message);
     std::fs::remove_dir_all(root.parent().unwrap()).unwrap();
 }
 
 #[test]
 fn kit_table_with_a_value_removed_is_refused_by_every_command() {
     let (root, file, message) = damaged_kit("lib-input-kit-value", false);
-    every_command_refuses(&file, &message);
+    every_lib_command_refuses(&file, "demo_inv", &message);
     std::fs::remove_dir_all(root.parent().unwrap()).unwrap();
 }
 
@@ -155,7 +107,7 @@ fn hand_written_shapes_are_refused_by_every_command() {
     ];
     for (name, message) in cases {
         let input = case(&format!("shape/{name}"));
-        every_command_refuses(&input, &format!("{}:{message}", input.display()));
+        every_lib_command_refuses(&input, "demo_inv", &format!("{}:{message}", input.display()));
     }
 }
 
@@ -197,13 +149,13 @@ fn nesting_at_the_limit_is_read() {
 #[test]
 fn nesting_one_level_past_the_limit_is_refused() {
     let (input, message) = nested_file(65);
-    every_command_refuses(&input, &message);
+    every_lib_command_refuses(&input, "demo_inv", &message);
 }
 
 #[test]
 fn nesting_of_100000_levels_is_refused_without_a_crash() {
     let (input, message) = nested_file(100_000);
-    every_command_refuses(&input, &message);
+    every_lib_command_refuses(&input, "demo_inv", &message);
 }
 
 // ENCODING AND NUMBERS
@@ -211,7 +163,11 @@ fn nesting_of_100000_levels_is_refused_without_a_crash() {
 #[test]
 fn bad_utf8_is_refused_with_its_line_and_column() {
     let input = case("latin1.lib");
-    every_command_refuses(&input, &format!("{}:1:25: expected UTF-8 text, found byte 0xe9", input.display()));
+    every_lib_command_refuses(
+        &input,
+        "demo_inv",
+        &format!("{}:1:25: expected UTF-8 text, found byte 0xe9", input.display()),
+    );
 }
 
 #[test]
@@ -223,7 +179,11 @@ fn numbers_that_underflow_are_refused() {
     ];
     for (name, place, number) in cases {
         let input = case(name);
-        every_command_refuses(&input, &format!("{}:{place}: expected {RANGE}, found {number}", input.display()));
+        every_lib_command_refuses(
+            &input,
+            "demo_inv",
+            &format!("{}:{place}: expected {RANGE}, found {number}", input.display()),
+        );
     }
 }
 

@@ -1,31 +1,17 @@
 mod common;
 
+use common::{hulltab, liberty_case as case, path, text};
+
 use std::fs;
 use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output, Stdio};
+use std::process::{Command, Stdio};
 use std::time::Duration;
 
 use hulltab::liberty::{compare, parse_file, Value};
 
 const OLD: &str = "old library\n";
 const POLLS: usize = 5000; // 1 ms apart, so at least 5 s
-
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
-}
-
-fn hulltab(args: &[&str]) -> Output {
-    Command::new(common::exe()).args(args).output().expect("hulltab runs")
-}
-
-fn text(bytes: &[u8]) -> String {
-    String::from_utf8_lossy(bytes).into_owned()
-}
-
-fn path(p: &Path) -> &str {
-    p.to_str().unwrap()
-}
 
 fn entries(folder: &Path) -> Vec<String> {
     let mut names: Vec<String> =

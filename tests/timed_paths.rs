@@ -40,9 +40,8 @@ fn paths_on(description: &Path, build: &Path, extra: &[&str]) -> String {
     args.extend(["--build", build.to_str().unwrap(), "--jobs", "2"]);
     args.extend(extra);
     let out = paths(&args);
-    let said = text(&out);
-    assert!(out.status.success(), "{said}");
-    said
+    assert!(out.status.success(), "{}", text(&out));
+    String::from_utf8_lossy(&out.stdout).into_owned()
 }
 
 fn table<'a>(cell: &'a CellInfo, name: &str) -> &'a Table2 {

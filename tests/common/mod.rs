@@ -100,3 +100,57 @@ pub fn charge_against_small_signal(cell: &str, pin: &str) {
     }
     assert!(capacitance_by_ac(&settings, cell, pin, 1).is_err());
 }
+
+// LIBERTY COMMANDS
+
+pub fn liberty_case(name: &str) -> PathBuf {
+    std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
+}
+
+pub fn hulltab(args: &[&str]) -> std::process::Output {
+    std::process::Command::new(exe()).args(args).output().expect("hulltab runs")
+}
+
+pub fn text(bytes: &[u8]) -> String {
+    String::from_utf8_lossy(bytes).into_owned()
+}
+
+pub fn path(p: &std::path::Path) -> &str {
+    p.to_str().unwrap()
+}
+
+/// Runs the command, which must exit with status 1 (a refusal, not a crash), and returns stderr.
+pub fn refused(args: &[&str]) -> String {
+    let out = hulltab(args);
+    let said = text(&out.stderr);
+    assert_eq!(out.status.code(), Some(1), "hulltab {args:?} should be refused: {said}{}", text(&out.stdout));
+    said
+}
+
+/// Every `lib` command that reads IN, run against an output that already exists, must be
+/// refused with `message`, leave that output as it was and leave no other file beside it.
+pub fn every_lib_command_refuses(input: &std::path::Path, cell: &str, message: &str) {
+    use std::hash::{DefaultHasher, Hash, Hasher};
+
+    let mut hasher = DefaultHasher::new();
+    input.hash(&mut hasher);
+    let folder = run_root(&format!("lib-refuse-{:016x}", hasher.finish()));
+    let out = folder.join("out.lib");
+    std::fs::write(&out, "old library\n").unwrap();
+    let good = liberty_case("two_cells.lib");
+    let cell_path = format!("cell({cell})");
+    let commands: Vec<Vec<&str>> = vec![
+        vec!["lib", "roundtrip", path(input), "-o", path(&out)],
+        vec!["lib", "set", path(input), &cell_path, "area", "1.0", "-o", path(&out)],
+        vec!["lib", "subset", path(input), "--cells", cell, "-o", path(&out)],
+        vec!["lib", "scale", path(input), "--quantity", "delay", "--factor", "2", "-o", path(&out)],
+        vec!["lib", "merge", path(&good), path(input), "-o", path(&out)],
+    ];
+    for args in commands {
+        let said = refused(&args);
+        assert!(said.contains(message), "hulltab {args:?}: {said}");
+        assert_eq!(std::fs::read_to_string(&out).unwrap(), "old library\n", "hulltab {args:?} touched the output");
+        assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 1, "hulltab {args:?} left a file");
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}

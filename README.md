@@ -41,9 +41,24 @@ The project needs these tools on the machine:
 
 `hulltab COMMAND --help` gives each flag with its default and its limits. A flag that the command does not take, a flag without its value and a value past its limit are refused before any work, with exit status 2.
 
+`characterize`, `rebuild`, `capacitance` and `paths` report progress on stderr, one set of transients at a time (a cell, or a file of paths): transients done of those queued so far, how many came from the cache, and the time since the command started. In a log a line is printed when a set starts, after each further tenth of its transients (at least 10 of them), and when it ends. On a terminal one line is redrawn. A cell's total grows when pruning queues its later stages, so its percentage can fall between stages. Nothing that a command prints on stdout changes.
+
+The ngspice results are cached in `build/cache/ngspice.sqlite`, keyed by the SHA-256 of exactly what ngspice runs. SQLite's quick check runs when the cache is opened, and a cache that fails it is refused with SQLite's message. Each entry carries a SHA-256 of its key and stored text, and an entry that does not match it is named on stderr and simulated again, never read as a figure. An empty or absent file becomes a new cache, and a cache of the earlier schema, which had no checksums, is converted when it is opened. Both are said on stderr.
+
 ## Liberty files
 
-These commands work on any Liberty file, the kit's own included. Each reads and checks all its input before it writes, and writes through a temporary file in the output's folder that is renamed into place, so a refused or interrupted run leaves the old output whole. A parse error names the file, line and column. Comments are not kept.
+These commands work on any Liberty file, the kit's own included. Each reads and checks all its input before it writes, and writes through a temporary file in the output's folder. That file is read back, parsed and compared with the library that was meant to be written, and it is renamed into place only when the two agree, so a refused run leaves the old output whole. An existing output keeps its permission bits. A parse error names the file, line and column. Comments are not kept.
+
+The parser refuses, with the line and column:
+
+- a byte that is not UTF-8;
+- groups nested deeper than 64 levels, the library being the first;
+- a number whose magnitude lies outside 2.2250738585072014e-308 to 1.7976931348623157e308, other than a written zero, so that no value underflows to zero or to a subnormal;
+- a `values` table whose row count or row length does not match its axes, taken from the table's own `index_1`, `index_2` and `index_3` or else from its template (one row for one axis, a row of `index_2` values for each `index_1` value for two, and `index_1` times `index_2` rows of `index_3` values for three). The check covers the tables that OpenSTA 3.1.0 reads, and refuses where its messages 1259, 1260 and 1261 warn.
+
+The attribute that `lib set` names must be a Liberty identifier (ASCII letters, digits, `_` and `.`, not starting with a digit or a point). The factor of `lib scale` must be positive and in the number range above, and a scaled value that would leave that range is refused with its group.
+
+On SIGINT, SIGTERM or SIGHUP a command removes its temporary files and exits with status 130, and the old output stays as it was. A temporary file `.OUT.PID.tmp` that a killed run left (after SIGKILL or a power loss) is named on stderr by the next run that writes there, and removed when no process of that PID runs.
 
 | command | action |
 |---|---|

@@ -6,7 +6,8 @@ SAMPLE ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 mux2i_2)
 RELEASE_GRID ?= --dense 50 --fresh 64
 CI_GRID_DENSE = --dense 20
 CI_GRID ?= $(CI_GRID_DENSE) --fresh 8
-JOBS ?= $(shell nproc)
+# hulltab takes at most 64 workers
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 64 ? n : 64 )))
 HULLTAB = build/target/release/hulltab
 METHOD = build/cells/$(CORNER)
 SAMPLE_LIB = build/lib/$(CORNER)/sample_$(CORNER).lib
@@ -107,12 +108,13 @@ fault-cell: binary
 	$(HULLTAB) lib merge $(REBUILT)/*.lib -o $(CI_LIB)
 
 # BENCHMARK
-# Whole processes on the kit's tt library: hulltab parse and write (lib set of the comment),
-# hulltab round trip, and OpenSTA read_liberty. Not part of make test.
+# Whole processes on the kit's tt library: hulltab parse (lib subset to one cell), parse and
+# write (lib set of the comment), round trip, and OpenSTA read_liberty. Not part of make test.
 bench-liberty: binary
 	mkdir -p build/bench
 	echo 'read_liberty $(KIT_TT)' > build/bench/read_kit.tcl
 	hyperfine --warmup 1 --runs $(BENCH_RUNS) --export-json build/bench/liberty.json \
+	    -n 'hulltab parse' '$(HULLTAB) lib subset $(KIT_TT) --cells sky130_fd_sc_hd__inv_1 -o build/bench/inv_1.lib' \
 	    -n 'hulltab parse and write' '$(HULLTAB) lib set $(KIT_TT) . comment bench -o build/bench/written.lib' \
 	    -n 'hulltab round trip' '$(HULLTAB) lib roundtrip $(KIT_TT)' \
 	    -n 'OpenSTA read_liberty' 'sta -no_init -no_splash -exit build/bench/read_kit.tcl'

@@ -83,15 +83,16 @@ On the kit's tt library (12.8 MB) the round trip compares 25,874 groups, 72,374 
 
 ### Benchmark
 
-`make bench-liberty` times whole processes with hyperfine on the kit's tt library: hulltab parsing and writing it (`hulltab lib set` of the comment), hulltab's round trip (parse, write, parse again and compare), and OpenSTA's `read_liberty` of the same file. It is a benchmark and not a test, so `make test` does not run it.
+`make bench-liberty` times whole processes with hyperfine on the kit's tt library: hulltab parsing it (`hulltab lib subset` to one cell, so the written part is small), hulltab parsing and writing it (`hulltab lib set` of the comment, which also reads the written file back and compares it), hulltab's round trip (parse, write, parse again and compare), and OpenSTA's `read_liberty` of the same file. It is a benchmark and not a test, so `make test` does not run it.
 
 | command | median | against OpenSTA |
 |---|---|---|
-| hulltab parse and write | 0.866 s | 0.97 |
-| hulltab round trip | 1.472 s | 1.66 |
-| OpenSTA `read_liberty` | 0.888 s | 1.00 |
+| hulltab parse | 0.568 s | 0.66 |
+| hulltab parse and write | 1.483 s | 1.72 |
+| hulltab round trip | 1.333 s | 1.55 |
+| OpenSTA `read_liberty` | 0.861 s | 1.00 |
 
-These figures come from `make bench-liberty BENCH_RUNS=15` at commit aa4fc79 on 2026-12-20, 15 runs of each after one warm-up, pinned to one core (`taskset -c 5`) of an 8-core Xeon at 2.0 GHz while a CI run used two other cores. The spread was large (standard deviations of 10 to 16 percent of the mean), so the first ratio says only that the two are about equally fast. Inside one process the kit test of `cargo test` gave 0.543 s to parse, 0.256 s to write and 0.549 s to parse again.
+These figures come from `make bench-liberty BENCH_RUNS=15` on the working tree of commit 8afd840 on 2026-12-21, 15 runs of each after one warm-up, pinned to one core (`taskset -c 5`) of an 8-core Xeon at 2.0 GHz while a CI run used cores 0 and 1. The standard deviations were 4 to 8 percent of the mean. hulltab parses the kit's tt library in 0.66 of the time that OpenSTA's `read_liberty` takes. Parse and write now costs more than the round trip, because the written file is read back from disk and compared before it is renamed into place. At commit aa4fc79, before that check, parse and write took 0.97 of OpenSTA's time.
 
 ## Testbench
 

@@ -52,6 +52,14 @@ The full and fast grids are also scored at the kit's table size before growth, o
 
 A grid that keeps every dense point has no held-out dense point. The report says so, and the gate of that grid rests on the fresh points alone. A grid with neither held-out dense points nor fresh points cannot be checked and fails.
 
+## Written libraries read back
+
+Every Liberty file that hulltab writes is read back from its temporary file, parsed and compared with the tree that was meant to be written, before it is renamed into place. A name or value that the writer prints in a form the parser reads otherwise (a bare value holding a space, an attribute name that is not an identifier) therefore fails the command and leaves the old output. The check costs a second parse, which took parse and write of the kit's tt library from 0.97 to 1.72 of OpenSTA's `read_liberty` time (README, Benchmark). The comparison builds the path label of a group only for an error message, because building it for every group made a 14,000-cell library take 145 s to write instead of 1.0 s.
+
+## Checked cache entries
+
+The plan keys each cached result by a hash of the deck, and says nothing of a file that is damaged after the result was stored. Each entry now also carries a SHA-256 of its key and stored text, and SQLite's quick check runs when the cache is opened. A damaged entry reads as a miss, so the point is simulated again and the entry replaced, and a damaged page stops the command. A cache written before the checksums is converted when it is opened, so an entry damaged before the conversion is not caught. Converting the local cache of 302,245 entries took 9.7 s and its quick check 0.45 s.
+
 ## Build output
 
 Cargo's output is kept under `build/target`, so that the copies that `signoff` makes for planted faults carry the compiled dependencies and rebuild only the crate.

@@ -49,6 +49,18 @@ pub enum Measurement {
     Trace { nodes: Vec<String>, start: f64, vdd: f64 },
     /// Several arc measurements of one transient, each on its own pair of nodes.
     Arcs(Vec<Measurement>),
+    /// A driver turned off while `source` holds its output at a rail: the time from the input
+    /// crossing to the current through the source falling to `fraction` of its value when the
+    /// edge starts. The figure's output edge is the one the table takes: a source that
+    /// supplies the current holds an output driven low (0 to Z, `cell_rise`).
+    Release {
+        input_node: String,
+        source: String,
+        edges: Vec<InputEdge>,
+        vdd: f64,
+        thresholds: Thresholds,
+        fraction: f64,
+    },
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -86,6 +98,7 @@ pub enum MeasureError {
 const RAIL_FRACTION: f64 = 0.01; // settled when within 1 % of vdd from a rail
 const HYSTERESIS_FRACTION: f64 = 0.01; // of vdd, for crossings found by measure_arc and measure_charge
 const END_SLACK: f64 = 1e-9; // of the waveform span, for a window end that rounds past the last point
+const LEAST_ON_CURRENT: f64 = 1e-6; // amperes; a held output carries pA to nA of leakage alone
 
 fn failed(text: String) -> MeasureError {
     MeasureError::Failed(text)
@@ -422,6 +435,66 @@ pub fn measure_charge(
     Ok(Figures::Charge(figures))
 }
 
+/// Delay of a driver turning off, from the current through the source that holds its output.
+pub fn measure_release(
+    m: &Measurement,
+    input: &Waveform,
+    current: &Waveform,
+    stop: f64,
+) -> Result<Figures, MeasureError> {
+    let Measurement::Release { input_node, source, edges, vdd, thresholds, fraction } = m else {
+        return Err(failed("measure_release needs a release measurement".to_string()));
+    };
+    let vdd = *vdd;
+    input.check(&format!("v({})", input_node))?;
+    current.check(&format!("{}#branch", source))?;
+    check_edges(edges, vdd, stop)?;
+    check_thresholds(thresholds)?;
+    if !(*fraction > 0.0 && *fraction < 1.0) {
+        return Err(failed(format!("current fraction {fraction} is not between 0 and 1")));
+    }
+
+    let mut figures = Vec::new();
+    for (n, input_edge) in edges.iter().enumerate() {
+        let start = input_edge.start;
+        let end = edges.get(n + 1).map(|next| next.start).unwrap_or(stop);
+        let on = current.value_at(start)?;
+        if !(on.abs() >= LEAST_ON_CURRENT) {
+            return Err(failed(format!(
+                "input edge {}: {} carries {on} A before the edge, below the {LEAST_ON_CURRENT} A of a driver that is on",
+                n + 1,
+                source
+            )));
+        }
+        let left = current.value_at(end)?;
+        if left.abs() > RAIL_FRACTION * on.abs() {
+            return Err(MeasureError::Unsettled(format!(
+                "{} still carries {left} A of {on} A {}",
+                source,
+                window_name(edges, n)
+            )));
+        }
+
+        let input_fraction = match input_edge.edge {
+            Edge::Rise => thresholds.input_rise,
+            Edge::Fall => thresholds.input_fall,
+        };
+        let input_time = crossing(input, input_fraction * vdd, input_edge.edge, start, end, HYSTERESIS_FRACTION * vdd)
+            .map_err(|error| prefix(error, &format!("input edge {}: input {}", n + 1, input_node)))?;
+        let magnitude =
+            Waveform { time: current.time.clone(), values: current.values.iter().map(|value| value.abs()).collect() };
+        let off_time =
+            crossing(&magnitude, fraction * on.abs(), Edge::Fall, start, end, HYSTERESIS_FRACTION * on.abs())
+                .map_err(|error| prefix(error, &format!("input edge {}: current of {}", n + 1, source)))?;
+
+        // ngspice gives a source's branch current as flowing into its + terminal, so a source
+        // that supplies the driver's current reads negative.
+        let output_edge = if on < 0.0 { Edge::Rise } else { Edge::Fall };
+        figures.push(EdgeFigures { input_edge: input_edge.edge, output_edge, delay: off_time - input_time, slew: 0.0 });
+    }
+    Ok(Figures::Arc(figures))
+}
+
 /// The waveforms of a trace, each settled at both ends.
 pub fn measure_trace(m: &Measurement, waveforms: &[Waveform], stop: f64) -> Result<Figures, MeasureError> {
     let Measurement::Trace { nodes, start, vdd } = m else {
@@ -476,6 +549,11 @@ pub fn measure(
                 .map(|node| fetch(format!("v({})", node.to_lowercase())))
                 .collect::<Result<Vec<Waveform>, MeasureError>>()?;
             measure_trace(m, &waveforms, stop)
+        }
+        Measurement::Release { input_node, source, .. } => {
+            let input = fetch(format!("v({})", input_node.to_lowercase()))?;
+            let current = fetch(format!("{}#branch", source.to_lowercase()))?;
+            measure_release(m, &input, &current, stop)
         }
         Measurement::Arcs(list) => {
             if let Some(other) = list.iter().find(|m| !matches!(m, Measurement::Arc { .. })) {
@@ -974,6 +1052,85 @@ mod tests {
         assert!(close(delays[0], 100.0 * PS) && close(delays[1], 200.0 * PS), "{delays:?}");
         assert!(measure(&Measurement::Arcs(vec![pair("Y"), pair("W")]), &vectors, STOP).is_err());
         assert!(measure(&Measurement::Arcs(vec![charge()]), &vectors, STOP).is_err());
+    }
+
+    // RELEASE OF A HELD OUTPUT
+
+    const RELEASE_STOP: f64 = 400.0 * PS;
+
+    /// The enable rising from 10 to 110 ps (input crossing at 60 ps), and a driver current of
+    /// `on` amperes that falls linearly from 80 ps to zero at 180 ps, then stays at `left`.
+    fn release_case(on: f64, left: f64) -> (Measurement, Waveform, Waveform) {
+        let measurement = Measurement::Release {
+            input_node: "te_b".to_string(),
+            source: "vhold_z".to_string(),
+            edges: vec![InputEdge { edge: Edge::Rise, start: 10.0 * PS, end: 110.0 * PS }],
+            vdd: VDD,
+            thresholds: twenty_eighty(),
+            fraction: 0.1,
+        };
+        let input = pwl(&[(0.0, 0.0), (10.0 * PS, 0.0), (110.0 * PS, VDD)], RELEASE_STOP);
+        let current = pwl(&[(0.0, on), (80.0 * PS, on), (180.0 * PS, left), (RELEASE_STOP, left)], RELEASE_STOP);
+        (measurement, input, current)
+    }
+
+    #[test]
+    fn release_delay_by_hand_and_its_edge_from_the_current_sign() {
+        // 10 % of the on current is reached 90 ps into the 100 ps fall: 170 ps, 110 ps after the input crossing
+        for (on, edge) in [(-351e-6, Edge::Rise), (122e-6, Edge::Fall)] {
+            let (measurement, input, current) = release_case(on, 0.0);
+            let figures = edge_figures(measure_release(&measurement, &input, &current, RELEASE_STOP).unwrap());
+            assert_eq!(figures.len(), 1);
+            assert!(close(figures[0].delay, 110.0 * PS), "{figures:?}");
+            assert_eq!(figures[0].output_edge, edge, "a source that supplies the current holds a low output");
+            assert_eq!(figures[0].slew, 0.0);
+        }
+    }
+
+    #[test]
+    fn release_needs_a_driver_that_is_on_and_then_off() {
+        // an on current just past the least that counts, both ways
+        let (measurement, input, current) = release_case(-1.01e-6, 0.0);
+        assert!(measure_release(&measurement, &input, &current, RELEASE_STOP).is_ok());
+        let (measurement, input, current) = release_case(-0.99e-6, 0.0);
+        assert!(matches!(measure_release(&measurement, &input, &current, RELEASE_STOP), Err(MeasureError::Failed(_))));
+
+        // at the stop time the current must be within 1 % of zero, else the window is too short
+        let (measurement, input, current) = release_case(-351e-6, -0.009 * 351e-6);
+        assert!(measure_release(&measurement, &input, &current, RELEASE_STOP).is_ok());
+        let (measurement, input, current) = release_case(-351e-6, -0.011 * 351e-6);
+        let error = measure_release(&measurement, &input, &current, RELEASE_STOP).unwrap_err();
+        assert!(matches!(error, MeasureError::Unsettled(_)), "{error:?}");
+    }
+
+    #[test]
+    fn release_current_coming_back_or_garbled_fails() {
+        let (measurement, input, _) = release_case(-351e-6, 0.0);
+        let bump = pwl(
+            &[(0.0, -351e-6), (80.0 * PS, -351e-6), (150.0 * PS, 0.0), (200.0 * PS, -100e-6), (250.0 * PS, 0.0)],
+            RELEASE_STOP,
+        );
+        assert!(measure_release(&measurement, &input, &bump, RELEASE_STOP).is_err());
+        let short = Waveform { time: vec![0.0], values: vec![-351e-6] };
+        assert!(measure_release(&measurement, &input, &short, RELEASE_STOP).is_err());
+        let Measurement::Release { input_node, source, edges, vdd, thresholds, .. } = measurement.clone() else {
+            panic!()
+        };
+        let (_, input, current) = release_case(-351e-6, 0.0);
+        for fraction in [0.0, 1.0, f64::NAN] {
+            let odd = Measurement::Release {
+                input_node: input_node.clone(),
+                source: source.clone(),
+                edges: edges.clone(),
+                vdd,
+                thresholds: thresholds.clone(),
+                fraction,
+            };
+            assert!(measure_release(&odd, &input, &current, RELEASE_STOP).is_err(), "fraction {fraction}");
+        }
+        let only_input = |name: &str| (name == "v(te_b)").then(|| input.clone());
+        let error = measure(&measurement, &only_input, RELEASE_STOP).unwrap_err();
+        assert_eq!(error, MeasureError::Failed("missing vector vhold_z#branch".to_string()));
     }
 
     #[test]

@@ -312,6 +312,43 @@ The written `rise_capacitance` and `fall_capacitance` of an input are the capaci
             );
         }
     }
+    text.push_str(&off_state_table(reports)?);
+    Ok(text)
+}
+
+/// A three-state output's figures in each state that turns its driver off.
+fn off_state_table(reports: &[Value]) -> Result<String, String> {
+    let mut rows = String::new();
+    for report in reports {
+        let cell = text_field(report, "cell")?;
+        for pin in field(report, "pins")?.as_array().ok_or(format!("{cell}: pins is not a list"))? {
+            let Some(states) = pin.get("off_states") else { continue };
+            let states = states.as_array().ok_or(format!("{cell}: off_states is not a list"))?;
+            for state in states {
+                let _ = writeln!(
+                    rows,
+                    "| {cell} | {} | {} | {:.6} | {:.6} | {:.6} | {:.6} |",
+                    text_field(pin, "pin")?,
+                    text_field(state, "state")?,
+                    number_field(state, "rise_capacitance")?,
+                    number_field(state, "fall_capacitance")?,
+                    number_field(state, "charge_rise")?,
+                    number_field(state, "charge_fall")?,
+                );
+            }
+        }
+    }
+    if rows.is_empty() {
+        return Ok(String::new());
+    }
+    let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "\nA three-state output is measured with its driver off, in each state of the inputs that turns it off, by the same match with its own driver. The larger figure of each edge is written, and `capacitance` is the larger edge. The output's load index is the total net capacitance, so every point's external load is the index less the written figure of its edge. The transition tables of a disable group hold the scalar 0 and are not reduced or scored, because the group releases the output and drives no edge; its delay tables are reduced and scored like any other.\n"
+    );
+    let _ = writeln!(text, "| cell | pin | off state | rise | fall | charge rise | charge fall |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    text.push_str(&rows);
     Ok(text)
 }
 
@@ -476,11 +513,80 @@ pub fn check_path_row(config: &str) -> Result<(), String> {
     Ok(())
 }
 
+// LOAD CONVENTION ROWS
+
+/// Whether a row may stand on an arcs item because `signoff` places the load index itself as
+/// the external load on an output whose index holds its own capacitance. Such a row names one
+/// item exactly (delay or slew, one edge, on the grid or between), of a group that is not a
+/// disable group (which `signoff` does not simulate), on a three-state output measured with its
+/// driver off, and its reason starts with `tool:` and gives both figures in ps.
+pub fn load_convention_row(key: &str, reason: &str, reports: &[Value], corner: &str) -> Result<bool, String> {
+    let Some(item) = key.strip_prefix("hulltab:arcs:") else { return Ok(false) };
+    if key.contains('*') || !reason.starts_with("tool:") {
+        return Ok(false);
+    }
+    let figures = reason.split_whitespace().collect::<Vec<_>>();
+    let in_ps = figures.windows(2).filter(|pair| pair[1].starts_with("ps") && pair[0].parse::<f64>().is_ok()).count();
+    if in_ps < 2 {
+        return Ok(false);
+    }
+    let parts: Vec<&str> = item.split('/').collect();
+    let (cell, item_corner, figure, arc, edge, place) = match parts.as_slice() {
+        [cell, item_corner, figure, arc, edge] => (*cell, *item_corner, *figure, *arc, *edge, None),
+        [cell, item_corner, figure, arc, edge, place] => (*cell, *item_corner, *figure, *arc, *edge, Some(*place)),
+        _ => return Ok(false),
+    };
+    if item_corner != corner
+        || !["delay", "slew"].contains(&figure)
+        || !["rise", "fall"].contains(&edge)
+        || place.is_some_and(|place| place != "between")
+    {
+        return Ok(false);
+    }
+    let (name, sense) = match arc.split_once('~') {
+        Some((name, "neg")) => (name, Some("negative_unate")),
+        Some((name, "pos")) => (name, Some("positive_unate")),
+        Some(_) => return Ok(false),
+        None => (arc, None),
+    };
+    let Some(report) = reports.iter().find(|report| report.get("cell").and_then(Value::as_str) == Some(cell)) else {
+        return Ok(false);
+    };
+    let three_state: Vec<String> = field(report, "pins")?
+        .as_array()
+        .ok_or(format!("{cell}: pins is not a list"))?
+        .iter()
+        .filter(|pin| pin.get("off_states").and_then(Value::as_array).is_some_and(|states| !states.is_empty()))
+        .map(|pin| text_field(pin, "pin"))
+        .collect::<Result<_, _>>()?;
+    for arc_report in field(report, "arcs")?.as_array().ok_or(format!("{cell}: arcs is not a list"))? {
+        let title = text_field(arc_report, "arc")?;
+        let output = text_field(arc_report, "output")?;
+        let plain = format!("{}-{output}", text_field(arc_report, "related_pin")?);
+        let fits = plain == name
+            && three_state.contains(&output)
+            && !title.ends_with(":three_state_disable")
+            && sense.is_none_or(|sense| text_field(arc_report, "timing_sense").is_ok_and(|own| own == sense));
+        if fits {
+            return Ok(true);
+        }
+    }
+    Ok(false)
+}
+
 pub fn check_pending(build: &Path, corner: &str, pending: &Path, config: &Path) -> Result<(), String> {
     let reports = read_reports(build, corner)?;
     let text = std::fs::read_to_string(pending).map_err(|error| format!("{}: {error}", pending.display()))?;
-    pending_rows(&text).map_err(|error| format!("{}: {error}", pending.display()))?;
-    let standing = accuracy_rows(&text)?;
+    let rows = pending_rows(&text).map_err(|error| format!("{}: {error}", pending.display()))?;
+    let mut standing = Vec::new();
+    for (key, reason) in &rows {
+        let row = format!("{key}  {reason}\n");
+        if load_convention_row(key, reason, &reports, corner)? {
+            println!("{key}: stands as a tool row of the three-state load convention");
+            continue;
+        }
+        standing.extend(accuracy_rows(&row)?);
+    }
     if !standing.is_empty() {
         return Err(format!("{}: {}", pending.display(), standing.join("; ")));
     }
@@ -786,6 +892,48 @@ mod tests {
             assert!(accuracy_rows(&format!("{row}\n")).unwrap().is_empty(), "{row}");
         }
         assert!(accuracy_rows("hulltab:spec:timed_paths\n").is_err(), "a row with no reason is garbled");
+    }
+
+    fn three_state_report() -> Value {
+        json!({"cell": "sky130_fd_sc_hd__ebufn_2", "written": true,
+            "pins": [{"pin": "A"}, {"pin": "Z", "off_states": [{"state": "A=0 TE_B=1"}]}],
+            "arcs": [
+                {"arc": "A-Z", "related_pin": "A", "output": "Z", "timing_sense": "positive_unate"},
+                {"arc": "TE_B-Z:three_state_enable", "related_pin": "TE_B", "output": "Z", "timing_sense": "negative_unate"},
+                {"arc": "TE_B-Z:three_state_disable", "related_pin": "TE_B", "output": "Z", "timing_sense": "positive_unate"}]})
+    }
+
+    #[test]
+    fn a_tool_row_stands_only_on_a_three_state_load_item() {
+        let reports = [
+            three_state_report(),
+            json!({"cell": "sky130_fd_sc_hd__clkinv_8", "written": true,
+            "pins": [{"pin": "A"}], "arcs": [{"arc": "A-Y", "related_pin": "A", "output": "Y", "timing_sense": "negative_unate"}]}),
+        ];
+        let both = "tool: signoff places the index 5.907 fF as the load and gets 158.1 ps; index less Z 147.2 ps";
+        let allowed = |key: &str, reason: &str| load_convention_row(key, reason, &reports, "tt").unwrap();
+        for item in ["delay/A-Z/fall", "slew/A-Z/rise/between", "delay/TE_B-Z~neg/rise", "slew/TE_B-Z~neg/fall/between"]
+        {
+            assert!(allowed(&format!("hulltab:arcs:sky130_fd_sc_hd__ebufn_2/tt/{item}"), both), "{item}");
+        }
+        for key in [
+            "hulltab:arcs:sky130_fd_sc_hd__ebufn_2/*",
+            "hulltab:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/*",
+            "hulltab:arcs:sky130_fd_sc_hd__ebufn_2/ss/delay/A-Z/fall",
+            "hulltab:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/TE_B-Z~pos/rise",
+            "hulltab:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/fall/elsewhere",
+            "hulltab:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/A",
+            "hulltab:arcs:sky130_fd_sc_hd__clkinv_8/tt/delay/A-Y/fall",
+            "hulltab:arcs:sky130_fd_sc_hd__nokit_1/tt/delay/A-Z/fall",
+            "hulltab:reference:tt/plain",
+            "hulltab:spec:timed_paths",
+        ] {
+            assert!(!allowed(key, both), "{key}");
+        }
+        let key = "hulltab:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/fall";
+        assert!(!allowed(key, "signoff places the index as the load: 158.1 ps against 147.2 ps"), "no tool: prefix");
+        assert!(!allowed(key, "tool: signoff places the index as the load, 158.1 ps"), "one figure");
+        assert!(load_convention_row(key, both, &[json!({"cell": "sky130_fd_sc_hd__ebufn_2"})], "tt").is_err());
     }
 
     #[test]

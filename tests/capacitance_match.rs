@@ -100,3 +100,46 @@ fn a_swap_on_a221oi_1_fails() {
     let missed = a221oi_1_checks("swapped", 1.0, true);
     assert!(missed.is_empty(), "swapped a221oi_1 figures pass the second simulation: {}", missed.join(", "));
 }
+
+// EBUFN_2 Z WITH THE DRIVER OFF
+
+// The written Z figures come from the larger of the two off states (A low and A high), and the
+// check runs each state and compares the one of the longer real delay. Z's own index depends on
+// these figures, so a factor of 2 that went unseen here would move every external load.
+#[test]
+fn three_state_output_figures_pass_and_a_factor_of_two_fails() {
+    let cell = "sky130_fd_sc_hd__ebufn_2";
+    let build = common::run_root("capacitance-match-ebufn_2");
+    write_netlists(&build, "tt", &[cell.to_string(), CELL.to_string()]).unwrap();
+    let mut settings = Settings::probe(build.clone(), common::exe(), 2);
+    settings.cells = vec![cell.to_string()];
+    let pins = matched_capacitance(&settings, cell).unwrap();
+    let names: Vec<&str> = pins.iter().map(|(pin, _, _)| pin.as_str()).collect();
+    assert_eq!(names, ["A", "TE_B", "Z"]);
+
+    for (case, factor, pass) in [("measured", 1.0, true), ("doubled", 2.0, false), ("halved", 0.5, false)] {
+        let mut text = format!("library (check) {{\n  cell ({cell}) {{\n");
+        for (pin, rise, fall) in &pins {
+            let (direction, scale) = if pin == "Z" { ("output", factor) } else { ("input", 1.0) };
+            text += &format!(
+                "    pin ({pin}) {{\n      direction : {direction};\n      rise_capacitance : {};\n      fall_capacitance : {};\n    }}\n",
+                scale * rise,
+                scale * fall
+            );
+        }
+        text += "  }\n}\n";
+        let path = build.join(format!("{case}.lib"));
+        std::fs::write(&path, text).unwrap();
+        let checks = check_capacitance(&settings, &path).unwrap();
+        let outputs: Vec<_> = checks.iter().filter(|check| check.pin == "Z").collect();
+        assert_eq!(outputs.len(), 2, "{case}: one Z check for each edge");
+        for check in outputs {
+            println!(
+                "{case} Z {} in {}: {:.3} ps against {:.3} ps",
+                check.edge, check.state, check.probe_delay, check.real_delay
+            );
+            assert_eq!(check.pass, pass, "{case} Z {} edge", check.edge);
+            assert!(check.state.contains("TE_B=1"), "the driver is off: {}", check.state);
+        }
+    }
+}

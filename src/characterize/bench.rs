@@ -10,7 +10,7 @@ use crate::liberty::cell::CellInfo;
 use crate::liberty::header::{ramp_full_swing_factor, Header};
 use crate::liberty::table::Table2;
 use crate::liberty::write::write_file_atomic;
-use crate::logic::states::SideState;
+use crate::logic::states::{ArcKind, SideState};
 use crate::measure::{Edge, InputEdge, Measurement};
 use crate::spice::{Circuit, Point};
 
@@ -41,6 +41,8 @@ pub(crate) struct Bench {
     pub(super) vdd: f64,
     pub(super) header: Header,
     pub(super) swing_factor: f64,
+    pub(super) holds: Vec<String>, // three-state outputs, each with a switched source
+    pub(super) own_capacitance: Vec<(String, [f64; 2])>, // rise and fall, of outputs whose index holds them
 }
 
 pub(super) fn source_name(pin: &str) -> String {
@@ -50,6 +52,17 @@ pub(super) fn source_name(pin: &str) -> String {
 pub(super) fn load_name(pin: &str) -> String {
     format!("cload_{}", pin.to_ascii_lowercase())
 }
+
+pub(super) fn hold_source(pin: &str) -> String {
+    format!("vhold_{}", pin.to_ascii_lowercase())
+}
+
+fn hold_control(pin: &str) -> String {
+    format!("vctl_{}", pin.to_ascii_lowercase())
+}
+
+/// Share of the on current at which a disabled driver counts as off.
+pub const RELEASE_FRACTION: f64 = 0.1;
 
 pub(super) fn build_bench(
     settings: &Settings,
@@ -89,7 +102,28 @@ pub(super) fn build_bench(
     );
     fields.insert("loads", lines(&outputs, &|pin| format!("{} {} 0 1f", load_name(pin), pin.to_ascii_lowercase())));
     fields.insert("ports", ports.iter().map(|port| port.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
-    let text = deck::fill_file(&settings.decks.join("arc.sp"), &fields)?;
+
+    // Only a cell with a three-state output takes the other deck, so every other cell's
+    // circuit, and its cache keys, stay as they were.
+    let holds: Vec<String> =
+        info.pins.iter().filter(|pin| pin.three_state.is_some()).map(|pin| pin.name.clone()).collect();
+    let deck_name = match holds.is_empty() {
+        true => "arc.sp",
+        false => {
+            let lines = |pin: &String| {
+                let node = pin.to_ascii_lowercase();
+                [
+                    format!("{} {node}_held 0 pulse(0 0 0 1p 1p 1n 2n)", hold_source(pin)),
+                    format!("{} {node}_hold 0 pulse(0 0 0 1p 1p 1n 2n)", hold_control(pin)),
+                    format!("shold_{node} {node} {node}_held {node}_hold 0 hold"),
+                ]
+                .join("\n")
+            };
+            fields.insert("holds", holds.iter().map(lines).collect::<Vec<_>>().join("\n"));
+            "tristate.sp"
+        }
+    };
+    let text = deck::fill_file(&settings.decks.join(deck_name), &fields)?;
     Ok(Bench {
         circuit: Arc::new(Circuit { name: info.name.clone(), text }),
         inputs,
@@ -97,7 +131,44 @@ pub(super) fn build_bench(
         vdd,
         header: header.clone(),
         swing_factor: ramp_full_swing_factor(header),
+        holds,
+        own_capacitance: Vec::new(),
     })
+}
+
+impl Bench {
+    /// The external load of one transient, in Liberty units: the load index, less the output
+    /// pin's own capacitance of the output's edge where the index holds it, because OpenSTA
+    /// adds that capacitance to the net before it looks the table up.
+    pub(crate) fn external_load(&self, plan: &ArcPlan, output_edge: Edge, load: f64) -> Result<f64, String> {
+        if !plan.total_load {
+            return Ok(load);
+        }
+        let own = self
+            .own_capacitance
+            .iter()
+            .find(|(pin, _)| *pin == plan.output)
+            .map(|(_, figures)| figures[if output_edge == Edge::Rise { 0 } else { 1 }])
+            .ok_or_else(|| format!("{}: the pin's own capacitance is not measured yet", plan.output))?;
+        let external = load - own;
+        if !(external > 0.0) {
+            return Err(format!(
+                "{}: load index {load} is not above the pin's own {output_edge:?} capacitance {own}",
+                plan.name
+            ));
+        }
+        Ok(external)
+    }
+
+    /// Every external load that the points of a plan ask for must be positive.
+    pub(crate) fn check_loads(&self, plan: &ArcPlan, loads: &[f64]) -> Result<(), String> {
+        for &load in loads {
+            for edge in [Edge::Rise, Edge::Fall] {
+                self.external_load(plan, edge, load)?;
+            }
+        }
+        Ok(())
+    }
 }
 
 /// Load of each output while another output is timed: the smallest load index of the
@@ -196,7 +267,14 @@ pub(crate) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point:
     let window = (ramp + 2.0 * delay + 6.0 * transition + 20e-12) * point.scale;
     let start = 10e-12;
     let stop = start + ramp + window;
-    let max_step = point.rule.max_step(ramp, transition, stop);
+    // The three-state testbench keeps one eighth of the faster edge until its arcs are in the
+    // step study. A disable point has no output edge, so its ramp stands for both.
+    let max_step = match plan.kind {
+        ArcKind::Combinational => point.rule.max_step(ramp, transition, stop),
+        ArcKind::Enable => three_state_rule(point.rule).max_step(ramp, transition, stop),
+        ArcKind::Disable => three_state_rule(point.rule).max_step(ramp, ramp, stop),
+    };
+    let output_edge = super::run::output_edge(point.edge, state);
 
     let mut alters = Vec::new();
     for pin in &bench.inputs {
@@ -220,22 +298,58 @@ pub(crate) fn arc_point(bench: &Bench, plan: &ArcPlan, state: &SideState, point:
         }
     }
     for (output, idle) in &bench.idle_loads {
-        let load = if *output == plan.output { point.load } else { *idle };
+        // run_cell and probes check every load first, so a load that fails here is a bug. A
+        // disable point holds its output by a source, where no load can act, so it keeps
+        // the idle load and the points of one slew are one simulation.
+        let load = match *output == plan.output && plan.kind != ArcKind::Disable {
+            true => bench.external_load(plan, output_edge, point.load).unwrap_or_else(|error| panic!("{error}")),
+            false => *idle,
+        };
         alters.push(format!("alter {} = {:e}", load_name(output), load_farads(load, header)));
     }
-    Point {
-        alters,
-        step: max_step,
-        stop,
-        max_step,
-        measurement: Measurement::Arc {
+
+    // Output holds
+    let rail = |high: bool| if high { bench.vdd } else { 0.0 };
+    for output in &bench.holds {
+        let timed = *output == plan.output;
+        let (closed_until, level) = match plan.kind {
+            ArcKind::Enable if timed => (0.5 * start, rail(output_edge == Edge::Fall)),
+            ArcKind::Disable if timed => (2.0 * stop, rail(output_edge == Edge::Rise)),
+            _ => (0.0, 0.0),
+        };
+        let control = match closed_until > 0.0 {
+            true => pulse(1.0, 0.0, closed_until, 1e-12, 4.0 * stop, 8.0 * stop),
+            false => pulse(0.0, 0.0, 0.0, 1e-12, 1.0, 2.0),
+        };
+        alters.push(format!("alter @{}[pulse] = {}", hold_source(output), pulse(level, level, 0.0, 1e-12, 1.0, 2.0)));
+        alters.push(format!("alter @{}[pulse] = {control}", hold_control(output)));
+    }
+
+    let edges = vec![InputEdge { edge: point.edge, start, end: start + ramp }];
+    let measurement = match plan.kind {
+        ArcKind::Disable => Measurement::Release {
+            input_node: plan.related_pin.to_ascii_lowercase(),
+            source: hold_source(&plan.output),
+            edges,
+            vdd: bench.vdd,
+            thresholds: header.thresholds.clone(),
+            fraction: RELEASE_FRACTION,
+        },
+        _ => Measurement::Arc {
             input_node: plan.related_pin.to_ascii_lowercase(),
             output_node: plan.output.to_ascii_lowercase(),
-            edges: vec![InputEdge { edge: point.edge, start, end: start + ramp }],
+            edges,
             vdd: bench.vdd,
             thresholds: header.thresholds.clone(),
         },
-    }
+    };
+    Point { alters, step: max_step, stop, max_step, measurement }
+}
+
+/// The step rule of the three-state testbench: one eighth of the faster edge, finer by the
+/// same factor as the rule it is given.
+fn three_state_rule(rule: StepRule) -> StepRule {
+    StepRule { edge: StepEdge::Faster, divisor: 8.0 * rule.divisor / STEP_RULE.divisor }
 }
 /// Pin capacitance by charge over one full swing, with the output loaded by the smallest
 /// kit load and the other inputs in the pin's first side state.
@@ -247,6 +361,68 @@ pub(super) fn capacitance_point(bench: &Bench, plan: &ArcPlan, edge: Edge, slew:
     };
     let measurement = Measurement::Charge { input_node, source: source_name(&plan.related_pin), edges, vdd };
     Point { measurement, ..point }
+}
+
+/// Charge into a three-state output over one full swing of its own hold source, with the
+/// driver off in `state` and no load beside the pin.
+pub(super) fn output_charge_point(
+    bench: &Bench,
+    output: &str,
+    state: &SideState,
+    edge: Edge,
+    slew: f64,
+    scale: f64,
+) -> Point {
+    let header = &bench.header;
+    let ramp = slew * header.time_unit * bench.swing_factor;
+    let start = 10e-12;
+    let stop = start + ramp + (ramp + 20e-12) * scale;
+    let max_step = ramp / 8.0;
+    let level = |high: bool| if high { bench.vdd } else { 0.0 };
+    let mut alters = Vec::new();
+    for pin in &bench.inputs {
+        let high = state
+            .levels
+            .iter()
+            .find(|(name, _)| name == pin)
+            .map(|(_, level)| *level)
+            .unwrap_or_else(|| panic!("off state {:?} gives no level to input {pin}", state.levels));
+        alters.push(format!(
+            "alter @{}[pulse] = {}",
+            source_name(pin),
+            pulse(level(high), level(high), 0.0, 1e-12, 1.0, 2.0)
+        ));
+    }
+    for (other, idle) in &bench.idle_loads {
+        let farads = if other == output { 1e-18 } else { load_farads(*idle, header) };
+        alters.push(format!("alter {} = {farads:e}", load_name(other)));
+    }
+    for held in &bench.holds {
+        let (from, to) = match (held == output, edge) {
+            (false, _) => (0.0, 0.0),
+            (true, Edge::Rise) => (0.0, bench.vdd),
+            (true, Edge::Fall) => (bench.vdd, 0.0),
+        };
+        let closed = if held == output { 1.0 } else { 0.0 };
+        alters.push(format!(
+            "alter @{}[pulse] = {}",
+            hold_source(held),
+            pulse(from, to, start, ramp, 2.0 * stop, 4.0 * stop)
+        ));
+        alters.push(format!("alter @{}[pulse] = {}", hold_control(held), pulse(closed, closed, 0.0, 1e-12, 1.0, 2.0)));
+    }
+    Point {
+        alters,
+        step: max_step,
+        stop,
+        max_step,
+        measurement: Measurement::Charge {
+            input_node: output.to_ascii_lowercase(),
+            source: hold_source(output),
+            edges: vec![InputEdge { edge, start, end: start + ramp }],
+            vdd: bench.vdd,
+        },
+    }
 }
 
 #[cfg(test)]
@@ -301,6 +477,8 @@ mod tests {
             vdd: header.voltage,
             header: header.clone(),
             swing_factor: ramp_full_swing_factor(&header),
+            holds: Vec::new(),
+            own_capacitance: Vec::new(),
         };
         for edge in [Edge::Rise, Edge::Fall] {
             let point = arc_point(
@@ -320,5 +498,78 @@ mod tests {
             let expected = if edge == Edge::Rise { 0.0 } else { header.voltage };
             assert_eq!(first_level, expected, "the operating point of a {edge:?} edge: {related}");
         }
+    }
+
+    #[test]
+    fn three_state_points_hold_place_and_release_z() {
+        let corner = crate::corner::corner("tt").unwrap();
+        let kit = parse_file(&corner.liberty).unwrap();
+        let header = read_header(&kit).unwrap();
+        let info = cell_info(&kit, "sky130_fd_sc_hd__ebufn_2").unwrap();
+        let plans = crate::characterize::plan::plan_arcs(&info, 2).unwrap();
+        let (rise_own, fall_own) = (0.0032, 0.0041);
+        let bench = Bench {
+            circuit: Arc::new(Circuit { name: info.name.clone(), text: String::new() }),
+            inputs: input_pins(&info),
+            idle_loads: idle_loads(&info).unwrap(),
+            vdd: header.voltage,
+            header: header.clone(),
+            swing_factor: ramp_full_swing_factor(&header),
+            holds: vec!["Z".to_string()],
+            own_capacitance: vec![("Z".to_string(), [rise_own, fall_own])],
+        };
+        let load = 0.0106732;
+        let at = |plan: &ArcPlan, state: usize, edge: Edge| {
+            let point = PointPlan { edge, slew: 0.1224745, load, scale: 1.0, rule: STEP_RULE };
+            arc_point(&bench, plan, &plan.states[state], &point)
+        };
+        let has = |point: &Point, line: &str| point.alters.iter().any(|alter| alter == line);
+        let held_at = |point: &Point| -> f64 {
+            let alter = point.alters.iter().find(|alter| alter.starts_with("alter @vhold_z[pulse]")).unwrap();
+            alter.split_whitespace().nth(4).unwrap().parse().unwrap()
+        };
+        let control = |point: &Point| -> Vec<f64> {
+            let alter = point.alters.iter().find(|alter| alter.starts_with("alter @vctl_z[pulse]")).unwrap();
+            alter.split_whitespace().skip(4).take(3).map(|word| word.parse().unwrap()).collect()
+        };
+
+        // data arc: driver on, hold open, the external load is the index less the edge's own figure
+        let rising = at(&plans[0], 0, Edge::Rise);
+        assert!(
+            has(&rising, &format!("alter cload_z = {:e}", load_farads(load - rise_own, &header))),
+            "{:?}",
+            rising.alters
+        );
+        let falling = at(&plans[0], 0, Edge::Fall);
+        assert!(has(&falling, &format!("alter cload_z = {:e}", load_farads(load - fall_own, &header))));
+        assert_eq!(control(&rising), [0.0, 0.0, 0.0]);
+
+        // enable: Z starts at the rail opposite to its driven one, held until before the ramp
+        for (state, level, own) in [(1, 0.0, rise_own), (0, header.voltage, fall_own)] {
+            let point = at(&plans[1], state, Edge::Fall);
+            assert_eq!(held_at(&point), level, "A={state}");
+            let [closed, open, release] = control(&point)[..] else { panic!() };
+            assert_eq!((closed, open), (1.0, 0.0));
+            let Measurement::Arc { edges, .. } = &point.measurement else { panic!("an enable is timed on Z") };
+            assert!(release > 0.0 && release < edges[0].start, "released at {release} s, ramp at {} s", edges[0].start);
+            assert!(has(&point, &format!("alter cload_z = {:e}", load_farads(load - own, &header))));
+        }
+
+        // disable: held through the edge at the opposite rail, the idle load, timed on the source's current
+        for (state, level) in [(0, header.voltage), (1, 0.0)] {
+            let point = at(&plans[2], state, Edge::Rise);
+            assert_eq!(held_at(&point), level, "A={state}");
+            assert!(control(&point)[2] > point.stop, "the hold stays closed");
+            let Measurement::Release { source, fraction, .. } = &point.measurement else { panic!("not a release") };
+            assert_eq!((source.as_str(), *fraction), ("vhold_z", RELEASE_FRACTION));
+            let idle = bench.idle_loads[0].1;
+            assert!(has(&point, &format!("alter cload_z = {:e}", load_farads(idle, &header))));
+        }
+
+        // a load index at or below the own figure is refused before any point is made
+        assert!(bench.check_loads(&plans[0], &[0.0041]).is_err());
+        assert!(bench.check_loads(&plans[0], &[0.00411]).is_ok());
+        let unmeasured = Bench { own_capacitance: Vec::new(), ..bench };
+        assert!(unmeasured.check_loads(&plans[0], &[load]).is_err());
     }
 }

@@ -5,6 +5,7 @@ use super::plan::find_plan;
 use super::run::{load_cell, output_edge, state_name, EDGES};
 use super::Settings;
 use crate::liberty::write::write_file_atomic;
+use crate::logic::states::ArcKind;
 use crate::measure::{Edge, Measurement};
 use crate::spice::session::point_commands;
 
@@ -14,6 +15,9 @@ use crate::spice::session::point_commands;
 pub fn write_decks(settings: &Settings, cell: &str, arc: &str, slew: f64, load: f64) -> Result<Vec<PathBuf>, String> {
     let (_, header, bench, plans) = load_cell(settings, cell)?;
     let plan = &plans[find_plan(&plans, arc).map_err(|error| format!("{cell}: {error}"))?];
+    if plan.kind != ArcKind::Combinational || plan.total_load {
+        return Err(format!("{cell}/{arc}: hand decks are written for combinational groups of two-state outputs only"));
+    }
     let folder = settings.build.join("decks").join(cell);
     let mut written = Vec::new();
     for state in &plan.states {

@@ -3,6 +3,7 @@ use super::{ArcOutcome, PinReport, Settings, SURFACES};
 use crate::liberty::cell::CellInfo;
 use crate::liberty::header::header_statements;
 use crate::liberty::tree::{Group, Statement, Value};
+use crate::logic::states::ArcKind;
 
 // LIBERTY OUTPUT
 
@@ -50,7 +51,8 @@ fn library_head(kit: &Group, settings: &Settings) -> Group {
     Group { kind: "library".to_string(), args: vec![quoted(&format!("hulltab_{corner}"))], statements }
 }
 
-const PIN_KEPT: [&str; 5] = ["direction", "related_ground_pin", "related_power_pin", "function", "power_down_function"];
+const PIN_KEPT: [&str; 6] =
+    ["direction", "related_ground_pin", "related_power_pin", "function", "three_state", "power_down_function"];
 const TIMING_KEPT: [&str; 5] = ["related_pin", "timing_sense", "timing_type", "when", "sdf_cond"];
 
 pub(super) fn cell_library(
@@ -76,8 +78,12 @@ pub(super) fn cell_library(
             }
         }
         if let Some(measured) = pins.iter().find(|report| report.pin == pin.name) {
-            let average = 0.5 * (measured.rise_capacitance + measured.fall_capacitance);
-            group.statements.push(simple("capacitance", Value::Number(significant(average))));
+            // a three-state output carries the larger edge, which OpenSTA adds to its net at most
+            let figure = match pin.direction == "input" {
+                true => 0.5 * (measured.rise_capacitance + measured.fall_capacitance),
+                false => measured.rise_capacitance.max(measured.fall_capacitance),
+            };
+            group.statements.push(simple("capacitance", Value::Number(significant(figure))));
             group.statements.push(simple("rise_capacitance", Value::Number(significant(measured.rise_capacitance))));
             group.statements.push(simple("fall_capacitance", Value::Number(significant(measured.fall_capacitance))));
         } else if pin.direction == "input" {
@@ -106,6 +112,16 @@ pub(super) fn cell_library(
                 }
             }
             for (surface, table) in SURFACES.iter().zip(tables) {
+                // A disable group releases its output and drives no edge. OpenSTA takes an
+                // output's slew as the largest over its groups, so its transitions are zero.
+                if plan.kind == ArcKind::Disable && surface.ends_with("transition") {
+                    timing.statements.push(Statement::Group(Group {
+                        kind: surface.to_string(),
+                        args: vec![quoted("scalar")],
+                        statements: vec![Statement::Table { name: "values".to_string(), rows: vec![vec![0.0]] }],
+                    }));
+                    continue;
+                }
                 timing.statements.push(Statement::Group(Group {
                     kind: surface.to_string(),
                     args: vec![quoted(&template_name(slews.len(), loads.len()))],

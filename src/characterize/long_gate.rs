@@ -258,7 +258,7 @@ pub fn long_gate_study(settings: &Settings, cell: &str) -> Result<LongGateStudy,
             for (index, (slew, load)) in at.iter().enumerate() {
                 let point: Vec<&PointResult> =
                     results.get(&index).ok_or_else(|| format!("{name}: point {index} missing"))?.iter().collect();
-                let worst = point_values(&point, &plan.states, header.time_unit)
+                let worst = point_values(&point, &plan.states, &plan.edges, header.time_unit)
                     .map_err(|error| format!("{name}/{} at {slew} ns, {load} pF: {error}", plan.label()))?;
                 values.push(worst);
             }

@@ -59,8 +59,10 @@ pub(super) struct MatchBench {
     pub(super) driver_slews: Vec<f64>, // the driver's kit slew index
     driver: &'static Driver,
     driver_plan: ArcPlan,
+    outputs: Vec<String>, // three-state outputs with a driver of their own
 }
 
+#[allow(clippy::too_many_arguments)]
 pub(super) fn build_match_bench(
     settings: &Settings,
     corner: &Corner,
@@ -69,6 +71,7 @@ pub(super) fn build_match_bench(
     info: &CellInfo,
     bench: &Bench,
     driver: &'static Driver,
+    driven_outputs: &[String],
 ) -> Result<MatchBench, String> {
     let netlist_file = super::bench::netlist_path(&settings.build, &info.name);
     let netlist = std::fs::read_to_string(&netlist_file)
@@ -104,7 +107,7 @@ pub(super) fn build_match_bench(
         Ok(format!("x{name} {} {}", nodes.join(" "), driver.cell))
     };
     let mut drivers = Vec::new();
-    for pin in bench.inputs.iter().map(String::as_str).chain([PROBE]) {
+    for pin in bench.inputs.iter().chain(driven_outputs).map(String::as_str).chain([PROBE]) {
         let node = driver_node(pin);
         drivers.push(format!("{} {node} 0 pulse(0 0 0 1p 1p 1n 2n)", driver_source(pin)));
         let output = if pin == PROBE { PROBE.to_string() } else { pin.to_ascii_lowercase() };
@@ -138,8 +141,13 @@ pub(super) fn build_match_bench(
     );
     fields.insert("ports", ports.iter().map(|port| port.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
     let text = deck::fill_file(&settings.decks.join("match.sp"), &fields)?;
-    let circuit = Arc::new(Circuit { name: format!("{} driven by {}", info.name, driver.cell), text });
-    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), driver, driver_plan })
+    let name = match driven_outputs.is_empty() {
+        true => format!("{} driven by {}", info.name, driver.cell),
+        false => format!("{} outputs {} driven by {}", info.name, driven_outputs.join(" "), driver.cell),
+    };
+    let circuit = Arc::new(Circuit { name, text });
+    let outputs = driven_outputs.to_vec();
+    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), driver, driver_plan, outputs })
 }
 
 /// One capacitance match of a pin: its edge, the driver's input slew, the load on the timed
@@ -199,13 +207,91 @@ pub(super) fn pin_cases(
     Ok(cases)
 }
 
+/// Load on an output that is itself the pin under test, in Liberty units: a thousandth of a
+/// femtofarad, as on the unused driver wires.
+const OUTPUT_UNDER_TEST_LOAD: f64 = 1e-6;
+
+/// Both edges, in EDGES order, of every three-state output that the match bench drives, in
+/// each state of the inputs that turns the output's driver off, at a driver slew. The driver
+/// carries beside the output the load that gives it the kit transition of its data arc at the
+/// middle kit slew and load, for that edge.
+pub(super) fn output_cases(
+    matching: &MatchBench,
+    info: &CellInfo,
+    plans: &[ArcPlan],
+    slew: f64,
+    header: &Header,
+) -> Result<Vec<MatchCase>, String> {
+    let mut cases = Vec::new();
+    for output in &matching.outputs {
+        let pin = info.pin(output).ok_or_else(|| format!("{}: no output {output}", info.name))?;
+        let off =
+            pin.three_state.as_deref().ok_or_else(|| format!("{}: output {output} is not three-state", info.name))?;
+        let plan = plans
+            .iter()
+            .find(|plan| &plan.output == output && plan.kind == crate::logic::states::ArcKind::Combinational)
+            .ok_or_else(|| format!("{}: output {output} has no data arc", info.name))?;
+        let kit_capacitance = pin
+            .capacitance
+            .ok_or_else(|| format!("{}: output {output} has no kit capacitance to start from", info.name))?;
+        let states = off_states(off, &super::plan::input_pins(info))
+            .map_err(|error| format!("{}/{output}: {error}", info.name))?;
+        let (middle_slew, middle_load) =
+            (plan.kit_slews[plan.kit_slews.len() / 2], plan.kit_loads[plan.kit_loads.len() / 2]);
+        for state in states {
+            for edge in super::run::EDGES {
+                // A three-state output receives the edges that another driver of its net makes,
+                // so it sees the output's own kit transition at the middle slew and load.
+                let pin_slew = transition_table(&plan.estimate, edge).lookup(middle_slew, middle_load);
+                let table = transition_table(&matching.driver_plan.estimate, edge);
+                let total = load_for_slew(table, slew, pin_slew)
+                    .map_err(|error| format!("{}: {output} {edge:?}: {error}", info.name))?;
+                cases.push(MatchCase {
+                    pin: output.clone(),
+                    output: output.clone(),
+                    edge,
+                    slew,
+                    driver_load: (total - kit_capacitance).max(0.0),
+                    start: load_farads(kit_capacitance, header),
+                    load: OUTPUT_UNDER_TEST_LOAD,
+                    state: state.clone(),
+                });
+            }
+        }
+    }
+    Ok(cases)
+}
+
+/// Every level of the inputs at which `three_state` turns the driver off, as side states.
+pub(super) fn off_states(three_state: &str, inputs: &[String]) -> Result<Vec<SideState>, String> {
+    let expr = crate::logic::function::parse(three_state).map_err(|error| format!("three_state: {error}"))?;
+    let mut names = inputs.to_vec();
+    names.sort();
+    if names.len() > 6 {
+        return Err(format!("{} inputs, more than the enumeration limit of 6", names.len()));
+    }
+    let mut states = Vec::new();
+    for code in 0..(1u32 << names.len()) {
+        let levels: Vec<(String, bool)> =
+            names.iter().enumerate().map(|(bit, name)| (name.clone(), code >> bit & 1 == 1)).collect();
+        let level = |name: &str| levels.iter().find(|(pin, _)| pin == name).map(|(_, value)| *value);
+        if expr.eval(&level).map_err(|error| format!("three_state `{three_state}`: {error}"))? {
+            states.push(SideState { levels, positive: true });
+        }
+    }
+    if states.is_empty() {
+        return Err(format!("three_state `{three_state}` never turns the driver off"));
+    }
+    Ok(states)
+}
+
 /// Delay-matched rise and fall capacitance of every input pin of a cell at the flow's driver
 /// slew, in Liberty units, simulated afresh.
 pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(String, f64, f64)>, String> {
     let (corner, header, bench, plans) = super::run::load_cell(settings, cell)?;
     let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
     let info = cell_info(&kit, cell)?;
-    let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER)?;
+    let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER, &[])?;
     let slew = matching.driver_slews[matching.driver_slews.len() / 2];
     let cases = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
     let mut pool =
@@ -217,6 +303,23 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
         let (rise, fall) = (rise.as_ref()?, fall.as_ref()?);
         let unit = header.capacitance_unit;
         pins.push((cases[0].pin.clone(), rise.capacitance / unit, fall.capacitance / unit));
+    }
+
+    // Three-state outputs, driver off, the larger figure of the off states for each edge
+    let outputs = three_state_outputs(&plans);
+    if !outputs.is_empty() {
+        let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER, &outputs)?;
+        let cases = output_cases(&matching, &info, &plans, slew, &header)?;
+        let matched = match_cases(&mut pool, None, &matching, &bench, &cases)?;
+        for output in &outputs {
+            let mut figures = [Vec::new(), Vec::new()];
+            for (case, found) in cases.iter().zip(&matched).filter(|(case, _)| &case.pin == output) {
+                let side = if case.edge == Edge::Rise { 0 } else { 1 };
+                figures[side].push((figures[side].len(), found.as_ref()?.capacitance / header.capacitance_unit));
+            }
+            let [rise, fall] = figures.map(|list| largest(&list).map(|index| list[index].1));
+            pins.push((output.clone(), rise?, fall?));
+        }
     }
     Ok(pins)
 }
@@ -295,7 +398,7 @@ pub(super) fn match_point(
         pulse(volts, volts, 0.0, 1e-12, 1.0, 2.0)
     };
     let mut alters = Vec::new();
-    for pin in &bench.inputs {
+    for pin in bench.inputs.iter().chain(&matching.outputs) {
         let source = driver_source(pin);
         if *pin == case.pin {
             alters.push(format!("alter @{source}[pulse] = {switching}"));
@@ -317,7 +420,7 @@ pub(super) fn match_point(
     }
     alters.push(format!("alter cmatch = {:e}", probe.unwrap_or(1e-15)));
     let wire = load_farads(case.driver_load, header);
-    for pin in bench.inputs.iter().map(String::as_str).chain([PROBE]) {
+    for pin in bench.inputs.iter().chain(&matching.outputs).map(String::as_str).chain([PROBE]) {
         let farads = if pin == case.pin || pin == PROBE { wire } else { 1e-18 };
         alters.push(format!("alter {} = {farads:e}", wire_name(pin)));
     }
@@ -502,6 +605,7 @@ pub struct CapacitanceCheck {
     pub probe_delay: f64, // ps
     pub limit: f64,       // ps
     pub pass: bool,
+    pub state: String, // of the other pins; for a three-state output, the state of the larger figure
 }
 
 /// The delay into the written capacitor must lie within pct percent or ps picoseconds,
@@ -547,7 +651,7 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
     for cell in &settings.cells {
         let (_, header, bench, plans) = super::run::load_cell(settings, cell)?;
         let info = cell_info(&kit, cell)?;
-        let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &CHECK_DRIVER)?;
+        let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &CHECK_DRIVER, &[])?;
         let slew = check_slew(&matching.driver_slews);
         // The driver carries the pin alone here, where its delay moves most with the pin.
         let mut cases = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
@@ -583,10 +687,91 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
                 probe_delay: probe * 1e12,
                 limit: limit * 1e12,
                 pass,
+                state: super::run::state_name(&case.state),
+            });
+        }
+
+        // THREE-STATE OUTPUTS
+        // The written figure is the larger of the off states, so the real pin is run in each
+        // and the state with the longer delay, which holds the larger capacitance, is compared.
+        let outputs: Vec<String> = three_state_outputs(&plans);
+        if outputs.is_empty() {
+            continue;
+        }
+        let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &CHECK_DRIVER, &outputs)?;
+        let mut cases = output_cases(&matching, &info, &plans, slew, &header)?;
+        for case in &mut cases {
+            case.driver_load = 0.0;
+        }
+        let render = |index: usize, scale: f64| match_point(&matching, &bench, &cases[index], None, scale);
+        pool.begin_progress(&format!("capacitance {cell} outputs"));
+        let results = run_points(&mut pool, Some((&cache, &context)), &matching.circuit, &render, cases.len())?;
+        let mut reals = Vec::new();
+        for (result, case) in results.iter().zip(&cases) {
+            reals.push(driver_delay(result, case).map_err(|error| format!("{cell}: real pin: {error}"))?);
+        }
+        let mut chosen = Vec::new();
+        for output in &outputs {
+            for edge in super::run::EDGES {
+                let of_edge: Vec<(usize, f64)> = (0..cases.len())
+                    .filter(|&index| &cases[index].pin == output && cases[index].edge == edge)
+                    .map(|index| (index, reals[index]))
+                    .collect();
+                let (rise, fall) = written_capacitance(&library, cell, output)
+                    .map_err(|error| format!("{}: {error}", library_path.display()))?;
+                let figure = if edge == Edge::Rise { rise } else { fall };
+                chosen.push((largest(&of_edge).map_err(|error| format!("{cell}/{output}: {error}"))?, figure));
+            }
+        }
+        let render = |index: usize, scale: f64| {
+            let (case, figure) = chosen[index];
+            match_point(&matching, &bench, &cases[case], Some(load_farads(figure, &header)), scale)
+        };
+        let probes = run_points(&mut pool, Some((&cache, &context)), &matching.circuit, &render, chosen.len())?;
+        pool.end_progress();
+        for (&(index, figure), result) in chosen.iter().zip(&probes) {
+            let case = &cases[index];
+            let probe = driver_delay(result, case).map_err(|error| format!("{cell}: written capacitor: {error}"))?;
+            let (pass, limit) = within_bound(reals[index], probe, pct, ps);
+            checks.push(CapacitanceCheck {
+                cell: cell.clone(),
+                pin: case.pin.clone(),
+                edge: format!("{:?}", case.edge).to_lowercase(),
+                written: figure,
+                driver: CHECK_DRIVER.cell.to_string(),
+                driver_slew: slew,
+                real_delay: reals[index] * 1e12,
+                probe_delay: probe * 1e12,
+                limit: limit * 1e12,
+                pass,
+                state: super::run::state_name(&case.state),
             });
         }
     }
     Ok(checks)
+}
+
+/// Outputs whose load index holds their own capacitance, each once.
+pub(super) fn three_state_outputs(plans: &[ArcPlan]) -> Vec<String> {
+    let mut outputs: Vec<String> =
+        plans.iter().filter(|plan| plan.total_load).map(|plan| plan.output.clone()).collect();
+    outputs.sort();
+    outputs.dedup();
+    outputs
+}
+
+/// The case of the largest figure among (case, figure) pairs; the first on a tie.
+pub(super) fn largest(figures: &[(usize, f64)]) -> Result<usize, String> {
+    if let Some((_, bad)) = figures.iter().find(|(_, figure)| !figure.is_finite()) {
+        return Err(format!("figure {bad} among the off states"));
+    }
+    let mut best: Option<(usize, f64)> = None;
+    for &(index, figure) in figures {
+        if best.is_none_or(|(_, most)| figure > most) {
+            best = Some((index, figure));
+        }
+    }
+    best.map(|(index, _)| index).ok_or_else(|| "no off state to compare".to_string())
 }
 
 #[cfg(test)]
@@ -600,6 +785,24 @@ mod tests {
 
     fn run_model(asks: &[(usize, f64)]) -> Result<Vec<Result<f64, String>>, String> {
         Ok(asks.iter().map(|&(_, farads)| Ok(delay(farads))).collect())
+    }
+
+    #[test]
+    fn largest_off_state_in_either_order() {
+        assert_eq!(largest(&[(4, 30e-12), (5, 31e-12)]).unwrap(), 5);
+        assert_eq!(largest(&[(5, 31e-12), (4, 30e-12)]).unwrap(), 5);
+        assert_eq!(largest(&[(4, 30e-12), (5, 30e-12)]).unwrap(), 4, "the first on a tie");
+        assert!(largest(&[]).is_err());
+        assert!(largest(&[(4, 30e-12), (5, f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn ebufn_2_output_is_off_with_te_b_high_in_both_a_states() {
+        let states = off_states("(TE_B)", &["TE_B".to_string(), "A".to_string()]).unwrap();
+        let names: Vec<String> = states.iter().map(crate::characterize::run::state_name).collect();
+        assert_eq!(names, ["A=0 TE_B=1", "A=1 TE_B=1"]);
+        assert!(off_states("TE_B&!TE_B", &["TE_B".to_string()]).is_err());
+        assert!(off_states("(TE_B", &["TE_B".to_string()]).is_err());
     }
 
     #[test]

@@ -9,6 +9,7 @@ use crate::liberty::header::{read_header, Header};
 use crate::liberty::parse::parse_file;
 use crate::liberty::tree::Group;
 use crate::liberty::write::{write_file_atomic, write_library_atomic};
+use crate::logic::states::ArcKind;
 use crate::measure::Edge;
 use crate::reduce::{Bound, Dense, Grid, Objective};
 use crate::spice::cache::{Cache, KeyContext};
@@ -43,10 +44,10 @@ pub use run::{probe, ProbeFigure, ProbeRequest};
 pub use steps::{candidate_decks, step_study, study_table, StepCandidate, StepStudyRow, REFERENCE};
 
 pub(crate) use bench::{arc_point, Bench, PointPlan};
-use bench::{build_bench, capacitance_point};
+use bench::{build_bench, capacitance_point, output_charge_point};
 pub use bench::{StepEdge, StepRule, STEP_RULE};
 use library::cell_library;
-use matching::{build_match_bench, match_cases, pin_cases, MatchCase, Matched};
+use matching::{build_match_bench, match_cases, output_cases, pin_cases, three_state_outputs, MatchCase, Matched};
 use plan::{fresh_draws, plan_arcs, ArcPlan};
 pub(crate) use run::{load_cell, settle};
 use run::{point_values, run_points, EDGES};
@@ -141,6 +142,20 @@ pub struct PinReport {
     pub output_load: f64,
     pub side_state: String,
     pub probes: usize,
+    /// A three-state output's figures in each state that turns its driver off; the written
+    /// figure of each edge is the larger.
+    #[serde(skip_serializing_if = "Vec::is_empty")]
+    pub off_states: Vec<OffState>,
+}
+
+/// Delay-matched and charge capacitance of a three-state output in one off state.
+#[derive(Clone, Debug, Serialize)]
+pub struct OffState {
+    pub state: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    pub charge_rise: f64,
+    pub charge_fall: f64,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -336,10 +351,12 @@ pub(super) fn run_cell(
     // POINT LIST
     let mut roles = Vec::new();
     for (arc, plan) in plans.iter().enumerate() {
+        let fresh_loads: Vec<f64> = fresh[arc].iter().map(|&(_, load)| load).collect();
+        bench.check_loads(plan, &plan.loads).and_then(|()| bench.check_loads(plan, &fresh_loads))?;
         for (row, &slew) in plan.slews.iter().enumerate() {
             for (col, &load) in plan.loads.iter().enumerate() {
                 for state in 0..plan.states.len() {
-                    for edge in EDGES {
+                    for &edge in &plan.edges {
                         roles.push(Role::Dense { arc, row, col, state, edge, slew, load });
                     }
                 }
@@ -347,7 +364,7 @@ pub(super) fn run_cell(
         }
         for (index, &(slew, load)) in fresh[arc].iter().enumerate() {
             for state in 0..plan.states.len() {
-                for edge in EDGES {
+                for &edge in &plan.edges {
                     roles.push(Role::Fresh { arc, index, state, edge, slew, load });
                 }
             }
@@ -358,6 +375,7 @@ pub(super) fn run_cell(
             .iter()
             .position(|plan| &plan.related_pin == pin)
             .ok_or_else(|| format!("{}: input {pin} has no arc, so its capacitance has no side state", info.name))?;
+        bench.check_loads(&plans[arc], &plans[arc].kit_loads[..1])?;
         let slew = plans[arc].kit_slews[plans[arc].kit_slews.len() / 2];
         for edge in EDGES {
             roles.push(Role::Capacitance { pin: pin.clone(), arc, edge, slew });
@@ -415,7 +433,7 @@ fn measure_pins(
             charges.entry(pin.as_str()).or_default().push(result);
         }
     }
-    let matching = build_match_bench(settings, corner, kit, header, info, bench, &DRIVER)?;
+    let matching = build_match_bench(settings, corner, kit, header, info, bench, &DRIVER, &[])?;
     let driver_slews = &matching.driver_slews;
     let driver_slew = driver_slews[driver_slews.len() / 2];
     let cases = pin_cases(&matching, info, plans, &bench.inputs, driver_slew, header)?;
@@ -453,6 +471,7 @@ fn measure_pins(
                     output_load: rise_case.load,
                     side_state: run::state_name(&rise_case.state),
                     probes: rise.probes + fall.probes,
+                    off_states: Vec::new(),
                 });
             }
             (Err(error), _) | (_, Err(error)) => failure = Some(format!("pin {pin}: {error}")),
@@ -461,6 +480,90 @@ fn measure_pins(
     }
 
     Ok((pins, failure))
+}
+
+/// Delay-matched capacitance of every three-state output whose load index holds it, with the
+/// driver off in each state that turns it off, and the charge over the swing beside it. The
+/// larger figure of the states is taken for each edge, because the output's load index
+/// depends on it and OpenSTA adds it to the net.
+pub(super) fn measure_outputs(
+    setup: &CellSetup,
+    plans: &[ArcPlan],
+    pool: &mut Pool,
+    cache: &Cache,
+    context: &KeyContext,
+) -> Result<Vec<PinReport>, String> {
+    let CellSetup { settings, corner, kit, header, info, bench } = *setup;
+    let outputs = three_state_outputs(plans);
+    if outputs.is_empty() {
+        return Ok(Vec::new());
+    }
+    let matching = build_match_bench(settings, corner, kit, header, info, bench, &DRIVER, &outputs)?;
+    let driver_slew = matching.driver_slews[matching.driver_slews.len() / 2];
+    let cases = output_cases(&matching, info, plans, driver_slew, header)?;
+    let matched = match_cases(pool, Some((cache, context)), &matching, bench, &cases)?;
+    let slew_of = |output: &str| {
+        let plan = plans.iter().find(|plan| plan.output == output).expect("output_cases found an arc of each output");
+        plan.kit_slews[plan.kit_slews.len() / 2]
+    };
+    let render = |index: usize, scale: f64| {
+        let case = &cases[index];
+        output_charge_point(bench, &case.pin, &case.state, case.edge, slew_of(&case.pin), scale)
+    };
+    let charges = run_points(pool, Some((cache, context)), &bench.circuit, &render, cases.len())?;
+
+    let mut reports = Vec::new();
+    for output in &outputs {
+        let mut off_states = Vec::new();
+        let mut state_cases = Vec::new();
+        let indices: Vec<usize> = (0..cases.len()).filter(|&index| &cases[index].pin == output).collect();
+        for pair in indices.chunks(2) {
+            let [rise, fall] = pair else { return Err(format!("{}/{output}: an odd count of matches", info.name)) };
+            if cases[*rise].edge != EDGES[0] || cases[*fall].edge != EDGES[1] {
+                return Err(format!("{}/{output}: capacitance matches out of edge order", info.name));
+            }
+            let state = run::state_name(&cases[*rise].state);
+            let context = |error: &String| format!("{}/{output} in {state}: {error}", info.name);
+            let rise_match = matched[*rise].as_ref().map_err(context)?;
+            let fall_match = matched[*fall].as_ref().map_err(context)?;
+            let charge = charge_figures(&[&charges[*rise], &charges[*fall]], header.capacitance_unit)
+                .map_err(|error| context(&error))?;
+            off_states.push(OffState {
+                state: state.clone(),
+                rise_capacitance: rise_match.capacitance / header.capacitance_unit,
+                fall_capacitance: fall_match.capacitance / header.capacitance_unit,
+                charge_rise: charge.0,
+                charge_fall: charge.1,
+            });
+            state_cases.push((&cases[*rise], &cases[*fall]));
+        }
+        let larger = |pick: fn(&OffState) -> f64| {
+            let figures: Vec<(usize, f64)> = off_states.iter().map(pick).enumerate().collect();
+            matching::largest(&figures).map_err(|error| format!("{}/{output}: {error}", info.name))
+        };
+        let (rise_at, fall_at) = (larger(|state| state.rise_capacitance)?, larger(|state| state.fall_capacitance)?);
+        let (rise_state, fall_state) = (&off_states[rise_at], &off_states[fall_at]);
+        let (rise_case, fall_case) = (state_cases[rise_at].0, state_cases[fall_at].1);
+        reports.push(PinReport {
+            pin: output.clone(),
+            rise_capacitance: rise_state.rise_capacitance,
+            fall_capacitance: fall_state.fall_capacitance,
+            charge_rise: rise_state.charge_rise,
+            charge_fall: fall_state.charge_fall,
+            driver: DRIVER.cell.to_string(),
+            driver_slew,
+            driver_load_rise: rise_case.driver_load,
+            driver_load_fall: fall_case.driver_load,
+            output_load: 0.0,
+            side_state: match rise_state.state == fall_state.state {
+                true => rise_state.state.clone(),
+                false => format!("{} (rise), {} (fall)", rise_state.state, fall_state.state),
+            },
+            probes: indices.iter().filter_map(|&index| matched[index].as_ref().ok()).map(|found| found.probes).sum(),
+            off_states: off_states.clone(),
+        });
+    }
+    Ok(reports)
 }
 
 /// Writes the cell's library when nothing failed and at least one arc has tables, and
@@ -500,19 +603,37 @@ fn characterize_cell(
     context: &KeyContext,
     limits: (f64, f64),
 ) -> Result<CellReport, String> {
-    let bench = build_bench(settings, corner, header, info)?;
+    let mut bench = build_bench(settings, corner, header, info)?;
     let plans = plan_arcs(info, settings.dense)?;
+
+    // THREE-STATE OUTPUT CAPACITANCE
+    // Measured first, because the external load of every point of such an output is its
+    // index less this figure.
+    let outputs = measure_outputs(
+        &CellSetup { settings, corner, kit, header, info, bench: &bench },
+        &plans,
+        pool,
+        cache,
+        context,
+    )?;
+    bench.own_capacitance =
+        outputs.iter().map(|pin| (pin.pin.clone(), [pin.rise_capacitance, pin.fall_capacitance])).collect();
+    let plans = plan::on_own_capacitance(&plans, info, &bench.own_capacitance, settings.dense)?;
     let fresh: Vec<Vec<(f64, f64)>> =
         plans.iter().map(|plan| fresh_draws(plan, settings.fresh, settings.seed)).collect();
     let setup = CellSetup { settings, corner, kit, header, info, bench: &bench };
 
     // KIT GRID AND FRESH POINTS, EVERY SIDE STATE
+    // Each state of an enable or disable group is the only one to fill its table, so none is dropped.
     let on_kit: Vec<ArcPlan> = plans.iter().map(ArcPlan::on_kit_grid).collect();
     let first = run_cell(&setup, &on_kit, &fresh, false, pool, cache, context)?;
     let mut prunes = Vec::new();
     for (plan, results) in on_kit.iter().zip(&first.dense) {
-        let kept = grid_state_values(plan, results, header.time_unit)
-            .and_then(|values| kept_states(&values, bound, STATE_MARGIN));
+        let kept = match plan.kind {
+            ArcKind::Combinational => grid_state_values(plan, results, header.time_unit)
+                .and_then(|values| kept_states(&values, bound, STATE_MARGIN)),
+            _ => point_check(plan, results, header.time_unit).map(|()| (0..plan.states.len()).collect()),
+        };
         prunes.push(kept);
     }
 
@@ -610,7 +731,9 @@ fn characterize_cell(
     let measured = run_cell(&setup, &no_points, &no_fresh, true, pool, cache, context)?;
 
     let folder = settings.build.join("cells").join(&settings.corner);
-    let failure = write_cell(&setup, &plans, &outcomes, &measured.pins, measured.failure, &folder)?;
+    let mut pins = measured.pins;
+    pins.extend(outputs);
+    let failure = write_cell(&setup, &plans, &outcomes, &pins, measured.failure, &folder)?;
 
     Ok(CellReport {
         cell: info.name.clone(),
@@ -629,11 +752,21 @@ fn characterize_cell(
             .iter()
             .map(|(output, load)| IdleLoad { output: output.clone(), load: *load })
             .collect(),
-        pins: measured.pins,
+        pins,
         arcs: outcomes.into_iter().map(|outcome| outcome.report).collect(),
         written: failure.is_none(),
         left_out: failure,
     })
+}
+
+/// Every point of an arc's grid gives its four figures, as a kit-grid run must before the
+/// dense grid is run.
+fn point_check(
+    plan: &ArcPlan,
+    results: &BTreeMap<(usize, usize), Vec<PointResult>>,
+    time_unit: f64,
+) -> Result<(), String> {
+    surfaces(plan, results, time_unit).map(|_| ())
 }
 
 /// The worst side state of each surface at every point of the arc's grid.
@@ -647,7 +780,7 @@ pub(super) fn surfaces(
         for col in 0..plan.loads.len() {
             let results = dense_results.get(&(row, col)).ok_or("dense point missing")?;
             let refs: Vec<&PointResult> = results.iter().collect();
-            let values = point_values(&refs, &plan.states, time_unit)
+            let values = point_values(&refs, &plan.states, &plan.edges, time_unit)
                 .map_err(|error| format!("point slew {} load {}: {error}", plan.slews[row], plan.loads[col]))?;
             for (surface, value) in values.iter().enumerate() {
                 surfaces[surface][row][col] = *value;
@@ -688,7 +821,7 @@ fn arc_outcome(
         let mut fresh = Vec::new();
         for (index, &(slew, load)) in fresh_draws.iter().enumerate() {
             let results: Vec<&PointResult> = fresh_results.get(&index).ok_or("fresh point missing")?.iter().collect();
-            let values = point_values(&results, &plan.states, header.time_unit)
+            let values = point_values(&results, &plan.states, &plan.edges, header.time_unit)
                 .map_err(|error| format!("fresh point slew {slew} load {load}: {error}"))?;
             fresh.push(FreshPoint { slew, load, values: values.to_vec() });
         }

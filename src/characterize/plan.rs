@@ -1,6 +1,7 @@
 use crate::liberty::cell::{CellInfo, PinInfo, TimingInfo};
 use crate::liberty::table::Table2;
-use crate::logic::states::{side_states, SideState};
+use crate::logic::states::{arc_states, side_states, ArcKind, SideState};
+use crate::measure::Edge;
 
 use super::SURFACES;
 
@@ -20,6 +21,9 @@ pub(crate) struct ArcPlan {
     pub(super) estimate: Vec<Table2>,
     pub(super) timing_index: usize,
     pub(super) split: bool, // one of two groups of a binate arc, split by sense
+    pub(crate) kind: ArcKind,
+    pub(crate) edges: Vec<Edge>, // of the related pin, one transient each
+    pub(crate) total_load: bool, // the load index holds the output pin's own capacitance too
 }
 
 impl ArcPlan {
@@ -28,9 +32,14 @@ impl ArcPlan {
         ArcPlan { slews: self.kit_slews.clone(), loads: self.kit_loads.clone(), ..self.clone() }
     }
 
-    /// The arc's name with its sense, which tells apart the timing groups of a binate arc.
+    /// The arc's name with its sense, which tells apart the timing groups of a binate arc, or
+    /// with its timing type for the enable and disable groups of a three-state output.
     pub(crate) fn label(&self) -> String {
-        format!("{}:{}", self.name, self.timing_sense)
+        match self.kind {
+            ArcKind::Combinational => format!("{}:{}", self.name, self.timing_sense),
+            ArcKind::Enable => format!("{}:three_state_enable", self.name),
+            ArcKind::Disable => format!("{}:three_state_disable", self.name),
+        }
     }
 
     /// The name that reports and pending rows use: the label where the arc is split by sense.
@@ -45,6 +54,52 @@ impl ArcPlan {
     pub(super) fn with_states(&self, kept: &[usize]) -> ArcPlan {
         ArcPlan { states: kept.iter().map(|&state| self.states[state].clone()).collect(), ..self.clone() }
     }
+}
+
+/// The plans of a cell with the load index of each three-state output moved onto its own
+/// measured capacitance. The kit's index of such an output is its external loads plus the
+/// kit's pin capacitance; ours is the same external loads plus the larger edge of our own
+/// figure, so that no index lies below the capacitance that the pin alone puts on the net.
+pub(super) fn on_own_capacitance(
+    plans: &[ArcPlan],
+    info: &CellInfo,
+    own: &[(String, [f64; 2])],
+    dense: usize,
+) -> Result<Vec<ArcPlan>, String> {
+    let mut moved = Vec::new();
+    for plan in plans {
+        if !plan.total_load {
+            moved.push(plan.clone());
+            continue;
+        }
+        let context = |error: String| format!("{}/{}: {error}", info.name, plan.title());
+        let kit_own = info
+            .pin(&plan.output)
+            .and_then(|pin| pin.capacitance)
+            .ok_or_else(|| context("the kit gives the output no capacitance".to_string()))?;
+        let [rise, fall] = own
+            .iter()
+            .find(|(pin, _)| *pin == plan.output)
+            .map(|(_, figures)| *figures)
+            .ok_or_else(|| context("the output's own capacitance is not measured".to_string()))?;
+        let shift = rise.max(fall) - kit_own;
+        let kit_loads: Vec<f64> = plan.kit_loads.iter().map(|load| load + shift).collect();
+        if !(kit_loads[0] > rise.max(fall)) {
+            return Err(context(format!(
+                "the kit's first external load {} is not positive",
+                plan.kit_loads[0] - kit_own
+            )));
+        }
+        let loads =
+            crate::reduce::dense_axis(kit_loads[0], *kit_loads.last().unwrap(), dense, &kit_loads).map_err(context)?;
+        let estimate = plan
+            .estimate
+            .iter()
+            .map(|table| Table2 { index_2: table.index_2.iter().map(|load| load + shift).collect(), ..table.clone() })
+            .collect();
+        moved.push(ArcPlan { kit_loads, loads, estimate, ..plan.clone() });
+    }
+    Ok(moved)
 }
 
 pub(super) fn input_pins(info: &CellInfo) -> Vec<String> {
@@ -118,6 +173,7 @@ fn check_binate_cover(info: &CellInfo, inputs: &[String]) -> Result<(), String> 
                 .timings
                 .iter()
                 .filter(|timing| timing.related_pin == related_pin && timing.when.is_none())
+                .filter(|timing| matches!(timing.timing_type.as_deref(), None | Some("combinational")))
                 .filter_map(|timing| timing.timing_sense.as_deref())
                 .collect();
             if senses.is_empty() || senses.contains(&"non_unate") {
@@ -150,20 +206,35 @@ fn plan_arc(
     let name = format!("{}-{}", timing.related_pin, pin.name);
     let context = |error: String| format!("{}/{name}: {error}", info.name);
     let sense = timing.timing_sense.clone().ok_or_else(|| context("timing group has no timing_sense".to_string()))?;
-    let timing_type = timing.timing_type.clone().unwrap_or_else(|| "combinational".to_string());
-    if timing_type != "combinational" {
-        return Err(context(format!("not built yet: timing_type {timing_type}")));
-    }
-    let states = side_states(function, inputs, &timing.related_pin, &sense, timing.when.as_deref()).map_err(context)?;
+    let kind = ArcKind::of(timing.timing_type.as_deref()).map_err(context)?;
+    let (states, edges) = arc_states(
+        function,
+        pin.three_state.as_deref(),
+        inputs,
+        &timing.related_pin,
+        &sense,
+        kind,
+        timing.when.as_deref(),
+    )
+    .map_err(context)?;
+    let total_load = match (pin.capacitance, pin.three_state.as_deref()) {
+        (None, _) => false,
+        (Some(_), Some(_)) => true,
+        (Some(_), None) => return Err(context("not built yet: an output capacitance without three_state".to_string())),
+    };
 
+    // A disable group releases the output and writes no transition, so only its delays estimate a point.
     let mut estimate = Vec::new();
     for surface in SURFACES {
-        let table = timing
-            .tables
-            .iter()
-            .find(|(kind, _)| kind == surface)
-            .map(|(_, table)| table.clone())
-            .ok_or_else(|| context(format!("kit timing group has no {surface} table")))?;
+        let found = timing.tables.iter().find(|(kind, _)| kind == surface).map(|(_, table)| table.clone());
+        let table = match (found, kind, estimate.first()) {
+            (_, ArcKind::Disable, Some(delay)) if surface.ends_with("transition") => {
+                let delay: &Table2 = delay;
+                Table2 { values: vec![vec![0.0; delay.index_2.len()]; delay.index_1.len()], ..delay.clone() }
+            }
+            (Some(table), _, _) => table,
+            (None, _, _) => return Err(context(format!("kit timing group has no {surface} table"))),
+        };
         estimate.push(table);
     }
     let kit_slews = estimate[0].index_1.clone();
@@ -190,6 +261,9 @@ fn plan_arc(
         estimate,
         timing_index,
         split: false,
+        kind,
+        edges,
+        total_load,
     })
 }
 
@@ -266,6 +340,51 @@ mod tests {
             let positive = plan.timing_sense == "positive_unate";
             assert!(plan.states.iter().all(|state| state.positive == positive), "{}", plan.title());
         }
+    }
+
+    #[test]
+    fn ebufn_2_plans_its_data_enable_and_disable_groups() {
+        let info = kit_cell("sky130_fd_sc_hd__ebufn_2");
+        let plans = plan_arcs(&info, 2).unwrap();
+        let titles: Vec<String> = plans.iter().map(ArcPlan::title).collect();
+        assert_eq!(titles, ["A-Z", "TE_B-Z:three_state_enable", "TE_B-Z:three_state_disable"]);
+        let kinds: Vec<ArcKind> = plans.iter().map(|plan| plan.kind).collect();
+        assert_eq!(kinds, [ArcKind::Combinational, ArcKind::Enable, ArcKind::Disable]);
+        assert!(plans.iter().all(|plan| plan.total_load), "Z's index holds its own capacitance");
+        assert_eq!(plans[0].edges, [Edge::Rise, Edge::Fall]);
+        assert_eq!(plans[1].edges, [Edge::Fall]);
+        assert_eq!(plans[2].edges, [Edge::Rise]);
+        // the disable group's transitions are scalars in the kit, so its estimate has none
+        assert!(plans[2].estimate[2].values.iter().flatten().all(|value| *value == 0.0));
+        assert_eq!(find_plan(&plans, "TE_B-Z:three_state_disable").unwrap(), 2);
+        assert!(find_plan(&plans, "TE_B-Z").is_err());
+    }
+
+    #[test]
+    fn three_state_index_moves_onto_the_measured_capacitance() {
+        let info = kit_cell("sky130_fd_sc_hd__ebufn_2");
+        let plans = plan_arcs(&info, 2).unwrap();
+        let kit_own = info.pin("Z").unwrap().capacitance.unwrap();
+        for (rise, fall) in [(0.0032, 0.0041), (0.0041, 0.0032)] {
+            let moved = on_own_capacitance(&plans, &info, &[("Z".to_string(), [rise, fall])], 2).unwrap();
+            for (before, after) in plans.iter().zip(&moved) {
+                let external: Vec<f64> = before.kit_loads.iter().map(|load| load - kit_own).collect();
+                for (load, outside) in after.kit_loads.iter().zip(&external) {
+                    assert!((load - outside - 0.0041).abs() < 1e-12, "{load} against {outside}");
+                }
+                assert_eq!(after.loads.first(), after.kit_loads.first());
+                assert_eq!(after.loads.last(), after.kit_loads.last());
+                assert!((after.estimate[0].index_2[0] - after.kit_loads[0]).abs() < 1e-12);
+                assert_eq!(after.kit_slews, before.kit_slews);
+            }
+        }
+        // a pin without a measured figure
+        assert!(on_own_capacitance(&plans, &info, &[], 2).is_err());
+        // a two-state cell is left as it is
+        let clkinv = kit_cell("sky130_fd_sc_hd__clkinv_8");
+        let plans = plan_arcs(&clkinv, 2).unwrap();
+        let moved = on_own_capacitance(&plans, &clkinv, &[], 2).unwrap();
+        assert_eq!(moved[0].kit_loads, plans[0].kit_loads);
     }
 
     #[test]

@@ -438,6 +438,9 @@ mod tests {
             estimate: Vec::new(),
             timing_index: 0,
             split: false,
+            kind: crate::logic::states::ArcKind::Combinational,
+            edges: vec![Edge::Rise, Edge::Fall],
+            total_load: false,
         }
     }
 

@@ -1,14 +1,16 @@
 use std::path::{Path, PathBuf};
 
 use super::bench::build_bench;
-use super::plan::{plan_arcs, ArcPlan};
+use super::plan::{on_own_capacitance, plan_arcs, ArcPlan};
 use super::{
-    open_cache, run_cell, surfaces, write_cell, ArcOutcome, ArcReport, CellSetup, Settings, SPICE_LIMITS, SURFACES,
+    measure_outputs, open_cache, run_cell, surfaces, write_cell, ArcOutcome, ArcReport, CellSetup, Settings,
+    SPICE_LIMITS, SURFACES,
 };
 use crate::corner::corner;
 use crate::liberty::cell::{cell_info, CellInfo, TimingInfo};
 use crate::liberty::header::read_header;
 use crate::liberty::parse::parse_file;
+use crate::logic::states::ArcKind;
 use crate::progress::start_clock;
 use crate::report::pending_rows;
 use crate::spice::Pool;
@@ -108,6 +110,13 @@ pub(super) fn committed_grids(
                 .find(|(kind, _)| kind == surface)
                 .map(|(_, table)| table)
                 .ok_or_else(|| format!("{}/{}: committed group has no {surface} table", kit.name, plan.name))?;
+            // the transitions of a disable group are the scalar 0 and carry no grid
+            if plan.kind == ArcKind::Disable && surface.ends_with("transition") {
+                if !(table.index_1.is_empty() && table.index_2.is_empty() && table.values == vec![vec![0.0]]) {
+                    return Err(format!("{}/{}: committed {surface} is not the scalar 0", kit.name, plan.name));
+                }
+                continue;
+            }
             if table.index_1.is_empty() || table.index_2.is_empty() {
                 return Err(format!("{}/{}: committed {surface} table has an empty index", kit.name, plan.name));
             }
@@ -182,26 +191,37 @@ pub fn rebuild(settings: &Settings, from: &Path, out: &Path, pending: &Path) -> 
         let committed_library = parse_file(&file).map_err(|error| error.to_string())?;
         let committed = cell_info(&committed_library, cell).map_err(|error| format!("{}: {error}", file.display()))?;
         let info = cell_info(&kit, cell)?;
-        let bench = build_bench(settings, &corner, &header, &info)?;
+        let mut bench = build_bench(settings, &corner, &header, &info)?;
         let plans = plan_arcs(&info, 2)?;
         let grids =
             committed_grids(&info, &committed, &plans).map_err(|error| format!("{}: {error}", file.display()))?;
         check_missing_arcs(cell, &plans, &grids, &pending_text)
             .map_err(|error| format!("{}: {error}", file.display()))?;
 
+        let simulations_before = pool.simulations();
+        let hits_before = pool.cache_hits();
+        pool.begin_progress(&format!("rebuild {cell}"));
+        let outputs = measure_outputs(
+            &CellSetup { settings, corner: &corner, kit: &kit, header: &header, info: &info, bench: &bench },
+            &plans,
+            &mut pool,
+            &cache,
+            &context,
+        )?;
+        bench.own_capacitance =
+            outputs.iter().map(|pin| (pin.pin.clone(), [pin.rise_capacitance, pin.fall_capacitance])).collect();
+
         // Arcs with no committed group keep an empty grid, so only their capacitance side state is used.
-        let mut simulated = plan_arcs(&info, 2)?;
+        let mut simulated = on_own_capacitance(&plans, &info, &bench.own_capacitance, 2)?;
         for (plan, grid) in simulated.iter_mut().zip(&grids) {
             let (slews, loads) = grid.clone().unwrap_or_default();
             plan.slews = slews;
             plan.loads = loads;
         }
         let fresh = vec![Vec::new(); simulated.len()];
-        let simulations_before = pool.simulations();
-        let hits_before = pool.cache_hits();
         let setup = CellSetup { settings, corner: &corner, kit: &kit, header: &header, info: &info, bench: &bench };
-        pool.begin_progress(&format!("rebuild {cell}"));
-        let runs = run_cell(&setup, &simulated, &fresh, true, &mut pool, &cache, &context)?;
+        let mut runs = run_cell(&setup, &simulated, &fresh, true, &mut pool, &cache, &context)?;
+        runs.pins.extend(outputs);
         pool.end_progress();
         if let Some(failure) = &runs.failure {
             return Err(format!("{cell}: {failure}"));
@@ -319,6 +339,27 @@ mod tests {
         let no_fall = committed(CLKINV, |text| text.replacen("cell_fall (", "cell_falls (", 1)).unwrap();
         let error = committed_grids(&kit, &no_fall, &plans).unwrap_err();
         assert!(error.contains("no cell_fall"), "{error}");
+    }
+
+    #[test]
+    fn disable_transitions_must_be_the_scalar_zero() {
+        let name = "sky130_fd_sc_hd__ebufn_2";
+        let kit = kit_cell(name);
+        let plans = plan_arcs(&kit, 2).unwrap();
+        // the kit's own cell has the layout of a written one: scalar 0 transitions on disable
+        let grids = committed_grids(&kit, &kit, &plans).unwrap();
+        assert!(grids.iter().all(Option::is_some));
+        let (slews, loads) = grids[2].clone().unwrap();
+        assert_eq!(slews.len(), 7);
+        assert_eq!(loads.len(), 7);
+
+        let mut nonzero = kit.clone();
+        let z = nonzero.pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
+        let disable = z.timings.iter_mut().find(|timing| timing.timing_type.as_deref() == Some("three_state_disable"));
+        let (_, table) = disable.unwrap().tables.iter_mut().find(|(kind, _)| kind == "rise_transition").unwrap();
+        table.values = vec![vec![0.1]];
+        let error = committed_grids(&kit, &nonzero, &plans).unwrap_err();
+        assert!(error.contains("scalar 0"), "{error}");
     }
 
     #[test]

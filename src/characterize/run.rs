@@ -66,9 +66,24 @@ pub(super) fn run_points(
     count: usize,
 ) -> Result<Vec<PointResult>, String> {
     settle(count, &mut |indices: &[usize], scale: f64| {
-        let tasks: Vec<Task> =
-            indices.iter().map(|&index| Task { circuit: circuit.clone(), point: render(index, scale) }).collect();
-        pool.run(&tasks, cache)
+        // Equal points, such as a disable group's at every load of one slew, run once.
+        let mut unique: Vec<Task> = Vec::new();
+        let mut seen: std::collections::HashMap<String, usize> = std::collections::HashMap::new();
+        let mut slots = Vec::with_capacity(indices.len());
+        for &index in indices {
+            let point = render(index, scale);
+            let text = serde_json::to_string(&point).map_err(|error| error.to_string())?;
+            let slot = *seen.entry(text).or_insert_with(|| {
+                unique.push(Task { circuit: circuit.clone(), point });
+                unique.len() - 1
+            });
+            slots.push(slot);
+        }
+        let answers = pool.run(&unique, cache)?;
+        if answers.len() != unique.len() {
+            return Err(format!("{} answers for {} points", answers.len(), unique.len()));
+        }
+        Ok(slots.into_iter().map(|slot| answers[slot].clone()).collect())
     })
 }
 
@@ -84,15 +99,70 @@ pub(super) fn output_edge(input: Edge, state: &SideState) -> Edge {
 }
 
 /// Worst side state of each surface at one grid point, in Liberty time units. `results` holds
-/// two transients a side state, the related pin rising and then falling.
-pub(super) fn point_values(results: &[&PointResult], states: &[SideState], time_unit: f64) -> Result<[f64; 4], String> {
-    let by_state = state_values(results, states, time_unit)?;
+/// one transient for each side state and edge of the related pin, the edges in the order of
+/// `edges`. Each state fills the tables of the output edges that it makes, and every table
+/// must be filled by one state at least.
+pub(super) fn point_values(
+    results: &[&PointResult],
+    states: &[SideState],
+    edges: &[Edge],
+    time_unit: f64,
+) -> Result<[f64; 4], String> {
+    if edges.is_empty() || results.len() != edges.len() * states.len() {
+        return Err(format!(
+            "{} results for {} side states of {} edges each",
+            results.len(),
+            states.len(),
+            edges.len()
+        ));
+    }
+    let mut columns: [Vec<f64>; 4] = Default::default();
+    for (group, state) in results.chunks(edges.len()).zip(states) {
+        for (result, &input_edge) in group.iter().zip(edges) {
+            let figure = one_figure(result, input_edge, state)?;
+            let (delay, slew) = match figure.output_edge {
+                Edge::Rise => (0, 2),
+                Edge::Fall => (1, 3),
+            };
+            columns[delay].push(figure.delay / time_unit);
+            columns[slew].push(figure.slew / time_unit);
+        }
+    }
     let mut values = [0.0; 4];
     for (surface, value) in values.iter_mut().enumerate() {
-        let column: Vec<f64> = by_state.iter().map(|figures| figures[surface]).collect();
-        *value = worst_of(&column)?;
+        if columns[surface].is_empty() {
+            return Err(format!("no side state gave the {} table", super::SURFACES[surface]));
+        }
+        *value = worst_of(&columns[surface])?;
     }
     Ok(values)
+}
+
+/// The one figure of a one-edge transient, with its input and output edges checked.
+fn one_figure<'a>(
+    result: &'a PointResult,
+    input_edge: Edge,
+    state: &SideState,
+) -> Result<&'a crate::measure::EdgeFigures, String> {
+    let figures = match result {
+        Ok(Figures::Arc(figures)) => figures,
+        Ok(other) => return Err(format!("unexpected figures {other:?}")),
+        Err(error) => return Err(format!("{error:?}")),
+    };
+    let [figure] = figures.as_slice() else {
+        return Err(format!("{} figures from a one-edge transient", figures.len()));
+    };
+    if figure.input_edge != input_edge {
+        return Err(format!("the {input_edge:?} transient gave figures for a {:?} input", figure.input_edge));
+    }
+    let expected = output_edge(input_edge, state);
+    if figure.output_edge != expected {
+        return Err(format!(
+            "input {:?} gave output {:?}, but the side state {:?} calls for {:?}",
+            figure.input_edge, figure.output_edge, state.levels, expected
+        ));
+    }
+    Ok(figure)
 }
 
 /// The four figures of each side state at one grid point (cell_rise, cell_fall,
@@ -110,24 +180,7 @@ pub(super) fn state_values(
         let mut values = [0.0; 4];
         let mut seen = [false; 2];
         for (result, input_edge) in pair.iter().zip(EDGES) {
-            let figures = match result {
-                Ok(Figures::Arc(figures)) => figures,
-                Ok(other) => return Err(format!("unexpected figures {other:?}")),
-                Err(error) => return Err(format!("{error:?}")),
-            };
-            let [figure] = figures.as_slice() else {
-                return Err(format!("{} figures from a one-edge transient", figures.len()));
-            };
-            if figure.input_edge != input_edge {
-                return Err(format!("the {input_edge:?} transient gave figures for a {:?} input", figure.input_edge));
-            }
-            let expected = output_edge(input_edge, state);
-            if figure.output_edge != expected {
-                return Err(format!(
-                    "input {:?} gave output {:?}, but the side state {:?} calls for {:?}",
-                    figure.input_edge, figure.output_edge, state.levels, expected
-                ));
-            }
+            let figure = one_figure(result, input_edge, state)?;
             let (delay, slew) = match figure.output_edge {
                 Edge::Rise => (0, 2),
                 Edge::Fall => (1, 3),
@@ -209,9 +262,29 @@ impl ProbeCell {
 /// probe always shows what ngspice gives now.
 pub fn probe(settings: &Settings, cell: &str, requests: &[ProbeRequest]) -> Result<Vec<Vec<ProbeFigure>>, String> {
     start_clock();
-    let probe_cell = ProbeCell::load(settings, cell)?;
+    let mut probe_cell = ProbeCell::load(settings, cell)?;
     let mut pool = Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), SPICE_LIMITS.clone(), &[])?;
     pool.begin_progress(&format!("probe {cell}"));
+
+    // A three-state output's own capacitance sets the external load of every point, so it
+    // is measured first, through the cache.
+    if probe_cell.plans.iter().any(|plan| plan.total_load) {
+        let corner = corner(&settings.corner)?;
+        let kit = parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+        let info = cell_info(&kit, cell)?;
+        let (cache, context) = super::open_cache(settings, &corner, &pool)?;
+        let setup = super::CellSetup {
+            settings,
+            corner: &corner,
+            kit: &kit,
+            header: &probe_cell.header,
+            info: &info,
+            bench: &probe_cell.bench,
+        };
+        let outputs = super::measure_outputs(&setup, &probe_cell.plans, &mut pool, &cache, &context)?;
+        probe_cell.bench.own_capacitance =
+            outputs.iter().map(|pin| (pin.pin.clone(), [pin.rise_capacitance, pin.fall_capacitance])).collect();
+    }
     let figures = probe_in(&mut pool, &[(&probe_cell, requests)])?.remove(0);
     pool.end_progress();
     Ok(figures)
@@ -229,10 +302,14 @@ pub(crate) fn probe_in(
         for (request_index, request) in requests.iter().enumerate() {
             let arc = find_plan(plans, &request.arc).map_err(|error| format!("{}: {error}", probe_cell.cell))?;
             for state in 0..plans[arc].states.len() {
-                for edge in EDGES {
+                for &edge in &plans[arc].edges {
                     renders.push((set, request_index, arc, state, edge));
                 }
             }
+            probe_cell
+                .bench
+                .check_loads(&plans[arc], &[request.load])
+                .map_err(|error| format!("{}: {error}", probe_cell.cell))?;
         }
     }
     let render = |index: usize, scale: f64| {
@@ -309,7 +386,7 @@ mod tests {
         let second = pair(2e-11, 4e-11);
         for (a, b) in [(&first, &second), (&second, &first)] {
             let results = [&a[0], &a[1], &b[0], &b[1]];
-            let values = point_values(&results, &states, 1e-9).unwrap();
+            let values = point_values(&results, &states, &EDGES, 1e-9).unwrap();
             assert!((values[0] - 0.04).abs() < 1e-12, "cell_rise {}", values[0]);
             assert!((values[1] - 0.03).abs() < 1e-12, "cell_fall {}", values[1]);
             assert!((values[2] - 0.08).abs() < 1e-12);
@@ -321,18 +398,18 @@ mod tests {
     fn swapped_edge_or_missing_result_fails() {
         let positive = SideState { levels: vec![], positive: true };
         let good = pair(1e-11, 1e-11);
-        assert!(point_values(&[&good[0], &good[1]], &[negative()], 1e-9).is_ok());
-        assert!(point_values(&[&good[0], &good[1]], &[positive], 1e-9).is_err());
-        assert!(point_values(&[&good[1], &good[0]], &[negative()], 1e-9).is_err());
+        assert!(point_values(&[&good[0], &good[1]], &[negative()], &EDGES, 1e-9).is_ok());
+        assert!(point_values(&[&good[0], &good[1]], &[positive], &EDGES, 1e-9).is_err());
+        assert!(point_values(&[&good[1], &good[0]], &[negative()], &EDGES, 1e-9).is_err());
         let failed: PointResult = Err(PointError::Measure("no crossing".to_string()));
-        assert!(point_values(&[&good[0], &failed], &[negative()], 1e-9).is_err());
-        assert!(point_values(&[&good[0], &good[1]], &[negative(), negative()], 1e-9).is_err());
-        assert!(point_values(&[&good[0]], &[negative()], 1e-9).is_err());
+        assert!(point_values(&[&good[0], &failed], &[negative()], &EDGES, 1e-9).is_err());
+        assert!(point_values(&[&good[0], &good[1]], &[negative(), negative()], &EDGES, 1e-9).is_err());
+        assert!(point_values(&[&good[0]], &[negative()], &EDGES, 1e-9).is_err());
         let both = Ok(Figures::Arc(vec![
             EdgeFigures { input_edge: Edge::Rise, output_edge: Edge::Fall, delay: 1e-11, slew: 1e-11 },
             EdgeFigures { input_edge: Edge::Fall, output_edge: Edge::Rise, delay: 1e-11, slew: 1e-11 },
         ]));
-        assert!(point_values(&[&both, &good[1]], &[negative()], 1e-9).is_err());
+        assert!(point_values(&[&both, &good[1]], &[negative()], &EDGES, 1e-9).is_err());
     }
 
     /// A runner whose point settles at the given attempt (0 is the first run).

@@ -1,4 +1,5 @@
 use super::function::{parse, Expr};
+use crate::measure::Edge;
 
 const MAX_SIDE_INPUTS: usize = 6; // 64 assignments
 
@@ -103,6 +104,128 @@ pub fn side_states(
         ));
     }
     Ok(states)
+}
+
+// THREE-STATE OUTPUTS
+
+/// What a timing group times: the output following its related pin, or the related pin
+/// turning a three-state driver on or off.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ArcKind {
+    Combinational,
+    Enable,
+    Disable,
+}
+
+impl ArcKind {
+    pub fn of(timing_type: Option<&str>) -> Result<ArcKind, String> {
+        match timing_type.unwrap_or("combinational") {
+            "combinational" => Ok(ArcKind::Combinational),
+            "three_state_enable" => Ok(ArcKind::Enable),
+            "three_state_disable" => Ok(ArcKind::Disable),
+            other => Err(format!("not built yet: timing_type {other}")),
+        }
+    }
+}
+
+/// Side states of a timing group and the edges of its related pin that are simulated.
+///
+/// On a three-state output a combinational group takes only the states in which the driver
+/// is on. An enable group takes the states in which the related pin switches the driver, with
+/// the one edge that turns it on, and each state fills the table of the edge that the output
+/// makes: `positive` then tells whether that edge equals the related pin's. A disable group
+/// takes the edge that turns the driver off, and a state fills `cell_rise` when the output
+/// was driven low before (0 to Z) and `cell_fall` when it was driven high (1 to Z).
+pub fn arc_states(
+    function: &str,
+    three_state: Option<&str>,
+    inputs: &[String],
+    related_pin: &str,
+    timing_sense: &str,
+    kind: ArcKind,
+    when: Option<&str>,
+) -> Result<(Vec<SideState>, Vec<Edge>), String> {
+    let both = vec![Edge::Rise, Edge::Fall];
+    let Some(three_state) = three_state else {
+        if kind != ArcKind::Combinational {
+            return Err(format!("a {kind:?} group on an output without three_state"));
+        }
+        return Ok((side_states(function, inputs, related_pin, timing_sense, when)?, both));
+    };
+    let disabled_expr = parse(three_state).map_err(|error| format!("three_state: {error}"))?;
+    let function_expr = parse(function).map_err(|error| format!("function: {error}"))?;
+    let when_expr = when.map(parse).transpose().map_err(|error| format!("when: {error}"))?;
+    let names_related = disabled_expr.variables().iter().any(|name| name == related_pin);
+
+    if kind == ArcKind::Combinational {
+        if names_related {
+            return Err(format!(
+                "three_state `{three_state}` names the related pin {related_pin} of a combinational group"
+            ));
+        }
+        let states = side_states(function, inputs, related_pin, timing_sense, when)?;
+        let mut enabled = Vec::new();
+        for state in states {
+            let level = |name: &str| state.levels.iter().find(|(pin, _)| pin == name).map(|(_, value)| *value);
+            if !disabled_expr.eval(&level).map_err(|error| format!("three_state `{three_state}`: {error}"))? {
+                enabled.push(state);
+            }
+        }
+        if enabled.is_empty() {
+            return Err(format!("no side state lets {related_pin} switch `{function}` with the driver on"));
+        }
+        return Ok((enabled, both));
+    }
+
+    if !names_related {
+        return Err(format!("three_state `{three_state}` does not name the related pin {related_pin}"));
+    }
+    let mut others: Vec<String> = inputs.iter().filter(|pin| *pin != related_pin).cloned().collect();
+    others.sort();
+    if others.len() + 1 != inputs.len() || others.len() > MAX_SIDE_INPUTS {
+        return Err(format!("related pin {related_pin} and inputs {inputs:?} give no side states to enumerate"));
+    }
+    let mut states = Vec::new();
+    let mut edges: Vec<Edge> = Vec::new();
+    for code in 0..(1u32 << others.len()) {
+        let levels: Vec<(String, bool)> =
+            others.iter().enumerate().map(|(bit, name)| (name.clone(), code >> bit & 1 == 1)).collect();
+        let at = |related: bool| {
+            let levels = levels.clone();
+            move |name: &str| match name == related_pin {
+                true => Some(related),
+                false => levels.iter().find(|(pin, _)| pin == name).map(|(_, value)| *value),
+            }
+        };
+        let off_low = disabled_expr.eval(&at(false)).map_err(|error| format!("three_state: {error}"))?;
+        let off_high = disabled_expr.eval(&at(true)).map_err(|error| format!("three_state: {error}"))?;
+        if off_low == off_high {
+            continue;
+        }
+        if let Some(expr) = &when_expr {
+            if !expr.eval(&at(false)).map_err(|error| format!("when: {error}"))? {
+                continue;
+            }
+        }
+        // the related pin's level with the driver on, and the output there
+        let on_level = off_low;
+        let driven_high = function_expr.eval(&at(on_level)).map_err(|error| format!("function: {error}"))?;
+        let (edge, output) = match kind {
+            ArcKind::Enable => {
+                (if on_level { Edge::Rise } else { Edge::Fall }, if driven_high { Edge::Rise } else { Edge::Fall })
+            }
+            _ => (if on_level { Edge::Fall } else { Edge::Rise }, if driven_high { Edge::Fall } else { Edge::Rise }),
+        };
+        if edges.first().is_some_and(|first| *first != edge) {
+            return Err(format!("three_state `{three_state}` is turned on by both edges of {related_pin}"));
+        }
+        edges = vec![edge];
+        states.push(SideState { levels, positive: output == edge });
+    }
+    if states.is_empty() {
+        return Err(format!("no side state lets {related_pin} switch the driver of `{three_state}`"));
+    }
+    Ok((states, edges))
 }
 
 fn describe(levels: &[(String, bool)]) -> String {
@@ -279,6 +402,74 @@ mod tests {
         let seven = pins(&["A", "B", "C", "D", "E", "F", "G", "H"]);
         let error = side_states("A&B&C&D&E&F&G&H", &seven, "A", "positive_unate", None).unwrap_err();
         assert!(error.contains("limit"), "{error}");
+    }
+
+    const EBUFN_2: &str = "(A)";
+
+    #[test]
+    fn ebufn_2_data_arc_runs_with_the_driver_on() {
+        let inputs = pins(&["A", "TE_B"]);
+        let (states, edges) =
+            arc_states(EBUFN_2, Some("(TE_B)"), &inputs, "A", "positive_unate", ArcKind::Combinational, None).unwrap();
+        assert_eq!(levels_of(&states), vec!["TE_B=0"]);
+        assert_eq!(edges, vec![Edge::Rise, Edge::Fall]);
+        assert!(states[0].positive);
+        // an enable that is never off leaves every state
+        let (states, _) =
+            arc_states(EBUFN_2, Some("TE_B&!TE_B"), &inputs, "A", "positive_unate", ArcKind::Combinational, None)
+                .unwrap();
+        assert_eq!(states.len(), 2);
+        assert!(arc_states(
+            EBUFN_2,
+            Some("TE_B"),
+            &inputs,
+            "A",
+            "positive_unate",
+            ArcKind::Combinational,
+            Some("TE_B")
+        )
+        .is_err());
+    }
+
+    /// The edge each state fills, as run::output_edge gives it.
+    fn filled(states: &[SideState], edge: Edge) -> Vec<(String, Edge)> {
+        let flip = |edge: Edge| if edge == Edge::Rise { Edge::Fall } else { Edge::Rise };
+        states.iter().map(|state| (describe(&state.levels), if state.positive { edge } else { flip(edge) })).collect()
+    }
+
+    #[test]
+    fn ebufn_2_enable_and_disable_edges() {
+        let inputs = pins(&["A", "TE_B"]);
+        let (states, edges) =
+            arc_states(EBUFN_2, Some("(TE_B)"), &inputs, "TE_B", "negative_unate", ArcKind::Enable, None).unwrap();
+        assert_eq!(edges, vec![Edge::Fall], "TE_B falling turns the driver on");
+        assert_eq!(filled(&states, edges[0]), vec![("A=0".to_string(), Edge::Fall), ("A=1".to_string(), Edge::Rise)]);
+
+        // cell_rise of a disable group is the output driven low before (0 to Z)
+        let (states, edges) =
+            arc_states(EBUFN_2, Some("(TE_B)"), &inputs, "TE_B", "positive_unate", ArcKind::Disable, None).unwrap();
+        assert_eq!(edges, vec![Edge::Rise], "TE_B rising turns the driver off");
+        assert_eq!(filled(&states, edges[0]), vec![("A=0".to_string(), Edge::Rise), ("A=1".to_string(), Edge::Fall)]);
+
+        // an active-high enable turns the edges round
+        let (_, edges) =
+            arc_states(EBUFN_2, Some("!EN"), &pins(&["A", "EN"]), "EN", "positive_unate", ArcKind::Enable, None)
+                .unwrap();
+        assert_eq!(edges, vec![Edge::Rise]);
+    }
+
+    #[test]
+    fn three_state_groups_that_do_not_fit_fail() {
+        let inputs = pins(&["A", "TE_B"]);
+        // an enable group on a pin the enable does not name, or on an output without three_state
+        assert!(arc_states(EBUFN_2, Some("(TE_B)"), &inputs, "A", "positive_unate", ArcKind::Enable, None).is_err());
+        assert!(arc_states(EBUFN_2, None, &inputs, "TE_B", "negative_unate", ArcKind::Enable, None).is_err());
+        // a data group whose related pin is the enable
+        assert!(arc_states(EBUFN_2, Some("(TE_B)"), &inputs, "TE_B", "positive_unate", ArcKind::Combinational, None)
+            .is_err());
+        assert!(arc_states(EBUFN_2, Some("(TE_B"), &inputs, "TE_B", "negative_unate", ArcKind::Enable, None).is_err());
+        assert!(ArcKind::of(Some("setup_rising")).is_err());
+        assert_eq!(ArcKind::of(None).unwrap(), ArcKind::Combinational);
     }
 
     #[test]

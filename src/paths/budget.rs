@@ -636,6 +636,9 @@ pub(super) fn run_budget(
     let mut benches = Benches::new();
     for cell in &names {
         let (_, kit_header, bench, plans) = load_cell(&settings, cell)?;
+        if plans.iter().any(|plan| plan.total_load) {
+            return Err(format!("{cell}: the budget does not yet place the load of a three-state output"));
+        }
         benches.insert(cell.clone(), (kit_header, bench, plans));
     }
     for work in &mut stages {

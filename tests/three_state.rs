@@ -1,0 +1,40 @@
+use std::path::Path;
+
+use hulltab::characterize::{probe, write_netlists, ProbeRequest, Settings};
+
+const CELL: &str = "sky130_fd_sc_hd__ebufn_2";
+
+fn build_folder(name: &str) -> std::path::PathBuf {
+    let folder = std::env::temp_dir().join(format!("hulltab-three-state-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+// The disable delay of a case driven low (A low, 0 to Z) goes into cell_rise, and the testbench
+// reads that edge from the direction of the driver's current, not from a table of states.
+#[test]
+fn disable_cell_rise_comes_from_the_output_driven_low() {
+    let build = build_folder("disable");
+    let exe = Path::new(env!("CARGO_BIN_EXE_hulltab")).to_path_buf();
+    write_netlists(&build, "tt", &[CELL.to_string(), "sky130_fd_sc_hd__clkinv_8".to_string()]).unwrap();
+    let settings = Settings::probe(build.clone(), exe, 2);
+    let requests = [
+        ProbeRequest::at("TE_B-Z:three_state_disable", 0.1224745, 0.0106732),
+        ProbeRequest::at("TE_B-Z:three_state_enable", 0.1224745, 0.0106732),
+    ];
+    let figures = probe(&settings, CELL, &requests).unwrap();
+    let edge_of = |set: usize, state: &str| -> (String, String, f64) {
+        let found: Vec<_> = figures[set].iter().filter(|figure| figure.state == state).collect();
+        assert_eq!(found.len(), 1, "one transient for {state}: {:?}", figures[set]);
+        (found[0].input_edge.clone(), found[0].output_edge.clone(), found[0].delay)
+    };
+    for (set, state, input, output) in
+        [(0, "A=0", "rise", "rise"), (0, "A=1", "rise", "fall"), (1, "A=0", "fall", "fall"), (1, "A=1", "fall", "rise")]
+    {
+        let (input_edge, output_edge, delay) = edge_of(set, state);
+        println!("{}: {state}, TE_B {input_edge}, {output_edge} table, {:.2} ps", requests[set].arc, delay * 1e3);
+        assert_eq!((input_edge.as_str(), output_edge.as_str()), (input, output), "{} {state}", requests[set].arc);
+        assert!(delay.is_finite() && delay.abs() < 1.0, "{} {state}: {delay} ns", requests[set].arc);
+    }
+}

@@ -155,6 +155,10 @@ enum Command {
     Capacitance(CapacitanceArgs),
     /// Time each path with OpenSTA and in ngspice, and print each error and worst_error_pct
     Paths(PathsArgs),
+    /// Compare each three_state_disable table with a second deck that pulls the released output
+    Pull(PullArgs),
+    /// Compare OpenSTA with ngspice on the data and enable arcs of three-state outputs
+    Standin(StandinArgs),
     /// One ngspice worker of a pool, started by hulltab itself
     #[command(hide = true)]
     Worker {
@@ -284,6 +288,38 @@ struct PathsArgs {
     /// Split every stage error into its causes
     #[arg(long)]
     budget: bool,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Args)]
+struct PullArgs {
+    /// Library whose disable tables are compared
+    #[arg(long, value_name = "LIB")]
+    lib: PathBuf,
+    /// Cells of the library, separated by commas
+    #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+    cells: Cells,
+    /// ngspice processes at a time, 1 to 64
+    #[arg(long, value_name = "N", default_value_t = 2, value_parser = jobs)]
+    jobs: usize,
+    #[arg(long, value_name = "FILE", default_value = "decks/pull.sp", hide = true)]
+    deck: PathBuf,
+    #[command(flatten)]
+    place: Place,
+}
+
+#[derive(Args)]
+struct StandinArgs {
+    /// Library that OpenSTA reads
+    #[arg(long, value_name = "LIB")]
+    lib: PathBuf,
+    /// Cells of the library, separated by commas
+    #[arg(long, value_name = "CELL[,CELL...]", value_parser = cell_list)]
+    cells: Cells,
+    /// ngspice batch runs at a time, 1 to 64
+    #[arg(long, value_name = "N", default_value_t = 2, value_parser = jobs)]
+    jobs: usize,
     #[command(flatten)]
     place: Place,
 }
@@ -591,6 +627,7 @@ fn run(command: Command) -> Result<(), String> {
             Ok(())
         }
         Command::Capacitance(args) => capacitance(args),
+        Command::Pull(args) => pull(args),
         Command::Probe(args) => {
             let cell = args.cells;
             let settings = probe_settings(args.place, &cell)?;
@@ -624,6 +661,23 @@ fn run(command: Command) -> Result<(), String> {
                 println!("{line}");
             }
             Ok(())
+        }
+        Command::Standin(args) => {
+            let options = hulltab::standin::Options {
+                library: args.lib,
+                cells: args.cells.0,
+                corner: args.place.corner,
+                build: args.place.build,
+                jobs: args.jobs,
+                script: PathBuf::from("sta/dcalc.tcl"),
+                template: PathBuf::from("decks/standin.sp"),
+                limits: PathBuf::from("signoff/hulltab.limits.toml"),
+            };
+            let summary = hulltab::standin::run(&options)?;
+            for line in summary.lines() {
+                println!("{line}");
+            }
+            summary.verdict()
         }
         Command::Lib(verb) => lib_command(verb),
         Command::Report { output, run, place } => {
@@ -671,6 +725,28 @@ fn capacitance(args: CapacitanceArgs) -> Result<(), String> {
         return Err(format!("{failed} of {} pin capacitance checks failed", checks.len()));
     }
     Ok(())
+}
+
+fn pull(args: PullArgs) -> Result<(), String> {
+    let options = hulltab::pull::Options {
+        library: args.lib,
+        cells: args.cells.0,
+        corner: args.place.corner,
+        build: args.place.build,
+        jobs: args.jobs,
+        template: args.deck,
+    };
+    let summary = hulltab::pull::run(&options)?;
+    for line in summary.lines() {
+        println!("{line}");
+    }
+    match summary.misses() {
+        0 => Ok(()),
+        misses => Err(format!(
+            "{misses} of {} disable delays lie outside the second deck's tolerance",
+            summary.outcomes.len()
+        )),
+    }
 }
 
 fn run_study(study: Study) -> Result<(), String> {

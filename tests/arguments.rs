@@ -78,6 +78,8 @@ fn help_lists_every_command_and_hides_the_worker() {
         "deck",
         "capacitance",
         "paths",
+        "standin",
+        "pull",
     ];
     for command in commands {
         assert!(said.lines().any(|line| line.trim_start().starts_with(&format!("{command} "))), "{command}: {said}");
@@ -421,6 +423,8 @@ fn makefile_lines(exe: &str) -> Vec<String> {
         "roundtrip",
         "gate",
         "capacitance",
+        "standin",
+        "pull",
         "paths",
         "report",
         "check-traceback",
@@ -461,7 +465,18 @@ fn every_makefile_command_line_passes_the_argument_stage() {
     let exe = common::exe();
     let exe = exe.to_str().unwrap();
     let lines = makefile_lines(exe);
-    for command in ["netlist", "characterize", "rebuild", "pending", "report", "capacitance", "paths", "lib merge"] {
+    for command in [
+        "netlist",
+        "characterize",
+        "rebuild",
+        "pending",
+        "report",
+        "capacitance",
+        "standin",
+        "pull",
+        "paths",
+        "lib merge",
+    ] {
         assert!(lines.iter().any(|line| line.contains(&format!("{exe} {command} "))), "no {command} in {lines:#?}");
     }
     for study in ["steps", "prune", "long-gate"] {

@@ -16,6 +16,7 @@ const NAND2: &str = "sky130_fd_sc_hd__nand2_1";
 const O2BB2AI: &str = "sky130_fd_sc_hd__o2bb2ai_4";
 const MUX2I: &str = "sky130_fd_sc_hd__mux2i_2";
 const FULL_ADDER: &str = "sky130_fd_sc_hd__fa_1";
+const THREE_STATE_BUFFER: &str = "sky130_fd_sc_hd__ebufn_2";
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -217,13 +218,25 @@ fn a_missing_library_or_description_stops_the_command() {
 #[test]
 fn the_case_paths_keep_their_rules() {
     let lib = parse_file(&library()).unwrap();
-    let cells: BTreeMap<String, CellInfo> = [INVERTER, A221OI, BUFFER, NAND2, O2BB2AI, MUX2I, FULL_ADDER]
+    let mut cells: BTreeMap<String, CellInfo> = [INVERTER, A221OI, BUFFER, NAND2, O2BB2AI, MUX2I, FULL_ADDER]
         .iter()
         .map(|name| (name.to_string(), cell_info(&lib, name).unwrap()))
         .collect();
+
+    // The route needs only the pins, functions and groups of ebufn_2, which the kit's Liberty
+    // gives as long as the committed library does not hold the cell.
+    let three_state = match cell_info(&lib, THREE_STATE_BUFFER) {
+        Ok(cell) => cell,
+        Err(_) => {
+            let kit = hulltab::corner::corner("tt").unwrap();
+            println!("{THREE_STATE_BUFFER} is read from {}", kit.liberty.display());
+            cell_info(&parse_file(&kit.liberty).unwrap(), THREE_STATE_BUFFER).unwrap()
+        }
+    };
+    cells.insert(THREE_STATE_BUFFER.to_string(), three_state);
     let is_input = |cell: &str, pin: &str| cells[cell].pin(pin).is_some_and(|info| info.direction == "input");
     let specs = read_description(&root().join("tests/cases/paths/paths.toml")).unwrap();
-    assert!(specs.len() >= 8, "{} paths", specs.len());
+    assert!(specs.len() >= 9, "{} paths", specs.len());
 
     let mut stage_pins = BTreeSet::new();
     let mut groups = BTreeSet::new();
@@ -254,6 +267,10 @@ fn the_case_paths_keep_their_rules() {
             );
         }
         for stage in &route.stages {
+            if stage.cell == THREE_STATE_BUFFER {
+                let levels: Vec<_> = stage.states.iter().map(|state| state.levels.clone()).collect();
+                assert_eq!(levels, [[("TE_B".to_string(), false)]], "{}: {}", spec.name, stage.instance);
+            }
             stage_pins.insert((stage.cell.clone(), stage.input_pin.clone()));
             groups.insert((stage.cell.clone(), stage.output_pin.clone(), stage.split, stage.sense.clone()));
         }
@@ -278,6 +295,9 @@ fn the_case_paths_keep_their_rules() {
     assert!(has(MUX2I, "Y", true, "positive_unate") || has(MUX2I, "Y", true, "negative_unate"), "{groups:?}");
     assert!(has(FULL_ADDER, "SUM", true, "positive_unate") && has(FULL_ADDER, "SUM", true, "negative_unate"));
     assert!(has(FULL_ADDER, "COUT", false, "positive_unate"), "{groups:?}");
+
+    // ebufn_2 from A to Z with the driver enabled
+    assert_eq!(pins_of(THREE_STATE_BUFFER), ["A"]);
 
     let transitions: Vec<f64> = specs.iter().map(|spec| spec.transition_ns).collect();
     assert!(transitions.iter().any(|&ns| ns <= 0.05) && transitions.iter().any(|&ns| ns >= 1.0), "{transitions:?}");

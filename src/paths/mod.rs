@@ -586,6 +586,19 @@ pub(crate) mod tests {
         })
     }
 
+    /// ebufn_2 as the kit's Liberty writes it, beside the committed cells.
+    pub(crate) fn three_state_cells() -> &'static BTreeMap<String, CellInfo> {
+        static CELLS: OnceLock<BTreeMap<String, CellInfo>> = OnceLock::new();
+        CELLS.get_or_init(|| {
+            let kit = corner("tt").unwrap();
+            let library = parse_file(&kit.liberty).unwrap();
+            let mut cells = library_cells().clone();
+            let name = "sky130_fd_sc_hd__ebufn_2";
+            cells.insert(name.to_string(), cell_info(&library, name).unwrap());
+            cells
+        })
+    }
+
     #[test]
     fn worst_error_is_the_largest_magnitude_in_either_order_and_sign() {
         for errors in [[3.0, -5.0], [-5.0, 3.0], [-3.0, 5.0], [5.0, -3.0]] {

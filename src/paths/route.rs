@@ -2,7 +2,8 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use super::description::{PathSpec, SENSES};
 use super::verilog::Module;
-use crate::liberty::cell::{CellInfo, TimingInfo};
+use crate::liberty::cell::{CellInfo, PinInfo, TimingInfo};
+use crate::logic::function::parse;
 use crate::logic::states::{side_states, SideState};
 use crate::measure::Edge;
 
@@ -41,7 +42,7 @@ impl Stage {
     /// The stage's timing group in the library.
     pub fn timing<'a>(&self, cell: &'a CellInfo) -> Option<&'a TimingInfo> {
         let pin = cell.pins.iter().find(|pin| pin.name == self.output_pin)?;
-        let mut groups = pin.timings.iter().filter(|timing| timing.related_pin == self.input_pin);
+        let mut groups = data_groups(pin, &self.input_pin).into_iter();
         match self.split {
             true => groups.find(|timing| timing.timing_sense.as_deref() == Some(self.sense.as_str())),
             false => groups.next(),
@@ -77,6 +78,49 @@ fn input_pins(cell: &CellInfo) -> Vec<&str> {
 
 fn output_pins(cell: &CellInfo) -> Vec<&str> {
     cell.pins.iter().filter(|pin| pin.direction == "output").map(|pin| pin.name.as_str()).collect()
+}
+
+const THREE_STATE_TYPES: [&str; 2] = ["three_state_enable", "three_state_disable"];
+
+fn is_three_state(timing: &TimingInfo) -> bool {
+    timing.timing_type.as_deref().is_some_and(|kind| THREE_STATE_TYPES.contains(&kind))
+}
+
+/// Timing groups of an output pin from one input, less the groups that switch a three-state
+/// output on or off, which a path with constant side inputs never takes.
+fn data_groups<'a>(pin: &'a PinInfo, input_pin: &str) -> Vec<&'a TimingInfo> {
+    pin.timings.iter().filter(|timing| timing.related_pin == input_pin && !is_three_state(timing)).collect()
+}
+
+/// The side states in which a three-state output is driven, where its `three_state`
+/// expression is false.
+fn enabled_states(
+    states: Vec<SideState>,
+    three_state: &str,
+    input_pin: &str,
+    inputs: &[String],
+) -> Result<Vec<SideState>, String> {
+    let expression = parse(three_state).map_err(|error| format!("three_state: {error}"))?;
+    let names = expression.variables();
+    if names.iter().any(|name| name == input_pin) {
+        return Err(format!("three_state `{three_state}` names the path pin {input_pin}"));
+    }
+    if let Some(name) = names.iter().find(|name| !inputs.contains(name)) {
+        return Err(format!("three_state `{three_state}` names {name}, which is not an input"));
+    }
+    let mut kept = Vec::new();
+    for state in states {
+        let level = |name: &str| state.levels.iter().find(|(pin, _)| pin == name).map(|(_, level)| *level);
+        if !expression.eval(&level).map_err(|error| format!("three_state `{three_state}`: {error}"))? {
+            kept.push(state);
+        }
+    }
+    if kept.is_empty() {
+        return Err(format!(
+            "three_state `{three_state}` turns the output off in every side state that lets {input_pin} switch it"
+        ));
+    }
+    Ok(kept)
 }
 
 /// Follows the single route of cells from the path input to the path output and sorts every
@@ -166,8 +210,14 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
         sides.sort();
         let arc = format!("{}/{input_pin}-{output_pin}", instance.cell);
         let pin = cell.pins.iter().find(|pin| pin.name == output_pin);
-        let groups: Vec<&TimingInfo> =
-            pin.iter().flat_map(|pin| &pin.timings).filter(|timing| timing.related_pin == input_pin).collect();
+        let groups = pin.map(|pin| data_groups(pin, input_pin)).unwrap_or_default();
+        let from_input = pin.is_some_and(|pin| pin.timings.iter().any(|timing| timing.related_pin == input_pin));
+        if groups.is_empty() && from_input {
+            return Err(context(format!(
+                "{arc} of {} has only three_state_enable and three_state_disable groups, which a path does not take",
+                instance.name
+            )));
+        }
         let (Some(pin), Some(first)) = (pin, groups.first()) else {
             return Err(context(format!("{}: the library has no arc {input_pin}-{output_pin}", instance.cell)));
         };
@@ -220,8 +270,12 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
         let function =
             pin.function.as_deref().ok_or_else(|| context(format!("{}/{output_pin}: no function", instance.cell)))?;
         let inputs: Vec<String> = input_pins(cell).into_iter().map(str::to_string).collect();
-        let states = side_states(function, &inputs, input_pin, &sense, timing.when.as_deref())
+        let mut states = side_states(function, &inputs, input_pin, &sense, timing.when.as_deref())
             .map_err(|error| context(format!("{arc}: {error}")))?;
+        if let Some(three_state) = &pin.three_state {
+            states = enabled_states(states, three_state, input_pin, &inputs)
+                .map_err(|error| context(format!("{arc} of {}: {error}", instance.name)))?;
+        }
         let output_net = net_of(output_pin).expect("a route leaves through a connected output");
         stages.push(Stage {
             instance: instance.name.clone(),
@@ -347,7 +401,7 @@ fn walk<'a>(
 
 #[cfg(test)]
 mod tests {
-    use super::super::tests::{binate_cells, library_cells, spec};
+    use super::super::tests::{binate_cells, library_cells, spec, three_state_cells};
     use super::*;
     use crate::paths::verilog::read_module;
 
@@ -382,6 +436,33 @@ endmodule
   sky130_fd_sc_hd__fa_1 u3 (.A(u3_a), .B(u3_b), .CIN(n2), .COUT(out), .SUM());
 endmodule
 ";
+
+    const THREE_STATE: &str = "module two (in, te_b, s1, tie, out);
+  input in, te_b, s1, tie;
+  output out;
+  wire n1, n2;
+  sky130_fd_sc_hd__clkinv_8 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__ebufn_2 f1 (.A(n1), .TE_B(tie), .Z());
+  sky130_fd_sc_hd__ebufn_2 u2 (.A(n1), .TE_B(te_b), .Z(n2));
+  sky130_fd_sc_hd__nand2_1 u3 (.A(s1), .B(n2), .Y(out));
+endmodule
+";
+
+    const EBUFN: &str = "sky130_fd_sc_hd__ebufn_2";
+
+    /// The kit's ebufn_2 with another `three_state` expression on Z.
+    fn with_three_state(expression: &str) -> BTreeMap<String, CellInfo> {
+        let mut cells = three_state_cells().clone();
+        let cell = cells.get_mut(EBUFN).unwrap();
+        let z = cell.pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
+        z.three_state = Some(expression.to_string());
+        cells
+    }
+
+    fn traced_three_state(text: &str, cells: &BTreeMap<String, CellInfo>) -> Result<Route, String> {
+        let module = read_module(text, "two").unwrap();
+        trace(&spec("two", &[("tie", false)]), &module, cells)
+    }
 
     fn traced(text: &str, levels: &[(&str, bool)]) -> Result<Route, String> {
         let module = read_module(text, "two").unwrap();
@@ -506,6 +587,50 @@ endmodule
         let mut unate = spec("two", &[("tie", false)]);
         unate.senses.insert("u1".to_string(), "negative_unate".to_string());
         assert!(trace(&unate, &module, library_cells()).unwrap_err().contains("senses gives u1"));
+    }
+
+    #[test]
+    fn a_three_state_stage_holds_its_output_enabled() {
+        let route = traced_three_state(THREE_STATE, three_state_cells()).unwrap();
+        let groups: Vec<String> = route.stages.iter().map(Stage::group).collect();
+        assert_eq!(groups, ["A-Y", "A-Z", "B-Y"]);
+        let stage = &route.stages[1];
+        assert_eq!(stage.sides, [("TE_B".to_string(), "te_b".to_string())]);
+        assert_eq!(names(&stage.states), ["TE_B=0"]);
+        assert!(stage.positive() && stage.states[0].positive);
+        let timing = stage.timing(&three_state_cells()[EBUFN]).unwrap();
+        assert_eq!(timing.timing_type.as_deref(), Some("combinational"));
+
+        // both three-state groups of TE_B are cut, on the stage and on the fanout cell
+        for instance in ["u2", "f1"] {
+            let cut = (instance.to_string(), "TE_B".to_string(), "Z".to_string());
+            assert_eq!(route.disabled.iter().filter(|found| **found == cut).count(), 1, "{instance}");
+        }
+        assert!(!route.disabled.iter().any(|(instance, pin, _)| pin == "A" && instance != "u3"));
+
+        // the level follows the expression, not the pin name
+        let route = traced_three_state(THREE_STATE, &with_three_state("(!TE_B)")).unwrap();
+        assert_eq!(names(&route.stages[1].states), ["TE_B=1"]);
+    }
+
+    #[test]
+    fn a_three_state_stage_that_the_side_inputs_cannot_enable_fails() {
+        let cases = [
+            ("(TE_B | !TE_B)", "turns the output off in every side state"),
+            ("1", "turns the output off in every side state"),
+            ("(A)", "names the path pin A"),
+            ("(TE_B & NOKIT)", "names NOKIT, which is not an input"),
+            ("(TE_B", "three_state:"),
+        ];
+        for (expression, message) in cases {
+            let error = traced_three_state(THREE_STATE, &with_three_state(expression)).unwrap_err();
+            assert!(error.contains("A-Z of u2") && error.contains(message), "{expression}: {error}");
+        }
+
+        // a path through the enable pin has only the groups that switch Z on and off
+        let through_enable = THREE_STATE.replace(".A(n1), .TE_B(te_b)", ".A(te_b), .TE_B(n1)");
+        let error = traced_three_state(&through_enable, three_state_cells()).unwrap_err();
+        assert!(error.contains("TE_B-Z of u2 has only three_state_enable and three_state_disable"), "{error}");
     }
 
     #[test]

@@ -319,6 +319,97 @@ Path Type: max
     }
 
     #[test]
+    fn both_three_state_groups_of_a_constant_enable_are_cut() {
+        let kit = crate::corner::corner("tt").unwrap();
+        let cell = "sky130_fd_sc_hd__ebufn_2";
+        let library = crate::liberty::parse::parse_file(&kit.liberty).unwrap();
+        let library = crate::liberty::ops::subset(&library, &[cell.to_string()]).unwrap();
+        let folder = std::env::temp_dir().join(format!("hulltab-three-state-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let verilog = folder.join("ebufn.v");
+        std::fs::write(
+            &verilog,
+            format!(
+                "module ebufn (in, te_b, out);\n  input in, te_b;\n  output out;\n  \
+                 {cell} u1 (.A(in), .TE_B(te_b), .Z(out));\nendmodule\n"
+            ),
+        )
+        .unwrap();
+
+        // Each copy of the cell makes one three-state group's transitions far slower than the
+        // A-Z group's, so that a slew merged from it would show on Z.
+        let slowed = |timing_type: &str, change: fn(f64) -> f64| {
+            let mut copy = library.clone();
+            let pin = copy.group_mut("cell", cell).and_then(|cell| cell.group_mut("pin", "Z")).unwrap();
+            let mut found = 0;
+            for timing in pin.groups_mut("timing") {
+                if timing.simple("timing_type").and_then(|value| value.as_str()) != Some(timing_type) {
+                    continue;
+                }
+                for kind in ["rise_transition", "fall_transition"] {
+                    for table in timing.groups_mut(kind) {
+                        for value in table.table_mut("values").unwrap().iter_mut().flatten() {
+                            *value = change(*value);
+                        }
+                        found += 1;
+                    }
+                }
+            }
+            assert_eq!(found, 2, "{timing_type}");
+            let path = folder.join(format!("{timing_type}.lib"));
+            crate::liberty::write::write_library_atomic(&path, &copy).unwrap();
+            path
+        };
+        let plain = folder.join("plain.lib");
+        crate::liberty::write::write_library_atomic(&plain, &library).unwrap();
+        let enable = slowed("three_state_enable", |value| value * 4.0);
+        let disable = slowed("three_state_disable", |_| 0.5);
+        let mut by_edge = library.clone();
+        let z = by_edge.group_mut("cell", cell).and_then(|cell| cell.group_mut("pin", "Z")).unwrap();
+        z.set_simple("rise_capacitance", crate::liberty::tree::Value::Number(0.001));
+        z.set_simple("fall_capacitance", crate::liberty::tree::Value::Number(0.004));
+        let edge_figures = folder.join("by_edge.lib");
+        crate::liberty::write::write_library_atomic(&edge_figures, &by_edge).unwrap();
+
+        let cut = [("u1".to_string(), "TE_B".to_string(), "Z".to_string())];
+        let run = |liberty: &Path, edge: Edge, disabled: &[(String, String, String)]| {
+            let request = StaRequest {
+                liberty,
+                verilog: &verilog,
+                top: "ebufn",
+                input: "in",
+                output: "out",
+                edge,
+                transition_ns: 0.1,
+                load_pf: 0.01,
+                cases: vec![("te_b".to_string(), false)],
+                disabled,
+                other_senses: &[],
+            };
+            let report = run_sta(Path::new("sta/paths.tcl"), &request).unwrap();
+            report.points.iter().find(|point| point.pin == "u1/Z").unwrap().clone()
+        };
+        for edge in [Edge::Rise, Edge::Fall] {
+            let own = run(&plain, edge, &cut);
+            for slow in [&enable, &disable] {
+                assert_eq!(run(slow, edge, &cut), own, "{} {edge:?}", slow.display());
+                let merged = run(slow, edge, &[]);
+                assert_eq!(merged.time_ps, own.time_ps);
+                let (slew, own_slew) = (merged.slew_ps, own.slew_ps);
+                assert!(slew > own_slew * 2.0, "{} {edge:?}: merged slew {slew} against {own_slew}", slow.display());
+            }
+
+            // the load that the report gives on Z holds Z's own capacitance of the edge
+            let own_load = own.load_ff.unwrap();
+            assert!((own_load - 12.754).abs() < 1e-4, "{edge:?}: {own_load} fF");
+            let load = run(&edge_figures, edge, &cut).load_ff.unwrap();
+            let expected = if edge == Edge::Rise { 11.0 } else { 14.0 };
+            assert!((load - expected).abs() < 1e-4, "{edge:?}: {load} fF against {expected} fF");
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn a_missing_script_or_a_failed_run_fails() {
         let request = StaRequest {
             liberty: Path::new("lib/hulltab_tt.lib"),

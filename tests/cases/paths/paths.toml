@@ -83,3 +83,13 @@ transition_ns = 0.8
 load_pf = 0.030
 levels = { tie_low = 0, tie_high = 1 }
 senses = { u2 = "positive_unate" }
+
+[[path]]
+name = "inv_ebuf_b1_nand_buf"
+verilog = "inv_ebuf_b1_nand_buf.v"
+top = "inv_ebuf_b1_nand_buf"
+input = "in"
+output = "out"
+transition_ns = 0.2
+load_pf = 0.015
+levels = { tie_low = 0, tie_high = 1 }

@@ -16,18 +16,27 @@ Every path is a structural Verilog module with one route of cells from its input
 | inv_s_suma_nand_cout | clkinv_8 A, mux2i_2 S (negative), fa_1 A to SUM (positive), nand2_1 B, fa_1 CIN to COUT | 0.05 ns | 20 fF |
 | buf_sumb_a1_a2n_s | buf_1 A, fa_1 B to SUM (negative), mux2i_2 A1, o2bb2ai_4 A2_N, mux2i_2 S (positive) | 0.3 ns | 10 fF |
 | b1_sumcin_a0_couta | a221oi_1 B1, fa_1 CIN to SUM (positive), mux2i_2 A0, fa_1 A to COUT, clkinv_8 A | 0.8 ns | 30 fF |
+| inv_ebuf_b1_nand_buf | clkinv_8 A, ebufn_2 A to Z (TE_B low), a221oi_1 B1, nand2_1 A, buf_1 A | 0.2 ns | 15 fF |
 
-Each path is checked for a rising and a falling input, so the eight paths give sixteen path edges.
+Each path is checked for a rising and a falling input, so the nine paths give eighteen path edges.
 
 The last two paths carry the three cells that joined the library later (buf_1, nand2_1 and o2bb2ai_4), and their fanout cells include all five cells. buf_1 A and o2bb2ai_4 A1_N and A2_N are positive-unate, so those stages pass the edge of their input on. o2bb2ai_4 reaches Y from A1_N and A2_N through an internal gate, and from B1 and B2 directly.
 
 The last three paths carry mux2i_2 and fa_1. Between them they take mux2i_2 S in both senses and both data inputs, fa_1 to SUM in both senses from each of its three inputs, and fa_1 to COUT from A and CIN. Each of the seven cells is a stage of at least one of them, and their fanout cells include all seven.
+
+The ninth path, inv_ebuf_b1_nand_buf, takes ebufn_2 from A to Z with the driver enabled. Its Z net holds the a221oi_1 B1 of the next stage, a buf_1 A and an o2bb2ai_4 B1. Two more ebufn_2 cells with TE_B tied low are fanout, one on the clkinv_8 output that drives the stage and one on the nand2_1 output.
 
 ## Side states
 
 The tables are unconditioned, so a path stage with side inputs is timed by STA with the worst delay over its side states, while the path holds one state. We choose that state by measurement. A first STA pass holds every stage in its first side state and gives each stage's input slew and load. Each stage with more than one side state is then probed on the arc testbench in every state at that slew and load, and the state of largest delay to the stage's output edge is kept. A second STA pass times the path with the kept states, and its report is the one compared.
 
 The output edge that the second pass must show follows from the sense of the kept state, so a positive-unate stage is checked for the edge of its input. Of the new cells, buf_1 has no side input and nand2_1 has one side state (the other input high), so only the o2bb2ai_4 stages are probed, in three states each.
+
+## Three-state stages
+
+A stage whose output pin has a `three_state` attribute keeps only the side states in which that expression is false, so that the output is driven. ebufn_2 A to Z (`three_state : "(TE_B)"`) is left with the single state TE_B=0 and is not probed. TE_B is a side input on a port of its own like any other, and its level comes from the expression, never from the pin name. The description is refused when the expression names the stage's own input, names a pin that the cell does not have, or turns the output off in every side state that lets the input switch it. A path through TE_B itself is refused as well, because its only groups (`three_state_enable` and `three_state_disable`) turn the output on or off, which a path with constant side inputs never does.
+
+OpenSTA adds Z's own capacitance to the net that it looks up, the edge's `rise_capacitance` or `fall_capacitance` where the pin has them and `capacitance` otherwise. The load that the path report gives on Z is therefore the total net capacitance, which is also what the index of the ebufn_2 tables holds, and the range check compares the two directly. The transistor-level run holds the real Z pin, so nothing is added to the deck.
 
 ## Binate stages
 
@@ -41,7 +50,7 @@ A stage whose arc has groups of both senses must be named there, and the descrip
 
 ## STA
 
-`sta/paths.tcl` reads the library and the netlist, sets the input transition on the path input and the final load on the path output, and sets every side and fanout port to its level by `set_case_analysis`. Every arc from a pin on a constant port is cut with `set_disable_timing`, because OpenSTA would otherwise merge the slew of those arcs into the cell output. For the same reason the group of the other sense on a binate stage is cut by its timing edge (`SENSES`). The case analysis already gives the delay of the right group, but the output slew is the larger of the two groups' slews. On mux2i_2 S with A0 = 0 and A1 = 1, a rising 0.1 ns input and 10 fF, the kit's Liberty gave a falling slew of 73.73 ps with both groups and 70.78 ps, the negative group's own, with the positive group cut (OpenSTA 3.1.0, run by hand on the working tree after commit 47694db). No wire load model is set, so each net carries its pin capacitances alone. The full path report gives every pin's arrival, slew and load, and a stage whose slew or load lies outside its table range fails the run.
+`sta/paths.tcl` reads the library and the netlist, sets the input transition on the path input and the final load on the path output, and sets every side and fanout port to its level by `set_case_analysis`. Every arc from a pin on a constant port is cut with `set_disable_timing`, because OpenSTA would otherwise merge the slew of those arcs into the cell output. For the same reason the group of the other sense on a binate stage is cut by its timing edge (`SENSES`). The case analysis already gives the delay of the right group, but the output slew is the larger of the two groups' slews. On mux2i_2 S with A0 = 0 and A1 = 1, a rising 0.1 ns input and 10 fF, the kit's Liberty gave a falling slew of 73.73 ps with both groups and 70.78 ps, the negative group's own, with the positive group cut (OpenSTA 3.1.0, run by hand on the working tree after commit 47694db). The cut from a constant TE_B covers both of its three-state groups on Z, whose slews OpenSTA would otherwise merge into Z's as well, even with TE_B held by the case analysis. In a copy of the kit's ebufn_2 whose `three_state_enable` transitions were made four times slower, Z rose with a slew of 603.70 ps without the cut and 151.21 ps with it, the A to Z group's own, at 0.1 ns and 10 fF (OpenSTA 3.1.0 through `sta/paths.tcl` of commit f112001, run by hand on 2026-12-21). No wire load model is set, so each net carries its pin capacitances alone. The full path report gives every pin's arrival, slew and load, and a stage whose slew or load lies outside its table range fails the run.
 
 ## Transistor-level run
 
@@ -53,7 +62,7 @@ Every path edge is simulated again at half the maximum step. A move of the path 
 
 ## Gate
 
-`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the sixteen path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
+`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the eighteen path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
 
 ## Error budget
 

@@ -1,8 +1,10 @@
 CORNER ?= tt
-CELLS ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 nand2_1 o2bb2ai_4 mux2i_2 fa_1)
+CELLS ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 nand2_1 o2bb2ai_4 mux2i_2 fa_1 ebufn_2)
 # Run by the whole method in CI: an inverter, a cell with many side states, a buffer for the
-# positive-unate arcs, and mux2i_2 for a binate arc split into a group of each sense.
-SAMPLE ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 mux2i_2)
+# positive-unate arcs, mux2i_2 for a binate arc split into a group of each sense, and ebufn_2
+# for the three-state enable and disable arcs.
+SAMPLE ?= $(addprefix sky130_fd_sc_hd__,clkinv_8 a221oi_1 buf_1 mux2i_2 ebufn_2)
+THREE_STATE = sky130_fd_sc_hd__ebufn_2
 RELEASE_GRID ?= --dense 50 --fresh 64
 CI_GRID_DENSE = --dense 20
 CI_GRID ?= $(CI_GRID_DENSE) --fresh 8
@@ -24,7 +26,7 @@ ROUNDTRIP = build/roundtrip/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAP_DESIGN = DESIGN=tests/cases/map/small.v TOP=small
 BENCH_RUNS ?= 9
 
-.PHONY: all binary netlists lib ci-lib rebuild unit-tests roundtrip map gate capacitance paths report signoff test bench-liberty study-steps study-prune study-long-gate check-traceback fault-cell clean
+.PHONY: all binary netlists lib ci-lib rebuild unit-tests roundtrip map gate capacitance standin pull paths report signoff test bench-liberty study-steps study-prune study-long-gate check-traceback fault-cell clean
 
 all: lib
 
@@ -85,6 +87,15 @@ gate:
 capacitance:
 	$(HULLTAB) capacitance --corner $(CORNER) --jobs $(JOBS) --cells $(call commas,$(COMMITTED)) --lib $(CI_LIB)
 
+# OpenSTA against a second ngspice deck on every data and enable arc of a three-state output, at
+# the external load of a grid point and of a point between, for the tool rows of the pending list.
+standin: netlists
+	$(HULLTAB) standin --corner $(CORNER) --jobs $(JOBS) --lib $(CI_LIB) --cells $(THREE_STATE)
+
+# The disable delays of the judged library against a second deck that pulls the released output.
+pull: netlists
+	$(HULLTAB) pull --corner $(CORNER) --jobs $(JOBS) --lib $(CI_LIB) --cells $(THREE_STATE)
+
 # Run by signoff as the bench of the timed-path row; prints worst_error_pct.
 paths:
 	$(HULLTAB) paths --corner $(CORNER) --jobs $(JOBS) --lib $(CI_LIB) --paths tests/cases/paths/paths.toml
@@ -95,7 +106,7 @@ report:
 signoff:
 	signoff run signoff/hulltab.toml
 
-test: unit-tests roundtrip ci-lib gate rebuild capacitance map report signoff
+test: unit-tests roundtrip ci-lib gate rebuild capacitance standin pull map report signoff
 
 # PLANTED FAULTS
 # Re-characterises one cell from the cache; a traceback fault stops it with a value mismatch.

@@ -28,8 +28,8 @@ First review
    * - DR3
      - OpenSTA adds a three-state output's own pin capacitance to the load it looks up, so simulating the index as the external load counts it twice on ebufn_2 Z.
      - high
-     - External load is the index minus our own driver-off Z capacitance.
-     - Not built yet (ebufn_2).
+     - External load is the index minus our own driver-off Z capacitance of the point's edge, and Z's index is moved onto our figure (its first value is the kit's first external load plus our larger edge), because our falling figure lies above the kit's first index. The ebufn_2 items of ``signoff``'s arcs check, which places the index itself as the load, stand as ``tool:`` rows with both figures.
+     - ``characterize::bench`` test ``three_state_points_hold_place_and_release_z`` (external load by edge, a load at the own figure refused) and ``characterize::plan`` test of the moved index; ``hulltab standin`` (``make standin``) in CI, OpenSTA ``report_dcalc`` against an independent ngspice deck at a grid point and between points for every data and enable arc and edge of ebufn_2; ``report`` test ``a_tool_row_stands_only_on_a_three_state_load_item``.
    * - DR4
      - The cache key was the rendered template, so per-point ``alter`` values, reached model files, init settings and limits were outside it.
      - high
@@ -53,8 +53,8 @@ First review
    * - DR8
      - The disable-arc check shared its deck with the method, and the resistive pull measured the fixture's R·C.
      - medium
-     - Disable delay by the driver current falling to 10 percent, checked by an independent second deck.
-     - Not built yet (ebufn_2).
+     - Disable delay by the driver current falling to 10 percent with Z held at the opposite rail, checked by an independent second deck that pulls Z through a resistor and takes the fixture's R·C out by two loads.
+     - ``hulltab pull`` (``make pull``) in CI at 1 ns and 30 fF, within 20 ps; ``tests/pull.rs`` shows that swapped, doubled and halved disable tables fail. ``tests/three_state.rs`` and the ``measure`` and ``logic::states`` tests show that ``cell_rise`` comes from the case driven low, read from the sign of the source's current.
    * - DR9
      - Growth stopped at the first size with a worst error of 1.0, while ``signoff`` re-simulates between points, and growth used the fresh points.
      - medium
@@ -91,13 +91,13 @@ Second review
    * - R2-2
      - Disable delay timed from the driver current with Z held at its own rail measures leakage. An ngspice operating point of ebufn_2 at tt with A low and TE_B low gave 6.6 pA through a source holding Z at ground and 351 µA with Z held at VDD; with A high it gave 3.9 pA at VDD and 122 µA at ground. A held output also has no slew.
      - high
-     - Not built yet. The rule that Z is held at the opposite rail, and that the content of a disable arc's transition tables must be defined, stands in the description of ``release1:tristate_disable``.
-     - The operating-point run above; not built yet.
+     - Z is held at the opposite rail by a switched source through the whole disable transient, and the delay ends when that source's current falls to 10 % of its value at the edge. A disable group's transition tables are the scalar 0, because OpenSTA merges them into the output's slew (design notes, Three-state outputs).
+     - ``measure`` tests of the release measurement (an on current just past 1 µA, a current left at 0.9 % and 1.1 % at the stop time, a current that comes back); ``characterize::rebuild`` test ``disable_transitions_must_be_the_scalar_zero``; ``hulltab pull`` in CI.
    * - R2-3
      - While ebufn_2 items stand on the pending list as ``tool:`` rows, a wrong three-state deck would ship with CI green, because the only stand-in is one ``report_dcalc`` comparison at a port load.
      - high
-     - Not built yet. When ebufn_2 is built, OpenSTA is compared with independent ngspice runs for every affected arc and edge, on and off the grid, and CI fails beyond 5 % or 2 ps. The rule stands in the description of ebufn_2's row.
-     - Not built yet.
+     - ``hulltab standin`` compares OpenSTA with an independent ngspice deck for every data and enable arc and edge of every three-state output, delay and slew, at a grid point and between grid points, and CI fails beyond 5 % or 2 ps. ``hulltab pending`` accepts a ``tool:`` row only on an exactly named arcs item of such an arc with both figures in its reason.
+     - ``make standin`` in CI (worst 0.334 of the allowance on the release tables of this change); ``tests/standin.rs`` shows that doubled delay tables and doubled Z figures fail; the ``report`` test of tool rows.
 
 Review of the design notes
 --------------------------
@@ -126,8 +126,8 @@ The departures from the plan that ``doc/design_notes.md`` records were given, wi
    * - R3-3
      - The driver-off capacitance of ebufn_2 Z depends on A (2.58 fF with A low, 3.12 fF with A high against the kit's 2.754 fF), and it sets the external load at the smallest Z index (0.67 fF or 0.14 fF), while the notes give no rule for it (simulated).
      - medium
-     - Not built yet. The rule (both A states, the larger written, the second method in that state) stands in the description of ``release1:tristate_capacitance``.
-     - Not built yet.
+     - Both A states are matched with TE_B high, the larger figure of each edge is written, and ``hulltab capacitance`` runs Z in each state and compares the written figure in the state of the longer real delay.
+     - ``tests/capacitance_match.rs`` test ``three_state_output_figures_pass_and_a_factor_of_two_fails``; ``make capacitance`` in CI.
    * - R3-4
      - The capacitance check cannot see rise and fall swapped, because a settled full-swing charge is the same for both edges, and its 15 % tolerance was loose against a 0.7 % agreement (simulated and reasoned).
      - low
@@ -186,13 +186,13 @@ The revised plan was given with the specification to a reviewer with no part in 
    * - RV2
      - With ``signoff``'s capacitance comparison declared as differing, the stand-in compared the delay-matched figures with one charge figure for both edges, so a swap of rise and fall would pass (on clkinv_8 A the fall figure is about 0.72 of the charge figure). On ebufn_2 Z the deck subtracts the same written figure that OpenSTA adds, so even a factor of 2 cancels.
      - high
-     - Built for input pins. ``make capacitance`` (``hulltab capacitance``) drives every input of the written library through buf_1 (the match uses clkinv_8) at 0.0231 ns, another slew than the match's 0.1225 ns, with nothing else on its output, into the real pin and into a capacitor of the written ``rise_capacitance`` or ``fall_capacitance``, both in ngspice, and fails beyond 5 % or 2 ps of delay. On clkinv_8 A a swap is 55.5 and 22.1 ps off and fails, and a factor of 2 on every a221oi_1 input is 8.7 to 19.6 ps off and fails. A swap on a221oi_1, whose two figures differ by about 16 %, moves buf_1's delay by about 4.4 %, inside the bound, which stays as an ignored test in ``tests/capacitance_match.rs`` and a known miss (the locked pending list takes no new row). With clkinv_8 as the check's driver neither a swap nor a factor of 2 on a221oi_1 had moved its delay by 2 ps. Z of ebufn_2 is not built yet.
+     - Built for input pins. ``make capacitance`` (``hulltab capacitance``) drives every input of the written library through buf_1 (the match uses clkinv_8) at 0.0231 ns, another slew than the match's 0.1225 ns, with nothing else on its output, into the real pin and into a capacitor of the written ``rise_capacitance`` or ``fall_capacitance``, both in ngspice, and fails beyond 5 % or 2 ps of delay. On clkinv_8 A a swap is 55.5 and 22.1 ps off and fails, and a factor of 2 on every a221oi_1 input is 8.7 to 19.6 ps off and fails. A swap on a221oi_1, whose two figures differ by about 16 %, moves buf_1's delay by about 4.4 %, inside the bound, which stays as an ignored test in ``tests/capacitance_match.rs`` and a known miss (the locked pending list takes no new row). With clkinv_8 as the check's driver neither a swap nor a factor of 2 on a221oi_1 had moved its delay by 2 ps. ebufn_2 Z is checked the same way with its driver off, in the off state of its larger figure, and a factor of 2 or of 0.5 on its figures fails (``tests/capacitance_match.rs``). In the stand-in the external load is set by the point and not by the written figure, so a doubled Z figure makes OpenSTA look a heavier load up and fails there too.
      - ``tests/capacitance_match.rs`` (the flow's clkinv_8 figures pass, swapped, doubled and halved ones fail, a missing figure fails, doubled a221oi_1 figures fail) and its ignored a221oi_1 swap. The planted fault ``capacitance_edges_swapped`` swaps the two figures in the writer, and the ``timed_paths`` row of ``signoff`` must fail by value (23.9 % against 8.6 % in a ``signoff run`` at commit a30d1b2).
    * - RV3
      - The disable delay still held Z at its own rail, where the driver carries only leakage (6.6 pA against 351 µA on ebufn_2 at tt), so every disable point finds no crossing or times a coupling spike.
      - medium
-     - Not built yet. Z is held at the opposite rail, and the content of a disable arc's transition tables is defined before the arc is written. The rule stands in the description of ``release1:tristate_disable``.
-     - Not built yet: a one-point comparison with an independent second deck.
+     - Z is held at the opposite rail, and a disable group's transition tables are the scalar 0 (design notes, Three-state outputs).
+     - ``hulltab pull`` in CI, a one-point comparison with an independent second deck (release tables +2.1 ps and -14.2 ps from it, within 20 ps).
    * - RV4
      - A hold for rebuilt tables stated as 1 % alone holds a 0.6 ps entry near the zero crossing of a negative delay to 6 fs.
      - medium
@@ -241,8 +241,8 @@ The change that runs the method on a fixed sample of cells and rebuilds every co
    * - RV9-5
      - Taking the worst of every side state and both edges at each point does not give the tables of ebufn_2's three-state arcs, whose ``cell_rise`` and ``cell_fall`` come from different states, and a rising TE_B in the enable arc finds no crossing.
      - medium
-     - The rebuild runs the characteriser's own point list, testbench and table assembly (``run_cell`` and ``point_values``) at the committed indices, so whatever rule a timing type takes in the method it takes in the rebuild. Scalar disable transitions, which would break the shared index of the four tables, must be settled when ebufn_2 is built.
-     - Not built yet (ebufn_2).
+     - The rebuild runs the characteriser's own point list, testbench and table assembly (``run_cell`` and ``point_values``) at the committed indices, so whatever rule a timing type takes in the method it takes in the rebuild. A disable group's transitions are the scalar 0, and the rebuild takes the group's grid from its delay tables and refuses any other transition.
+     - ``characterize::rebuild`` test ``disable_transitions_must_be_the_scalar_zero``; ``[[rebuilt]]`` on the committed ebufn_2 file in CI.
 
 
 Review of side-state pruning and the step rule
@@ -287,5 +287,5 @@ The change that prunes side states on the kit grid and replaces the step rule of
    * - RV10-6
      - The disable delay of ebufn_2 ends at 10 % of a driver current that falls by decades in a short time and that the truncation-error control does not watch, so a step set by the slower edge could misplace it.
      - low
-     - Not built yet. The three-state testbench keeps the rule of one eighth of the faster edge until ebufn_2's arcs are in the step study.
-     - Not built yet (ebufn_2).
+     - The three-state testbench keeps the rule of one eighth of the faster edge (the ramp for a disable point) until ebufn_2's arcs are in the step study, which has not been run on them.
+     - ``characterize::bench``; the step study of ebufn_2 is not run yet.

@@ -307,13 +307,18 @@ The written `rise_capacitance` and `fall_capacitance` of an input are the capaci
                 number_field(pin, "driver_slew")?,
                 number_field(pin, "driver_load_rise")?,
                 number_field(pin, "driver_load_fall")?,
-                number_field(pin, "output_load")?,
+                seven_digits(number_field(pin, "output_load")?),
                 if state.is_empty() { "none" } else { &state },
             );
         }
     }
     text.push_str(&off_state_table(reports)?);
     Ok(text)
+}
+
+/// A figure to the seven significant digits that the library carries.
+fn seven_digits(value: f64) -> f64 {
+    format!("{value:.6e}").parse().unwrap_or(value)
 }
 
 /// A three-state output's figures in each state that turns its driver off.
@@ -385,7 +390,7 @@ pub fn pending_rows(text: &str) -> Result<Vec<(String, String)>, String> {
 fn well_formed_key(key: &str) -> bool {
     key.contains(':')
         && key.split(':').all(|part| !part.is_empty())
-        && key.chars().all(|c| c.is_ascii_alphanumeric() || "_-./*:".contains(c))
+        && key.chars().all(|c| c.is_ascii_alphanumeric() || "_-./*:~".contains(c))
 }
 
 fn key_matches(pattern: &str, key: &str) -> bool {
@@ -825,6 +830,9 @@ mod tests {
             ]
         );
         assert_eq!(pending_rows("").unwrap(), Vec::new());
+        // signoff names the second group of a pin pair by its sense
+        let row = "hulltab:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/TE_B-Z~neg/fall  tool: 99.05 ps against 88.3 ps\n";
+        assert_eq!(pending_rows(row).unwrap().len(), 1);
     }
 
     #[test]

@@ -5,8 +5,10 @@ use hulltab::characterize::{probe, read_bound, write_netlists, ProbeRequest, Set
 
 const CELL: &str = "sky130_fd_sc_hd__a221oi_1";
 
-fn build_folder() -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("hulltab-edge-start-{}", std::process::id()));
+// Each test takes its own folder, because the tests of this file run side by side and a shared
+// one would be removed under the other.
+fn build_folder(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("hulltab-{name}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     folder
@@ -42,7 +44,7 @@ fn hand_deck(build: &Path, slew: f64) -> (f64, f64) {
 // series stack was still moving while the output had settled.
 #[test]
 fn each_edge_starts_from_its_own_operating_point() {
-    let build = build_folder();
+    let build = build_folder("edge-start");
     let exe = Path::new(env!("CARGO_BIN_EXE_hulltab")).to_path_buf();
     let (pct, ps) = read_bound(Path::new("signoff/hulltab.limits.toml")).unwrap();
     write_netlists(&build, "tt", &[CELL.to_string()]).unwrap();
@@ -76,7 +78,7 @@ fn each_edge_starts_from_its_own_operating_point() {
 #[test]
 fn every_output_carries_its_stated_load() {
     let cell = "sky130_fd_sc_hd__fa_1";
-    let build = build_folder().join("fa_1");
+    let build = build_folder("idle-load");
     let exe = Path::new(env!("CARGO_BIN_EXE_hulltab")).to_path_buf();
     write_netlists(&build, "tt", &[cell.to_string()]).unwrap();
     let settings = Settings::probe(build.clone(), exe, 1);

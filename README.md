@@ -30,7 +30,9 @@ The project needs these tools on the machine:
 | `hulltab characterize --cells LIST` | simulates, reduces, checks and writes `build/cells/CORNER/CELL.lib` with its cell report in `build/report/CORNER/` |
 | `hulltab rebuild --from lib/tt --out DIR` | simulates every committed cell of the folder again at exactly the indices of its file, in every side state, with no reduction, and writes it to DIR; a kit arc that the file lacks must stand on `signoff/pending` as `left_out:CELL/ARC` |
 | `hulltab pending` | the held-out gate on the cell reports, the check that every left-out arc or cell stands on `signoff/pending`, and the check that no accuracy gate (`reference`, `arcs`, the `timed_paths` row) stands there or is eased in `signoff/hulltab.toml` |
-| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin of the written library through buf_1 at another slew than the match used, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
+| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin, and every three-state output with its driver off, of the written library through buf_1 at another slew than the match used, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
+| `hulltab standin --lib LIB --cells LIST` | for every data and enable arc of a three-state output, both edges, at a grid point and a point between grid points, compares OpenSTA's `report_dcalc` (`sta/dcalc.tcl`) with an independent batch ngspice deck (`decks/standin.sp`) at the external load that OpenSTA's convention gives, the index less the output's own capacitance, and fails beyond 5 % or 2 ps; it stands in for the `tool:` rows of `signoff/pending` |
+| `hulltab pull --lib LIB --cells LIST` | compares each disable delay of the written library at one point with a second deck (`decks/pull.sp`) that pulls the released output through a resistor and takes the fixture's own R·C out by two loads, and fails beyond 20 ps |
 | `hulltab paths --lib LIB --paths FILE` | times each path of FILE with OpenSTA and in ngspice from the kit's netlists, both input edges, and prints each error and `worst_error_pct`, which `signoff` holds at 10 % |
 | `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
 | `hulltab probe --cells CELL --arc PIN-OUT --slew S --load L` | simulates one point of an arc in every side state and prints its delays and slews, never from the cache |
@@ -99,6 +101,8 @@ These figures come from `make bench-liberty BENCH_RUNS=15` on the working tree o
 Every point of an arc is simulated once for each side state and each input edge. A transient carries one edge of the related pin and starts from ngspice's DC operating point at that pin's first level, so no internal node still moves from an earlier edge. The output that is timed carries the point's load. Every other output carries the smallest load index of its own kit tables, which the cell report gives as `idle_loads`. A point whose output has not settled within 1 % of the supply is run again with twice the window, up to three times, and then fails with its name.
 
 A binate input is written by the kit as two timing groups on the same related pin with no `when`, one `positive_unate` and one `negative_unate` (mux2i_2 S to Y, and fa_1 A, B and CIN to SUM). Each group takes the side states in which the output follows the input with its own sense, and its tables are the worst over those states alone (mux2i_2 S to Y is negative with A0=0 and A1=1 and positive with A0=1 and A1=0). Reports, probes, decks and `left_out:` rows name such a group by its label, such as `S-Y:positive_unate`, and a bare `S-Y` is refused there as ambiguous. A cell that has only one of the two groups of a binate input is refused before any simulation, because the states of the other sense would go untimed.
+
+A three-state output (ebufn_2 Z) is timed on its own testbench, `decks/tristate.sp`, which ties the output to a source through a switch. An enable point holds Z at the rail opposite to its driven one through the operating point and releases it before the enable moves. A disable point holds Z at that rail throughout, so the driver's on current flows through the source, and its delay ends when that current falls to 10 %. A disable group's transition tables are the scalar 0. Z's capacitance is matched with its driver off in each off state, the larger figure of each edge is written, and Z's index is the total net capacitance, so a point's external load is the index less the written figure of its edge. `doc/design_notes.md` (Three-state outputs) gives the reasons and figures.
 
 A transient's largest step is the slower of the input ramp's full swing and the expected output transition, under Gear integration with `reltol=1e-5` and `trtol=0.15`. `hulltab characterize` simulates every side state of an arc on the kit's own index grid and at the fresh points, and carries a state onto the rest of the dense grid only where it is the worst state, ties included, on one of the four surfaces at one kit point at least (a margin of 0 of the bound). The dropped states are then simulated at every written index, and an arc where one of them lies more than 0.05 of the bound above the kept worst there or at a fresh point is run again with every state. The rebuild at committed indices runs every side state. The report of each run gives the margin, the states kept per arc and the transients saved. `doc/studies.md` gives the measurements that chose the step rule and the margin, and `make study-steps` and `make study-prune` run them again.
 

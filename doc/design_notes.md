@@ -22,6 +22,35 @@ The written figures are checked by a second simulation, `make capacitance`, in C
 
 `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (55.5 and 22.1 ps off), a factor of 2 and a factor of 0.5 fail, and that a factor of 2 on every a221oi_1 input fails (8.7 to 19.6 ps off). With clkinv_8 as the check's driver, a doubled a221oi_1 input had moved its delay by only 1.65 ps, under the 2 ps floor. A swap of the a221oi_1 figures still passes, because the two figures of an input differ by about 16 %, which moves buf_1's delay by about 4.4 %, inside the 5 % bound. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. The locked pending list takes no new row for it, so it is named here and in the closing note of the work. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
 
+## Three-state outputs
+
+A cell with a three-state output (ebufn_2) takes its own testbench, `decks/tristate.sp`, which adds to the arc testbench a switch on each such output that ties it to a source of its own. Every other cell keeps `decks/arc.sp`, so its circuit and cache keys stay as they were. The groups of Z are planned from the pin's `function` and `three_state` strings:
+
+| group | related pin edge | side states | table filled |
+|---|---|---|---|
+| A to Z, `combinational` | both | TE_B low, the driver on | by Z's edge |
+| TE_B to Z, `three_state_enable` | TE_B falling | A low and A high | A high gives `cell_rise` and `rise_transition`, A low the fall tables |
+| TE_B to Z, `three_state_disable` | TE_B rising | A low and A high | A low (0 to Z) gives `cell_rise`, A high (1 to Z) `cell_fall` |
+
+- **Enable.** With TE_B high Z floats, so its operating point is undefined. The switch holds Z at the rail opposite to the one it is driven to through the operating point and opens 5 ps before the TE_B ramp starts. The delay and the transition are then measured like any other arc.
+- **Disable.** The switch stays closed with its source at the rail opposite to the driven one (VDD while A is low), so the driver's on current flows through the source: 352 µA with A low at tt in a hand deck, where the driver at its own rail carries pA. The delay runs from TE_B's input threshold to the time when the source's current falls to 10 % of its value when the ramp starts. The table is read from the sign of that current (a source that supplies the current holds an output driven low, so the point fills `cell_rise`), and a state that asks for the other table fails. The delay does not depend on the load, because the source holds Z, so a disable point keeps the idle load and the points of one slew are one simulation.
+- **Transitions of a disable group.** A disable group drives no output edge, and OpenSTA takes an output's slew as the largest over its groups. With the kit's ebufn_2 and its disable transitions set to 1.0 in a copy, OpenSTA gave Z a 1.0 ns slew after a buffered A edge and a fanout ebufn_2 a delay of 400.6 ps instead of 110.7 ps (run by hand in `sta` on 2026-12-21). We therefore write `rise_transition` and `fall_transition` of a disable group as the scalar 0, as the kit does, and the rebuild refuses any other value. OpenSTA reads them with no warning. These two tables are not reduced or scored; the delay tables of the group are, like any other.
+- **Step.** The three-state testbench keeps a largest step of one eighth of the faster edge (the ramp for a disable point) until its arcs are in the step study (RV10-6).
+
+### Z capacitance and load
+
+Z is matched with its driver off, in each state of the inputs that turns it off (A low and A high with TE_B high), by a driver of its own in the match testbench. Its figure moves with the state, the edge and the edge rate at the pin, because the node between the two series devices of the output stack follows Z through the device that A turns on, down to a threshold from the rail. At the input pins' rule (the pin at 0.1225 ns) the falling figure was 4.082 fF, and buf_1 at 0.0231 ns with Z alone then gave 69.87 ps against 66.34 ps into the real pin, 5.3 % off and past the check. A match with clkinv_8 and Z alone gave 2.45 to 3.40 fF depending on the driver slew. Z receives the edges that another driver of its net makes, so it is matched at the transition of its own data arc at the middle kit slew and load (0.127 ns rising and 0.052 ns falling, from the kit's table). The larger figure of the two states is written for each edge, and `capacitance` is the larger edge, as the table below gives for the release run of this change.
+
+| off state | rise | fall | charge, rise | charge, fall |
+|---|---|---|---|---|
+| A low, TE_B high | 3.217 fF | 1.064 fF | 2.517 fF | 2.697 fF |
+| A high, TE_B high | 1.106 fF | 3.813 fF | 3.171 fF | 2.921 fF |
+| written | 3.217 fF | 3.813 fF | | |
+
+OpenSTA adds Z's own capacitance of the output's edge to the net before it looks a table up, and the kit's Z index holds it (its index is its external loads plus 2.754 fF). Our index is the total net capacitance too, so a point's external load is the index less the written figure of the edge that it times. The kit's first index, 3.254 fF, lies below our falling figure, so a Z index is the kit's external loads (0.5 fF upwards) plus the larger of our two figures, and starts at 4.313 fF. The kit grid of these arcs is that moved index.
+
+`signoff` places a table's index itself as the external load. Every ebufn_2 item of its arcs check fails by that alone (16 items in a trial run of this change), and each stands on `signoff/pending` as a `tool:` row with `signoff`'s figure and ours. `hulltab pending` accepts a `tool:` row only on an arcs item of such an output, named exactly, that is not of a disable group. `make standin` stands in for those rows, and `make capacitance` checks the written Z figures with buf_1 in the state of the larger real delay, where a factor of 2 fails (`tests/capacitance_match.rs`).
+
 ## One transient an edge
 
 Every input edge is its own transient, and ngspice's DC operating point at the first input level is its start. An earlier testbench ran both edges in one transient and started the second after a hold sized from the kit's tables, with settling judged on the output alone. An internal node of a series stack was then still moving. On a221oi_1 A1 to Y `cell_rise` at 0.01 ns and 0.5 fF, with A2=1, B1=1 and B2, C1 low, that testbench gave 122.9 ps, while the operating-point start gives 131.6 ps (1.32 of the bound apart). `tests/testbench_state.rs` runs this point, and the same arc at 0.238 ns, against a hand deck (`tests/cases/spice/a221oi_1_a1_rise.sp`, a PWL input and `.meas` lines in batch ngspice) and requires agreement within 0.1 of the bound. The flow gave 131.60 ps and 212.34 ps, and the hand deck 131.61 ps and 212.36 ps. The measurement version of the cache key is 2 since this change, so no earlier result is read back.

@@ -8,8 +8,9 @@ THREE_STATE = sky130_fd_sc_hd__ebufn_2
 RELEASE_GRID ?= --dense 50 --fresh 64
 CI_GRID_DENSE = --dense 20
 CI_GRID ?= $(CI_GRID_DENSE) --fresh 8
-# hulltab takes at most 64 workers
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 64 ? n : 64 )))
+# hulltab takes at most 64 workers. signoff sets OMP_NUM_THREADS=1 for the commands that it
+# runs, and nproc obeys it, so it is unset here to count the cores that the run may use.
+JOBS ?= $(shell n=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); echo $$(( n < 64 ? n : 64 )))
 HULLTAB = build/target/release/hulltab
 METHOD = build/cells/$(CORNER)
 SAMPLE_LIB = build/lib/$(CORNER)/sample_$(CORNER).lib
@@ -26,7 +27,7 @@ ROUNDTRIP = build/roundtrip/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAP_DESIGN = DESIGN=tests/cases/map/small.v TOP=small
 BENCH_RUNS ?= 9
 
-.PHONY: all binary netlists lib ci-lib rebuild unit-tests roundtrip map gate capacitance standin pull paths report signoff test bench-liberty study-steps study-prune study-long-gate check-traceback fault-cell clean
+.PHONY: all binary netlists lib ci-lib rebuild unit-tests unit-tests-first unit-tests-rest roundtrip map gate capacitance standin pull paths report signoff test bench-liberty study-steps study-prune study-long-gate check-traceback fault-cell clean
 
 all: lib
 
@@ -67,8 +68,22 @@ rebuild: netlists
 	$(HULLTAB) rebuild --corner $(CORNER) --jobs $(JOBS) --from lib/$(CORNER) --out $(REBUILT)
 	$(HULLTAB) lib merge $(REBUILT)/*.lib -o $(CI_LIB)
 
+# The test binaries run in two groups side by side, because most of them run ngspice on
+# fewer workers than there are cores. The second group takes every file of tests/ that the
+# first does not name, the unit tests and the documentation tests.
+TESTS_FIRST = step_halving standin timed_paths capacitance_match
+TESTS_REST = $(filter-out $(TESTS_FIRST),$(basename $(notdir $(wildcard tests/*.rs))))
+
 unit-tests:
-	cargo test --release --locked
+	cargo test --release --locked --no-run
+	$(MAKE) -j2 unit-tests-first unit-tests-rest
+
+unit-tests-first:
+	cargo test --release --locked $(addprefix --test ,$(TESTS_FIRST))
+
+unit-tests-rest:
+	cargo test --release --locked --lib --bins $(addprefix --test ,$(TESTS_REST))
+	cargo test --release --locked --doc
 
 # The kit's tt library as hulltab writes it, read by OpenSTA and mapped onto by ABC.
 roundtrip: binary

@@ -289,3 +289,49 @@ The change that prunes side states on the kit grid and replaces the step rule of
      - low
      - The three-state testbench keeps the rule of one eighth of the faster edge (the ramp for a disable point) until ebufn_2's arcs are in the step study, which has not been run on them.
      - ``characterize::bench``; the step study of ebufn_2 is not run yet.
+
+
+Review of the three-state outputs
+---------------------------------
+
+The section of ``doc/design_notes.md`` on three-state outputs was given, with the specification and the plan, to a reviewer with no part in it, who read no code. Its cases follow in our words, with the reviewer's figures (batch ngspice on the kit's netlist at tt, and OpenSTA on the kit's Liberty, in its own scratch decks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R5-1
+     - A largest step of one eighth of the ramp lets a disable point take long steps while the driver's current falls. In the reviewer's deck at 1.5 ns the 0 to Z delay was 101.0 ps at that step against 55.0 ps converged (simulated).
+     - high
+     - None needed in the testbench: at its tolerances (Gear, ``reltol=1e-5``, ``trtol=0.15``) ngspice's own error control sets the step. The flow gave 55.14 ps at 1.5 ns against 55.10 ps at a sixteenth of the step, and -127.52 against -127.51 ps for 1 to Z, within 0.012 of the bound at 0.65 and 1.5 ns. The reviewer's deck did not state its tolerances.
+     - ``tests/three_state.rs`` test ``disable_delay_holds_at_a_sixteenth_of_the_step``, which failed on no state.
+   * - R5-2
+     - Only the larger off-state figure of Z is written, so a bus of ebufn_2 is pessimistic in min analysis: one on ebufn_2 into three off ones in their smaller state was 84.0 ps rising and 96.8 ps falling, against 138.7 and 126.2 ps into capacitors of the written figures (simulated).
+     - high
+     - Not fixed. A ``rise_capacitance_range`` and ``fall_capacitance_range`` would serve min analysis of a bus, but OpenSTA would then add the smaller figure to Z's own net in min analysis, below the figure that each index was simulated with, so the data and enable tables would be read at too light a load. A range needs its own load convention for the own arcs and its own check, and is left to later work.
+     - Named in the closing note of the work; no test yet.
+   * - R5-3
+     - The scalar 0 in a disable group's transitions is the smallest slew of Z, so OpenSTA's min analysis takes a Z slew of 0 on every path through Z, the A to Z path included: with the kit's ebufn_2 (which writes the same scalars) a buf_1 after Z read 58.4 ps in min against 71.4 and 72.5 ps in ngspice (simulated in OpenSTA and ngspice).
+     - medium
+     - Not fixed. A figure in these tables that is neither smallest nor largest would need the data arc's transition at the TE_B slew, which is not a measurement of the disable group. The design notes state the choice and its cost in max analysis, and this case gives its cost in min analysis. The timed paths are max analysis.
+     - Named in the closing note of the work; no test yet.
+   * - R5-4
+     - The ``tool:`` rows waive ``signoff``'s only independent simulation of the data and enable arcs, and a stand-in that reran the characteriser's testbench would pass a fault in it (reasoned). Open ``tool:`` rows also keep ``signoff run --release`` from passing.
+     - medium
+     - The stand-in's ngspice deck (``decks/standin.sp``) is not the characteriser's testbench: it holds an enable point's output by ``.ic`` rather than a switch, measures by ``.meas`` in batch ngspice, and takes its external load from the point, not from the table. A release waits for these rows, as for every other.
+     - ``make standin`` in CI; ``tests/standin.rs``. No planted fault in ``decks/tristate.sp`` yet.
+   * - R5-5
+     - Our disable delays are shorter than the kit's and not monotone in slew (0 to Z 56.3 ps against the kit's 83.5 ps at 0.12 ns, 55.0 against 157 ps at 1.5 ns, with a peak of 76.4 ps at 0.65 ns), so a comparison with the kit's tables differs by up to 100 ps (simulated).
+     - low
+     - The definition is stated in the design notes and the README. The kit's own definition is not published.
+     - ``hulltab pull`` compares our definition with a second deck; the kit median of ``signoff`` is judged in CI.
+   * - R5-6
+     - The Z capacitance check passes the written rising figure with little margin at a fast edge (59.85 ps against 62.64 ps at 0.01 ns, a limit of 2.99 ps), and a swap of Z's two figures moves the falling check by only 0.55 ps (simulated).
+     - low
+     - None. The check runs at 0.0231 ns, where the written rising figure is 2.72 ps off on a limit of 3.21 ps, and the swap fails on the rising edge. The planted swap fault is caught by the timed paths.
+     - ``make capacitance``; ``tests/capacitance_match.rs``.

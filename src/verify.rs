@@ -32,6 +32,7 @@ pub struct GridReport {
     pub fresh_worst_at: [f64; 2],
     pub worst: f64, // the figure the gate reads
     pub growth_met: Option<bool>,
+    pub table_worst: Vec<f64>, // of each surface alone, at the same held-out points
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -121,6 +122,40 @@ pub fn fresh_held_out(dense: &Dense, bound: &Bound, grid: &Grid, fresh: &[FreshP
     Ok(held)
 }
 
+/// Worst error of each surface alone, over the dense points that the grid did not keep and
+/// the fresh points.
+pub fn table_worst(dense: &Dense, bound: &Bound, grid: &Grid, fresh: &[FreshPoint]) -> Result<Vec<f64>, String> {
+    let tables = reduced_tables(dense, grid);
+    let slews: Vec<f64> = grid.rows.iter().map(|&row| dense.slews[row]).collect();
+    let loads: Vec<f64> = grid.cols.iter().map(|&col| dense.loads[col]).collect();
+    let mut worst = vec![0.0f64; tables.len()];
+    let mut points: Vec<(f64, f64, Vec<f64>)> = Vec::new();
+    for row in 0..dense.slews.len() {
+        for col in 0..dense.loads.len() {
+            if !(grid.rows.contains(&row) && grid.cols.contains(&col)) {
+                let measured = dense.surfaces.iter().map(|surface| surface[row][col]).collect();
+                points.push((dense.slews[row], dense.loads[col], measured));
+            }
+        }
+    }
+    points.extend(fresh.iter().map(|point| (point.slew, point.load, point.values.clone())));
+    for (slew, load, measured) in &points {
+        for (surface, table) in tables.iter().enumerate() {
+            let one = point_error(
+                bound,
+                &slews,
+                &loads,
+                std::slice::from_ref(table),
+                *slew,
+                *load,
+                &measured[surface..=surface],
+            )?;
+            worst[surface] = worst[surface].max(one);
+        }
+    }
+    Ok(worst)
+}
+
 fn grid_report(
     label: &str,
     dense: &Dense,
@@ -157,6 +192,7 @@ fn grid_report(
         fresh_worst_at: fresh_errors.worst_at,
         worst: dense_worst.map_or(fresh_errors.worst, |worst| worst.max(fresh_errors.worst)),
         growth_met,
+        table_worst: table_worst(dense, bound, grid, fresh)?,
     })
 }
 
@@ -251,6 +287,7 @@ mod tests {
             fresh_worst_at: [0.0, 0.0],
             worst,
             growth_met: None,
+            table_worst: vec![worst; 4],
         }
     }
 
@@ -417,6 +454,32 @@ mod tests {
             let swapped = by_hand(x, y, x[0] + u * (x[1] - x[0]), y[0] + t * (y[1] - y[0]));
             assert!((swapped - interpolated).abs() > 1e-3, "({slew}, {load})");
         }
+    }
+
+    #[test]
+    fn table_worst_takes_each_surface_alone_in_either_order() {
+        let (dense, grid) = curved_dense();
+        let flat: Vec<Vec<f64>> = dense.surfaces[0].iter().map(|row| vec![1.0; row.len()]).collect();
+        for surfaces in [vec![dense.surfaces[0].clone(), flat.clone()], vec![flat.clone(), dense.surfaces[0].clone()]] {
+            let curved_first = surfaces[0] != flat;
+            let two = Dense { surfaces, ..dense.clone() };
+            let fresh = [FreshPoint { slew: 1.3, load: 10.0, values: vec![curved(1.3, 10.0), 1.0] }];
+            let fresh = if curved_first {
+                fresh.to_vec()
+            } else {
+                vec![FreshPoint { values: vec![1.0, curved(1.3, 10.0)], ..fresh[0].clone() }]
+            };
+            let worst = table_worst(&two, &CURVED_BOUND, &grid, &fresh).unwrap();
+            let alone = Dense { surfaces: vec![dense.surfaces[0].clone()], ..dense.clone() };
+            let one = [FreshPoint { slew: 1.3, load: 10.0, values: vec![curved(1.3, 10.0)] }];
+            let held = dense_held_out(&alone, &CURVED_BOUND, &grid).unwrap().worst;
+            let fresh_one = fresh_held_out(&alone, &CURVED_BOUND, &grid, &one).unwrap().worst;
+            let (curved_at, flat_at) = if curved_first { (0, 1) } else { (1, 0) };
+            assert!(close(worst[curved_at], held.max(fresh_one)), "{worst:?}");
+            assert_eq!(worst[flat_at], 0.0, "a flat surface is exact between its points");
+        }
+        let garbled = [FreshPoint { slew: 1.3, load: 10.0, values: vec![f64::NAN] }];
+        assert!(table_worst(&dense, &CURVED_BOUND, &grid, &garbled).is_err());
     }
 
     #[test]

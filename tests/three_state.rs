@@ -38,3 +38,32 @@ fn disable_cell_rise_comes_from_the_output_driven_low() {
         assert!(delay.is_finite() && delay.abs() < 1.0, "{} {state}: {delay} ns", requests[set].arc);
     }
 }
+
+// The disable testbench takes a largest step of one eighth of the ramp, and a slow ramp then
+// allows a long step while the driver's current falls. Each disable state at the slow end of
+// the slew index must agree with a run at a sixteenth of that step within 0.1 of the bound.
+#[test]
+fn disable_delay_holds_at_a_sixteenth_of_the_step() {
+    let build = build_folder("disable-step");
+    let exe = Path::new(env!("CARGO_BIN_EXE_hulltab")).to_path_buf();
+    write_netlists(&build, "tt", &[CELL.to_string(), "sky130_fd_sc_hd__clkinv_8".to_string()]).unwrap();
+    let settings = Settings::probe(build.clone(), exe, 2);
+    let (pct, ps) = hulltab::characterize::read_bound(Path::new("signoff/hulltab.limits.toml")).unwrap();
+    for slew in [0.650743, 1.5] {
+        let flow = ProbeRequest::at("TE_B-Z:three_state_disable", slew, 0.0106732);
+        let fine = ProbeRequest { rule: flow.rule.finer(16.0), ..flow.clone() };
+        let figures = probe(&settings, CELL, &[flow, fine]).unwrap();
+        for (at_rule, at_fine) in figures[0].iter().zip(&figures[1]) {
+            assert_eq!((&at_rule.state, &at_rule.output_edge), (&at_fine.state, &at_fine.output_edge));
+            let bound = (pct / 100.0 * at_fine.delay.abs()).max(ps * 1e-3);
+            let error = (at_rule.delay - at_fine.delay).abs() / bound;
+            println!(
+                "{slew} ns {}: {:.2} ps at the rule, {:.2} ps at a sixteenth, {error:.3} of the bound",
+                at_rule.state,
+                at_rule.delay * 1e3,
+                at_fine.delay * 1e3
+            );
+            assert!(error < 0.1, "{slew} ns {}: {} against {} ns", at_rule.state, at_rule.delay, at_fine.delay);
+        }
+    }
+}

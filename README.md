@@ -116,7 +116,7 @@ The written pin capacitance is delay-matched by edge (see `doc/design_notes.md`)
 
 ## Release library and CI
 
-The release library is committed one file a cell and corner (`lib/tt/CELL.lib`) and merged (`lib/hulltab_tt.lib`). CI cannot run the method on every cell within its time, so it runs the whole method (dense grid, both programmes, kit grid, held-out gate) on a fixed sample of cells, `SAMPLE` in the Makefile, which must cover every arc kind that the library holds. Today it holds clkinv_8, a221oi_1, buf_1 and mux2i_2: an inverter, a cell of 21 side states, a buffer for the positive-unate arcs (o2bb2ai_4's A1_N and A2_N arcs are positive-unate too, through an internal inverter, but o2bb2ai_4 takes 12,034 transients at the CI grid against buf_1's 1,276), and a binate arc split into a group of each sense (mux2i_2 S to Y). nand2_1 and o2bb2ai_4 bring no other arc kind, so they are rebuilt and judged but not run by the method in CI. fa_1 has binate arcs too, and it is the one cell with two outputs, which concerns the testbench (the load of the output that is not timed) and not the method, so the rebuild covers it. Every one of fa_1's 18 side states is the worst somewhere on the kit grid, so none is pruned, and at the CI grid fa_1 would cost about 22,800 transients (18 states at 1,266 each, arithmetic), three times mux2i_2's 7,626. CI then simulates every committed cell again at exactly its committed indices, in every side state and both edges (`make rebuild`), and merges the rebuilt cells into `build/rebuilt/hulltab_tt.lib`, which is the library that `signoff` judges and the capacitance check, the map check and the timed paths read. The sample's CI-grid cells are merged into `build/lib/tt/sample_tt.lib`, which OpenSTA must read with no warning.
+The release library is committed one file a cell and corner (`lib/tt/CELL.lib`) and merged (`lib/hulltab_tt.lib`). CI cannot run the method on every cell within its time, so it runs the whole method (dense grid, both programmes, kit grid, held-out gate) on a fixed sample of cells, `SAMPLE` in the Makefile, which must cover every arc kind that the library holds. Today it holds clkinv_8, a221oi_1, buf_1, mux2i_2 and ebufn_2: an inverter, a cell of 21 side states, a buffer for the positive-unate arcs (o2bb2ai_4's A1_N and A2_N arcs are positive-unate too, through an internal inverter, but o2bb2ai_4 takes 12,034 transients at the CI grid against buf_1's 1,276), a binate arc split into a group of each sense (mux2i_2 S to Y), and the three-state enable and disable groups with a data arc whose index holds the output's own capacitance (ebufn_2). nand2_1 and o2bb2ai_4 bring no other arc kind, so they are rebuilt and judged but not run by the method in CI. fa_1 has binate arcs too, and it is the one cell with two outputs, which concerns the testbench (the load of the output that is not timed) and not the method, so the rebuild covers it. Every one of fa_1's 18 side states is the worst somewhere on the kit grid, so none is pruned, and at the CI grid fa_1 would cost about 22,800 transients (18 states at 1,266 each, arithmetic), three times mux2i_2's 7,626. CI then simulates every committed cell again at exactly its committed indices, in every side state and both edges (`make rebuild`), and merges the rebuilt cells into `build/rebuilt/hulltab_tt.lib`, which is the library that `signoff` judges and the capacitance check, the map check and the timed paths read. The sample's CI-grid cells are merged into `build/lib/tt/sample_tt.lib`, which OpenSTA must read with no warning.
 
 `signoff`'s rebuilt check holds each committed file to the one that CI has just built, within 1 % or 0.5 ps, with every name and string equal and no file missing or extra on either side:
 
@@ -150,8 +150,9 @@ Each cell's cost was measured at commit 2d73fd5 by one command on two workers pi
 | o2bb2ai_4 | 12 | 9 | not in the sample (12,034 transients at the CI grid) | | 1,306 | 2.65 |
 | mux2i_2 | 6 | 6 | 7,626 | 9.40 | 618 | 1.35 |
 | fa_1 | 18 | 18 | not in the sample (about 22,800 transients at the CI grid) | | 1,795 | 4.76 |
+| ebufn_2 | 5 | 5 | 3,523 | 3.92 | 297 | 1.17 |
 
-The rows of buf_1, nand2_1 and o2bb2ai_4 were measured the same way on the working tree that added them, on cores 4 and 5 or 6 and 7 while other runs used cores 0 to 3. The rows of mux2i_2 and fa_1 were measured the same way on 2026-12-21 on the working tree that added them, pinned to cores 0 and 1 while a release characterisation used the other six. The mux2i_2 sample shared its two cores with a run of the timed paths, so its CPU figure may be high. A transient of mux2i_2 or fa_1 costs two to four times one of a221oi_1.
+The rows of buf_1, nand2_1 and o2bb2ai_4 were measured the same way on the working tree that added them, on cores 4 and 5 or 6 and 7 while other runs used cores 0 to 3. The rows of mux2i_2 and fa_1 were measured the same way on 2026-12-21 on the working tree that added them, pinned to cores 0 and 1 while a release characterisation used the other six. The mux2i_2 sample shared its two cores with a run of the timed paths, so its CPU figure may be high. A transient of mux2i_2 or fa_1 costs two to four times one of a221oi_1. The ebufn_2 row was measured the same way on 2026-12-21 on the working tree that added it, pinned to cores 2 and 3 while a CI run used cores 0 and 1. Its disable points are one simulation for each slew, because the source that holds Z leaves no load to act, and its Z match adds 28 transients.
 
 A side state carried onto the dense grid costs 1,266 transients at the CI grid (25 by 25 points and 8 fresh points, two edges). A dropped one costs the kit grid, the fresh points and the check at the written indices, at most about 276. Each pin's capacitance adds about 10. The projection below is arithmetic on those counts and on the measured a221oi_1 costs (0.028 CPU s a transient in the sample run and 0.044 in the rebuild, whose model loads weigh more). It was made before mux2i_2 and fa_1 were built, and it takes the sample as clkinv_8, a221oi_1, fa_1 and ebufn_2 (45 side states) and each of the six cells then not built as rebuilt at 8 by 8 points an arc (66 side states over the eight cells). The rows with pruning assume that a third of the states is kept, as on a221oi_1. On mux2i_2 and fa_1 no state was pruned in the release run, because every state is the worst somewhere on the kit grid. Heavier cells such as o2bb2ai_4 cost more a transient, so the CPU figures are a floor.
 
@@ -162,7 +163,7 @@ A side state carried onto the dense grid costs 1,266 transients at the CI grid (
 | the same with a third of the states kept | about 27,600 | about 13 | about 8,300 | about 6.1 |
 | the same at three corners | about 82,800 | about 38 | about 24,900 | about 18 |
 
-At tt the eight cells' sample would therefore take about 6.5 minutes of the 2 cores with pruning as on a221oi_1, and about 13 with none. The sample took mux2i_2 rather than fa_1 (see Release library and CI), and the CI grid is sized again before ebufn_2 joins it. At three corners the sample cannot run at every corner in CI.
+At tt the eight cells' sample would therefore take about 6.5 minutes of the 2 cores with pruning as on a221oi_1, and about 13 with none. The sample took mux2i_2 rather than fa_1 (see Release library and CI). ebufn_2 joined it at the same CI grid, where `hulltab characterize --dense 20 --fresh 8` (the run of its budget row) wrote every group with the full grid at 7 by 7, the worst held-out errors being 0.302 (A to Z), 0.441 (enable) and 0.552 (disable). At three corners the sample cannot run at every corner in CI.
 
 | run | figure |
 |---|---|
@@ -183,7 +184,7 @@ A transient of one edge costs a little more than half of one that carried both e
 | both edges in one transient (commit 66808fb) | 1,055 | 138.5 s | 0.263 |
 | one edge a transient (commit 0076220) | 2,110 | 160.2 s | 0.152 |
 
-The release library's worst held-out errors are 0.698 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.462, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them. mux2i_2's are 0.671 and 0.679 for A0 and A1 to Y and 0.538 and 0.238 for the negative and positive groups of S to Y, and fa_1's lie between 0.197 and 0.346 over its three carry arcs and six sum groups, all with the full grid at 7 by 7. On fa_1 the kit's own grid reaches 1.103 (CIN to COUT).
+The release library's worst held-out errors are 0.698 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.462, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them. mux2i_2's are 0.671 and 0.679 for A0 and A1 to Y and 0.538 and 0.238 for the negative and positive groups of S to Y, and fa_1's lie between 0.197 and 0.346 over its three carry arcs and six sum groups, all with the full grid at 7 by 7. On fa_1 the kit's own grid reaches 1.103 (CIN to COUT). ebufn_2's are 0.273 for A to Z, 0.398 for the enable group and 0.567 for the disable group, all with the full grid at 7 by 7, where the kit's own grid reaches 1.066 on the disable group.
 
 ## Packages
 

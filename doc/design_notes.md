@@ -34,7 +34,7 @@ A cell with a three-state output (ebufn_2) takes its own testbench, `decks/trist
 
 - **Enable.** With TE_B high Z floats, so its operating point is undefined. The switch holds Z at the rail opposite to the one it is driven to through the operating point and opens 5 ps before the TE_B ramp starts. The delay and the transition are then measured like any other arc.
 - **Disable.** The switch stays closed with its source at the rail opposite to the driven one (VDD while A is low), so the driver's on current flows through the source: 352 µA with A low at tt in a hand deck, where the driver at its own rail carries pA. The delay runs from TE_B's input threshold to the time when the source's current falls to 10 % of its value when the ramp starts. The table is read from the sign of that current (a source that supplies the current holds an output driven low, so the point fills `cell_rise`), and a state that asks for the other table fails. The delay does not depend on the load, because the source holds Z, so a disable point keeps the idle load and the points of one slew are one simulation.
-- **Transitions of a disable group.** A disable group drives no output edge, and OpenSTA takes an output's slew as the largest over its groups. With the kit's ebufn_2 and its disable transitions set to 1.0 in a copy, OpenSTA gave Z a 1.0 ns slew after a buffered A edge and a fanout ebufn_2 a delay of 400.6 ps instead of 110.7 ps (run by hand in `sta` on 2026-12-21). We therefore write `rise_transition` and `fall_transition` of a disable group as the scalar 0, as the kit does, and the rebuild refuses any other value. OpenSTA reads them with no warning. These two tables are not reduced or scored; the delay tables of the group are, like any other.
+- **Transitions of a disable group.** A disable group drives no output edge, and OpenSTA takes an output's slew as the largest over its groups. With the kit's ebufn_2 and its disable transitions set to 1.0 in a copy, OpenSTA gave Z a 1.0 ns slew after a buffered A edge and a fanout ebufn_2 a delay of 400.6 ps instead of 110.7 ps (run by hand in `sta` on 2026-12-21). We therefore write `rise_transition` and `fall_transition` of a disable group as the scalar 0, as the kit does, and the rebuild refuses any other value. OpenSTA reads them with no warning. These two tables are not reduced or scored; the delay tables of the group are, like any other. In min analysis the scalar 0 is Z's smallest slew, so OpenSTA takes it there on every path through Z (case R5-3 of `doc/design_review.rst`), while the timed paths and the stand-in are max analysis.
 - **Step.** The three-state testbench keeps a largest step of one eighth of the faster edge (the ramp for a disable point) until its arcs are in the step study (RV10-6).
 
 ### Z capacitance and load

@@ -70,8 +70,10 @@ rebuild: netlists
 
 # The test binaries run in two groups side by side, because most of them run ngspice on
 # fewer workers than there are cores. The second group takes every file of tests/ that the
-# first does not name, the unit tests and the documentation tests.
-TESTS_FIRST = step_halving standin timed_paths capacitance_match
+# first does not name, the unit tests and the documentation tests. The groups are balanced by
+# the binaries' times in the CI run of commit ad48bf7 (standin 382 s, capacitance_match 162 s,
+# step_halving 141 s, pull 110 s, testbench_state 109 s, timed_paths 54 s).
+TESTS_FIRST = standin capacitance_match timed_paths
 TESTS_REST = $(filter-out $(TESTS_FIRST),$(basename $(notdir $(wildcard tests/*.rs))))
 
 unit-tests:

@@ -9,7 +9,7 @@ Two commands cover normal use:
 | command | what it does |
 |---|---|
 | `make lib` | characterises the release cells (`CELLS`) at the tt corner with the release grid and writes each cell to `lib/tt/CELL.lib`, their merge to `lib/hulltab_tt.lib` and the report to `reports/release-tt.md`, then runs the method sample (`SAMPLE`) at the CI grid into `lib/ci/tt/`, then runs `make test` on what it has just written |
-| `make test` | runs every unit and integration test, checks the round trip of the kit's tt library with OpenSTA and Yosys, runs the whole method on the sample at the CI grid with its held-out gate, rebuilds every committed cell at its committed indices into the library that is judged, checks the pending list, the written pin capacitance and the map of that library, and runs `signoff run signoff/hulltab.toml`, which also holds the committed files to the ones just built and times the paths of `tests/cases/paths/` |
+| `make test` | runs every unit and integration test, checks the round trip of the kit's tt library with OpenSTA and Yosys, runs the whole method on the sample at the CI grid with its held-out gate, rebuilds every committed cell at its committed indices into the library that is judged, checks the pending list, the written pin capacitance, the three-state arcs against OpenSTA and a second deck (`make standin`, `make pull`) and the map of that library, and runs `signoff run signoff/hulltab.toml`, which also holds the committed files to the ones just built and times the paths of `tests/cases/paths/` |
 
 `.ci/run` installs what it needs and calls `make test`.
 

@@ -248,6 +248,17 @@ The cut of the other group changes STA's arrival only where that group's transit
 
 The side-state term reaches +0.29 % on the new paths, above the +0.20 % of the older ones. It comes mostly from states of mux2i_2 A0 and A1 and of fa_1 SUM whose output slew lies 3.5 to 11.7 ps above the kept state's, carried into the next stage. The residual reaches 1.53 ps on buf_sumb_a1_a2n_s fall u2 (fa_1 B to SUM, 419.8 ps), against 0.37 ps on the older paths.
 
+### Nine paths
+
+The path through ebufn_2 was timed in `signoff run` of the CI run of commit ad48bf7, on the rebuilt library with the project's own ebufn_2 tables.
+
+| path | edge | STA | ngspice | error |
+|---|---|---|---|---|
+| inv_ebuf_b1_nand_buf | rise | 641.4 ps | 667.5 ps | −3.91 % |
+| inv_ebuf_b1_nand_buf | fall | 602.8 ps | 621.8 ps | −3.04 % |
+
+`worst_error_pct` stays 9.204, on buf_a1n_nand_b2 rise. Halving the step moved neither edge of the new path. The error budget (`--budget`) does not yet place the load of a three-state output, so it refuses a path through ebufn_2, and the new path has no budget rows.
+
 ## Side-state cost
 
 The figures of this section come from the three-path run at commit 955b700 above. The worst-of-states delay costs nothing on the case paths. The probe's state is still the slowest at the second pass's point on all 30 stages, so the side-state term has no delay part at the stage itself.

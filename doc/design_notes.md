@@ -47,7 +47,7 @@ Z is matched with its driver off, in each state of the inputs that turns it off 
 | A high, TE_B high | 1.106 fF | 3.813 fF | 3.171 fF | 2.921 fF |
 | written | 3.217 fF | 3.813 fF | | |
 
-OpenSTA adds Z's own capacitance of the output's edge to the net before it looks a table up, and the kit's Z index holds it (its index is its external loads plus 2.754 fF). Our index is the total net capacitance too, so a point's external load is the index less the written figure of the edge that it times. The kit's first index, 3.254 fF, lies below our falling figure, so a Z index is the kit's external loads (0.5 fF upwards) plus the larger of our two figures, and starts at 4.313 fF. The kit grid of these arcs is that moved index.
+OpenSTA adds Z's own capacitance of the output's edge to the net before it looks a table up, and the kit's Z index holds it (its index is its external loads plus 2.754 fF). Our index is the total net capacitance too, so a point's external load is the index less the written figure of the edge that it times. The kit's first index, 3.254 fF, lies below our falling figure, so a Z index is the kit's external loads (0.5 fF upwards) plus the larger of our two figures, and starts at 4.312 fF. The kit grid of these arcs is that moved index.
 
 `signoff` places a table's index itself as the external load. Every ebufn_2 item of its arcs check fails by that alone (16 items in a trial run of this change), and each stands on `signoff/pending` as a `tool:` row with `signoff`'s figure and ours. `hulltab pending` accepts a `tool:` row only on an arcs item of such an output, named exactly, that is not of a disable group. `make standin` stands in for those rows, and `make capacitance` checks the written Z figures with buf_1 in the state of the larger real delay, where a factor of 2 fails (`tests/capacitance_match.rs`).
 

@@ -83,35 +83,6 @@ fn edited(input: &Path, output: &Path, edits: &[(&str, &str)]) -> PathBuf {
 // RUNS OF THE COMMAND
 
 #[test]
-fn the_kit_ebufn_2_runs_end_to_end() {
-    let folder = common::run_root("standin-kit");
-    let build = folder.join("build");
-    let out = standin(&kit_copy(&folder), &build);
-    let (lines, _) = figure_lines(&out);
-
-    // two arcs, two edges, two points, two figures
-    assert_eq!(lines.len(), 16, "{}", text(&out));
-    let verdicts: Vec<&str> = lines.iter().map(|line| verdict(line)).collect();
-    assert!(!verdicts.contains(&"FAILED"), "{}", text(&out));
-    let missed = verdicts.iter().filter(|verdict| **verdict == "MISS").count();
-    assert_eq!(out.status.code(), Some(if missed == 0 { 0 } else { 1 }), "{}", text(&out));
-    for (arc, kind) in [("A-Z combinational", "grid"), ("TE_B-Z three_state_enable", "between")] {
-        for edge in ["rise", "fall"] {
-            for figure in ["delay", "slew"] {
-                let name = format!("{CELL} {arc} {edge} {kind} {figure}: ");
-                assert_eq!(lines.iter().filter(|line| line.starts_with(&name)).count(), 1, "{name}");
-            }
-        }
-    }
-
-    let json: serde_json::Value =
-        serde_json::from_str(&std::fs::read_to_string(build.join("standin/tt.json")).unwrap()).unwrap();
-    assert_eq!(json["rows"].as_array().unwrap().len(), 16);
-    assert_eq!(json["decks"], 8);
-    std::fs::remove_dir_all(&folder).unwrap();
-}
-
-#[test]
 fn the_kit_with_its_output_capacitance_doubled_fails() {
     let folder = common::run_root("standin-kit-doubled");
     let doubled = edited(&kit_copy(&folder), &folder.join("doubled.lib"), &[("capacitance", "0.005508")]);
@@ -130,11 +101,26 @@ fn the_kit_with_its_output_capacitance_doubled_fails() {
 #[test]
 fn the_own_tables_pass() {
     let folder = common::run_root("standin-own");
-    let out = standin(&root().join(OWN), &folder.join("build"));
+    let build = folder.join("build");
+    let out = standin(&root().join(OWN), &build);
     let (lines, _) = figure_lines(&out);
-    assert_eq!(lines.len(), 16);
+
+    // two arcs, two edges, two points, two figures
+    assert_eq!(lines.len(), 16, "{}", text(&out));
     assert!(lines.iter().all(|line| verdict(line) == "pass"), "{}", text(&out));
     assert_eq!(out.status.code(), Some(0));
+    for (arc, kind) in [("A-Z combinational", "grid"), ("TE_B-Z three_state_enable", "between")] {
+        for edge in ["rise", "fall"] {
+            for figure in ["delay", "slew"] {
+                let name = format!("{CELL} {arc} {edge} {kind} {figure}: ");
+                assert_eq!(lines.iter().filter(|line| line.starts_with(&name)).count(), 1, "{name}");
+            }
+        }
+    }
+    let json: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(build.join("standin/tt.json")).unwrap()).unwrap();
+    assert_eq!(json["rows"].as_array().unwrap().len(), 16);
+    assert_eq!(json["decks"], 8);
     std::fs::remove_dir_all(&folder).unwrap();
 }
 

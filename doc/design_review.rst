@@ -133,6 +133,11 @@ The departures from the plan that ``doc/design_notes.md`` records were given, wi
      - low
      - The tolerance is 5 %, and the notes state that the check guards the scale of the figure, not the edge split.
      - ``tests/capacitance_methods.rs``.
+   * - R3-5
+     - Eight nand2_1 A behind a221oi_1 were 13.9 % fast. Reviewer, simulated: sixteen stay 11.5 % fast; lone light-receiver uses 6 to 8 % slow.
+     - high
+     - Slow-edge match, limited at lone buf_1. Rest open.
+     - ``buf_c1_nand8``, ``make capacitance``.
 
 Repairs after the first cells
 -----------------------------

@@ -274,19 +274,11 @@ fn pruning_table(reports: &[Value]) -> Result<String, String> {
     Ok(text)
 }
 
-/// Written (delay-matched) input capacitance beside the charge over the swing.
+/// Written (delay-matched) input capacitance, the two figures it is chosen from, and the
+/// charge over the swing.
 fn pin_table(reports: &[Value]) -> Result<String, String> {
-    let mut text = String::new();
-    let _ = writeln!(
-        text,
-        "
-The written `rise_capacitance` and `fall_capacitance` of an input are the capacitors that give the driver named below the same 50 % delay as the real pin, with the driver's input at the given slew, the driver's output carrying the given load beside the pin for each edge (the load that gives the pin the middle slew of its own kit index), and the cell's output at the given load with its other inputs in the given state. Charge over the full swing is given beside them. Figures are in the library's capacitance unit.\n"
-    );
-    let _ = writeln!(
-        text,
-        "| cell | pin | rise | fall | charge rise | charge fall | driver | driver slew | driver load rise | driver load fall | output load | side state |"
-    );
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let mut drivers: Option<(String, f64, String, f64)> = None;
+    let mut rows = String::new();
     for report in reports {
         let cell = text_field(report, "cell")?;
         let pins = field(report, "pins")?.as_array().ok_or(format!("{cell}: pins is not a list"))?;
@@ -294,24 +286,69 @@ The written `rise_capacitance` and `fall_capacitance` of an input are the capaci
             return Err(format!("{cell}: a written cell with no pin capacitance in its report"));
         }
         for pin in pins {
+            let name = text_field(pin, "pin")?;
             let state = text_field(pin, "side_state")?;
+            let (slow_limit, pin_slew) = match pin.get("limited") {
+                Some(limited) => {
+                    let these = (
+                        text_field(pin, "driver")?,
+                        number_field(pin, "driver_slew")?,
+                        text_field(limited, "limit_driver")?,
+                        number_field(limited, "limit_slew")?,
+                    );
+                    match &drivers {
+                        None => drivers = Some(these),
+                        Some(first) if *first == these => {}
+                        Some(_) => {
+                            return Err(format!("{cell}/{name}: matched by other drivers or slews than the first pin"))
+                        }
+                    }
+                    (
+                        format!(
+                            "{:.6} | {:.6} | {:.6} | {:.6}",
+                            number_field(limited, "slow_rise")?,
+                            number_field(limited, "slow_fall")?,
+                            number_field(limited, "limit_rise")?,
+                            number_field(limited, "limit_fall")?
+                        ),
+                        format!("{}", number_field(limited, "pin_slew")?),
+                    )
+                }
+                None if pin.get("off_states").is_some() => {
+                    ("none | none | none | none".to_string(), "none".to_string())
+                }
+                None => {
+                    return Err(format!(
+                        "{cell}/{name}: neither the figures of an input nor the off states of an output"
+                    ))
+                }
+            };
             let _ = writeln!(
-                text,
-                "| {cell} | {} | {:.6} | {:.6} | {:.6} | {:.6} | {} | {} | {:.6} | {:.6} | {} | {} |",
-                text_field(pin, "pin")?,
+                rows,
+                "| {cell} | {name} | {:.6} | {:.6} | {slow_limit} | {:.6} | {:.6} | {pin_slew} | {} | {} |",
                 number_field(pin, "rise_capacitance")?,
                 number_field(pin, "fall_capacitance")?,
                 number_field(pin, "charge_rise")?,
                 number_field(pin, "charge_fall")?,
-                text_field(pin, "driver")?,
-                number_field(pin, "driver_slew")?,
-                number_field(pin, "driver_load_rise")?,
-                number_field(pin, "driver_load_fall")?,
                 seven_digits(number_field(pin, "output_load")?),
                 if state.is_empty() { "none" } else { &state },
             );
         }
     }
+    let (driver, driver_slew, limit_driver, limit_slew) =
+        drivers.ok_or("no input pin carries its slow-edge and limit figures")?;
+    let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "
+The written `rise_capacitance` and `fall_capacitance` of an input are, for each edge, the smaller of two figures. The slow-edge figure is the capacitor that gives {driver}, with its input at slew {driver_slew}, the same 50 % delay as the real pin, with a load beside the pin on the driver's output that gives the pin the slowest slew of its own kit index that the driver reaches within its max_capacitance (the pin slew below), and the cell's output at the given load, the smallest of its kit index, with its other inputs in the given state. The limit is the capacitor that makes {limit_driver}, with its input at slew {limit_slew} and the pin alone on its output, slower than into the real pin by the bound, with the cell's output at the middle load of its kit index. A three-state output carries its driver-off figure (next table). Charge over the full swing is given beside them. Figures are in the library's capacitance unit.\n"
+    );
+    let _ = writeln!(
+        text,
+        "| cell | pin | rise | fall | slow rise | slow fall | limit rise | limit fall | charge rise | charge fall | pin slew | output load | side state |"
+    );
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    text.push_str(&rows);
     text.push_str(&off_state_table(reports)?);
     Ok(text)
 }
@@ -675,7 +712,9 @@ mod tests {
             "idle_loads": [{"output": "Y", "load": 0.0005}],
             "pins": [{"pin": "A", "rise_capacitance": 0.0178, "fall_capacitance": 0.013, "charge_rise": 0.018,
                 "charge_fall": 0.0179, "driver": "sky130_fd_sc_hd__clkinv_8", "driver_slew": 0.122474, "driver_load_rise": 0.0712, "driver_load_fall": 0.0899,
-                "output_load": 0.0262825, "side_state": "", "probes": 10}],
+                "output_load": 0.0005, "side_state": "", "probes": 10,
+                "limited": {"pin_slew": 0.650743, "slow_rise": 0.0178, "slow_fall": 0.013, "limit_driver": "sky130_fd_sc_hd__buf_1",
+                    "limit_slew": 0.01, "limit_rise": 0.0202, "limit_fall": 0.0143}}],
             "arcs": [{"arc": "A-Y", "side_states": 1, "state_margin": 0.5, "kept_states": [""], "transients_saved": 0,
                 "prune_check": null, "restored": false,
                 "grids": grids, "written": "full", "worst": 0.5}]})
@@ -693,7 +732,16 @@ mod tests {
         let mut no_loads = full_report("cell_one", 1);
         no_loads["idle_loads"] = json!([]);
         assert!(report_text(&[no_loads], "tt", "ci").is_err());
-        assert!(text.contains("| cell_one | A | 0.017800 | 0.013000 | 0.018000 | 0.017900 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.071200 | 0.089900 | 0.0262825 | none |"), "{text}");
+        assert!(text.contains("| cell_one | A | 0.017800 | 0.013000 | 0.017800 | 0.013000 | 0.020200 | 0.014300 | 0.018000 | 0.017900 | 0.650743 | 0.0005 | none |"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__clkinv_8, with its input at slew 0.122474"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__buf_1, with its input at slew 0.01"), "{text}");
+        // an input without its two figures, or a pin matched by another driver
+        let mut bare = full_report("cell_one", 1);
+        bare["pins"][0].as_object_mut().unwrap().remove("limited");
+        assert!(report_text(&[bare], "tt", "ci").is_err());
+        let mut other = full_report("cell_two", 1);
+        other["pins"][0]["limited"]["limit_slew"] = json!(0.0231);
+        assert!(report_text(&[full_report("cell_one", 1), other], "tt", "ci").unwrap_err().contains("other drivers"));
         let mut no_pins = full_report("cell_one", 1);
         no_pins["pins"] = json!([]);
         assert!(report_text(&[no_pins], "tt", "ci").is_err());

@@ -92,8 +92,8 @@ fn a_factor_of_two_on_a221oi_1_fails() {
     assert!(missed.is_empty(), "doubled a221oi_1 figures pass the second simulation: {}", missed.join(", "));
 }
 
-// The rise and fall figures of an a221oi_1 input differ by about 16 %, and a swap moves the
-// buf_1 driver's delay by about 4.4 %, inside the 5 % bound of the check.
+// The rise and fall figures of an a221oi_1 input differ by 20 to 25 %, and a swap moves the
+// buf_1 driver's delay by at most 4.6 %, inside the 5 % bound of the check.
 #[test]
 #[ignore = "known miss: a swap of the a221oi_1 figures moves the buf_1 driver's delay by less than the bound"]
 fn a_swap_on_a221oi_1_fails() {

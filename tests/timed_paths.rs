@@ -236,35 +236,43 @@ fn the_case_paths_keep_their_rules() {
     cells.insert(THREE_STATE_BUFFER.to_string(), three_state);
     let is_input = |cell: &str, pin: &str| cells[cell].pin(pin).is_some_and(|info| info.direction == "input");
     let specs = read_description(&root().join("tests/cases/paths/paths.toml")).unwrap();
-    assert!(specs.len() >= 9, "{} paths", specs.len());
+    assert!(specs.len() >= 10, "{} paths", specs.len());
 
     let mut stage_pins = BTreeSet::new();
     let mut groups = BTreeSet::new();
     for spec in &specs {
         let module = read_module(&std::fs::read_to_string(&spec.verilog).unwrap(), &spec.top).unwrap();
         let route = trace(spec, &module, &cells).unwrap();
-        assert!((4..=6).contains(&route.stages.len()), "{}: {} stages", spec.name, route.stages.len());
-        assert!((0.010..=0.030).contains(&spec.load_pf), "{}: load {} pF", spec.name, spec.load_pf);
-
-        // every path net feeds one to three cell inputs besides its stage
         let mut nets = vec![spec.input.clone()];
         nets.extend(route.stages.iter().map(|stage| stage.output_net.clone()));
-        for (index, net) in nets.iter().enumerate() {
-            let loads = module
-                .instances
-                .iter()
-                .flat_map(|instance| instance.pins.iter().map(move |pin| (instance, pin)))
-                .filter(|(instance, (pin, connected))| {
-                    connected.as_deref() == Some(net.as_str()) && is_input(&instance.cell, pin)
-                })
-                .count();
-            let on_path = usize::from(index < route.stages.len());
-            assert!(
-                (1..=3).contains(&(loads - on_path)),
-                "{}: net {net} has {} fanout inputs",
-                spec.name,
-                loads - on_path
-            );
+        let fanout: Vec<usize> = nets
+            .iter()
+            .enumerate()
+            .map(|(index, net)| {
+                let loads = module
+                    .instances
+                    .iter()
+                    .flat_map(|instance| instance.pins.iter().map(move |pin| (instance, pin)))
+                    .filter(|(instance, (pin, connected))| {
+                        connected.as_deref() == Some(net.as_str()) && is_input(&instance.cell, pin)
+                    })
+                    .count();
+                loads - usize::from(index < route.stages.len())
+            })
+            .collect();
+
+        // a slow edge of a221oi_1 into eight nand2_1 inputs and nothing else
+        if spec.name == "buf_c1_nand8" {
+            let stages: Vec<(&str, &str)> =
+                route.stages.iter().map(|stage| (stage.cell.as_str(), stage.input_pin.as_str())).collect();
+            assert_eq!(stages, [(BUFFER, "A"), (A221OI, "C1")], "{}", spec.name);
+            assert_eq!(fanout, [0, 0, 8], "{}", spec.name);
+            assert_eq!(spec.load_pf, 0.0, "{}", spec.name);
+        } else {
+            assert!((4..=6).contains(&route.stages.len()), "{}: {} stages", spec.name, route.stages.len());
+            assert!((0.010..=0.030).contains(&spec.load_pf), "{}: load {} pF", spec.name, spec.load_pf);
+            // every path net feeds one to three cell inputs besides its stage
+            assert!(fanout.iter().all(|inputs| (1..=3).contains(inputs)), "{}: fanout {fanout:?}", spec.name);
         }
         for stage in &route.stages {
             if stage.cell == THREE_STATE_BUFFER {

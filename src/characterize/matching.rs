@@ -30,8 +30,9 @@ pub struct Driver {
 
 pub const DRIVER: Driver = Driver { cell: "sky130_fd_sc_hd__clkinv_8", input: "A", output: "Y", inverting: true };
 
-/// The second simulation of a written figure drives the pin from another cell than the match,
-/// so a capacitance that only suits the match's driver shows.
+/// A weak buffer whose delay into a lone pin is short, so the pin weighs much against the
+/// bound. It sets the limit of a written figure at its smallest kit slew, and the second
+/// simulation of a written figure runs it at another slew.
 pub const CHECK_DRIVER: Driver = Driver { cell: "sky130_fd_sc_hd__buf_1", input: "A", output: "X", inverting: false };
 
 /// Secant steps after the two starting capacitors, and the delay difference that ends them.
@@ -57,6 +58,7 @@ fn driver_node(pin: &str) -> String {
 pub(super) struct MatchBench {
     pub(super) circuit: Arc<Circuit>,
     pub(super) driver_slews: Vec<f64>, // the driver's kit slew index
+    max_load: f64,                     // the driver's kit max_capacitance, Liberty units
     driver: &'static Driver,
     driver_plan: ArcPlan,
     outputs: Vec<String>, // three-state outputs with a driver of their own
@@ -93,6 +95,11 @@ pub(super) fn build_match_bench(
         .into_iter()
         .find(|plan| plan.related_pin == driver.input && plan.output == driver.output)
         .ok_or_else(|| format!("{}: no arc {}-{}", driver.cell, driver.input, driver.output))?;
+    let max_load = driver_info
+        .pin(driver.output)
+        .and_then(|pin| pin.max_capacitance)
+        .filter(|load| load.is_finite() && *load > 0.0)
+        .ok_or_else(|| format!("{}: output {} has no kit max_capacitance", driver.cell, driver.output))?;
 
     let driver_line = |name: &str, input: &str, output: &str| -> Result<String, String> {
         let nodes = driver_ports
@@ -147,7 +154,7 @@ pub(super) fn build_match_bench(
     };
     let circuit = Arc::new(Circuit { name, text });
     let outputs = driven_outputs.to_vec();
-    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), driver, driver_plan, outputs })
+    Ok(MatchBench { circuit, driver_slews: driver_plan.kit_slews.clone(), max_load, driver, driver_plan, outputs })
 }
 
 /// One capacitance match of a pin: its edge, the driver's input slew, the load on the timed
@@ -162,13 +169,16 @@ pub(super) struct MatchCase {
     pub(super) start: f64,       // the kit's pin capacitance, farads, where the match starts
     pub(super) load: f64,        // on the cell's timed output, Liberty capacitance units
     pub(super) state: SideState,
+    pub(super) pin_slew: Option<f64>, // the pin's slew that the driver load was chosen for
 }
 
-/// Both edges of every input pin, in EDGES order, at a driver slew, with the cell's timed
-/// output at the middle kit load of the pin's first arc and its other inputs in that arc's
-/// first side state, each starting from the kit's pin capacitance. The
-/// driver's output carries, beside the pin, the load that gives the pin the middle slew of its
-/// own kit index by the driver's kit table.
+/// Both edges of every input pin, in EDGES order, at a driver slew, for the match of the pin
+/// under a slow edge. The pin's edge is the slowest slew of its own kit index that the driver
+/// gives on both edges within its max_capacitance, reached by a load beside the pin on the
+/// driver's output (by the driver's kit transition table). The cell's timed output carries the
+/// smallest kit load of the pin's first arc, so the cell's own output moves most during the
+/// edge, and the other inputs are held in that arc's first side state. Each match starts from
+/// the kit's pin capacitance.
 pub(super) fn pin_cases(
     matching: &MatchBench,
     info: &CellInfo,
@@ -177,34 +187,110 @@ pub(super) fn pin_cases(
     slew: f64,
     header: &Header,
 ) -> Result<Vec<MatchCase>, String> {
+    let mut cases = lone_cases(info, plans, inputs, slew, header)?;
+    let estimate = &matching.driver_plan.estimate;
+    let tables = [transition_table(estimate, Edge::Rise), transition_table(estimate, Edge::Fall)];
+    for case in &mut cases {
+        let (plan, kit_capacitance) = pin_plan(info, plans, &case.pin)?;
+        let pin_slew = slowest_reached(tables, slew, matching.max_load, &plan.kit_slews)
+            .map_err(|error| format!("{}: {}: {error}", info.name, case.pin))?;
+        let total = load_for_slew(transition_table(estimate, case.edge), slew, pin_slew)
+            .map_err(|error| format!("{}: {} {:?}: {error}", info.name, case.pin, case.edge))?;
+        case.driver_load = (total - kit_capacitance).max(0.0);
+        case.load = plan.kit_loads[0];
+        case.pin_slew = Some(pin_slew);
+    }
+    Ok(cases)
+}
+
+/// Both edges of every input pin, in EDGES order, with the pin alone on the driver's output,
+/// the cell's timed output at the middle kit load of the pin's first arc and its other inputs
+/// in that arc's first side state. The limit of a written figure and its second simulation
+/// run these cases.
+pub(super) fn lone_cases(
+    info: &CellInfo,
+    plans: &[ArcPlan],
+    inputs: &[String],
+    slew: f64,
+    header: &Header,
+) -> Result<Vec<MatchCase>, String> {
     let mut cases = Vec::new();
     for pin in inputs {
-        let plan = plans
-            .iter()
-            .find(|plan| &plan.related_pin == pin)
-            .ok_or_else(|| format!("{}: input {pin} has no arc, so its capacitance has no side state", info.name))?;
-        let kit_capacitance = info
-            .pin(pin)
-            .and_then(|pin| pin.capacitance)
-            .ok_or_else(|| format!("{}: input {pin} has no kit capacitance to start the match from", info.name))?;
-        let pin_slew = plan.kit_slews[plan.kit_slews.len() / 2];
+        let (plan, kit_capacitance) = pin_plan(info, plans, pin)?;
         for edge in super::run::EDGES {
-            let table = transition_table(&matching.driver_plan.estimate, edge);
-            let total = load_for_slew(table, slew, pin_slew)
-                .map_err(|error| format!("{}: {pin} {edge:?}: {error}", info.name))?;
             cases.push(MatchCase {
                 pin: pin.clone(),
                 output: plan.output.clone(),
                 edge,
                 slew,
-                driver_load: (total - kit_capacitance).max(0.0),
+                driver_load: 0.0,
                 start: load_farads(kit_capacitance, header),
                 load: plan.kit_loads[plan.kit_loads.len() / 2],
                 state: plan.states[0].clone(),
+                pin_slew: None,
             });
         }
     }
     Ok(cases)
+}
+
+/// The first arc of an input pin, which gives its side state and loads, and the kit's pin
+/// capacitance, where its match starts.
+fn pin_plan<'a>(info: &CellInfo, plans: &'a [ArcPlan], pin: &str) -> Result<(&'a ArcPlan, f64), String> {
+    let plan = plans
+        .iter()
+        .find(|plan| plan.related_pin == pin)
+        .ok_or_else(|| format!("{}: input {pin} has no arc, so its capacitance has no side state", info.name))?;
+    let kit_capacitance = info
+        .pin(pin)
+        .and_then(|pin| pin.capacitance)
+        .ok_or_else(|| format!("{}: input {pin} has no kit capacitance to start the match from", info.name))?;
+    Ok((plan, kit_capacitance))
+}
+
+/// The slowest of `pin_slews` that a driver gives at input slew `slew` on both edges, between
+/// its transition at the smallest load of its table and at `max_load` (its max_capacitance,
+/// or the table's largest load if that is smaller). `tables` are its rise and fall transition
+/// tables.
+pub(super) fn slowest_reached(
+    tables: [&Table2; 2],
+    slew: f64,
+    max_load: f64,
+    pin_slews: &[f64],
+) -> Result<f64, String> {
+    let mut reach = f64::INFINITY;
+    let mut floor = 0.0f64;
+    for table in tables {
+        let (Some(&low), Some(&high)) = (table.index_2.first(), table.index_2.last()) else {
+            return Err("the driver's transition table has no load index".to_string());
+        };
+        if !(max_load.is_finite() && max_load > low) {
+            return Err(format!("max_capacitance {max_load} lies at or below the table's smallest load {low}"));
+        }
+        reach = reach.min(table.lookup(slew, max_load.min(high)));
+        floor = floor.max(table.lookup(slew, low));
+    }
+    pin_slews
+        .iter()
+        .copied()
+        .filter(|pin_slew| pin_slew.is_finite() && floor <= *pin_slew && *pin_slew <= reach)
+        .fold(None, |slowest: Option<f64>, pin_slew| Some(slowest.map_or(pin_slew, |most| most.max(pin_slew))))
+        .ok_or_else(|| format!("no slew of the pin's index {pin_slews:?} lies within the driver's {floor} to {reach}"))
+}
+
+/// The written figure of one pin and edge: the slow-edge match, or the lone limit where that
+/// is smaller.
+pub(super) fn limited(slow: f64, limit: f64) -> Result<f64, String> {
+    if !(slow.is_finite() && slow > 0.0 && limit.is_finite() && limit > 0.0) {
+        return Err(format!("slow-edge figure {slow} and lone limit {limit} are not both positive"));
+    }
+    Ok(slow.min(limit))
+}
+
+/// The delay that the lone limit's capacitor gives the driver: its delay into the real pin
+/// plus the bound, pct percent or ps picoseconds, whichever is larger.
+pub(super) fn limit_target(real: f64, pct: f64, ps: f64) -> f64 {
+    real + (pct / 100.0 * real.abs()).max(ps * 1e-12)
 }
 
 /// Load on an output that is itself the pin under test, in Liberty units: a thousandth of a
@@ -255,6 +341,7 @@ pub(super) fn output_cases(
                     start: load_farads(kit_capacitance, header),
                     load: OUTPUT_UNDER_TEST_LOAD,
                     state: state.clone(),
+                    pin_slew: Some(pin_slew),
                 });
             }
         }
@@ -285,32 +372,29 @@ pub(super) fn off_states(three_state: &str, inputs: &[String]) -> Result<Vec<Sid
     Ok(states)
 }
 
-/// Delay-matched rise and fall capacitance of every input pin of a cell at the flow's driver
-/// slew, in Liberty units, simulated afresh.
+/// Written rise and fall capacitance of every input pin of a cell, in Liberty units, simulated
+/// afresh by the flow's rule: the slow-edge match, or the lone limit where that is smaller.
+/// Three-state outputs carry the larger driver-off figure of their off states.
 pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(String, f64, f64)>, String> {
     let (corner, header, bench, plans) = super::run::load_cell(settings, cell)?;
     let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
     let info = cell_info(&kit, cell)?;
-    let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER, &[])?;
-    let slew = matching.driver_slews[matching.driver_slews.len() / 2];
-    let cases = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
+    let bound = super::read_bound(&settings.limits_file)?;
     let mut pool =
         Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[])?;
-    let matched = match_cases(&mut pool, None, &matching, &bench, &cases)?;
     let mut pins = Vec::new();
-    for (pair, cases) in matched.chunks(2).zip(cases.chunks(2)) {
-        let [rise, fall] = pair else { return Err(format!("{cell}: an odd count of matches")) };
-        let (rise, fall) = (rise.as_ref()?, fall.as_ref()?);
-        let unit = header.capacitance_unit;
-        pins.push((cases[0].pin.clone(), rise.capacitance / unit, fall.capacitance / unit));
+    let setup = super::CellSetup { settings, corner: &corner, kit: &kit, header: &header, info: &info, bench: &bench };
+    for figure in input_figures(&setup, &plans, &mut pool, None, bound)? {
+        pins.push((figure.pin.clone(), figure.rise()?, figure.fall()?));
     }
 
     // Three-state outputs, driver off, the larger figure of the off states for each edge
     let outputs = three_state_outputs(&plans);
     if !outputs.is_empty() {
         let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER, &outputs)?;
+        let slew = matching.driver_slews[matching.driver_slews.len() / 2];
         let cases = output_cases(&matching, &info, &plans, slew, &header)?;
-        let matched = match_cases(&mut pool, None, &matching, &bench, &cases)?;
+        let matched = match_cases(&mut pool, None, &matching, &bench, &cases, None)?;
         for output in &outputs {
             let mut figures = [Vec::new(), Vec::new()];
             for (case, found) in cases.iter().zip(&matched).filter(|(case, _)| &case.pin == output) {
@@ -322,6 +406,88 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
         }
     }
     Ok(pins)
+}
+
+/// The two figures of one input pin and edge that the written one is chosen from.
+pub(super) struct EdgeFigures {
+    pub(super) slow: Result<Matched, String>,  // the slow-edge match
+    pub(super) limit: Result<Matched, String>, // the lone limit
+}
+
+/// Both edges of one input pin: the cases and figures that its written capacitance comes from.
+pub(super) struct InputFigures {
+    pub(super) pin: String,
+    pub(super) slow_case: [MatchCase; 2], // rise, fall
+    pub(super) limit_case: [MatchCase; 2],
+    pub(super) edges: [EdgeFigures; 2],
+    pub(super) unit: f64, // farads per Liberty capacitance unit
+}
+
+impl InputFigures {
+    fn written(&self, side: usize) -> Result<f64, String> {
+        let edge = &self.edges[side];
+        let slow = edge.slow.as_ref().map_err(|error| format!("{}: slow-edge match: {error}", self.pin))?;
+        let limit = edge.limit.as_ref().map_err(|error| format!("{}: lone limit: {error}", self.pin))?;
+        limited(slow.capacitance / self.unit, limit.capacitance / self.unit)
+            .map_err(|error| format!("{}: {error}", self.pin))
+    }
+
+    pub(super) fn rise(&self) -> Result<f64, String> {
+        self.written(0)
+    }
+
+    pub(super) fn fall(&self) -> Result<f64, String> {
+        self.written(1)
+    }
+}
+
+/// The slow-edge match of every input pin and edge (the match driver at its middle kit slew)
+/// and its lone limit (CHECK_DRIVER at its smallest kit slew), through the pool.
+pub(super) fn input_figures(
+    setup: &super::CellSetup,
+    plans: &[ArcPlan],
+    pool: &mut Pool,
+    cache: Option<(&Cache, &KeyContext)>,
+    bound: (f64, f64),
+) -> Result<Vec<InputFigures>, String> {
+    let super::CellSetup { settings, corner, kit, header, info, bench } = *setup;
+    let matching = build_match_bench(settings, corner, kit, header, info, bench, &DRIVER, &[])?;
+    let slew = matching.driver_slews[matching.driver_slews.len() / 2];
+    let slow_cases = pin_cases(&matching, info, plans, &bench.inputs, slew, header)?;
+    let slow = match_cases(pool, cache, &matching, bench, &slow_cases, None)?;
+
+    let lone = build_match_bench(settings, corner, kit, header, info, bench, &CHECK_DRIVER, &[])?;
+    let lone_slew = *lone.driver_slews.first().ok_or_else(|| format!("{}: no kit slew", CHECK_DRIVER.cell))?;
+    let limit_cases = lone_cases(info, plans, &bench.inputs, lone_slew, header)?;
+    let limits = match_cases(pool, cache, &lone, bench, &limit_cases, Some(bound))?;
+
+    let mut figures = Vec::new();
+    let mut slow = slow.into_iter();
+    let mut limits = limits.into_iter();
+    for (slow_pair, limit_pair) in slow_cases.chunks(2).zip(limit_cases.chunks(2)) {
+        let ([slow_rise, slow_fall], [limit_rise, limit_fall]) = (slow_pair, limit_pair) else {
+            return Err(format!("{}: an odd count of capacitance cases", info.name));
+        };
+        let in_order = |rise: &MatchCase, fall: &MatchCase| {
+            rise.edge == super::run::EDGES[0] && fall.edge == super::run::EDGES[1] && rise.pin == fall.pin
+        };
+        if !(in_order(slow_rise, slow_fall) && in_order(limit_rise, limit_fall) && slow_rise.pin == limit_rise.pin) {
+            return Err(format!("{}: capacitance cases out of pin or edge order", info.name));
+        }
+        let mut next = || -> Result<EdgeFigures, String> {
+            let missing = || format!("{}: fewer figures than capacitance cases", info.name);
+            Ok(EdgeFigures { slow: slow.next().ok_or_else(missing)?, limit: limits.next().ok_or_else(missing)? })
+        };
+        let edges = [next()?, next()?];
+        figures.push(InputFigures {
+            pin: slow_rise.pin.clone(),
+            slow_case: [slow_rise.clone(), slow_fall.clone()],
+            limit_case: [limit_rise.clone(), limit_fall.clone()],
+            edges,
+            unit: header.capacitance_unit,
+        });
+    }
+    Ok(figures)
 }
 
 /// The driver's kit transition table of the pin's edge: `rise_transition` for a rising pin.
@@ -465,7 +631,7 @@ fn driver_delay(result: &crate::spice::PointResult, case: &MatchCase) -> Result<
 #[derive(Clone, Debug, Serialize)]
 pub struct Matched {
     pub capacitance: f64, // farads
-    pub real_delay: f64,  // seconds
+    pub real_delay: f64,  // seconds: the target, the real pin's delay (plus the bound for a limit)
     pub probe_delay: f64, // seconds, at the capacitance
     pub probes: usize,
 }
@@ -556,18 +722,27 @@ pub(super) fn secant_match(
     outcome.into_iter().map(|result| result.ok_or_else(|| "a case was never matched".to_string())).collect()
 }
 
-/// Real-pin delays and matched capacitors of every case, through the pool.
+/// Real-pin delays and matched capacitors of every case, through the pool. With `bound`
+/// (percent, picoseconds) each capacitor gives the driver its delay into the real pin plus the
+/// bound instead: the lone limit.
 pub(super) fn match_cases(
     pool: &mut Pool,
     cache: Option<(&Cache, &KeyContext)>,
     matching: &MatchBench,
     bench: &Bench,
     cases: &[MatchCase],
+    bound: Option<(f64, f64)>,
 ) -> Result<Vec<Result<Matched, String>>, String> {
     let render = |index: usize, scale: f64| match_point(matching, bench, &cases[index], None, scale);
     let reals = run_points(pool, cache, &matching.circuit, &render, cases.len())?;
-    let targets: Vec<Result<f64, String>> =
-        reals.iter().zip(cases).map(|(result, case)| driver_delay(result, case)).collect();
+    let targets: Vec<Result<f64, String>> = reals
+        .iter()
+        .zip(cases)
+        .map(|(result, case)| {
+            let real = driver_delay(result, case)?;
+            Ok(bound.map_or(real, |(pct, ps)| limit_target(real, pct, ps)))
+        })
+        .collect();
     let mut probe = |asks: &[(usize, f64)]| -> Result<Vec<Result<f64, String>>, String> {
         let render = |index: usize, scale: f64| {
             let (case, farads) = asks[index];
@@ -654,10 +829,7 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
         let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &CHECK_DRIVER, &[])?;
         let slew = check_slew(&matching.driver_slews);
         // The driver carries the pin alone here, where its delay moves most with the pin.
-        let mut cases = pin_cases(&matching, &info, &plans, &bench.inputs, slew, &header)?;
-        for case in &mut cases {
-            case.driver_load = 0.0;
-        }
+        let cases = lone_cases(&info, &plans, &bench.inputs, slew, &header)?;
         let mut written = Vec::new();
         for pin in &bench.inputs {
             let (rise, fall) = written_capacitance(&library, cell, pin)
@@ -868,6 +1040,73 @@ mod tests {
         assert!(load_for_slew(&table, 0.01, 0.31).is_ok());
         let empty = Table2 { index_1: vec![0.1], index_2: vec![], values: vec![vec![]] };
         assert!(load_for_slew(&empty, 0.1, 0.1).is_err());
+    }
+
+    /// Transition tables of a driver whose rise and fall reach differ: at input slew 0.1 the
+    /// rise reaches 0.3 and the fall 0.6 at the largest load, 0.1.
+    fn reach_tables() -> (Table2, Table2) {
+        let table = |at_largest: f64| Table2 {
+            index_1: vec![0.01, 0.1, 1.0],
+            index_2: vec![0.001, 0.01, 0.1],
+            values: vec![vec![0.005, 0.04, at_largest]; 3],
+        };
+        (table(0.3), table(0.6))
+    }
+
+    #[test]
+    fn slowest_reached_slew_is_the_largest_that_both_edges_reach_in_either_order() {
+        let (rise, fall) = reach_tables();
+        let index = [0.01, 0.0231, 0.0531, 0.1225, 0.2823, 0.6507, 1.5];
+        assert_eq!(slowest_reached([&rise, &fall], 0.1, 0.1, &index).unwrap(), 0.2823);
+        assert_eq!(slowest_reached([&fall, &rise], 0.1, 0.1, &index).unwrap(), 0.2823);
+        // the index out of order still gives the largest
+        let shuffled = [0.6507, 0.01, 0.2823, 1.5, 0.1225];
+        assert_eq!(slowest_reached([&rise, &fall], 0.1, 0.1, &shuffled).unwrap(), 0.2823);
+        // a slew at the reach is reached, one just past it is not
+        assert_eq!(slowest_reached([&rise, &fall], 0.1, 0.1, &[0.2, 0.3]).unwrap(), 0.3);
+        assert_eq!(slowest_reached([&rise, &fall], 0.1, 0.1, &[0.2, 0.3001]).unwrap(), 0.2);
+        // a max_capacitance inside the table cuts the reach, in the last interval
+        let reach = rise.lookup(0.1, 0.055);
+        assert_eq!(slowest_reached([&rise, &fall], 0.1, 0.055, &[0.1, reach, 0.2823]).unwrap(), reach);
+        // a max_capacitance past the table's last load stops at that load
+        assert_eq!(slowest_reached([&rise, &fall], 0.1, 10.0, &index).unwrap(), 0.2823);
+    }
+
+    #[test]
+    fn slowest_reached_fails_when_no_slew_is_reached_or_an_input_is_garbled() {
+        let (rise, fall) = reach_tables();
+        // below the smallest-load transition of either table, or above the reach
+        assert!(slowest_reached([&rise, &fall], 0.1, 0.1, &[0.001, 0.004]).is_err());
+        assert!(slowest_reached([&rise, &fall], 0.1, 0.1, &[0.31, 1.5]).is_err());
+        assert!(slowest_reached([&rise, &fall], 0.1, 0.1, &[]).is_err());
+        assert!(slowest_reached([&rise, &fall], 0.1, 0.1, &[f64::NAN]).is_err());
+        assert!(slowest_reached([&rise, &fall], 0.1, 0.0005, &[0.005]).is_err());
+        assert!(slowest_reached([&rise, &fall], 0.1, f64::NAN, &[0.005]).is_err());
+        let empty = Table2 { index_1: vec![0.1], index_2: vec![], values: vec![vec![]] };
+        assert!(slowest_reached([&rise, &empty], 0.1, 0.1, &[0.1]).is_err());
+    }
+
+    #[test]
+    fn written_figure_is_the_smaller_of_slow_match_and_limit_in_either_order() {
+        assert_eq!(limited(2.078e-3, 2.105e-3).unwrap(), 2.078e-3);
+        assert_eq!(limited(2.122e-3, 2.046e-3).unwrap(), 2.046e-3);
+        assert_eq!(limited(2.0e-3, 2.0e-3).unwrap(), 2.0e-3);
+        assert!(limited(f64::NAN, 2.0e-3).is_err());
+        assert!(limited(2.0e-3, f64::INFINITY).is_err());
+        assert!(limited(0.0, 2.0e-3).is_err());
+        assert!(limited(2.0e-3, -1.0).is_err());
+    }
+
+    #[test]
+    fn limit_target_adds_the_larger_of_percent_and_picoseconds_just_past_each() {
+        // 5 % of 40 ps is the 2 ps floor; just below it the floor holds, just above 5 % does
+        assert!((limit_target(40e-12, 5.0, 2.0) - 42e-12).abs() < 1e-18);
+        assert!((limit_target(39.9e-12, 5.0, 2.0) - 41.9e-12).abs() < 1e-18);
+        assert!((limit_target(40.1e-12, 5.0, 2.0) - 40.1e-12 * 1.05).abs() < 1e-18);
+        assert!((limit_target(100e-12, 5.0, 2.0) - 105e-12).abs() < 1e-18);
+        // a limit within the bound passes the second simulation, one just past it does not
+        assert!(within_bound(100e-12, limit_target(100e-12, 5.0, 2.0) - 1e-15, 5.0, 2.0).0);
+        assert!(!within_bound(100e-12, limit_target(100e-12, 5.0, 2.0) + 1e-15, 5.0, 2.0).0);
     }
 
     #[test]

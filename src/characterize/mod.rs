@@ -47,7 +47,7 @@ pub(crate) use bench::{arc_point, Bench, PointPlan};
 use bench::{build_bench, capacitance_point, output_charge_point};
 pub use bench::{StepEdge, StepRule, STEP_RULE};
 use library::cell_library;
-use matching::{build_match_bench, match_cases, output_cases, pin_cases, three_state_outputs, MatchCase, Matched};
+use matching::{build_match_bench, match_cases, output_cases, three_state_outputs};
 use plan::{fresh_draws, plan_arcs, ArcPlan};
 pub(crate) use run::{load_cell, settle};
 use run::{point_values, run_points, EDGES};
@@ -142,10 +142,26 @@ pub struct PinReport {
     pub output_load: f64,
     pub side_state: String,
     pub probes: usize,
+    /// An input's slow-edge match and lone limit of each edge; the written figure of each edge
+    /// is the smaller.
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub limited: Option<LimitedFigures>,
     /// A three-state output's figures in each state that turns its driver off; the written
     /// figure of each edge is the larger.
     #[serde(skip_serializing_if = "Vec::is_empty")]
     pub off_states: Vec<OffState>,
+}
+
+/// The two figures that an input's written capacitance is chosen from, in Liberty units.
+#[derive(Clone, Debug, Serialize)]
+pub struct LimitedFigures {
+    pub pin_slew: f64, // of the slow-edge match, Liberty time units
+    pub slow_rise: f64,
+    pub slow_fall: f64,
+    pub limit_driver: String,
+    pub limit_slew: f64, // the limit driver's input slew
+    pub limit_rise: f64,
+    pub limit_fall: f64,
 }
 
 /// Delay-matched and charge capacitance of a three-state output in one off state.
@@ -424,7 +440,7 @@ fn measure_pins(
     cache: &Cache,
     context: &KeyContext,
 ) -> Result<(Vec<PinReport>, Option<String>), String> {
-    let CellSetup { settings, corner, kit, header, info, bench } = *setup;
+    let CellSetup { settings, header, bench, .. } = *setup;
     let mut pins: Vec<PinReport> = Vec::new();
     let mut failure: Option<String> = None;
     let mut charges: BTreeMap<&str, Vec<&PointResult>> = BTreeMap::new();
@@ -433,11 +449,8 @@ fn measure_pins(
             charges.entry(pin.as_str()).or_default().push(result);
         }
     }
-    let matching = build_match_bench(settings, corner, kit, header, info, bench, &DRIVER, &[])?;
-    let driver_slews = &matching.driver_slews;
-    let driver_slew = driver_slews[driver_slews.len() / 2];
-    let cases = pin_cases(&matching, info, plans, &bench.inputs, driver_slew, header)?;
-    let matched = match_cases(pool, Some((cache, context)), &matching, bench, &cases)?;
+    let bound = read_bound(&settings.limits_file)?;
+    let figures = matching::input_figures(setup, plans, pool, Some((cache, context)), bound)?;
     for pin in &bench.inputs {
         let Some(runs) = charges.get(pin.as_str()) else {
             failure = Some(format!("pin {pin}: no charge run"));
@@ -450,32 +463,45 @@ fn measure_pins(
                 continue;
             }
         };
-        let of_pin: Vec<(&MatchCase, &Result<Matched, String>)> =
-            cases.iter().zip(&matched).filter(|(case, _)| &case.pin == pin).collect();
-        let [(rise_case, rise), (fall_case, fall)] = of_pin.as_slice() else {
-            failure = Some(format!("pin {pin}: {} capacitance matches for two edges", of_pin.len()));
+        let Some(found) = figures.iter().find(|found| &found.pin == pin) else {
+            failure = Some(format!("pin {pin}: no capacitance match"));
             continue;
         };
-        match (rise, fall) {
-            (Ok(rise), Ok(fall)) if rise_case.edge == EDGES[0] && fall_case.edge == EDGES[1] => {
-                pins.push(PinReport {
-                    pin: pin.clone(),
-                    rise_capacitance: rise.capacitance / header.capacitance_unit,
-                    fall_capacitance: fall.capacitance / header.capacitance_unit,
-                    charge_rise: charge.0,
-                    charge_fall: charge.1,
-                    driver: DRIVER.cell.to_string(),
-                    driver_slew,
-                    driver_load_rise: rise_case.driver_load,
-                    driver_load_fall: fall_case.driver_load,
-                    output_load: rise_case.load,
-                    side_state: run::state_name(&rise_case.state),
-                    probes: rise.probes + fall.probes,
-                    off_states: Vec::new(),
-                });
-            }
-            (Err(error), _) | (_, Err(error)) => failure = Some(format!("pin {pin}: {error}")),
-            _ => failure = Some(format!("pin {pin}: capacitance matches out of edge order")),
+        let report = || -> Result<PinReport, String> {
+            let [slow_rise, slow_fall] = [&found.edges[0].slow, &found.edges[1].slow].map(|found| found.as_ref());
+            let [limit_rise, limit_fall] = [&found.edges[0].limit, &found.edges[1].limit].map(|found| found.as_ref());
+            let (slow_rise, slow_fall) = (slow_rise.map_err(String::clone)?, slow_fall.map_err(String::clone)?);
+            let (limit_rise, limit_fall) = (limit_rise.map_err(String::clone)?, limit_fall.map_err(String::clone)?);
+            let [rise_case, fall_case] = &found.slow_case;
+            let unit = header.capacitance_unit;
+            Ok(PinReport {
+                pin: pin.clone(),
+                rise_capacitance: found.rise()?,
+                fall_capacitance: found.fall()?,
+                charge_rise: charge.0,
+                charge_fall: charge.1,
+                driver: DRIVER.cell.to_string(),
+                driver_slew: rise_case.slew,
+                driver_load_rise: rise_case.driver_load,
+                driver_load_fall: fall_case.driver_load,
+                output_load: rise_case.load,
+                side_state: run::state_name(&rise_case.state),
+                probes: slow_rise.probes + slow_fall.probes + limit_rise.probes + limit_fall.probes,
+                limited: Some(LimitedFigures {
+                    pin_slew: rise_case.pin_slew.ok_or("a slow-edge case without its pin slew")?,
+                    slow_rise: slow_rise.capacitance / unit,
+                    slow_fall: slow_fall.capacitance / unit,
+                    limit_driver: matching::CHECK_DRIVER.cell.to_string(),
+                    limit_slew: found.limit_case[0].slew,
+                    limit_rise: limit_rise.capacitance / unit,
+                    limit_fall: limit_fall.capacitance / unit,
+                }),
+                off_states: Vec::new(),
+            })
+        };
+        match report() {
+            Ok(report) => pins.push(report),
+            Err(error) => failure = Some(format!("pin {pin}: {error}")),
         }
     }
 
@@ -501,7 +527,7 @@ pub(super) fn measure_outputs(
     let matching = build_match_bench(settings, corner, kit, header, info, bench, &DRIVER, &outputs)?;
     let driver_slew = matching.driver_slews[matching.driver_slews.len() / 2];
     let cases = output_cases(&matching, info, plans, driver_slew, header)?;
-    let matched = match_cases(pool, Some((cache, context)), &matching, bench, &cases)?;
+    let matched = match_cases(pool, Some((cache, context)), &matching, bench, &cases, None)?;
     let slew_of = |output: &str| {
         let plan = plans.iter().find(|plan| plan.output == output).expect("output_cases found an arc of each output");
         plan.kit_slews[plan.kit_slews.len() / 2]
@@ -560,6 +586,7 @@ pub(super) fn measure_outputs(
                 false => format!("{} (rise), {} (fall)", rise_state.state, fall_state.state),
             },
             probes: indices.iter().filter_map(|&index| matched[index].as_ref().ok()).map(|found| found.probes).sum(),
+            limited: None,
             off_states: off_states.clone(),
         });
     }

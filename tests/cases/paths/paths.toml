@@ -93,3 +93,13 @@ output = "out"
 transition_ns = 0.2
 load_pf = 0.015
 levels = { tie_low = 0, tie_high = 1 }
+
+[[path]]
+name = "buf_c1_nand8"
+verilog = "buf_c1_nand8.v"
+top = "buf_c1_nand8"
+input = "in"
+output = "out"
+transition_ns = 0.05
+load_pf = 0.0
+levels = { tie_high = 1 }

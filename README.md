@@ -30,7 +30,7 @@ The project needs these tools on the machine:
 | `hulltab characterize --cells LIST` | simulates, reduces, checks and writes `build/cells/CORNER/CELL.lib` with its cell report in `build/report/CORNER/` |
 | `hulltab rebuild --from lib/tt --out DIR` | simulates every committed cell of the folder again at exactly the indices of its file, in every side state, with no reduction, and writes it to DIR; a kit arc that the file lacks must stand on `signoff/pending` as `left_out:CELL/ARC` |
 | `hulltab pending` | the held-out gate on the cell reports, the check that every left-out arc or cell stands on `signoff/pending`, and the check that no accuracy gate (`reference`, `arcs`, the `timed_paths` row) stands there or is eased in `signoff/hulltab.toml` |
-| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin, and every three-state output with its driver off, of the written library through buf_1 at another slew than the match used, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
+| `hulltab capacitance --lib LIB --cells LIST` | drives every input pin, and every three-state output with its driver off, of the written library through buf_1 at another slew than the figures were matched and limited at, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
 | `hulltab standin --lib LIB --cells LIST` | for every data and enable arc of a three-state output, both edges, at a grid point and a point between grid points, compares OpenSTA's `report_dcalc` (`sta/dcalc.tcl`) with an independent batch ngspice deck (`decks/standin.sp`) at the external load that OpenSTA's convention gives, the index less the output's own capacitance, and fails beyond 5 % or 2 ps; it stands in for the `tool:` rows of `signoff/pending` |
 | `hulltab pull --lib LIB --cells LIST` | compares each disable delay of the written library at one point with a second deck (`decks/pull.sp`) that pulls the released output through a resistor and takes the fixture's own R·C out by two loads, and fails beyond 20 ps |
 | `hulltab paths --lib LIB --paths FILE` | times each path of FILE with OpenSTA and in ngspice from the kit's netlists, both input edges, and prints each error and `worst_error_pct`, which `signoff` holds at 10 % |
@@ -110,9 +110,9 @@ The transients run in a pool of worker processes, one ngspice each, and a worker
 
 ## Timed paths
 
-The paths in `tests/cases/paths/` are structural Verilog of written cells, four to six stages each, with every path net loaded by further cell inputs. `hulltab paths` times each path from both edges of its input with OpenSTA (`sta/paths.tcl`, no wire load, `set_case_analysis` on every side input and `set_disable_timing` on the arcs of pins held constant) and runs the same path in ngspice from the kit's netlists (`decks/path.sp`), each edge from its DC operating point and again at half the step. The side inputs of each stage are held in the state of largest delay at that stage's slew and load, found by `hulltab probe`, which is the state that an unconditioned table took there. A stage on a binate arc must name the group it takes in the path's `senses` table by instance, such as `senses = { u2 = "negative_unate" }`, and is then held only in that group's side states. The bench `paths` of `signoff/hulltab.toml` runs the command, and the spec row `timed_paths` fails CI when the largest absolute path error exceeds 10 %. A stretch row prints the 2.5 % goal. `doc/timed_paths.md` gives the errors and their causes.
+The paths in `tests/cases/paths/` are structural Verilog of written cells, two to six stages each, whose nets are loaded by further cell inputs (eight nand2_1 inputs on the last net of `buf_c1_nand8`). `hulltab paths` times each path from both edges of its input with OpenSTA (`sta/paths.tcl`, no wire load, `set_case_analysis` on every side input and `set_disable_timing` on the arcs of pins held constant) and runs the same path in ngspice from the kit's netlists (`decks/path.sp`), each edge from its DC operating point and again at half the step. The side inputs of each stage are held in the state of largest delay at that stage's slew and load, found by `hulltab probe`, which is the state that an unconditioned table took there. A stage on a binate arc must name the group it takes in the path's `senses` table by instance, such as `senses = { u2 = "negative_unate" }`, and is then held only in that group's side states. The bench `paths` of `signoff/hulltab.toml` runs the command, and the spec row `timed_paths` fails CI when the largest absolute path error exceeds 10 %. A stretch row prints the 2.5 % goal. `doc/timed_paths.md` gives the errors and their causes.
 
-The written pin capacitance is delay-matched by edge (see `doc/design_notes.md`), because a capacitor of the charge over the swing gave the paths errors of up to 10.6 %.
+The written pin capacitance is delay-matched by edge under the slowest edge that the match driver gives the pin, limited so that buf_1 alone with the pin stays within the bound (see `doc/design_notes.md`), because a capacitor of the charge over the swing gave the paths errors of up to 10.6 %.
 
 ## Release library and CI
 

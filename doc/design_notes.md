@@ -4,23 +4,27 @@ These notes record where the built flow departs from, or adds to, the plan of th
 
 ## Pin capacitance by delay match
 
-The written `rise_capacitance` and `fall_capacitance` of an input are delay-matched. The testbench `decks/match.sp` gives every input of the cell its own driver (clkinv_8) and adds a probe driver that drives a lone capacitor `cmatch`. For each pin and edge of the pin, the driver of the pin switches at the driver's middle kit slew (0.1225 ns). Beside the pin, the driver's output carries the load at which the driver's kit transition table gives the pin the middle slew of its own kit index (0.1225 ns), so the pin sees a middle edge. The cell's timed output carries the middle kit load of the pin's first arc, and the other inputs are held by their drivers in that arc's first side state. The probe driver sees the same edge with the same load beside `cmatch`. A secant search over `cmatch`, from the kit's pin capacitance and 1.25 times it, stops when the probe driver's 50 % delay is within 5 fs of the real pin's, after at most 12 secant steps. `capacitance` is the mean of the two figures.
+The written `rise_capacitance` and `fall_capacitance` of an input are delay-matched, and each edge's figure is the smaller of two matches. `capacitance` is the mean of the two edges.
 
-The figure depends on the edge that the pin sees. A slow rising edge at clkinv_8 A loads its driver more than a fast one, because the output of the receiving inverter moves while the edge is still under way. With the pin alone on the driver (a faster edge), clkinv_8 A was 0.017854 pF rising, and with the middle slew it is 0.018371 pF. The timed paths behind a221oi_1, whose edges at that pin are far slower, still see more (Timed paths, Results).
+- **Slow-edge figure.** The testbench `decks/match.sp` gives every input of the cell its own driver (clkinv_8) and adds a probe driver that drives a lone capacitor `cmatch`. The driver of the pin switches at its middle kit slew (0.1225 ns). Beside the pin, its output carries the load that gives the pin, by the driver's kit transition table, the slowest slew of the pin's own kit index that the driver reaches on both edges within its `max_capacitance` (1.38 pF). For every pin of the release that slew is 0.6507 ns, because 1.5 ns lies past clkinv_8's reach at its middle slew (1.48 ns rising and 1.42 ns falling at 1.38 pF, by its kit tables). The cell's timed output carries the smallest load of the kit index of the pin's first arc, and the other inputs are held in that arc's first side state. The probe driver sees the same edge with the same load beside `cmatch`. A secant search over `cmatch`, from the kit's pin capacitance and 1.25 times it, stops when the probe driver's 50 % delay is within 5 fs of the real pin's, after at most 12 secant steps.
+- **Limit.** buf_1, a weak buffer whose delay into a lone pin is short, switches at its smallest kit slew (0.01 ns) with the pin alone on its output and the cell's timed output at the middle load of its kit index. The limit is the capacitor that makes buf_1 slower than into the real pin by the bound (5 % or 2 ps), found by the same secant search.
 
-The charge over the full swing is still measured on the arc testbench (`decks/arc.sp`, the pin driven by its ramp at the kit's middle slew, the output at the kit's smallest load) and reported beside the written figures. A full-swing charge between two settled states is the same for both edges, while a falling clkinv_8 input loads its driver as 0.73 of that charge. The figures below come from `make ci-lib` at the commit that brought the middle-slew match.
+A receiver's figure grows with the slowness of its edge, because the receiving cell's output moves while its input is still under way (the Miller term), and a slow edge draws that charge before the driver's 50 % point. Under a slow edge a lighter load on the receiver's own output adds to it, and under a fast edge it takes from it. A figure matched at a middle edge therefore left slow uses fast in OpenSTA: behind buf_1 and a221oi_1 C1, a net of eight nand2_1 A inputs (`buf_c1_nand8` of the timed paths) was 13.9 % fast with nand2_1 A at its middle-slew figure of 1.890 fF. In a hand deck (batch ngspice, the same stage into capacitors) those inputs loaded a221oi_1 like 2.33 fF each. No one figure holds every use within the bound: buf_1 alone with nand2_1 A holds at most 2.129 fF within 5 % (`make capacitance` at 0.0231 ns on a library with that figure set), and at 2.33 fF it would be 4.6 ps slow on 53.7 ps. The slow-edge figure covers the slow uses that the match driver can make, and the limit keeps the fastest lone use at the middle receiver load within the bound. The written figure is therefore the slow edge's, or as large as that lone use allows where the slow edge needs more. In max analysis an optimistic load is the unsafe side.
 
-| pin | charge, rise | charge, fall | matched, rise | matched, fall |
+The figures below come from the release run of this change (`make lib`), in fF. The limit sets the rising figure of nine of the 21 input pins and no falling figure.
+
+| pin | middle-slew match (earlier rule) | slow-edge figure | limit | written |
 |---|---|---|---|---|
-| clkinv_8 A | 0.017977 pF | 0.017973 pF | 0.018371 pF | 0.013055 pF |
-| a221oi_1 A1, with A2=1 and B1, B2, C1 low | 0.002020 pF | 0.002035 pF | 0.001883 pF | 0.001619 pF |
-| a221oi_1 C1, with the other inputs low | 0.002056 pF | 0.002055 pF | 0.001872 pF | 0.001617 pF |
+| nand2_1 A rise | 1.890 | 2.078 | 2.105 | 2.078 |
+| a221oi_1 C1 rise | 1.872 | 2.122 | 2.046 | 2.046 |
+| clkinv_8 A rise | 18.371 | 20.240 | 20.168 | 20.168 |
+| clkinv_8 A fall | 13.055 | 13.283 | 14.300 | 13.283 |
 
-The charge figure is checked by small-signal AC runs at 19 DC levels across the swing, whose mean C(v) is the quasi-static capacitance, within 5 % at one point of two cells (clkinv_8 A and a221oi_1 A1, in `tests/capacitance_methods.rs` and `tests/capacitance_side_inputs.rs`).
+With these figures the timed path `buf_c1_nand8` is 8.09 % fast on its falling input (557.2 ps against 606.2 ps), because its eight inputs load a221oi_1 like 2.33 fF each, above the written 2.078 fF. The uses beyond the two that set the figure are open (case R3-5 of `doc/design_review.rst`, simulated by the reviewer): sixteen such inputs leave a221oi_1 11.5 % fast in one stage, and a lone pin whose cell's output carries its smallest kit load makes buf_1 at 0.01 ns 6 to 8 % slow.
 
-The written figures are checked by a second simulation, `make capacitance`, in CI. Another written cell drives the pin than the one that matched it (buf_1, the weakest driver of the library), at another driver slew (0.0231 ns) and with nothing else on the driver's output. The driver into the real pin and into a capacitor of the written figure must give delays within 5 % or 2 ps. A figure that holds only for the match's own driver and edge therefore shows. On the release library of 7 cells every pin and edge passed (`make capacitance` in the CI run of commit 4e5b846, 38 checks). The largest difference was 6.15 ps on 214.7 ps (clkinv_8 A rise, 2.9 %), and on every other pin at most 1.44 ps (o2bb2ai_4 A1_N rise). On the pins of mux2i_2 and fa_1 it was at most 0.76 ps (mux2i_2 A0 and A1 rise, on 70.9 ps).
+The charge over the full swing is still measured on the arc testbench (`decks/arc.sp`, the pin driven by its ramp at the kit's middle slew, the output at the kit's smallest load) and reported beside the written figures. A full-swing charge between two settled states is the same for both edges, while a falling clkinv_8 input loads its driver as 0.74 of that charge. The charge figure is checked by small-signal AC runs at 19 DC levels across the swing, whose mean C(v) is the quasi-static capacitance, within 5 % at one point of two cells (clkinv_8 A and a221oi_1 A1, in `tests/capacitance_methods.rs` and `tests/capacitance_side_inputs.rs`).
 
-`tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures (55.5 and 22.1 ps off), a factor of 2 and a factor of 0.5 fail, and that a factor of 2 on every a221oi_1 input fails (8.7 to 19.6 ps off). With clkinv_8 as the check's driver, a doubled a221oi_1 input had moved its delay by only 1.65 ps, under the 2 ps floor. A swap of the a221oi_1 figures still passes, because the two figures of an input differ by about 16 %, which moves buf_1's delay by about 4.4 %, inside the 5 % bound. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. The locked pending list takes no new row for it, so it is named here and in the closing note of the work. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
+The written figures are checked by a second simulation, `make capacitance`, in CI: buf_1 at the next kit slew after the limit's (0.0231 ns), with nothing else on its output and the cell's output at the middle kit load, drives the real pin and a capacitor of the written figure, and the two delays must agree within 5 % or 2 ps. On a figure that the limit set, this check runs the limit's driver one kit slew later, so it passes close to its bound (0.98 of it on clkinv_8 A rise in the release run) and is no longer a second driver. It still shows a figure that the writer swaps, doubles or halves. `tests/capacitance_match.rs` shows that a swap of the two clkinv_8 figures, a factor of 2 and a factor of 0.5 fail, and that a factor of 2 on every a221oi_1 input fails. A swap of the a221oi_1 figures still passes, because the two figures of an input differ by 20 to 25 %, which moves buf_1's delay by at most 4.6 %, inside the bound. That case stays in `tests/capacitance_match.rs` as an ignored test and a known miss. `signoff`'s own comparison of pin capacitance with charge over the swing (a factor of 1.35) is declared as differing in `signoff/hulltab.toml`, because the falling clkinv_8 figure lies outside it.
 
 ## Three-state outputs
 
@@ -39,7 +43,7 @@ A cell with a three-state output (ebufn_2) takes its own testbench, `decks/trist
 
 ### Z capacitance and load
 
-Z is matched with its driver off, in each state of the inputs that turns it off (A low and A high with TE_B high), by a driver of its own in the match testbench. Its figure moves with the state, the edge and the edge rate at the pin, because the node between the two series devices of the output stack follows Z through the device that A turns on, down to a threshold from the rail. At the input pins' rule (the pin at 0.1225 ns) the falling figure was 4.082 fF, and buf_1 at 0.0231 ns with Z alone then gave 69.87 ps against 66.34 ps into the real pin, 5.3 % off and past the check. A match with clkinv_8 and Z alone gave 2.45 to 3.40 fF depending on the driver slew. Z receives the edges that another driver of its net makes, so it is matched at the transition of its own data arc at the middle kit slew and load (0.127 ns rising and 0.052 ns falling, from the kit's table). The larger figure of the two states is written for each edge, and `capacitance` is the larger edge, as the table below gives for the release run of this change.
+Z is matched with its driver off, in each state of the inputs that turns it off (A low and A high with TE_B high), by a driver of its own in the match testbench. Its figure moves with the state, the edge and the edge rate at the pin, because the node between the two series devices of the output stack follows Z through the device that A turns on, down to a threshold from the rail. Matched with the pin at 0.1225 ns, the middle slew of its kit index, the falling figure was 4.082 fF, and buf_1 at 0.0231 ns with Z alone then gave 69.87 ps against 66.34 ps into the real pin, 5.3 % off and past the check. A match with clkinv_8 and Z alone gave 2.45 to 3.40 fF depending on the driver slew. Z receives the edges that another driver of its net makes, so it is matched at the transition of its own data arc at the middle kit slew and load (0.127 ns rising and 0.052 ns falling, from the kit's table). The larger figure of the two states is written for each edge, and `capacitance` is the larger edge, as the table below gives for the release run of this change.
 
 | off state | rise | fall | charge, rise | charge, fall |
 |---|---|---|---|---|

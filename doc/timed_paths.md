@@ -4,7 +4,7 @@ The timed-path check times short chains of library cells twice: with OpenSTA rea
 
 ## Paths
 
-Every path is a structural Verilog module with one route of cells from its input port to its output port. Every path net drives one to three cell inputs besides the next stage. The inputs of those fanout cells are tied by the `levels` of the description, and every side input of a path stage has an input port of its own.
+Every path is a structural Verilog module with one route of cells from its input port to its output port. The first nine paths load every path net with one to three cell inputs besides the next stage. The tenth, buf_c1_nand8, loads the output of its last stage with eight nand2_1 A inputs and nothing else, so that a weak driver's slow edge reaches many receivers. The inputs of the fanout cells are tied by the `levels` of the description, and every side input of a path stage has an input port of its own.
 
 | path | stages (cell input) | input transition | final load |
 |---|---|---|---|
@@ -17,8 +17,9 @@ Every path is a structural Verilog module with one route of cells from its input
 | buf_sumb_a1_a2n_s | buf_1 A, fa_1 B to SUM (negative), mux2i_2 A1, o2bb2ai_4 A2_N, mux2i_2 S (positive) | 0.3 ns | 10 fF |
 | b1_sumcin_a0_couta | a221oi_1 B1, fa_1 CIN to SUM (positive), mux2i_2 A0, fa_1 A to COUT, clkinv_8 A | 0.8 ns | 30 fF |
 | inv_ebuf_b1_nand_buf | clkinv_8 A, ebufn_2 A to Z (TE_B low), a221oi_1 B1, nand2_1 A, buf_1 A | 0.2 ns | 15 fF |
+| buf_c1_nand8 | buf_1 A, a221oi_1 C1 | 0.05 ns | eight nand2_1 A inputs (B high), no capacitor |
 
-Each path is checked for a rising and a falling input, so the nine paths give eighteen path edges.
+Each path is checked for a rising and a falling input, so the ten paths give twenty path edges.
 
 The last two paths carry the three cells that joined the library later (buf_1, nand2_1 and o2bb2ai_4), and their fanout cells include all five cells. buf_1 A and o2bb2ai_4 A1_N and A2_N are positive-unate, so those stages pass the edge of their input on. o2bb2ai_4 reaches Y from A1_N and A2_N through an internal gate, and from B1 and B2 directly.
 
@@ -62,7 +63,7 @@ Every path edge is simulated again at half the maximum step. A move of the path 
 
 ## Gate
 
-`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the eighteen path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
+`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the twenty path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
 
 ## Error budget
 
@@ -259,6 +260,25 @@ The path through ebufn_2 was timed in `signoff run` of the CI run of commit ad48
 
 `worst_error_pct` stays 9.204, on buf_a1n_nand_b2 rise. Halving the step moved neither edge of the new path. The error budget (`--budget`) does not yet place the load of a three-state output, so it refuses a path through ebufn_2, and the new path has no budget rows.
 
+### Ten paths
+
+The input capacitance is now matched under the slowest edge that clkinv_8 gives the pin and limited at a lone buf_1 (design notes, Pin capacitance by delay match). `hulltab paths --corner tt --jobs 4 --lib lib/hulltab_tt.lib --paths tests/cases/paths/paths.toml` on the release library of that change gave these errors, STA against ngspice.
+
+| path | rise | fall |
+|---|---|---|
+| inv_a1_b2 | −1.109 % | −6.217 % |
+| a2_c1_b1 | −1.164 % | −1.889 % |
+| c1_a2_b2_a1 | −1.307 % | −2.684 % |
+| buf_a1n_nand_b2 | −4.528 % | −5.228 % |
+| nand_b1_buf_a2n | −4.473 % | −3.990 % |
+| inv_s_suma_nand_cout | −6.589 % | −2.279 % |
+| buf_sumb_a1_a2n_s | +0.506 % | −2.834 % |
+| b1_sumcin_a0_couta | +1.787 % | +1.397 % |
+| inv_ebuf_b1_nand_buf | −2.052 % | −0.425 % |
+| buf_c1_nand8 | −1.330 % | −8.087 % |
+
+`worst_error_pct` is 8.087, on buf_c1_nand8 fall (STA 557.2 ps, ngspice 606.2 ps), where the eight nand2_1 A inputs load a221oi_1 like 2.33 fF each against the written 2.078 fF. With the earlier figures, matched at the middle slew of each pin's index, that path edge was 13.861 % fast and the other nine paths lay between −0.721 and −9.206 %. Halving the step moved no path edge by more than 0.017 %. The budget tables above were made with those earlier figures.
+
 ## Side-state cost
 
 The figures of this section come from the three-path run at commit 955b700 above. The worst-of-states delay costs nothing on the case paths. The probe's state is still the slowest at the second pass's point on all 30 stages, so the side-state term has no delay part at the stage itself.
@@ -276,7 +296,7 @@ The cost is pessimistic and at most 0.20 % of a path. It counts the next stage's
 
 ## What the 2.5 % goal still needs
 
-- The load model comes first. Directly it is −5.6 to +0.1 % of a path, and most of the slew term (−1.0 to −6.5 %) is the slew that it carries on, and it lies in one pin: clkinv_8 A behind a weak driver. One capacitance an edge, matched with the pin at a middle slew, holds neither the delay of a slow rising edge nor the slew of a falling one. Moving the match from a fast edge (no load beside the pin) to the middle slew moved the worst path from 9.44 to 7.81 %, but the slow edges of a221oi_1 lie at the far end of the pin's index. A receiver model whose capacitance follows the input slew, such as Liberty's CCS receiver capacitance, is the candidate. The new paths show the same behind buf_1 and nand2_1, where the load term is up to −4.38 % of a path.
+- The load model comes first. With the figures matched at the middle slew it was −5.6 to +0.1 % of a path directly, and most of the slew term (−1.0 to −6.5 %) was the slew that it carried on, mostly at clkinv_8 A behind a weak driver. Matching under the slowest reached edge moved the worst of the first nine paths from 9.206 to 6.589 %. One capacitance an edge still holds neither the delay of every slow self-loaded edge (buf_c1_nand8 fall stays 8.087 % fast) nor the slew of a falling clkinv_8 input, and the lone limit keeps it from growing further. A receiver model whose capacitance follows the input slew, such as Liberty's CCS receiver capacitance, is the candidate.
 - The waveform is the next term, as expected. Measured directly it is −0.44 to −1.48 % (+0.34 % on a2_c1_b1 rise), and part of the slew term is its own, carried on.
 - Interpolation costs −0.18 to −0.63 % of a path (up to −0.80 % on the paths through mux2i_2 and fa_1).
 - The waveform term grows on the slow fa_1 stages. On inv_s_suma_nand_cout rise it is −4.88 % of the path, most of it at fa_1 CIN to COUT behind a nand2_1 edge that also drives a clkinv_8 input.

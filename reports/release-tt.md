@@ -38,14 +38,14 @@ Every transient starts from the DC operating point of its first input level and 
 
 | cell | transients | simulated | from the cache | load of an output not timed |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | 48758 | 0 | 48758 | one output |
-| sky130_fd_sc_hd__buf_1 | 6286 | 0 | 6286 | one output |
-| sky130_fd_sc_hd__clkinv_8 | 6286 | 0 | 6286 | one output |
-| sky130_fd_sc_hd__ebufn_2 | 16157 | 0 | 16157 | one output |
-| sky130_fd_sc_hd__fa_1 | 112999 | 0 | 112999 | COUT 0.0005, SUM 0.0005 |
-| sky130_fd_sc_hd__mux2i_2 | 37686 | 0 | 37686 | one output |
-| sky130_fd_sc_hd__nand2_1 | 12572 | 0 | 12572 | one output |
-| sky130_fd_sc_hd__o2bb2ai_4 | 57496 | 0 | 57496 | one output |
+| sky130_fd_sc_hd__a221oi_1 | 48808 | 90 | 48718 | one output |
+| sky130_fd_sc_hd__buf_1 | 6297 | 19 | 6278 | one output |
+| sky130_fd_sc_hd__clkinv_8 | 6295 | 17 | 6278 | one output |
+| sky130_fd_sc_hd__ebufn_2 | 16179 | 38 | 16141 | one output |
+| sky130_fd_sc_hd__fa_1 | 113032 | 58 | 112974 | COUT 0.0005, SUM 0.0005 |
+| sky130_fd_sc_hd__mux2i_2 | 37716 | 54 | 37662 | one output |
+| sky130_fd_sc_hd__nand2_1 | 12592 | 36 | 12556 | one output |
+| sky130_fd_sc_hd__o2bb2ai_4 | 57536 | 72 | 57464 | one output |
 
 Every side state of an arc is simulated on the kit's index grid and at the fresh points. A state is carried onto the rest of the dense grid only if one of its four figures comes within 0 of the bound of the worst state's figure at some kit point. The transients saved are the dropped states' at the dense points off the kit grid, two edges each. The dropped states are then simulated at every written index, and the check gives the largest distance in units of the bound by which a dropped state lies above the kept worst there or at a fresh point. An arc whose check exceeds 0.05 is run again with every state.
 
@@ -81,32 +81,32 @@ Every side state of an arc is simulated on the kit's index grid and at the fresh
 | sky130_fd_sc_hd__o2bb2ai_4 | B1-Y | 3 | 3 | none dropped | 0 | A1_N=0 A2_N=0 B2=0; A1_N=1 A2_N=0 B2=0; A1_N=0 A2_N=1 B2=0 |
 | sky130_fd_sc_hd__o2bb2ai_4 | B2-Y | 3 | 3 | none dropped | 0 | A1_N=0 A2_N=0 B1=0; A1_N=1 A2_N=0 B1=0; A1_N=0 A2_N=1 B1=0 |
 
-The written `rise_capacitance` and `fall_capacitance` of an input are the capacitors that give the driver named below the same 50 % delay as the real pin, with the driver's input at the given slew, the driver's output carrying the given load beside the pin for each edge (the load that gives the pin the middle slew of its own kit index), and the cell's output at the given load with its other inputs in the given state. Charge over the full swing is given beside them. Figures are in the library's capacitance unit.
+The written `rise_capacitance` and `fall_capacitance` of an input are, for each edge, the smaller of two figures. The slow-edge figure is the capacitor that gives sky130_fd_sc_hd__clkinv_8, with its input at slew 0.122474, the same 50 % delay as the real pin, with a load beside the pin on the driver's output that gives the pin the slowest slew of its own kit index that the driver reaches within its max_capacitance (the pin slew below), and the cell's output at the given load, the smallest of its kit index, with its other inputs in the given state. The limit is the capacitor that makes sky130_fd_sc_hd__buf_1, with its input at slew 0.01 and the pin alone on its output, slower than into the real pin by the bound, with the cell's output at the middle load of its kit index. A three-state output carries its driver-off figure (next table). Charge over the full swing is given beside them. Figures are in the library's capacitance unit.
 
-| cell | pin | rise | fall | charge rise | charge fall | driver | driver slew | driver load rise | driver load fall | output load | side state |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | A1 | 0.001883 | 0.001619 | 0.002020 | 0.002034 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102640 | 0.107427 | 0.00524126 | A2=1 B1=0 B2=0 C1=0 |
-| sky130_fd_sc_hd__a221oi_1 | A2 | 0.001926 | 0.001629 | 0.001986 | 0.001978 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102647 | 0.107434 | 0.00524126 | A1=1 B1=0 B2=0 C1=0 |
-| sky130_fd_sc_hd__a221oi_1 | B1 | 0.001860 | 0.001607 | 0.002024 | 0.002036 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102626 | 0.107413 | 0.00524126 | A1=0 A2=0 B2=1 C1=0 |
-| sky130_fd_sc_hd__a221oi_1 | B2 | 0.001906 | 0.001616 | 0.001989 | 0.001979 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102607 | 0.107394 | 0.00524126 | A1=0 A2=0 B1=1 C1=0 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | 0.001872 | 0.001617 | 0.002056 | 0.002055 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102702 | 0.107489 | 0.00524126 | A1=0 A2=0 B1=0 B2=0 |
-| sky130_fd_sc_hd__buf_1 | A | 0.001523 | 0.001309 | 0.001640 | 0.001640 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102848 | 0.107635 | 0.00806272 | none |
-| sky130_fd_sc_hd__clkinv_8 | A | 0.018371 | 0.013055 | 0.017978 | 0.017969 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.084740 | 0.089527 | 0.0262825 | none |
-| sky130_fd_sc_hd__ebufn_2 | A | 0.001235 | 0.001063 | 0.001331 | 0.001331 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.103133 | 0.107920 | 0.0117319 | TE_B=0 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B | 0.003536 | 0.002303 | 0.003182 | 0.003220 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.100868 | 0.105655 | 0.0117319 | A=0 |
-| sky130_fd_sc_hd__ebufn_2 | Z | 0.003217 | 0.003813 | 0.002517 | 0.002921 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.106193 | 0.025390 | 0 | A=0 TE_B=1 (rise), A=1 TE_B=1 (fall) |
-| sky130_fd_sc_hd__fa_1 | A | 0.003803 | 0.003633 | 0.003898 | 0.003901 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.098222 | 0.103009 | 0.00884774 | B=1 CIN=0 |
-| sky130_fd_sc_hd__fa_1 | B | 0.003343 | 0.003562 | 0.003709 | 0.003720 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.098925 | 0.103712 | 0.00884774 | A=1 CIN=0 |
-| sky130_fd_sc_hd__fa_1 | CIN | 0.002443 | 0.002374 | 0.002375 | 0.002402 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.100428 | 0.105215 | 0.00884774 | A=1 B=0 |
-| sky130_fd_sc_hd__mux2i_2 | A0 | 0.003700 | 0.003205 | 0.004111 | 0.004111 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.100619 | 0.105406 | 0.0073499 | A1=0 S=0 |
-| sky130_fd_sc_hd__mux2i_2 | A1 | 0.003700 | 0.003208 | 0.004111 | 0.004111 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.100765 | 0.105552 | 0.0073499 | A0=0 S=1 |
-| sky130_fd_sc_hd__mux2i_2 | S | 0.005745 | 0.004876 | 0.006035 | 0.006012 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.098540 | 0.103327 | 0.0073499 | A0=0 A1=1 |
-| sky130_fd_sc_hd__nand2_1 | A | 0.001890 | 0.001625 | 0.002056 | 0.002056 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102636 | 0.107423 | 0.00912787 | B=1 |
-| sky130_fd_sc_hd__nand2_1 | B | 0.001927 | 0.001638 | 0.002021 | 0.001996 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.102627 | 0.107414 | 0.00912787 | A=1 |
-| sky130_fd_sc_hd__o2bb2ai_4 | A1_N | 0.007608 | 0.006537 | 0.008086 | 0.007988 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.096203 | 0.100990 | 0.011097 | A2_N=1 B1=1 B2=0 |
-| sky130_fd_sc_hd__o2bb2ai_4 | A2_N | 0.007535 | 0.006482 | 0.008225 | 0.008224 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.096139 | 0.100926 | 0.011097 | A1_N=1 B1=1 B2=0 |
-| sky130_fd_sc_hd__o2bb2ai_4 | B1 | 0.007642 | 0.006468 | 0.007951 | 0.007906 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.096278 | 0.101065 | 0.011097 | A1_N=0 A2_N=0 B2=0 |
-| sky130_fd_sc_hd__o2bb2ai_4 | B2 | 0.007460 | 0.006465 | 0.008081 | 0.007982 | sky130_fd_sc_hd__clkinv_8 | 0.122474 | 0.096467 | 0.101254 | 0.011097 | A1_N=0 A2_N=0 B1=0 |
+| cell | pin | rise | fall | slow rise | slow fall | limit rise | limit fall | charge rise | charge fall | pin slew | output load | side state |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a221oi_1 | A1 | 0.001970 | 0.001638 | 0.001970 | 0.001638 | 0.002097 | 0.002036 | 0.002020 | 0.002034 | 0.650743 | 0.0005 | A2=1 B1=0 B2=0 C1=0 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | 0.002053 | 0.001641 | 0.002053 | 0.001641 | 0.002086 | 0.002071 | 0.001986 | 0.001978 | 0.650743 | 0.0005 | A1=1 B1=0 B2=0 C1=0 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | 0.002002 | 0.001633 | 0.002002 | 0.001633 | 0.002037 | 0.002007 | 0.002024 | 0.002036 | 0.650743 | 0.0005 | A1=0 A2=0 B2=1 C1=0 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | 0.002040 | 0.001635 | 0.002067 | 0.001635 | 0.002040 | 0.002042 | 0.001989 | 0.001979 | 0.650743 | 0.0005 | A1=0 A2=0 B1=1 C1=0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | 0.002046 | 0.001642 | 0.002122 | 0.001642 | 0.002046 | 0.002044 | 0.002056 | 0.002055 | 0.650743 | 0.0005 | A1=0 A2=0 B1=0 B2=0 |
+| sky130_fd_sc_hd__buf_1 | A | 0.001618 | 0.001309 | 0.001654 | 0.001309 | 0.001618 | 0.001684 | 0.001640 | 0.001640 | 0.650743 | 0.0005 | none |
+| sky130_fd_sc_hd__clkinv_8 | A | 0.020168 | 0.013283 | 0.020240 | 0.013283 | 0.020168 | 0.014300 | 0.017978 | 0.017969 | 0.650743 | 0.0005 | none |
+| sky130_fd_sc_hd__ebufn_2 | A | 0.001302 | 0.001074 | 0.001302 | 0.001074 | 0.001384 | 0.001426 | 0.001331 | 0.001331 | 0.650743 | 0.004312401 | TE_B=0 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B | 0.003714 | 0.002330 | 0.003714 | 0.002330 | 0.003760 | 0.002815 | 0.003182 | 0.003220 | 0.650743 | 0.004312401 | A=0 |
+| sky130_fd_sc_hd__ebufn_2 | Z | 0.003217 | 0.003813 | none | none | none | none | 0.002517 | 0.002921 | none | 0 | A=0 TE_B=1 (rise), A=1 TE_B=1 (fall) |
+| sky130_fd_sc_hd__fa_1 | A | 0.003956 | 0.003674 | 0.003956 | 0.003674 | 0.004095 | 0.004266 | 0.003898 | 0.003901 | 0.650743 | 0.0005 | B=1 CIN=0 |
+| sky130_fd_sc_hd__fa_1 | B | 0.003536 | 0.003607 | 0.003536 | 0.003607 | 0.003612 | 0.004137 | 0.003709 | 0.003720 | 0.650743 | 0.0005 | A=1 CIN=0 |
+| sky130_fd_sc_hd__fa_1 | CIN | 0.002568 | 0.002416 | 0.002568 | 0.002416 | 0.002659 | 0.002848 | 0.002375 | 0.002402 | 0.650743 | 0.0005 | A=1 B=0 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | 0.003967 | 0.003282 | 0.004025 | 0.003282 | 0.003967 | 0.003709 | 0.004111 | 0.004111 | 0.650743 | 0.0005 | A1=0 S=0 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | 0.003967 | 0.003283 | 0.004025 | 0.003283 | 0.003967 | 0.003708 | 0.004111 | 0.004111 | 0.650743 | 0.0005 | A0=0 S=1 |
+| sky130_fd_sc_hd__mux2i_2 | S | 0.006190 | 0.004932 | 0.006190 | 0.004932 | 0.006192 | 0.005594 | 0.006035 | 0.006012 | 0.650743 | 0.0005 | A0=0 A1=1 |
+| sky130_fd_sc_hd__nand2_1 | A | 0.002078 | 0.001652 | 0.002078 | 0.001652 | 0.002105 | 0.002052 | 0.002056 | 0.002056 | 0.650743 | 0.0005 | B=1 |
+| sky130_fd_sc_hd__nand2_1 | B | 0.002103 | 0.001652 | 0.002107 | 0.001652 | 0.002103 | 0.002083 | 0.002021 | 0.001996 | 0.650743 | 0.0005 | A=1 |
+| sky130_fd_sc_hd__o2bb2ai_4 | A1_N | 0.008329 | 0.006603 | 0.008375 | 0.006603 | 0.008329 | 0.007359 | 0.008086 | 0.007988 | 0.650743 | 0.0005 | A2_N=1 B1=1 B2=0 |
+| sky130_fd_sc_hd__o2bb2ai_4 | A2_N | 0.008120 | 0.006606 | 0.008120 | 0.006606 | 0.008147 | 0.007227 | 0.008225 | 0.008224 | 0.650743 | 0.0005 | A1_N=1 B1=1 B2=0 |
+| sky130_fd_sc_hd__o2bb2ai_4 | B1 | 0.008238 | 0.006562 | 0.008238 | 0.006562 | 0.008287 | 0.007307 | 0.007951 | 0.007906 | 0.650743 | 0.0005 | A1_N=0 A2_N=0 B2=0 |
+| sky130_fd_sc_hd__o2bb2ai_4 | B2 | 0.008111 | 0.006560 | 0.008380 | 0.006560 | 0.008111 | 0.007252 | 0.008081 | 0.007982 | 0.650743 | 0.0005 | A1_N=0 A2_N=0 B1=0 |
 
 A three-state output is measured with its driver off, in each state of the inputs that turns it off, by the same match with its own driver. The larger figure of each edge is written, and `capacitance` is the larger edge. The output's load index is the total net capacitance, so every point's external load is the index less the written figure of its edge. The transition tables of a disable group hold the scalar 0 and are not reduced or scored, because the group releases the output and drives no edge; its delay tables are reduced and scored like any other.
 

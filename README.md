@@ -1,6 +1,6 @@
 # hulltab
 
-hulltab reads and writes Liberty, and builds NLDM tables whose index grids are chosen by measurement. For every timing arc of a cell it simulates a dense grid of input slew by output load in ngspice (through libngspice's shared API), reduces the dense surface to a Liberty-sized table with the dynamic programmes of "A Fast And Accurate Technique To Optimize Characterization Tables For Logic Synthesis" (Croix and Wong, DAC 1997), measures the error of the reduced table at points that the reduction never kept, and writes the arcs that meet the bound into a Liberty library for OpenSTA and Yosys.
+hulltab reads and writes Liberty, and builds NLDM tables whose index grids are chosen by measurement. For every timing arc of a cell it simulates a dense grid of input slew by output load in ngspice (through libngspice's shared API), reduces the dense surface to a Liberty-sized table with the dynamic programmes of "A Fast And Accurate Technique To Optimize Characterization Tables For Logic Synthesis" (Croix and Wong, DAC 1997), measures the error of the reduced table at points that the reduction never kept, and writes the arcs that meet the bound into a Liberty library for OpenSTA and Yosys. The tables are characterised from the kit's SPICE netlists, which are schematics without layout parasitics, so they describe those netlists and not the laid-out cells.
 
 ## Set-up
 

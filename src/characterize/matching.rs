@@ -190,15 +190,18 @@ pub(super) fn pin_cases(
     let mut cases = lone_cases(info, plans, inputs, slew, header)?;
     let estimate = &matching.driver_plan.estimate;
     let tables = [transition_table(estimate, Edge::Rise), transition_table(estimate, Edge::Fall)];
-    for case in &mut cases {
-        let (plan, kit_capacitance) = pin_plan(info, plans, &case.pin)?;
+    for pair in cases.chunks_mut(2) {
+        let pin = pair[0].pin.clone();
+        let (plan, kit_capacitance) = pin_plan(info, plans, &pin)?;
         let pin_slew = slowest_reached(tables, slew, matching.max_load, &plan.kit_slews)
-            .map_err(|error| format!("{}: {}: {error}", info.name, case.pin))?;
-        let total = load_for_slew(transition_table(estimate, case.edge), slew, pin_slew)
-            .map_err(|error| format!("{}: {} {:?}: {error}", info.name, case.pin, case.edge))?;
-        case.driver_load = (total - kit_capacitance).max(0.0);
-        case.load = plan.kit_loads[0];
-        case.pin_slew = Some(pin_slew);
+            .map_err(|error| format!("{}: {pin}: {error}", info.name))?;
+        for case in pair {
+            let total = load_for_slew(transition_table(estimate, case.edge), slew, pin_slew)
+                .map_err(|error| format!("{}: {pin} {:?}: {error}", info.name, case.edge))?;
+            case.driver_load = (total - kit_capacitance).max(0.0);
+            case.load = plan.kit_loads[0];
+            case.pin_slew = Some(pin_slew);
+        }
     }
     Ok(cases)
 }
@@ -418,7 +421,7 @@ pub(super) struct EdgeFigures {
 pub(super) struct InputFigures {
     pub(super) pin: String,
     pub(super) slow_case: [MatchCase; 2], // rise, fall
-    pub(super) limit_case: [MatchCase; 2],
+    pub(super) limit_slew: f64,           // the limit driver's input slew
     pub(super) edges: [EdgeFigures; 2],
     pub(super) unit: f64, // farads per Liberty capacitance unit
 }
@@ -482,7 +485,7 @@ pub(super) fn input_figures(
         figures.push(InputFigures {
             pin: slow_rise.pin.clone(),
             slow_case: [slow_rise.clone(), slow_fall.clone()],
-            limit_case: [limit_rise.clone(), limit_fall.clone()],
+            limit_slew: limit_rise.slew,
             edges,
             unit: header.capacitance_unit,
         });

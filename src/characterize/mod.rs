@@ -492,7 +492,7 @@ fn measure_pins(
                     slow_rise: slow_rise.capacitance / unit,
                     slow_fall: slow_fall.capacitance / unit,
                     limit_driver: matching::CHECK_DRIVER.cell.to_string(),
-                    limit_slew: found.limit_case[0].slew,
+                    limit_slew: found.limit_slew,
                     limit_rise: limit_rise.capacitance / unit,
                     limit_fall: limit_fall.capacitance / unit,
                 }),

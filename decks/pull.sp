@@ -38,7 +38,8 @@ c2 z2 0 {{load2}}
 
 * DELAY
 * Z leaves its driven level by a tenth of the swing at release1 (load1) and release2 (load2).
-* The pull's own term grows as R (C + Cz) ln(10/9), Cz being the pin's own capacitance, so the
+* The pull's own term grows as R (C + Cz) ln(10/9), Cz being the pin's own capacitance in the
+* deck's off state, which hulltab matches in ngspice and takes out after the run, so the
 * driver's release is delay1 - (load1 + Cz) (delay2 - delay1) / (load2 - load1).
 bthreshold threshold 0 v = v(zheld) {{away}} {{move}}
 .tran {{step}} {{stop}} 0 {{max_step}}

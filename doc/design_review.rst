@@ -126,7 +126,7 @@ The departures from the plan that ``doc/design_notes.md`` records were given, wi
    * - R3-3
      - The driver-off capacitance of ebufn_2 Z depends on A (2.58 fF with A low, 3.12 fF with A high against the kit's 2.754 fF), and it sets the external load at the smallest Z index (0.67 fF or 0.14 fF), while the notes give no rule for it (simulated).
      - medium
-     - Both A states are matched with TE_B high, the larger figure of each edge is written, and ``hulltab capacitance`` runs Z in each state and compares the written figure in the state of the longer real delay.
+     - Both A states are matched with TE_B high, the mean of each edge is written, and ``hulltab capacitance`` runs Z in each state and holds the written figure to the mean of their delays.
      - ``tests/capacitance_match.rs`` test ``three_state_output_figures_pass_and_a_factor_of_two_fails``; ``make capacitance`` in CI.
    * - R3-4
      - The capacitance check cannot see rise and fall swapped, because a settled full-swing charge is the same for both edges, and its 15 % tolerance was loose against a 0.7 % agreement (simulated and reasoned).
@@ -191,7 +191,7 @@ The revised plan was given with the specification to a reviewer with no part in 
    * - RV2
      - With ``signoff``'s capacitance comparison declared as differing, the stand-in compared the delay-matched figures with one charge figure for both edges, so a swap of rise and fall would pass (on clkinv_8 A the fall figure is about 0.72 of the charge figure). On ebufn_2 Z the deck subtracts the same written figure that OpenSTA adds, so even a factor of 2 cancels.
      - high
-     - Built for input pins. ``make capacitance`` (``hulltab capacitance``) drives every input of the written library through buf_1 (the match uses clkinv_8) at 0.0231 ns, another slew than the match's 0.1225 ns, with nothing else on its output, into the real pin and into a capacitor of the written ``rise_capacitance`` or ``fall_capacitance``, both in ngspice, and fails beyond 5 % or 2 ps of delay. On clkinv_8 A a swap is 55.5 and 22.1 ps off and fails, and a factor of 2 on every a221oi_1 input is 8.7 to 19.6 ps off and fails. A swap on a221oi_1, whose two figures differ by about 16 %, moves buf_1's delay by about 4.4 %, inside the bound, which stays as an ignored test in ``tests/capacitance_match.rs`` and a known miss (the locked pending list takes no new row). With clkinv_8 as the check's driver neither a swap nor a factor of 2 on a221oi_1 had moved its delay by 2 ps. ebufn_2 Z is checked the same way with its driver off, in the off state of its larger figure, and a factor of 2 or of 0.5 on its figures fails (``tests/capacitance_match.rs``). In the stand-in the external load is set by the point and not by the written figure, so a doubled Z figure makes OpenSTA look a heavier load up and fails there too.
+     - Built for input pins. ``make capacitance`` (``hulltab capacitance``) drives every input of the written library through buf_1 (the match uses clkinv_8) at 0.0231 ns, another slew than the match's 0.1225 ns, with nothing else on its output, into the real pin and into a capacitor of the written ``rise_capacitance`` or ``fall_capacitance``, both in ngspice, and fails beyond 5 % or 2 ps of delay. On clkinv_8 A a swap is 55.5 and 22.1 ps off and fails, and a factor of 2 on every a221oi_1 input is 8.7 to 19.6 ps off and fails. A swap on a221oi_1, whose two figures differ by about 16 %, moves buf_1's delay by about 4.4 %, inside the bound, which stays as an ignored test in ``tests/capacitance_match.rs`` and a known miss (the locked pending list takes no new row). With clkinv_8 as the check's driver neither a swap nor a factor of 2 on a221oi_1 had moved its delay by 2 ps. ebufn_2 Z is checked the same way with its driver off, against the mean of its two off states, and a factor of 2 or of 0.5 on its figures fails (``tests/capacitance_match.rs``). In the stand-in the external load is set by the point and not by the written figure, so a doubled Z figure makes OpenSTA look a heavier load up and fails there too.
      - ``tests/capacitance_match.rs`` (the flow's clkinv_8 figures pass, swapped, doubled and halved ones fail, a missing figure fails, doubled a221oi_1 figures fail) and its ignored a221oi_1 swap. The planted fault ``capacitance_edges_swapped`` swaps the two figures in the writer, and the ``timed_paths`` row of ``signoff`` must fail by value (23.9 % against 8.6 % in a ``signoff run`` at commit a30d1b2).
    * - RV3
      - The disable delay still held Z at its own rail, where the driver carries only leakage (6.6 pA against 351 µA on ebufn_2 at tt), so every disable point finds no crossing or times a coupling spike.
@@ -316,10 +316,10 @@ The section of ``doc/design_notes.md`` on three-state outputs was given, with th
      - None needed in the testbench: at its tolerances (Gear, ``reltol=1e-5``, ``trtol=0.15``) ngspice's own error control sets the step. The flow gave 55.14 ps at 1.5 ns against 55.10 ps at a sixteenth of the step, and -127.52 against -127.51 ps for 1 to Z, within 0.012 of the bound at 0.65 and 1.5 ns. The reviewer's deck did not state its tolerances.
      - ``tests/three_state.rs`` test ``disable_delay_holds_at_a_sixteenth_of_the_step``, which failed on no state.
    * - R5-2
-     - Only the larger off-state figure of Z is written, so a bus of ebufn_2 is pessimistic in min analysis: one on ebufn_2 into three off ones in their smaller state was 84.0 ps rising and 96.8 ps falling, against 138.7 and 126.2 ps into capacitors of the written figures (simulated).
+     - Two off ebufn_2 (A high) made a bus 18.8 % slow under the larger state. Three in one state miss 10 % under any figure (ratio 1.25). Reviewer, simulated: bus slews stay off.
      - high
-     - Not fixed. A ``rise_capacitance_range`` and ``fall_capacitance_range`` would serve min analysis of a bus, but OpenSTA would then add the smaller figure to Z's own net in min analysis, below the figure that each index was simulated with, so the data and enable tables would be read at too light a load. A range needs its own load convention for the own arcs and its own check, and is left to later work.
-     - Named in the closing note of the work; no test yet.
+     - Mean of states.
+     - ``buf_ebuf_bus2h_nand``, ``buf_ebuf_bus2l_nand``.
    * - R5-3
      - The scalar 0 in a disable group's transitions is the smallest slew of Z, so OpenSTA's min analysis takes a Z slew of 0 on every path through Z, the A to Z path included: with the kit's ebufn_2 (which writes the same scalars) a buf_1 after Z read 58.4 ps in min against 71.4 and 72.5 ps in ngspice (simulated in OpenSTA and ngspice).
      - medium

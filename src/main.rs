@@ -735,6 +735,7 @@ fn pull(args: PullArgs) -> Result<(), String> {
         build: args.place.build,
         jobs: args.jobs,
         template: args.deck,
+        exe: this_exe()?,
     };
     let summary = hulltab::pull::run(&options)?;
     for line in summary.lines() {

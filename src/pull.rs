@@ -13,6 +13,7 @@ use crate::liberty::header::{ramp_full_swing_factor_for, read_header, Header};
 use crate::liberty::write::write_file_atomic;
 use crate::liberty::{parse_file, Table2};
 use crate::logic::function;
+use crate::logic::states::SideState;
 use crate::measure::Edge;
 
 // POINT AND TOLERANCE
@@ -25,8 +26,8 @@ pub const SLEW_NS: f64 = 1.0;
 pub const LOAD_PF: f64 = 0.03;
 
 /// Set by `hulltab pull --corner tt --lib build/rebuilt/hulltab_tt.lib` on the working tree of
-/// the three-state change (2026-12-21), with Z's written capacitance of 3.217 fF rising and
-/// 3.813 fF falling. The method's tables were +2.1 ps (cell_rise) and -14.2 ps (cell_fall) from
+/// the three-state change (2026-12-21), with Z's capacitance of 3.217 fF rising and 3.813 fF
+/// falling, the figures of the two decks' off states that `off_capacitance` takes today. The method's tables were +2.1 ps (cell_rise) and -14.2 ps (cell_fall) from
 /// the second deck, the same tables halved -33.1 and +24.3 ps, doubled +72.7 and -91.0 ps, and
 /// swapped +133.4 and -145.5 ps.
 pub const ALLOWED_PS: f64 = 20.0;
@@ -57,6 +58,7 @@ pub struct Options {
     pub build: PathBuf,
     pub jobs: usize,
     pub template: PathBuf,
+    pub exe: PathBuf, // the worker of the Z match
 }
 
 // CASES
@@ -124,7 +126,9 @@ pub struct DisableArc {
     pub high_state: Vec<bool>,
     pub rise: Table2,
     pub fall: Table2,
-    pub pin_capacitance: [f64; 2], // Liberty units, for a rising and a falling Z
+    // Liberty units: Z's own capacitance with the driver off, in the off state of the deck
+    // driven low as Z rises and of the deck driven high as Z falls; set from the match
+    pub off_capacitance: Option<[f64; 2]>,
 }
 
 impl DisableArc {
@@ -142,12 +146,15 @@ impl DisableArc {
         }
     }
 
-    /// Own capacitance of the pin for the edge that the pull gives it.
-    fn capacitance(&self, driven: Driven) -> f64 {
-        match driven.output_edge() {
-            Edge::Rise => self.pin_capacitance[0],
-            Edge::Fall => self.pin_capacitance[1],
-        }
+    /// Own capacitance of the pin in the deck's off state, for the edge that the pull gives it.
+    fn capacitance(&self, driven: Driven) -> Result<f64, String> {
+        let figures = self
+            .off_capacitance
+            .ok_or_else(|| format!("{} {}: no off-state capacitance was matched", self.cell, self.pin))?;
+        Ok(match driven {
+            Driven::Low => figures[0],
+            Driven::High => figures[1],
+        })
     }
 
     fn enable_edge(&self) -> Edge {
@@ -159,24 +166,45 @@ impl DisableArc {
     }
 }
 
-fn pin_figure(pin: &PinInfo, name: &str, path: &str) -> Result<Option<f64>, String> {
-    match pin.group.simple(name) {
-        None => Ok(None),
-        Some(value) => match value.as_f64() {
-            Some(figure) if figure.is_finite() && figure >= 0.0 => Ok(Some(figure)),
-            _ => Err(format!("{path}: {name} is not a capacitance")),
-        },
-    }
-}
-
-/// The edge's own figure where the pin has one, and `capacitance` otherwise, as OpenSTA adds it.
-pub fn pin_capacitance(pin: &PinInfo, path: &str) -> Result<[f64; 2], String> {
-    let plain = pin_figure(pin, "capacitance", path)?;
+/// Z's own capacitance in the off state of each deck: the data levels of the state that drives
+/// it low, or high, with the enable at its releasing level, for the edge that the pull then
+/// gives Z. The library writes one figure an edge for every off state (their mean), while the
+/// deck's driver is released in one state, so the figure comes from the match of that state.
+/// `measured` holds (pin, off state, rise, fall) in Liberty units.
+pub fn off_capacitance(group: &DisableArc, measured: &[(String, SideState, f64, f64)]) -> Result<[f64; 2], String> {
     let mut figures = [0.0; 2];
-    for (slot, name) in figures.iter_mut().zip(["rise_capacitance", "fall_capacitance"]) {
-        *slot = pin_figure(pin, name, path)?
-            .or(plain)
-            .ok_or_else(|| format!("{path}: neither {name} nor capacitance is given"))?;
+    for (slot, driven) in figures.iter_mut().zip([Driven::Low, Driven::High]) {
+        let mut levels: Vec<(String, bool)> =
+            group.data.iter().cloned().zip(group.state(driven).iter().copied()).collect();
+        levels.push((group.enable.clone(), group.disable_high));
+        levels.sort();
+        let found: Vec<f64> = measured
+            .iter()
+            .filter(|(pin, state, _, _)| {
+                *pin == group.pin && {
+                    let mut theirs = state.levels.clone();
+                    theirs.sort();
+                    theirs == levels
+                }
+            })
+            .map(|(_, _, rise, fall)| if driven.output_edge() == Edge::Rise { *rise } else { *fall })
+            .collect();
+        let state = levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>();
+        *slot = match found.as_slice() {
+            [figure] if figure.is_finite() && *figure > 0.0 => *figure,
+            [figure] => {
+                return Err(format!("{} {} in {}: off-state figure {figure}", group.cell, group.pin, state.join(" ")))
+            }
+            _ => {
+                return Err(format!(
+                    "{} {}: {} off-state figures in {}, one is needed",
+                    group.cell,
+                    group.pin,
+                    found.len(),
+                    state.join(" ")
+                ))
+            }
+        };
     }
     Ok(figures)
 }
@@ -262,7 +290,7 @@ fn disable_group(info: &CellInfo, pin: &PinInfo, timing: &TimingInfo) -> Result<
         data,
         rise,
         fall,
-        pin_capacitance: pin_capacitance(pin, &path)?,
+        off_capacitance: None,
     })
 }
 
@@ -348,7 +376,7 @@ pub fn render(template: &Path, fixture: &Fixture, group: &DisableArc, driven: Dr
         Edge::Fall => header.thresholds.input_fall,
     };
     let pull = driven.pull();
-    let pin_farads = group.capacitance(driven) * header.capacitance_unit;
+    let pin_farads = group.capacitance(driven)? * header.capacitance_unit;
     let settle = (2.0 * pull * (LOADS[1] + pin_farads)).max(SETTLE_LEAST);
     let stop = START + ramp + settle;
     let steps = stop / MAX_STEP;
@@ -654,7 +682,13 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             netlist: &netlist,
             ports: &ports,
         };
-        for group in disable_groups(&info)? {
+        let mut settings =
+            crate::characterize::Settings::probe(options.build.clone(), options.exe.clone(), options.jobs);
+        settings.corner = options.corner.clone();
+        settings.cells = vec![cell.clone()];
+        let measured = crate::characterize::off_state_capacitance(&settings, cell)?;
+        for mut group in disable_groups(&info)? {
+            group.off_capacitance = Some(off_capacitance(&group, &measured)?);
             for driven in [Driven::Low, Driven::High] {
                 check_range(group.table(driven), slew, load, &format!("{cell}/{} {}", group.pin, driven.table()))?;
                 let text = render(&template, &fixture, &group, driven)?;
@@ -677,7 +711,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         };
         let measures = result.map_err(context)?;
         check_driven(measures.driven, job.driven, header.voltage).map_err(context)?;
-        let pin_capacitance = group.capacitance(job.driven) * header.capacitance_unit;
+        let pin_capacitance = group.capacitance(job.driven).map_err(context)? * header.capacitance_unit;
         let (release, slope) = driver_delay(measures.delays, LOADS, pin_capacitance).map_err(context)?;
         check_slope(slope, job.driven.pull()).map_err(context)?;
         let table_ps = group.table(job.driven).lookup(slew, load) * header.time_unit * 1e12;
@@ -874,7 +908,8 @@ Total analysis time (seconds) = 1.2
     // that case pulls Z up to VDD; cell_fall is the release from a high Z.
     #[test]
     fn cell_rise_comes_from_the_case_driven_low() {
-        let (header, arc) = ebufn_arc();
+        let (header, mut arc) = ebufn_arc();
+        arc.off_capacitance = Some([0.002754; 2]);
         assert_eq!((arc.pin.as_str(), arc.enable.as_str()), ("Z", "TE_B"));
         assert!(arc.disable_high, "TE_B high releases Z");
         assert_eq!(arc.data, ["A"]);
@@ -949,29 +984,50 @@ Total analysis time (seconds) = 1.2
         let settle = POINTS_MOST * MAX_STEP - START - ramp;
         let limit = (settle / (2.0 * PULL_DRIVEN_LOW) - LOADS[1]) / header.capacitance_unit;
         for (figure, pass) in [(limit * 0.999, true), (limit * 1.001, false)] {
-            arc.pin_capacitance = [figure; 2];
+            arc.off_capacitance = Some([figure; 2]);
             let rendered = render(&template, &fixture, &arc, Driven::Low);
             assert_eq!(rendered.is_ok(), pass, "{figure} pF: {rendered:?}");
         }
     }
 
+    fn off_state(a: bool, rise: f64, fall: f64) -> (String, SideState, f64, f64) {
+        let levels = vec![("A".to_string(), a), ("TE_B".to_string(), true)];
+        ("Z".to_string(), SideState { levels, positive: true }, rise, fall)
+    }
+
+    // The deck driven low releases Z with A low and pulls it up, the deck driven high with A
+    // high and pulls it down, so each takes that state's figure of that edge (the release run of
+    // issue 33: A low 3.217 fF rising, A high 3.813 fF falling).
     #[test]
-    fn edge_capacitance_is_taken_before_the_plain_figure() {
+    fn each_deck_takes_the_off_state_figure_of_its_own_state_and_edge_in_either_order() {
+        let (_, mut arc) = ebufn_arc();
+        assert!(arc.capacitance(Driven::Low).unwrap_err().contains("no off-state capacitance"));
+        let low = off_state(false, 3.217, 1.064);
+        let high = off_state(true, 1.106, 3.813);
+        for measured in [vec![low.clone(), high.clone()], vec![high.clone(), low.clone()]] {
+            assert_eq!(off_capacitance(&arc, &measured).unwrap(), [3.217, 3.813]);
+        }
+        arc.off_capacitance = Some(off_capacitance(&arc, &[low.clone(), high.clone()]).unwrap());
+        assert_eq!(arc.capacitance(Driven::Low).unwrap(), 3.217);
+        assert_eq!(arc.capacitance(Driven::High).unwrap(), 3.813);
+    }
+
+    #[test]
+    fn a_missing_doubled_or_garbled_off_state_figure_fails() {
         let (_, arc) = ebufn_arc();
-        assert_eq!(arc.pin_capacitance, [0.002754; 2]);
-
-        let library = parse_file(&case_library()).unwrap();
-        let mut pin = cell_info(&library, CELL).unwrap().pin("Z").unwrap().clone();
-        pin.group.set_simple("fall_capacitance", crate::liberty::Value::Number(0.004));
-        assert_eq!(pin_capacitance(&pin, "Z").unwrap(), [0.002754, 0.004]);
-        pin.group.set_simple("rise_capacitance", crate::liberty::Value::Number(0.001));
-        pin.group.statements.retain(|statement| statement.name() != "capacitance");
-        assert_eq!(pin_capacitance(&pin, "Z").unwrap(), [0.001, 0.004]);
-
-        pin.group.statements.retain(|statement| statement.name() != "fall_capacitance");
-        assert!(pin_capacitance(&pin, "Z").unwrap_err().contains("neither fall_capacitance nor capacitance"));
-        pin.group.set_simple("fall_capacitance", crate::liberty::Value::Quoted("0.004".into()));
-        assert!(pin_capacitance(&pin, "Z").unwrap_err().contains("fall_capacitance is not a capacitance"));
+        let low = off_state(false, 3.217, 1.064);
+        let high = off_state(true, 1.106, 3.813);
+        let error = off_capacitance(&arc, std::slice::from_ref(&low)).unwrap_err();
+        assert!(error.contains("0 off-state figures in A=1 TE_B=1"), "{error}");
+        let error = off_capacitance(&arc, &[low.clone(), high.clone(), high.clone()]).unwrap_err();
+        assert!(error.contains("2 off-state figures"), "{error}");
+        let mut other_pin = high.clone();
+        other_pin.0 = "Y".to_string();
+        assert!(off_capacitance(&arc, &[low.clone(), other_pin]).is_err());
+        for bad in [f64::NAN, 0.0, -1.0] {
+            let error = off_capacitance(&arc, &[off_state(false, bad, 1.064), high.clone()]).unwrap_err();
+            assert!(error.contains("off-state figure"), "{bad}: {error}");
+        }
     }
 
     #[test]

@@ -386,7 +386,7 @@ fn off_state_table(reports: &[Value]) -> Result<String, String> {
     let mut text = String::new();
     let _ = writeln!(
         text,
-        "\nA three-state output is measured with its driver off, in each state of the inputs that turns it off, by the same match with its own driver. The larger figure of each edge is written, and `capacitance` is the larger edge. The output's load index is the total net capacitance, so every point's external load is the index less the written figure of its edge. The transition tables of a disable group hold the scalar 0 and are not reduced or scored, because the group releases the output and drives no edge; its delay tables are reduced and scored like any other.\n"
+        "\nA three-state output is measured with its driver off, in each state of the inputs that turns it off, by the same match with its own driver. The mean of the states is written for each edge, because OpenSTA adds that one figure for every driver of a bus in whichever state its inputs hold it, and `capacitance` is the larger edge. The output's load index is the total net capacitance, so every point's external load is the index less the written figure of its edge. The transition tables of a disable group hold the scalar 0 and are not reduced or scored, because the group releases the output and drives no edge; its delay tables are reduced and scored like any other.\n"
     );
     let _ = writeln!(text, "| cell | pin | off state | rise | fall | charge rise | charge fall |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|");

@@ -103,9 +103,10 @@ fn a_swap_on_a221oi_1_fails() {
 
 // EBUFN_2 Z WITH THE DRIVER OFF
 
-// The written Z figures come from the larger of the two off states (A low and A high), and the
-// check runs each state and compares the one of the longer real delay. Z's own index depends on
-// these figures, so a factor of 2 that went unseen here would move every external load.
+// The written Z figures are the mean of the two off states (A low and A high), and the check
+// runs each state and holds the written capacitor to the mean of their real delays. Z's own
+// index depends on these figures, so a factor of 2 that went unseen here would move every
+// external load.
 #[test]
 fn three_state_output_figures_pass_and_a_factor_of_two_fails() {
     let cell = "sky130_fd_sc_hd__ebufn_2";
@@ -139,7 +140,7 @@ fn three_state_output_figures_pass_and_a_factor_of_two_fails() {
                 check.edge, check.state, check.probe_delay, check.real_delay
             );
             assert_eq!(check.pass, pass, "{case} Z {} edge", check.edge);
-            assert!(check.state.contains("TE_B=1"), "the driver is off: {}", check.state);
+            assert_eq!(check.state, "mean of A=0 TE_B=1, A=1 TE_B=1", "the driver is off in both states");
         }
     }
 }

@@ -268,6 +268,35 @@ fn the_case_paths_keep_their_rules() {
             assert_eq!(stages, [(BUFFER, "A"), (A221OI, "C1")], "{}", spec.name);
             assert_eq!(fanout, [0, 0, 8], "{}", spec.name);
             assert_eq!(spec.load_pf, 0.0, "{}", spec.name);
+        } else if let Some(level) = spec.name.strip_prefix("buf_ebuf_bus2").and_then(|rest| rest.strip_suffix("_nand"))
+        {
+            // ebufn_2 onto a bus that holds two more ebufn_2, both off with A at one level
+            let stages: Vec<(&str, &str)> =
+                route.stages.iter().map(|stage| (stage.cell.as_str(), stage.input_pin.as_str())).collect();
+            assert_eq!(stages, [(BUFFER, "A"), (THREE_STATE_BUFFER, "A"), (NAND2, "A")], "{}", spec.name);
+            assert_eq!(fanout, [0, 0, 0, 1], "{}", spec.name);
+            assert_eq!(spec.load_pf, 0.0, "{}", spec.name);
+            let high = match level {
+                "h" => true,
+                "l" => false,
+                other => panic!("{}: no level {other}", spec.name),
+            };
+            assert_eq!(spec.levels.get("bus_a"), Some(&high), "{}: the off drivers' A", spec.name);
+            let bus = &route.stages[1].output_net;
+            let pin_of = |instance: &hulltab::paths::verilog::Instance, name: &str| {
+                instance.pins.iter().find(|(pin, _)| pin == name).and_then(|(_, net)| net.clone())
+            };
+            let held: Vec<_> = module
+                .instances
+                .iter()
+                .filter(|instance| instance.name != route.stages[1].instance)
+                .filter(|instance| pin_of(instance, "Z").as_ref() == Some(bus))
+                .collect();
+            assert_eq!(held.len(), 2, "{}", spec.name);
+            for instance in held {
+                assert_eq!(pin_of(instance, "A").as_deref(), Some("bus_a"), "{}: {}", spec.name, instance.name);
+                assert_eq!(pin_of(instance, "TE_B").as_deref(), Some("tie_high"), "{}: {}", spec.name, instance.name);
+            }
         } else {
             assert!((4..=6).contains(&route.stages.len()), "{}: {} stages", spec.name, route.stages.len());
             assert!((0.010..=0.030).contains(&spec.load_pf), "{}: load {} pF", spec.name, spec.load_pf);

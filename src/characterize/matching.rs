@@ -377,7 +377,7 @@ pub(super) fn off_states(three_state: &str, inputs: &[String]) -> Result<Vec<Sid
 
 /// Written rise and fall capacitance of every input pin of a cell, in Liberty units, simulated
 /// afresh by the flow's rule: the slow-edge match, or the lone limit where that is smaller.
-/// Three-state outputs carry the larger driver-off figure of their off states.
+/// Three-state outputs carry the mean driver-off figure of their off states.
 pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(String, f64, f64)>, String> {
     let (corner, header, bench, plans) = super::run::load_cell(settings, cell)?;
     let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
@@ -391,7 +391,7 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
         pins.push((figure.pin.clone(), figure.rise()?, figure.fall()?));
     }
 
-    // Three-state outputs, driver off, the larger figure of the off states for each edge
+    // Three-state outputs, driver off, the mean of the off states for each edge
     let outputs = three_state_outputs(&plans);
     if !outputs.is_empty() {
         let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER, &outputs)?;
@@ -402,13 +402,50 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
             let mut figures = [Vec::new(), Vec::new()];
             for (case, found) in cases.iter().zip(&matched).filter(|(case, _)| &case.pin == output) {
                 let side = if case.edge == Edge::Rise { 0 } else { 1 };
-                figures[side].push((figures[side].len(), found.as_ref()?.capacitance / header.capacitance_unit));
+                figures[side].push(found.as_ref()?.capacitance / header.capacitance_unit);
             }
-            let [rise, fall] = figures.map(|list| largest(&list).map(|index| list[index].1));
+            let [rise, fall] = figures.map(|list| off_state_mean(&list));
             pins.push((output.clone(), rise?, fall?));
         }
     }
     Ok(pins)
+}
+
+/// Driver-off figures of every three-state output of a cell in each off state, rise and fall
+/// in Liberty units, by the match that the written mean is taken from, through the cache.
+pub fn off_state_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(String, SideState, f64, f64)>, String> {
+    let (corner, header, bench, plans) = super::run::load_cell(settings, cell)?;
+    let kit = crate::liberty::parse::parse_file(&corner.liberty).map_err(|error| error.to_string())?;
+    let info = cell_info(&kit, cell)?;
+    let mut pool =
+        Pool::new(&settings.exe, settings.jobs, &settings.build.join("run"), super::SPICE_LIMITS.clone(), &[])?;
+    let (cache, context) = super::open_cache(settings, &corner, &pool)?;
+    let outputs = three_state_outputs(&plans);
+    if outputs.is_empty() {
+        return Err(format!("{cell}: no three-state output whose index holds its own capacitance"));
+    }
+    let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER, &outputs)?;
+    let slew = matching.driver_slews[matching.driver_slews.len() / 2];
+    let cases = output_cases(&matching, &info, &plans, slew, &header)?;
+    let matched = match_cases(&mut pool, Some((&cache, &context)), &matching, &bench, &cases, None)?;
+    let mut figures = Vec::new();
+    for (pair, found) in cases.chunks(2).zip(matched.chunks(2)) {
+        let ([rise, fall], [rise_found, fall_found]) = (pair, found) else {
+            return Err(format!("{cell}: an odd count of output matches"));
+        };
+        if rise.edge != Edge::Rise || fall.edge != Edge::Fall || rise.state != fall.state || rise.pin != fall.pin {
+            return Err(format!("{cell}: output matches out of edge order"));
+        }
+        let context =
+            |error: &String| format!("{cell}/{} in {}: {error}", rise.pin, super::run::state_name(&rise.state));
+        figures.push((
+            rise.pin.clone(),
+            rise.state.clone(),
+            rise_found.as_ref().map_err(context)?.capacitance / header.capacitance_unit,
+            fall_found.as_ref().map_err(context)?.capacitance / header.capacitance_unit,
+        ));
+    }
+    Ok(figures)
 }
 
 /// The two figures of one input pin and edge that the written one is chosen from.
@@ -783,7 +820,7 @@ pub struct CapacitanceCheck {
     pub probe_delay: f64, // ps
     pub limit: f64,       // ps
     pub pass: bool,
-    pub state: String, // of the other pins; for a three-state output, the state of the larger figure
+    pub state: String, // of the other pins; for a three-state output, the off states of the mean
 }
 
 /// The delay into the written capacitor must lie within pct percent or ps picoseconds,
@@ -867,8 +904,8 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
         }
 
         // THREE-STATE OUTPUTS
-        // The written figure is the larger of the off states, so the real pin is run in each
-        // and the state with the longer delay, which holds the larger capacitance, is compared.
+        // The written figure is the mean of the off states, so the real pin is run in each,
+        // and the capacitor of the written figure is held to the mean of their delays.
         let outputs: Vec<String> = three_state_outputs(&plans);
         if outputs.is_empty() {
             continue;
@@ -885,29 +922,33 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
         for (result, case) in results.iter().zip(&cases) {
             reals.push(driver_delay(result, case).map_err(|error| format!("{cell}: real pin: {error}"))?);
         }
+        // (first case of the edge, written figure, mean real delay, the states)
         let mut chosen = Vec::new();
         for output in &outputs {
+            let (rise, fall) = written_capacitance(&library, cell, output)
+                .map_err(|error| format!("{}: {error}", library_path.display()))?;
             for edge in super::run::EDGES {
-                let of_edge: Vec<(usize, f64)> = (0..cases.len())
+                let of_edge: Vec<usize> = (0..cases.len())
                     .filter(|&index| &cases[index].pin == output && cases[index].edge == edge)
-                    .map(|index| (index, reals[index]))
                     .collect();
-                let (rise, fall) = written_capacitance(&library, cell, output)
-                    .map_err(|error| format!("{}: {error}", library_path.display()))?;
+                let delays: Vec<f64> = of_edge.iter().map(|&index| reals[index]).collect();
+                let real = off_state_mean(&delays).map_err(|error| format!("{cell}/{output}: {error}"))?;
+                let states: Vec<String> =
+                    of_edge.iter().map(|&index| super::run::state_name(&cases[index].state)).collect();
                 let figure = if edge == Edge::Rise { rise } else { fall };
-                chosen.push((largest(&of_edge).map_err(|error| format!("{cell}/{output}: {error}"))?, figure));
+                chosen.push((of_edge[0], figure, real, format!("mean of {}", states.join(", "))));
             }
         }
         let render = |index: usize, scale: f64| {
-            let (case, figure) = chosen[index];
-            match_point(&matching, &bench, &cases[case], Some(load_farads(figure, &header)), scale)
+            let (case, figure, _, _) = &chosen[index];
+            match_point(&matching, &bench, &cases[*case], Some(load_farads(*figure, &header)), scale)
         };
         let probes = run_points(&mut pool, Some((&cache, &context)), &matching.circuit, &render, chosen.len())?;
         pool.end_progress();
-        for (&(index, figure), result) in chosen.iter().zip(&probes) {
+        for ((index, figure, real, state), result) in chosen.into_iter().zip(&probes) {
             let case = &cases[index];
             let probe = driver_delay(result, case).map_err(|error| format!("{cell}: written capacitor: {error}"))?;
-            let (pass, limit) = within_bound(reals[index], probe, pct, ps);
+            let (pass, limit) = within_bound(real, probe, pct, ps);
             checks.push(CapacitanceCheck {
                 cell: cell.clone(),
                 pin: case.pin.clone(),
@@ -915,11 +956,11 @@ pub fn check_capacitance(settings: &Settings, library_path: &std::path::Path) ->
                 written: figure,
                 driver: CHECK_DRIVER.cell.to_string(),
                 driver_slew: slew,
-                real_delay: reals[index] * 1e12,
+                real_delay: real * 1e12,
                 probe_delay: probe * 1e12,
                 limit: limit * 1e12,
                 pass,
-                state: super::run::state_name(&case.state),
+                state,
             });
         }
     }
@@ -935,18 +976,15 @@ pub(super) fn three_state_outputs(plans: &[ArcPlan]) -> Vec<String> {
     outputs
 }
 
-/// The case of the largest figure among (case, figure) pairs; the first on a tie.
-pub(super) fn largest(figures: &[(usize, f64)]) -> Result<usize, String> {
-    if let Some((_, bad)) = figures.iter().find(|(_, figure)| !figure.is_finite()) {
+/// The mean of one edge's figures over the off states of a three-state output.
+pub(super) fn off_state_mean(figures: &[f64]) -> Result<f64, String> {
+    if let Some(bad) = figures.iter().find(|figure| !figure.is_finite()) {
         return Err(format!("figure {bad} among the off states"));
     }
-    let mut best: Option<(usize, f64)> = None;
-    for &(index, figure) in figures {
-        if best.is_none_or(|(_, most)| figure > most) {
-            best = Some((index, figure));
-        }
+    if figures.is_empty() {
+        return Err("no off state to take the mean of".to_string());
     }
-    best.map(|(index, _)| index).ok_or_else(|| "no off state to compare".to_string())
+    Ok(figures.iter().sum::<f64>() / figures.len() as f64)
 }
 
 #[cfg(test)]
@@ -963,12 +1001,14 @@ mod tests {
     }
 
     #[test]
-    fn largest_off_state_in_either_order() {
-        assert_eq!(largest(&[(4, 30e-12), (5, 31e-12)]).unwrap(), 5);
-        assert_eq!(largest(&[(5, 31e-12), (4, 30e-12)]).unwrap(), 5);
-        assert_eq!(largest(&[(4, 30e-12), (5, 30e-12)]).unwrap(), 4, "the first on a tie");
-        assert!(largest(&[]).is_err());
-        assert!(largest(&[(4, 30e-12), (5, f64::NAN)]).is_err());
+    fn off_state_mean_weighs_each_state_once_and_fails_on_no_or_garbled_figure() {
+        // the two states of ebufn_2 Z rising in the release run of issue 33
+        assert!((off_state_mean(&[3.217, 1.106]).unwrap() - 2.1615).abs() < 1e-12);
+        assert!((off_state_mean(&[1.106, 3.217]).unwrap() - 2.1615).abs() < 1e-12);
+        assert!((off_state_mean(&[2.0, 3.0, 7.0]).unwrap() - 4.0).abs() < 1e-12);
+        assert!(off_state_mean(&[]).is_err());
+        assert!(off_state_mean(&[3.217, f64::NAN]).is_err());
+        assert!(off_state_mean(&[f64::INFINITY, 1.0]).is_err());
     }
 
     #[test]

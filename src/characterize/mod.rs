@@ -36,7 +36,7 @@ pub use long_gate::{
     compare, largest_change, lengthen, long_gate_study, long_gate_table, transistors, ArcFigures, LongGateRow,
     LongGateStudy, DOUBLE_LENGTH, KIT_LENGTH,
 };
-pub use matching::{check_capacitance, matched_capacitance, CapacitanceCheck, DRIVER};
+pub use matching::{check_capacitance, matched_capacitance, off_state_capacitance, CapacitanceCheck, DRIVER};
 use prune::grid_state_values;
 pub use prune::{kept_states, prune_study, prune_table, pruned_distance, PruneArc, PRUNE_CHECK, STATE_MARGIN};
 pub use rebuild::{committed_cells, rebuild, RebuiltArc, RebuiltCell};
@@ -510,8 +510,8 @@ fn measure_pins(
 
 /// Delay-matched capacitance of every three-state output whose load index holds it, with the
 /// driver off in each state that turns it off, and the charge over the swing beside it. The
-/// larger figure of the states is taken for each edge, because the output's load index
-/// depends on it and OpenSTA adds it to the net.
+/// mean of the states is taken for each edge: OpenSTA adds one figure to the net for every
+/// driver of a bus, in whichever state its inputs hold it.
 pub(super) fn measure_outputs(
     setup: &CellSetup,
     plans: &[ArcPlan],
@@ -563,28 +563,25 @@ pub(super) fn measure_outputs(
             });
             state_cases.push((&cases[*rise], &cases[*fall]));
         }
-        let larger = |pick: fn(&OffState) -> f64| {
-            let figures: Vec<(usize, f64)> = off_states.iter().map(pick).enumerate().collect();
-            matching::largest(&figures).map_err(|error| format!("{}/{output}: {error}", info.name))
+        let mean = |pick: fn(&OffState) -> f64| {
+            let figures: Vec<f64> = off_states.iter().map(pick).collect();
+            matching::off_state_mean(&figures).map_err(|error| format!("{}/{output}: {error}", info.name))
         };
-        let (rise_at, fall_at) = (larger(|state| state.rise_capacitance)?, larger(|state| state.fall_capacitance)?);
-        let (rise_state, fall_state) = (&off_states[rise_at], &off_states[fall_at]);
-        let (rise_case, fall_case) = (state_cases[rise_at].0, state_cases[fall_at].1);
+        // Every state's case of one edge has the same driver load, which is set by the edge.
+        let (rise_case, fall_case) = state_cases.first().ok_or(format!("{}/{output}: no off state", info.name))?;
+        let names: Vec<&str> = off_states.iter().map(|state| state.state.as_str()).collect();
         reports.push(PinReport {
             pin: output.clone(),
-            rise_capacitance: rise_state.rise_capacitance,
-            fall_capacitance: fall_state.fall_capacitance,
-            charge_rise: rise_state.charge_rise,
-            charge_fall: fall_state.charge_fall,
+            rise_capacitance: mean(|state| state.rise_capacitance)?,
+            fall_capacitance: mean(|state| state.fall_capacitance)?,
+            charge_rise: mean(|state| state.charge_rise)?,
+            charge_fall: mean(|state| state.charge_fall)?,
             driver: DRIVER.cell.to_string(),
             driver_slew,
             driver_load_rise: rise_case.driver_load,
             driver_load_fall: fall_case.driver_load,
             output_load: 0.0,
-            side_state: match rise_state.state == fall_state.state {
-                true => rise_state.state.clone(),
-                false => format!("{} (rise), {} (fall)", rise_state.state, fall_state.state),
-            },
+            side_state: format!("mean of {}", names.join(", ")),
             probes: indices.iter().filter_map(|&index| matched[index].as_ref().ok()).map(|found| found.probes).sum(),
             limited: None,
             off_states: off_states.clone(),

@@ -131,6 +131,8 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
     // CONNECTIVITY
     let mut loads: BTreeMap<&str, Vec<(usize, &str)>> = BTreeMap::new();
     let mut drivers: BTreeMap<&str, String> = BTreeMap::new();
+    // nets whose every driver so far is a three-state output: the driving instances
+    let mut buses: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
     for port in &module.inputs {
         drivers.insert(port, format!("input port {port}"));
     }
@@ -152,8 +154,20 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
             };
             if inputs.contains(&pin.as_str()) {
                 loads.entry(net).or_default().push((index, pin));
-            } else if let Some(other) = drivers.insert(net, format!("{}/{pin}", instance.name)) {
-                return Err(context(format!("net {net} is driven by {other} and by {}/{pin}", instance.name)));
+                continue;
+            }
+            let three_state = cell.pins.iter().any(|found| found.name == *pin && found.three_state.is_some());
+            match (drivers.get(net.as_str()), buses.get_mut(net.as_str())) {
+                (None, _) => {
+                    drivers.insert(net, format!("{}/{pin}", instance.name));
+                    if three_state {
+                        buses.insert(net, vec![index]);
+                    }
+                }
+                (Some(_), Some(bus)) if three_state => bus.push(index),
+                (Some(other), _) => {
+                    return Err(context(format!("net {net} is driven by {other} and by {}/{pin}", instance.name)));
+                }
             }
         }
         for pin in inputs {
@@ -306,7 +320,51 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
         return Err(context(format!("levels names {port}, which is not a fanout input port")));
     }
 
+    // THREE-STATE BUSES
+    // A net of several three-state outputs is driven by the path's stage alone: every other
+    // driver has its inputs on fixed ports whose levels turn it off.
+    let mut held = BTreeSet::new();
+    for (net, bus) in buses.iter().filter(|(_, bus)| bus.len() > 1) {
+        let on_path = |index: &usize| {
+            stages.iter().any(|stage| stage.instance == module.instances[*index].name && stage.output_net == *net)
+        };
+        if !bus.iter().any(on_path) {
+            return Err(context(format!("net {net} has {} three-state drivers and none is a stage", bus.len())));
+        }
+        for index in bus.iter().filter(|index| !on_path(index)) {
+            let instance = &module.instances[*index];
+            let cell = &cells[&instance.cell];
+            let off = instance
+                .pins
+                .iter()
+                .filter(|(_, found)| found.as_deref() == Some(*net))
+                .filter_map(|(pin, _)| cell.pins.iter().find(|found| found.name == *pin))
+                .find_map(|pin| pin.three_state.as_deref())
+                .expect("a bus driver is a three-state output");
+            let level = |name: &str| {
+                let (_, port) = instance.pins.iter().find(|(pin, _)| pin == name)?;
+                fixed.iter().find(|(fixed, _)| Some(fixed) == port.as_ref()).map(|(_, level)| *level)
+            };
+            let turned_off = parse(off).and_then(|expression| expression.eval(&level)).map_err(|error| {
+                context(format!(
+                    "{} on net {net}: three_state `{off}` is not held by the levels of its inputs: {error}",
+                    instance.name
+                ))
+            })?;
+            if !turned_off {
+                return Err(context(format!(
+                    "{} on net {net}: the levels of its inputs leave it driving against the path",
+                    instance.name
+                )));
+            }
+            held.insert(instance.name.as_str());
+        }
+    }
+
     // ARCS FROM CONSTANT PINS
+    // A driver held off on a bus keeps its data arcs: with every arc of such a driver cut,
+    // OpenSTA 3.1.0 gave the bus's load pins a slew of 0, and with the data arcs kept they took
+    // the stage's slew (hand runs on a bus of three ebufn_2).
     let constant: BTreeSet<&str> =
         side_ports.iter().map(String::as_str).chain(fixed.iter().map(|(port, _)| port.as_str())).collect();
     let mut disabled = Vec::new();
@@ -319,6 +377,9 @@ pub fn trace(spec: &PathSpec, module: &Module, cells: &BTreeMap<String, CellInfo
             for output in
                 cell.pins.iter().filter(|output| output.timings.iter().any(|timing| timing.related_pin == *pin))
             {
+                if held.contains(instance.name.as_str()) && !data_groups(output, pin).is_empty() {
+                    continue;
+                }
                 disabled.push((instance.name.clone(), pin.clone(), output.name.clone()));
             }
         }
@@ -631,6 +692,66 @@ endmodule
         let through_enable = THREE_STATE.replace(".A(n1), .TE_B(te_b)", ".A(te_b), .TE_B(n1)");
         let error = traced_three_state(&through_enable, three_state_cells()).unwrap_err();
         assert!(error.contains("TE_B-Z of u2 has only three_state_enable and three_state_disable"), "{error}");
+    }
+
+    const BUS: &str = "module two (in, te_b, s1, low, high, out);
+  input in, te_b, s1, low, high;
+  output out;
+  wire n1, n2;
+  sky130_fd_sc_hd__clkinv_8 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__ebufn_2 u2 (.A(n1), .TE_B(te_b), .Z(n2));
+  sky130_fd_sc_hd__ebufn_2 f1 (.A(high), .TE_B(high), .Z(n2));
+  sky130_fd_sc_hd__ebufn_2 f2 (.A(low), .TE_B(high), .Z(n2));
+  sky130_fd_sc_hd__nand2_1 u3 (.A(s1), .B(n2), .Y(out));
+endmodule
+";
+
+    fn traced_bus(text: &str) -> Result<Route, String> {
+        let module = read_module(text, "two").unwrap();
+        trace(&spec("two", &[("low", false), ("high", true)]), &module, three_state_cells())
+    }
+
+    #[test]
+    fn a_bus_is_driven_by_the_stage_while_its_other_drivers_are_held_off() {
+        let route = traced_bus(BUS).unwrap();
+        let stages: Vec<&str> = route.stages.iter().map(|stage| stage.instance.as_str()).collect();
+        assert_eq!(stages, ["u1", "u2", "u3"]);
+        // the held drivers' enable arcs are cut like any arc from a constant pin, their data
+        // arcs kept
+        for instance in ["f1", "f2"] {
+            assert!(route.disabled.iter().any(|(name, pin, _)| name == instance && pin == "TE_B"), "{instance}");
+            assert!(!route.disabled.iter().any(|(name, pin, _)| name == instance && pin == "A"), "{instance}");
+        }
+    }
+
+    #[test]
+    fn a_bus_with_a_second_driver_that_is_on_floating_or_not_three_state_fails() {
+        let cases = [
+            (
+                BUS.replace(".A(high), .TE_B(high)", ".A(high), .TE_B(low)"),
+                "f1 on net n2: the levels of its inputs leave it driving",
+            ),
+            (
+                BUS.replace(".A(high), .TE_B(high)", ".A(high), .TE_B(n3)")
+                    .replace("wire n1, n2;", "wire n1, n2, n3;\n  sky130_fd_sc_hd__clkinv_8 f3 (.A(high), .Y(n3));"),
+                "f1 on net n2: three_state `(TE_B)` is not held",
+            ),
+            (
+                BUS.replace(
+                    "sky130_fd_sc_hd__ebufn_2 f1 (.A(high), .TE_B(high), .Z(n2));",
+                    "sky130_fd_sc_hd__clkinv_8 f1 (.A(high), .Y(n2));",
+                ),
+                "net n2 is driven by u2/Z and by f1/Y",
+            ),
+            (
+                BUS.replace(".TE_B(high), .Z(n2)", ".TE_B(high), .Z(n4)").replace("wire n1, n2;", "wire n1, n2, n4;"),
+                "net n4 has 2 three-state drivers and none is a stage",
+            ),
+        ];
+        for (text, message) in cases {
+            let error = traced_bus(&text).unwrap_err();
+            assert!(error.contains(message), "{message}: {error}");
+        }
     }
 
     #[test]

@@ -103,3 +103,23 @@ output = "out"
 transition_ns = 0.05
 load_pf = 0.0
 levels = { tie_high = 1 }
+
+[[path]]
+name = "buf_ebuf_bus2h_nand"
+verilog = "buf_ebuf_bus2_nand.v"
+top = "buf_ebuf_bus2_nand"
+input = "in"
+output = "out"
+transition_ns = 0.02
+load_pf = 0.0
+levels = { bus_a = 1, tie_high = 1 }
+
+[[path]]
+name = "buf_ebuf_bus2l_nand"
+verilog = "buf_ebuf_bus2_nand.v"
+top = "buf_ebuf_bus2_nand"
+input = "in"
+output = "out"
+transition_ns = 0.02
+load_pf = 0.0
+levels = { bus_a = 0, tie_high = 1 }

@@ -32,7 +32,7 @@ The project needs these tools on the machine:
 | `hulltab pending` | the held-out gate on the cell reports, the check that every left-out arc or cell stands on `signoff/pending`, and the check that no accuracy gate (`reference`, `arcs`, the `timed_paths` row) stands there or is eased in `signoff/hulltab.toml` |
 | `hulltab capacitance --lib LIB --cells LIST` | drives every input pin, and every three-state output with its driver off, of the written library through buf_1 at another slew than the figures were matched and limited at, with nothing else on its output, into the real pin and into a capacitor of the written `rise_capacitance` or `fall_capacitance`, and fails when the two delays differ by more than 5 % or 2 ps |
 | `hulltab standin --lib LIB --cells LIST` | for every data and enable arc of a three-state output, both edges, at a grid point and a point between grid points, compares OpenSTA's `report_dcalc` (`sta/dcalc.tcl`) with an independent batch ngspice deck (`decks/standin.sp`) at the external load that OpenSTA's convention gives, the index less the output's own capacitance, and fails beyond 5 % or 2 ps; it stands in for the `tool:` rows of `signoff/pending` |
-| `hulltab pull --lib LIB --cells LIST` | compares each disable delay of the written library at one point with a second deck (`decks/pull.sp`) that pulls the released output through a resistor and takes the fixture's own R·C out by two loads, and fails beyond 20 ps |
+| `hulltab pull --lib LIB --cells LIST` | compares each disable delay of the written library at one point with a second deck (`decks/pull.sp`) that pulls the released output through a resistor and takes the fixture's own R·C out by two loads and Z's own capacitance in the deck's off state (matched in ngspice, as the characterisation matches it), and fails beyond 20 ps |
 | `hulltab paths --lib LIB --paths FILE` | times each path of FILE with OpenSTA and in ngspice from the kit's netlists, both input edges, and prints each error and `worst_error_pct`, which `signoff` holds at 10 % |
 | `hulltab report -o FILE --run NAME` | a short Markdown report of the held-out errors of every arc and grid |
 | `hulltab probe --cells CELL --arc PIN-OUT --slew S --load L` | simulates one point of an arc in every side state and prints its delays and slews, never from the cache |
@@ -102,7 +102,7 @@ Every point of an arc is simulated once for each side state and each input edge.
 
 A binate input is written by the kit as two timing groups on the same related pin with no `when`, one `positive_unate` and one `negative_unate` (mux2i_2 S to Y, and fa_1 A, B and CIN to SUM). Each group takes the side states in which the output follows the input with its own sense, and its tables are the worst over those states alone (mux2i_2 S to Y is negative with A0=0 and A1=1 and positive with A0=1 and A1=0). Reports, probes, decks and `left_out:` rows name such a group by its label, such as `S-Y:positive_unate`, and a bare `S-Y` is refused there as ambiguous. A cell that has only one of the two groups of a binate input is refused before any simulation, because the states of the other sense would go untimed.
 
-A three-state output (ebufn_2 Z) is timed on its own testbench, `decks/tristate.sp`, which ties the output to a source through a switch. An enable point holds Z at the rail opposite to its driven one through the operating point and releases it before the enable moves. A disable point holds Z at that rail throughout, so the driver's on current flows through the source, and its delay ends when that current falls to 10 %. A disable group's transition tables are the scalar 0. Z's capacitance is matched with its driver off in each off state, the larger figure of each edge is written, and Z's index is the total net capacitance, so a point's external load is the index less the written figure of its edge. `doc/design_notes.md` (Three-state outputs) gives the reasons and figures.
+A three-state output (ebufn_2 Z) is timed on its own testbench, `decks/tristate.sp`, which ties the output to a source through a switch. An enable point holds Z at the rail opposite to its driven one through the operating point and releases it before the enable moves. A disable point holds Z at that rail throughout, so the driver's on current flows through the source, and its delay ends when that current falls to 10 %. A disable group's transition tables are the scalar 0. Z's capacitance is matched with its driver off in each off state, the mean of the states is written for each edge, and Z's index is the total net capacitance, so a point's external load is the index less the written figure of its edge. `doc/design_notes.md` (Three-state outputs) gives the reasons and figures.
 
 A transient's largest step is the slower of the input ramp's full swing and the expected output transition, under Gear integration with `reltol=1e-5` and `trtol=0.15`. `hulltab characterize` simulates every side state of an arc on the kit's own index grid and at the fresh points, and carries a state onto the rest of the dense grid only where it is the worst state, ties included, on one of the four surfaces at one kit point at least (a margin of 0 of the bound). The dropped states are then simulated at every written index, and an arc where one of them lies more than 0.05 of the bound above the kept worst there or at a fresh point is run again with every state. The rebuild at committed indices runs every side state. The report of each run gives the margin, the states kept per arc and the transients saved. `doc/studies.md` gives the measurements that chose the step rule and the margin, and `make study-steps` and `make study-prune` run them again.
 
@@ -185,7 +185,7 @@ A transient of one edge costs a little more than half of one that carried both e
 | both edges in one transient (commit 66808fb) | 1,055 | 138.5 s | 0.263 |
 | one edge a transient (commit 0076220) | 2,110 | 160.2 s | 0.152 |
 
-The release library's worst held-out errors are 0.698 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.462, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them. mux2i_2's are 0.671 and 0.679 for A0 and A1 to Y and 0.538 and 0.238 for the negative and positive groups of S to Y, and fa_1's lie between 0.197 and 0.346 over its three carry arcs and six sum groups, all with the full grid at 7 by 7. On fa_1 the kit's own grid reaches 1.103 (CIN to COUT). ebufn_2's are 0.273 for A to Z, 0.398 for the enable group and 0.567 for the disable group, all with the full grid at 7 by 7, where the kit's own grid reaches 1.066 on the disable group.
+The release library's worst held-out errors are 0.698 for clkinv_8 A to Y (full grid, 9 by 9) and 0.591, 0.462, 0.627, 0.489 and 0.696 for a221oi_1 A1, A2, B1, B2 and C1 to Y (full grid, 7 by 7 except C1 at 8 by 8), as `reports/release-tt.md` gives them. mux2i_2's are 0.671 and 0.679 for A0 and A1 to Y and 0.538 and 0.238 for the negative and positive groups of S to Y, and fa_1's lie between 0.197 and 0.346 over its three carry arcs and six sum groups, all with the full grid at 7 by 7. On fa_1 the kit's own grid reaches 1.103 (CIN to COUT). ebufn_2's are 0.287 for A to Z, 0.411 for the enable group and 0.567 for the disable group, all with the full grid at 7 by 7, where the kit's own grid reaches 1.066 on the disable group.
 
 ## Packages
 

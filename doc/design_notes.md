@@ -43,17 +43,19 @@ A cell with a three-state output (ebufn_2) takes its own testbench, `decks/trist
 
 ### Z capacitance and load
 
-Z is matched with its driver off, in each state of the inputs that turns it off (A low and A high with TE_B high), by a driver of its own in the match testbench. Its figure moves with the state, the edge and the edge rate at the pin, because the node between the two series devices of the output stack follows Z through the device that A turns on, down to a threshold from the rail. Matched with the pin at 0.1225 ns, the middle slew of its kit index, the falling figure was 4.082 fF, and buf_1 at 0.0231 ns with Z alone then gave 69.87 ps against 66.34 ps into the real pin, 5.3 % off and past the check. A match with clkinv_8 and Z alone gave 2.45 to 3.40 fF depending on the driver slew. Z receives the edges that another driver of its net makes, so it is matched at the transition of its own data arc at the middle kit slew and load (0.127 ns rising and 0.052 ns falling, from the kit's table). The larger figure of the two states is written for each edge, and `capacitance` is the larger edge, as the table below gives for the release run of this change.
+Z is matched with its driver off, in each state of the inputs that turns it off (A low and A high with TE_B high), by a driver of its own in the match testbench. Its figure moves with the state, the edge and the edge rate at the pin, because the node between the two series devices of the output stack follows Z through the device that A turns on, down to a threshold from the rail. Matched with the pin at 0.1225 ns, the middle slew of its kit index, the falling figure was 4.082 fF, and buf_1 at 0.0231 ns with Z alone then gave 69.87 ps against 66.34 ps into the real pin, 5.3 % off and past the check. A match with clkinv_8 and Z alone gave 2.45 to 3.40 fF depending on the driver slew. Z receives the edges that another driver of its net makes, so it is matched at the transition of its own data arc at the middle kit slew and load (0.127 ns rising and 0.052 ns falling, from the kit's table). The mean of the two states is written for each edge, and `capacitance` is the larger edge, as the table below gives for the release run of this change.
 
 | off state | rise | fall | charge, rise | charge, fall |
 |---|---|---|---|---|
 | A low, TE_B high | 3.217 fF | 1.064 fF | 2.517 fF | 2.697 fF |
 | A high, TE_B high | 1.106 fF | 3.813 fF | 3.171 fF | 2.921 fF |
-| written | 3.217 fF | 3.813 fF | | |
+| written, the mean | 2.161 fF | 2.438 fF | 2.844 fF | 2.809 fF |
 
-OpenSTA adds Z's own capacitance of the output's edge to the net before it looks a table up, and the kit's Z index holds it (its index is its external loads plus 2.754 fF). Our index is the total net capacitance too, so a point's external load is the index less the written figure of the edge that it times. The kit's first index, 3.254 fF, lies below our falling figure, so a Z index is the kit's external loads (0.5 fF upwards) plus the larger of our two figures, and starts at 4.312 fF. The kit grid of these arcs is that moved index.
+OpenSTA adds one figure of the edge to a bus for every ebufn_2 on it, whichever state its inputs hold it in, and it never sees that state. Two ebufn_2 turned off beside an enabled one load the bus like the table's figures of their state, so a rising bus with both off drivers' A high was 18.8 % slow in OpenSTA while the larger figure was written (226.4 ps against 190.6 ps in ngspice). With the mean, the timed paths `buf_ebuf_bus2h_nand` and `buf_ebuf_bus2l_nand` (both off drivers' A high, and low) are +7.4 % and −8.6 % on a rising bus and −3.6 % and +0.8 % on a falling one, in the release run's timed paths (`doc/timed_paths.md`, Twelve paths). The mean cannot hold a bus of three or more off drivers all in one state. With three, the same path took 204.0 ps in ngspice with every A high and 255.2 ps with every A low on a rising bus, a ratio of 1.25, while OpenSTA times the two netlists alike in one analysis whatever the library holds, and no one delay lies within 10 % of both once the ratio passes 1.1/0.9 = 1.22. With two the ratio is 1.17 (190.6 and 223.8 ps). These runs are `hulltab paths` on a copy of the release library before this change, with Z's figures set and its index moved as the characterisation would, on 2026-12-22; with the mean, three off drivers all high or all low were +11.2 % and −11.1 %, five +16.3 % and −16.0 %, and alternating states within 3 %. In max analysis the mean is optimistic on a bus whose off drivers sit in their larger state (−8.6 % with two), where the larger figure was safe; in min analysis it is optimistic on the other state. A `rise_capacitance_range` and `fall_capacitance_range` of the two states would bound both analyses (the reviewer of this change, simulated with OpenSTA on copies of the kit's library: max analysis within −2.0 to +4.4 % of the slowest state, min analysis within 0 to −10.2 % of the fastest, for up to five off drivers), but max analysis would then time a bus of off drivers in their smaller state as slow as before (+18.8 % with two), and OpenSTA would add the ends of the range to the enabled driver's own net as well. The slew of a bus does not follow a capacitor either: the reviewer found the bus slew with the exact figure of each state 39 to 61 % short on a rising bus with A high and 12 to 24 % long with A low. Case R5-2 of `doc/design_review.rst`.
 
-`signoff` places a table's index itself as the external load. Every ebufn_2 item of its arcs check fails by that alone (16 items in a trial run of this change), and each stands on `signoff/pending` as a `tool:` row with `signoff`'s figure and ours. `hulltab pending` accepts a `tool:` row only on an arcs item of such an output, named exactly, that is not of a disable group. `make standin` stands in for those rows, and `make capacitance` checks the written Z figures with buf_1 in the state of the larger real delay, where a factor of 2 fails (`tests/capacitance_match.rs`).
+OpenSTA adds Z's own capacitance of the output's edge to the net before it looks a table up, and the kit's Z index holds it (its index is its external loads plus 2.754 fF). Our index is the total net capacitance too, so a point's external load is the index less the written figure of the edge that it times. A Z index is the kit's external loads (0.5 fF upwards) plus the larger of Z's written rise and fall figures, so that no index lies below the capacitance that Z alone puts on its net, and starts at 2.938 fF. The kit grid of these arcs is that moved index.
+
+`signoff` places a table's index itself as the external load, which adds Z's own figure to every point. Ten ebufn_2 items of its arcs check fail by that alone in the release run of the Z mean (16 while the larger state was written), and each stands on `signoff/pending` as a `tool:` row with `signoff`'s figure and ours (our testbench by `hulltab probe`, with the index plus Z's figure of the edge as the load for `signoff`'s placement and the index itself for ours). A row under which nothing fails is removed. `hulltab pending` accepts a `tool:` row only on an arcs item of such an output, named exactly, that is not of a disable group. `make standin` stands in for those rows, and `make capacitance` runs buf_1 into the real Z in each off state and holds a capacitor of the written figure to the mean of their delays, where a factor of 2 or of 0.5 fails (`tests/capacitance_match.rs`).
 
 ## One transient an edge
 

@@ -4,7 +4,7 @@ The timed-path check times short chains of library cells twice: with OpenSTA rea
 
 ## Paths
 
-Every path is a structural Verilog module with one route of cells from its input port to its output port. The first nine paths load every path net with one to three cell inputs besides the next stage. The tenth, buf_c1_nand8, loads the output of its last stage with eight nand2_1 A inputs and nothing else, so that a weak driver's slow edge reaches many receivers. The inputs of the fanout cells are tied by the `levels` of the description, and every side input of a path stage has an input port of its own.
+Every path is a structural Verilog module with one route of cells from its input port to its output port. The first nine paths load every path net with one to three cell inputs besides the next stage. The tenth, buf_c1_nand8, loads the output of its last stage with eight nand2_1 A inputs and nothing else, so that a weak driver's slow edge reaches many receivers. The eleventh and twelfth, buf_ebuf_bus2h_nand and buf_ebuf_bus2l_nand, drive a bus: the Z net of their ebufn_2 stage also holds the Z pins of two ebufn_2 turned off (TE_B high), whose A inputs share a port that the one path's levels hold high and the other's low (one module, `buf_ebuf_bus2_nand.v`), and the last net carries one more nand2_1 A input. The inputs of the fanout cells are tied by the `levels` of the description, and every side input of a path stage has an input port of its own.
 
 | path | stages (cell input) | input transition | final load |
 |---|---|---|---|
@@ -18,8 +18,10 @@ Every path is a structural Verilog module with one route of cells from its input
 | b1_sumcin_a0_couta | a221oi_1 B1, fa_1 CIN to SUM (positive), mux2i_2 A0, fa_1 A to COUT, clkinv_8 A | 0.8 ns | 30 fF |
 | inv_ebuf_b1_nand_buf | clkinv_8 A, ebufn_2 A to Z (TE_B low), a221oi_1 B1, nand2_1 A, buf_1 A | 0.2 ns | 15 fF |
 | buf_c1_nand8 | buf_1 A, a221oi_1 C1 | 0.05 ns | eight nand2_1 A inputs (B high), no capacitor |
+| buf_ebuf_bus2h_nand | buf_1 A, ebufn_2 A to Z (TE_B low) onto a bus with two ebufn_2 off and A high, nand2_1 A | 0.02 ns | one nand2_1 A input (B high), no capacitor |
+| buf_ebuf_bus2l_nand | the same with the two ebufn_2 off and A low | 0.02 ns | one nand2_1 A input (B high), no capacitor |
 
-Each path is checked for a rising and a falling input, so the ten paths give twenty path edges.
+Each path is checked for a rising and a falling input, so the twelve paths give twenty-four path edges.
 
 The last two paths carry the three cells that joined the library later (buf_1, nand2_1 and o2bb2ai_4), and their fanout cells include all five cells. buf_1 A and o2bb2ai_4 A1_N and A2_N are positive-unate, so those stages pass the edge of their input on. o2bb2ai_4 reaches Y from A1_N and A2_N through an internal gate, and from B1 and B2 directly.
 
@@ -39,6 +41,8 @@ A stage whose output pin has a `three_state` attribute keeps only the side state
 
 OpenSTA adds Z's own capacitance to the net that it looks up, the edge's `rise_capacitance` or `fall_capacitance` where the pin has them and `capacitance` otherwise. The load that the path report gives on Z is therefore the total net capacitance, which is also what the index of the ebufn_2 tables holds, and the range check compares the two directly. The transistor-level run holds the real Z pin, so nothing is added to the deck.
 
+A net may carry several three-state outputs when a stage of the path drives it and every other driver on it is held off: all of that driver's inputs lie on fixed ports whose levels make its `three_state` expression true. The description is refused when those levels leave such a driver on or do not settle its expression, when no driver of the net is a stage, and when any driver on it is not three-state (tests in `paths::route`). OpenSTA adds each held driver's Z figure of the edge to the net, as it adds the stage's own. A held driver keeps its data arcs in OpenSTA, and its arcs from TE_B are cut like any arc from a constant pin: with every arc of the held drivers cut, OpenSTA 3.1.0 gave the bus's load pins a slew of 0, and with their data arcs kept the load pins took the stage's slew (hand runs of `sta/paths.tcl` on a bus of three ebufn_2, 2026-12-22).
+
 ## Binate stages
 
 mux2i_2 S to Y and fa_1 A, B and CIN to SUM are binate. The kit writes each of these arcs as two timing groups on the same related pin without `when`, one `positive_unate` and one `negative_unate`, and each group holds only the side states of its own sense. A path holding its side inputs constant takes one of the two, so its description must say which, in the table `senses` keyed by instance:
@@ -51,7 +55,7 @@ A stage whose arc has groups of both senses must be named there, and the descrip
 
 ## STA
 
-`sta/paths.tcl` reads the library and the netlist, sets the input transition on the path input and the final load on the path output, and sets every side and fanout port to its level by `set_case_analysis`. Every arc from a pin on a constant port is cut with `set_disable_timing`, because OpenSTA would otherwise merge the slew of those arcs into the cell output. For the same reason the group of the other sense on a binate stage is cut by its timing edge (`SENSES`). The case analysis already gives the delay of the right group, but the output slew is the larger of the two groups' slews. On mux2i_2 S with A0 = 0 and A1 = 1, a rising 0.1 ns input and 10 fF, the kit's Liberty gave a falling slew of 73.73 ps with both groups and 70.78 ps, the negative group's own, with the positive group cut (OpenSTA 3.1.0, run by hand on the working tree after commit 47694db). The cut from a constant TE_B covers both of its three-state groups on Z, whose slews OpenSTA would otherwise merge into Z's as well, even with TE_B held by the case analysis. In a copy of the kit's ebufn_2 whose `three_state_enable` transitions were made four times slower, Z rose with a slew of 603.70 ps without the cut and 151.21 ps with it, the A to Z group's own, at 0.1 ns and 10 fF (OpenSTA 3.1.0 through `sta/paths.tcl` of commit f112001, run by hand on 2026-12-21). No wire load model is set, so each net carries its pin capacitances alone. The full path report gives every pin's arrival, slew and load, and a stage whose slew or load lies outside its table range fails the run.
+`sta/paths.tcl` reads the library and the netlist, sets the input transition on the path input and the final load on the path output, and sets every side and fanout port to its level by `set_case_analysis`. Every arc from a pin on a constant port is cut with `set_disable_timing`, because OpenSTA would otherwise merge the slew of those arcs into the cell output, except the data arcs of a three-state driver held off on a bus (Three-state stages). For the same reason the group of the other sense on a binate stage is cut by its timing edge (`SENSES`). The case analysis already gives the delay of the right group, but the output slew is the larger of the two groups' slews. On mux2i_2 S with A0 = 0 and A1 = 1, a rising 0.1 ns input and 10 fF, the kit's Liberty gave a falling slew of 73.73 ps with both groups and 70.78 ps, the negative group's own, with the positive group cut (OpenSTA 3.1.0, run by hand on the working tree after commit 47694db). The cut from a constant TE_B covers both of its three-state groups on Z, whose slews OpenSTA would otherwise merge into Z's as well, even with TE_B held by the case analysis. In a copy of the kit's ebufn_2 whose `three_state_enable` transitions were made four times slower, Z rose with a slew of 603.70 ps without the cut and 151.21 ps with it, the A to Z group's own, at 0.1 ns and 10 fF (OpenSTA 3.1.0 through `sta/paths.tcl` of commit f112001, run by hand on 2026-12-21). No wire load model is set, so each net carries its pin capacitances alone. The full path report gives every pin's arrival, slew and load, and a stage whose slew or load lies outside its table range fails the run.
 
 ## Transistor-level run
 
@@ -63,7 +67,7 @@ Every path edge is simulated again at half the maximum step. A move of the path 
 
 ## Gate
 
-`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the twenty path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
+`signoff` holds the figure `paths.worst_error_pct`, the largest error magnitude over the twenty-four path edges. The spec row `timed_paths` requires at most 10 %, and the stretch row `timed_paths_goal` asks for 2.5 %.
 
 ## Error budget
 
@@ -260,9 +264,9 @@ The path through ebufn_2 was timed in `signoff run` of the CI run of commit ad48
 
 `worst_error_pct` stays 9.204, on buf_a1n_nand_b2 rise. Halving the step moved neither edge of the new path. The error budget (`--budget`) does not yet place the load of a three-state output, so it refuses a path through ebufn_2, and the new path has no budget rows.
 
-### Ten paths
+### Twelve paths
 
-The input capacitance is now matched under the slowest edge that clkinv_8 gives the pin and limited at a lone buf_1 (design notes, Pin capacitance by delay match). `hulltab paths --corner tt --jobs 4 --lib lib/hulltab_tt.lib --paths tests/cases/paths/paths.toml` on the release library of that change gave these errors, STA against ngspice.
+The input capacitance is matched under the slowest edge that clkinv_8 gives the pin and limited at a lone buf_1 (design notes, Pin capacitance by delay match), and ebufn_2 Z's off-state figure is the mean of its two off states (design notes, Z capacitance and load). `hulltab paths --corner tt --jobs 2 --lib lib/hulltab_tt.lib --paths tests/cases/paths/paths.toml` on the release library of the Z change (2026-12-22) gave these errors, STA against ngspice.
 
 | path | rise | fall |
 |---|---|---|
@@ -274,10 +278,12 @@ The input capacitance is now matched under the slowest edge that clkinv_8 gives 
 | inv_s_suma_nand_cout | −6.589 % | −2.279 % |
 | buf_sumb_a1_a2n_s | +0.506 % | −2.834 % |
 | b1_sumcin_a0_couta | +1.787 % | +1.397 % |
-| inv_ebuf_b1_nand_buf | −2.052 % | −0.425 % |
+| inv_ebuf_b1_nand_buf | −2.052 % | −0.432 % |
 | buf_c1_nand8 | −1.330 % | −8.087 % |
+| buf_ebuf_bus2h_nand | +7.372 % | −3.617 % |
+| buf_ebuf_bus2l_nand | −8.555 % | +0.756 % |
 
-`worst_error_pct` is 8.087, on buf_c1_nand8 fall (STA 557.2 ps, ngspice 606.2 ps), where the eight nand2_1 A inputs load a221oi_1 like 2.33 fF each against the written 2.078 fF. With the earlier figures, matched at the middle slew of each pin's index, that path edge was 13.861 % fast and the other nine paths lay between −0.721 and −9.206 %. Halving the step moved no path edge by more than 0.017 %. The budget tables above were made with those earlier figures.
+`worst_error_pct` is 8.555, on buf_ebuf_bus2l_nand rise (STA 204.7 ps, ngspice 223.8 ps), where the two off ebufn_2 with A low load the rising bus like 3.217 fF each against the written mean of 2.161 fF. On the library before the Z change, which wrote the larger state (3.217 fF rising, 3.813 fF falling), buf_ebuf_bus2h_nand was +18.764 % rising (226.4 ps against 190.6 ps) and +2.493 % falling, and buf_ebuf_bus2l_nand +1.147 % and +7.141 %. buf_c1_nand8 fall stays 8.087 % fast, where the eight nand2_1 A inputs load a221oi_1 like 2.33 fF each against the written 2.078 fF; with the figures matched at the middle slew of each pin's index it was 13.861 % fast. Halving the step moved no path edge by more than 0.017 %. The budget tables above were made with the figures matched at the middle slew.
 
 ## Side-state cost
 

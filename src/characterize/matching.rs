@@ -393,20 +393,12 @@ pub fn matched_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Strin
 
     // Three-state outputs, driver off, the mean of the off states for each edge
     let outputs = three_state_outputs(&plans);
-    if !outputs.is_empty() {
-        let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER, &outputs)?;
-        let slew = matching.driver_slews[matching.driver_slews.len() / 2];
-        let cases = output_cases(&matching, &info, &plans, slew, &header)?;
-        let matched = match_cases(&mut pool, None, &matching, &bench, &cases, None)?;
-        for output in &outputs {
-            let mut figures = [Vec::new(), Vec::new()];
-            for (case, found) in cases.iter().zip(&matched).filter(|(case, _)| &case.pin == output) {
-                let side = if case.edge == Edge::Rise { 0 } else { 1 };
-                figures[side].push(found.as_ref()?.capacitance / header.capacitance_unit);
-            }
-            let [rise, fall] = figures.map(|list| off_state_mean(&list));
-            pins.push((output.clone(), rise?, fall?));
-        }
+    let states = off_state_figures(&setup, &plans, &outputs, &mut pool, None)?;
+    for output in &outputs {
+        let of_output: Vec<_> = states.iter().filter(|(pin, _, _, _)| pin == output).collect();
+        let rise: Vec<f64> = of_output.iter().map(|(_, _, rise, _)| *rise).collect();
+        let fall: Vec<f64> = of_output.iter().map(|(_, _, _, fall)| *fall).collect();
+        pins.push((output.clone(), off_state_mean(&rise)?, off_state_mean(&fall)?));
     }
     Ok(pins)
 }
@@ -424,10 +416,28 @@ pub fn off_state_capacitance(settings: &Settings, cell: &str) -> Result<Vec<(Str
     if outputs.is_empty() {
         return Err(format!("{cell}: no three-state output whose index holds its own capacitance"));
     }
-    let matching = build_match_bench(settings, &corner, &kit, &header, &info, &bench, &DRIVER, &outputs)?;
+    let setup = super::CellSetup { settings, corner: &corner, kit: &kit, header: &header, info: &info, bench: &bench };
+    off_state_figures(&setup, &plans, &outputs, &mut pool, Some((&cache, &context)))
+}
+
+/// (output, off state, rise, fall) of every output in `outputs` and every state that turns
+/// its driver off, in Liberty units, matched by DRIVER at its middle slew.
+fn off_state_figures(
+    setup: &super::CellSetup,
+    plans: &[ArcPlan],
+    outputs: &[String],
+    pool: &mut Pool,
+    cache: Option<(&Cache, &KeyContext)>,
+) -> Result<Vec<(String, SideState, f64, f64)>, String> {
+    if outputs.is_empty() {
+        return Ok(Vec::new());
+    }
+    let super::CellSetup { settings, corner, kit, header, info, bench } = *setup;
+    let matching = build_match_bench(settings, corner, kit, header, info, bench, &DRIVER, outputs)?;
     let slew = matching.driver_slews[matching.driver_slews.len() / 2];
-    let cases = output_cases(&matching, &info, &plans, slew, &header)?;
-    let matched = match_cases(&mut pool, Some((&cache, &context)), &matching, &bench, &cases, None)?;
+    let cases = output_cases(&matching, info, plans, slew, header)?;
+    let matched = match_cases(pool, cache, &matching, bench, &cases, None)?;
+    let cell = &info.name;
     let mut figures = Vec::new();
     for (pair, found) in cases.chunks(2).zip(matched.chunks(2)) {
         let ([rise, fall], [rise_found, fall_found]) = (pair, found) else {

@@ -27,9 +27,10 @@ pub const LOAD_PF: f64 = 0.03;
 
 /// Set by `hulltab pull --corner tt --lib build/rebuilt/hulltab_tt.lib` on the working tree of
 /// the three-state change (2026-12-21), with Z's capacitance of 3.217 fF rising and 3.813 fF
-/// falling, the figures of the two decks' off states that `off_capacitance` takes today. The method's tables were +2.1 ps (cell_rise) and -14.2 ps (cell_fall) from
-/// the second deck, the same tables halved -33.1 and +24.3 ps, doubled +72.7 and -91.0 ps, and
-/// swapped +133.4 and -145.5 ps.
+/// falling, the figures of the two decks' off states that `off_capacitance` takes today. The
+/// method's tables were +2.1 ps (cell_rise) and -14.2 ps (cell_fall) from the second deck, the
+/// same tables halved -33.1 and +24.3 ps, doubled +72.7 and -91.0 ps, and swapped +133.4 and
+/// -145.5 ps.
 pub const ALLOWED_PS: f64 = 20.0;
 
 // FIXTURE

@@ -167,6 +167,7 @@ At tt the eight cells' sample would therefore take about 6.5 minutes of the 2 co
 
 | run | figure |
 |---|---|
+| `.ci/run` on a clean clone of the tree of commit 79d3691 (ebufn_2 Z at the mean of its off states, twelve timed paths with a bus of ebufn_2), `taskset -c 0,1`, empty HOME, 2026-12-22, with cores 2 to 7 nearly idle | 2,258 s in all (37 min 38 s): 2.2 min to build, 8.4 min for the sample (ebufn_2 1.5 min), 5.2 min for the rebuild, and in `signoff run` 165 s for the timed paths, which gave 8.555 %, and 392 s for the six planted faults, all caught; kit median 15.731 %; SIGNOFF OPEN |
 | `.ci/run` on a clean clone of commit ad48bf7 (ebufn_2 in the release, the sample and the rebuild, the stand-in and the pull check, nine timed paths, signoff's commands on two workers), `taskset -c 0,1`, empty HOME, 2026-12-21, with cores 2 to 7 nearly idle | 3,596 s in all (59 min 56 s): 3.8 min to build, 12.3 min for the tests and the round trip, 14.6 min for the sample (ebufn_2 3.5 min), 8.7 min for the rebuild, 3.5 min for the capacitance, stand-in, pull, map and report, and in `signoff run` 273 s for the timed paths, which gave 9.204 %, and 729 s for the six planted faults, all caught; SIGNOFF OPEN. The test groups were then balanced by these times |
 | `.ci/run` on a clean clone of commit 14a84d0 (Liberty input checks, clap, the cache's checksums and progress lines), `taskset -c 0,1`, empty HOME, 2026-12-21, with cores 2 to 7 idle | 3,163 s in all (52 min 43 s): 4.5 min to build, 11.9 min for the sample (22,262 transients simulated), 7.9 min for the rebuild (6,213 transients simulated, 440 from the cache), and in `signoff run` 448 s for the timed paths, which gave 9.204 %, and 667 s for the six planted faults, all caught; SIGNOFF OPEN |
 | `.ci/run` on a clean clone of commit 4e5b846 (seven cells, mux2i_2 in the sample, eight timed paths, six planted faults), `taskset -c 0,1`, empty HOME, 2026-12-21, with cores 2 to 7 idle | 2,834 s in all (47 min 14 s): 3.7 min to build, 6.7 min for the tests and the round trip, 11.7 min for the sample (22,262 transients, 5 min of it mux2i_2), 6.8 min for the rebuild (6,213 transients simulated, 440 from the cache), 1.5 min for the capacitance, map and report, and 16.5 min of `signoff run` (457 s for the timed paths, which gave 9.204 %, and 530 s for the six planted faults, all caught); SIGNOFF OPEN |

@@ -997,8 +997,8 @@ Total analysis time (seconds) = 1.2
     }
 
     // The deck driven low releases Z with A low and pulls it up, the deck driven high with A
-    // high and pulls it down, so each takes that state's figure of that edge (the release run of
-    // issue 33: A low 3.217 fF rising, A high 3.813 fF falling).
+    // high and pulls it down, so each takes that state's figure of that edge (as the release run
+    // matched them: A low 3.217 fF rising, A high 3.813 fF falling).
     #[test]
     fn each_deck_takes_the_off_state_figure_of_its_own_state_and_edge_in_either_order() {
         let (_, mut arc) = ebufn_arc();

@@ -1012,7 +1012,7 @@ mod tests {
 
     #[test]
     fn off_state_mean_weighs_each_state_once_and_fails_on_no_or_garbled_figure() {
-        // the two states of ebufn_2 Z rising in the release run of issue 33
+        // the two off states of ebufn_2 Z rising, as the release run matched them
         assert!((off_state_mean(&[3.217, 1.106]).unwrap() - 2.1615).abs() < 1e-12);
         assert!((off_state_mean(&[1.106, 3.217]).unwrap() - 2.1615).abs() < 1e-12);
         assert!((off_state_mean(&[2.0, 3.0, 7.0]).unwrap() - 4.0).abs() < 1e-12);

@@ -134,10 +134,10 @@ The departures from the plan that ``doc/design_notes.md`` records were given, wi
      - The tolerance is 5 %, and the notes state that the check guards the scale of the figure, not the edge split.
      - ``tests/capacitance_methods.rs``.
    * - R3-5
-     - Eight nand2_1 A behind a221oi_1 were 13.9 % fast. Reviewer, simulated: sixteen stay 11.5 % fast; lone light-receiver uses 6 to 8 % slow.
+     - Slow edges into sixteen, twenty nand2_1 A or 28 mux2i_2 A0: −13.0, −13.5, −19.9 %; a 0.01 ns nand2_1 edge into one a221oi_1 C1: +14.2 %.
      - high
-     - Slow-edge match, limited at lone buf_1. Rest open.
-     - ``buf_c1_nand8``, ``make capacitance``.
+     - Not fixed: OpenSTA takes one figure per pin edge. Unmet.
+     - none
 
 Repairs after the first cells
 -----------------------------

@@ -110,9 +110,9 @@ The transients run in a pool of worker processes, one ngspice each, and a worker
 
 ## Timed paths
 
-The paths in `tests/cases/paths/` are structural Verilog of written cells, two to six stages each, whose nets are loaded by further cell inputs (eight nand2_1 inputs on the last net of `buf_c1_nand8`). `hulltab paths` times each path from both edges of its input with OpenSTA (`sta/paths.tcl`, no wire load, `set_case_analysis` on every side input and `set_disable_timing` on the arcs of pins held constant) and runs the same path in ngspice from the kit's netlists (`decks/path.sp`), each edge from its DC operating point and again at half the step. The side inputs of each stage are held in the state of largest delay at that stage's slew and load, found by `hulltab probe`, which is the state that an unconditioned table took there. A stage on a binate arc must name the group it takes in the path's `senses` table by instance, such as `senses = { u2 = "negative_unate" }`, and is then held only in that group's side states. The bench `paths` of `signoff/hulltab.toml` runs the command, and the spec row `timed_paths` fails CI when the largest absolute path error exceeds 10 %. A stretch row prints the 2.5 % goal. `doc/timed_paths.md` gives the errors and their causes.
+The paths in `tests/cases/paths/` are structural Verilog of written cells, two to six stages each, whose nets are loaded by further cell inputs (eight nand2_1 inputs on the last net of `buf_c1_nand8`). `hulltab paths` times each path from both edges of its input with OpenSTA (`sta/paths.tcl`, no wire load, `set_case_analysis` on every side input and `set_disable_timing` on the arcs of pins held constant) and runs the same path in ngspice from the kit's netlists (`decks/path.sp`), each edge from its DC operating point and again at half the step. The side inputs of each stage are held in the state of largest delay at that stage's slew and load, found by `hulltab probe`, which is the state that an unconditioned table took there. A stage on a binate arc must name the group it takes in the path's `senses` table by instance, such as `senses = { u2 = "negative_unate" }`, and is then held only in that group's side states. The bench `paths` of `signoff/hulltab.toml` runs the command, and the spec row `timed_paths` fails CI when the largest absolute path error exceeds 10 %. A stretch row prints the 2.5 % goal. The gate covers these paths alone. Three kinds of use miss the specification's 10 % and stand as unmet, because OpenSTA takes one capacitance per pin edge while the real load follows the receiver's edge and an off driver's state: a slow edge into many inputs (buf_1 and a221oi_1 C1 into sixteen nand2_1 A inputs −13.0 %, twenty −13.5 %; buf_1 alone into 28 mux2i_2 A0 inputs −19.9 %), a 0.01 ns edge into one input (nand2_1 into one a221oi_1 C1 +14.2 %, into one nand2_1 A +10.6 %; clkinv_8 into one clkinv_8 A +13.4 %), and a bus of three or more ebufn_2 turned off in one state (+11.1 and −11.1 % with three, +16.3 and −16.0 % with five). `doc/design_notes.md` gives the cases and the run that measured them (Pin capacitance by delay match) and the bus (Z capacitance and load). `doc/timed_paths.md` gives the errors and their causes.
 
-The written pin capacitance is delay-matched by edge under the slowest edge that the match driver gives the pin, limited so that buf_1 alone with the pin stays within the bound (see `doc/design_notes.md`), because a capacitor of the charge over the swing gave the paths errors of up to 10.6 %.
+The written pin capacitance is delay-matched by edge under the slowest edge that the match driver gives the pin, limited so that buf_1 alone with the pin, its cell at the middle kit load, stays within the bound (see `doc/design_notes.md`), because a capacitor of the charge over the swing gave the paths errors of up to 10.6 %.
 
 ## Release library and CI
 

@@ -20,7 +20,7 @@ The figures below come from the release run of this change (`make lib`), in fF. 
 | clkinv_8 A rise | 18.371 | 20.240 | 20.168 | 20.168 |
 | clkinv_8 A fall | 13.055 | 13.283 | 14.300 | 13.283 |
 
-With these figures the timed path `buf_c1_nand8` is 8.09 % fast on its falling input (557.2 ps against 606.2 ps), because its eight inputs load a221oi_1 like 2.33 fF each, above the written 2.078 fF. The uses beyond the two that set the figure are open (case R3-5 of `doc/design_review.rst`, simulated by the reviewer): sixteen such inputs leave a221oi_1 11.5 % fast in one stage, and a lone pin whose cell's output carries its smallest kit load makes buf_1 at 0.01 ns 6 to 8 % slow.
+With these figures the timed path `buf_c1_nand8` is 8.09 % fast on its falling input (557.2 ps against 606.2 ps), because its eight inputs load a221oi_1 like 2.33 fF each, above the written 2.078 fF. No figure holds the uses beyond those two, and they miss the specification's 10 % path bound (case R3-5 of `doc/design_review.rst`). Behind buf_1 and a221oi_1 C1, sixteen nand2_1 A inputs are −13.0 % and twenty −13.5 % on the falling input, and a 0.01 ns nand2_1 edge into one a221oi_1 C1 (A1=1 A2=0 B1=1 B2=0) with its output open is +14.2 % on the falling input (into one nand2_1 A, +10.6 %; buf_1 into one a221oi_1 C1, +10.2 % on the rising input). Other pins miss in the same two ways: buf_1 alone at 0.05 ns into 28 mux2i_2 A0 inputs (A1 and S low, outputs open), the most that keep its rising edge within the kit's 1.5 ns, is −19.9 % on the rising input, and a 0.01 ns clkinv_8 edge into one clkinv_8 A with its output open is +13.4 % on the falling input. In copies of the release library with only nand2_1 A's rising figure changed, the lone use needs at most 2.05 fF (2.06 fF gives +10.1 %) and sixteen inputs need at least 2.17 fF (2.16 fF gives −10.2 %). These errors, and those of the buses of three and five off ebufn_2 that the README gives, come from one run of `hulltab paths --corner tt` on 2026-12-22 (OpenSTA 3.1.0 reading `lib/hulltab_tt.lib` of commit fc0660f, against ngspice), and the nand2_1 A figures from one run on each copy, over path descriptions of these uses that are not committed. The gate times the paths of `tests/cases/paths/` alone.
 
 The charge over the full swing is still measured on the arc testbench (`decks/arc.sp`, the pin driven by its ramp at the kit's middle slew, the output at the kit's smallest load) and reported beside the written figures. A full-swing charge between two settled states is the same for both edges, while a falling clkinv_8 input loads its driver as 0.74 of that charge. The charge figure is checked by small-signal AC runs at 19 DC levels across the swing, whose mean C(v) is the quasi-static capacitance, within 5 % at one point of two cells (clkinv_8 A and a221oi_1 A1, in `tests/capacitance_methods.rs` and `tests/capacitance_side_inputs.rs`).
 
